@@ -1,0 +1,416 @@
+"""Loop bench: operating point, settling run, and ten reference cycles on transistors alone."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import loopmeas, ringosc
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+NINT = 15
+K = 1027602
+M = 2**20 - 3
+TARGET = F_REF * (NINT + K / M)              # 799.0 MHz
+FC = 2.5e6
+R1 = 8e3
+UNIT = 1.5e-6
+PHASE_STEP = 2.5e-9                          # settling run, feedback late
+OFFSET = 100e-12                             # transistor run, feedback late
+SETTLE_STOP = 4.2e-6
+REF_START = 10e-9
+LOGIC = ["rtl/hkmash.sv", "rtl/requantizer.sv", "rtl/retimer_word.sv", "rtl/bayfrac_cosim.sv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# RUNNING
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, text, minutes=25):
+    deck = folder / f"{name}.sp"
+    title, rest = text.split("\n", 1)
+    deck.write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
+    start = cpu_seconds()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=minutes * 60)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name}: exit {done.returncode}; {bad[:3]}")
+    return cpu_seconds() - start
+
+
+def read_columns(path):
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no waveform file {path.name}")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name} is empty or garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def compile_logic(folder, name, top, extra=()):
+    files = [str(ROOT / path) for path in LOGIC] + [str(ROOT / path) for path in extra]
+    command = ["iverilog", "-g2012", "-o", name, "-s", top, f"-P{top}.NINT={NINT}", f"-P{top}.K={K}", *files]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog {name}: {done.stderr.strip()[:300]}")
+
+
+def kit_cells(folder, deck):
+    """The kit's standard cells that a deck or its included netlists use and do not define."""
+    own = [Path(path) for path in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', deck)]
+    text = deck + "\n".join(path.read_text() for path in own if not str(path).startswith(os.environ["PDK_ROOT"]))
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    wanted = sorted({name.lower() for name in re.findall(r"sky130_fd_sc_hd__\w+", text)} - defined)
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    source = library.read_text()
+    parts = []
+    for name in wanted:
+        found = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", source)
+        if not found:
+            raise BenchError(f"the kit has no cell {name}")
+        parts.append(found.group(0))
+    path = folder / "kit_cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def bits(value, count):
+    return [(int(value) >> index) & 1 for index in range(count)]
+
+
+def trim_code(kvco):
+    code = round(2 * math.pi * (NINT + K / M) * FC / (kvco * R1 * UNIT))
+    return min(63, max(1, code))
+
+
+# SHARED DECK PARTS
+
+BRIDGES = """\
+.model adc_bridge_mid adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p
+.model dac_bridge_rail dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise=100p t_fall=100p
+"""
+
+
+def header(paths, title):
+    lines = [title] + [f'.include "{path}"' for path in paths]
+    return "\n".join(lines) + "\n"
+
+
+def ties(names, values):
+    return "\n".join(f"v{name} {name} 0 {{vdd*{value}}}" for name, value in zip(names, values)) + "\n"
+
+
+def word_ports(count, stem):
+    return " ".join(f"{stem}{index}" for index in reversed(range(count)))
+
+
+# STEP 1: OPERATING POINT
+
+def operating_point(folder, header_path, netlist_path):
+    found = ringosc.find_operating_point(folder, header_path, netlist_path, TARGET, tol_v=0.002)
+    for key in ("band", "vctrl", "freq_hz", "vreg", "ireg_a", "kvco_hz_per_v", "kreg_hz_per_v", "direg_dvreg"):
+        value = found.get(key)
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"operating point has no {key}")
+    if found["kvco_hz_per_v"] <= 0 or found["kreg_hz_per_v"] <= 0:
+        raise BenchError("oscillator gain is not positive")
+    return found
+
+
+# STEP 2: SETTLING RUN
+
+def settling_deck(paths, point, code, vdd):
+    threshold_bits = 17
+    start = 8 * NINT + 16
+    first_feedback = REF_START + PHASE_STEP
+    phi0 = start / 8 - TARGET * first_feedback
+    capacitance = point["ireg_a"] / (point["vreg"] * point["freq_hz"])
+    threshold = "(" + "+".join(f"{2**index}*v(fq{index})" for index in range(threshold_bits)) + ")/{vdd}"
+    band = bits(point["band"], 4)
+    trim = bits(code, 6)
+    text = header(paths, "Loop settling run with behavioural oscillator, divider and retimer")
+    text += f"""
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+.param half={{vdd/2}}
+{BRIDGES}
+* REFERENCE
+vref refsrc 0 pulse(0 {{vdd}} {REF_START - 0.1e-9} 100p 100p 9.9n 20n)
+rref refsrc ref_clk 50
+xrefbuf vdd 0 ref_clk refb refbuf
+cw_refb refb 0 6f
+
+* TRANSISTOR BLOCKS
+xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfd vdd 0 refb fb up upb dn dnb late pfd
+xcp vdd 0 ib_cp up upb dn dnb 0 0 t0 t1 t2 t3 t4 t5 vctrl cp
+xlf vdd 0 ib_lf vctrl vc3 0 lf
+xreg vdd 0 ib_reg vc3 vreg reg
+cw_vctrl vctrl 0 12f
+cw_vc3 vc3 0 12f
+cw_vreg vreg 0 30f
+{ties([f"t{index}" for index in range(6)], trim)}
+* BEHAVIOURAL OSCILLATOR
+* Phase in cycles is v(phase) + f_target*time + phi0. The load stands for the ring on vreg.
+cphase phase 0 1n
+bphase 0 phase i=1n*({point["freq_hz"]}+{point["kreg_hz_per_v"]}*(v(vreg)-{point["vreg"]})-{TARGET})
+bring vreg 0 i={point["ireg_a"]}+{point["direg_dvreg"]}*(v(vreg)-{point["vreg"]})
+cring vreg 0 {capacitance}
+
+* BEHAVIOURAL DIVIDER AND RETIMER
+* The threshold counts from START, so that the bridge outputs at zero keep the feedback low.
+bfeedback fbraw 0 v={{vdd}}*0.5*(1+tanh(20*(v(phase)+{TARGET}*time+{phi0}-({start}+{threshold})/8)))
+xfbbuf fbraw 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+cw_fb fb 0 18f
+xfbclk fb 0 0 vddb vddb fbclk_a sky130_fd_sc_hd__buf_2
+vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 1.1n {{vdd}})
+xrstbuf rstsrc 0 0 vddb vddb rstn_a sky130_fd_sc_hd__buf_2
+abridge [rstn_a fbclk_a] [rstn_d fbclk_d] adc_bridge_mid
+alogic [rstn_d fbclk_d] [{word_ports(threshold_bits, "fd")}] settle_model
+.model settle_model d_cosim simulation="ivlng" sim_args=["./settle"]
+* The threshold bits feed only the behavioural comparator, so they need no kit buffer.
+adac [{word_ports(threshold_bits, "fd")}] [{word_ports(threshold_bits, "fq")}] dac_bridge_rail
+
+.ic v(xlf.c1)={point["vctrl"]} v(vctrl)={point["vctrl"]} v(vc3)={point["vctrl"]} v(phase)=0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 20p {SETTLE_STOP} 0 200p
+wrdata settle.dat v(refb) v(fb) v(phase) v(vctrl) v(vreg)
+.endc
+.end
+"""
+    return text, phi0
+
+
+def settle(folder, paths, point, code, vdd):
+    compile_logic(folder, "settle", "loop_settle", ["benches/loop_settle.sv"])
+    text, phi0 = settling_deck(paths, point, code, vdd)
+    seconds = ngspice(folder, "settle", text)
+    wave = read_columns(folder / "settle.dat")
+    time = wave["time"]
+    ref = loopmeas.crossings(time, wave["v(refb)"], vdd / 2)
+    feedback = loopmeas.crossings(time, wave["v(fb)"], vdd / 2)
+    ref_times, error = loopmeas.pair_errors(ref, feedback, 1 / F_REF)
+    phase = loopmeas.interpolate(time, wave["v(phase)"], ref_times) + TARGET * ref_times + phi0
+    locked, final = loopmeas.lock_time(ref_times, error, phase, TARGET)
+    return locked, final, seconds
+
+
+# STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
+
+ALIGN_AT = 35e-9                           # ring and divider settled from the preset
+
+
+def transistor_deck(paths, point, code, stop, aligned, vdd):
+    """The whole loop from the preset. Where aligned, the run stops at ALIGN_AT, moves the
+    reference so that its next edge leads the feedback train by OFFSET at the PFD, and turns
+    the pump on ten nanoseconds after that edge; otherwise the pump is on from the start."""
+    band = bits(point["band"], 4)
+    trim = bits(code, 6)
+    vctrl = point["vctrl"]
+    text = header(paths, "Ten reference cycles of the whole loop on transistors")
+    text += f"""
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+.param half={{vdd/2}}
+{BRIDGES}
+* REFERENCE
+* The reference's phase is the voltage on del, which the run sets once the feedback train is seen.
+vdelay del 0 0
+breference refsrc 0 v={{vdd}}/2*(1+tanh(70*sin(2*pi*{F_REF}*(time-v(del)))))
+rref refsrc ref_clk 50
+"""
+    ports = " ".join(["vdd", "0", "ref_clk"] + [f"clk{k}" for k in range(8)] + [f"b{k}" for k in range(4)]
+                     + [f"t{k}" for k in range(6)] + ["0", "0", "0"] + [f"n{k}" for k in range(5)]
+                     + [f"d{k}" for k in range(6)] + ["fb_clk", "late"])
+    text += f"xpll {ports} pll\n"
+    text += "\n* LANE LOADS\n"
+    for k in range(8):
+        text += (f"rlane{k} clk{k} lane{k} 20\ncw_lane{k}a clk{k} 0 15f\ncw_lane{k}b lane{k} 0 15f\n"
+                 f"xlane{k}a lane{k} 0 0 vddb vddb lane{k}a_out sky130_fd_sc_hd__inv_2\n"
+                 f"xlane{k}b lane{k} 0 0 vddb vddb lane{k}b_out sky130_fd_sc_hd__inv_2\n")
+    text += "\n* CONTROLS\n" + ties([f"b{k}" for k in range(4)], band)
+    for k, level in enumerate(trim):
+        text += (f"vtrim{k} trimsrc{k} 0 {{vdd*{0 if aligned else level}}}\n"
+                 f"xtrim{k} trimsrc{k} 0 0 vddb vddb t{k} sky130_fd_sc_hd__buf_2\n")
+    text += f"""
+* LOGIC
+* Reset falls after time 0, because Icarus clears no register whose reset is low from the start.
+xfbclk fb_clk 0 0 vddb vddb fbclk_a sky130_fd_sc_hd__buf_2
+vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 1.1n {{vdd}})
+xrstbuf rstsrc 0 0 vddb vddb rstn_a sky130_fd_sc_hd__buf_2
+abridge [rstn_a fbclk_a] [rstn_d fbclk_d] adc_bridge_mid
+alogic [rstn_d fbclk_d] [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] logic_model
+.model logic_model d_cosim simulation="ivlng" sim_args=["./logic"]
+adac [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] [wa10 wa9 wa8 wa7 wa6 wa5 wa4 wa3 wa2 wa1 wa0] dac_bridge_rail
+"""
+    names = [f"d{k}" for k in range(6)] + [f"n{k}" for k in range(5)]
+    for index, name in enumerate(names):
+        text += f"xw{index} wa{index} 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2\n"
+    probes = ["v(xpll.tap0)", "v(xpll.div)", "v(xpll.fb)", "v(xpll.refb)", "v(xpll.vctrl)", "i(vdd)"]
+    probes += [f"v({name})" for name in names]
+    text += f"""
+.ic v(xpll.xlf.c1)={vctrl} v(xpll.vctrl)={vctrl} v(xpll.vc3)={vctrl} v(xpll.p0)=0 v(xpll.p4)={point["vreg"]}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+"""
+    if aligned:
+        text += f"""stop when time = {ALIGN_AT}
+tran 5p {stop} 0 25p
+meas tran feedback when v(xpll.fb)={vdd / 2} rise=last
+meas tran source when v(ref_clk)={vdd / 2} rise=1
+meas tran buffered when v(xpll.refb)={vdd / 2} rise=1
+let delay = feedback - {OFFSET} - (buffered - source)
+alter vdelay dc = $&delay
+let pump_on = feedback + {1 / F_REF - OFFSET + 10e-9}
+print pump_on
+stop when time = $&pump_on
+resume
+"""
+        text += "".join(f"alter vtrim{k} dc = {level * vdd}\n" for k, level in enumerate(trim))
+        text += "resume\n"
+    else:
+        text += f"tran 5p {stop} 0 25p\n"
+    text += f"""wrdata ten.dat {" ".join(probes)}
+.endc
+.end
+"""
+    return text
+
+
+def ring_frequency(wave, vdd, start, stop=np.inf):
+    edges = loopmeas.crossings(wave["time"], wave["v(xpll.tap0)"], vdd / 2)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < 10:
+        raise BenchError("tap 0 has too few edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def transistor_run(folder, paths, point, code, vdd):
+    compile_logic(folder, "logic", "bayfrac_cosim")
+    stop = ALIGN_AT + 2 / F_REF + 10 / F_REF + 20e-9
+    seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd), minutes=80)
+    wave = read_columns(folder / "ten.dat")
+    time = wave["time"]
+    printed = re.search(r"(?m)^pump_on\s*=\s*(\S+)", (folder / "ten.log").read_text())
+    if not printed:
+        raise BenchError("the run did not report when the pump turned on")
+
+    # Ten cycles from the first reference edge after the pump turned on.
+    ref = loopmeas.crossings(time, wave["v(xpll.refb)"], vdd / 2)
+    ref = ref[ref > float(printed.group(1))]
+    if ref.size < 11:
+        raise BenchError("fewer than ten reference cycles after the pump turned on")
+    window = (ref[0] - 1e-9, ref[10] - 1e-9)
+
+    division = loopmeas.crossings(time, wave["v(xpll.div)"], vdd / 2)
+    feedback = loopmeas.crossings(time, wave["v(xpll.fb)"], vdd / 2)
+    ref_times, error = loopmeas.pair_errors(ref[:10], feedback, 1 / F_REF)
+    if ref_times.size != 10:
+        raise BenchError("a feedback edge is missing in the ten cycles")
+    offset = float(np.mean(error))
+    division = division[(division > window[0] - 1 / F_REF) & (division < window[1])]
+    sample = division - 50e-12
+    level = {name: loopmeas.interpolate(time, wave[f"v({name})"], sample) > vdd / 2
+             for name in [f"n{k}" for k in range(5)] + [f"d{k}" for k in range(6)]}
+    modulus = sum(level[f"n{k}"].astype(int) << k for k in range(5))
+    word = sum(level[f"d{k}"].astype(int) << k for k in range(6))
+    moduli = np.concatenate(([0], modulus[:-1]))          # captured at the edge before
+    frequency = ring_frequency(wave, vdd, *window)
+    errors = loopmeas.count_errors(division, feedback, moduli, word, 1 / frequency)
+
+    before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
+    sign = loopmeas.opposes(offset, before, after)
+    power = loopmeas.mean_power(time, -wave["i(vdd)"], vdd, *window)
+    return {"count_errors": errors, "correct_sign": sign, "power_mw": power * 1e3,
+            "ten_cycle_offset_ps": offset * 1e12, "ten_cycle_vctrl_step_mv": (after - before) * 1e3,
+            "ten_cycle_ring_mhz": frequency / 1e6}, seconds
+
+
+def whole_loop(folder, paths, point, code, stop, vdd):
+    """The whole loop on transistors from the preset, for its CPU time."""
+    compile_logic(folder, "logic", "bayfrac_cosim")
+    seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd), minutes=120)
+    return seconds
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    paths = [header_path, netlist_path, ROOT / "circuits/divider.spice", ROOT / "circuits/pll.spice"]
+
+    start = cpu_seconds()
+    point = operating_point(folder, header_path, netlist_path)
+    code = trim_code(point["kvco_hz_per_v"])
+    print(f"band = {point['band']}")
+    print(f"vctrl_preset_v = {point['vctrl']:.5f}")
+    print(f"preset_error_mv = {abs(point['freq_hz'] - TARGET) / point['kvco_hz_per_v'] * 1e3:.3f}")
+    print(f"kvco_mhz_per_v = {point['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"trim_code = {code}")
+    print(f"cpu_operating_point_s = {cpu_seconds() - start:.1f}")
+    sys.stdout.flush()
+
+    if "--whole" in sys.argv:
+        stop = 0.5e-6
+        seconds = whole_loop(folder, paths, point, code, stop, vdd)
+        print(f"whole_loop_us = {stop * 1e6:.2f}")
+        print(f"cpu_whole_s = {seconds:.1f}")
+        print(f"cpu_per_us_s = {seconds / (stop * 1e6):.1f}")
+        print(f"cpu_for_3p5_us_h = {seconds / (stop * 1e6) * 3.5 / 3600:.2f}")
+        return
+
+    # A run that holds no lock prints no figure; a simulation that fails fails the bench.
+    failed = []
+    try:
+        locked, final, seconds = settle(folder, paths, point, code, vdd)
+        print(f"lock_us = {locked * 1e6:.3f}")
+        print(f"final_error_ps = {final * 1e12:.1f}")
+        print(f"cpu_settling_s = {seconds:.1f}")
+    except loopmeas.MeasureError as error:
+        print(f"settling run, no lock_us: {error}", file=sys.stderr)
+    except BenchError as error:
+        print(f"settling run: {error}", file=sys.stderr)
+        failed.append("settling")
+    sys.stdout.flush()
+
+    try:
+        figures, seconds = transistor_run(folder, paths, point, code, vdd)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"cpu_transistor_s = {seconds:.1f}")
+    except loopmeas.MeasureError as error:
+        print(f"transistor run, no figures: {error}", file=sys.stderr)
+    except BenchError as error:
+        print(f"transistor run: {error}", file=sys.stderr)
+        failed.append("transistor")
+    if failed:
+        sys.exit(f"loop bench: the {' and '.join(failed)} simulation failed")
+
+if __name__ == "__main__":
+    main()

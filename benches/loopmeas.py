@@ -1,0 +1,157 @@
+"""Figures of the loop bench, computed from simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def _checked(*arrays):
+    out = [np.asarray(array, dtype=float) for array in arrays]
+    lengths = {len(array) for array in out}
+    if len(lengths) != 1 or 0 in lengths:
+        raise MeasureError("empty or unequal waveform columns")
+    if not all(np.all(np.isfinite(array)) for array in out):
+        raise MeasureError("waveform holds a value that is not a number")
+    return out
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which the waveform crosses level, linearly interpolated."""
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def interpolate(time, value, at):
+    time, value = _checked(time, value)
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("sample time outside the run")
+    return np.interp(at, time, value)
+
+
+def pair_errors(ref_edges, fb_edges, ref_period):
+    """Time error t_fb - t_ref of each reference edge with the nearest feedback edge.
+
+    Reference edges with no feedback edge within half a period are dropped, so a
+    missing feedback edge shortens the record instead of pairing with a neighbour.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no reference or feedback edges")
+    after = np.searchsorted(fb_edges, ref_edges)
+    left = fb_edges[np.clip(after - 1, 0, fb_edges.size - 1)]
+    right = fb_edges[np.clip(after, 0, fb_edges.size - 1)]
+    chosen = np.where(np.abs(left - ref_edges) <= np.abs(right - ref_edges), left, right)
+    error = chosen - ref_edges
+    keep = np.abs(error) < ref_period / 2
+    return ref_edges[keep], error[keep]
+
+
+def moving_mean(values, window):
+    values = np.asarray(values, dtype=float)
+    if values.size < window:
+        raise MeasureError(f"fewer than {window} cycles")
+    kernel = np.ones(window) / window
+    return np.convolve(values, kernel, mode="valid")
+
+
+def lock_time(ref_times, error, phase_cycles, target_hz, window=16, phase_tol=50e-12,
+              freq_tol=1e-3, hold=1e-6):
+    """First time after which the loop stays locked to the end of the run.
+
+    ref_times are the reference edges, error the PFD time error at each, and
+    phase_cycles the oscillator phase (in cycles) at each.  Over a moving window
+    of `window` cycles, the mean time error must stay within phase_tol of its
+    final value and the mean oscillator frequency within freq_tol of the target.
+    Returns (lock time, final mean error).  Raises MeasureError where the run
+    never holds lock, or holds it for less than `hold` before its end.
+    """
+    ref_times, error, phase_cycles = _checked(ref_times, error, phase_cycles)
+    mean_error = moving_mean(error, window)
+    span = ref_times[window - 1:] - ref_times[:len(ref_times) - window + 1]
+    if np.any(span <= 0):
+        raise MeasureError("reference edges out of order")
+    mean_freq = (phase_cycles[window - 1:] - phase_cycles[:len(phase_cycles) - window + 1]) / span
+    final = mean_error[-1]
+    good = (np.abs(mean_error - final) <= phase_tol) & (np.abs(mean_freq / target_hz - 1) <= freq_tol)
+    if not good[-1]:
+        raise MeasureError("the run ends out of lock")
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if bad.size else 0
+    locked_at = ref_times[first + window - 1]
+    if ref_times[-1] - locked_at < hold:
+        raise MeasureError(f"lock held for {(ref_times[-1] - locked_at) * 1e6:.3f} us only")
+    return locked_at, final
+
+
+def count_errors(div_edges, fb_edges, moduli, words, period, tolerance=1 / 32):
+    """Cycles in which the divider or the retimer counted wrong.
+
+    moduli[j] is the modulus that the divider captured at edge j-1, so it sets the
+    interval from divider edge j-1 to j; words[j] is the retimer word captured at
+    divider edge j.  Feedback edge j is the first one after divider edge j.  A cycle
+    is wrong where the divider interval is off by more than a quarter period, or
+    the feedback interval is off 8*M_j + D_j - D_(j-1) eighths by more than
+    `tolerance` periods, or an edge is missing.
+    """
+    div_edges, moduli, words = _checked(div_edges, moduli, words)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0 or not np.isfinite(period):
+        raise MeasureError("no oscillator period")
+    if div_edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    paired = []
+    for j, edge in enumerate(div_edges):
+        upper = div_edges[j + 1] if j + 1 < div_edges.size else np.inf
+        after = fb_edges[(fb_edges > edge) & (fb_edges < upper)]
+        paired.append(after[0] if after.size else np.nan)
+    errors = 0
+    for j in range(1, div_edges.size):
+        divided = (div_edges[j] - div_edges[j - 1]) / period
+        if abs(divided - moduli[j]) > 0.25:
+            errors += 1
+            continue
+        if np.isnan(paired[j]) or np.isnan(paired[j - 1]):
+            errors += 1
+            continue
+        retimed = (paired[j] - paired[j - 1]) / period
+        expected = moduli[j] + (words[j] - words[j - 1]) / 8
+        if abs(retimed - expected) > tolerance:
+            errors += 1
+    return errors
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply of `volts` between start and stop; current flows out of the source."""
+    time, current = _checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.interp(t, time, current)
+    return volts * np.trapezoid(i, t) / (stop - start)
+
+
+def opposes(offset_s, charge_before, charge_after):
+    """1 where the pump's net charge moved the control node against the phase offset.
+
+    A positive offset is a late feedback edge, which needs charge up (a faster oscillator).
+    """
+    if offset_s == 0:
+        raise MeasureError("a zero offset has no sign to oppose")
+    moved = charge_after - charge_before
+    if not np.isfinite(moved):
+        raise MeasureError("control voltage is not a number")
+    return int(np.sign(moved) == np.sign(offset_s) and moved != 0)

@@ -1,0 +1,410 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+V_MID = 0.85
+R3_OHM = 2e3                     # filter output resistance into vref
+PERIODS = 20                     # averaged after start-up
+SETTLE_S = 12e-9                 # regulator settling after the ring is released
+STEPS_PER_PERIOD = 50
+EDGE_S = 100e-12                 # band and control steps
+BANDS = 16
+LANE_LOAD = (20.0, 20e-15)       # 200 um of met2, split either side of the resistance
+TAP_WIRE = 5e-15
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class OscError(RuntimeError):
+    pass
+
+
+# MEASUREMENT
+
+def rising_crossings(time, signal, level):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise OscError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise OscError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise OscError("time does not increase")
+    below = signal < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges, start, periods=PERIODS):
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < periods + 1:
+        raise OscError(f"only {max(edges.size - 1, 0)} periods after {start:.3g} s, need {periods}")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise OscError("edges do not advance")
+    return (edges.size - 1) / span
+
+
+def period_edges(lane_edges, period):
+    """Rising-edge times of every lane within one period that starts at a lane-0 edge."""
+    if len(lane_edges) != 8:
+        raise OscError("need the edges of eight lanes")
+    lanes = [np.asarray(edges, dtype=float) for edges in lane_edges]
+    for start in lanes[0][::-1]:
+        times = [start]
+        for edges in lanes[1:]:
+            later = edges[(edges > start) & (edges < start + period)]
+            if later.size != 1:
+                break
+            times.append(float(later[0]))
+        else:
+            return times
+    raise OscError("no period in which every lane has exactly one rising edge")
+
+
+def overlap_pct(f_low, f_high):
+    """Least overlap of adjacent bands as a share of the faster band's span.
+
+    Band b + 1 is the slower one, so the overlap of bands b and b + 1 is
+    (f_high[b + 1] - f_low[b]) / (f_high[b] - f_low[b]).
+    """
+    low = np.asarray(f_low, dtype=float)
+    high = np.asarray(f_high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise OscError("need the low and high frequency of at least two bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise OscError("a band frequency is not a number")
+    if np.any(low <= 0) or np.any(high <= low):
+        raise OscError("every band needs 0 < f_low < f_high")
+    shares = (high[1:] - low[:-1]) / (high[:-1] - low[:-1])
+    return float(100 * shares.min())
+
+
+def nearest_band(vctrl_for_target, centre=V_MID):
+    """Band whose control voltage for the target lies nearest centre; ties go to the lower code."""
+    best = None
+    for band, vctrl in sorted(vctrl_for_target.items()):
+        if vctrl is None or not math.isfinite(vctrl):
+            continue
+        if best is None or abs(vctrl - centre) < abs(vctrl_for_target[best] - centre):
+            best = band
+    if best is None:
+        raise OscError("no band reaches the target")
+    return best
+
+
+# DECK
+
+def supply_voltage(header):
+    text = Path(header).read_text()
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    if found:
+        return float(found[-1])
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    raise OscError(f"{header} sets no vdd")
+
+
+def missing_kit_cells(netlist, names):
+    text = Path(netlist).read_text().lower()
+    wanted = [name for name in names if f".subckt {name}" not in text]
+    if not wanted:
+        return ""
+    library = KIT_CELLS.read_text()
+    blocks = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", library, flags=re.MULTILINE | re.DOTALL)
+        if not match:
+            raise OscError(f"kit has no {name}")
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def steps(levels, starts, edge=EDGE_S):
+    """Piecewise-linear source that holds levels[i] from starts[i], with real edges."""
+    points = [(0.0, levels[0])]
+    for level, previous, start in zip(levels[1:], levels, starts[1:]):
+        if level != previous:
+            points += [(start, previous), (start + edge, level)]
+    return pwl(points)
+
+
+def deck(header, netlist, segments, tstop, tmax, data):
+    """segments: (band, vctrl, start) in time order; the band and V_ctrl switch at each start."""
+    bands = [band for band, _, _ in segments]
+    starts = [start for _, _, start in segments]
+    vctrl = [f"{value:.6f}" for _, value, _ in segments]
+    vreg_guess = 1.2 * segments[0][1]
+    lines = [
+        "Ring oscillator with regulator and phase buffers",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        missing_kit_cells(netlist, ["sky130_fd_sc_hd__inv_2"]),
+        "* SUPPLY AND CONTROL",
+        "vsup vdd 0 {vdd}",
+        f"vctl ctl 0 {steps(vctrl, starts)}",
+        f"r3 ctl vref {R3_OHM:g}",
+        "",
+        "* BIAS AND REGULATOR",
+        "xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias",
+        "xmcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xmamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xmlf ib_lf ib_lf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "cw_vref vref 0 12f",
+        "xreg vdd 0 ib_reg vref vreg_out reg",
+        "vprobe vreg_out vreg 0",
+        "cw_vreg vreg 0 30f",
+        "",
+        "* RING",
+    ]
+    for bit in range(4):
+        levels = ["{vdd}" if (band >> bit) & 1 else "0" for band in bands]
+        if len(set(levels)) == 1:
+            lines.append(f"vb{bit} bsrc{bit} 0 {levels[0]}")
+        else:
+            lines.append(f"vb{bit} bsrc{bit} 0 {steps(levels, starts)}")
+        lines.append(f"rb{bit} bsrc{bit} b{bit} 1k")
+    lines.append("xring vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 ring")
+    lines.append("")
+    lines.append("* PHASE BUFFERS AND LOADS")
+    resistance, capacitance = LANE_LOAD
+    for k in range(8):
+        lines += [
+            f"xbuf{k} vdd 0 p{k} p{(k + 4) % 8} lane{k} tap{k} phase_buf",
+            f"cl{k}a lane{k} 0 {capacitance:g}",
+            f"rl{k} lane{k} far{k} {resistance:g}",
+            f"cl{k}b far{k} 0 {capacitance:g}",
+            f"xla{k} far{k} 0 0 vdd vdd lanea{k} sky130_fd_sc_hd__inv_2",
+            f"xlb{k} far{k} 0 0 vdd vdd laneb{k} sky130_fd_sc_hd__inv_2",
+            f"xtl{k} tap{k} 0 0 vdd vdd tapl{k} sky130_fd_sc_hd__inv_2",
+            f"ct{k} tap{k} 0 {TAP_WIRE:g}",
+        ]
+    # Start every run from the same half-flipped state: stage 1 pulled the wrong way, the rest settled.
+    start = " ".join(f"v(p{k})={0 if k < 4 else vreg_guess:.4f}" for k in range(8))
+    lines += [
+        "",
+        f".ic {start}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
+        f"wrdata {data} " + " ".join(f"v(lane{k})" for k in range(8)) + " v(vreg) i(vprobe)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path):
+    path = Path(path)
+    if not path.exists():
+        raise OscError(f"no waveform file {path.name}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise OscError(f"{path.name}: {error}") from None
+    if len(names) < 2 or data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise OscError(f"{path.name} is empty or garbled")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def run_ngspice(folder, name, text, minutes=10):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=minutes * 60)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise OscError(f"ngspice {name}: exit {done.returncode}; {bad[:3]}")
+
+
+# RUNS
+
+GUESS_VCTRL = (0.5, 0.85, 1.2)
+GUESS_BAND0_HZ = (88e6, 1090e6, 2020e6)
+GUESS_BAND_STEP = (0.077, 0.055, 0.049)
+
+
+def guess_frequency(band, vctrl):
+    """Rough tt frequency, only to size a run; every figure comes from the simulation."""
+    log_f = np.interp(vctrl, GUESS_VCTRL, np.log(GUESS_BAND0_HZ))
+    return float(np.exp(log_f)) / (1 + np.interp(vctrl, GUESS_VCTRL, GUESS_BAND_STEP) * band)
+
+
+def simulate(folder, header, netlist, name, segments, stop, f_high):
+    """Run one transient; segments are (band, vctrl, start, measure_from, end)."""
+    tmax = 1 / (STEPS_PER_PERIOD * f_high)
+    text = deck(header, netlist, [(band, vctrl, start) for band, vctrl, start, _, _ in segments], stop, tmax,
+                f"{name}.dat")
+    run_ngspice(folder, name, text)
+    wave = read_wrdata(Path(folder) / f"{name}.dat")
+    vdd = supply_voltage(header)
+    time = wave["time"]
+    lanes = [rising_crossings(time, wave[f"v(lane{k})"], vdd / 2) for k in range(8)]
+    results = []
+    for band, vctrl, _, begin, end in segments:
+        inside = lanes[0][(lanes[0] >= begin) & (lanes[0] <= end)]
+        result = {"band": band, "vctrl": vctrl, "edges": inside}
+        if inside.size >= 2:
+            freq = (inside.size - 1) / (inside[-1] - inside[0])
+            window = (time >= inside[0]) & (time <= inside[-1])
+            span = time[window][-1] - time[window][0]
+            result.update(
+                freq_hz=freq,
+                vreg=float(np.trapezoid(wave["v(vreg)"][window], time[window]) / span),
+                ireg_a=float(np.trapezoid(wave["i(vprobe)"][window], time[window]) / span),
+                coarse=1 / freq < STEPS_PER_PERIOD * tmax,
+                lanes=[edges[(edges >= inside[0]) & (edges <= inside[-1] + 1 / freq)] for edges in lanes],
+            )
+        results.append(result)
+    return results
+
+
+def measure(folder, header, netlist, band, vctrl, f_guess=None, periods=PERIODS, headroom=1.15):
+    if not 0 <= band < BANDS:
+        raise OscError(f"band {band} outside 0..{BANDS - 1}")
+    guess = f_guess or guess_frequency(band, vctrl)
+    name = f"osc_b{band}_v{int(round(vctrl * 1e4))}"
+    for _ in range(3):
+        settle = max(SETTLE_S, 4 / guess)
+        stop = settle + (periods + 2) / guess
+        result = simulate(folder, header, netlist, name, [(band, vctrl, 0.0, settle, stop)], stop, headroom * guess)[0]
+        edges = result["edges"]
+        if edges.size < periods + 1 or result["coarse"]:
+            if edges.size >= 3:
+                guess = result["freq_hz"] * (0.9 if edges.size < periods + 1 else 1.0)
+            else:
+                guess = 0.4 * guess
+            headroom = 1.15
+            continue
+        freq = mean_frequency(edges[-(periods + 1):], settle, periods)
+        return {
+            "band": band,
+            "vctrl": vctrl,
+            "freq_hz": freq,
+            "vreg": result["vreg"],
+            "ireg_a": result["ireg_a"],
+            "edges_s": period_edges(result["lanes"], 1 / freq),
+        }
+    raise OscError(f"band {band} at {vctrl:.4f} V: no steady oscillation")
+
+
+def sweep(folder, header, netlist, vctrl, bands, periods=4, skip=1.5, guesses=None, headroom=1.15, retry=True,
+          margin=0.9):
+    """Frequency of several bands at one V_ctrl in one run, the band code switched between segments."""
+    guesses = guesses or [guess_frequency(band, vctrl) for band in bands]
+    segments, start = [], 0.0
+    for band, guess in zip(bands, guesses):
+        settle = max(SETTLE_S, 4 / guess) if start == 0 else skip / guess
+        length = settle + (periods + 1) / (margin * guess)
+        segments.append((band, vctrl, start, start + settle, start + length))
+        start += length
+    name = f"sweep_v{int(round(vctrl * 1e4))}_b{bands[0]}" + ("" if retry else "_again")
+    results = simulate(folder, header, netlist, name, segments, start, headroom * max(guesses))
+    found, missed = {}, []
+    for result in results:
+        edges = result["edges"]
+        if edges.size >= periods + 1 and not result["coarse"]:
+            last = edges[-(periods + 1):]
+            found[result["band"]] = mean_frequency(last, last[0], periods)
+        else:
+            missed.append((result["band"], result.get("freq_hz")))
+    if missed and retry:
+        # Rerun the missed bands together, sized by what this run saw.
+        ratios = [found[band] / guess for band, guess in zip(bands, guesses) if band in found]
+        ratios = ratios or [freq / guesses[bands.index(band)] for band, freq in missed if freq]
+        scale = float(np.median(ratios)) if ratios else 0.5
+        again = [band for band, _ in missed]
+        estimate = [freq or scale * guesses[bands.index(band)] for band, freq in missed]
+        found.update(sweep(folder, header, netlist, vctrl, again, periods, skip, estimate, 1.3, False, 0.7))
+    elif missed:
+        for band, freq in missed:
+            found[band] = measure(folder, header, netlist, band, vctrl, freq, periods)["freq_hz"]
+    return found
+
+
+def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002):
+    runs = {}
+
+    def run(band, vctrl, f_guess=None):
+        key = (band, round(vctrl, 6))
+        if key not in runs:
+            runs[key] = measure(folder, header, netlist, band, vctrl, f_guess)
+        return runs[key]
+
+    # Band search at V_mid
+    low, high = 0, BANDS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if run(middle, V_MID)["freq_hz"] > target_hz:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        run(band, V_MID)
+
+    # V_ctrl for the target in both neighbours, by the secant method
+    solved = {}
+    for band in (low, high):
+        a = run(band, V_MID)
+        b = run(band, V_MID + 0.03 if a["freq_hz"] < target_hz else V_MID - 0.03, target_hz)
+        for _ in range(8):
+            slope = (b["freq_hz"] - a["freq_hz"]) / (b["vctrl"] - a["vctrl"])
+            if slope <= 0:
+                raise OscError(f"band {band}: frequency does not rise with V_ctrl")
+            vctrl = b["vctrl"] + (target_hz - b["freq_hz"]) / slope
+            if not 0.4 <= vctrl <= 1.3:
+                break
+            if abs(vctrl - b["vctrl"]) < tol_v / 2:
+                solved[band] = b
+                break
+            a, b = b, run(band, vctrl, target_hz)
+        else:
+            raise OscError(f"band {band}: V_ctrl search did not converge")
+    if not solved:
+        raise OscError(f"no band reaches {target_hz / 1e6:.1f} MHz inside the search")
+    band = nearest_band({band: point["vctrl"] for band, point in solved.items()})
+    point = solved[band]
+
+    # Gains from runs either side
+    step = 0.01
+    below = run(band, point["vctrl"] - step, target_hz)
+    above = run(band, point["vctrl"] + step, target_hz)
+    dvctrl = above["vctrl"] - below["vctrl"]
+    dvreg = above["vreg"] - below["vreg"]
+    if dvreg <= 0:
+        raise OscError("V_reg does not rise with V_ctrl")
+    return {
+        "band": band,
+        "vctrl": point["vctrl"],
+        "freq_hz": point["freq_hz"],
+        "vreg": point["vreg"],
+        "ireg_a": point["ireg_a"],
+        "edges_s": point["edges_s"],
+        "kvco_hz_per_v": (above["freq_hz"] - below["freq_hz"]) / dvctrl,
+        "kreg_hz_per_v": (above["freq_hz"] - below["freq_hz"]) / dvreg,
+        "direg_dvreg": (above["ireg_a"] - below["ireg_a"]) / dvreg,
+        "vreg_per_vctrl": dvreg / dvctrl,
+        "runs": len(runs),
+    }

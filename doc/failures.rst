@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry is a first cut that did not work, what caused it, and what fixed it. All were found
+on the schematic at the corner named.
+
+Bias
+----
+
+- The current moved from 12.3 to 14.6 uA between 1.7 and 1.8 V (tt). A 4/2 PMOS mirror needed
+  1.49 V of source-gate voltage, so the source-degenerated NMOS sat in triode. The PMOS mirror
+  became 16/2, the NMOS units 6/2, and R1 was set again.
+- The start-up pull-up (PMOS 0.42/20) stopped plain ngspice at ss and 125 C with a negative Pclm,
+  because that size falls in a model bin that is not usable there. It is now 0.42/10. Every run
+  also takes ngspice's HSPICE compatibility mode, as the sign-off runs do.
+
+PFD and reference buffer
+------------------------
+
+- Cross-coupled keepers on the complementary outputs fought the flip-flop through the pass gate
+  and held up at 0.77 V, so up never rose. The keepers were removed.
+- The complementary outputs were 12.8 ps apart with a 0.42/0.15 NMOS and 0.84/0.15 PMOS pass
+  gate. A 0.42/0.25 NMOS and 1.2/0.15 PMOS bring them to 3.7 ps (tt).
+- The early/late sampler switched at +35 ps because of the flip-flop's setup time. Its clock is
+  now buffered and loaded to cancel the setup time (+2.5 ps at tt), and a copy with ref and fb
+  swapped keeps both inputs loaded alike.
+- Loading up with a PMOS gate and dn with an NMOS gate gave -5 ps at zero phase error. The PFD
+  bench now loads both with the pump's own input gates (+0.9 ps).
+
+Charge pump and loop filter
+---------------------------
+
+- The dump node railed while up or down was held, because the first dump amplifier (two 5 uA
+  stages) could not sink the dumped current. The up legs collapsed and the kick on the shared
+  bias line read the switched current up to 20% high. A two-stage amplifier with a 130 uA class-A
+  sink fixed it.
+- Series force switches and narrow PMOS steering switches left 0.2 V across the up legs at
+  T = 63. The force modes moved into a21o gates ahead of single wide steering switches.
+- The dump amplifier's input pair went into triode at 1.2 V, and a complementary pair could not
+  reach its output level at 0.5 V (90 mV error). One wide low-threshold NMOS pair with matched
+  load and output devices covers the window to 1.5 mV.
+- The hold path was 99 Ohm at tt with the switch outside the V_mid buffer's loop. The buffer now
+  senses C1 through a small switch, so the large switch sits inside the loop (20 Ohm at tt,
+  25 Ohm at ss).
+- The V_mid buffer rang with 160 pF on it (damping near 0.4 at ss), which also made the hold
+  resistance read low. The zero resistor went from 0.5 to 15 kOhm.
+- At ff, 125 C and 1.71 V the off trim switches (L = 0.15) leaked 20 nA/um and gave 18% mismatch
+  at T = 1. The trim switches are now L = 0.5 (2.07%).
+
+Regulator, ring and phase buffers
+---------------------------------
+
+- The ring barely switched at V_reg near 1 V, because the standard PMOS threshold is close to
+  1 V. Both ring devices are now the low-threshold kind.
+- With the NMOS at twice the minimum length the ring peaked near 1 GHz self-loaded, so 800 MHz
+  was out of reach in a middle band. The NMOS is at 0.15 um and every device was scaled up six
+  times, so one 8 fF bank unit is about 5% of a node.
+- The regulator's error amplifier starved at V_ctrl = 0.5 V, where the low-threshold pair sits
+  at 0.54 V with body effect. The pair was widened.
+- V_reg/V_ctrl fell to 1.10 at the top of the window with a diode and cross-coupled load (loop
+  gain near 8). A mirror-load amplifier with its dominant pole at the pass gate replaced it.
+- Dropout was 0.41 V at ss with a 240/1 pass device, because the amplifier cannot pull the gate
+  below about 0.47 V. The pass device is now 480/0.5 (0.19 V).
+- A differential cascode voltage switch restorer failed at both ends: it could not flip on a
+  0.6 V ring swing, and at 2 GHz both outputs stayed low. A PMOS-input pair with a mirror load
+  and a self-biased tail replaced it.
+- With a 1:5 feedback divider V_reg/V_ctrl was 1.26 at 0.5 V (amplifier offset at low common
+  mode), above 1.25. The divider is now 1:6 (1.18).
+- Regulator output noise was 36 nV/rtHz at 100 kHz with 10 kOhm divider units and short
+  amplifier devices. 2.5 kOhm units, a 0.3 um pair and a 1 um mirror give 14.7 nV/rtHz (tt).
+- The larger pass device gave 1.9 dB of peaking at ff, cured by a larger compensation capacitor
+  (1.1 dB).
+- The osc bench took 4.4 minutes at tt. The band code now steps inside one transient.

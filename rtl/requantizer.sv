@@ -1,0 +1,78 @@
+// Running phase error of the divider edges and its noise-shaped requantization to eighths of a period.
+`timescale 1ns/1ps
+
+module requantizer #(
+  parameter int N = 20,
+  parameter int A = 3,
+  parameter int OFFSET_BITS = 10
+) (
+  input  logic                          clk,
+  input  logic                          rst_n,
+  input  logic [N-1:0]                  k_word,
+  input  logic signed [3:0]             y,
+  input  logic signed [OFFSET_BITS-1:0] offset,     // 1/1024 period
+  output logic signed [N+4:0]           e_units,    // e in 1/M period
+  output logic [5:0]                    d,          // eighths, 0..35
+  output logic                          saturated
+);
+
+  localparam longint MODULUS = (longint'(1) << N) - longint'(A);
+  localparam longint EIGHTH = 128 * MODULUS;         // residue steps per eighth
+  localparam int D_CENTRE = 16;
+  localparam int D_MAX = 35;
+  localparam int TW = N + 18;
+
+  logic signed [TW-1:0] residue;
+
+  logic signed [N+4:0] e_next;
+  logic signed [TW-1:0] total;
+  logic [5:0] word;
+  logic low, high;
+
+  // RUNNING SUM
+  // e gains y - K/M per divider cycle, that is M*y - K in its own units.
+  always_comb begin
+    logic signed [N+4:0] step;
+    step = ((N+5)'(y) <<< N) - (N+5)'(y) * (N+5)'(A) - (N+5)'({1'b0, k_word});
+    e_next = e_units + step;
+  end
+
+  // REQUANTIZER
+  // Every term is in 1/(128 M) of an eighth, so e and the offset add exactly.
+  always_comb begin
+    total = TW'(D_CENTRE) * TW'(EIGHTH)
+          - (TW'(e_next) <<< 10)
+          + TW'(offset) * TW'(MODULUS)
+          + residue;
+
+    word = '0;
+    for (int j = 1; j <= D_MAX; j++)
+      if (total >= TW'(j) * TW'(EIGHTH)) word = 6'(j);
+
+    low = total < 0;
+    high = total >= TW'(D_MAX + 1) * TW'(EIGHTH);
+  end
+
+  // WORD AND RESIDUE
+  // A clamped word drops the residue, so an excursion cannot wind up the
+  // error feedback.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e_units <= '0;
+      residue <= '0;
+      d <= 6'(D_CENTRE);
+      saturated <= 1'b0;
+    end else if (k_word == '0) begin
+      e_units <= '0;
+      residue <= '0;
+      d <= 6'(D_CENTRE);
+      saturated <= 1'b0;
+    end else begin
+      e_units <= e_next;
+      residue <= (low || high) ? '0 : total - TW'(word) * TW'(EIGHTH);
+      d <= word;
+      saturated <= low || high;
+    end
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from model import mash
+
+# Conventional 14-bit MASH 1-1-1 with an input of 8, from "An Introduction to
+# Digital Delta-Sigma Modulators" (M. P. Kennedy), slides "What can go wrong
+# and why?" and "Deterministic approaches: ICs".
+REFERENCE_BITS = 14
+REFERENCE_INPUT = 8
+REFERENCE_ZERO_SEED_CYCLE = 4096
+REFERENCE_ODD_SEED_CYCLE = 32768
+
+
+def reference_cycles():
+    zero_seed = mash.cycle_length(REFERENCE_BITS, 0, REFERENCE_INPUT, limit=1 << 20)
+    odd_seed = mash.cycle_length(REFERENCE_BITS, 0, REFERENCE_INPUT, seed=(1, 0, 0),
+                                 limit=1 << 20)
+    return zero_seed, odd_seed
+
+
+def test_conventional_zero_seed_cycle():
+    assert reference_cycles()[0] == REFERENCE_ZERO_SEED_CYCLE
+
+
+def test_conventional_odd_seed_cycle():
+    assert reference_cycles()[1] == REFERENCE_ODD_SEED_CYCLE
+
+
+def test_mean_over_one_cycle():
+    y = mash.output(6, 3, 7, 61 ** 3)
+    assert y.sum() == 7 * 61 ** 2
+
+
+def test_hk_mash_every_word_at_five_bits():
+    m = mash.modulus(5, 1)
+    lengths = [mash.cycle_length(5, 1, k, limit=2 * m ** 3) for k in range(1, m)]
+    assert lengths == [m ** 3] * (m - 1)
+
+
+def test_hk_mash_output_range():
+    for k_word in (1, 30, 60):
+        y = mash.output(6, 3, k_word, 20000)
+        assert y.min() >= -3 and y.max() <= 4
+
+
+def test_guaranteed_cycle_needs_prime_modulus():
+    for n, a in ((5, 1), (6, 3), (7, 1), (8, 5), (20, 3)):
+        assert mash.is_prime(mash.modulus(n, a))
+    assert mash.guaranteed_cycle(20, 3) == 1048573 ** 3
+    assert not mash.is_prime(mash.modulus(8, 1))
+
+
+def test_running_sum_known_values():
+    # y = 1, 0, 1 with K/M = 1/3 leaves e = 2/3, 1/3, 1 in units of 1/3.
+    assert mash.running_sum([1, 0, 1], 1, 3).tolist() == [2, 1, 3]
+
+
+def test_running_sum_stays_bounded():
+    m = mash.modulus(20, 3)
+    for k_word in (1, m // 2, 1027602, m - 1):
+        y = mash.output(20, 3, k_word, 20000)
+        e = mash.running_sum(y, k_word, m) / m
+        assert -2.5 < e.min() and e.max() < 2.5
+
+
+def test_requantizer_centre_and_sign():
+    # With M = 8, e = 2 units is a quarter period late, which takes 2 eighths off D.
+    words, saturated = mash.requantize([0, 2, -2], 8)
+    assert words.tolist() == [16, 14, 18]
+    assert not saturated.any()
+
+
+def test_requantizer_average_of_fraction():
+    # e = -3/80 period is -0.3 eighth, so D averages 16.3.
+    requantizer = mash.Requantizer(80)
+    words = [requantizer.step(-3)[0] for _ in range(100)]
+    assert sum(words) == 16 * 100 + 30
+    assert set(words) == {16, 17}
+
+
+def test_retimed_edge_error_is_first_order_shaped():
+    # e + D/8 - 2 is what the PFD sees. In units of 1/(1024 M) period it must
+    # stay below an eighth (128 M), and so must its running sum.
+    m = mash.modulus(20, 3)
+    k_word = 1027602
+    e_units = mash.running_sum(mash.output(20, 3, k_word, 20000), k_word, m)
+    words, saturated = mash.requantize(e_units, m)
+    error = 1024 * e_units + 128 * m * words - 2048 * m
+    assert not saturated.any()
+    assert np.abs(error).max() < 128 * m
+    assert np.abs(np.cumsum(error)).max() < 128 * m
+    assert np.abs(error).max() > 64 * m
+
+
+def test_requantizer_offset_units():
+    m = mash.modulus(20, 3)
+    # 128 offset steps are one eighth.
+    words, _ = mash.requantize(np.zeros(3, dtype=np.int64), m, [128, -128, 0])
+    assert words.tolist() == [17, 15, 16]
+
+
+def test_requantizer_clamps_both_ends():
+    m = 11
+    words, saturated = mash.requantize([-3 * m, 3 * m, 0], m)
+    assert words.tolist() == [35, 0, 16]
+    assert saturated.tolist() == [True, True, False]
+
+
+def test_retimer_chain_holds_at_zero_word():
+    e_units, words, saturated = mash.retimer_chain([1, -2, 4], 0, 11)
+    assert e_units.tolist() == [0, 0, 0]
+    assert words.tolist() == [16, 16, 16]
+    assert not saturated.any()
+
+
+def test_contract_alignment():
+    m = mash.modulus(20, 3)
+    k_word = 1027602
+    n_words, d_words = mash.contract_words(15, k_word, 200)
+    y = mash.output(20, 3, k_word, 200)
+    assert (n_words == 15 + y).all()
+    # D_2 comes from e_2 = -K/M alone.
+    assert d_words[0] == (16 * 128 * m + 1024 * k_word) // (128 * m)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: mash.Mash111(6, 3).step(61),
+    lambda: mash.Mash111(6, 3, seed=(64, 0, 0)),
+    lambda: mash.modulus(6, 40),
+    lambda: mash.contract_words(15, -1, 4),
+    lambda: mash.contract_words(15, 5, 0),
+    lambda: mash.requantize([0, 0], 61, [0]),
+])
+def test_bad_input_is_refused(call):
+    with pytest.raises(ValueError):
+        call()

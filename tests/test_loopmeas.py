@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from benches import loopmeas
+from benches.loopmeas import MeasureError
+
+REF = 20e-9
+TARGET = 799.0e6
+
+
+def square(period, delay, stop, step=1e-12, rise=50e-12):
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay, period)
+    value = np.clip(phase / rise, 0, 1) * (phase < period / 2)
+    return time, value
+
+
+# CROSSINGS
+
+def test_crossings_rising_and_falling():
+    time, value = square(10e-9, 1e-9, 40e-9)
+    rising = loopmeas.crossings(time, value, 0.5)
+    falling = loopmeas.crossings(time, value, 0.5, rising=False)
+    assert rising[:3] == pytest.approx([1.025e-9, 11.025e-9, 21.025e-9], abs=2e-12)
+    assert falling[0] == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        loopmeas.crossings([], [], 0.5)
+    with pytest.raises(MeasureError):
+        loopmeas.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasureError):
+        loopmeas.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+# PFD ERROR
+
+def test_pair_errors_sign_follows_late_feedback():
+    ref = np.arange(10) * REF
+    times, error = loopmeas.pair_errors(ref, ref + 300e-12, REF)
+    assert error == pytest.approx(np.full(10, 300e-12))
+    times, error = loopmeas.pair_errors(ref + 300e-12, ref, REF)
+    assert error == pytest.approx(np.full(10, -300e-12))
+
+
+def test_pair_errors_drops_missing_edge():
+    ref = np.arange(10) * REF
+    fb = np.delete(ref + 1e-9, 4)
+    times, error = loopmeas.pair_errors(ref, fb, REF)
+    assert len(times) == 9 and 4 * REF not in times
+
+
+# LOCK TIME
+
+def settling(step_at, stop=5e-6, offset=40e-12, freq_error=0.0):
+    ref = np.arange(0, stop, REF)
+    error = np.where(ref < step_at, 1e-9, offset)
+    phase = TARGET * (1 + freq_error) * ref
+    return ref, error, phase
+
+
+def test_lock_time_of_a_step():
+    ref, error, phase = settling(1.5e-6)
+    locked, final = loopmeas.lock_time(ref, error, phase, TARGET)
+    # the 16-cycle mean leaves the 1 ns level once the window holds only settled cycles
+    assert locked == pytest.approx(1.5e-6 + 15 * REF, abs=1e-12)
+    assert final == pytest.approx(40e-12)
+
+
+def test_lock_time_scales_with_the_step():
+    early = loopmeas.lock_time(*settling(0.8e-6), TARGET)[0]
+    late = loopmeas.lock_time(*settling(1.6e-6), TARGET)[0]
+    assert late - early == pytest.approx(0.8e-6, abs=1e-12)
+
+
+def test_lock_time_needs_frequency():
+    with pytest.raises(MeasureError):
+        loopmeas.lock_time(*settling(1e-6, freq_error=2e-3), TARGET)
+    loopmeas.lock_time(*settling(1e-6, freq_error=0.5e-3), TARGET)
+
+
+def test_lock_time_needs_a_second_of_hold():
+    with pytest.raises(MeasureError):
+        loopmeas.lock_time(*settling(4.2e-6), TARGET)
+
+
+def test_lock_time_never_locked():
+    ref = np.arange(0, 4e-6, REF)
+    error = 1e-9 * np.sin(2 * np.pi * ref / 0.5e-6)
+    with pytest.raises(MeasureError):
+        loopmeas.lock_time(ref, error, TARGET * ref, TARGET)
+
+
+def test_lock_time_garbled():
+    ref, error, phase = settling(1e-6)
+    with pytest.raises(MeasureError):
+        loopmeas.lock_time(ref, error[:-3], phase, TARGET)
+    with pytest.raises(MeasureError):
+        loopmeas.lock_time(ref[:10], error[:10], phase[:10], TARGET)
+
+
+# COUNT ERRORS
+
+def counted_run(moduli, words, period=1.25e-9, latency=0.4e-9):
+    div = np.concatenate(([0.0], np.cumsum(moduli[1:]) * period))
+    fb = div + latency + np.asarray(words) * period / 8
+    return div, fb
+
+
+def test_count_errors_clean_run():
+    moduli = np.array([15, 16, 13, 20, 16, 15, 19, 12])
+    words = np.array([16, 4, 28, 4, 28, 16, 35, 0])
+    div, fb = counted_run(moduli, words)
+    assert loopmeas.count_errors(div, fb, moduli, words, 1.25e-9) == 0
+
+
+def test_count_errors_finds_wrong_modulus_and_word():
+    moduli = np.array([15, 16, 13, 20, 16, 15, 19, 12])
+    words = np.array([16, 4, 28, 4, 28, 16, 35, 0])
+    div, fb = counted_run(moduli, words)
+    slipped = div.copy()
+    slipped[3:] += 1.25e-9
+    assert loopmeas.count_errors(slipped, fb + np.where(np.arange(8) >= 3, 1.25e-9, 0), moduli, words, 1.25e-9) == 1
+    late = fb.copy()
+    late[5] += 1.25e-9 / 8
+    assert loopmeas.count_errors(div, late, moduli, words, 1.25e-9) == 2
+    assert loopmeas.count_errors(div, fb[:-1], moduli, words, 1.25e-9) == 1
+
+
+def test_count_errors_garbled():
+    with pytest.raises(MeasureError):
+        loopmeas.count_errors([0.0], [1e-9], [15], [16], 1.25e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.count_errors([0.0, 20e-9], [1e-9, 21e-9], [15, 16], [16, 16], 0.0)
+
+
+# POWER AND SIGN
+
+def test_mean_power():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 1e-3, 3e-3)
+    assert loopmeas.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=1e-3)
+    assert loopmeas.mean_power(time, current, 1.8, 5e-9, 10e-9) == pytest.approx(5.4e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loopmeas.mean_power(time, current, 1.8, 0, 20e-9)
+
+
+def test_opposes_both_signs():
+    assert loopmeas.opposes(100e-12, 0.850, 0.851) == 1
+    assert loopmeas.opposes(100e-12, 0.851, 0.850) == 0
+    assert loopmeas.opposes(-100e-12, 0.851, 0.850) == 1
+    assert loopmeas.opposes(-100e-12, 0.850, 0.851) == 0
+    with pytest.raises(MeasureError):
+        loopmeas.opposes(0, 0.85, 0.86)
+    with pytest.raises(MeasureError):
+        loopmeas.opposes(1e-10, 0.85, np.nan)

@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from benches import ringosc
+from benches.ringosc import OscError
+
+
+def square(period, delay, stop, step=1e-12, rise=50e-12, high=1.8):
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay, period)
+    value = high * np.clip(phase / rise, 0, 1) * (phase < period / 2)
+    return time, value
+
+
+# CROSSINGS
+
+def test_crossings_of_a_square_wave():
+    time, value = square(1.25e-9, 0.2e-9, 10e-9)
+    edges = ringosc.rising_crossings(time, value, 0.9)
+    assert edges.size == 8
+    assert edges[0] == pytest.approx(0.2e-9 + 25e-12, abs=1e-13)
+    assert np.allclose(np.diff(edges), 1.25e-9, atol=1e-13)
+
+
+def test_crossings_ignore_falling_edges():
+    time, value = square(1e-9, 0.0, 3.2e-9)
+    edges = ringosc.rising_crossings(time, 1.8 - value, 0.9)
+    assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert edges.size == 3
+
+
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 1e-9, 2e-9])
+    edges = ringosc.rising_crossings(time, np.array([0.0, 0.4, 1.2]), 0.6)
+    assert edges == pytest.approx([1.25e-9])
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.array([0.0, 1e-9]), np.array([0.0])),
+    (np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 1.0, 0.0])),
+    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, np.nan, 1.0])),
+    (np.array([]), np.array([])),
+])
+def test_crossings_refuse_garbled_waves(time, value):
+    with pytest.raises(OscError):
+        ringosc.rising_crossings(time, value, 0.9)
+
+
+# FREQUENCY
+
+def test_frequency_of_known_period():
+    time, value = square(1.2516e-9, 0.1e-9, 40e-9)
+    edges = ringosc.rising_crossings(time, value, 0.9)
+    assert ringosc.mean_frequency(edges, 5e-9) == pytest.approx(799.0e6, rel=1e-4)
+
+
+def test_frequency_skips_start_up():
+    slow = np.arange(0, 5e-9, 2e-9)
+    fast = 6e-9 + np.arange(21) * 1e-9
+    assert ringosc.mean_frequency(np.concatenate([slow, fast]), 5.5e-9) == pytest.approx(1e9)
+
+
+def test_frequency_needs_twenty_periods():
+    with pytest.raises(OscError):
+        ringosc.mean_frequency(np.arange(20) * 1e-9, 0.0)
+    assert ringosc.mean_frequency(np.arange(21) * 1e-9, 0.0) == pytest.approx(1e9)
+
+
+def test_frequency_refuses_edges_that_do_not_advance():
+    with pytest.raises(OscError):
+        ringosc.mean_frequency(np.zeros(30), 0.0)
+
+
+# PHASES
+
+def test_period_edges_in_lane_order():
+    period = 1.25e-9
+    lanes = [0.3e-9 + k * period / 8 + np.arange(6) * period for k in range(8)]
+    times = ringosc.period_edges(lanes, period)
+    assert np.allclose(np.diff(times), period / 8, atol=1e-15)
+    assert times[0] == pytest.approx(0.3e-9 + 5 * period)
+
+
+def test_period_edges_keep_a_late_lane_late():
+    period = 1e-9
+    lanes = [k * period / 8 + np.arange(5) * period for k in range(8)]
+    lanes[3] = lanes[3] + 20e-12
+    spacing = np.diff(ringosc.period_edges(lanes, period))
+    assert spacing[2] == pytest.approx(period / 8 + 20e-12)
+    assert spacing[3] == pytest.approx(period / 8 - 20e-12)
+
+
+def test_period_edges_fail_without_eight_lanes():
+    with pytest.raises(OscError):
+        ringosc.period_edges([np.arange(5) * 1e-9] * 7, 1e-9)
+    with pytest.raises(OscError):
+        ringosc.period_edges([np.arange(5) * 1e-9] * 7 + [np.array([])], 1e-9)
+
+
+# BAND OVERLAP
+
+def test_overlap_of_known_bands():
+    # Band spans 600-1000 and 500-900 MHz: 300 of the first 400 MHz are shared.
+    assert ringosc.overlap_pct([600e6, 500e6], [1000e6, 900e6]) == pytest.approx(75.0)
+
+
+def test_overlap_reports_the_worst_pair_in_either_order():
+    low = [600e6, 500e6, 450e6]
+    high = [1000e6, 900e6, 520e6]
+    worst = 100 * (520e6 - 500e6) / (900e6 - 500e6)
+    assert ringosc.overlap_pct(low, high) == pytest.approx(worst)
+    high_first = [1000e6, 620e6, 560e6]
+    low_first = [600e6, 520e6, 450e6]
+    assert ringosc.overlap_pct(low_first, high_first) == pytest.approx(100 * (620e6 - 600e6) / 400e6)
+
+
+def test_overlap_is_negative_for_a_gap():
+    assert ringosc.overlap_pct([700e6, 500e6], [900e6, 650e6]) == pytest.approx(-25.0)
+
+
+def test_overlap_catches_swapped_ends():
+    with pytest.raises(OscError):
+        ringosc.overlap_pct([1000e6, 900e6], [600e6, 500e6])
+
+
+@pytest.mark.parametrize("low, high", [
+    ([600e6], [1000e6]),
+    ([600e6, 500e6], [1000e6]),
+    ([600e6, np.nan], [1000e6, 900e6]),
+    ([600e6, 0.0], [1000e6, 900e6]),
+])
+def test_overlap_refuses_missing_or_garbled_bands(low, high):
+    with pytest.raises(OscError):
+        ringosc.overlap_pct(low, high)
+
+
+# BAND CHOICE
+
+def test_nearest_band_in_either_order():
+    assert ringosc.nearest_band({5: 0.80, 6: 0.93}) == 5
+    assert ringosc.nearest_band({5: 0.93, 6: 0.80}) == 6
+
+
+def test_nearest_band_skips_unsolved_and_fails_on_none():
+    assert ringosc.nearest_band({5: None, 6: 1.1}) == 6
+    with pytest.raises(OscError):
+        ringosc.nearest_band({5: None, 6: float("nan")})
+
+
+# FILES
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text("time v(lane0)\n0 0\n1e-9 1.8\n")
+    wave = ringosc.read_wrdata(path)
+    assert wave["v(lane0)"][1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("text", ["", "time v(lane0)\n", "time v(lane0)\n0 0 1\n1 1 1\n", "time v(x)\n0 a\n1 2\n"])
+def test_wrdata_reader_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(OscError):
+        ringosc.read_wrdata(path)
+
+
+def test_wrdata_reader_needs_the_file(tmp_path):
+    with pytest.raises(OscError):
+        ringosc.read_wrdata(tmp_path / "missing.dat")
+
+
+def test_supply_voltage_from_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.71\n")
+    assert ringosc.supply_voltage(header) == pytest.approx(1.71)
+    header.write_text(".temp 27\n")
+    with pytest.raises(OscError):
+        ringosc.supply_voltage(header)
