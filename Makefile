@@ -3,7 +3,7 @@ SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
 PYTHON ?= python3
 LOGIC = rtl/hkmash.sv rtl/requantizer.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv
 
-.PHONY: all deps build test pytest signoff pending loop settle osc pump hold divider bias pfd whole clean
+.PHONY: all deps build test pytest signoff loop loop-transistors osc pump hold divider bias pfd whole plots clean
 
 all: deps build loop
 
@@ -26,12 +26,28 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	signoff run signoff/bayfrac.toml; status=$$?; \
+	status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, one corner
-loop osc pump divider bias pfd hold whole:
+loop osc pump bias pfd whole:
 	$(SIGNOFF_SIM) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+
+divider:
+	$(SIGNOFF_SIM) divider_full --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+
+loop-transistors:
+	$(SIGNOFF_SIM) loop_transistors --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+
+# Renews doc/lock_transient.png from the last 'make loop'.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/sim-loop-$(CORNER)/spec/loop/$(CORNER)
+
+hold:
+	$(PYTHON) benches/hold.py --corner $(CORNER)
 
 clean:
 	rm -rf build

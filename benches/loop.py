@@ -1,5 +1,6 @@
 """Loop bench: operating point, settling run, and ten reference cycles on transistors alone."""
 
+import argparse
 import math
 import os
 import re
@@ -39,20 +40,30 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def ngspice(folder, name, text, minutes=25):
+def launch(folder, name, text):
+    """Start ngspice on a deck in the background; the kit cells it lacks are written beside it."""
     deck = folder / f"{name}.sp"
     title, rest = text.split("\n", 1)
     deck.write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
-    start = cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          timeout=minutes * 60)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def collect(folder, name, process):
+    """Wait for a run started by launch; returns its CPU seconds, or raises where it failed."""
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name}: exit {done.returncode}; {bad[:3]}")
-    return cpu_seconds() - start
+    if code != 0 or bad:
+        raise BenchError(f"ngspice {name}: exit {code}; {bad[:3]}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, text):
+    return collect(folder, name, launch(folder, name, text))
 
 
 def read_columns(path):
@@ -205,10 +216,14 @@ wrdata settle.dat v(refb) v(fb) v(phase) v(vctrl) v(vreg)
     return text, phi0
 
 
-def settle(folder, paths, point, code, vdd):
+def start_settling(folder, paths, point, code, vdd):
     compile_logic(folder, "settle", "loop_settle", ["benches/loop_settle.sv"])
     text, phi0 = settling_deck(paths, point, code, vdd)
-    seconds = ngspice(folder, "settle", text)
+    return launch(folder, "settle", text), phi0
+
+
+def finish_settling(folder, process, phi0, vdd):
+    seconds = collect(folder, "settle", process)
     wave = read_columns(folder / "settle.dat")
     time = wave["time"]
     ref = loopmeas.crossings(time, wave["v(refb)"], vdd / 2)
@@ -216,7 +231,7 @@ def settle(folder, paths, point, code, vdd):
     ref_times, error = loopmeas.pair_errors(ref, feedback, 1 / F_REF)
     phase = loopmeas.interpolate(time, wave["v(phase)"], ref_times) + TARGET * ref_times + phi0
     locked, final = loopmeas.lock_time(ref_times, error, phase, TARGET)
-    return locked, final, seconds
+    return {"lock_us": locked * 1e6, "final_error_ps": final * 1e12}, seconds
 
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
@@ -311,10 +326,14 @@ def ring_frequency(wave, vdd, start, stop=np.inf):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def transistor_run(folder, paths, point, code, vdd):
+def start_transistors(folder, paths, point, code, vdd):
     compile_logic(folder, "logic", "bayfrac_cosim")
     stop = ALIGN_AT + 2 / F_REF + 10 / F_REF + 20e-9
-    seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd), minutes=80)
+    return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
+
+
+def finish_transistors(folder, process, vdd):
+    seconds = collect(folder, "ten", process)
     wave = read_columns(folder / "ten.dat")
     time = wave["time"]
     printed = re.search(r"(?m)^pump_on\s*=\s*(\S+)", (folder / "ten.log").read_text())
@@ -355,11 +374,17 @@ def transistor_run(folder, paths, point, code, vdd):
 def whole_loop(folder, paths, point, code, stop, vdd):
     """The whole loop on transistors from the preset, for its CPU time."""
     compile_logic(folder, "logic", "bayfrac_cosim")
-    seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd), minutes=120)
+    seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd))
     return seconds
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--parts", default="settling,transistor",
+                        help="runs after the operating point: settling, transistor, or whole")
+    parts = parser.parse_args().parts.split(",")
+    if not parts or not set(parts) <= {"settling", "transistor", "whole"}:
+        sys.exit(f"loop bench: unknown parts {parts}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -376,7 +401,7 @@ def main():
     print(f"cpu_operating_point_s = {cpu_seconds() - start:.1f}")
     sys.stdout.flush()
 
-    if "--whole" in sys.argv:
+    if "whole" in parts:
         stop = 0.5e-6
         seconds = whole_loop(folder, paths, point, code, stop, vdd)
         print(f"whole_loop_us = {stop * 1e6:.2f}")
@@ -385,32 +410,33 @@ def main():
         print(f"cpu_for_3p5_us_h = {seconds / (stop * 1e6) * 3.5 / 3600:.2f}")
         return
 
+    # The two runs are independent, so they go side by side, one thread each.
     # A run that holds no lock prints no figure; a simulation that fails fails the bench.
     failed = []
-    try:
-        locked, final, seconds = settle(folder, paths, point, code, vdd)
-        print(f"lock_us = {locked * 1e6:.3f}")
-        print(f"final_error_ps = {final * 1e12:.1f}")
-        print(f"cpu_settling_s = {seconds:.1f}")
-    except loopmeas.MeasureError as error:
-        print(f"settling run, no lock_us: {error}", file=sys.stderr)
-    except BenchError as error:
-        print(f"settling run: {error}", file=sys.stderr)
-        failed.append("settling")
-    sys.stdout.flush()
-
-    try:
-        figures, seconds = transistor_run(folder, paths, point, code, vdd)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"cpu_transistor_s = {seconds:.1f}")
-    except loopmeas.MeasureError as error:
-        print(f"transistor run, no figures: {error}", file=sys.stderr)
-    except BenchError as error:
-        print(f"transistor run: {error}", file=sys.stderr)
-        failed.append("transistor")
+    runs = {}
+    starts = {"settling": lambda: (finish_settling, *start_settling(folder, paths, point, code, vdd)),
+              "transistor": lambda: (finish_transistors, start_transistors(folder, paths, point, code, vdd))}
+    for name in parts:
+        try:
+            runs[name] = starts[name]()
+        except BenchError as error:
+            print(f"{name} run: {error}", file=sys.stderr)
+            failed.append(name)
+    for name, (finish, process, *more) in runs.items():
+        try:
+            figures, seconds = finish(folder, process, *more, vdd)
+            for key, value in figures.items():
+                print(f"{key} = {value:.6g}")
+            print(f"cpu_{name}_s = {seconds:.1f}")
+        except loopmeas.MeasureError as error:
+            print(f"{name} run, no figures: {error}", file=sys.stderr)
+        except BenchError as error:
+            print(f"{name} run: {error}", file=sys.stderr)
+            failed.append(name)
+        sys.stdout.flush()
     if failed:
         sys.exit(f"loop bench: the {' and '.join(failed)} simulation failed")
+
 
 if __name__ == "__main__":
     main()

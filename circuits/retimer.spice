@@ -46,36 +46,39 @@ xnow7 z0 h7 vss vss vdd vdd nowb7 sky130_fd_sc_hd__nand2_1
 
 * START
 xseen tb0 div vss vss vdd vdd seen seenb sky130_fd_sc_hd__dfxbp_1   ; both outputs used
-xfirstb div seenb vss vss vdd vdd firstb sky130_fd_sc_hd__nand2_2   ; eight fire flops, sixteen gates
-xfirst firstb vss vss vdd vdd first sky130_fd_sc_hd__inv_2   ; eight fire flops and twelve muxes
+xfirstb div seenb vss vss vdd vdd firstb sky130_fd_sc_hd__nand2_4   ; eight fire flops and two inverters
+xfirst firstb vss vss vdd vdd first sky130_fd_sc_hd__inv_4   ; eight fire flops
+* The counter and hold muxes take their own copy, because first to the fire flops is the
+* setup path from div at the slow corner.
+xfirstm firstb vss vss vdd vdd firstm sky130_fd_sc_hd__inv_2   ; twelve mux selects and one gate
 
 * PERIOD COUNT
 * One token is loaded at position floor(D/8) and moves down one place per tap-0 period.
-xload4 first w5 vss vss vdd vdd sd4 sky130_fd_sc_hd__and2_1   ; minimum cells, every count path has a whole period
+xload4 firstm w5 vss vss vdd vdd sd4 sky130_fd_sc_hd__and2_1   ; minimum cells, every count path has a whole period
 xcnt4 tbd sd4 vss vss vdd vdd s4 sky130_fd_sc_hd__dfxtp_1
-xload3 s4 z3 first vss vss vdd vdd sd3 sky130_fd_sc_hd__mux2_1
+xload3 s4 z3 firstm vss vss vdd vdd sd3 sky130_fd_sc_hd__mux2_1
 xcnt3 tbd sd3 vss vss vdd vdd s3 sky130_fd_sc_hd__dfxtp_1
-xload2 s3 z2 first vss vss vdd vdd sd2 sky130_fd_sc_hd__mux2_1
+xload2 s3 z2 firstm vss vss vdd vdd sd2 sky130_fd_sc_hd__mux2_1
 xcnt2 tbd sd2 vss vss vdd vdd s2 sky130_fd_sc_hd__dfxtp_1
-xload1 s2 z1 first vss vss vdd vdd sd1 sky130_fd_sc_hd__mux2_1
+xload1 s2 z1 firstm vss vss vdd vdd sd1 sky130_fd_sc_hd__mux2_1
 xcnt1 tbd sd1 vss vss vdd vdd s1 sky130_fd_sc_hd__dfxtp_1
 
 * PHASE HOLD
-xholdmux0 ph0 h0 first vss vss vdd vdd phd0 sky130_fd_sc_hd__mux2_1   ; minimum cells, whole-period paths
+xholdmux0 ph0 h0 firstm vss vss vdd vdd phd0 sky130_fd_sc_hd__mux2_1   ; minimum cells, whole-period paths
 xhold0 tbd phd0 vss vss vdd vdd ph0 sky130_fd_sc_hd__dfxtp_1
-xholdmux1 ph1 h1 first vss vss vdd vdd phd1 sky130_fd_sc_hd__mux2_1
+xholdmux1 ph1 h1 firstm vss vss vdd vdd phd1 sky130_fd_sc_hd__mux2_1
 xhold1 tbd phd1 vss vss vdd vdd ph1 sky130_fd_sc_hd__dfxtp_1
-xholdmux2 ph2 h2 first vss vss vdd vdd phd2 sky130_fd_sc_hd__mux2_1
+xholdmux2 ph2 h2 firstm vss vss vdd vdd phd2 sky130_fd_sc_hd__mux2_1
 xhold2 tbd phd2 vss vss vdd vdd ph2 sky130_fd_sc_hd__dfxtp_1
-xholdmux3 ph3 h3 first vss vss vdd vdd phd3 sky130_fd_sc_hd__mux2_1
+xholdmux3 ph3 h3 firstm vss vss vdd vdd phd3 sky130_fd_sc_hd__mux2_1
 xhold3 tbd phd3 vss vss vdd vdd ph3 sky130_fd_sc_hd__dfxtp_1
-xholdmux4 ph4 h4 first vss vss vdd vdd phd4 sky130_fd_sc_hd__mux2_1
+xholdmux4 ph4 h4 firstm vss vss vdd vdd phd4 sky130_fd_sc_hd__mux2_1
 xhold4 tbd phd4 vss vss vdd vdd ph4 sky130_fd_sc_hd__dfxtp_1
-xholdmux5 ph5 h5 first vss vss vdd vdd phd5 sky130_fd_sc_hd__mux2_1
+xholdmux5 ph5 h5 firstm vss vss vdd vdd phd5 sky130_fd_sc_hd__mux2_1
 xhold5 tbd phd5 vss vss vdd vdd ph5 sky130_fd_sc_hd__dfxtp_1
-xholdmux6 ph6 h6 first vss vss vdd vdd phd6 sky130_fd_sc_hd__mux2_1
+xholdmux6 ph6 h6 firstm vss vss vdd vdd phd6 sky130_fd_sc_hd__mux2_1
 xhold6 tbd phd6 vss vss vdd vdd ph6 sky130_fd_sc_hd__dfxtp_1
-xholdmux7 ph7 h7 first vss vss vdd vdd phd7 sky130_fd_sc_hd__mux2_1
+xholdmux7 ph7 h7 firstm vss vss vdd vdd phd7 sky130_fd_sc_hd__mux2_1
 xhold7 tbd phd7 vss vss vdd vdd ph7 sky130_fd_sc_hd__dfxtp_1
 xlate0 s1 ph0 vss vss vdd vdd lateb0 sky130_fd_sc_hd__nand2_1   ; one fire flop each
 xlate1 s1 ph1 vss vss vdd vdd lateb1 sky130_fd_sc_hd__nand2_1
@@ -211,12 +214,55 @@ xfire7p7 q7 fy7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 xfire7n7 q7 tb0 fv7 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfire7n8 fv7 fy7 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* LOCKUP LATCHES
-* Taps 4 to 7 rise at or after the next tb0 edge, so their enables are held over it.
-xlock4 q4 tb0 vss vss vdd vdd g4 sky130_fd_sc_hd__dlxtn_1   ; one clock-gate input
-xlock5 q5 tb0 vss vss vdd vdd g5 sky130_fd_sc_hd__dlxtn_1
-xlock6 q6 tb0 vss vss vdd vdd g6 sky130_fd_sc_hd__dlxtn_1
-xlock7 q7 tb0 vss vss vdd vdd g7 sky130_fd_sc_hd__dlxtn_1
+* SECOND-HALF FLOPS
+* Taps 4 to 7 rise at or after the next tb0 edge, so their enables are taken again on tb4,
+* half a period later, and held over it. TSPC for the same half-period reason. The inverted
+* output takes the precharge glitch as tb4 rises, while taps 4 to 7 are low and their gates
+* transparent, so the glitch never reaches fb.
+xhalf4p1 hpu4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; inverting first stage
+xhalf4p2 hx4 tb4 hpu4 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf4n1 hx4 q4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf4p3 hy4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; precharge
+xhalf4n2 hy4 hx4 hu4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf4n3 hu4 tb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf4p4 hq4 hy4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf4n4 hq4 tb4 hv4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf4n5 hv4 hy4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf4p5 g4 hq4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; restores polarity, one clock-gate input
+xhalf4n6 g4 hq4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf5p1 hpu5 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf5p2 hx5 tb4 hpu5 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf5n1 hx5 q5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf5p3 hy5 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf5n2 hy5 hx5 hu5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf5n3 hu5 tb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf5p4 hq5 hy5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf5n4 hq5 tb4 hv5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf5n5 hv5 hy5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf5p5 g5 hq5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf5n6 g5 hq5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf6p1 hpu6 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf6p2 hx6 tb4 hpu6 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf6n1 hx6 q6 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf6p3 hy6 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf6n2 hy6 hx6 hu6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf6n3 hu6 tb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf6p4 hq6 hy6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf6n4 hq6 tb4 hv6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf6n5 hv6 hy6 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf6p5 g6 hq6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf6n6 g6 hq6 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf7p1 hpu7 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf7p2 hx7 tb4 hpu7 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf7n1 hx7 q7 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalf7p3 hy7 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf7n2 hy7 hx7 hu7 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf7n3 hu7 tb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf7p4 hq7 hy7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf7n4 hq7 tb4 hv7 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf7n5 hv7 hy7 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhalf7p5 g7 hq7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf7n6 g7 hq7 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * EDGE GATES
 * Every tap goes through the same gate and the same tree depth to fb.
@@ -287,8 +333,10 @@ ct6 t6 vss 4f      ; 40 um at 0.1 fF/um
 ct7 t7 vss 4f      ; 40 um at 0.1 fF/um
 ctb0 tb0 vss 6f     ; 60 um at 0.1 fF/um
 ctbd tbd vss 6f     ; 60 um at 0.1 fF/um
+ctb4 tb4 vss 3f     ; 30 um at 0.1 fF/um
 cdiv div vss 5f     ; 50 um at 0.1 fF/um
-cfirst first vss 5f ; 50 um at 0.1 fF/um
+cfirst first vss 3f ; 30 um at 0.1 fF/um
+cfirstm firstm vss 5f ; 50 um at 0.1 fF/um
 cfirstb firstb vss 3f ; 30 um at 0.1 fF/um
 cq0 q0 vss 1f      ; 10 um at 0.1 fF/um
 cq1 q1 vss 1f      ; 10 um at 0.1 fF/um
