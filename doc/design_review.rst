@@ -107,7 +107,8 @@ Second round
      - blocks frac_spur
      - Offsets are held in 1/1024 period; the model's spur run takes tap errors that just meet the
        8 ps row.
-     - The requantizer's offset input is in 1/1024 period. Offset table and model spur run: not built.
+     - The requantizer's offset input is in 1/1024 period and is tested. Offset table and model
+       spur run: not built.
    * - S2
      - A common sampler or pump offset biases every phase the same way, which the loop cancels, so
        the table climbs until it saturates.
@@ -120,22 +121,27 @@ Second round
        6.25 MHz tone near -29 dBc.
      - blocks frac_spur
      - At K = 0 the modulator and requantizer are cleared, offsets bypassed and D held at 16.
-     - RTL test at K = 0 and across a change of K to 0. Model spur run at 16.0 from a fractional
-       word: not built.
+     - RTL tests at K = 0 and at a change to K = 0 followed by a restart. Model spur run at 16.0
+       entered from a fractional word: not built.
    * - S4
      - Acquisition after calibration can drive the ring above the divider's limit, which then
        stalls and locks the loop up.
      - blocks lock
      - Run the divider at the ring's frequency with the pump stuck up at every corner and clamp
        V_ctrl if it fails; a timeout on the lock wait that returns to band search.
-     - See datasheet for the run made; sequencer timeout: not built.
+     - The osc bench shows the case holds: by its measured gain the operating band reaches about
+       1.6 GHz, and the fastest
+       band 2.0 GHz at V_ctrl = 1.2 V (tt), while the divider is tested to 1 GHz. Clamp, divider
+       run at that frequency and sequencer timeout: not built.
    * - S5
      - The transistor retimer runs only at 1.0 GHz and 800 MHz, so a capture edge that moves
        between 500 and 800 MHz is never seen.
      - blocks lock
      - Every tap-to-tap path settles within its capture window at 1.0 GHz; the divider bench
        also runs from 500 to 800 MHz.
-     - ``make divider-sweep``; see datasheet.
+     - The chain runs on the falling edge of tap 0 so that div is captured a whole period later
+       on tap 4, which keeps the capture edge the same from 500 to 800 MHz (analysis). The divider
+       bench has the frequency as a parameter; its runs at 500 to 800 MHz: not run.
    * - S6
      - No minimum fb_clk period is set, so the flow's slack can pass at 20 ns while cycles of
        8.75 ns occur.

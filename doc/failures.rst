@@ -71,3 +71,48 @@ Regulator, ring and phase buffers
 - The larger pass device gave 1.9 dB of peaking at ff, cured by a larger compensation capacitor
   (1.1 dB).
 - The osc bench took 4.4 minutes at tt. The band code now steps inside one transient.
+
+Divider and retimer
+-------------------
+
+- The retimer fired twice. The tap-0 enable cleared too late, 170 ps in a clkinv_1 loaded by 21
+  flip-flops plus 220 ps of clock-to-output, against a 470 ps low phase. The fire flip-flops are
+  now TSPC (about 70 ps), the counter runs on a buffered clock, and every tap has a clkinv_2.
+- The divider bench stalled at time 0, because the operating point left the flip-flop and latch
+  loops balanced at mid-rail. That bench now starts with uic.
+- Tap 4 fired 57 ps late. Its enable came through a lockup latch that opened just before tap 4
+  rose and slowed the gated edge. TSPC flip-flops on the inverted tap 4 now retake the enables
+  of taps 4 to 7.
+- The start capture had 34 ps of setup at ss with one gate driving 8 flip-flops and 12 muxes.
+  Larger drivers and a separate inverter for the muxes give about 270 ps.
+- With the usual OR-gate range extension, unused cells keep counting and come back out of step,
+  so the first cycle after a range change (13 to 20) would be wrong. Unused cells now have their
+  clock stopped while it is low, so they wait in their end-of-cycle state.
+- A capture of div on a later tap edge depends on the frequency between 500 and 800 MHz. The
+  chain runs on the falling edge of tap 0, so div is captured a whole period later on tap 4.
+
+Logic
+-----
+
+- With a = 3 the second and third stages can pass 2^(N+1), so a one-bit carry broke the modulus
+  and the sweep at (6, 3) gave short or unclosed cycles. The carry is two bits in the RTL and the
+  model, and every word now closes at exactly M^3.
+- The HK state can take four steps to reach its cycle, so a cycle probe that captured the state
+  at step 3 never saw it again. The probe warms up for 16 steps, and every search has a limit.
+- In Icarus an asynchronous reset that is low from time 0 has no falling edge, so the registers
+  stayed unknown. The benches drive reset high first, then low.
+
+Loop bench
+----------
+
+- The behavioural feedback fired twice on some edges. The threshold bits cross their bridges at
+  slightly different times, so a carry dipped the threshold below the phase for a moment. A blank
+  bit now lifts the threshold while the other bits change.
+- Feedback was high at time 0, because the bridges start at zero and so did the threshold. The
+  threshold now counts from the first edge's value.
+- The settling run took 963 s of CPU at tt. Kit buffers on 17 threshold bits that fed only the
+  behavioural comparator, and a 100 ps step limit, were the cause. Without them, and with a 200
+  ps limit, it takes 290 s.
+- Ten reference cycles on transistors alone take about two hours of CPU a corner (21 s a
+  nanosecond, about 2700 devices, 7 Newton iterations a point). They left the sign-off run for a
+  make target, and the rows that read them are open.

@@ -18,7 +18,27 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematics, with estimated wire loads and no layout. The
+figures of the rows come from `signoff run signoff/bayfrac.toml` at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and
+ff (1.89 V, -40 C); the run is named beside each. The datasheet (doc/datasheet.rst) has the rest.
+
+| Row | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| Range, low end | at most 500 MHz | 24.1 to 42.6 MHz | osc bench, three corners, schematic | met |
+| Range, high end | at least 800 MHz | 1540 to 2591 MHz | osc bench, three corners, schematic | met |
+| Band overlap | at least 25% | 95.5 to 96.1% | osc bench, three corners, schematic | met |
+| Lock, typical | at most 3 us | 1.33 us | loop bench settling run, tt, schematic with behavioural oscillator, divider and retimer | met |
+| Lock, every corner | at most 3 us | 0.91 (ss), 1.33 (tt), 1.55 us (ff) | loop bench settling run, schematic as above | met |
+| Pump up/down match | at most 5% | 2.09 to 2.37% | pump bench, three corners, schematic | met |
+| Bias start-up | at most 5 us | 0 us after a 20 us ramp | bias bench, three corners, schematic | met |
+| Count and sign over ten cycles on transistors alone | 0 errors, sign 1 | not measured in sign-off | 'make loop-transistors' (over an hour of CPU a corner) | open |
+| Power at 800 MHz | at most 44 mW | not measured in sign-off | 'make loop-transistors' | open |
+| Divider moduli at 1 GHz | 0 wrong periods | not measured in sign-off | 'make divider' (about five hours of CPU a corner) | open |
+| Supply ripple, phase spacing, reference spur, jitter | see the specification | not run | benches not built | open |
+| Bandwidth, phase margin, fractional spur, relock, model agreement | see the specification | not run | the loop model is not built | open |
+| Logic bench, reset test, flow slack and routing | see the specification | not run | not built | open |
+
+Every open row stands in signoff/pending with its reason.
 
 ## Running it
 
