@@ -1,5 +1,3 @@
-"""Loop bench: operating point, settling run, and ten reference cycles on transistors alone."""
-
 import argparse
 import math
 import os
@@ -44,7 +42,7 @@ def launch(folder, name, text):
     """Start ngspice on a deck in the background; the kit cells it lacks are written beside it."""
     deck = folder / f"{name}.sp"
     title, rest = text.split("\n", 1)
-    deck.write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
+    deck.write_text(f'{title}\n.include "{kit_cells(folder, name, text)}"\n{rest}')
     with open(folder / f"{name}.log", "w") as log:
         return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
@@ -86,7 +84,7 @@ def compile_logic(folder, name, top, extra=()):
         raise BenchError(f"iverilog {name}: {done.stderr.strip()[:300]}")
 
 
-def kit_cells(folder, deck):
+def kit_cells(folder, name, deck):
     """The kit's standard cells that a deck or its included netlists use and do not define."""
     own = [Path(path) for path in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', deck)]
     text = deck + "\n".join(path.read_text() for path in own if not str(path).startswith(os.environ["PDK_ROOT"]))
@@ -95,12 +93,12 @@ def kit_cells(folder, deck):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     source = library.read_text()
     parts = []
-    for name in wanted:
-        found = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", source)
+    for cell in wanted:
+        found = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", source)
         if not found:
-            raise BenchError(f"the kit has no cell {name}")
+            raise BenchError(f"the kit has no cell {cell}")
         parts.append(found.group(0))
-    path = folder / "kit_cells.spice"
+    path = folder / f"{name}_kit_cells.spice"
     path.write_text("\n".join(parts) + "\n")
     return path
 
@@ -123,7 +121,9 @@ BRIDGES = """\
 
 
 def header(paths, title):
+    """Title, netlists, the IP's supply, the bench's own supply and the bridge models."""
     lines = [title] + [f'.include "{path}"' for path in paths]
+    lines += ["vdd vdd 0 {vdd}", "vbench vddb 0 {vdd}", ".param half={vdd/2}", BRIDGES]
     return "\n".join(lines) + "\n"
 
 
@@ -157,14 +157,9 @@ def settling_deck(paths, point, code, vdd):
     phi0 = start / 8 - TARGET * first_feedback
     capacitance = point["ireg_a"] / (point["vreg"] * point["freq_hz"])
     threshold = "(" + "+".join(f"{2**index}*v(fq{index})" for index in range(threshold_bits)) + ")/{vdd}"
-    band = bits(point["band"], 4)
     trim = bits(code, 6)
     text = header(paths, "Loop settling run with behavioural oscillator, divider and retimer")
     text += f"""
-vdd vdd 0 {{vdd}}
-vbench vddb 0 {{vdd}}
-.param half={{vdd/2}}
-{BRIDGES}
 * REFERENCE
 vref refsrc 0 pulse(0 {{vdd}} {REF_START - 0.1e-9} 100p 100p 9.9n 20n)
 rref refsrc ref_clk 50
@@ -248,10 +243,6 @@ def transistor_deck(paths, point, code, stop, aligned, vdd):
     vctrl = point["vctrl"]
     text = header(paths, "Ten reference cycles of the whole loop on transistors")
     text += f"""
-vdd vdd 0 {{vdd}}
-vbench vddb 0 {{vdd}}
-.param half={{vdd/2}}
-{BRIDGES}
 * REFERENCE
 * The reference's phase is the voltage on del, which the run sets once the feedback train is seen.
 vdelay del 0 0

@@ -1,5 +1,3 @@
-"""Figures of the loop bench, computed from simulated waveforms."""
-
 import numpy as np
 
 

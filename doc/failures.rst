@@ -116,3 +116,14 @@ Loop bench
 - Ten reference cycles on transistors alone take about two hours of CPU a corner (21 s a
   nanosecond, about 2700 devices, 7 Newton iterations a point). They left the sign-off run for a
   make target, and the rows that read them are open.
+
+A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
+
+- Its tap-0 enable came 90 ps late, because the tap-0 inverter clocked every flip-flop through a
+  two-inverter chain, so the D = 0 edge was lost and D = 8, 16 and 32 came late. The tap-0
+  inverter then clocked only the fire flip-flop.
+- Word flip-flops in the start path left about 0.1 ns of margin at tt. floor(D/8) was decoded
+  ahead of the edge and held in latches that close on div.
+- At ss and 1 GHz, with the divider edge 0.82 ns after tap 0 falls, every D below 8 lost its edge
+  (the fire flip-flop missed the start by about 60 ps). This is not fixed, which is why the
+  variant is not used.

@@ -31,7 +31,7 @@ ff (1.89 V, -40 C); the run is named beside each. The datasheet (doc/datasheet.r
 | Lock, every corner | at most 3 us | 0.91 (ss), 1.33 (tt), 1.55 us (ff) | loop bench settling run, schematic as above | met |
 | Pump up/down match | at most 5% | 2.09 to 2.37% | pump bench, three corners, schematic | met |
 | Bias start-up | at most 5 us | 0 us after a 20 us ramp | bias bench, three corners, schematic | met |
-| Count and sign over ten cycles on transistors alone | 0 errors, sign 1 | not measured in sign-off | 'make loop-transistors' (over an hour of CPU a corner) | open |
+| Count and sign over ten cycles on transistors alone | 0 errors, sign 1 | not measured in sign-off | 'make loop-transistors' (about two hours of CPU a corner) | open |
 | Power at 800 MHz | at most 44 mW | not measured in sign-off | 'make loop-transistors' | open |
 | Divider moduli at 1 GHz | 0 wrong periods | not measured in sign-off | 'make divider' (about five hours of CPU a corner) | open |
 | Supply ripple, phase spacing, reference spur, jitter | see the specification | not run | benches not built | open |
@@ -39,6 +39,12 @@ ff (1.89 V, -40 C); the run is named beside each. The datasheet (doc/datasheet.r
 | Logic bench, reset test, flow slack and routing | see the specification | not run | not built | open |
 
 Every open row stands in signoff/pending with its reason.
+
+![Settling run at tt](doc/lock_transient.png)
+
+The settling run at tt (loop bench, schematic blocks with a behavioural oscillator, divider and
+retimer): the feedback starts 2.5 ns late and the 16-cycle mean error settles near -16 ps. The
+picture is drawn by doc/plots.py from that run's waveforms.
 
 ## Running it
 
@@ -50,7 +56,10 @@ Two commands do all the set-up on a fresh machine and run the work, from the rep
 | `make test` | installs and builds the same, runs the tests (pytest) and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` calls `make test`. One bench at one corner runs with `make BENCH CORNER=tt`, where BENCH
-is one of loop, osc, pump, divider, bias, pfd, hold and whole.
+is one of loop, osc, pump, bias, pfd and hold. Three targets run for hours and are not part of
+the sign-off run: loop-transistors (ten reference cycles on transistors alone), divider (the full
+divider program at 1 GHz) and whole (0.5 us of the whole loop on transistors). `make plots`
+redraws doc/lock_transient.png from the last `make loop`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification at
 every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
