@@ -101,6 +101,11 @@ Logic
   at step 3 never saw it again. The probe warms up for 16 steps, and every search has a limit.
 - In Icarus an asynchronous reset that is low from time 0 has no falling edge, so the registers
   stayed unknown. The benches drive reset high first, then low.
+- The typical settling run showed one cycle 473 ps early at 3.27 us. The requantizer's running
+  sum counted the cycle in which the modulator's pipeline fills, whose modulus is NINT alone, so
+  e was offset by -K/M for good. At K/M = 0.98 it reached -2.84, D asked for 39 eighths and
+  clamped at 35 on 4 of the first 260 cycles. The fill cycle is now left out, so e stays within
+  +-2 and D within 1 to 34 for this word.
 
 Loop bench
 ----------

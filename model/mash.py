@@ -153,13 +153,15 @@ def requantize(e_units, m, offsets=None):
 
 
 def retimer_chain(y, k_word, m, offsets=None):
-    """The requantizer path as the RTL clocks it: each clock adds one y and
-    returns (M e, D, saturated). K = 0 clears it and holds D at 16."""
+    """The requantizer path as the RTL clocks it: each clock after the first
+    adds one y, and every clock returns (M e, D, saturated). K = 0 clears it
+    and holds D at 16."""
     y = np.asarray(y, dtype=np.int64)
     if k_word == 0:
         zeros = np.zeros(len(y), dtype=np.int64)
         return zeros, zeros + D_CENTRE, np.zeros(len(y), dtype=bool)
-    e_units = running_sum(y, k_word, m)
+    # The first y is the pipeline's fill and stays out of the sum.
+    e_units = np.concatenate(([0], running_sum(y[1:], k_word, m)))[:len(y)]
     words, saturated = requantize(e_units, m, offsets)
     return e_units, words, saturated
 

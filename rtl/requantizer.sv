@@ -23,6 +23,7 @@ module requantizer #(
   localparam int TW = N + 18;
 
   logic signed [TW-1:0] residue;
+  logic                 filled;                      // the modulator's first word has arrived
 
   logic signed [N+4:0] e_next;
   logic signed [TW-1:0] total;
@@ -30,11 +31,13 @@ module requantizer #(
   logic low, high;
 
   // RUNNING SUM
-  // e gains y - K/M per divider cycle, that is M*y - K in its own units.
+  // e gains y - K/M per divider cycle, that is M*y - K in its own units. The cycle counted
+  // while the modulator's pipeline fills is left out, because it would offset e by -K/M for
+  // good and push D against its clamp for K/M near 1.
   always_comb begin
     logic signed [N+4:0] step;
     step = ((N+5)'(y) <<< N) - (N+5)'(y) * (N+5)'(A) - (N+5)'({1'b0, k_word});
-    e_next = e_units + step;
+    e_next = filled ? e_units + step : e_units;
   end
 
   // REQUANTIZER
@@ -58,16 +61,19 @@ module requantizer #(
   // error feedback.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      filled <= 1'b0;
       e_units <= '0;
       residue <= '0;
       d <= 6'(D_CENTRE);
       saturated <= 1'b0;
     end else if (k_word == '0) begin
+      filled <= 1'b0;
       e_units <= '0;
       residue <= '0;
       d <= 6'(D_CENTRE);
       saturated <= 1'b0;
     end else begin
+      filled <= 1'b1;
       e_units <= e_next;
       residue <= (low || high) ? '0 : total - TW'(word) * TW'(EIGHTH);
       d <= word;

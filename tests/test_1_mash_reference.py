@@ -120,8 +120,9 @@ def test_contract_alignment():
     n_words, d_words = mash.contract_words(15, k_word, 200)
     y = mash.output(20, 3, k_word, 200)
     assert (n_words == 15 + y).all()
-    # D_2 comes from e_2 = -K/M alone.
-    assert d_words[0] == (16 * 128 * m + 1024 * k_word) // (128 * m)
+    # The fill cycle stays out of the sum, so e_2 = 0, D_2 = 16, and e then stays within +-2.
+    assert d_words[0] == 16
+    assert d_words.min() > 0 and d_words.max() < 35
 
 
 @pytest.mark.parametrize("call", [
