@@ -91,9 +91,9 @@ All are schematic figures.
      - osc bench
    * - lock_typical, lock_corners
      - at most 3 us
-     - 1.33
-     - 0.91
-     - 1.55
+     - 0.57
+     - 0.57
+     - 1.07
      - loop bench, settling run
    * - pump_match
      - at most 5%
@@ -114,8 +114,10 @@ regulator and phase buffers. The HK-MASH and requantizer run as their RTL throug
 Icarus bridge. It starts from the preset with the feedback 2.5 ns late, and lock_us is the first
 time after which the 16-cycle mean PFD error stays within 50 ps of its final value and the
 16-cycle mean frequency within 0.1% of 799.0 MHz, held for at least 1 us to the end of the run.
-The final mean errors are -16 ps (tt), -37 ps (ss) and -12 ps (ff). In the typical run one cycle
-at 3.27 us shows -473 ps, about three eighths of a period, whose cause is not found yet.
+The final mean errors are -8.5 ps (tt), -25 ps (ss) and -5.2 ps (ff). After the first
+microsecond of the typical run no cycle's error exceeds 186 ps, and the rms is 74 ps, which is the
+requantizer's residue (below an eighth of a period, 156 ps) in a noiseless run, so it is no
+random jitter figure.
 
 Rows transistor_count, transistor_sign and power come from ten reference cycles on transistors
 alone (``make loop-transistors``), and divider_moduli from the full divider program (``make
@@ -267,7 +269,9 @@ higher than planned (DR2 assumed +-0.25 V).
 Simulation cost
 ---------------
 
-CPU time of one run on one core (ngspice 45, single thread), from the sign-off run above:
+CPU time of one run on one core (ngspice 45, single thread). The loop rows are from the sign-off
+run above; osc and pump are from their own runs at design time, on the same netlists. The whole
+of CI (pytest and the sign-off run) took 15 minutes on a clean clone with eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +281,13 @@ CPU time of one run on one core (ngspice 45, single thread), from the sign-off r
      - ss
      - ff
    * - loop: operating point
-     - 101 s
-     - 139 s
-     - 209 s
+     - 113 s
+     - 149 s
+     - 230 s
    * - loop: settling run, 4.2 us
-     - 290 s
-     - 291 s
-     - 333 s
+     - 256 s
+     - 252 s
+     - 271 s
    * - osc
      - 122 s
      - 93 s

@@ -27,8 +27,8 @@ ff (1.89 V, -40 C); the run is named beside each. The datasheet (doc/datasheet.r
 | Range, low end | at most 500 MHz | 24.1 to 42.6 MHz | osc bench, three corners, schematic | met |
 | Range, high end | at least 800 MHz | 1540 to 2591 MHz | osc bench, three corners, schematic | met |
 | Band overlap | at least 25% | 95.5 to 96.1% | osc bench, three corners, schematic | met |
-| Lock, typical | at most 3 us | 1.33 us | loop bench settling run, tt, schematic with behavioural oscillator, divider and retimer | met |
-| Lock, every corner | at most 3 us | 0.91 (ss), 1.33 (tt), 1.55 us (ff) | loop bench settling run, schematic as above | met |
+| Lock, typical | at most 3 us | 0.57 us | loop bench settling run, tt, schematic with behavioural oscillator, divider and retimer | met |
+| Lock, every corner | at most 3 us | 0.57 (tt), 0.57 (ss), 1.07 us (ff) | loop bench settling run, schematic as above | met |
 | Pump up/down match | at most 5% | 2.09 to 2.37% | pump bench, three corners, schematic | met |
 | Bias start-up | at most 5 us | 0 us after a 20 us ramp | bias bench, three corners, schematic | met |
 | Count and sign over ten cycles on transistors alone | 0 errors, sign 1 | not measured in sign-off | 'make loop-transistors' (about two hours of CPU a corner) | open |
@@ -43,7 +43,7 @@ Every open row stands in signoff/pending with its reason.
 ![Settling run at tt](doc/lock_transient.png)
 
 The settling run at tt (loop bench, schematic blocks with a behavioural oscillator, divider and
-retimer): the feedback starts 2.5 ns late and the 16-cycle mean error settles near -16 ps. The
+retimer): the feedback starts 2.5 ns late and the 16-cycle mean error settles near -9 ps. The
 picture is drawn by doc/plots.py from that run's waveforms.
 
 ## Running it
