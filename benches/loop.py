@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loopmeas, ringosc
+from benches import loopmeas, ringosc, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
@@ -65,15 +65,10 @@ def ngspice(folder, name, text):
 
 
 def read_columns(path):
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"no waveform file {path.name}")
-    with path.open() as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path.name} is empty or garbled")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        return waves.read_wrdata(str(path))
+    except waves.WaveError as error:
+        raise BenchError(str(error)) from None
 
 
 def compile_logic(folder, name, top, extra=()):

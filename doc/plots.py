@@ -16,21 +16,14 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import loopmeas  # noqa: E402
+from benches import loopmeas, waves  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 F_REF = 50e6
 
 
-def read(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def lock_transient(folder):
-    wave = read(folder / "settle.dat")
+    wave = waves.read_wrdata(str(folder / "settle.dat"))
     time = wave["time"]
     vdd = float(np.max(wave["v(refb)"]))
     ref = loopmeas.crossings(time, wave["v(refb)"], vdd / 2)
