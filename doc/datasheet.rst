@@ -303,7 +303,10 @@ start-up, at 50 accepted points and 350 Newton iterations a nanosecond, after 3.
 operating point. At that rate 0.5 us takes about 3 hours and 3.5 us about 20 hours; the
 ``make whole`` target (0.5 us at tt) was not run to its end. The ten-cycle run of ``make
 loop-transistors`` simulates about 300 ns, so it takes close to two hours a corner, and the full
-divider program about five hours a corner.
+divider program about five hours a corner. One ``make loop-transistors`` run at tt, on the logic
+from before the requantizer fix, reached its alignment stop (last feedback edge 34.5 ns) and the
+pump turn-on at 64.4 ns after about 35 minutes, and was still running when this datasheet was
+written, so it gives no figure.
 
 Not run
 -------
