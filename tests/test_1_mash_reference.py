@@ -115,12 +115,11 @@ def test_retimer_chain_holds_at_zero_word():
 
 
 def test_contract_alignment():
-    m = mash.modulus(20, 3)
     k_word = 1027602
     n_words, d_words = mash.contract_words(15, k_word, 200)
     y = mash.output(20, 3, k_word, 200)
     assert (n_words == 15 + y).all()
-    # The fill cycle stays out of the sum, so e_2 = 0, D_2 = 16, and e then stays within +-2.
+    # The fill cycle stays out of the sum, so e_2 = 0, D_2 = 16, and D then stays off its clamps.
     assert d_words[0] == 16
     assert d_words.min() > 0 and d_words.max() < 35
 
