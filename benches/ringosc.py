@@ -15,6 +15,7 @@ EDGE_S = 100e-12                 # band and control steps
 BANDS = 16
 LANE_LOAD = (20.0, 20e-15)       # 200 um of met2, split either side of the resistance
 TAP_WIRE = 5e-15
+RING_WIRE = 6e-15                # ring to restorer, as in the top cell
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -175,6 +176,7 @@ def deck(header, netlist, segments, tstop, tmax, data):
             lines.append(f"vb{bit} bsrc{bit} 0 {steps(levels, starts)}")
         lines.append(f"rb{bit} bsrc{bit} b{bit} 1k")
     lines.append("xring vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 ring")
+    lines += [f"cw_p{k} p{k} 0 {RING_WIRE:g}" for k in range(8)]
     lines.append("")
     lines.append("* PHASE BUFFERS AND LOADS")
     resistance, capacitance = LANE_LOAD
