@@ -7,13 +7,13 @@ xckinv ckin vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_4   ; drives both TSPC f
 
 * 2/3 CHAIN
 xcell0 vdd vss ckb p0 m1 a0 m0 div23_tspc
-xcell1 vdd vss a0 p1 mi1 a1 m1 div23
-xcell2 vdd vss ck2 p2 mi2 a2 m2 div23
-xcell3 vdd vss ck3 p3 vdd a3 m3 div23
+xcell1 vdd vss a0 p1 mi1 vdd a1 m1 div23
+xcell2 vdd vss ck2 p2 mi2 en2 a2 m2 div23
+xcell3 vdd vss ck3 p3 vdd en3 a3 m3 div23
 
 * RANGE EXTENSION
-* A cell outside the range has its clock stopped while its input is low, so it waits in
-* the end-of-cycle state (a = 0, m = 1) and resumes in step when the range widens.
+* A cell outside the range has its clock stopped while its input is low, and its enable holds it
+* in the end-of-cycle state (a = 0, m = 1), so it resumes in step when the range widens.
 xgate2 a1 en2 vss vss vdd vdd ck2 sky130_fd_sc_hd__and2_1   ; its enable changes only while a1 is low
 xgate3 a2 en3 vss vss vdd vdd ck3 sky130_fd_sc_hd__and2_1   ; its enable changes only while a2 is low
 xmod1 m2 en2 vss vss vdd vdd mi1 sky130_fd_sc_hd__or2b_1   ; mi1 = m2 or not en2
