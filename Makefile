@@ -3,7 +3,7 @@ SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
 PYTHON ?= python3
 LOGIC = rtl/hkmash.sv rtl/requantizer.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv
 
-.PHONY: all deps build test pytest signoff loop loop-transistors osc pump hold divider bias pfd whole plots clean
+.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole plots clean
 
 all: deps build loop
 
@@ -38,9 +38,6 @@ loop osc pump bias pfd whole:
 
 divider:
 	$(SIGNOFF_SIM) divider_full --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
-
-loop-transistors:
-	$(SIGNOFF_SIM) loop_transistors --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
 # Renews doc/lock_transient.png from the last 'make loop'.
 plots:

@@ -279,7 +279,11 @@ adac [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] [wa10 wa9 wa8 wa7 wa6 wa5 wa
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save {" ".join(probes)} v(ref_clk)
 """
+    # A looser tolerance cuts the CPU time by about a third on this deck. Its count, sign and
+    # power are compared with a run at the default tolerance in the datasheet.
+    text += "option reltol=3e-3\n"
     if aligned:
         text += f"""stop when time = {ALIGN_AT}
 tran 5p {stop} 0 25p
@@ -347,7 +351,8 @@ def finish_transistors(folder, process, vdd):
     word = sum(level[f"d{k}"].astype(int) << k for k in range(6))
     moduli = np.concatenate(([0], modulus[:-1]))          # captured at the edge before
     frequency = ring_frequency(wave, vdd, *window)
-    errors = loopmeas.count_errors(division, feedback, moduli, word, 1 / frequency)
+    ring = loopmeas.crossings(time, wave["v(xpll.tap0)"], vdd / 2)
+    errors = loopmeas.count_errors(division, feedback, moduli, word, ring)
 
     before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
     sign = loopmeas.opposes(offset, before, after)

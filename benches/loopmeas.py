@@ -94,20 +94,30 @@ def lock_time(ref_times, error, phase_cycles, target_hz, window=16, phase_tol=50
     return locked_at, final
 
 
-def count_errors(div_edges, fb_edges, moduli, words, period, tolerance=1 / 32):
+def ring_phase(ring_edges, at):
+    """Ring cycles elapsed at each time in `at`, interpolated between rising edges of one tap."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if ring_edges.size < 2 or not np.all(np.isfinite(ring_edges)) or np.any(np.diff(ring_edges) <= 0):
+        raise MeasureError("too few ring edges, or edges out of order")
+    if at.size and (np.nanmin(at) < ring_edges[0] or np.nanmax(at) > ring_edges[-1]):
+        raise MeasureError("an edge lies outside the ring edges")
+    return np.interp(at, ring_edges, np.arange(ring_edges.size, dtype=float))
+
+
+def count_errors(div_edges, fb_edges, moduli, words, ring_edges, tolerance=1 / 32):
     """Cycles in which the divider or the retimer counted wrong.
 
     moduli[j] is the modulus that the divider captured at edge j-1, so it sets the
     interval from divider edge j-1 to j; words[j] is the retimer word captured at
-    divider edge j.  Feedback edge j is the first one after divider edge j.  A cycle
-    is wrong where the divider interval is off by more than a quarter period, or
-    the feedback interval is off 8*M_j + D_j - D_(j-1) eighths by more than
-    `tolerance` periods, or an edge is missing.
+    divider edge j.  Feedback edge j is the first one after divider edge j.  Intervals
+    are counted in ring cycles between rising edges of one tap, so the count holds
+    while the loop moves the frequency.  A cycle is wrong where the divider interval
+    is off by more than a quarter cycle, or the feedback interval is off
+    8*M_j + D_j - D_(j-1) eighths by more than `tolerance` cycles, or an edge is missing.
     """
     div_edges, moduli, words = _checked(div_edges, moduli, words)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if period <= 0 or not np.isfinite(period):
-        raise MeasureError("no oscillator period")
     if div_edges.size < 2:
         raise MeasureError("fewer than two divider edges")
     paired = []
@@ -115,16 +125,18 @@ def count_errors(div_edges, fb_edges, moduli, words, period, tolerance=1 / 32):
         upper = div_edges[j + 1] if j + 1 < div_edges.size else np.inf
         after = fb_edges[(fb_edges > edge) & (fb_edges < upper)]
         paired.append(after[0] if after.size else np.nan)
+    div_phase = ring_phase(ring_edges, div_edges)
+    fb_phase = ring_phase(ring_edges, np.array(paired))
     errors = 0
     for j in range(1, div_edges.size):
-        divided = (div_edges[j] - div_edges[j - 1]) / period
+        divided = div_phase[j] - div_phase[j - 1]
         if abs(divided - moduli[j]) > 0.25:
             errors += 1
             continue
         if np.isnan(paired[j]) or np.isnan(paired[j - 1]):
             errors += 1
             continue
-        retimed = (paired[j] - paired[j - 1]) / period
+        retimed = fb_phase[j] - fb_phase[j - 1]
         expected = moduli[j] + (words[j] - words[j - 1]) / 8
         if abs(retimed - expected) > tolerance:
             errors += 1

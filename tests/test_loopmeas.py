@@ -102,37 +102,68 @@ def test_lock_time_garbled():
 
 # COUNT ERRORS
 
-def counted_run(moduli, words, period=1.25e-9, latency=0.4e-9):
-    div = np.concatenate(([0.0], np.cumsum(moduli[1:]) * period))
-    fb = div + latency + np.asarray(words) * period / 8
-    return div, fb
+MODULI = np.array([15, 16, 13, 20, 16, 15, 19, 12])
+WORDS = np.array([16, 4, 28, 4, 28, 16, 35, 0])
+
+
+def counted_run(moduli, words, period=1.25e-9, latency=0.4e-9, drift=0.0):
+    """Divider, feedback and ring edges; drift is the relative frequency change over the run."""
+    cycles = 2 + int(np.sum(moduli[1:])) + 8
+    count = np.arange(cycles + 1, dtype=float)
+    ring = count * period * (1 - 0.5 * drift * count / cycles)
+
+    def at(phase):
+        return np.interp(phase, count, ring)
+
+    start = np.concatenate(([1.0], 1.0 + np.cumsum(moduli[1:])))
+    div = at(start)
+    fb = at(start + latency / period + np.asarray(words) / 8)
+    return div, fb, ring
 
 
 def test_count_errors_clean_run():
-    moduli = np.array([15, 16, 13, 20, 16, 15, 19, 12])
-    words = np.array([16, 4, 28, 4, 28, 16, 35, 0])
-    div, fb = counted_run(moduli, words)
-    assert loopmeas.count_errors(div, fb, moduli, words, 1.25e-9) == 0
+    div, fb, ring = counted_run(MODULI, WORDS)
+    assert loopmeas.count_errors(div, fb, MODULI, WORDS, ring) == 0
+
+
+def test_count_errors_holds_while_the_frequency_moves():
+    # 5% over the run moves the last edges by several eighths against a mean period
+    div, fb, ring = counted_run(MODULI, WORDS, drift=0.05)
+    assert loopmeas.count_errors(div, fb, MODULI, WORDS, ring) == 0
+    mean = np.linspace(ring[0], ring[-1], ring.size)
+    assert loopmeas.count_errors(div, fb, MODULI, WORDS, mean) > 0
 
 
 def test_count_errors_finds_wrong_modulus_and_word():
-    moduli = np.array([15, 16, 13, 20, 16, 15, 19, 12])
-    words = np.array([16, 4, 28, 4, 28, 16, 35, 0])
-    div, fb = counted_run(moduli, words)
+    div, fb, ring = counted_run(MODULI, WORDS)
     slipped = div.copy()
     slipped[3:] += 1.25e-9
-    assert loopmeas.count_errors(slipped, fb + np.where(np.arange(8) >= 3, 1.25e-9, 0), moduli, words, 1.25e-9) == 1
+    assert loopmeas.count_errors(slipped, fb + np.where(np.arange(8) >= 3, 1.25e-9, 0), MODULI, WORDS, ring) == 1
     late = fb.copy()
     late[5] += 1.25e-9 / 8
-    assert loopmeas.count_errors(div, late, moduli, words, 1.25e-9) == 2
-    assert loopmeas.count_errors(div, fb[:-1], moduli, words, 1.25e-9) == 1
+    assert loopmeas.count_errors(div, late, MODULI, WORDS, ring) == 2
+    assert loopmeas.count_errors(div, fb[:-1], MODULI, WORDS, ring) == 1
+
+
+def test_count_errors_word_sign_and_scale():
+    # the word moves the edge later, by eighths and not by quarters
+    div, fb, ring = counted_run(MODULI, WORDS)
+    assert loopmeas.count_errors(div, fb, MODULI, -WORDS, ring) > 0
+    assert loopmeas.count_errors(div, fb, MODULI, 2 * WORDS, ring) > 0
+    doubled = np.arange(2 * ring.size - 1) * 0.625e-9
+    assert loopmeas.count_errors(div, fb, MODULI, WORDS, doubled) > 0
 
 
 def test_count_errors_garbled():
     with pytest.raises(MeasureError):
-        loopmeas.count_errors([0.0], [1e-9], [15], [16], 1.25e-9)
+        loopmeas.count_errors([0.0], [1e-9], [15], [16], np.arange(40) * 1.25e-9)
+    div, fb, ring = counted_run(MODULI, WORDS)
     with pytest.raises(MeasureError):
-        loopmeas.count_errors([0.0, 20e-9], [1e-9, 21e-9], [15, 16], [16, 16], 0.0)
+        loopmeas.count_errors(div, fb, MODULI, WORDS, ring[:5])
+    with pytest.raises(MeasureError):
+        loopmeas.count_errors(div, fb, MODULI, WORDS, ring[::-1])
+    with pytest.raises(MeasureError):
+        loopmeas.count_errors(div, fb, MODULI, WORDS[:-1], ring)
 
 
 # POWER AND SIGN
