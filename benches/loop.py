@@ -227,12 +227,14 @@ def finish_settling(folder, process, phi0, vdd):
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
 
 ALIGN_AT = 35e-9                           # ring and divider settled from the preset
+ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 
 
 def transistor_deck(paths, point, code, stop, aligned, vdd):
-    """The whole loop from the preset. Where aligned, the run stops at ALIGN_AT, moves the
-    reference so that its next edge leads the feedback train by OFFSET at the PFD, and turns
-    the pump on ten nanoseconds after that edge; otherwise the pump is on from the start."""
+    """The whole loop from the preset. Where aligned, the run stops at ALIGN_AT (ALIGN_LATE if
+    no feedback edge has come by then), moves the reference so that its next edge leads the
+    feedback train by OFFSET at the PFD, and turns the pump on ten nanoseconds after that edge;
+    otherwise the pump is on from the start."""
     band = bits(point["band"], 4)
     trim = bits(code, 6)
     vctrl = point["vctrl"]
@@ -287,6 +289,11 @@ save {" ".join(probes)} v(ref_clk)
     if aligned:
         text += f"""stop when time = {ALIGN_AT}
 tran 5p {stop} 0 25p
+meas tran highest max v(xpll.fb) from=1n to={ALIGN_AT}
+if highest < {vdd / 2}
+stop when time = {ALIGN_LATE}
+resume
+end
 meas tran feedback when v(xpll.fb)={vdd / 2} rise=last
 meas tran source when v(ref_clk)={vdd / 2} rise=1
 meas tran buffered when v(xpll.refb)={vdd / 2} rise=1
@@ -318,7 +325,7 @@ def ring_frequency(wave, vdd, start, stop=np.inf):
 
 def start_transistors(folder, paths, point, code, vdd):
     compile_logic(folder, "logic", "bayfrac_cosim")
-    stop = ALIGN_AT + 2 / F_REF + 10 / F_REF + 20e-9
+    stop = ALIGN_LATE + 2 / F_REF + 10 / F_REF + 20e-9
     return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
 
 
