@@ -58,9 +58,10 @@ the benches through ngspice's Icarus bridge, with kit buffers on both sides of e
 Results
 -------
 
-The rows below were judged by ``signoff run signoff/bayfrac.toml`` on this tree
-at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
-All are schematic figures.
+The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C), ss (1.71 V,
+125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), run one bench at one corner
+by ``make osc``, ``make loop``, ``make pump`` and ``make bias`` on this tree. All are schematic
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -73,28 +74,46 @@ All are schematic figures.
      - Source
    * - range_low
      - at most 500 MHz
-     - 27.3
-     - 42.6
-     - 24.1
+     - 26.7
+     - 41.8
+     - 23.4
      - osc bench, slowest band at V_ctrl = 0.5 V
    * - range_high
      - at least 800 MHz
-     - 2024
-     - 1540
-     - 2591
+     - 1951
+     - 1486
+     - 2495
      - osc bench, fastest band at V_ctrl = 1.2 V
    * - band_overlap
      - at least 25%
-     - 95.5
-     - 95.9
-     - 96.1
+     - 95.6
+     - 96.0
+     - 96.2
      - osc bench
    * - lock_typical, lock_corners
      - at most 3 us
-     - 0.57
-     - 0.57
+     - 0.39
+     - 0.43
      - 1.07
      - loop bench, settling run
+   * - transistor_count
+     - 0 wrong cycles
+     - 0
+     - 6 (missed)
+     - not recorded
+     - loop bench, ten cycles on transistors alone
+   * - transistor_sign
+     - 1
+     - 1
+     - 1
+     - not recorded
+     - loop bench, ten cycles on transistors alone
+   * - power
+     - at most 44 mW (tt)
+     - 7.58
+     - 6.56 (not judged)
+     - not recorded
+     - loop bench, ten cycles on transistors alone
    * - pump_match
      - at most 5%
      - 2.09
@@ -114,15 +133,63 @@ regulator and phase buffers. The HK-MASH and requantizer run as their RTL throug
 Icarus bridge. It starts from the preset with the feedback 2.5 ns late, and lock_us is the first
 time after which the 16-cycle mean PFD error stays within 50 ps of its final value and the
 16-cycle mean frequency within 0.1% of 799.0 MHz, held for at least 1 us to the end of the run.
-The final mean errors are -8.5 ps (tt), -25 ps (ss) and -5.2 ps (ff). After the first
-microsecond of the typical run no cycle's error exceeds 186 ps, and the rms is 74 ps, which is the
-requantizer's residue (below an eighth of a period, 156 ps) in a noiseless run, so it is no
-random jitter figure.
+The final mean errors are -8.2 ps (tt), -25 ps (ss) and -3.5 ps (ff). The residue of the
+requantizer (below an eighth of a period, 156 ps) stays on every cycle of this noiseless run, so
+its cycle-to-cycle error is no random jitter figure.
 
-Rows transistor_count, transistor_sign and power come from ten reference cycles on transistors
-alone (``make loop-transistors``), and divider_moduli from the full divider program (``make
-divider``). Both take longer than a sign-off run can give them (see below), so these rows are
-open in signoff/pending. Every other row of the specification is not built yet.
+The ten-cycle run has every block in transistors: the whole top cell with its lane loads, and
+the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset, stops
+at 35 ns (at 60 ns where no feedback edge has come by then), moves the reference so that its
+next edge leads the feedback by 100 ps, turns the pump on 10 ns after that edge and then follows
+ten reference cycles. count_errors counts the cycles in
+which the divider interval differs from the modulus that the logic asked for, or the retimed
+interval from 8M + D_k - D_(k-1) eighths by more than 1/32 of a period, both counted in ring
+cycles between tap-0 edges. correct_sign is 1 where V_ctrl moved in the direction that removes
+the mean phase offset of the ten cycles. power_mw is the mean vdd power over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ten-cycle run
+     - tt
+     - ss
+     - ff
+   * - mean phase offset (feedback late is positive)
+     - 32 ps
+     - -222 ps
+     - not recorded
+   * - V_ctrl change over the ten cycles
+     - +0.12 mV
+     - -0.29 mV
+     - not recorded
+   * - ring frequency over the ten cycles
+     - 799.6 MHz
+     - 795.6 MHz
+     - not recorded
+
+The first ff run found no feedback edge by 35 ns, because the divider's first cycle from
+power-up ended at 35.6 ns, so its alignment failed and the pump stayed off. Over its 13 divider
+cycles every interval matched its modulus and the retimer latency was the same 1.36 periods for
+every word. The bench now waits up to 60 ns for that edge, which leaves tt and ss unchanged. The
+ff run of this tree had not finished when this was written, so its figures come from the
+sign-off run alone.
+
+The sign is not robust yet. The run means to start with the feedback 100 ps late, but the
+alignment takes one feedback edge, which carries its own requantizer residue, and the ring runs
+0.07% fast against its preset at tt (799.6 against 799.0 MHz), so the feedback moves about 14 ps
+earlier every cycle. The mean offset of the ten cycles is therefore +32 ps, and on the same tt deck
+at the default tolerance it is -5 ps, where V_ctrl rose by 9 uV and correct_sign is 0. At such
+offsets pump mismatch and numerical error decide the sign. The item is open in signoff/pending.
+
+At ss, six of the ten cycles are wrong. On words of 14 and above whose fine phase is 6 or 7 (14,
+15, 22, 23) the retimed edge comes from tap 0 of the right period, 6/8 or 7/8 of a period early.
+Words below 8 on the same taps, and every word on tap 0, are right. The count is open in
+signoff/pending. A run at ss with the divider before its power-up fix, the preset before the osc bench's
+ring wires and the default tolerance (reltol 1e-3) retimed the same words right, so the divider's
+new output timing, the looser tolerance of the ten-cycle run or the 3% higher ring frequency at
+the start exposes the fault. divider_moduli, from the full divider program
+(``make divider``), takes about five hours of CPU a corner and stays open. Every other row of
+the specification is not built yet.
 
 Loop operating point
 --------------------
@@ -139,28 +206,31 @@ From the osc bench's operating-point search in the loop bench, at 799.0 MHz (N =
      - Kvco (MHz/V)
      - Trim code T
    * - tt
-     - 6
-     - 0.8532
-     - 0.05
-     - 2349
+     - 5
+     - 0.8487
+     - 0.10
+     - 2365
      - 9
    * - ss
-     - 1
-     - 0.8496
-     - 0.21
-     - 2122
+     - 0
+     - 0.8415
+     - 0.17
+     - 2124
      - 10
    * - ff
      - 14
-     - 0.8457
-     - 0.02
-     - 2454
+     - 0.8538
+     - 0.01
+     - 2396
      - 9
 
 The trim code is the one that puts fc at 2.5 MHz with the measured Kvco and R1 = 8 kOhm. Kvco is
 about three times the plan's 0.5 to 0.9 GHz/V, so the code sits near 9 instead of 19 to 46, and
-at N = 10 a code step would be about 8% of fc. The band for 800 MHz is 1 at ss and 14 at ff,
-which leaves little margin at either end of the bank.
+at N = 10 a code step would be about 8% of fc. The band for 800 MHz is 0, the fastest, at ss and
+14 at ff, which leaves no margin at the fast end of the bank and little at the slow end.
+
+The osc bench loads every ring node with the 6 fF wire to its restorer that the top cell has.
+Without it the preset was 3% slow in the whole loop at tt (775 against 799 MHz).
 
 Blocks
 ------
@@ -269,9 +339,9 @@ higher than planned (DR2 assumed +-0.25 V).
 Simulation cost
 ---------------
 
-CPU time of one run on one core (ngspice 45, single thread). The loop rows are from the sign-off
-run above; osc and pump are from their own runs at design time, on the same netlists. The whole
-of CI (pytest and the sign-off run) took 15 minutes on a clean clone with eight cores.
+CPU time of one run on one core (ngspice 45, single thread), from ``make osc`` and ``make loop``
+at each corner, run side by side on eight cores with up to eight simulations at once. The pump
+times are from the previous sign-off run, on the same pump bench.
 
 .. list-table::
    :header-rows: 1
@@ -281,32 +351,40 @@ of CI (pytest and the sign-off run) took 15 minutes on a clean clone with eight 
      - ss
      - ff
    * - loop: operating point
-     - 113 s
-     - 149 s
-     - 230 s
+     - 198 s
+     - 227 s
+     - 325 s
    * - loop: settling run, 4.2 us
-     - 256 s
-     - 252 s
-     - 271 s
+     - 592 s
+     - 516 s
+     - 593 s
+   * - loop: ten cycles on transistors, 295 ns
+     - 3461 s
+     - 2547 s
+     - not recorded
    * - osc
-     - 122 s
-     - 93 s
-     - 221 s
+     - 225 s
+     - 207 s
+     - 335 s
    * - pump
      - 84 s
      - 94 s
      - 90 s
 
-The whole loop on transistors holds about 2700 devices, the retimer 1350 of them. On 40 ns of it
-at tt (run with reltol = 3e-3 and a 40 ps step limit) ngspice took 21 s of CPU for each ns after
-start-up, at 50 accepted points and 350 Newton iterations a nanosecond, after 3.5 minutes for the
-operating point. At that rate 0.5 us takes about 3 hours and 3.5 us about 20 hours; the
-``make whole`` target (0.5 us at tt) was not run to its end. The ten-cycle run of ``make
-loop-transistors`` simulates about 300 ns, so it takes close to two hours a corner, and the full
-divider program about five hours a corner. One ``make loop-transistors`` run at tt, on the logic
-from before the requantizer fix, reached its alignment stop (last feedback edge 34.5 ns) and the
-pump turn-on at 64.4 ns after about 35 minutes, and was still running when this datasheet was
-written, so it gives no figure.
+The whole loop on transistors holds about 2700 devices, 1164 of them in the retimer, and expands
+to 12 567 equations. The ten-cycle run spends about 5 minutes on expansion and the operating
+point and then about 11 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. The same tt deck
+at the default tolerance took 5087 s against 3461 s and gave the same count (0) and power (7.577
+against 7.581 mW), but correct_sign 0 against 1, for the reason given above. The looser tolerance
+is kept because the default would take CI past its time at ff, and the sign stays open until the
+offset no longer depends on it. On a 10 ns trial of the same deck with a kit buffer in the
+retimer's place, the transient ran 2.9 times faster (20 s against 58 s), so the retimer is the
+main lever left.
+
+``make whole`` runs 0.5 us of the whole loop on transistors at tt from the preset with the pump
+on from the start. Its first run, at the default tolerance on the tree before this one, was
+stopped by the bench's 120-minute limit before it ended, so the limit is now five hours. The
+full divider program takes about five hours a corner.
 
 Not run
 -------

@@ -25,7 +25,8 @@ First round
      - The retimer moves each divider edge by D_k = 2 - e_k periods on the ring's eight phases,
        requantized to eighths with first-order shaping.
      - Retimer word RTL and transistor retimer exist. The settling run uses the RTL with a
-       behavioural retimer; the ten-cycle transistor run is a make target. Jitter bench: not built.
+       behavioural retimer; the ten-cycle run has the transistor retimer, in sign-off. Jitter
+       bench: not built.
    * - DR2
      - Trim forced up at ss and N = 16 drives V_ctrl above the window, the ring above 1 GHz and the
        regulator into dropout; the trim then runs away.
@@ -63,9 +64,9 @@ First round
      - The whole transistor loop needs 2 to 3 hours a corner.
      - risks lock rows, power
      - Settling run with behavioural oscillator and divider, plus ten cycles on transistors alone.
-     - Loop bench settling run in sign-off; ten cycles on transistors as ``make loop-transistors``
-       (about two hours a corner, so not in sign-off); ``make whole`` exists, and its CPU rate was
-       measured on 40 ns (datasheet).
+     - Loop bench in sign-off at every corner: the settling run and ten cycles on transistors
+       alone, side by side, with their CPU time in the datasheet. ``make whole`` runs 0.5 us of the
+       whole loop at tt, recorded in the datasheet.
    * - DR8
      - A C1 preset off by 30 mV leaves 135 ps of error at 3 us.
      - risks lock rows
@@ -88,9 +89,9 @@ First round
        needs D_k.
      - blocks jitter, divider_moduli, lock rows
      - Program register and D register clocked by the divider's own output edge.
-     - Divider bench with the word from a register clocked by the divider output, and the
-       ten-cycle run that counts every cycle, exist as make targets; neither has run to its end.
-       Model assertion: not built.
+     - The ten-cycle run counts every divider and retimer cycle against its word at every corner
+       in sign-off (transistor_count). Divider bench with the word from a register clocked by the
+       divider output: a make target, not run to its end. Model assertion: not built.
 
 Second round
 ------------

@@ -90,6 +90,20 @@ Divider and retimer
   clock stopped while it is low, so they wait in their end-of-cycle state.
 - A capture of div on a later tap edge depends on the frequency between 500 and 800 MHz. The
   chain runs on the falling edge of tap 0, so div is captured a whole period later on tap 4.
+- One ten-cycle run at tt divided by 10 where the program asked for 18, the first cycle that
+  needed the fourth cell. That cell had never been clocked since power-up and had come up with
+  a = 1 and m = 0, so it ended its cycle at once. Stopping the clock of an unused cell kept it in
+  whatever state it had. Its flip-flops now have a reset (a) and a set (m) driven by the cell's
+  enable, so a cell out of range is held at a = 0, m = 1. The divider power-up test forces the
+  bad state and counts 15, 18, 15; the old cell gives 15, 10, 15 there.
+- Not fixed yet. With that change the ten-cycle run at ss retimed six of ten cycles early: on
+  words of 14 and above with fine phase 6 or 7 the edge came from tap 0. The set flip-flop of
+  cell 1 moves the divider output about 200 ps (0.16 period) later at ss, and the retimer's
+  path for those words has less margin than that. A short divider and retimer run at ss
+  (796 MHz, reltol 3e-3, the loop's words) shows the same fault with the new cell and none with
+  the old one. Cell 1 is always in range, so it can keep its plain flip-flops while cells 2 and 3
+  take the held ones; that variant retimed every word right on the same run, and it still has to
+  be run in the whole loop at every corner.
 
 Logic
 -----
@@ -118,9 +132,28 @@ Loop bench
 - The settling run took 963 s of CPU at tt. Kit buffers on 17 threshold bits that fed only the
   behavioural comparator, and a 100 ps step limit, were the cause. Without them, and with a 200
   ps limit, it takes 290 s.
-- Ten reference cycles on transistors alone take about two hours of CPU a corner (21 s a
-  nanosecond, about 2700 devices, 7 Newton iterations a point). They left the sign-off run for a
-  make target, and the rows that read them are open.
+- Ten reference cycles on transistors alone were first estimated at about two hours of CPU a
+  corner (21 s a nanosecond on a loaded machine, about 2700 devices, 7 Newton iterations a
+  point), so they were kept out of the sign-off run for a while. Measured to the end on an idle
+  core they take about an hour, and they are now part of the loop bench.
+- The first ten-cycle runs started far from lock. At the preset V_ctrl the ring ran at 775 MHz
+  in the whole loop against 799 MHz on the osc bench (tt), so the feedback drifted about 1.4 ns
+  late within ten cycles. The osc bench, which finds the preset, left out the 6 fF wire from
+  each ring node to its restorer that the top cell carries. The bench now has the same wires, so
+  the preset, the range rows and the settling run's fit all see the loaded ring.
+- The same runs reported 9 of 10 cycles miscounted at tt and 6 at ss. The count check converted
+  intervals with the mean ring frequency of the ten cycles, while the loop moved the frequency by
+  about 1% across them. Intervals are now counted in ring cycles between tap-0 edges, and the
+  same waveforms then show no miscounted cycle.
+- The first ff run never aligned. The divider's first cycle from power-up ended at 35.6 ns, so no
+  feedback edge had come by the 35 ns stop and the pump was never turned on. The run now waits
+  until 60 ns where no edge has come by 35 ns, and tt and ss, whose edges come earlier, run as
+  before.
+- Not fixed yet. The same tt deck gave correct_sign 1 at reltol 3e-3 and 0 at the default
+  tolerance. The intended 100 ps offset shrinks to +32 and -5 ps over the ten cycles, because
+  the alignment takes one feedback edge with its own residue and the ring runs 0.07% fast against
+  its preset, so the sign is decided by mismatch and numerical error. The alignment should follow
+  the mean feedback phase, with a closer preset.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 

@@ -19,20 +19,22 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 ## Results
 
 Figures are from the schematics, with estimated wire loads and no layout. The
-figures of the rows come from `signoff run signoff/bayfrac.toml` at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and
-ff (1.89 V, -40 C); the run is named beside each. The datasheet (doc/datasheet.rst) has the rest.
+figures of the rows come from the benches of `signoff/bayfrac.toml`, run one corner at a time by
+`make BENCH CORNER=...` on this tree, at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+-40 C); the bench is named beside each. The datasheet (doc/datasheet.rst) has the rest.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| Range, low end | at most 500 MHz | 24.1 to 42.6 MHz | osc bench, three corners, schematic | met |
-| Range, high end | at least 800 MHz | 1540 to 2591 MHz | osc bench, three corners, schematic | met |
-| Band overlap | at least 25% | 95.5 to 96.1% | osc bench, three corners, schematic | met |
-| Lock, typical | at most 3 us | 0.57 us | loop bench settling run, tt, schematic with behavioural oscillator, divider and retimer | met |
-| Lock, every corner | at most 3 us | 0.57 (tt), 0.57 (ss), 1.07 us (ff) | loop bench settling run, schematic as above | met |
+| Range, low end | at most 500 MHz | 23.4 to 41.8 MHz | osc bench, three corners, schematic | met |
+| Range, high end | at least 800 MHz | 1486 to 2495 MHz | osc bench, three corners, schematic | met |
+| Band overlap | at least 25% | 95.6 to 96.2% | osc bench, three corners, schematic | met |
+| Lock, typical | at most 3 us | 0.39 us | loop bench settling run, tt, schematic with behavioural oscillator, divider and retimer | met |
+| Lock, every corner | at most 3 us | 0.39 (tt), 0.43 (ss), 1.07 us (ff) | loop bench settling run, schematic as above | met |
 | Pump up/down match | at most 5% | 2.09 to 2.37% | pump bench, three corners, schematic | met |
 | Bias start-up | at most 5 us | 0 us after a 20 us ramp | bias bench, three corners, schematic | met |
-| Count and sign over ten cycles on transistors alone | 0 errors, sign 1 | not measured in sign-off | 'make loop-transistors' (about two hours of CPU a corner) | open |
-| Power at 800 MHz | at most 44 mW | not measured in sign-off | 'make loop-transistors' | open |
+| Count over ten cycles on transistors alone | 0 wrong cycles | 0 (tt), 6 (ss), not recorded (ff) | loop bench ten-cycle run, schematic, every block in transistors | met at tt, open at ss |
+| Sign of the correction over the same ten cycles | 1 | 1 (tt), 1 (ss), not recorded (ff) | loop bench ten-cycle run, schematic | met at tt and ss, but not robust (see the datasheet) |
+| Power at 800 MHz | at most 44 mW | 7.58 mW (tt) | loop bench ten-cycle run, schematic | met |
 | Divider moduli at 1 GHz | 0 wrong periods | not measured in sign-off | 'make divider' (about five hours of CPU a corner) | open |
 | Supply ripple, phase spacing, reference spur, jitter | see the specification | not run | benches not built | open |
 | Bandwidth, phase margin, fractional spur, relock, model agreement | see the specification | not run | the loop model is not built | open |
@@ -43,7 +45,7 @@ Every open row stands in signoff/pending with its reason.
 ![Settling run at tt](doc/lock_transient.png)
 
 The settling run at tt (loop bench, schematic blocks with a behavioural oscillator, divider and
-retimer): the feedback starts 2.5 ns late and the 16-cycle mean error settles near -9 ps. The
+retimer): the feedback starts 2.5 ns late and the 16-cycle mean error settles near -8 ps. The
 picture is drawn by doc/plots.py from that run's waveforms.
 
 ## Running it
@@ -55,9 +57,10 @@ Two commands do all the set-up on a fresh machine and run the work, from the rep
 | `make all` | installs the Python packages, builds the logic, and runs the loop bench at the typical corner |
 | `make test` | installs and builds the same, runs the tests (pytest) and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` calls `make test`. One bench at one corner runs with `make BENCH CORNER=tt`, where BENCH
-is one of loop, osc, pump, bias, pfd and hold. Three targets run for hours and are not part of
-the sign-off run: loop-transistors (ten reference cycles on transistors alone), divider (the full
+`.ci/run` calls `make test`, which takes about an hour and a half on eight cores, most of it the
+ten reference cycles on transistors at each corner. One bench at one corner runs with `make BENCH
+CORNER=tt`, where BENCH is one of loop, osc, pump, bias, pfd and hold; the loop bench takes about
+an hour. Two targets run for hours and are not part of the sign-off run: divider (the full
 divider program at 1 GHz) and whole (0.5 us of the whole loop on transistors). `make plots`
 redraws doc/lock_transient.png from the last `make loop`.
 
