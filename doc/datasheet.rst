@@ -141,10 +141,9 @@ The ten-cycle run has every block in transistors: the whole top cell with its la
 the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset, stops
 at 35 ns (at 60 ns where no feedback edge has come by then), moves the reference so that its
 next edge leads the feedback by 100 ps, turns the pump on 10 ns after that edge and then follows
-ten reference cycles. count_errors counts the cycles in
-which the divider interval differs from the modulus that the logic asked for, or the retimed
-interval from 8M + D_k - D_(k-1) eighths by more than 1/32 of a period, both counted in ring
-cycles between tap-0 edges. correct_sign is 1 where V_ctrl moved in the direction that removes
+ten reference cycles. count_errors counts the cycles in which the divider interval differs from
+the modulus that the logic asked for, or the retimed interval from 8M + D_k - D_(k-1) eighths by
+more than 1/32 of a period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where V_ctrl moved in the direction that removes
 the mean phase offset of the ten cycles. power_mw is the mean vdd power over them.
 
 .. list-table::
@@ -183,13 +182,14 @@ offsets pump mismatch and numerical error decide the sign. The item is open in s
 
 At ss, six of the ten cycles are wrong. On words of 14 and above whose fine phase is 6 or 7 (14,
 15, 22, 23) the retimed edge comes from tap 0 of the right period, 6/8 or 7/8 of a period early.
-Words below 8 on the same taps, and every word on tap 0, are right. The count is open in
-signoff/pending. A run at ss with the divider before its power-up fix, the preset before the osc bench's
-ring wires and the default tolerance (reltol 1e-3) retimed the same words right, so the divider's
-new output timing, the looser tolerance of the ten-cycle run or the 3% higher ring frequency at
-the start exposes the fault. divider_moduli, from the full divider program
-(``make divider``), takes about five hours of CPU a corner and stays open. Every other row of
-the specification is not built yet.
+Words below 8 on the same taps, and every word on tap 0, are right. A short divider and retimer
+run at ss (796 MHz, reltol 3e-3, the same words) shows the fault with the divider of this tree
+and none with the divider before its power-up fix: the set flip-flop of cell 1 makes the
+divider's output about 200 ps later, and the retimer's path for those words has less margin than
+that. The same run with cell 1 on plain flip-flops and cells 2 and 3 held retimes every word
+right, and still has to run in the whole loop. The count is open in signoff/pending.
+divider_moduli, from the full divider program (``make divider``), takes about five hours of CPU
+a corner and stays open. Every other row of the specification is not built yet.
 
 Loop operating point
 --------------------
