@@ -20,7 +20,9 @@ build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_settle.sv
 	iverilog -g2012 -o build/logic/loop_settle.vvp -s loop_settle $(LOGIC) benches/loop_settle.sv
 
 # TESTS
-test: deps build pytest signoff
+# The tests run beside the sign-off run, whose ten-cycle loop runs set its length.
+test: deps build
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
