@@ -381,10 +381,12 @@ offset no longer depends on it. On a 10 ns trial of the same deck with a kit buf
 retimer's place, the transient ran 2.9 times faster (20 s against 58 s), so the retimer is the
 main lever left.
 
-``make whole`` runs 0.5 us of the whole loop on transistors at tt from the preset with the pump
-on from the start. Its first run, at the default tolerance on the tree before this one, was
-stopped by the bench's 120-minute limit before it ended, so the limit is now five hours. The
-full divider program takes about five hours a corner.
+``make whole`` runs 0.5 us of the whole loop on transistors at tt from the preset, with the pump
+on from the start and the same deck and tolerance as the ten-cycle run. On this tree it took
+5042 s of CPU after the 188 s operating-point search, about 10 100 s a microsecond, so 3.5 us
+would take about 9.8 hours a corner. An earlier run at the default tolerance was stopped by the
+bench's former 120-minute limit before it ended. The full divider program takes about five
+hours a corner.
 
 Not run
 -------
