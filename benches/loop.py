@@ -315,9 +315,8 @@ resume
     return text
 
 
-def ring_frequency(wave, vdd, start, stop=np.inf):
-    edges = loopmeas.crossings(wave["time"], wave["v(xpll.tap0)"], vdd / 2)
-    edges = edges[(edges > start) & (edges < stop)]
+def ring_frequency(ring, start, stop=np.inf):
+    edges = ring[(ring > start) & (ring < stop)]
     if edges.size < 10:
         raise BenchError("tap 0 has too few edges")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -357,8 +356,8 @@ def finish_transistors(folder, process, vdd):
     modulus = sum(level[f"n{k}"].astype(int) << k for k in range(5))
     word = sum(level[f"d{k}"].astype(int) << k for k in range(6))
     moduli = np.concatenate(([0], modulus[:-1]))          # captured at the edge before
-    frequency = ring_frequency(wave, vdd, *window)
     ring = loopmeas.crossings(time, wave["v(xpll.tap0)"], vdd / 2)
+    frequency = ring_frequency(ring, *window)
     errors = loopmeas.count_errors(division, feedback, moduli, word, ring)
 
     before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
