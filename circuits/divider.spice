@@ -7,9 +7,9 @@ xckinv ckin vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_4   ; drives both TSPC f
 
 * 2/3 CHAIN
 xcell0 vdd vss ckb p0 m1 a0 m0 div23_tspc
-xcell1 vdd vss a0 p1 mi1 vdd a1 m1 div23
-xcell2 vdd vss ck2 p2 mi2 en2 a2 m2 div23
-xcell3 vdd vss ck3 p3 vdd en3 a3 m3 div23
+xcell1 vdd vss a0 p1 mi1 a1 m1 div23
+xcell2 vdd vss ck2 p2 mi2 en2 a2 m2 div23_hold
+xcell3 vdd vss ck3 p3 vdd en3 a3 m3 div23_hold
 
 * RANGE EXTENSION
 * A cell outside the range has its clock stopped while its input is low, and its enable holds it

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import loopmeas
+from tests.tooling import tool
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "ngspice" / "divider_power_up"
@@ -25,6 +25,7 @@ DECK = """divider from a power-up state of the last cell
 .include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {root}/circuits/div23_tspc.spice
 .include {root}/circuits/div23.spice
+.include {root}/circuits/div23_hold.spice
 .include {root}/circuits/divider.spice
 .param vdd=1.8
 
@@ -58,19 +59,12 @@ quit
 """
 
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        pytest.fail(f"{name} is not installed")
-    return path
-
-
 def forced_state():
     """Initial conditions that put cell 3 in a = 1, m = 0 whatever kit flip-flops it uses."""
-    cell = (ROOT / "circuits" / "div23.spice").read_text()
+    cell = (ROOT / "circuits" / "div23_hold.spice").read_text()
     flops = dict(re.findall(r"(?m)^x([am])\s.*?(sky130_fd_sc_hd__df\w+)", cell))
     if set(flops) != {"a", "m"} or not set(flops.values()) <= set(Q_DRIVERS):
-        pytest.fail(f"unexpected flip-flops in div23: {flops}")
+        pytest.fail(f"unexpected flip-flops in div23_hold: {flops}")
     levels = []
     for name, high in (("a", True), ("m", False)):
         for node, follows in Q_DRIVERS[flops[name]].items():
