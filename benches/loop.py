@@ -21,9 +21,14 @@ FC = 2.5e6
 R1 = 8e3
 UNIT = 1.5e-6
 PHASE_STEP = 2.5e-9                          # settling run, feedback late
-OFFSET = 100e-12                             # transistor run, feedback late
+# Transistor run, feedback late. The alignment takes one feedback edge, whose requantizer
+# residue can differ from that of the ten cycles by up to one fine-phase step (156 ps at
+# 800 MHz); with 100 ps the mean offset fell to +32 ps at tt and to -5 ps at the default
+# tolerance, so the offset is about two fine-phase steps.
+OFFSET = 300e-12
 SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
+RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
 LOGIC = ["rtl/hkmash.sv", "rtl/requantizer.sv", "rtl/retimer_word.sv", "rtl/bayfrac_cosim.sv"]
 
 
@@ -185,7 +190,7 @@ bfeedback fbraw 0 v={{vdd}}*0.5*(1+tanh(20*(v(phase)+{TARGET}*time+{phi0}-({star
 xfbbuf fbraw 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 cw_fb fb 0 18f
 xfbclk fb 0 0 vddb vddb fbclk_a sky130_fd_sc_hd__buf_2
-vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 1.1n {{vdd}})
+vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 {RESET_RELEASE} {{vdd}})
 xrstbuf rstsrc 0 0 vddb vddb rstn_a sky130_fd_sc_hd__buf_2
 abridge [rstn_a fbclk_a] [rstn_d fbclk_d] adc_bridge_mid
 alogic [rstn_d fbclk_d] [{word_ports(threshold_bits, "fd")}] settle_model
@@ -228,22 +233,35 @@ def finish_settling(folder, process, phi0, vdd):
 
 ALIGN_AT = 35e-9                           # ring and divider settled from the preset
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
+# The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
+# the feedback train holds its phase from its second edge after reset, which is awaited until this
+# long after the first (past NINT periods, short of the next edge).
+SECOND_BY = (NINT + 2.5) / TARGET
+# The ring's rate before alignment, from 12 ns (past its start from the preset) over 14 periods,
+# which end by about 30 ns even 10% below 800 MHz.
+RATE_FROM = 12e-9
+RATE_EDGES = 14
 
 
 def transistor_deck(paths, point, code, stop, aligned, vdd):
     """The whole loop from the preset. Where aligned, the run stops at ALIGN_AT (ALIGN_LATE if
-    no feedback edge has come by then), moves the reference so that its next edge leads the
-    feedback train by OFFSET at the PFD, and turns the pump on ten nanoseconds after that edge;
-    otherwise the pump is on from the start."""
+    no feedback edge has come by then) or once the second feedback edge has come, whichever is
+    later. It sets the reference rate to the ring's rate over RATE_EDGES periods divided by the
+    mean modulus, so that the ten cycles start in lock in frequency, moves the reference so that
+    its next edge leads the second feedback edge's train by OFFSET at the PFD, turns the pump on
+    ten nanoseconds after that edge, and stops eleven reference cycles later. Otherwise the pump
+    is on from the start."""
     band = bits(point["band"], 4)
     trim = bits(code, 6)
     vctrl = point["vctrl"]
     text = header(paths, "Ten reference cycles of the whole loop on transistors")
     text += f"""
 * REFERENCE
-* The reference's phase is the voltage on del, which the run sets once the feedback train is seen.
+* The reference's rate and phase are the voltages on rate and del, which the run sets once the
+* ring and the feedback train are seen.
+vrate rate 0 {F_REF}
 vdelay del 0 0
-breference refsrc 0 v={{vdd}}/2*(1+tanh(70*sin(2*pi*{F_REF}*(time-v(del)))))
+breference refsrc 0 v={{vdd}}/2*(1+tanh(70*sin(2*pi*v(rate)*(time-v(del)))))
 rref refsrc ref_clk 50
 """
     ports = " ".join(["vdd", "0", "ref_clk"] + [f"clk{k}" for k in range(8)] + [f"b{k}" for k in range(4)]
@@ -263,7 +281,7 @@ rref refsrc ref_clk 50
 * LOGIC
 * Reset falls after time 0, because Icarus clears no register whose reset is low from the start.
 xfbclk fb_clk 0 0 vddb vddb fbclk_a sky130_fd_sc_hd__buf_2
-vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 1.1n {{vdd}})
+vrst rstsrc 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.3n 0 1n 0 {RESET_RELEASE} {{vdd}})
 xrstbuf rstsrc 0 0 vddb vddb rstn_a sky130_fd_sc_hd__buf_2
 abridge [rstn_a fbclk_a] [rstn_d fbclk_d] adc_bridge_mid
 alogic [rstn_d fbclk_d] [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] logic_model
@@ -289,23 +307,36 @@ save {" ".join(probes)} v(ref_clk)
     if aligned:
         text += f"""stop when time = {ALIGN_AT}
 tran 5p {stop} 0 25p
-meas tran highest max v(xpll.fb) from=1n to={ALIGN_AT}
+meas tran ringa when v(xpll.tap0)={vdd / 2} rise=1 td={RATE_FROM}
+meas tran ringb when v(xpll.tap0)={vdd / 2} rise={RATE_EDGES + 1} td={RATE_FROM}
+let refrate = {RATE_EDGES} / (ringb - ringa) * {F_REF / TARGET}
+print refrate
+meas tran highest max v(xpll.fb) from={RESET_RELEASE} to={ALIGN_AT}
 if highest < {vdd / 2}
 stop when time = {ALIGN_LATE}
 resume
 end
-meas tran feedback when v(xpll.fb)={vdd / 2} rise=last
+meas tran first when v(xpll.fb)={vdd / 2} rise=1 td={RESET_RELEASE}
+let second_by = first + {SECOND_BY}
+let now = time[length(time) - 1]
+if second_by > now
+stop when time = $&second_by
+resume
+end
+meas tran feedback when v(xpll.fb)={vdd / 2} rise=2 td={RESET_RELEASE}
 meas tran source when v(ref_clk)={vdd / 2} rise=1
 meas tran buffered when v(xpll.refb)={vdd / 2} rise=1
 let delay = feedback - {OFFSET} - (buffered - source)
+alter vrate dc = $&refrate
 alter vdelay dc = $&delay
 let pump_on = feedback + {1 / F_REF - OFFSET + 10e-9}
 print pump_on
+let finish = pump_on + {11 / F_REF + 5e-9}
 stop when time = $&pump_on
 resume
 """
         text += "".join(f"alter vtrim{k} dc = {level * vdd}\n" for k, level in enumerate(trim))
-        text += "resume\n"
+        text += "stop when time = $&finish\nresume\n"
     else:
         text += f"tran 5p {stop} 0 25p\n"
     text += f"""wrdata ten.dat {" ".join(probes)}
@@ -324,7 +355,7 @@ def ring_frequency(ring, start, stop=np.inf):
 
 def start_transistors(folder, paths, point, code, vdd):
     compile_logic(folder, "logic", "bayfrac_cosim")
-    stop = ALIGN_LATE + 2 / F_REF + 10 / F_REF + 20e-9
+    stop = ALIGN_LATE + SECOND_BY + 13 / F_REF + 20e-9    # the run stops at finish, before this
     return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
 
 
@@ -332,9 +363,11 @@ def finish_transistors(folder, process, vdd):
     seconds = collect(folder, "ten", process)
     wave = read_columns(folder / "ten.dat")
     time = wave["time"]
-    printed = re.search(r"(?m)^pump_on\s*=\s*(\S+)", (folder / "ten.log").read_text())
-    if not printed:
-        raise BenchError("the run did not report when the pump turned on")
+    log = (folder / "ten.log").read_text()
+    printed = re.search(r"(?m)^pump_on\s*=\s*(\S+)", log)
+    rate = re.search(r"(?m)^refrate\s*=\s*(\S+)", log)
+    if not printed or not rate:
+        raise BenchError("the run did not report its reference rate and when the pump turned on")
 
     # Ten cycles from the first reference edge after the pump turned on.
     ref = loopmeas.crossings(time, wave["v(xpll.refb)"], vdd / 2)
@@ -349,6 +382,7 @@ def finish_transistors(folder, process, vdd):
     if ref_times.size != 10:
         raise BenchError("a feedback edge is missing in the ten cycles")
     offset = float(np.mean(error))
+    start = float(error[0])
     division = division[(division > window[0] - 1 / F_REF) & (division < window[1])]
     sample = division - 50e-12
     level = {name: loopmeas.interpolate(time, wave[f"v({name})"], sample) > vdd / 2
@@ -361,11 +395,13 @@ def finish_transistors(folder, process, vdd):
     errors = loopmeas.count_errors(division, feedback, moduli, word, ring)
 
     before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
-    sign = loopmeas.opposes(offset, before, after)
+    sign = loopmeas.opposes(start, before, after)
     power = loopmeas.mean_power(time, -wave["i(vdd)"], vdd, *window)
     return {"count_errors": errors, "correct_sign": sign, "power_mw": power * 1e3,
+            "ten_cycle_start_offset_ps": start * 1e12,
             "ten_cycle_offset_ps": offset * 1e12, "ten_cycle_vctrl_step_mv": (after - before) * 1e3,
-            "ten_cycle_ring_mhz": frequency / 1e6}, seconds
+            "ten_cycle_ring_mhz": frequency / 1e6,
+            "ten_cycle_reference_mhz": float(rate.group(1)) / 1e6}, seconds
 
 
 def whole_loop(folder, paths, point, code, stop, vdd):
