@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from model import mash
+from tests.tooling import tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -40,13 +40,6 @@ def mash_reference():
 
 
 # TOOLS
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
 
 def run(command, **options):
     result = subprocess.run(command, capture_output=True, text=True, **options)
