@@ -96,14 +96,14 @@ Divider and retimer
   whatever state it had. Its flip-flops now have a reset (a) and a set (m) driven by the cell's
   enable, so a cell out of range is held at a = 0, m = 1. The divider power-up test forces the
   bad state and counts 15, 18, 15; the old cell gives 15, 10, 15 there.
-- Not fixed yet. With that change the ten-cycle run at ss retimed six of ten cycles early: on
-  words of 14 and above with fine phase 6 or 7 the edge came from tap 0. The set flip-flop of
-  cell 1 moves the divider output about 200 ps (0.16 period) later at ss, and the retimer's
-  path for those words has less margin than that. A short divider and retimer run at ss
-  (796 MHz, reltol 3e-3, the loop's words) shows the same fault with the new cell and none with
-  the old one. Cell 1 is always in range, so it can keep its plain flip-flops while cells 2 and 3
-  take the held ones; that variant retimed every word right on the same run, and it still has to
-  be run in the whole loop at every corner.
+- With that change the ten-cycle run at ss retimed six of ten cycles early: on words of 14 and
+  above with fine phase 6 or 7 the edge came from tap 0. The set flip-flop of cell 1 moved the
+  divider output about 200 ps (0.16 period) later at ss, and the retimer's path for those words
+  has less margin than that. A short divider and retimer run at ss (796 MHz, reltol 3e-3, the
+  loop's words) showed the same fault with the new cell and none with the old one. Cell 1 is
+  clocked in every cycle and its m output is the divider output, so it keeps its plain
+  flip-flops (div23); only cells 2 and 3, which can be out of range, take the held ones
+  (div23_hold). The loop bench's ten-cycle run at ss then counts every cycle right.
 
 Logic
 -----
@@ -149,11 +149,14 @@ Loop bench
   feedback edge had come by the 35 ns stop and the pump was never turned on. The run now waits
   until 60 ns where no edge has come by 35 ns, and tt and ss, whose edges come earlier, run as
   before.
-- Not fixed yet. The same tt deck gave correct_sign 1 at reltol 3e-3 and 0 at the default
-  tolerance. The intended 100 ps offset shrinks to +32 and -5 ps over the ten cycles, because
-  the alignment takes one feedback edge with its own residue and the ring runs 0.07% fast against
-  its preset, so the sign is decided by mismatch and numerical error. The alignment should follow
-  the mean feedback phase, with a closer preset.
+- The same tt deck gave correct_sign 1 at reltol 3e-3 and 0 at the default tolerance. The
+  intended 100 ps offset shrank to +32 and -5 ps over the ten cycles: the alignment takes one
+  feedback edge, whose requantizer residue can lie up to one fine-phase step (156 ps at 800 MHz)
+  from another edge's, and the reference ran at 50 MHz while the ring ran 0.07% fast against its
+  osc-bench preset (tt). So mismatch and numerical error decided the sign. The run now sets the reference rate to the ring's rate measured over 14 periods before
+  the alignment, divided by the mean modulus, starts 300 ps off (about two fine-phase steps), and
+  compares the pump's net charge with the starting offset, the first of the ten cycles, as the
+  row defines it.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
