@@ -60,8 +60,10 @@ Results
 
 The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C), ss (1.71 V,
 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), run one bench at one corner
-by ``make osc``, ``make loop``, ``make pump`` and ``make bias`` on this tree. All are schematic
-figures.
+by ``make osc``, ``make loop``, ``make pump`` and ``make bias``. The loop's ten-cycle figures are
+from this tree (ff from its clean-clone sign-off run); the other benches' figures are from the
+previous tree, whose only circuit difference is the divider's cell 1, which none of them holds.
+All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -99,20 +101,20 @@ figures.
    * - transistor_count
      - 0 wrong cycles
      - 0
-     - 6 (missed)
-     - not recorded
+     - 0
+     - 0
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
+     - 0 (missed)
      - 1
      - 1
-     - not recorded
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
      - 7.58
      - 6.56 (not judged)
-     - not recorded
+     - 9.19 (not judged)
      - loop bench, ten cycles on transistors alone
    * - pump_match
      - at most 5%
@@ -138,13 +140,19 @@ requantizer (below an eighth of a period, 156 ps) stays on every cycle of this n
 its cycle-to-cycle error is no random jitter figure.
 
 The ten-cycle run has every block in transistors: the whole top cell with its lane loads, and
-the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset, stops
-at 35 ns (at 60 ns where no feedback edge has come by then), moves the reference so that its
-next edge leads the feedback by 100 ps, turns the pump on 10 ns after that edge and then follows
-ten reference cycles. count_errors counts the cycles in which the divider interval differs from
-the modulus that the logic asked for, or the retimed interval from 8M + D_k - D_(k-1) eighths by
-more than 1/32 of a period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where V_ctrl moved in the direction that removes
-the mean phase offset of the ten cycles. power_mw is the mean vdd power over them.
+the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset with
+the pump off (trim code 0). It measures the ring's rate over 14 periods from 12 ns and sets the
+reference to that rate divided by the mean modulus, so that the ten cycles start in lock in
+frequency. The logic's first cycle after reset is its pipeline fill, of modulus 15 with D
+unchanged, so the run waits for the second feedback edge after reset (stopping at 35 ns, or at
+60 ns where no feedback edge has come by then), moves the reference so that its next edge leads
+that train by 300 ps, turns the pump on 10 ns after that edge, and follows ten reference cycles.
+count_errors counts the cycles in which the divider interval differs from the modulus that the
+logic asked for, or the retimed interval from 8M + D_k - D_(k-1) eighths by more than 1/32 of a
+period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where V_ctrl, read
+1 ns before the first and the eleventh reference edge, moved in the direction that removes the
+starting offset, the phase error of the first of the ten cycles. power_mw is the mean vdd power
+over them.
 
 .. list-table::
    :header-rows: 1
@@ -153,43 +161,64 @@ the mean phase offset of the ten cycles. power_mw is the mean vdd power over the
      - tt
      - ss
      - ff
-   * - mean phase offset (feedback late is positive)
-     - 32 ps
-     - -222 ps
-     - not recorded
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - correct_sign
+     - 0
+     - 1
+     - 1
+   * - reference rate set at the alignment
+     - 49.939 MHz
+     - 50.063 MHz
+     - 50.001 MHz
+   * - starting offset (feedback late is positive)
+     - +284 ps
+     - +402 ps
+     - +335 ps
+   * - mean offset of the ten cycles
+     - +12 ps
+     - +98 ps
+     - +65 ps
    * - V_ctrl change over the ten cycles
-     - +0.12 mV
-     - -0.29 mV
-     - not recorded
+     - -0.23 mV
+     - +0.34 mV
+     - +0.06 mV
    * - ring frequency over the ten cycles
-     - 799.6 MHz
-     - 795.6 MHz
-     - not recorded
+     - 799.3 MHz
+     - 801.5 MHz
+     - 800.3 MHz
+   * - power
+     - 7.58 mW
+     - 6.56 mW
+     - 9.19 mW
 
-The first ff run found no feedback edge by 35 ns, because the divider's first cycle from
-power-up ended at 35.6 ns, so its alignment failed and the pump stayed off. Over its 13 divider
-cycles every interval matched its modulus and the retimer latency was the same 1.36 periods for
-every word. The bench now waits up to 60 ns for that edge, which leaves tt and ss unchanged. The
-ff run of this tree had not finished when this was written, so its figures come from the
-sign-off run alone.
+The tt column is from ``make loop`` on this tree and the ff column from the clean-clone sign-off
+run of the same code, which gave the same tt and ss figures to the last digit printed. The ss
+column is from ``make loop`` with a deck that aligned on the same feedback edge and differed only
+in how long it ran after the ten cycles.
 
-The sign is not robust yet. The run means to start with the feedback 100 ps late, but the
-alignment takes one feedback edge, which carries its own requantizer residue, and the ring runs
-0.07% fast against its preset at tt (799.6 against 799.0 MHz), so the feedback moves about 14 ps
-earlier every cycle. The mean offset of the ten cycles is therefore +32 ps, and on the same tt deck
-at the default tolerance it is -5 ps, where V_ctrl rose by 9 uV and correct_sign is 0. At such
-offsets pump mismatch and numerical error decide the sign. The item is open in signoff/pending.
+The starting offset is the intended 300 ps plus the difference between the requantizer residues
+of the aligned edge and the first edge of the ten cycles, which is at most one fine-phase step
+(156 ps). The sign is still open at tt. The loop takes out the 284 ps start within two cycles
+(+284, +214, then -15 to -167 ps), so the pump's net charge over the ten cycles is near zero
+(mean offset +12 ps) and pump mismatch can set its sign. V_ctrl is read 19 ns after the tenth
+pulse, when that pulse's charge has not yet moved from C2 to C1 through R1, and the tenth
+cycle's -121 ps pulse left it 0.23 mV low. The charge should be read from the C1
+and C2 nodes together, with a start offset that is large against the pump mismatch; this is open
+in signoff/pending. With the earlier 100 ps start the mean offset fell to +32 ps at tt, and to
+-5 ps at the default tolerance. An earlier run of the present alignment took the first feedback
+edge after reset at tt, before the pipeline fill, so the train ran about one ring period early
+against the reference (starting offset -1127 ps); it gave correct_sign 1.
 
-At ss, six of the ten cycles are wrong. On words of 14 and above whose fine phase is 6 or 7 (14,
-15, 22, 23) the retimed edge comes from tap 0 of the right period, 6/8 or 7/8 of a period early.
-Words below 8 on the same taps, and every word on tap 0, are right. A short divider and retimer
-run at ss (796 MHz, reltol 3e-3, the same words) shows the fault with the divider of this tree
-and none with the divider before its power-up fix: the set flip-flop of cell 1 makes the
-divider's output about 200 ps later, and the retimer's path for those words has less margin than
-that. The same run with cell 1 on plain flip-flops and cells 2 and 3 held retimes every word
-right, and still has to run in the whole loop. The count is open in signoff/pending.
-divider_moduli, from the full divider program (``make divider``), takes about five hours of CPU
-a corner and stays open. Every other row of the specification is not built yet.
+The slow-corner count was mended in this tree. With the held 2/3 cell used for every cell of the
+divider, six of ten cycles were wrong at ss: on words of 14 and above whose fine phase is 6 or 7
+the retimed edge came from tap 0, 6/8 or 7/8 of a period early, because the set flip-flop of
+cell 1 made the divider's output about 200 ps later. Cell 1 is clocked in every cycle, so it
+keeps plain flip-flops (div23), and only cells 2 and 3 are held (div23_hold). divider_moduli,
+from the full divider program (``make divider``), takes about five hours of CPU a corner and
+stays open. Every other row of the specification is not built yet.
 
 Loop operating point
 --------------------
@@ -339,9 +368,10 @@ higher than planned (DR2 assumed +-0.25 V).
 Simulation cost
 ---------------
 
-CPU time of one run on one core (ngspice 45, single thread), from ``make osc`` and ``make loop``
-at each corner, run side by side on eight cores with up to eight simulations at once. The pump
-times are from the previous sign-off run, on the same pump bench.
+CPU time of one run on one core (ngspice 45, single thread). The loop's tt figures are from
+``make loop`` on this tree; its ss and ff figures are from the clean-clone sign-off run of the same
+code, on eight cores loaded with about ten simulations at once. The osc and pump times are from
+the runs of the previous tree, on the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -351,17 +381,17 @@ times are from the previous sign-off run, on the same pump bench.
      - ss
      - ff
    * - loop: operating point
-     - 198 s
-     - 227 s
-     - 325 s
+     - 179 s
+     - 323 s
+     - 468 s
    * - loop: settling run, 4.2 us
-     - 592 s
-     - 516 s
-     - 593 s
-   * - loop: ten cycles on transistors, 295 ns
-     - 3461 s
-     - 2547 s
-     - not recorded
+     - 544 s
+     - 701 s
+     - 819 s
+   * - loop: ten cycles on transistors, to 11 reference cycles after the pump turns on
+     - 4036 s
+     - 2644 s
+     - 4884 s
    * - osc
      - 225 s
      - 207 s
@@ -373,16 +403,18 @@ times are from the previous sign-off run, on the same pump bench.
 
 The whole loop on transistors holds about 2700 devices, 1164 of them in the retimer, and expands
 to 12 567 equations. The ten-cycle run spends about 5 minutes on expansion and the operating
-point and then about 11 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. The same tt deck
-at the default tolerance took 5087 s against 3461 s and gave the same count (0) and power (7.577
-against 7.581 mW), but correct_sign 0 against 1, for the reason given above. The looser tolerance
-is kept because the default would take CI past its time at ff, and the sign stays open until the
-offset no longer depends on it. On a 10 ns trial of the same deck with a kit buffer in the
-retimer's place, the transient ran 2.9 times faster (20 s against 58 s), so the retimer is the
-main lever left.
+point and then about 12 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. The same tt deck
+at the default tolerance (run beside it, outside the sign-off run) took 5495 s against 4036 s and
+gave the same count (0) and power (7.592 against 7.578 mW), but correct_sign 1 against 0: there the
+first feedback edge after reset came at 13.6 ns instead of 35.0 ns, so the run aligned on
+another edge and started 381 ps late, with a mean offset of +110 ps and V_ctrl up 0.21 mV. Both
+tolerances thus agree on count and power, and the sign depends on the start, as described above.
+On a 10 ns trial of the same deck with a kit buffer in the retimer's place, the transient ran 2.9
+times faster (20 s against 58 s), so the retimer is the main lever left.
 
 ``make whole`` runs 0.5 us of the whole loop on transistors at tt from the preset, with the pump
-on from the start and the same deck and tolerance as the ten-cycle run. On this tree it took
+on from the start and the same deck and tolerance as the ten-cycle run. On the tree before the
+divider's cell 1 change it took
 5042 s of CPU after the 188 s operating-point search, about 10 100 s a microsecond, so 3.5 us
 would take about 9.8 hours a corner. An earlier run at the default tolerance was stopped by the
 bench's former 120-minute limit before it ended. The full divider program takes about five

@@ -157,6 +157,16 @@ Loop bench
   the alignment, divided by the mean modulus, starts 300 ps off (about two fine-phase steps), and
   compares the pump's net charge with the starting offset, the first of the ten cycles, as the
   row defines it.
+- The first run so aligned started 1127 ps early at tt instead of 300 ps late. It took the first
+  feedback edge after reset, but the logic's first cycle is its pipeline fill, of modulus 15 with
+  D unchanged, so the train after it ran about one ring period early. The run now aligns on the
+  second feedback edge after reset. At ff a feedback edge at 0.7 ns, before the reset ends,
+  counted as the first until edges before the reset's end were left out.
+- Not fixed yet. With that start the tt run gave correct_sign 0. The loop takes out the 284 ps
+  start within two cycles, so the net charge of the ten cycles is near zero (mean offset +12 ps)
+  and pump mismatch can set its sign, and V_ctrl is read 19 ns after the tenth pulse, while that
+  pulse's charge (-121 ps) still sits on C2, 0.23 mV low. The charge should be read from the C1
+  and C2 nodes together, with a start offset large against the mismatch.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
