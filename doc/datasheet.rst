@@ -202,13 +202,14 @@ in how long it ran after the ten cycles.
 The starting offset is the intended 300 ps plus the difference between the requantizer residues
 of the aligned edge and the first edge of the ten cycles, which is at most one fine-phase step
 (156 ps). The sign is still open at tt. The loop takes out the 284 ps start within two cycles
-(+284, +214, then -15 to -167 ps), so the pump's net charge over the ten cycles is near zero
-(mean offset +12 ps) and pump mismatch can set its sign. V_ctrl is read 19 ns after the tenth
-pulse, when that pulse's charge has not yet moved from C2 to C1 through R1, and the tenth
-cycle's -121 ps pulse left it 0.23 mV low. The charge should be read from the C1
-and C2 nodes together, with a start offset that is large against the pump mismatch; this is open
-in signoff/pending. With the earlier 100 ps start the mean offset fell to +32 ps at tt, and to
--5 ps at the default tolerance. An earlier run of the present alignment took the first feedback
+(+284, +214, then -15 to -167 ps), so the pump's net charge over the ten cycles (mean offset
++12 ps) is small: about 1.6 fC at the tt trim, which moves the 160 pF C1 by 10 uV, and pump
+mismatch over ten cycles is estimated to be of the same order. The figure is the change of
+V_ctrl read 1 ns before the first and the eleventh reference edge, and in the same run that
+reading varies by up to 0.5 mV from one cycle to the next, so it fell by 0.23 mV. The charge
+should be read from C1, with C2 and C3, and the start offset made large against the pump
+mismatch; this is open in signoff/pending. With the earlier 100 ps start the mean offset fell
+to +32 ps at tt, and to -5 ps at the default tolerance. An earlier run of the present alignment took the first feedback
 edge after reset at tt, before the pipeline fill, so the train ran about one ring period early
 against the reference (starting offset -1127 ps); it gave correct_sign 1.
 

@@ -160,13 +160,14 @@ Loop bench
 - The first run so aligned started 1127 ps early at tt instead of 300 ps late. It took the first
   feedback edge after reset, but the logic's first cycle is its pipeline fill, of modulus 15 with
   D unchanged, so the train after it ran about one ring period early. The run now aligns on the
-  second feedback edge after reset. At ff a feedback edge at 0.7 ns, before the reset ends,
-  counted as the first until edges before the reset's end were left out.
+  second feedback edge after reset. At ff the run then took a feedback edge at 0.7 ns, before
+  the reset ends, as the first, so it would have aligned before the fill again; edges before the
+  reset's end are now left out.
 - Not fixed yet. With that start the tt run gave correct_sign 0. The loop takes out the 284 ps
-  start within two cycles, so the net charge of the ten cycles is near zero (mean offset +12 ps)
-  and pump mismatch can set its sign, and V_ctrl is read 19 ns after the tenth pulse, while that
-  pulse's charge (-121 ps) still sits on C2, 0.23 mV low. The charge should be read from the C1
-  and C2 nodes together, with a start offset large against the mismatch.
+  start within two cycles, so the net charge of the ten cycles is small (mean offset +12 ps,
+  about 10 uV on C1), while V_ctrl read 1 ns before a reference edge, the figure's input, varies
+  by up to 0.5 mV from cycle to cycle in the same run; it fell by 0.23 mV. The charge should be
+  read from C1 (with C2 and C3), with a start offset large against the pump mismatch.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
