@@ -23,9 +23,14 @@ UNIT = 1.5e-6
 PHASE_STEP = 2.5e-9                          # settling run, feedback late
 # Transistor run, feedback late. The alignment takes one feedback edge, whose requantizer
 # residue can differ from that of the ten cycles by up to one fine-phase step (156 ps at
-# 800 MHz); with 100 ps the mean offset fell to +32 ps at tt and to -5 ps at the default
-# tolerance, so the offset is about two fine-phase steps.
-OFFSET = 300e-12
+# 800 MHz). With 300 ps the loop took the offset out within two cycles at tt, and the net
+# charge of the ten cycles (about 1 fC) was of the order of the pump's mismatch; 1 ns keeps
+# the feedback late over most of the ten cycles (trial at tt: mean offset +199 ps, 28 fC).
+OFFSET = 1e-9
+# The filter's capacitors to ground, from circuits/lf.spice: C1 (88 MIM cells of 30 x 30 um,
+# 160 pF) with its 24 fF of wire, C2 (0.73 pF) with the pump node and routes (70 fF), and C3
+# (0.29 pF) with the regulator input and route (30 fF).
+FILTER_CAPS = {"v(xpll.xlf.c1)": 160.02e-12, "v(xpll.vctrl)": 0.80e-12, "v(xpll.vc3)": 0.32e-12}
 SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
 RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
@@ -291,8 +296,8 @@ adac [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] [wa10 wa9 wa8 wa7 wa6 wa5 wa
     names = [f"d{k}" for k in range(6)] + [f"n{k}" for k in range(5)]
     for index, name in enumerate(names):
         text += f"xw{index} wa{index} 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2\n"
-    probes = ["v(xpll.tap0)", "v(xpll.div)", "v(xpll.fb)", "v(xpll.refb)", "v(xpll.vctrl)", "i(vdd)"]
-    probes += [f"v({name})" for name in names]
+    probes = ["v(xpll.tap0)", "v(xpll.div)", "v(xpll.fb)", "v(xpll.refb)", "i(vdd)"]
+    probes += list(FILTER_CAPS) + [f"v({name})" for name in names]
     text += f"""
 .ic v(xpll.xlf.c1)={vctrl} v(xpll.vctrl)={vctrl} v(xpll.vc3)={vctrl} v(xpll.p0)=0 v(xpll.p4)={point["vreg"]}
 .control
@@ -394,12 +399,20 @@ def finish_transistors(folder, process, vdd):
     frequency = ring_frequency(ring, *window)
     errors = loopmeas.count_errors(division, feedback, moduli, word, ring)
 
+    # The sign is read from the charge on the filter's capacitors, not from V_ctrl alone: the
+    # pump's charge in ten cycles moves the 160 pF C1 by tens to hundreds of microvolts, while
+    # V_ctrl, read 1 ns before a reference edge, still rings by up to 0.5 mV from the last pulse.
+    nodes = [(capacitance, wave[name]) for name, capacitance in FILTER_CAPS.items()]
+    charge_before, charge_after = loopmeas.stored_charge(time, nodes, window)
+    sign = loopmeas.opposes(start, charge_before, charge_after)
     before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
-    sign = loopmeas.opposes(start, before, after)
+    c1_before, c1_after = loopmeas.interpolate(time, wave["v(xpll.xlf.c1)"], window)
     power = loopmeas.mean_power(time, -wave["i(vdd)"], vdd, *window)
     return {"count_errors": errors, "correct_sign": sign, "power_mw": power * 1e3,
             "ten_cycle_start_offset_ps": start * 1e12,
             "ten_cycle_offset_ps": offset * 1e12, "ten_cycle_vctrl_step_mv": (after - before) * 1e3,
+            "ten_cycle_c1_step_uv": (c1_after - c1_before) * 1e6,
+            "ten_cycle_charge_fc": (charge_after - charge_before) * 1e15,
             "ten_cycle_ring_mhz": frequency / 1e6,
             "ten_cycle_reference_mhz": float(rate.group(1)) / 1e6}, seconds
 

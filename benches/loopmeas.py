@@ -154,6 +154,24 @@ def mean_power(time, current, volts, start, stop):
     return volts * np.trapezoid(i, t) / (stop - start)
 
 
+def stored_charge(time, nodes, at):
+    """Charge held on the filter's capacitors at each time in `at`: the sum of C * v(t).
+
+    nodes is a list of (capacitance in farads, voltage waveform) pairs, one for each
+    capacitor to ground. With the hold switch open, the pump is the only path into the
+    filter's capacitors other than leakage, so the change of this sum over a window is the
+    net charge that the pump delivered in it.
+    """
+    if not nodes:
+        raise MeasureError("no capacitors given")
+    total = 0.0
+    for capacitance, value in nodes:
+        if not np.isfinite(capacitance) or capacitance <= 0:
+            raise MeasureError("a capacitance must be positive")
+        total = total + capacitance * interpolate(time, value, at)
+    return total
+
+
 def opposes(offset_s, charge_before, charge_after):
     """1 where the pump's net charge moved the control node against the phase offset.
 
@@ -163,5 +181,5 @@ def opposes(offset_s, charge_before, charge_after):
         raise MeasureError("a zero offset has no sign to oppose")
     moved = charge_after - charge_before
     if not np.isfinite(moved):
-        raise MeasureError("control voltage is not a number")
+        raise MeasureError("the charge or voltage is not a number")
     return int(np.sign(moved) == np.sign(offset_s) and moved != 0)

@@ -186,3 +186,40 @@ def test_opposes_both_signs():
         loopmeas.opposes(0, 0.85, 0.86)
     with pytest.raises(MeasureError):
         loopmeas.opposes(1e-10, 0.85, np.nan)
+
+
+def test_stored_charge_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    c1 = 0.80 + 1e-3 * time / 10e-9             # rises by 1 mV over the run
+    c2 = np.full_like(time, 0.80)
+    c3 = 0.80 - 2e-3 * time / 10e-9             # falls by 2 mV
+    nodes = [(160e-12, c1), (0.8e-12, c2), (0.32e-12, c3)]
+    before, after = loopmeas.stored_charge(time, nodes, [0, 10e-9])
+    # 160 pF * 1 mV - 0.32 pF * 2 mV
+    assert after - before == pytest.approx(160e-15 - 0.64e-15, rel=1e-9)
+    half = loopmeas.stored_charge(time, nodes, [5e-9])[0]
+    assert half - before == pytest.approx((160e-15 - 0.64e-15) / 2, rel=1e-9)
+    # The large capacitor decides the sign where the small nodes move the other way.
+    assert loopmeas.opposes(100e-12, before, after) == 1
+    swapped = [(160e-12, c3), (0.8e-12, c2), (0.32e-12, c1)]
+    before, after = loopmeas.stored_charge(time, swapped, [0, 10e-9])
+    assert after - before == pytest.approx(-320e-15 + 0.32e-15, rel=1e-9)
+    assert loopmeas.opposes(100e-12, before, after) == 0
+    assert loopmeas.opposes(-100e-12, before, after) == 1
+
+
+def test_stored_charge_garbled():
+    time = np.linspace(0, 10e-9, 11)
+    wave = np.full_like(time, 0.8)
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [], [0.0])
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [(0.0, wave)], [0.0])
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [(-1e-12, wave)], [0.0])
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [(1e-12, wave[:-1])], [0.0])
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [(1e-12, np.where(time > 5e-9, np.nan, wave))], [0.0])
+    with pytest.raises(MeasureError):
+        loopmeas.stored_charge(time, [(1e-12, wave)], [20e-9])
