@@ -60,9 +60,8 @@ Results
 
 The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C), ss (1.71 V,
 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), run one bench at one corner
-by ``make osc``, ``make loop``, ``make pump`` and ``make bias``. The loop's ten-cycle figures are
-from this tree (ff from its clean-clone sign-off run); the other benches' figures are from the
-previous tree, whose only circuit difference is the divider's cell 1, which none of them holds.
+by ``make osc``, ``make loop``, ``make pump`` and ``make bias``. The loop's figures are from
+``make loop`` on this tree at each corner; the other benches' figures are from an earlier tree, whose only circuit difference is the divider's cell 1, which none of them holds.
 All are schematic figures.
 
 .. list-table::
@@ -106,15 +105,15 @@ All are schematic figures.
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
-     - 0 (missed)
+     - 1
      - 1
      - 1
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
-     - 7.58
-     - 6.56 (not judged)
-     - 9.19 (not judged)
+     - 7.60
+     - 6.58 (not judged)
+     - 9.23 (not judged)
      - loop bench, ten cycles on transistors alone
    * - pump_match
      - at most 5%
@@ -146,13 +145,15 @@ reference to that rate divided by the mean modulus, so that the ten cycles start
 frequency. The logic's first cycle after reset is its pipeline fill, of modulus 15 with D
 unchanged, so the run waits for the second feedback edge after reset (stopping at 35 ns, or at
 60 ns where no feedback edge has come by then), moves the reference so that its next edge leads
-that train by 300 ps, turns the pump on 10 ns after that edge, and follows ten reference cycles.
+that train by 1 ns, turns the pump on 10 ns after that edge, and follows ten reference cycles.
 count_errors counts the cycles in which the divider interval differs from the modulus that the
 logic asked for, or the retimed interval from 8M + D_k - D_(k-1) eighths by more than 1/32 of a
-period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where V_ctrl, read
-1 ns before the first and the eleventh reference edge, moved in the direction that removes the
-starting offset, the phase error of the first of the ten cycles. power_mw is the mean vdd power
-over them.
+period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where the net charge
+that the pump put on the filter in the ten cycles moves the oscillator in the direction that
+removes the starting offset, the phase error of the first of the ten cycles. The charge is the
+change of C1 v(c1) + C2 v(V_ctrl) + C3 v(vc3) from 1 ns before the first to 1 ns before the
+eleventh reference edge, with C1 = 160 pF, C2 = 0.80 pF and C3 = 0.32 pF (the filter's MIM
+capacitors with their estimated wire loads). power_mw is the mean vdd power over the ten cycles.
 
 .. list-table::
    :header-rows: 1
@@ -166,52 +167,54 @@ over them.
      - 0
      - 0
    * - correct_sign
-     - 0
+     - 1
      - 1
      - 1
    * - reference rate set at the alignment
      - 49.939 MHz
-     - 50.063 MHz
+     - 50.062 MHz
      - 50.001 MHz
    * - starting offset (feedback late is positive)
-     - +284 ps
-     - +402 ps
-     - +335 ps
+     - +983 ps
+     - +1104 ps
+     - +1038 ps
    * - mean offset of the ten cycles
-     - +12 ps
-     - +98 ps
-     - +65 ps
-   * - V_ctrl change over the ten cycles
-     - -0.23 mV
-     - +0.34 mV
-     - +0.06 mV
+     - +199 ps
+     - +255 ps
+     - +278 ps
+   * - net charge on the filter over the ten cycles
+     - +28.5 fC
+     - +40.5 fC
+     - +44.5 fC
+   * - C1 change over the ten cycles
+     - +179 uV
+     - +251 uV
+     - +276 uV
+   * - V_ctrl change over the ten cycles (read 1 ns before a reference edge)
+     - -0.12 mV
+     - +0.38 mV
+     - +0.25 mV
    * - ring frequency over the ten cycles
-     - 799.3 MHz
-     - 801.5 MHz
-     - 800.3 MHz
+     - 802.2 MHz
+     - 804.4 MHz
+     - 803.2 MHz
    * - power
-     - 7.58 mW
-     - 6.56 mW
-     - 9.19 mW
+     - 7.60 mW
+     - 6.58 mW
+     - 9.23 mW
 
-The tt column is from ``make loop`` on this tree and the ff column from the clean-clone sign-off
-run of the same code, which gave the same tt and ss figures to the last digit printed. The ss
-column is from ``make loop`` with a deck that aligned on the same feedback edge and differed only
-in how long it ran after the ten cycles.
+Every column is from ``make loop`` on this tree at its corner, the three run side by side.
 
-The starting offset is the intended 300 ps plus the difference between the requantizer residues
+The starting offset differs from the intended 1 ns by the difference between the requantizer residues
 of the aligned edge and the first edge of the ten cycles, which is at most one fine-phase step
-(156 ps). The sign is still open at tt. The loop takes out the 284 ps start within two cycles
-(+284, +214, then -15 to -167 ps), so the pump's net charge over the ten cycles (mean offset
-+12 ps) is small: about 1.6 fC at the tt trim, which moves the 160 pF C1 by 10 uV, and pump
-mismatch over ten cycles is estimated to be of the same order. The figure is the change of
-V_ctrl read 1 ns before the first and the eleventh reference edge, and in the same run that
-reading varies by up to 0.5 mV from one cycle to the next, so it fell by 0.23 mV. The charge
-should be read from C1, with C2 and C3, and the start offset made large against the pump
-mismatch; this is open in signoff/pending. With the earlier 100 ps start the mean offset fell
-to +32 ps at tt, and to -5 ps at the default tolerance. An earlier run of the present alignment took the first feedback
-edge after reset at tt, before the pipeline fill, so the train ran about one ring period early
-against the reference (starting offset -1127 ps); it gave correct_sign 1.
+(156 ps). The sign is read from the charge on the filter's capacitors because V_ctrl alone does
+not show it: V_ctrl, read 1 ns before a reference edge, still carries up to 0.5 mV from the last
+pump pulse, which varies from cycle to cycle, while ten cycles of net charge move the 160 pF C1
+by only tens to hundreds of microvolts. At tt V_ctrl fell by 0.12 mV over the ten cycles while
+C1 rose by 179 uV. With the earlier 300 ps start the loop took the offset out within two cycles
+(+284, +214, then -15 to -167 ps at tt), the net charge was +1.1 fC and V_ctrl fell by 0.23 mV,
+so the former V_ctrl figure gave correct_sign 0 at tt; the charge on the same run's waveforms
+gives 1. A start of 1 ns keeps the charge large against the pump's mismatch over ten cycles.
 
 The slow-corner count was mended in this tree. With the held 2/3 cell used for every cell of the
 divider, six of ten cycles were wrong at ss: on words of 14 and above whose fine phase is 6 or 7
@@ -369,10 +372,10 @@ higher than planned (DR2 assumed +-0.25 V).
 Simulation cost
 ---------------
 
-CPU time of one run on one core (ngspice 45, single thread). The loop's tt figures are from
-``make loop`` on this tree; its ss and ff figures are from the clean-clone sign-off run of the same
-code, on eight cores loaded with about ten simulations at once. The osc and pump times are from
-the runs of the previous tree, on the same benches.
+CPU time of one run on one core (ngspice 45, single thread). The loop's figures are from
+``make loop`` on this tree, the three corners run side by side with one more ten-cycle run on
+eight cores (about seven simulations at once). The osc and pump times are from the runs of an
+earlier tree, on the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -382,17 +385,17 @@ the runs of the previous tree, on the same benches.
      - ss
      - ff
    * - loop: operating point
-     - 179 s
-     - 323 s
-     - 468 s
+     - 278 s
+     - 307 s
+     - 475 s
    * - loop: settling run, 4.2 us
-     - 544 s
-     - 701 s
-     - 819 s
+     - 817 s
+     - 767 s
+     - 859 s
    * - loop: ten cycles on transistors, to 11 reference cycles after the pump turns on
-     - 4036 s
-     - 2644 s
-     - 4884 s
+     - 4769 s
+     - 2896 s
+     - 5705 s
    * - osc
      - 225 s
      - 207 s
@@ -404,12 +407,18 @@ the runs of the previous tree, on the same benches.
 
 The whole loop on transistors holds about 2700 devices, 1164 of them in the retimer, and expands
 to 12 567 equations. The ten-cycle run spends about 5 minutes on expansion and the operating
-point and then about 12 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. The same tt deck
-at the default tolerance (run beside it, outside the sign-off run) took 5495 s against 4036 s and
-gave the same count (0) and power (7.592 against 7.578 mW), but correct_sign 1 against 0: there the
-first feedback edge after reset came at 13.6 ns instead of 35.0 ns, so the run aligned on
-another edge and started 381 ps late, with a mean offset of +110 ps and V_ctrl up 0.21 mV. Both
-tolerances thus agree on count and power, and the sign depends on the start, as described above.
+point and then about 12 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. On the earlier
+deck with the 300 ps start and the V_ctrl figure, the same tt deck at the default tolerance (run
+beside it, outside the sign-off run) took 5495 s against 4036 s and gave the same count (0) and
+power (7.592 against 7.578 mW), but correct_sign 1 against 0: there the first feedback edge after
+reset came at 13.6 ns instead of 35.0 ns, so the run aligned on another edge and started 381 ps
+late, with a mean offset of +110 ps and V_ctrl up 0.21 mV. The present deck (1 ns start, charge figure) at the default
+tolerance, run at tt beside the three corner runs and outside the sign-off run, took 6525 s
+against 4769 s and gave the same count (0) and sign (1), power 7.618 against 7.604 mW, and a net
+charge of +43.5 against +28.5 fC. It set the reference to 50.068 against 49.939 MHz, from the
+ring's rate over the same 14 periods, and started 1082 against 983 ps late (mean offset +303
+against +199 ps), which accounts for the larger charge. Both tolerances thus agree on count,
+sign and power.
 On a 10 ns trial of the same deck with a kit buffer in the retimer's place, the transient ran 2.9
 times faster (20 s against 58 s), so the retimer is the main lever left.
 

@@ -163,11 +163,13 @@ Loop bench
   second feedback edge after reset. At ff the run then took a feedback edge at 0.7 ns, before
   the reset ends, as the first, so it would have aligned before the fill again; edges before the
   reset's end are now left out.
-- Not fixed yet. With that start the tt run gave correct_sign 0. The loop takes out the 284 ps
-  start within two cycles, so the net charge of the ten cycles is small (mean offset +12 ps,
-  about 10 uV on C1), while V_ctrl read 1 ns before a reference edge, the figure's input, varies
-  by up to 0.5 mV from cycle to cycle in the same run; it fell by 0.23 mV. The charge should be
-  read from C1 (with C2 and C3), with a start offset large against the pump mismatch.
+- With that start the tt run gave correct_sign 0. The loop took out the 284 ps start within two
+  cycles, so the net charge of the ten cycles was small (mean offset +12 ps, +1.1 fC, 9 uV on
+  C1), while V_ctrl read 1 ns before a reference edge, the figure's input, varies by up to
+  0.5 mV from cycle to cycle in the same run; it fell by 0.23 mV. The figure now reads the net
+  charge on C1, C2 and C3, and the run starts 1 ns late, so that the charge is large against the
+  pump's mismatch over ten cycles: +28.5 fC at tt, +40.5 at ss and +44.5 at ff, correct_sign 1 at
+  each.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 

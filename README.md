@@ -20,7 +20,7 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 Figures are from the schematics, with estimated wire loads and no layout. The
 figures of the rows come from the benches of `signoff/bayfrac.toml`, run one corner at a time by
-`make BENCH CORNER=...` (the ten-cycle rows on this tree, ff from its clean-clone sign-off run),
+`make BENCH CORNER=...` (the loop's rows on this tree),
 at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the bench is named beside each. The datasheet (doc/datasheet.rst) has the rest.
 
 | Row | Limit | Figure | Run | State |
@@ -33,8 +33,8 @@ at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the bench is nam
 | Pump up/down match | at most 5% | 2.09 to 2.37% | pump bench, three corners, schematic | met |
 | Bias start-up | at most 5 us | 0 us after a 20 us ramp | bias bench, three corners, schematic | met |
 | Count over ten cycles on transistors alone | 0 wrong cycles | 0 (tt), 0 (ss), 0 (ff) | loop bench ten-cycle run, schematic, every block in transistors | met |
-| Sign of the correction over the same ten cycles | 1 | 0 (tt), 1 (ss), 1 (ff) | loop bench ten-cycle run, schematic | missed at tt: the loop takes out the start offset within two cycles, so the net charge is small against what the V_ctrl reading varies from cycle to cycle (see the datasheet) |
-| Power at 800 MHz | at most 44 mW | 7.58 mW (tt) | loop bench ten-cycle run, schematic | met |
+| Sign of the correction over the same ten cycles | 1 | 1 (tt), 1 (ss), 1 (ff); net charge on the filter +28.5, +40.5, +44.5 fC against a late start | loop bench ten-cycle run, schematic | met |
+| Power at 800 MHz | at most 44 mW | 7.60 mW (tt) | loop bench ten-cycle run, schematic | met |
 | Divider moduli at 1 GHz | 0 wrong periods | not measured in sign-off | 'make divider' (about five hours of CPU a corner) | open |
 | Supply ripple, phase spacing, reference spur, jitter | see the specification | not run | benches not built | open |
 | Bandwidth, phase margin, fractional spur, relock, model agreement | see the specification | not run | the loop model is not built | open |
