@@ -1,68 +1,10 @@
 import numpy as np
 
+from benches.waves import WaveError as MeasureError
+from benches.waves import checked, interpolate, moving_mean
 
-class MeasureError(RuntimeError):
-    """A waveform that cannot give the figure asked of it."""
-
-
-def _checked(*arrays):
-    out = [np.asarray(array, dtype=float) for array in arrays]
-    lengths = {len(array) for array in out}
-    if len(lengths) != 1 or 0 in lengths:
-        raise MeasureError("empty or unequal waveform columns")
-    if not all(np.all(np.isfinite(array)) for array in out):
-        raise MeasureError("waveform holds a value that is not a number")
-    return out
-
-
-def crossings(time, value, level, rising=True):
-    """Times at which the waveform crosses level, linearly interpolated."""
-    time, value = _checked(time, value)
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time does not increase")
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def interpolate(time, value, at):
-    time, value = _checked(time, value)
-    at = np.asarray(at, dtype=float)
-    if at.size and (at.min() < time[0] or at.max() > time[-1]):
-        raise MeasureError("sample time outside the run")
-    return np.interp(at, time, value)
-
-
-def pair_errors(ref_edges, fb_edges, ref_period):
-    """Time error t_fb - t_ref of each reference edge with the nearest feedback edge.
-
-    Reference edges with no feedback edge within half a period are dropped, so a
-    missing feedback edge shortens the record instead of pairing with a neighbour.
-    """
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size == 0 or fb_edges.size == 0:
-        raise MeasureError("no reference or feedback edges")
-    after = np.searchsorted(fb_edges, ref_edges)
-    left = fb_edges[np.clip(after - 1, 0, fb_edges.size - 1)]
-    right = fb_edges[np.clip(after, 0, fb_edges.size - 1)]
-    chosen = np.where(np.abs(left - ref_edges) <= np.abs(right - ref_edges), left, right)
-    error = chosen - ref_edges
-    keep = np.abs(error) < ref_period / 2
-    return ref_edges[keep], error[keep]
-
-
-def moving_mean(values, window):
-    values = np.asarray(values, dtype=float)
-    if values.size < window:
-        raise MeasureError(f"fewer than {window} cycles")
-    kernel = np.ones(window) / window
-    return np.convolve(values, kernel, mode="valid")
+# The loop bench still reaches these through this module.
+from benches.waves import crossings, pair_errors  # noqa: F401
 
 
 def lock_time(ref_times, error, phase_cycles, target_hz, window=16, phase_tol=50e-12,
@@ -76,7 +18,7 @@ def lock_time(ref_times, error, phase_cycles, target_hz, window=16, phase_tol=50
     Returns (lock time, final mean error).  Raises MeasureError where the run
     never holds lock, or holds it for less than `hold` before its end.
     """
-    ref_times, error, phase_cycles = _checked(ref_times, error, phase_cycles)
+    ref_times, error, phase_cycles = checked(ref_times, error, phase_cycles)
     mean_error = moving_mean(error, window)
     span = ref_times[window - 1:] - ref_times[:len(ref_times) - window + 1]
     if np.any(span <= 0):
@@ -116,7 +58,7 @@ def count_errors(div_edges, fb_edges, moduli, words, ring_edges, tolerance=1 / 3
     is off by more than a quarter cycle, or the feedback interval is off
     8*M_j + D_j - D_(j-1) eighths by more than `tolerance` cycles, or an edge is missing.
     """
-    div_edges, moduli, words = _checked(div_edges, moduli, words)
+    div_edges, moduli, words = checked(div_edges, moduli, words)
     fb_edges = np.asarray(fb_edges, dtype=float)
     if div_edges.size < 2:
         raise MeasureError("fewer than two divider edges")
@@ -145,7 +87,7 @@ def count_errors(div_edges, fb_edges, moduli, words, ring_edges, tolerance=1 / 3
 
 def mean_power(time, current, volts, start, stop):
     """Mean power drawn from a supply of `volts` between start and stop; current flows out of the source."""
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("power window outside the run")
     inside = (time > start) & (time < stop)

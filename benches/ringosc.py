@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import waves
+
 V_MID = 0.85
 R3_OHM = 2e3                     # filter output resistance into vref
 PERIODS = 20                     # averaged after start-up
@@ -19,27 +21,11 @@ RING_WIRE = 6e-15                # ring to restorer, as in the top cell
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-class OscError(RuntimeError):
-    pass
+# The readers and edge finders of waves raise the same error as the searches here.
+OscError = waves.WaveError
 
 
 # MEASUREMENT
-
-def rising_crossings(time, signal, level):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise OscError("time and signal must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise OscError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise OscError("time does not increase")
-    below = signal < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def mean_frequency(edges, start, periods=PERIODS):
     edges = np.asarray(edges, dtype=float)
@@ -210,22 +196,6 @@ def deck(header, netlist, segments, tstop, tmax, data):
     return "\n".join(lines) + "\n"
 
 
-def read_wrdata(path):
-    path = Path(path)
-    if not path.exists():
-        raise OscError(f"no waveform file {path.name}")
-    with path.open() as handle:
-        names = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise OscError(f"{path.name}: {error}") from None
-    if len(names) < 2 or data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
-        raise OscError(f"{path.name} is empty or garbled")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
 def run_ngspice(folder, name, text, minutes=10):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -260,10 +230,10 @@ def simulate(folder, header, netlist, name, segments, stop, f_high):
     text = deck(header, netlist, [(band, vctrl, start) for band, vctrl, start, _, _ in segments], stop, tmax,
                 f"{name}.dat")
     run_ngspice(folder, name, text)
-    wave = read_wrdata(Path(folder) / f"{name}.dat")
+    wave = waves.read_wrdata(Path(folder) / f"{name}.dat")
     vdd = supply_voltage(header)
     time = wave["time"]
-    lanes = [rising_crossings(time, wave[f"v(lane{k})"], vdd / 2) for k in range(8)]
+    lanes = [waves.rising_edges(time, wave[f"v(lane{k})"], vdd / 2) for k in range(8)]
     results = []
     for band, vctrl, _, begin, end in segments:
         inside = lanes[0][(lanes[0] >= begin) & (lanes[0] <= end)]

@@ -1,11 +1,12 @@
 import math
 import os
+import resource
 import sys
 
 import numpy as np
 
 
-class WaveError(Exception):
+class WaveError(RuntimeError):
     pass
 
 
@@ -41,8 +42,23 @@ def column(waves, name):
         raise WaveError(f"no vector {name} (have {', '.join(waves)})") from None
 
 
+def checked(*arrays):
+    """Equal, non-empty columns of finite numbers, as float arrays."""
+    out = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 for array in out) or len({array.size for array in out}) != 1 or out[0].size == 0:
+        raise WaveError("empty or unequal waveform columns")
+    if not all(np.all(np.isfinite(array)) for array in out):
+        raise WaveError("waveform holds a value that is not a number")
+    return out
+
+
 def rising_edges(time, signal, threshold):
     """Times at which signal crosses threshold upwards, by linear interpolation."""
+    time, signal = checked(time, signal)
+    if time.size < 2:
+        raise WaveError("fewer than two samples")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time runs backwards")
     above = signal >= threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
     t0, t1 = time[index], time[index + 1]
@@ -51,7 +67,99 @@ def rising_edges(time, signal, threshold):
 
 
 def falling_edges(time, signal, threshold):
-    return rising_edges(time, -signal, -threshold)
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
+def crossings(time, signal, threshold, rising=True):
+    if rising:
+        return rising_edges(time, signal, threshold)
+    return falling_edges(time, signal, threshold)
+
+
+def interpolate(time, signal, at):
+    time, signal = checked(time, signal)
+    at = np.asarray(at, dtype=float)
+    if at.size and (not np.all(np.isfinite(at)) or at.min() < time[0] or at.max() > time[-1]):
+        raise WaveError("sample time outside the run")
+    return np.interp(at, time, signal)
+
+
+def pair_errors(ref_edges, fb_edges, ref_period):
+    """Time error t_fb - t_ref of each reference edge with the nearest feedback edge.
+
+    Reference edges with no feedback edge within half a period are dropped, so a
+    missing feedback edge shortens the record instead of pairing with a neighbour.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise WaveError("no reference or feedback edges")
+    after = np.searchsorted(fb_edges, ref_edges)
+    left = fb_edges[np.clip(after - 1, 0, fb_edges.size - 1)]
+    right = fb_edges[np.clip(after, 0, fb_edges.size - 1)]
+    chosen = np.where(np.abs(left - ref_edges) <= np.abs(right - ref_edges), left, right)
+    error = chosen - ref_edges
+    keep = np.abs(error) < ref_period / 2
+    return ref_edges[keep], error[keep]
+
+
+def moving_mean(values, window):
+    values = np.asarray(values, dtype=float)
+    if values.size < window:
+        raise WaveError(f"fewer than {window} cycles")
+    return np.convolve(values, np.ones(window) / window, mode="valid")
+
+
+def edge_frequency(edges):
+    """Mean frequency over a train of rising edges, from the first to the last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise WaveError("fewer than two edges")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise WaveError("edges do not advance")
+    return (edges.size - 1) / span
+
+
+# TABLES
+
+def read_table(path, names):
+    """A table that a bench wrote: a header line of names, then rows of numbers, split by commas or blanks."""
+    if not os.path.isfile(path):
+        raise WaveError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines:
+        raise WaveError(f"{path}: empty")
+    split = (lambda line: [field.strip() for field in line.split(",")]) if "," in lines[0] else str.split
+    header = split(lines[0])
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise WaveError(f"{path}: no column {', '.join(missing)} (have {', '.join(header)})")
+    rows = [split(line) for line in lines[1:]]
+    if not rows:
+        raise WaveError(f"{path}: no rows")
+    if any(len(row) != len(header) for row in rows):
+        raise WaveError(f"{path}: a row of another width than the header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not a number")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+# PROGRESS
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def progress(message):
+    """A line for whoever watches the run; figures go to stdout, so this goes to stderr."""
+    print(message, file=sys.stderr, flush=True)
 
 
 def print_figure(name, value):

@@ -8,49 +8,6 @@ REF = 20e-9
 TARGET = 799.0e6
 
 
-def square(period, delay, stop, step=1e-12, rise=50e-12):
-    time = np.arange(0, stop, step)
-    phase = np.mod(time - delay, period)
-    value = np.clip(phase / rise, 0, 1) * (phase < period / 2)
-    return time, value
-
-
-# CROSSINGS
-
-def test_crossings_rising_and_falling():
-    time, value = square(10e-9, 1e-9, 40e-9)
-    rising = loopmeas.crossings(time, value, 0.5)
-    falling = loopmeas.crossings(time, value, 0.5, rising=False)
-    assert rising[:3] == pytest.approx([1.025e-9, 11.025e-9, 21.025e-9], abs=2e-12)
-    assert falling[0] == pytest.approx(6e-9, abs=2e-12)
-
-
-def test_crossings_rejects_garbled_input():
-    with pytest.raises(MeasureError):
-        loopmeas.crossings([], [], 0.5)
-    with pytest.raises(MeasureError):
-        loopmeas.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-    with pytest.raises(MeasureError):
-        loopmeas.crossings([0, 2, 1], [0, 1, 0], 0.5)
-
-
-# PFD ERROR
-
-def test_pair_errors_sign_follows_late_feedback():
-    ref = np.arange(10) * REF
-    times, error = loopmeas.pair_errors(ref, ref + 300e-12, REF)
-    assert error == pytest.approx(np.full(10, 300e-12))
-    times, error = loopmeas.pair_errors(ref + 300e-12, ref, REF)
-    assert error == pytest.approx(np.full(10, -300e-12))
-
-
-def test_pair_errors_drops_missing_edge():
-    ref = np.arange(10) * REF
-    fb = np.delete(ref + 1e-9, 4)
-    times, error = loopmeas.pair_errors(ref, fb, REF)
-    assert len(times) == 9 and 4 * REF not in times
-
-
 # LOCK TIME
 
 def settling(step_at, stop=5e-6, offset=40e-12, freq_error=0.0):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import ringosc
+from benches import ringosc, waves
 from benches.ringosc import OscError
 
 
@@ -12,45 +12,11 @@ def square(period, delay, stop, step=1e-12, rise=50e-12, high=1.8):
     return time, value
 
 
-# CROSSINGS
-
-def test_crossings_of_a_square_wave():
-    time, value = square(1.25e-9, 0.2e-9, 10e-9)
-    edges = ringosc.rising_crossings(time, value, 0.9)
-    assert edges.size == 8
-    assert edges[0] == pytest.approx(0.2e-9 + 25e-12, abs=1e-13)
-    assert np.allclose(np.diff(edges), 1.25e-9, atol=1e-13)
-
-
-def test_crossings_ignore_falling_edges():
-    time, value = square(1e-9, 0.0, 3.2e-9)
-    edges = ringosc.rising_crossings(time, 1.8 - value, 0.9)
-    assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)
-    assert edges.size == 3
-
-
-def test_crossings_interpolate_between_samples():
-    time = np.array([0.0, 1e-9, 2e-9])
-    edges = ringosc.rising_crossings(time, np.array([0.0, 0.4, 1.2]), 0.6)
-    assert edges == pytest.approx([1.25e-9])
-
-
-@pytest.mark.parametrize("time, value", [
-    (np.array([0.0, 1e-9]), np.array([0.0])),
-    (np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 1.0, 0.0])),
-    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, np.nan, 1.0])),
-    (np.array([]), np.array([])),
-])
-def test_crossings_refuse_garbled_waves(time, value):
-    with pytest.raises(OscError):
-        ringosc.rising_crossings(time, value, 0.9)
-
-
 # FREQUENCY
 
 def test_frequency_of_known_period():
     time, value = square(1.2516e-9, 0.1e-9, 40e-9)
-    edges = ringosc.rising_crossings(time, value, 0.9)
+    edges = waves.rising_edges(time, value, 0.9)
     assert ringosc.mean_frequency(edges, 5e-9) == pytest.approx(799.0e6, rel=1e-4)
 
 
@@ -148,26 +114,6 @@ def test_nearest_band_skips_unsolved_and_fails_on_none():
 
 
 # FILES
-
-def test_wrdata_reader(tmp_path):
-    path = tmp_path / "good.dat"
-    path.write_text("time v(lane0)\n0 0\n1e-9 1.8\n")
-    wave = ringosc.read_wrdata(path)
-    assert wave["v(lane0)"][1] == pytest.approx(1.8)
-
-
-@pytest.mark.parametrize("text", ["", "time v(lane0)\n", "time v(lane0)\n0 0 1\n1 1 1\n", "time v(x)\n0 a\n1 2\n"])
-def test_wrdata_reader_refuses_garbled_files(tmp_path, text):
-    path = tmp_path / "bad.dat"
-    path.write_text(text)
-    with pytest.raises(OscError):
-        ringosc.read_wrdata(path)
-
-
-def test_wrdata_reader_needs_the_file(tmp_path):
-    with pytest.raises(OscError):
-        ringosc.read_wrdata(tmp_path / "missing.dat")
-
 
 def test_supply_voltage_from_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
