@@ -7,9 +7,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from hold import HoldError, figures, parse  # noqa: E402
+from hold_post import HoldError, figures, parse  # noqa: E402
 
-SCRIPT = os.path.join(ROOT, "benches", "hold.py")
+SCRIPT = os.path.join(ROOT, "benches", "hold_post.py")
 CASE = os.path.join(ROOT, "tests", "cases", "hold_tt.log")
 
 
@@ -86,10 +86,34 @@ def test_script_fails_on_empty_log(tmp_path):
     assert "hold_ohm" not in result.stdout
 
 
+def test_script_fails_on_a_missing_log(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "--log", str(tmp_path / "missing.log")], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "hold_ohm" not in result.stdout
+
+
+def test_script_reads_run_log_in_the_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text(log(r_hold=50))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["hold_ohm"]) == pytest.approx(50, rel=1e-3)
+
+
+def test_script_needs_the_run_folder(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
 # RECORDED RUN
 def test_recorded_tt_run():
     result = subprocess.run([sys.executable, SCRIPT, "--log", CASE], capture_output=True, text=True)
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert 0 < float(printed["hold_ohm"]) < 80
+    # tt log: C1 moves 1.968 mV for 99.16 uA of pump current
+    assert float(printed["hold_ohm"]) == pytest.approx(19.85, rel=2e-3)
     assert abs(float(printed["hold_err_pct"])) < 2
