@@ -3,7 +3,7 @@ SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
 PYTHON ?= python3
 LOGIC = rtl/hkmash.sv rtl/requantizer.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv
 
-.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole plots clean
+.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole plots tuning clean
 
 all: deps build loop
 
@@ -35,18 +35,53 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, one corner
-loop osc pump bias pfd whole:
+pump bias pfd whole hold:
 	$(SIGNOFF_SIM) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+
+osc: osc-$(CORNER)
+
+osc-%:
+	$(SIGNOFF_SIM) osc --corner $* --out build/signoff/sim-osc-$* -j 1
 
 divider:
 	$(SIGNOFF_SIM) divider_full --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
+# LOOP BENCH
+# signoff sim prints nothing until the bench ends, so the bench's own log is followed meanwhile.
+# Rows that the bench leaves unmeasured make signoff sim exit 1. signoff judges them, so the
+# target fails only where the bench itself failed, which signoff reports in place of its figures.
+LOOP_RUN = build/signoff/sim-loop-$(CORNER)
+LOOP_DIR = $(LOOP_RUN)/spec/loop/$(CORNER)
+LOOP_PLOT = build/plots/lock_transient-$(CORNER).png
+
+loop:
+	@rm -rf $(LOOP_RUN) $(LOOP_RUN).txt
+	@mkdir -p build/signoff build/plots
+	@echo "== loop bench at $(CORNER) by signoff sim, runs in $(LOOP_DIR)" >&2
+	@echo "   the operating-point search takes minutes, the ten cycles on transistors about an hour of CPU" >&2
+	@$(SIGNOFF_SIM) loop --corner $(CORNER) --out $(LOOP_RUN) -j 1 >$(LOOP_RUN).txt 2>&1 & sim=$$!; \
+	tail -F -n +1 -s 5 --pid=$$sim $(LOOP_DIR)/command.log 2>/dev/null | grep --line-buffered -v ' = ' >&2; \
+	wait $$sim; echo "== signoff sim returned $$?, and judged the rows below"
+	@echo "== signoff sim printed"; cat $(LOOP_RUN).txt
+	@echo "== rows left unmeasured"; \
+	sed -n 's/^row \([^,]*\), not measured.*/   \1/p' $(LOOP_RUN).txt | grep . || echo "   none"
+	@if ! grep -Eq '^loop $(CORNER): [a-z0-9_]+=' $(LOOP_RUN).txt; then \
+	  echo "== the loop bench did not run to its end, see $(LOOP_DIR)/command.log"; exit 1; fi
+	@echo "== figures of the loop bench"; grep ' = ' $(LOOP_DIR)/command.log
+	@$(PYTHON) doc/plots.py lock $(LOOP_DIR) --out $(LOOP_PLOT)
+	@echo "== runs in $(LOOP_DIR), signoff's table in $(LOOP_RUN)/spec/table.md"
+
+# PLOTS
 # Renews doc/lock_transient.png from the last 'make loop'.
 plots:
-	$(PYTHON) doc/plots.py build/signoff/sim-loop-$(CORNER)/spec/loop/$(CORNER)
+	$(PYTHON) doc/plots.py lock $(LOOP_DIR)
 
-hold:
-	$(PYTHON) benches/hold.py --corner $(CORNER)
+# Runs osc at three corners and renews doc/tuning_curves.png from their band tables.
+TUNING_CORNERS = tt ss ff
+
+tuning:
+	$(MAKE) --no-print-directory -j2 $(addprefix osc-,$(TUNING_CORNERS))
+	$(PYTHON) doc/plots.py tuning $(foreach corner,$(TUNING_CORNERS),build/signoff/sim-osc-$(corner)/spec/osc/$(corner))
 
 clean:
 	rm -rf build

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -43,9 +42,11 @@ class BenchError(RuntimeError):
 
 # RUNNING
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+cpu_seconds = waves.child_cpu_seconds
+
+
+def progress(text):
+    waves.progress(f"loop {os.environ.get('SIGNOFF_CORNER', '')}: {text}")
 
 
 def launch(folder, name, text):
@@ -54,20 +55,25 @@ def launch(folder, name, text):
     title, rest = text.split("\n", 1)
     deck.write_text(f'{title}\n.include "{kit_cells(folder, name, text)}"\n{rest}')
     with open(folder / f"{name}.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    progress(f"{name} run started ({folder / deck.name})")
+    return process
 
 
 def collect(folder, name, process):
     """Wait for a run started by launch; returns its CPU seconds, or raises where it failed."""
     _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "aborted" in line.lower()]
     if code != 0 or bad:
+        progress(f"{name} run failed after {seconds:.1f} s CPU")
         raise BenchError(f"ngspice {name}: exit {code}; {bad[:3]}")
-    return usage.ru_utime + usage.ru_stime
+    progress(f"{name} run finished, {seconds:.1f} s CPU")
+    return seconds
 
 
 def ngspice(folder, name, text):
@@ -143,7 +149,10 @@ def word_ports(count, stem):
 # STEP 1: OPERATING POINT
 
 def operating_point(folder, header_path, netlist_path):
+    progress("operating-point search on the ring started, one short run after another")
+    start = cpu_seconds()
     found = ringosc.find_operating_point(folder, header_path, netlist_path, TARGET, tol_v=0.002)
+    progress(f"operating-point search finished, {found['runs']} points, {cpu_seconds() - start:.1f} s CPU")
     for key in ("band", "vctrl", "freq_hz", "vreg", "ireg_a", "kvco_hz_per_v", "kreg_hz_per_v", "direg_dvreg"):
         value = found.get(key)
         if value is None or not np.isfinite(value):
