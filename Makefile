@@ -58,7 +58,7 @@ loop:
 	@rm -rf $(LOOP_RUN) $(LOOP_RUN).txt
 	@mkdir -p build/signoff build/plots
 	@echo "== loop bench at $(CORNER) by signoff sim, runs in $(LOOP_DIR)" >&2
-	@echo "   the operating-point search takes minutes, the ten cycles on transistors about an hour of CPU" >&2
+	@echo "   the operating-point search takes minutes of CPU, the ten cycles on transistors more than an hour" >&2
 	@$(SIGNOFF_SIM) loop --corner $(CORNER) --out $(LOOP_RUN) -j 1 >$(LOOP_RUN).txt 2>&1 & sim=$$!; \
 	tail -F -n +1 -s 5 --pid=$$sim $(LOOP_DIR)/command.log 2>/dev/null | grep --line-buffered -v ' = ' >&2; \
 	wait $$sim; echo "== signoff sim returned $$?, and judged the rows below"
