@@ -1,7 +1,7 @@
 CORNER ?= tt
 SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
 PYTHON ?= python3
-LOGIC = rtl/hkmash.sv rtl/requantizer.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv
+LOGIC = rtl/hkmash_core.sv rtl/hkmash.sv rtl/requantizer.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv
 
 .PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole plots clean
 

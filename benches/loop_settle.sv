@@ -18,7 +18,7 @@ module loop_settle #(
 
   initial begin
     out_bits = 0;
-    previous = 16;
+    previous = 20;
   end
 
   // The divider's register takes the modulus that the logic put out before this edge, and

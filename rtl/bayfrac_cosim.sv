@@ -22,7 +22,7 @@ module bayfrac_cosim #(
     .n(n),
     .d(d),
     .saturated(),
-    .e_units()
+    .residue()
   );
   // verilator lint_on PINCONNECTEMPTY
 

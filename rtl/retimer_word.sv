@@ -12,9 +12,9 @@ module retimer_word #(
   input  logic [N-1:0]                  k_word,     // below 2^N - A
   input  logic signed [OFFSET_BITS-1:0] offset,     // 1/1024 period
   output logic [4:0]                    n,          // 7..20
-  output logic [5:0]                    d,          // eighths, 0..35
+  output logic [5:0]                    d,          // eighths, 0..39
   output logic                          saturated,
-  output logic signed [N+4:0]           e_units     // e in 1/M period
+  output logic signed [N+13:0]          residue     // 1/(1024 M) period
 );
 
   logic signed [3:0] y;
@@ -38,8 +38,8 @@ module retimer_word #(
     .k_word(k_word),
     .y(y),
     .offset(offset),
-    .e_units(e_units),
     .d(d),
+    .residue(residue),
     .saturated(saturated)
   );
 

@@ -15,8 +15,8 @@ HARNESS = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build"
 MISSES = ROOT / "tests" / "cases" / "hkmash_cycle_misses.txt"
 
-PRODUCT_RTL = [RTL / "hkmash.sv", RTL / "requantizer.sv", RTL / "retimer_word.sv",
-               RTL / "bayfrac_cosim.sv"]
+PRODUCT_RTL = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
+               RTL / "retimer_word.sv", RTL / "bayfrac_cosim.sv"]
 SWEEP_WIDTHS = [(5, 1), (6, 3), (7, 1), (8, 5)]
 RANGE_WIDTHS = [(5, 1), (6, 3), (7, 1)]      # y range checked over every cycle
 N_BITS, A_TERM = 20, 3
@@ -90,7 +90,7 @@ def test_rtl_lint_clean():
 
 # CYCLE SWEEP
 
-SWEEP_SOURCES = [RTL / "hkmash.sv", HARNESS / "cycle_probe.sv", HARNESS / "cycle_sweep.sv"]
+SWEEP_SOURCES = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", HARNESS / "cycle_probe.sv", HARNESS / "cycle_sweep.sv"]
 
 
 def parse_sweep(text, words):
@@ -182,11 +182,13 @@ def test_conventional_mash_beside_it(n, a):
     assert max(lengths.values()) < mash.guaranteed_cycle(n, a)
 
 
-# RUNNING SUM AND REQUANTIZER AT N = 20, A = 3
+# REQUANTIZERS AT N = 20, A = 3
 
-WORD_CHECK_SOURCES = [RTL / "hkmash.sv", RTL / "requantizer.sv", RTL / "retimer_word.sv",
+WORD_CHECK_SOURCES = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
+                      RTL / "requantizer_first.sv", RTL / "retimer_word.sv",
                       HARNESS / "word_check.sv", HARNESS / "word_check.cpp"]
 STEPS = 4000
+COLUMNS = 10
 
 
 @pytest.fixture(scope="module")
@@ -199,53 +201,65 @@ def word_check():
         text = run([str(binary)], input=stimulus)
         rows = np.array([[int(field) for field in line.split()]
                          for line in text.splitlines() if line.strip()], dtype=np.int64)
-        if rows.shape != (len(k_words) + 1, 7):
+        if rows.shape != (len(k_words) + 1, COLUMNS):
             pytest.fail(f"word_check printed {rows.shape} values for {len(k_words)} clocks")
         return rows
 
     return clock
 
 
-def chain_reference(k_word, offsets):
+def chain_reference(k_words, offsets):
     """The requantizer takes y one edge after the modulator makes it, and
-    the modulator's register starts at zero."""
-    steps = len(offsets)
-    produced = mash.output(N_BITS, A_TERM, k_word, steps) if k_word else np.zeros(steps, np.int64)
+    the modulator's register starts at zero and clears at K = 0."""
+    k_words = np.asarray(k_words, dtype=np.int64)
+    produced = np.zeros(len(k_words), dtype=np.int64)
+    modulator = mash.Mash111(N_BITS, A_TERM)
+    for index, k_word in enumerate(k_words.tolist()):
+        if k_word:
+            produced[index] = modulator.step(k_word)
+        else:
+            modulator = mash.Mash111(N_BITS, A_TERM)
     y_taken = np.concatenate(([0], produced[:-1]))
-    e_units, words, saturated = mash.retimer_chain(y_taken, k_word, M, offsets)
-    return produced, e_units, words, saturated
+    words, residues, saturated = mash.retimer_chain(y_taken, k_words, M, offsets)
+    return produced, words, residues, saturated
 
 
-@pytest.mark.parametrize("k_word", [1, 7, M // 2, M // 2 + 1, 1027602, M - 2, M - 1])
+@pytest.mark.parametrize("k_word", [1, 7, 131072, 393215, M // 2, M // 2 + 1, 1027602,
+                                    M - 2, M - 1])
 def test_chain_matches_reference(word_check, k_word):
     offsets = np.zeros(STEPS, dtype=np.int64)
     rows = word_check(15, [k_word] * STEPS, offsets, [0] * STEPS)
-    assert rows[0, :4].tolist() == [15, 16, 0, 0]
+    assert rows[0, :4].tolist() == [15, mash.D_CENTRE, 0, 0]
 
-    produced, e_units, words, saturated = chain_reference(k_word, offsets)
+    produced, words, residues, saturated = chain_reference([k_word] * STEPS, offsets)
     after = rows[1:]
     assert np.array_equal(after[:, 0], 15 + produced)
-    assert np.array_equal(after[:, 3], e_units)
     assert np.array_equal(after[:, 1], words)
     assert np.array_equal(after[:, 2], saturated)
+    assert np.array_equal(after[:, 3], residues)
     assert produced.min() >= -3 and produced.max() <= 4
+    assert not saturated.any()
 
 
 def test_chain_with_offsets(word_check):
+    # Offsets beyond the limit of 63 are clamped, within it they step freely.
     rng = np.random.default_rng(11)
-    offsets = rng.integers(-512, 512, STEPS)
-    rows = word_check(12, [1027602] * STEPS, offsets, [0] * STEPS)
-    produced, e_units, words, saturated = chain_reference(1027602, offsets)
+    offsets = rng.integers(-63, 64, STEPS)
+    offsets[1000:1100] = rng.integers(-512, 512, 100)
+    k_words = [1027602] * STEPS
+    rows = word_check(12, k_words, offsets, [0] * STEPS)
+    produced, words, residues, saturated = chain_reference(k_words, offsets)
     assert np.array_equal(rows[1:, 0], 12 + produced)
     assert np.array_equal(rows[1:, 1], words)
     assert np.array_equal(rows[1:, 2], saturated)
-    assert np.array_equal(rows[1:, 3], e_units)
+    assert np.array_equal(rows[1:, 3], residues)
 
 
-def test_requantizer_clamps_both_ends(word_check):
-    # Six extra periods each way, then back, so e returns to its own track.
+def test_requantizers_clamp_both_ends(word_check):
+    # Six extra periods each way, then back, so the track returns to its own course. The
+    # given y is the modulator's output one clock late, as the chain takes it.
     k_word = 1027602
-    y = mash.output(N_BITS, A_TERM, k_word, STEPS)
+    y = np.concatenate(([0], mash.output(N_BITS, A_TERM, k_word, STEPS - 1)))
     push = np.zeros(STEPS, dtype=np.int64)
     push[200:204] = [3, 3, -3, -3]
     push[900:904] = [-3, -3, 3, 3]
@@ -253,32 +267,88 @@ def test_requantizer_clamps_both_ends(word_check):
     offsets = np.zeros(STEPS, dtype=np.int64)
     rows = word_check(15, [k_word] * STEPS, offsets, given)
 
-    e_units, words, saturated = mash.retimer_chain(given, k_word, M, offsets)
-    assert words[saturated].min() == 0 and words[saturated].max() == 35
-    assert np.array_equal(rows[1:, 6], e_units)
+    words, residues, saturated = mash.retimer_chain(given, k_word, M, offsets)
+    assert words[saturated].min() == 0 and words[saturated].max() == mash.D_MAX
     assert np.array_equal(rows[1:, 4], words)
     assert np.array_equal(rows[1:, 5], saturated)
+    assert np.array_equal(rows[1:, 6], residues)
+    assert not saturated[:200].any() and not saturated[1000:].any()
+
+    _, first_words, first_residues, first_saturated = mash.first_order_chain(given, k_word, M,
+                                                                             offsets)
+    assert first_words[first_saturated].min() == 0
+    assert first_words[first_saturated].max() == mash.D_MAX
+    assert np.array_equal(rows[1:, 7], first_words)
+    assert np.array_equal(rows[1:, 8], first_saturated)
+    assert np.array_equal(rows[1:, 9], first_residues)
 
 
-def test_zero_word_clears_and_holds(word_check):
-    # Run, clear with K = 0 while the offset and the given y keep moving,
-    # then restart, which must begin again from a zero state.
+def test_first_order_requantizer_with_offsets(word_check):
+    rng = np.random.default_rng(3)
+    k_word = 393215
+    offsets = rng.integers(-512, 512, STEPS)
+    given = mash.output(N_BITS, A_TERM, k_word, STEPS)
+    rows = word_check(12, [k_word] * STEPS, offsets, given)
+    _, words, residues, saturated = mash.first_order_chain(given, k_word, M, offsets)
+    assert np.array_equal(rows[1:, 7], words)
+    assert np.array_equal(rows[1:, 8], saturated)
+    assert np.array_equal(rows[1:, 9], residues)
+
+
+def test_zero_word_holds_then_recentres(word_check):
+    # Run, hold with K = 0 while the offset keeps moving, then restart: D
+    # starts from the held word and walks back by one eighth every four
+    # clocks while the modulators begin again from a zero state.
     k_word = 1027602
     rng = np.random.default_rng(5)
-    k_words = [k_word] * 300 + [0] * 50 + [k_word] * 300
-    offsets = rng.integers(-512, 512, len(k_words))
+    run = 291                                       # ends on a word far from the centre
+    k_words = [k_word] * run + [0] * 50 + [k_word] * 300
+    offsets = rng.integers(-63, 64, len(k_words))
     given = rng.integers(-3, 5, len(k_words))
-    rows = word_check(15, k_words, offsets, given)[1:]
+    rows = word_check(15, k_words, offsets, given)
 
-    held = rows[300:350]
-    assert (held[:, 0] == 15).all() and (held[:, 1] == 16).all()
-    assert (held[:, 3] == 0).all() and (held[:, 2] == 0).all()
-    assert (held[:, 4] == 16).all() and (held[:, 6] == 0).all()
+    held_word = rows[run, 1]
+    held = rows[run + 1:run + 51]
+    assert abs(held_word - mash.D_CENTRE) >= 4, "the case needs a word away from the centre"
+    assert (held[:, 0] == 15).all() and (held[:, 1] == held_word).all()
+    assert (held[:, 2] == 0).all()
 
-    produced, e_units, words, _ = chain_reference(k_word, offsets[350:])
-    assert np.array_equal(rows[350:, 0], 15 + produced)
-    assert np.array_equal(rows[350:, 3], e_units)
-    assert np.array_equal(rows[350:, 1], words)
+    produced, words, residues, saturated = chain_reference(k_words, offsets)
+    assert np.array_equal(rows[1:, 0], 15 + produced)
+    assert np.array_equal(rows[1:, 1], words)
+    assert np.array_equal(rows[1:, 3], residues)
+
+    # Beside a fresh start, the restarted word differs by the held distance,
+    # which shrinks by one eighth every four clocks (while neither clamps).
+    fresh, _, _ = chain_reference([k_word] * 300, offsets[run + 50:])[1:]
+    difference = rows[run + 51:, 1] - fresh
+    expected = np.maximum(np.abs(held_word - mash.D_CENTRE) - np.arange(1, 301) // 4, 0)
+    expected *= np.sign(held_word - mash.D_CENTRE)
+    clear = (rows[run + 51:, 1] > 0) & (rows[run + 51:, 1] < mash.D_MAX)
+    assert np.array_equal(difference[clear], expected[clear])
+
+
+# LONG RUNS OF THE WORD
+
+RANGE_SOURCES = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
+                 RTL / "retimer_word.sv", HARNESS / "word_range.sv", HARNESS / "word_range.cpp"]
+RANGE_EDGES = 10_000_000
+RANGE_WORDS = {"K = 1": 1, "K/M near 0": 7, "N = 12.125": 131072, "K = 393215": 393215,
+               "N = 12.5": 524286, "K/M near 0.5": 524287, "K/M near 1": M - 1,
+               "K/M = 0.98": 1027602}
+
+
+@pytest.mark.parametrize("label", list(RANGE_WORDS))
+def test_word_stays_in_retimer_range(label):
+    binary = verilate("word_range", "word_range", RANGE_SOURCES)
+    text = run([str(binary), str(RANGE_WORDS[label]), str(RANGE_EDGES)])
+    found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    if set(found) != {"lowest", "highest", "saturated", "edges"}:
+        pytest.fail(f"word_range printed {text!r}")
+    print(f"{label}: D from {found['lowest']} to {found['highest']} over {found['edges']} edges")
+    assert int(found["edges"]) == RANGE_EDGES
+    assert int(found["saturated"]) == 0
+    assert 0 <= int(found["lowest"]) and int(found["highest"]) <= mash.D_MAX
 
 
 # TIMING CONTRACT IN ICARUS
@@ -311,7 +381,7 @@ def icarus_contract(nint, k_word):
 def test_cosim_timing_contract(nint, k_word):
     reset, edges, unknown = icarus_contract(nint, k_word)
     assert unknown == 0
-    assert len(reset) == 2 and reset == [(nint, 16)] * 2
+    assert len(reset) == 2 and reset == [(nint, mash.D_CENTRE)] * 2
     n_words, d_words = mash.contract_words(nint, k_word, EDGES)
     assert np.array_equal(edges[:, 0], n_words)
     assert np.array_equal(edges[:, 1], d_words)
@@ -404,7 +474,7 @@ def test_ngspice_cosim_smoke():
     # then edges 1 to 20.
     times = [1e-9 * (50 + 20 * j + 15) for j in range(-2, SMOKE_EDGES + 1)]
     words = sample_words(result, times)
-    assert words[:3].tolist() == [[SMOKE_NINT, 16]] * 3
+    assert words[:3].tolist() == [[SMOKE_NINT, mash.D_CENTRE]] * 3
     n_words, d_words = mash.contract_words(SMOKE_NINT, SMOKE_K, SMOKE_EDGES)
     assert np.array_equal(words[3:, 0], n_words)
     assert np.array_equal(words[3:, 1], d_words)

@@ -31,9 +31,9 @@ module cycle_probe #(
     .y(y)
   );
 
-  assign state = {modulator.stage[0].acc, modulator.stage[1].acc, modulator.stage[2].acc,
-                  modulator.carry_last[0], modulator.carry_last[1],
-                  modulator.carry_last[2], modulator.carry3_before_last};
+  assign state = {modulator.core.stage[0].acc, modulator.core.stage[1].acc, modulator.core.stage[2].acc,
+                  modulator.core.carry_last[0], modulator.core.carry_last[1],
+                  modulator.core.carry_last[2], modulator.core.carry3_before_last};
 
   // CYCLE
   always_ff @(posedge clk) begin

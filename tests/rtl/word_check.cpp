@@ -4,14 +4,16 @@
 #include "Vword_check.h"
 #include "verilated.h"
 
-static long long signed_e(unsigned int raw) {
-    return (raw & (1u << 24)) ? static_cast<long long>(raw) - (1ll << 25) : raw;
+static long long signed_34(unsigned long long raw) {
+    raw &= (1ull << 34) - 1;
+    return (raw & (1ull << 33)) ? static_cast<long long>(raw) - (1ll << 34) : static_cast<long long>(raw);
 }
 
 static void report(const Vword_check* top) {
-    std::printf("%u %u %u %lld %u %u %lld\n", top->n, top->d, top->saturated,
-                signed_e(top->e_units), top->given_d, top->given_saturated,
-                signed_e(top->given_e_units));
+    std::printf("%u %u %u %lld %u %u %lld %u %u %lld\n", top->n, top->d, top->saturated,
+                signed_34(top->residue), top->given_d, top->given_saturated,
+                signed_34(top->given_residue), top->first_d, top->first_saturated,
+                signed_34(top->first_residue));
 }
 
 int main(int argc, char** argv) {

@@ -1,4 +1,4 @@
-// The fraction path with its own modulator beside a requantizer driven by a given y sequence.
+// The fraction path with its own modulator beside both requantizers driven by a given y sequence.
 `timescale 1ns/1ps
 
 module word_check (
@@ -11,10 +11,13 @@ module word_check (
   output logic [4:0]         n,
   output logic [5:0]         d,
   output logic               saturated,
-  output logic signed [24:0] e_units,
+  output logic signed [33:0] residue,
   output logic [5:0]         given_d,
   output logic               given_saturated,
-  output logic signed [24:0] given_e_units
+  output logic signed [33:0] given_residue,
+  output logic [5:0]         first_d,
+  output logic               first_saturated,
+  output logic signed [33:0] first_residue
 );
 
   retimer_word #(.N(20), .A(3)) chain (
@@ -26,7 +29,7 @@ module word_check (
     .n(n),
     .d(d),
     .saturated(saturated),
-    .e_units(e_units)
+    .residue(residue)
   );
 
   requantizer #(.N(20), .A(3)) given (
@@ -35,9 +38,20 @@ module word_check (
     .k_word(k_word),
     .y(given_y),
     .offset(offset),
-    .e_units(given_e_units),
     .d(given_d),
+    .residue(given_residue),
     .saturated(given_saturated)
+  );
+
+  requantizer_first #(.N(20), .A(3)) first (
+    .clk(clk),
+    .rst_n(rst_n),
+    .k_word(k_word),
+    .y(given_y),
+    .offset(offset),
+    .d(first_d),
+    .residue(first_residue),
+    .saturated(first_saturated)
   );
 
 endmodule
