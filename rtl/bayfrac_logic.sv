@@ -1,0 +1,179 @@
+// Bayfrac logic: registers, sequencer and lock detector on ref_clk, modulator, retimer word and offset table on fb_clk.
+`timescale 1ns/1ps
+
+module bayfrac_logic #(
+  parameter int N = 20,
+  parameter int A = 3,
+  parameter int NINT_RESET = 12
+) (
+  // REFERENCE DOMAIN
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        lock,
+
+  // ANALOG CONTROLS
+  output logic [3:0]  band,
+  output logic [5:0]  trim,
+  output logic        hold,
+  output logic        force_up,
+  output logic        force_down,
+  output logic        pump_enable,
+  output logic        analog_enable,
+
+  // FEEDBACK DOMAIN
+  input  logic        fb_clk,
+  input  logic        late,
+  output logic [4:0]  n,
+  output logic [5:0]  d
+);
+
+  localparam int COUNT_WIDTH = 10;
+
+  logic ref_rst_n, fb_rst_n;
+  logic enable, calibrate, auto_recal, manual;
+  logic [3:0] band_manual;
+  logic [5:0] trim_manual;
+  logic [5:0] lock_window;
+  logic [9:0] lock_count;
+  logic accept, word_pending;
+  logic [4:0] nint, fb_nint;
+  logic [N-1:0] k_word, fb_k_word, fb_k_running;
+  logic [COUNT_WIDTH-1:0] fb_count;
+  logic stalled, locked, lost, arm, run, fb_run;
+  logic cal_done, cal_fail;
+  logic signed [9:0] offset;
+  logic signed [N+13:0] residue;
+  logic saturated;
+
+  // RESETS
+  reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .domain_rst_n(ref_rst_n));
+  reset_sync fb_reset (.clk(fb_clk), .rst_n(rst_n), .domain_rst_n(fb_rst_n));
+
+  // REGISTERS
+  registers #(.N(N), .A(A), .NINT_RESET(NINT_RESET)) register_file (
+    .ref_clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_we(reg_we),
+    .reg_rdata(reg_rdata),
+    .locked(lock),
+    .cal_done(cal_done),
+    .cal_fail(cal_fail),
+    .lost(lost),
+    .word_pending(word_pending),
+    .band_used(band),
+    .trim_used(trim),
+    .enable(enable),
+    .calibrate(calibrate),
+    .auto_recal(auto_recal),
+    .manual(manual),
+    .band_manual(band_manual),
+    .trim_manual(trim_manual),
+    .lock_window(lock_window),
+    .lock_count(lock_count),
+    .accept(accept),
+    .nint(nint),
+    .k_word(k_word)
+  );
+
+  word_crossing #(.N(N), .NINT_RESET(NINT_RESET)) crossing (
+    .ref_clk(ref_clk),
+    .ref_rst_n(ref_rst_n),
+    .accept(accept),
+    .nint(nint),
+    .k_word(k_word),
+    .pending(word_pending),
+    .fb_clk(fb_clk),
+    .fb_rst_n(fb_rst_n),
+    .fb_nint(fb_nint),
+    .fb_k_word(fb_k_word)
+  );
+
+  // FEEDBACK COUNT AND LOCK
+  edge_counter #(.WIDTH(COUNT_WIDTH)) counter (
+    .fb_clk(fb_clk),
+    .fb_rst_n(fb_rst_n),
+    .ref_clk(ref_clk),
+    .ref_rst_n(ref_rst_n),
+    .count(fb_count)
+  );
+
+  lock_detect #(.COUNT_WIDTH(COUNT_WIDTH)) detector (
+    .ref_clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .late(late),
+    .fb_count(fb_count),
+    .arm(arm),
+    .window(lock_window),
+    .count(lock_count),
+    .locked(locked),
+    .lost(lost),
+    .stalled(stalled)
+  );
+
+  // SEQUENCER
+  sequencer #(.N(N), .A(A), .COUNT_WIDTH(COUNT_WIDTH)) control (
+    .ref_clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .enable(enable),
+    .calibrate(calibrate),
+    .auto_recal(auto_recal),
+    .manual(manual),
+    .band_manual(band_manual),
+    .trim_manual(trim_manual),
+    .nint(nint),
+    .k_word(k_word),
+    .fb_count(fb_count),
+    .stalled(stalled),
+    .locked(locked),
+    .lost(lost),
+    .band(band),
+    .trim(trim),
+    .hold(hold),
+    .force_up(force_up),
+    .force_down(force_down),
+    .pump_enable(pump_enable),
+    .analog_enable(analog_enable),
+    .run(run),
+    .arm(arm),
+    .lock(lock),
+    .cal_done(cal_done),
+    .cal_fail(cal_fail)
+  );
+
+  // FRACTION PATH
+  // While the sequencer holds the loop, the modulator sees K = 0, so the
+  // divider counts N_int and D holds its word.
+  sync_bit run_sync (.clk(fb_clk), .rst_n(fb_rst_n), .level(run), .synced(fb_run));
+
+  assign fb_k_running = fb_run ? fb_k_word : '0;
+
+  retimer_word #(.N(N), .A(A)) word (
+    .fb_clk(fb_clk),
+    .rst_n(fb_rst_n),
+    .nint(fb_nint),
+    .k_word(fb_k_running),
+    .offset(offset),
+    .n(n),
+    .d(d),
+    .saturated(saturated),
+    .residue(residue)
+  );
+
+  phase_cal #(.N(N), .A(A)) offsets (
+    .fb_clk(fb_clk),
+    .rst_n(fb_rst_n),
+    .enable(fb_k_running != '0),
+    .late(late),
+    .phase(d[2:0]),
+    .residue(residue),
+    .saturated(saturated),
+    .offset(offset)
+  );
+
+endmodule

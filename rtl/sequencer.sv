@@ -1,0 +1,344 @@
+// Start-up and calibration sequencer on ref_clk: band search, pump trim, release and lock wait.
+`timescale 1ns/1ps
+
+module sequencer #(
+  parameter int N = 20,
+  parameter int A = 3,
+  parameter int COUNT_WIDTH = 10,
+  parameter int BIAS_CYCLES = 256,         // 5.1 us
+  parameter int SETTLE_CYCLES = 32,
+  parameter int BAND_CYCLES = 64,
+  parameter int TRIM_CYCLES = 128,
+  parameter int LOCK_TIMEOUT = 1024,
+  parameter int RETURNS = 3,
+  parameter int TRIM_START = 24,
+  parameter int TRIM_TARGET = 10294        // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
+) (
+  input  logic                   ref_clk,
+  input  logic                   rst_n,
+
+  input  logic                   enable,
+  input  logic                   calibrate,           // one cycle
+  input  logic                   auto_recal,
+  input  logic                   manual,
+  input  logic [3:0]             band_manual,
+  input  logic [5:0]             trim_manual,
+  input  logic [4:0]             nint,
+  input  logic [N-1:0]           k_word,
+
+  input  logic [COUNT_WIDTH-1:0] fb_count,
+  input  logic                   stalled,
+  input  logic                   locked,
+  input  logic                   lost,
+
+  output logic [3:0]             band,
+  output logic [5:0]             trim,
+  output logic                   hold,
+  output logic                   force_up,
+  output logic                   force_down,
+  output logic                   pump_enable,
+  output logic                   analog_enable,
+  output logic                   run,                 // modulator, retimer and offset table
+  output logic                   arm,                 // lock detector
+  output logic                   lock,
+  output logic                   cal_done,
+  output logic                   cal_fail
+);
+
+  localparam longint MODULUS = (longint'(1) << N) - longint'(A);
+  localparam int NW = N + 5;                          // N_int M and N_int M + K
+  localparam int BW = N + 18;                         // band error
+  localparam int WW = N + 32;                         // trim arithmetic
+
+  typedef enum logic [3:0] {
+    OFF, BIAS, IDLE, HOLD_SETTLE, BAND_SETTLE, BAND_COUNT, TRIM_SETTLE, TRIM_COUNT,
+    TRIM_PRODUCT, TRIM_DIVIDE, LOCK_WAIT, LOCKED, TRACK, FAIL
+  } state_t;
+
+  state_t                 state;
+  logic [10:0]            timer;
+  logic                   start_pending;
+  logic [1:0]             returns;
+  logic [COUNT_WIDTH-1:0] count_start, count_down, count_up;
+  logic                   stall_seen;
+
+  logic [3:0]             probe, band_chosen;
+  logic [1:0]             bit_index;
+  logic                   last_probe;
+  logic [15:0]            probed;
+  logic [3:0]             best_band;
+  logic [BW-1:0]          best_distance;
+
+  logic [5:0]             code;
+  logic                   upward, second, failing, overflow;
+  logic [WW-1:0]          remainder, divisor;
+  logic [5:0]             quotient;
+  logic [2:0]             divide_bit;
+
+  // MEASUREMENT ARITHMETIC
+  logic [NW-1:0]          nm, total;
+  logic [COUNT_WIDTH-1:0] counted;
+  logic signed [BW-1:0]   band_error;
+  logic [BW-1:0]          band_distance;
+  logic                   too_fast;
+  logic [3:0]             decided;
+  logic [5:0]             half;
+  logic signed [COUNT_WIDTH:0] measured;
+  logic [WW-1:0]          target_product, measured_product, shifted;
+  logic [5:0]             quotient_next;
+
+  assign nm = NW'(nint) * NW'(MODULUS);
+  assign total = nm + NW'(k_word);
+  assign counted = fb_count - count_start;
+
+  // The count is compared with 64 (N_int + K/M)/N_int in units of 1/(N_int M).
+  assign band_error = BW'(counted) * BW'(nm) - (BW'(total) <<< 6);
+  assign band_distance = band_error < 0 ? -band_error : band_error;
+  assign too_fast = stall_seen || band_error > 0;
+  assign decided = too_fast ? probe : probe & ~(4'd1 << bit_index);
+
+  // The pump is forced at half the code, so the count difference is scaled
+  // by twice the half code, which differs from the code when it is odd.
+  assign half = (code + 6'd1) >> 1;
+  assign measured = (COUNT_WIDTH+1)'(count_up) - (COUNT_WIDTH+1)'(count_down);
+  assign target_product = WW'(TRIM_TARGET) * WW'(total);
+  assign measured_product = (WW'(measured) * WW'(nm)) << 8;
+  assign shifted = divisor << divide_bit;
+  assign quotient_next = remainder >= shifted ? quotient | (6'd1 << divide_bit) : quotient;
+
+  // OUTPUTS
+  always_comb begin
+    band = manual ? band_manual : band_chosen;
+    trim = manual ? trim_manual : code;
+    hold = 1'b1;
+    force_up = 1'b0;
+    force_down = 1'b0;
+    pump_enable = 1'b0;
+    analog_enable = state != OFF && state != BIAS;
+    run = 1'b0;
+    case (state)
+      BAND_SETTLE, BAND_COUNT: band = probe;
+      TRIM_SETTLE, TRIM_COUNT: begin
+        trim = half;
+        force_up = upward;
+        force_down = !upward;
+        pump_enable = 1'b1;
+      end
+      LOCK_WAIT, LOCKED, TRACK: begin
+        hold = 1'b0;
+        pump_enable = 1'b1;
+        run = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  assign arm = run;
+  assign lock = state == LOCKED && locked;
+
+  // STATE
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= OFF;
+      timer <= '0;
+      start_pending <= 1'b0;
+      returns <= '0;
+      count_start <= '0;
+      count_down <= '0;
+      count_up <= '0;
+      stall_seen <= 1'b0;
+      probe <= 4'd8;
+      band_chosen <= 4'd8;
+      bit_index <= 2'd3;
+      last_probe <= 1'b0;
+      probed <= '0;
+      best_band <= 4'd8;
+      best_distance <= '1;
+      code <= 6'(TRIM_START);
+      upward <= 1'b0;
+      second <= 1'b0;
+      failing <= 1'b0;
+      overflow <= 1'b0;
+      remainder <= '0;
+      divisor <= '0;
+      quotient <= '0;
+      divide_bit <= '0;
+      cal_done <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      timer <= timer + 11'd1;
+      if (calibrate) start_pending <= 1'b1;
+      if (stalled) stall_seen <= 1'b1;
+
+      if (!enable) begin
+        state <= OFF;
+        start_pending <= 1'b0;
+      end else if ((calibrate || start_pending) && state != OFF && state != BIAS) begin
+        // START
+        start_pending <= 1'b0;
+        returns <= '0;
+        cal_done <= 1'b0;
+        cal_fail <= 1'b0;
+        restart();
+      end else begin
+        case (state)
+          OFF: begin
+            state <= BIAS;
+            timer <= '0;
+          end
+
+          BIAS:
+            if (timer == 11'(BIAS_CYCLES - 1)) state <= IDLE;
+
+          HOLD_SETTLE:
+            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+              state <= LOCK_WAIT;
+              timer <= '0;
+            end
+
+          // BAND SEARCH
+          BAND_SETTLE:
+            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+              state <= BAND_COUNT;
+              timer <= '0;
+              count_start <= fb_count;
+              stall_seen <= 1'b0;
+            end
+
+          BAND_COUNT:
+            if (timer == 11'(BAND_CYCLES - 1)) begin
+              probed[probe] <= 1'b1;
+              if (!stall_seen && band_distance < best_distance) begin
+                best_band <= probe;
+                best_distance <= band_distance;
+              end
+              state <= BAND_SETTLE;
+              timer <= '0;
+              if (last_probe) begin
+                state <= TRIM_SETTLE;
+                band_chosen <= !stall_seen && band_distance < best_distance ? probe : best_band;
+              end else if (bit_index != '0) begin
+                probe <= decided | (4'd1 << (bit_index - 2'd1));
+                bit_index <= bit_index - 2'd1;
+              end else if (!probed[decided] && decided != probe) begin
+                // The search ends on a band it has not counted yet.
+                probe <= decided;
+                last_probe <= 1'b1;
+              end else begin
+                state <= TRIM_SETTLE;
+                band_chosen <= !stall_seen && band_distance < best_distance ? probe : best_band;
+              end
+            end
+
+          // TRIM
+          TRIM_SETTLE:
+            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+              state <= TRIM_COUNT;
+              timer <= '0;
+              count_start <= fb_count;
+            end
+
+          TRIM_COUNT:
+            if (timer == 11'(TRIM_CYCLES - 1)) begin
+              timer <= '0;
+              if (!upward) begin
+                count_down <= counted;
+                upward <= 1'b1;
+                state <= TRIM_SETTLE;
+              end else begin
+                count_up <= counted;
+                state <= TRIM_PRODUCT;
+              end
+            end
+
+          TRIM_PRODUCT: begin
+            // new code = round(2 half target / measured), target = TRIM_TARGET (N_int M + K) / (256 N_int M)
+            remainder <= (WW'(half) * target_product << 2) + measured_product;
+            divisor <= measured_product << 1;
+            quotient <= '0;
+            divide_bit <= 3'd5;
+            failing <= second && (measured <= 0 || (measured_product << 2) < target_product
+                                  || measured_product > (target_product << 2));
+            overflow <= measured <= 0;
+            state <= TRIM_DIVIDE;
+          end
+
+          // A count difference of zero or less reads as an infinite ratio.
+          TRIM_DIVIDE:
+            if (overflow || remainder >= divisor << 6) finish_trim(6'd63);
+            else if (divide_bit == '0) finish_trim(quotient_next == '0 ? 6'd1 : quotient_next);
+            else begin
+              if (remainder >= shifted) remainder <= remainder - shifted;
+              quotient <= quotient_next;
+              divide_bit <= divide_bit - 3'd1;
+            end
+
+          // LOCK
+          LOCK_WAIT:
+            if (locked) begin
+              state <= LOCKED;
+              cal_done <= 1'b1;
+            end else if (timer == 11'(LOCK_TIMEOUT - 1)) begin
+              if (returns == 2'(RETURNS)) begin
+                state <= FAIL;
+                cal_fail <= 1'b1;
+              end else begin
+                returns <= returns + 2'd1;
+                restart();
+              end
+            end
+
+          LOCKED:
+            if (lost) begin
+              if (auto_recal) begin
+                returns <= '0;
+                restart();
+              end else begin
+                state <= TRACK;
+              end
+            end
+
+          TRACK:
+            if (locked) state <= LOCKED;
+
+          default: ;                           // IDLE and FAIL hold quietly
+        endcase
+      end
+    end
+  end
+
+  // A manual start skips the band search and the trim.
+  task automatic restart();
+    timer <= '0;
+    if (manual) begin
+      state <= HOLD_SETTLE;
+    end else begin
+      state <= BAND_SETTLE;
+      probe <= 4'd8;
+      bit_index <= 2'd3;
+      last_probe <= 1'b0;
+      probed <= '0;
+      best_band <= 4'd8;
+      best_distance <= '1;
+      code <= 6'(TRIM_START);
+      upward <= 1'b0;
+      second <= 1'b0;
+    end
+  endtask
+
+  task automatic finish_trim(input logic [5:0] new_code);
+    code <= new_code;
+    timer <= '0;
+    upward <= 1'b0;
+    if (!second) begin
+      second <= 1'b1;
+      state <= TRIM_SETTLE;
+    end else if (failing) begin
+      state <= FAIL;
+      cal_fail <= 1'b1;
+    end else begin
+      state <= LOCK_WAIT;
+    end
+  endtask
+
+endmodule
