@@ -99,7 +99,7 @@ module sequencer #(
 
   // The pump is forced at half the code, so the count difference is scaled
   // by twice the half code, which differs from the code when it is odd.
-  assign half = (code + 6'd1) >> 1;
+  assign half = 6'((7'(code) + 7'd1) >> 1);
   assign measured = (COUNT_WIDTH+1)'(count_up) - (COUNT_WIDTH+1)'(count_down);
   assign target_product = WW'(TRIM_TARGET) * WW'(total);
   assign measured_product = (WW'(measured) * WW'(nm)) << 8;
