@@ -5,6 +5,7 @@ module phase_cal #(
   parameter int N = 20,
   parameter int A = 3,
   parameter int LIMIT = 63,                          // largest entry, 1/1024 period
+  parameter int FRACTION = 10,                       // entry bits below 1/1024 period
   parameter int STEP = 1
 ) (
   input  logic                 fb_clk,
@@ -18,7 +19,6 @@ module phase_cal #(
 );
 
   localparam longint MODULUS = (longint'(1) << N) - longint'(A);
-  localparam int FRACTION = 8;                       // entry bits below 1/1024 period
   localparam int EW = 10 + FRACTION;
   localparam int RW = N + 14;
 

@@ -1,0 +1,105 @@
+// The lock detector alone, with the feedback count driven cycle by cycle.
+`timescale 1ns/1ps
+
+module lock_detect_tb;
+
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic late = 1'b0;
+  logic [9:0] fb_count = '0;
+  logic arm = 1'b0;
+  logic [5:0] window = 6'd4;
+  logic [9:0] count = 10'd50;
+  logic locked, lost, stalled;
+
+  lock_detect dut (.*);
+
+  int failures = 0;
+  int checks = 0;
+  int losses = 0;
+
+  always #10 ref_clk = !ref_clk;
+  bit stall_seen = 1'b0;
+  always @(negedge ref_clk) begin
+    if (lost) losses++;
+    if (stalled) stall_seen = 1'b1;
+  end
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) failures++;
+    $display("check %s %s", condition ? "ok" : "FAIL", what);
+  endtask
+
+  // One reference cycle with the given number of feedback edges and sign.
+  task automatic cycle(input int edges, input bit sign);
+    @(negedge ref_clk);
+    fb_count = fb_count + 10'(edges);
+    late = sign;
+  endtask
+
+  // 32 cycles of one edge each, with total - 32 (one or two) edges added
+  // or taken evenly, so that every 32-cycle window holds total edges.
+  task automatic window_of(input int total);
+    int difference, spacing;
+    difference = total - 32;
+    spacing = difference == 0 ? 64 : 32 / (difference < 0 ? -difference : difference);
+    for (int i = 0; i < 32; i++)
+      cycle(1 + ((i + 1) % spacing == 0 ? (difference > 0 ? 1 : -1) : 0), 1'(i));
+  endtask
+
+  task automatic relock();
+    arm = 1'b0;
+    cycle(1, 0);
+    arm = 1'b1;
+    for (int i = 0; i < 60 && !locked; i++) cycle(1, 1'(i));
+  endtask
+
+  initial begin
+    int cycles_to_lock;
+    #1 rst_n = 1'b0;
+    #2 rst_n = 1'b1;
+
+    // LOCK FROM THE SIGN
+    arm = 1'b1;
+    for (int i = 0; i < 30; i++) cycle(1, 1'(i));
+    for (int i = 0; i < 6; i++) cycle(1, 1'b1);       // a run of 6 > window 4
+    cycles_to_lock = 0;
+    while (!locked && cycles_to_lock < 200) begin
+      cycle(1, 1'(cycles_to_lock));
+      cycles_to_lock++;
+    end
+    check(locked, "lock after a run of alternating signs");
+    check(cycles_to_lock >= 48 && cycles_to_lock <= 56,
+          $sformatf("the long run restarted the count (%0d cycles to lock)", cycles_to_lock));
+
+    // WATCHDOG
+    for (int total = 31; total <= 33; total++) window_of(total);
+    check(locked && losses == 0, "31, 32 and 33 edges a window keep lock");
+    window_of(34);
+    window_of(34);
+    check(!locked && losses == 1, "34 edges in a window: lost");
+    relock();
+    window_of(30);
+    window_of(30);
+    check(!locked && losses == 2, "30 edges in a window: lost");
+
+    // STALL
+    relock();
+    stall_seen = 1'b0;
+    for (int i = 0; i < 3; i++) cycle(0, 1'(i));
+    cycle(4, 0);
+    check(!stall_seen, "three cycles without an edge are no stall");
+    losses = 0;
+    relock();
+    for (int i = 0; i < 6; i++) cycle(0, 1'(i));
+    check(!locked && losses == 1 && stalled, "no edge for four cycles: lost, stalled");
+    arm = 1'b0;
+    cycle(1, 0);
+    check(!locked, "disarmed");
+
+    $display("case lock_detect checks %0d failures %0d", checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,98 @@
+// The offset table alone: a stimulus file edge by edge, or a closed loop with modelled tap errors.
+`timescale 1ns/1ps
+
+module phase_cal_tb;
+
+  logic fb_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic enable = 1'b0;
+  logic late = 1'b0;
+  logic [2:0] phase = '0;
+  logic signed [33:0] residue = '0;
+  logic saturated = 1'b0;
+  logic signed [9:0] offset;
+
+  phase_cal #(.N(20), .A(3)) dut (.*);
+
+  task automatic clock();
+    #5 fb_clk = 1'b1;
+    #5 fb_clk = 1'b0;
+  endtask
+
+  task automatic print_table(input int offset_shown);
+    $write("edge %0d", offset_shown);
+    for (int i = 0; i < 8; i++) $write(" %0d", dut.entry[i]);
+    $write(" %0d\n", dut.common);
+  endtask
+
+  // Tap errors in 1/1024 period, a sine of 10 steps and a step of 3 on taps 4 to 7.
+  function automatic real tap_error(input int p);
+    return 10.0 * $sin(2.0 * 3.14159265358979 * p / 8.0 + 0.4) + (p >= 4 ? 3.0 : -3.0);
+  endfunction
+
+  initial begin
+    string stimulus, mode;
+    int file, edges, seed, weight_zero, shown;
+    int stim_enable, stim_late, stim_phase, stim_saturated;
+    longint stim_residue;
+    real bias, noise, errors;
+    bit sampled;
+
+    #1 rst_n = 1'b0;
+    #2 rst_n = 1'b1;
+
+    // STIMULUS FILE
+    // Each line: enable, late, phase, residue, saturated for one edge.
+    if ($value$plusargs("stimulus=%s", stimulus)) begin
+      file = $fopen(stimulus, "r");
+      if (file == 0) begin
+        $display("no stimulus %s", stimulus);
+        $finish;
+      end
+      while ($fscanf(file, "%d %d %d %d %d\n", stim_enable, stim_late, stim_phase, stim_residue,
+                     stim_saturated) == 5) begin
+        enable = 1'(stim_enable);
+        late = 1'(stim_late);
+        phase = 3'(stim_phase);
+        residue = 34'(stim_residue);
+        saturated = 1'(stim_saturated);
+        #1 shown = int'(offset);
+        clock();
+        print_table(shown);
+      end
+      $display("done");
+      $finish;
+    end
+
+    // CLOSED LOOP
+    // The sampler sees the tap error of the word it follows, plus its
+    // offset, a common bias and uniform noise, and reports late when the
+    // sum is positive.
+    if (!$value$plusargs("mode=%s", mode)) mode = "learn";
+    if (!$value$plusargs("edges=%d", edges)) edges = 40000;
+    if (!$value$plusargs("bias=%f", bias)) bias = 0.0;
+    if (!$value$plusargs("errors=%f", errors)) errors = 1.0;
+    if (!$value$plusargs("weight=%d", weight_zero)) weight_zero = 1;
+    seed = 17;
+    enable = 1'b1;
+    residue = '0;
+    sampled = 1'b0;
+    for (int j = 0; j < edges; j++) begin
+      int draw;
+      draw = $urandom(seed) % (7 + weight_zero);
+      phase = draw < weight_zero ? 3'd0 : 3'(draw - weight_zero + 1);
+      late = sampled;
+      #1;
+      noise = (real'($urandom(seed) % 4001) - 2000.0) / 100.0;
+      sampled = errors * tap_error(phase) + real'(offset) + bias + noise > 0.0;
+      clock();
+    end
+    for (int i = 0; i < 8; i++)
+      $display("tap %0d error %0.3f offset %0d", i, errors * tap_error(i), (dut.entry[i] + 512) >>> 10);
+    $display("sum %0d", dut.entry[0] + dut.entry[1] + dut.entry[2] + dut.entry[3] + dut.entry[4]
+                        + dut.entry[5] + dut.entry[6] + dut.entry[7]);
+    $display("done");
+    $finish;
+  end
+
+endmodule
