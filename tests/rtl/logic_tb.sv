@@ -188,6 +188,7 @@ module logic_tb;
     reset();
 
     if (name == "calibrate") begin
+        write(TRIM, 16'd63);                     // the trim starts from 24 whatever was written
         commit_word(15, 1027602);
         write(CTRL, 16'b00111);                  // enable, calibrate, auto_recal
         wait_state(dut.control.LOCKED, 5000, reached);
