@@ -94,6 +94,9 @@ module sequencer #(
   // The count is compared with 64 (N_int + K/M)/N_int in units of 1/(N_int M).
   assign band_error = BW'(counted) * BW'(nm) - (BW'(total) <<< 6);
   assign band_distance = band_error < 0 ? -band_error : band_error;
+
+  // A band that stalls the divider counts as too fast and is never kept,
+  // because the divider gives no edge only above its top frequency.
   assign too_fast = stall_seen || band_error > 0;
   assign decided = too_fast ? probe : probe & ~(4'd1 << bit_index);
 
