@@ -32,6 +32,7 @@ module logic_tb;
   bit late_stuck = 1'b0;                        // the loop never settles
   bit stall = 1'b0;                             // the divider gives no edge
   int miscount = 0;                             // periods added to every divider cycle
+  real top_mhz = 2000.0;                        // above it the divider gives no edge
   int failures = 0;
   int checks = 0;
   string name;
@@ -59,7 +60,7 @@ module logic_tb;
   // DIVIDER
   always begin
     real period;
-    if (stall || ring_mhz() <= 0.0 || !rst_n) #1;
+    if (stall || ring_mhz() <= 0.0 || ring_mhz() > top_mhz || !rst_n) #1;
     else begin
       period = (n + miscount) * 1000.0 / ring_mhz();
       fb_clk = 1'b1;
@@ -343,6 +344,20 @@ module logic_tb;
         check(!hold && dut.run, "without auto_recal the loop keeps running");
         read(STATUS, value);
         check(value[4], "lost_lock set");
+    end else if (name == "overspeed") begin
+        // The divider stalls above 790 MHz, so bands 0 and 1 give no edge.
+        // The search probes 8, 4, 2 and 1, and keeps band 2 (776 MHz) for
+        // the target of 799 MHz. The forced-up trim then stalls as well and
+        // must end in cal_fail, not in a hang.
+        top_mhz = 790.0;
+        commit_word(15, 1027602);
+        write(CTRL, 16'b00011);
+        wait_state(dut.control.TRIM_SETTLE, 3000, reached);
+        check(reached && dut.control.probed[1] && !dut.control.probed[0], "band 1 probed and stalled");
+        check(band == 4'd2, $sformatf("the stalled band 1 is not kept: band %0d", band));
+        wait_state(dut.control.FAIL, 5000, reached);
+        read(STATUS, value);
+        check(reached && value[2] && hold && !pump_enable, "trim into a stall: cal_fail, quiet hold");
     end else if (name == "manual") begin
         write(BAND, 16'd5);
         write(TRIM, 16'd33);
