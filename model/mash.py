@@ -180,7 +180,8 @@ class ShapedRequantizer:
     """D = D_CENTRE + A - 8 C, where A sums 8 N_int + floor(8K/M) + w in
     eighths and w comes from a second HK-MASH on the fine fraction 8K mod M.
     The offset (in 1/1024 period, clamped to OFFSET_LIMIT) enters that
-    modulator's input as a difference, rounded to 1/M of an eighth. A zero
+    modulator's input a clock later as a difference, rounded to 1/M of an
+    eighth. A zero
     word clears both sums and holds D, and a later fraction takes D back to
     the centre by one eighth every RECENTRE_CYCLES clocks. Mirrors the RTL
     clock by clock; step returns the word, D less its target in 1/(1024 M)
@@ -203,16 +204,19 @@ class ShapedRequantizer:
         self.filled = False
         self.track = self.centre
         self.error = 0                             # sum of M w - r, 1/M eighth
+        self.o_held = 0
         self.o_last = 0
         self.q_last = 0
         self.r_last = 0
 
     def split(self, k_word, offset):
+        """The offset converted for the next clock, and this clock's split
+        of 8K plus the last converted offset's change."""
         offset = min(max(offset, -OFFSET_LIMIT), OFFSET_LIMIT)
-        o_now = (offset * self.m + 64) >> 7        # 1/M eighth
+        converted = (offset * self.m + 64) >> 7    # 1/M eighth
         coarse, fine = divmod(8 * k_word, self.m)
-        wrap, r = divmod(fine + o_now - self.o_last, self.m)
-        return o_now, coarse + wrap, r
+        wrap, r = divmod(fine + self.o_held - self.o_last, self.m)
+        return converted, coarse + wrap, r
 
     def step(self, k_word, y, offset=0):
         if not 0 <= k_word < self.m:
@@ -223,7 +227,7 @@ class ShapedRequantizer:
             self.restart()
             return self.d, self.debt * self.m * 128, False
 
-        o_now, q, r = self.split(k_word, offset)
+        converted, q, r = self.split(k_word, offset)
         if self.filled:
             self.track += self.q_last + self.w - 8 * y
             self.error += self.m * self.w - self.r_last
@@ -234,7 +238,8 @@ class ShapedRequantizer:
             else:
                 self.count += 1
         self.filled = True
-        self.o_last, self.q_last, self.r_last = o_now, q, r
+        self.o_last, self.o_held = self.o_held, converted
+        self.q_last, self.r_last = q, r
         self.w = self.mash.step(r)
 
         word = self.track + self.debt

@@ -33,7 +33,7 @@ module requantizer #(
   logic signed [6:0]    debt;                        // held word less the centre
   logic [1:0]           count;
   logic signed [EW-1:0] error;
-  logic signed [OW-1:0] o_last;
+  logic signed [OW-1:0] o_held, o_last;
   logic signed [4:0]    q_last;
   logic [N-1:0]         r_last;
   logic signed [3:0]    w;
@@ -42,7 +42,7 @@ module requantizer #(
   logic [2:0] coarse;
   logic [N-1:0] fine;
   logic signed [OFFSET_BITS-1:0] limited;
-  logic signed [OW-1:0] o_now;
+  logic signed [OW-1:0] o_converted;
   logic signed [UW-1:0] u;
   logic signed [4:0] q;
   logic [N-1:0] r;
@@ -67,14 +67,15 @@ module requantizer #(
   // OFFSET
   // The offset enters the modulator as its change since the last clock, so
   // its rounding to 1/M of an eighth never accumulates. It is clamped to
-  // keep that change within one modulus.
+  // keep that change within one modulus, and converted a clock ahead to keep
+  // the table lookup and the product out of the modulator's path.
   always_comb begin
     if (offset > OFFSET_BITS'(OFFSET_LIMIT)) limited = OFFSET_BITS'(OFFSET_LIMIT);
     else if (offset < -OFFSET_BITS'(OFFSET_LIMIT)) limited = -OFFSET_BITS'(OFFSET_LIMIT);
     else limited = offset;
-    o_now = OW'((PW'(limited) * PW'(MODULUS) + PW'(64)) >>> 7);
+    o_converted = OW'((PW'(limited) * PW'(MODULUS) + PW'(64)) >>> 7);
 
-    u = UW'(fine) + UW'(o_now) - UW'(o_last);
+    u = UW'(fine) + UW'(o_held) - UW'(o_last);
     if (u < 0) begin
       q = 5'(coarse) - 5'sd1;
       r = N'(u + UW'(MODULUS));
@@ -131,6 +132,7 @@ module requantizer #(
       error <= '0;
       debt <= '0;
       count <= '0;
+      o_held <= '0;
       o_last <= '0;
       q_last <= '0;
       r_last <= '0;
@@ -143,6 +145,7 @@ module requantizer #(
       error <= '0;
       debt <= 7'(d) - 7'(D_CENTRE);
       count <= '0;
+      o_held <= '0;
       o_last <= '0;
       q_last <= '0;
       r_last <= '0;
@@ -154,7 +157,8 @@ module requantizer #(
       error <= error_next;
       debt <= debt_next;
       count <= count_next;
-      o_last <= o_now;
+      o_held <= o_converted;
+      o_last <= o_held;
       q_last <= q;
       r_last <= r;
       if (word < 0) d <= '0;
