@@ -236,7 +236,11 @@ def finish_settling(folder, process, phi0, vdd):
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
 
-ALIGN_AT = 35e-9                           # ring and divider settled from the preset
+# The ring and divider have settled from the preset by ALIGN_AT. The first feedback edge after
+# reset came at 35.0 ns at tt with the reset word D = 16, and comes half a period later with
+# D = 20. The retimer's output can be high from power-up, which the check for a missing edge
+# takes for an edge, so the stop leaves a few nanoseconds past it.
+ALIGN_AT = 40e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
