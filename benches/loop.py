@@ -236,10 +236,10 @@ def finish_settling(folder, process, phi0, vdd):
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
 
-# The ring and divider have settled from the preset by ALIGN_AT. The first feedback edge after
-# reset came at 35.0 ns at tt with the reset word D = 16, and comes half a period later with
-# D = 20. The retimer's output can be high from power-up, which the check for a missing edge
-# takes for an edge, so the stop leaves a few nanoseconds past it.
+# The ring and divider have settled from the preset by ALIGN_AT. With the reset word D = 20 the
+# tt run found no rising feedback edge between reset and a stop at 35 ns, while a 45 ns run with
+# the pump on had its edges at 14.3 and 34.3 ns. The retimer's output is high from power-up,
+# which the check for a missing edge takes for an edge, so the stop leaves a margin past 35 ns.
 ALIGN_AT = 40e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
