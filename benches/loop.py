@@ -33,7 +33,7 @@ FILTER_CAPS = {"v(xpll.xlf.c1)": 160.02e-12, "v(xpll.vctrl)": 0.80e-12, "v(xpll.
 SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
 RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
-LOGIC = ["rtl/hkmash.sv", "rtl/requantizer.sv", "rtl/retimer_word.sv", "rtl/bayfrac_cosim.sv"]
+LOGIC = ["rtl/hkmash_core.sv", "rtl/hkmash.sv", "rtl/requantizer.sv", "rtl/retimer_word.sv", "rtl/bayfrac_cosim.sv"]
 
 
 class BenchError(RuntimeError):
@@ -245,7 +245,11 @@ def finish_settling(folder, process, phi0, vdd):
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
 
-ALIGN_AT = 35e-9                           # ring and divider settled from the preset
+# The ring and divider have settled from the preset by ALIGN_AT. With the reset word D = 20 the
+# tt run found no rising feedback edge between reset and a stop at 35 ns, while a 45 ns run with
+# the pump on had its edges at 14.3 and 34.3 ns. The retimer's output is high from power-up,
+# which the check for a missing edge takes for an edge, so the stop leaves a margin past 35 ns.
+ALIGN_AT = 40e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
