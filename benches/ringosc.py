@@ -140,7 +140,7 @@ def steps(levels, starts, edge=EDGE_S):
     return pwl(points)
 
 
-def deck(header, netlist, segments, tstop, tmax, data):
+def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}",), probes=()):
     """segments: (band, vctrl, start) in time order; the band and V_ctrl switch at each start."""
     bands = [band for band, _, _ in segments]
     starts = [start for _, _, start in segments]
@@ -152,7 +152,7 @@ def deck(header, netlist, segments, tstop, tmax, data):
         f'.include "{netlist}"',
         missing_kit_cells(netlist, ["sky130_fd_sc_hd__inv_2"]),
         "* SUPPLY AND CONTROL",
-        "vsup vdd 0 {vdd}",
+        *supply,
         f"vctl ctl 0 {steps(vctrl, starts)}",
         f"r3 ctl vref {R3_OHM:g}",
         "",
@@ -203,7 +203,7 @@ def deck(header, netlist, segments, tstop, tmax, data):
         "set wr_vecnames",
         "option numdgt=12",
         f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-        f"wrdata {data} " + " ".join(f"v(lane{k})" for k in range(8)) + " v(vreg) i(vprobe)",
+        f"wrdata {data} " + " ".join([f"v(lane{k})" for k in range(8)] + ["v(vreg)", "i(vprobe)", *probes]),
         ".endc",
         ".end",
     ]
@@ -346,7 +346,7 @@ def sweep(folder, header, netlist, vctrl, bands, periods=4, skip=1.5, guesses=No
     return found
 
 
-def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002):
+def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=True):
     runs = {}
 
     def run(band, vctrl, f_guess=None):
@@ -388,6 +388,8 @@ def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002):
         raise OscError(f"no band reaches {target_hz / 1e6:.1f} MHz inside the search")
     band = nearest_band({band: point["vctrl"] for band, point in solved.items()})
     point = solved[band]
+    if not gains:
+        return {**point, "runs": len(runs)}
 
     # Gains from runs either side
     step = 0.01

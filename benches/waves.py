@@ -73,3 +73,74 @@ def main_guard(function):
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# SINE FIT AND PERIOD FREQUENCY
+
+def _checked_trace(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise WaveError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise WaveError("a sample is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time does not increase")
+    return time, signal
+
+
+def sine_fit(time, signal, freq, average_over=None):
+    """Amplitude, phase (of a cosine), offset and slope of signal at freq over its last whole periods.
+
+    The trace is resampled onto a uniform grid first, so that the simulator's uneven steps do not
+    weight the fit. A straight line is fitted alongside to take up slow drift, and the second and
+    third harmonics too, because the line alone is not orthogonal to them and would let them leak in.
+    Fast ripple leaks in through the line as well, so a trace that carries it is averaged over
+    average_over (one period of the fast ripple) before the fit.
+    """
+    time, signal = _checked_trace(time, signal)
+    if not (math.isfinite(freq) and freq > 0):
+        raise WaveError(f"fit frequency {freq} is not positive")
+    width = 0.0 if average_over is None else float(average_over)
+    if not (math.isfinite(width) and width >= 0):
+        raise WaveError(f"averaging width {average_over} is not a time")
+    last = time[-1] - width / 2
+    periods = math.floor((last - time[0] - width / 2) * freq + 1e-9)
+    if periods < 1:
+        raise WaveError(f"trace spans less than one period of {freq:.6g} Hz")
+    start = last - periods / freq
+    count = np.count_nonzero(time >= start)
+    if count < 8 * periods:
+        raise WaveError("fewer than eight samples a period")
+    per_period = max(64, math.ceil(count / periods))
+    grid = start + (np.arange(periods * per_period) + 0.5) / (per_period * freq)
+    if width > 0:
+        area = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) / 2 * np.diff(time))])
+        values = (np.interp(grid + width / 2, time, area) - np.interp(grid - width / 2, time, area)) / width
+    else:
+        values = np.interp(grid, time, signal)
+    centred = grid - grid.mean()
+    angle = 2 * math.pi * freq * grid
+    harmonics = [function(order * angle) for order in (1, 2, 3) for function in (np.cos, np.sin)]
+    basis = np.column_stack([np.ones_like(grid), centred, *harmonics])
+    (offset, slope, cosine, sine, *_), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return {
+        "amplitude": float(math.hypot(cosine, sine)),
+        "phase": float(math.atan2(-sine, cosine)),
+        "offset": float(offset),
+        "slope": float(slope),
+        "periods": periods,
+    }
+
+
+def period_frequency(edges):
+    """Frequency of each period between successive edges, placed at the period's middle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise WaveError("need at least two edges")
+    if not np.all(np.isfinite(edges)):
+        raise WaveError("an edge time is not a number")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise WaveError("edges do not advance")
+    return (edges[:-1] + edges[1:]) / 2, 1 / periods

@@ -1,0 +1,64 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ringosc, ringspacing, waves  # noqa: E402
+from benches.osc import cpu_seconds  # noqa: E402
+from benches.ringosc import OscError  # noqa: E402
+from benches.waves import WaveError  # noqa: E402
+
+TARGET_HZ = 800e6
+STEPS_PER_PERIOD = 200
+PERIODS = 16
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # LOCK POINT
+    point = ringosc.find_operating_point(folder, header, netlist, TARGET_HZ, gains=False)
+
+    # SPACING RUN
+    # Same devices in the same order as the search runs, so a mismatch sample draws the same values.
+    freq = point["freq_hz"]
+    settle = max(ringosc.SETTLE_S, 4 / freq)
+    stop = settle + (PERIODS + 1.5) / freq
+    text = ringosc.deck(header, netlist, [(point["band"], point["vctrl"], 0.0)], stop,
+                        1 / (STEPS_PER_PERIOD * freq), "spacing.dat")
+    ringosc.run_ngspice(folder, "spacing", text, minutes=15)
+    wave = waves.read_wrdata(str(folder / "spacing.dat"))
+    time = waves.column(wave, "time")
+    level = ringosc.supply_voltage(header) / 2
+    lanes = [waves.column(wave, f"v(lane{k})") for k in range(ringspacing.PHASES)]
+    rising = [waves.rising_edges(time, lane, level) for lane in lanes]
+    falling = [waves.falling_edges(time, lane, level) for lane in lanes]
+
+    delays, period = ringspacing.phase_delays(rising, settle)
+    spacing = ringspacing.spacing_errors(delays, period)
+    taps = ringspacing.tap_errors(delays, period)
+    fall_delays, fall_period = ringspacing.phase_delays(falling, settle)
+    fall_spacing = ringspacing.spacing_errors(fall_delays, fall_period)
+
+    # FIGURES
+    print(f"spacing_err_ps = {1e12 * ringspacing.worst(spacing):.3f}")
+    for k, error in enumerate(taps):
+        print(f"tap_err_ps_{k} = {1e12 * error:.3f}")
+    for k, error in enumerate(spacing):
+        print(f"spacing_ps_{k} = {1e12 * error:.3f}")
+    print(f"spacing_err_fall_ps = {1e12 * ringspacing.worst(fall_spacing):.3f}")
+    print(f"freq_mhz = {1e-6 / period:.3f}")
+    print(f"search_freq_mhz = {freq / 1e6:.3f}")
+    print(f"band = {point['band']}")
+    print(f"vctrl_v = {point['vctrl']:.5f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OscError, WaveError, OSError, KeyError, ValueError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
