@@ -11,7 +11,8 @@ from benches.waves import WaveError  # noqa: E402
 
 TARGET_HZ = 800e6
 STEPS_PER_PERIOD = 200
-PERIODS = 16
+PERIODS = 8
+SEARCH_PERIODS = 10
 
 
 def main():
@@ -19,7 +20,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # LOCK POINT
-    point = ringosc.find_operating_point(folder, header, netlist, TARGET_HZ, gains=False)
+    point = ringosc.find_operating_point(folder, header, netlist, TARGET_HZ, gains=False, periods=SEARCH_PERIODS)
 
     # SPACING RUN
     # Same devices in the same order as the search runs, so a mismatch sample draws the same values.

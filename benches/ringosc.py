@@ -346,13 +346,13 @@ def sweep(folder, header, netlist, vctrl, bands, periods=4, skip=1.5, guesses=No
     return found
 
 
-def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=True):
+def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=True, periods=PERIODS):
     runs = {}
 
     def run(band, vctrl, f_guess=None):
         key = (band, round(vctrl, 6))
         if key not in runs:
-            runs[key] = measure(folder, header, netlist, band, vctrl, f_guess)
+            runs[key] = measure(folder, header, netlist, band, vctrl, f_guess, periods)
         return runs[key]
 
     # Band search at V_mid

@@ -17,6 +17,7 @@ SOURCE_OHM = 0.2                 # package and supply grid
 FIT_PERIODS = 2
 SETTLE_S = 50e-9                 # ring start-up and the turn-on of the ripple in the bias filter
 STEPS_PER_PERIOD = 50
+SEARCH_PERIODS = 10
 
 
 def supply_lines():
@@ -64,7 +65,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # LOCK POINT
-    point = ringosc.find_operating_point(folder, header, netlist, TARGET_HZ)
+    point = ringosc.find_operating_point(folder, header, netlist, TARGET_HZ, periods=SEARCH_PERIODS)
     lock = ripple_run(folder, header, netlist, "ripple_lock", point["band"], point["vctrl"], point["freq_hz"], 1.1)
 
     # WINDOW TOP
