@@ -28,7 +28,8 @@ def main():
     settle = max(ringosc.SETTLE_S, 4 / freq)
     stop = settle + (PERIODS + 1.5) / freq
     text = ringosc.deck(header, netlist, [(point["band"], point["vctrl"], 0.0)], stop,
-                        1 / (STEPS_PER_PERIOD * freq), "spacing.dat")
+                        1 / (STEPS_PER_PERIOD * freq), "spacing.dat",
+                        probes=[f"v(p{k})" for k in range(ringspacing.PHASES)])
     ringosc.run_ngspice(folder, "spacing", text, minutes=15)
     wave = waves.read_wrdata(str(folder / "spacing.dat"))
     time = waves.column(wave, "time")
@@ -43,6 +44,12 @@ def main():
     fall_delays, fall_period = ringspacing.phase_delays(falling, settle)
     fall_spacing = ringspacing.spacing_errors(fall_delays, fall_period)
 
+    # Ring nodes, each pair crossing its complement, to split the error between ring and buffers
+    nodes = [waves.column(wave, f"v(p{k})") for k in range(ringspacing.PHASES)]
+    crossings = [waves.rising_edges(time, nodes[k] - nodes[(k + 4) % 8], 0.0) for k in range(ringspacing.PHASES)]
+    ring_delays, ring_period = ringspacing.phase_delays(crossings, settle)
+    ring_spacing = ringspacing.spacing_errors(ring_delays, ring_period)
+
     # FIGURES
     print(f"spacing_err_ps = {1e12 * ringspacing.worst(spacing):.3f}")
     for k, error in enumerate(taps):
@@ -50,6 +57,9 @@ def main():
     for k, error in enumerate(spacing):
         print(f"spacing_ps_{k} = {1e12 * error:.3f}")
     print(f"spacing_err_fall_ps = {1e12 * ringspacing.worst(fall_spacing):.3f}")
+    print(f"ring_spacing_err_ps = {1e12 * ringspacing.worst(ring_spacing):.3f}")
+    for k, error in enumerate(ringspacing.tap_errors(ring_delays, ring_period)):
+        print(f"ring_tap_err_ps_{k} = {1e12 * error:.3f}")
     print(f"freq_mhz = {1e-6 / period:.3f}")
     print(f"search_freq_mhz = {freq / 1e6:.3f}")
     print(f"band = {point['band']}")
