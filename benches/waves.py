@@ -73,3 +73,36 @@ def main_guard(function):
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def harmonic_amplitudes(time, signal, period, start, cycles, count):
+    """Peak amplitudes of harmonics 1 to count of signal over a whole number of periods from start.
+
+    The line through the window's end points is removed first, so a steady drift does not leak
+    into the harmonics. The ends lie a whole number of periods apart, so a periodic part is kept.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise WaveError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise WaveError("a sample is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time does not increase")
+    if not (period > 0 and cycles >= 1 and count >= 1):
+        raise WaveError("period, cycles and count must be positive")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1]:
+        raise WaveError("the window lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, signal)
+    v = v - (v[0] + (v[-1] - v[0]) * (t - start) / (stop - start))
+    span = stop - start
+    amplitudes = []
+    for k in range(1, count + 1):
+        phase = 2 * np.pi * k * (t - start) / period
+        cosine = np.trapezoid(v * np.cos(phase), t) * 2 / span
+        sine = np.trapezoid(v * np.sin(phase), t) * 2 / span
+        amplitudes.append(float(np.hypot(cosine, sine)))
+    return np.array(amplitudes)
