@@ -1,6 +1,6 @@
 pump currents across the control window, trim codes and force modes
 
-.param tc=32 force=0 clock=0 skew=0
+.param tc=32 clock=0 skew=0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -43,9 +43,9 @@ Vt2 t2s 0 {vdd*(floor(tc/4)-2*floor(tc/8))}
 Vt3 t3s 0 {vdd*(floor(tc/8)-2*floor(tc/16))}
 Vt4 t4s 0 {vdd*(floor(tc/16)-2*floor(tc/32))}
 Vt5 t5s 0 {vdd*(floor(tc/32)-2*floor(tc/64))}
-* In the force run each mode opposes the state that the PFD holds at the time.
-Vfup fups 0 pwl(0 0 55n 0 55.1n {vdd*force} 95n {vdd*force} 95.1n 0)
-Vfdn fdns 0 pwl(0 0 5n 0 5.1n {vdd*force} 45n {vdd*force} 45.1n 0)
+* The switched pump's force pins stay low.
+Vfup fups 0 0
+Vfdn fdns 0 0
 Rt0 t0s t0 1k
 Rt1 t1s t1 1k
 Rt2 t2s t2 1k
@@ -59,6 +59,34 @@ Rfdn fdns fdn 1k
 Xcp vdd 0 ib_cp up upb dn dnb fup fdn t0 t1 t2 t3 t4 t5 out cp
 * The output is held by an ideal source, which serves as the ammeter.
 Vout out 0 0.85
+
+* FORCE MODES WITH THE HOLD CLOSED
+* A second pump on its own bias drives the filter through a zero-volt ammeter. Its PFD inputs
+* rest at no pulse, which the force modes override.
+Xbiash vdd 0 ibh_cp ibh_amp ibh_lf ibh_reg bias
+Cw_ibh_cp ibh_cp 0 36f $ 300 um of met2 at 0.12 fF/um
+Cw_ibh_lf ibh_lf 0 24f $ 200 um
+Cw_ibh_reg ibh_reg 0 36f $ 300 um
+XMhamp ibh_amp ibh_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vhlow hlow 0 0
+Vhhigh hhigh 0 {vdd}
+Rhup hlow hup_n 1k
+Rhdn hlow hdn_n 1k
+Rhupb hhigh hupb_n 1k
+Rhdnb hhigh hdnb_n 1k
+Rhold hhigh hold 1k
+Vhfup hfups 0 0
+Vhfdn hfdns 0 0
+Rhfup hfups hfup 1k
+Rhfdn hfdns hfdn 1k
+* Both pumps take the same trim code.
+Xcph vdd 0 ibh_cp hup_n hupb_n hdn_n hdnb_n hfup hfdn t0 t1 t2 t3 t4 t5 hout cp
+Vicp hout vctrl 0
+Cw_vctrl vctrl 0 12f $ 100 um, pump to filter
+Xlf vdd 0 ibh_lf vctrl vc3 hold lf
+Cw_vc3 vc3 0 12f $ 100 um, filter to regulator
+* The regulator's input is a gate, which draws nothing at these DC points.
+XMhreg ibh_reg ibh_reg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .option method=trap
 
@@ -78,20 +106,35 @@ foreach code 1 32 63
   end
 end
 
-* FORCE MODES AT HALF CODE
-alterparam tc=32
-alterparam force=1
-reset
-foreach vo 0.5 0.675 0.85 1.025 1.2
-  alter vout dc=$vo
-  tran 0.1n 100n 0 0.2n
-  meas tran idn avg i(vout) from=25n to=44n
-  meas tran iup avg i(vout) from=75n to=94n
-  echo "force code 32 vout $vo iup $&iup idn $&idn"
+* FORCE MODES, HOLD CLOSED
+* The force modes are static, so they are read from operating points. Sources are altered
+* between them, which needs no reset.
+op
+let supply = v(vdd)
+set high = "$&supply"
+foreach code 4 5 12 31
+  alterparam tc=$code
+  reset
+  alter vhfup dc=$high
+  op
+  let icp = i(vicp)
+  let vc = v(vctrl)
+  let c1 = v(xlf.c1)
+  let vmid = v(xlf.vref)
+  echo "hold code $code mode up icp $&icp vctrl $&vc c1 $&c1 vref $&vmid"
+  alter vhfup dc=0
+  alter vhfdn dc=$high
+  op
+  let icp = i(vicp)
+  let vc = v(vctrl)
+  let c1 = v(xlf.c1)
+  let vmid = v(xlf.vref)
+  echo "hold code $code mode down icp $&icp vctrl $&vc c1 $&c1 vref $&vmid"
+  alter vhfdn dc=0
 end
+alterparam tc=32
 
 * DEAD ZONE, FEEDBACK 20 PS LATE THEN EARLY
-alterparam force=0
 alterparam clock=1
 foreach skew 20e-12 -20e-12
   alterparam skew=$skew
@@ -101,6 +144,7 @@ foreach skew 20e-12 -20e-12
   meas tran inet avg i(vout) from=21n to=81n
   echo "dead code 32 skew $skew inet $&inet"
 end
+rusage totcputime
 .endc
 
 .end

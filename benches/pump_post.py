@@ -4,13 +4,17 @@ import re
 import sys
 
 CODES = (1, 32, 63)
-FORCE_CODE = 32
+DEAD_CODE = 32
+FORCE_CODES = (4, 5, 12, 31)                 # half of trim codes 9, 10, the start code 24 and 63
+WINDOW = (0.5, 1.2)
+HOLD_LIMIT_PCT = 2
 VOLTAGES = (0.5, 0.675, 0.85, 1.025, 1.2)
 CENTER = 0.85
 REF_PERIOD = 20e-9
 
-LINE = re.compile(r"^(point|force) code (\d+) vout (\S+) iup (\S+) idn (\S+)\s*$")
+LINE = re.compile(r"^(point) code (\d+) vout (\S+) iup (\S+) idn (\S+)\s*$")
 DEAD = re.compile(r"^dead code (\d+) skew (\S+) inet (\S+)\s*$")
+HOLD = re.compile(r"^hold code (\d+) mode (up|down) icp (\S+) vctrl (\S+) c1 (\S+) vref (\S+)\s*$")
 
 
 class PumpError(Exception):
@@ -19,9 +23,22 @@ class PumpError(Exception):
 
 def parse(text):
     """Map (kind, code, vout) to (up current, down current), both as printed by the deck,
-    and ("dead", code, skew) to the net current of a skewed clock run."""
+    ("dead", code, skew) to the net current of a skewed clock run, and ("hold", code, mode) to
+    the forced point with the hold closed."""
     points = {}
     for line in text.splitlines():
+        hold = HOLD.match(line.strip())
+        if hold:
+            code, mode, *fields = hold.groups()
+            try:
+                key = ("hold", int(code), mode)
+                value = dict(zip(("icp", "vctrl", "c1", "vref"), (float(field) for field in fields)))
+            except ValueError:
+                raise PumpError(f"unreadable line: {line.strip()}")
+            if key in points:
+                raise PumpError(f"hold code {code} mode {mode} printed twice")
+            points[key] = value
+            continue
         dead = DEAD.match(line.strip())
         if dead:
             code, skew, inet = dead.groups()
@@ -50,9 +67,7 @@ def parse(text):
 
 
 def expected_keys():
-    keys = [("point", code, vout) for code in CODES for vout in VOLTAGES]
-    keys += [("force", FORCE_CODE, vout) for vout in VOLTAGES]
-    return keys
+    return [("point", code, vout) for code in CODES for vout in VOLTAGES]
 
 
 def currents(points):
@@ -74,19 +89,52 @@ def currents(points):
 def skew_response(points, unit_current):
     """Slope of the net current against feedback skew, in % of Icp / T_ref, and the skew that gives no net
     current, in ps, from one late and one early feedback run."""
-    runs = {key[2]: value for key, value in points.items() if key[0] == "dead" and key[1] == FORCE_CODE}
+    runs = {key[2]: value for key, value in points.items() if key[0] == "dead" and key[1] == DEAD_CODE}
     late = [skew for skew in runs if skew > 0]
     early = [skew for skew in runs if skew < 0]
     if len(runs) != 2 or len(late) != 1 or len(early) != 1 or abs(late[0] + early[0]) > 1e-15:
-        raise PumpError(f"expected one late and one early skew of equal size at code {FORCE_CODE}, got {sorted(runs)}")
+        raise PumpError(f"expected one late and one early skew of equal size at code {DEAD_CODE}, got {sorted(runs)}")
     skew = late[0]
-    icp = unit_current * FORCE_CODE
+    icp = unit_current * DEAD_CODE
     slope = (runs[late[0]] - runs[early[0]]) / (2 * skew)
     offset = (runs[late[0]] + runs[early[0]]) / 2
     gain = 100 * slope / (icp / REF_PERIOD)
     if slope <= 0:
         raise PumpError(f"net current does not rise with feedback lag: {runs[late[0]]:g} A late, {runs[early[0]]:g} A early")
     return gain, -offset / slope * 1e12
+
+
+def hold_figures(points):
+    """V_ctrl forced up and down with the hold closed, and the error of V_ctrl - V_mid against
+    Icp R1 for each code. At DC R1 carries exactly the forced current, so its drop is Icp R1."""
+    result = {}
+    for code in FORCE_CODES:
+        modes = {}
+        for mode, sign in (("up", 1), ("down", -1)):
+            key = ("hold", code, mode)
+            if key not in points:
+                raise PumpError(f"no forced point at code {code} mode {mode}")
+            point = points[key]
+            drop = point["vctrl"] - point["c1"]
+            # The ammeter reads current from pump to filter, so forcing down must read negative.
+            if not sign * point["icp"] > 0 or not sign * drop > 0:
+                raise PumpError(f"code {code} forced {mode}: current {point['icp']:g} A and drop {drop:g} V "
+                                "do not follow the force")
+            modes[mode] = dict(point, drop=drop,
+                               error=100 * ((point["vctrl"] - point["vref"]) - drop) / drop)
+        up, down = modes["up"], modes["down"]
+        span = up["drop"] - down["drop"]
+        result[code] = {
+            "up_v": up["vctrl"],
+            "down_v": down["vctrl"],
+            "vmid_v": (up["vref"] + down["vref"]) / 2,
+            "icp_r1_v": span / 2,
+            "icp_ua": (up["icp"] - down["icp"]) / 2 * 1e6,
+            "mismatch_pct": mismatch_pct(up["icp"], -down["icp"]),
+            "err_pct": max(up["error"], down["error"], key=abs),
+            "diff_err_pct": 100 * ((up["vctrl"] - down["vctrl"]) - span) / span,
+        }
+    return result
 
 
 def mismatch_pct(up, down):
@@ -100,22 +148,42 @@ def spread_pct(values):
 
 def figures(points):
     amps = currents(points)
+    held = hold_figures(points)
 
-    worst_key = max(amps, key=lambda key: mismatch_pct(*amps[key]))
-    worst = mismatch_pct(*amps[worst_key])
+    mismatches = {key: mismatch_pct(*value) for key, value in amps.items()}
+    mismatches.update({("hold", code, "forced"): entry["mismatch_pct"] for code, entry in held.items()})
+    worst_key = max(mismatches, key=mismatches.get)
+    worst = mismatches[worst_key]
 
-    groups = [("point", code) for code in CODES] + [("force", FORCE_CODE)]
     window = 0.0
-    for kind, code in groups:
+    for code in CODES:
         for side in (0, 1):
-            values = [amps[(kind, code, vout)][side] for vout in VOLTAGES]
-            window = max(window, spread_pct(values))
+            window = max(window, spread_pct([amps[("point", code, vout)][side] for vout in VOLTAGES]))
 
     center = {code: sum(amps[("point", code, CENTER)]) / 2 for code in CODES}
-    unit = center[FORCE_CODE] / FORCE_CODE
+    unit = center[DEAD_CODE] / DEAD_CODE
     code_error = max(100 * abs(center[code] / (code * unit) - 1) for code in CODES)
 
     gain, balance_ps = skew_response(points, unit)
+    values = {}
+    for code, entry in held.items():
+        values[f"force_up_t{code}_v"] = entry["up_v"]
+        values[f"force_down_t{code}_v"] = entry["down_v"]
+        values[f"force_icp_r1_t{code}_v"] = entry["icp_r1_v"]
+        values[f"force_icp_t{code}_ua"] = entry["icp_ua"]
+        values[f"force_mismatch_t{code}_pct"] = entry["mismatch_pct"]
+        values[f"hold_err_t{code}_pct"] = entry["err_pct"]
+        values[f"hold_diff_err_t{code}_pct"] = entry["diff_err_pct"]
+    worst_code = max(held, key=lambda code: abs(held[code]["err_pct"]))
+    outside = [(code, side) for code, entry in held.items() for side in ("up_v", "down_v")
+               if not WINDOW[0] <= entry[side] <= WINDOW[1]]
+    values.update({
+        "vmid_v": held[FORCE_CODES[0]]["vmid_v"],
+        "hold_err_pct": held[worst_code]["err_pct"],
+        "hold_err_code": worst_code,
+        "hold_over_limit": sum(abs(entry["err_pct"]) > HOLD_LIMIT_PCT for entry in held.values()),
+        "force_outside_window": len(outside),
+    })
     return {
         "mismatch_pct": worst,
         "deadzone_gain_pct": gain,
@@ -125,7 +193,7 @@ def figures(points):
         "icp_t1_ua": center[1] * 1e6,
         "icp_t32_ua": center[32] * 1e6,
         "icp_t63_ua": center[63] * 1e6,
-        "force_ua": sum(amps[("force", FORCE_CODE, CENTER)]) / 2 * 1e6,
+        **values,
     }, worst_key
 
 

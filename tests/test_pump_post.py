@@ -8,26 +8,42 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import pump_post  # noqa: E402
-from pump_post import CODES, FORCE_CODE, REF_PERIOD, VOLTAGES, PumpError, figures, parse  # noqa: E402
+from pump_post import CODES, DEAD_CODE, FORCE_CODES, REF_PERIOD, VOLTAGES, PumpError, figures, parse  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "pump_post.py")
 CASE = os.path.join(ROOT, "tests", "cases", "pump_tt.log")
 UNIT = 1.5e-6
 SKEW = 20e-12
+R1 = 8e3
+VMID = 0.85
 
 
 def dead_lines(gain=1.0, offset=0.0, skews=(SKEW, -SKEW)):
-    icp = FORCE_CODE * UNIT
-    return [f"dead code {FORCE_CODE} skew {skew:g} inet {offset + gain * icp * skew / REF_PERIOD:.6e}" for skew in skews]
+    icp = DEAD_CODE * UNIT
+    return [f"dead code {DEAD_CODE} skew {skew:g} inet {offset + gain * icp * skew / REF_PERIOD:.6e}" for skew in skews]
 
 
-def grid(up=None, down=None, dead=None):
-    """A log with exact currents T * 1.5 uA, edited by up/down maps from (kind, code, vout) to amps."""
+def hold_line(code, mode, offset=0.0, r1=R1, current=None):
+    """A forced point with the hold closed: C1 sits offset above V_mid, V_ctrl one R1 drop beyond."""
+    sign = 1 if mode == "up" else -1
+    icp = sign * (code * UNIT if current is None else current)
+    c1 = VMID + offset
+    return f"hold code {code} mode {mode} icp {icp:.6e} vctrl {c1 + icp * r1:.6e} c1 {c1:.6e} vref {VMID:.6e}"
+
+
+def grid(up=None, down=None, dead=None, hold=None):
+    """A log with exact currents T * 1.5 uA, edited by up/down maps from (kind, code, vout) to amps,
+    and hold maps (code, mode) to the line for that forced point."""
     up = up or {}
     down = down or {}
+    hold = hold or {}
     lines = ["Circuit: synthetic"] + (dead_lines() if dead is None else dead)
+    for code in FORCE_CODES:
+        for mode in ("up", "down"):
+            line = hold.get((code, mode), hold_line(code, mode))
+            if line:
+                lines.append(line)
     keys = [("point", code, vout) for code in CODES for vout in VOLTAGES]
-    keys += [("force", FORCE_CODE, vout) for vout in VOLTAGES]
     for kind, code, vout in keys:
         iup = up.get((kind, code, vout), code * UNIT)
         idn = down.get((kind, code, vout), code * UNIT)
@@ -49,7 +65,13 @@ def test_exact_grid_has_no_mismatch():
     assert values["window_pct"] == pytest.approx(0, abs=1e-9)
     assert values["icp_t32_ua"] == pytest.approx(48.0)
     assert values["icp_t63_ua"] == pytest.approx(94.5)
-    assert values["force_ua"] == pytest.approx(48.0)
+    assert values["force_icp_t12_ua"] == pytest.approx(18.0)
+    assert values["force_icp_r1_t31_v"] == pytest.approx(31 * UNIT * R1)
+    assert values["force_up_t31_v"] == pytest.approx(VMID + 31 * UNIT * R1)
+    assert values["force_down_t4_v"] == pytest.approx(VMID - 4 * UNIT * R1)
+    assert values["hold_err_pct"] == pytest.approx(0, abs=1e-9)
+    # At code 31 the nominal drop is 0.372 V, so both forced points leave the window around 0.85 V.
+    assert values["force_outside_window"] == 2
 
 
 def test_ideal_skew_response():
@@ -95,9 +117,10 @@ def test_one_point_ten_percent_high():
 
 
 def test_factor_two_is_not_hidden():
-    key = ("force", FORCE_CODE, 0.85)
-    values, _ = figures(parse(grid(up={key: 2 * FORCE_CODE * UNIT})))
+    values, worst = figures(parse(grid(hold={(12, "up"): hold_line(12, "up", current=2 * 12 * UNIT)})))
     assert values["mismatch_pct"] == pytest.approx(100 * 1 / 1.5)
+    assert values["force_mismatch_t12_pct"] == pytest.approx(100 * 1 / 1.5)
+    assert worst == ("hold", 12, "forced")
 
 
 def test_code_error_catches_a_dead_bit():
@@ -125,6 +148,65 @@ def test_either_side_high(side):
     edit = {key: 32 * UNIT * 1.04}
     values, _ = figures(parse(grid(up=edit) if side == "up" else grid(down=edit)))
     assert values["mismatch_pct"] == pytest.approx(100 * 0.04 / 1.02)
+
+
+# FORCE MODES WITH THE HOLD CLOSED
+def test_hold_offset_known_answer():
+    # C1 held 1.2 mV high at code 5 (60 mV of Icp R1): 2% both ways, and the difference is untouched.
+    hold = {(5, mode): hold_line(5, mode, offset=1.2e-3) for mode in ("up", "down")}
+    values, _ = figures(parse(grid(hold=hold)))
+    assert values["hold_err_t5_pct"] == pytest.approx(2.0, abs=1e-4) or values["hold_err_t5_pct"] == pytest.approx(-2.0, abs=1e-4)
+    assert abs(values["hold_err_pct"]) == pytest.approx(2.0, abs=1e-4)
+    assert values["hold_err_code"] == 5
+    assert values["hold_diff_err_t5_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["hold_over_limit"] == 0
+
+
+def test_hold_path_as_large_as_r1_doubles_the_swing():
+    # A hold path equal to R1 moves C1 by Icp R1 as well: 100% error on both sides and on the span.
+    hold = {(12, mode): hold_line(12, mode, offset=(1 if mode == "up" else -1) * 12 * UNIT * R1)
+            for mode in ("up", "down")}
+    values, _ = figures(parse(grid(hold=hold)))
+    assert values["hold_err_t12_pct"] == pytest.approx(100)
+    assert values["hold_diff_err_t12_pct"] == pytest.approx(100)
+    assert values["hold_over_limit"] == 1
+    assert values["force_up_t12_v"] == pytest.approx(VMID + 2 * 12 * UNIT * R1)
+
+
+def test_point_above_the_window_is_counted():
+    hold = {(5, "up"): hold_line(5, "up", offset=0.4 - 5 * UNIT * R1 + 1e-3)}
+    values, _ = figures(parse(grid(hold=hold)))
+    assert values["force_up_t5_v"] == pytest.approx(1.251)
+    assert values["force_outside_window"] == 3
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -1.0), (-1.0, 3.0)])
+def test_worst_hold_error_either_order(first, second):
+    hold = {}
+    for code, error in ((4, first), (31, second)):
+        for mode in ("up", "down"):
+            sign = 1 if mode == "up" else -1
+            hold[(code, mode)] = hold_line(code, mode, offset=sign * error / 100 * code * UNIT * R1)
+    values, _ = figures(parse(grid(hold=hold)))
+    assert values["hold_err_pct"] == pytest.approx(3.0)
+    assert values["hold_err_code"] == (4 if first > second else 31)
+
+
+def test_forced_down_with_rising_current_fails():
+    hold = {(12, "down"): hold_line(12, "down", current=-12 * UNIT)}
+    with pytest.raises(PumpError, match="do not follow"):
+        figures(parse(grid(hold=hold)))
+
+
+def test_missing_hold_point_fails():
+    with pytest.raises(PumpError, match="no forced point"):
+        figures(parse(grid(hold={(4, "up"): ""})))
+
+
+def test_garbled_hold_line_fails():
+    text = grid().replace("hold code 12 mode up icp 1.800000e-05", "hold code 12 mode up icp 1.8e-05?", 1)
+    with pytest.raises(PumpError, match="unreadable"):
+        parse(text)
 
 
 # BAD INPUT
@@ -180,3 +262,6 @@ def test_recorded_tt_run(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert 0 < float(printed["mismatch_pct"]) < 5
     assert float(printed["icp_t32_ua"]) == pytest.approx(48, rel=0.1)
+    assert 0 < float(printed["hold_err_pct"]) < 2
+    assert float(printed["force_icp_r1_t12_v"]) == pytest.approx(12 * UNIT * R1, rel=0.1)
+    assert float(printed["force_outside_window"]) == 2
