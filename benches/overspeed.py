@@ -32,7 +32,8 @@ def ring_phase(ring_edges, times):
 
 
 def divider_outcome(ring_edges, divider_edges, modulus, start, stop):
-    """What the divider does over [start, stop]: its edges, its wrong periods and the state.
+    """What the divider does over [start, stop]: its edges, its wrong periods, the median count of
+    ring periods between its edges and the state.
 
     A period is wrong when it is not modulus ring periods to within a quarter period. The
     stretch before the first edge and after the last counts as one wrong period each where it
@@ -53,15 +54,16 @@ def divider_outcome(ring_edges, divider_edges, modulus, start, stop):
 
     span = float(ring.size - 1)
     if divider.size == 0:
-        return {"div_edges": 0, "wrong_periods": 0, "longest_gap_periods": span, "state": NO_EDGE}
+        return {"div_edges": 0, "wrong_periods": 0, "longest_gap_periods": span, "div_count": 0, "state": NO_EDGE}
     phase = ring_phase(ring, divider)
     lengths = np.diff(phase)
     wrong = int(np.count_nonzero(np.abs(lengths - modulus) > TOLERANCE))
     head, tail = phase[0], span - phase[-1]
     wrong += int(head > modulus + TOLERANCE) + int(tail > modulus + TOLERANCE)
     gap = float(max([head, tail, *lengths]))
+    count = int(round(float(np.median(lengths)))) if lengths.size else 0
     return {"div_edges": int(divider.size), "wrong_periods": wrong, "longest_gap_periods": gap,
-            "state": RIGHT if wrong == 0 else MISCOUNT}
+            "div_count": count, "state": RIGHT if wrong == 0 else MISCOUNT}
 
 
 def ring_rate(ring_edges, start, stop):
@@ -170,7 +172,7 @@ def main():
     waves.print_figure("vctrl_v", float(np.mean(waves.column(wave, "v(vctrl)")[window])))
     waves.print_figure("vreg_v", float(np.mean(waves.column(wave, "v(vreg)")[window])))
     waves.print_figure("modulus", MODULUS)
-    for name in ("div_edges", "wrong_periods", "longest_gap_periods", "state"):
+    for name in ("div_edges", "wrong_periods", "longest_gap_periods", "div_count", "state"):
         waves.print_figure(name, outcome[name])
     waves.print_figure("cpu_s", seconds)
 

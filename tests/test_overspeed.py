@@ -34,6 +34,7 @@ def test_right_count():
     # 60 ns of 450 ps periods is 133 ring periods, so eight or nine output edges.
     assert result["div_edges"] in (8, 9)
     assert result["longest_gap_periods"] == pytest.approx(15, abs=1e-9)
+    assert result["div_count"] == 15
 
 
 def test_half_the_modulus_is_wrong_every_period():
@@ -42,6 +43,15 @@ def test_half_the_modulus_is_wrong_every_period():
     # Every 30-period output is wrong; the stretches before and after add at most two more.
     assert result["div_edges"] in (4, 5)
     assert result["wrong_periods"] >= result["div_edges"] - 1
+    assert result["div_count"] == 30
+
+
+def test_one_short_every_period():
+    # A first cell that misses its swallow at speed divides by one less, every cycle.
+    result = divider_outcome(ring_edges(), steady(14), 15, START, STOP)
+    assert result["state"] == MISCOUNT
+    assert result["div_count"] == 14
+    assert result["wrong_periods"] == result["div_edges"] - 1
 
 
 def test_one_period_long_by_one():
@@ -67,6 +77,7 @@ def test_no_edge():
     result = divider_outcome(ring_edges(), edges[edges < 20e-9], 15, START, STOP)
     assert result["state"] == NO_EDGE
     assert result["div_edges"] == 0
+    assert result["div_count"] == 0
     assert result["longest_gap_periods"] == pytest.approx(133, abs=1)
 
 
