@@ -60,8 +60,11 @@ def balance_skew(charges):
 
 # DECKS
 
-def spur_deck(header_path, netlist_path, code, vlock, skew, data):
+def spur_deck(header_path, netlist_path, point, code, skew, data):
     trim = loop.bits(code, 6)
+    vlock = point["vctrl"]
+    resistance = point["vreg"] / point["ireg_a"]
+    capacitance = point["ireg_a"] / (point["vreg"] * point["freq_hz"])
     text = f"""Reference spur, PFD, pump and filter in lock
 .include "{header_path}"
 .include "{netlist_path}"
@@ -105,9 +108,12 @@ cw_vctrl vctrl 0 12f
 * FILTER AND REGULATOR INPUT
 xlf vdd 0 ib_lf vctrl vc3 hold lf
 cw_vc3 vc3 0 12f
-* The regulator is the filter's load. Its output needs no ring for the ripple at its input.
+* The regulator is the filter's load. The ring on its output is its mean current and switched
+* capacitance at the lock point, as in the loop's settling run, so the regulator sits where it locks.
 xreg vdd 0 ib_reg vc3 vreg reg
 cw_vreg vreg 0 30f
+rring vreg 0 {resistance:.6g}
+cring vreg 0 {capacitance:.6g}
 
 .ic v(xlf.c1)={vlock:.6f} v(vctrl)={vlock:.6f} v(vc3)={vlock:.6f}
 .options method=trap
@@ -136,9 +142,9 @@ def net_charge(wave, vdd, cycles):
     return (after - before) / cycles, edges
 
 
-def run_skew(folder, header_path, netlist_path, code, vlock, skew, vdd):
+def run_skew(folder, header_path, netlist_path, point, code, skew, vdd):
     name = f"spur_{'late' if skew > 0 else 'early'}{abs(skew) * 1e12:.2f}ps".replace(".", "p")
-    seconds = loop.ngspice(folder, name, spur_deck(header_path, netlist_path, code, vlock, skew, f"{name}.dat"))
+    seconds = loop.ngspice(folder, name, spur_deck(header_path, netlist_path, point, code, skew, f"{name}.dat"))
     wave = waves.read_wrdata(str(folder / f"{name}.dat"))
     charge, edges = net_charge(wave, vdd, MEASURED)
     return wave, charge, edges, seconds
@@ -159,10 +165,10 @@ def main():
 
     charges, seconds = {}, []
     for skew in SKEWS:
-        _, charges[skew], _, spent = run_skew(folder, header_path, netlist_path, code, point["vctrl"], skew, vdd)
+        _, charges[skew], _, spent = run_skew(folder, header_path, netlist_path, point, code, skew, vdd)
         seconds.append(spent)
     skew = balance_skew(charges)
-    wave, residue, edges, spent = run_skew(folder, header_path, netlist_path, code, point["vctrl"], skew, vdd)
+    wave, residue, edges, spent = run_skew(folder, header_path, netlist_path, point, code, skew, vdd)
     seconds.append(spent)
 
     # The window runs from mid-cycle to mid-cycle, away from the pump's pulses.
