@@ -144,7 +144,6 @@ foreach skew 20e-12 -20e-12
   meas tran inet avg i(vout) from=21n to=81n
   echo "dead code 32 skew $skew inet $&inet"
 end
-rusage totcputime
 .endc
 
 .end
