@@ -1,0 +1,212 @@
+import json
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# The model package is imported first, because pfd_post puts benches/ on the path, where this
+# file would stand in for it.
+from model import budget  # isort: skip
+from benches import hold, model_blocks, pfd_post, ringosc  # noqa: E402
+from benches.model_blocks import V_MID, BlockError  # noqa: E402
+from benches.ringosc import BANDS, OscError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = 3
+F_REF = 50e6
+VCTRL_POINTS = (0.5, 0.65, 0.78, 0.85, 0.92, 1.05, 1.2)
+TAP_TARGET_HZ = 800e6
+TAP_PERIODS = 8
+TAP_STEPS = 200                              # points a period for phase spacing
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Bench:
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = ringosc.supply_voltage(self.header)
+        self.cpu = {}
+
+    def deck(self, name, title, body, extra=()):
+        text = model_blocks.assemble(title, self.header, self.netlist, body, extra)
+        log, cpu = model_blocks.run_deck(self.folder, name, text)
+        self.cpu[name] = cpu
+        return log
+
+    # BLOCKS
+
+    def pump(self):
+        log = self.deck("model_pump", "Pump currents at V_mid", model_blocks.pump_deck())
+        return model_blocks.pump_figures(log)
+
+    def pfd(self):
+        offsets = model_blocks.sampler_offsets()
+        self.deck("model_pfd", "PFD reset delay and sampler offset", model_blocks.pfd_deck(offsets))
+        waves = pfd_post.read_wrdata(str(self.folder / "model_pfd.dat"))
+        cycles = pfd_post.analyse(waves, [offset * 1e12 for offset in offsets], 1)
+        zero = [cycle for cycle in cycles if cycle["nominal"] == 0]
+        if len(zero) != 1:
+            raise BlockError("no single cycle at zero offset")
+        late = [cycle["late"] for cycle in cycles]
+        return {"reset_delay_s": zero[0]["overlap"], "sampler_offset_s": model_blocks.sampler_offset(offsets, late)}
+
+    def filter_and_regulator(self, taps):
+        lf = (ROOT / "circuits" / "lf.spice").read_text()
+        elements = model_blocks.filter_elements(lf)
+        wires = model_blocks.wire_caps((ROOT / "circuits" / "pll.spice").read_text() + lf, ["vctrl", "vc3"])
+        self.deck("model_ac", "Filter devices, pump and regulator in AC at V_mid", model_blocks.ac_deck(elements, taps["vreg"] / taps["ireg"], taps["ireg"] / (taps["vreg"] * taps["f_hz"])))
+        return model_blocks.ac_figures(model_blocks.read_table(self.folder / "model_ac.dat"), wires)
+
+    def hold_path(self):
+        log = self.deck("model_hold", "Pump and filter with the hold closed", model_blocks.hold_deck())
+        values = hold.figures(hold.parse(log))
+        modes = hold.parse(log)
+        values["v_mid_v"] = (modes["down"]["vref"] + modes["up"]["vref"]) / 2
+        return values
+
+    def divider(self):
+        self.deck("model_divider", "Divider and retimer latency", model_blocks.divider_deck(),
+                  extra=[ROOT / "circuits" / "divider.spice"])
+        table = model_blocks.read_table(self.folder / "model_divider.dat")
+        return model_blocks.divider_latency(table, self.vdd)
+
+    # RING
+
+    def ring_point(self, vctrl):
+        bands = list(range(BANDS))
+        periods = 2 if vctrl < 0.65 else 3
+        skip = 1 if vctrl < 0.65 else 1.5
+        return ringosc.sweep(self.folder, self.header, self.netlist, vctrl, bands, periods=periods, skip=skip)
+
+    def taps(self, table):
+        # The band nearest the target at V_mid, as the band search would pick it.
+        middle = VCTRL_POINTS.index(V_MID)
+        band = min(range(BANDS), key=lambda code: abs(table[code][middle] - TAP_TARGET_HZ))
+        frequency = table[band][middle]
+        settle = max(ringosc.SETTLE_S, 4 / frequency)
+        stop = settle + (TAP_PERIODS + 2) / frequency
+        step = 1 / (TAP_STEPS * frequency)
+        name = "model_taps"
+        text = ringosc.deck(self.header, self.netlist, [(band, V_MID, 0.0)], stop, step, f"{name}.dat")
+        text = text.replace(f"wrdata {name}.dat ", f"wrdata {name}.dat " + " ".join(f"v(tap{k})" for k in range(8)) + " ")
+        _, self.cpu[name] = model_blocks.run_deck(self.folder, name, text)
+        wave = model_blocks.read_table(self.folder / f"{name}.dat")
+        errors, period = model_blocks.tap_errors(wave["time"], [wave[f"v(tap{k})"] for k in range(8)], self.vdd,
+                                                 TAP_PERIODS)
+        edges = model_blocks.crossings(wave["time"], wave["v(tap0)"], self.vdd / 2)[-(TAP_PERIODS + 1):]
+        vreg = model_blocks.mean_over(wave["time"], wave["v(vreg)"], edges[0], edges[-1])
+        ireg = model_blocks.mean_over(wave["time"], wave["i(vprobe)"], edges[0], edges[-1])
+        if not vreg > 0 or not ireg > 0:
+            raise BlockError(f"ring draws {ireg:g} A at {vreg:g} V")
+        return {"band": band, "f_hz": 1 / period, "errors": errors, "vreg": vreg, "ireg": ireg}
+
+
+def run():
+    bench = Bench()
+    started = time.time()
+    pool = ThreadPoolExecutor(max_workers=PROCESSES)
+    try:
+        divider = pool.submit(bench.divider)
+        pump = pool.submit(bench.pump)
+        pfd = pool.submit(bench.pfd)
+        held = pool.submit(bench.hold_path)
+        points = {vctrl: pool.submit(bench.ring_point, vctrl) for vctrl in VCTRL_POINTS}
+
+        pump, pfd, held = pump.result(), pfd.result(), held.result()
+        found = {vctrl: future.result() for vctrl, future in points.items()}
+        table = {}
+        for band in range(BANDS):
+            missing = [vctrl for vctrl in VCTRL_POINTS if band not in found[vctrl]]
+            if missing:
+                raise BlockError(f"band {band} has no frequency at {missing} V")
+            table[band] = [found[vctrl][band] for vctrl in VCTRL_POINTS]
+        taps = pool.submit(bench.taps, table)
+        taps = taps.result()
+        ac = bench.filter_and_regulator(taps)
+        divider = divider.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    params = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "source": "schematic",
+        "f_ref_hz": F_REF,
+        "pump": {"unit_a": pump["unit_a"], "up_scale": pump["up_scale"], "down_scale": pump["down_scale"],
+                 "reset_delay_s": pfd["reset_delay_s"], "sampler_offset_s": pfd["sampler_offset_s"]},
+        "filter": {"r1_ohm": ac["r1_ohm"], "c1_f": ac["c1_f"], "c2_f": ac["c2_total_f"], "r3_ohm": ac["r3_ohm"],
+                   "c3_f": ac["c3_total_f"], "r_hold_ohm": held["hold_ohm"], "v_mid_v": held["v_mid_v"]},
+        "regulator": {"gain": ac["reg_gain"], "pole_hz": ac["reg_pole_hz"]},
+        "ring": {"bands": [{"band": band, "vctrl_v": list(VCTRL_POINTS), "f_hz": table[band]} for band in range(BANDS)],
+                 "tap_error_s": taps["errors"], "tap_f_hz": taps["f_hz"]},
+        "divider": {"latency_s": divider["divider_s"], "f_hz": 1 / divider["period_s"]},
+        # Path skew needs a run per tap and is left to the divider bench.
+        "retimer": {"latency_s": divider["retimer_s"], "f_hz": 1 / divider["period_s"], "skew_s": [0.0] * 8},
+        "not_measured": ["retimer.skew_s"],
+    }
+    with open(bench.folder / "params.json", "w") as handle:
+        json.dump(params, handle, indent=1)
+        handle.write("\n")
+
+    # BLOCK FIGURES
+    figures = {
+        "unit_ua": pump["unit_a"] * 1e6,
+        "up_scale": pump["up_scale"],
+        "down_scale": pump["down_scale"],
+        "reset_ps": pfd["reset_delay_s"] * 1e12,
+        "sampler_offset_ps": pfd["sampler_offset_s"] * 1e12,
+        "r1_kohm": ac["r1_ohm"] / 1e3,
+        "r1_hold_run_kohm": held["r1_ohm"] / 1e3,
+        "c1_pf": ac["c1_f"] * 1e12,
+        "c2_pf": ac["c2_total_f"] * 1e12,
+        "c2_pump_ff": ac["pump_f"] * 1e15,
+        "r3_kohm": ac["r3_ohm"] / 1e3,
+        "c3_pf": ac["c3_total_f"] * 1e12,
+        "hold_ohm": held["hold_ohm"],
+        "v_mid_v": held["v_mid_v"],
+        "reg_gain": ac["reg_gain"],
+        "reg_pole_mhz": ac["reg_pole_hz"] / 1e6,
+        "divider_latency_ps": divider["divider_s"] * 1e12,
+        "retimer_latency_ns": divider["retimer_s"] * 1e9,
+        "tap_band": taps["band"],
+        "tap_err_max_ps": max(abs(error) for error in taps["errors"]) * 1e12,
+        "fmin_table_mhz": min(min(row) for row in table.values()) / 1e6,
+        "fmax_table_mhz": max(max(row) for row in table.values()) / 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # LOOP BUDGET
+    for name, value in budget.report(budget.parameters(params)).items():
+        print(f"{name} = {value:.6g}")
+
+    # FRACTIONAL SPUR
+    # The real-number model's spur sweep reads params.json from this folder and prints frac_spur_dbc
+    # here. Until it is merged the bench prints no frac_spur figure.
+
+    # COST
+    for name, value in sorted(bench.cpu.items()):
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+def main():
+    try:
+        run()
+    except (BlockError, OscError, budget.BudgetError, hold.HoldError, pfd_post.WaveError, OSError, KeyError,
+            ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
