@@ -50,7 +50,7 @@ class Bench:
 
     def pfd(self):
         offsets = model_blocks.sampler_offsets()
-        self.deck("model_pfd", "PFD reset delay and sampler offset", model_blocks.pfd_deck(offsets))
+        self.deck("model_pfd", "PFD reset delay and sampler offset", model_blocks.pfd_deck())
         waves = pfd_post.read_wrdata(str(self.folder / "model_pfd.dat"))
         cycles = pfd_post.analyse(waves, [offset * 1e12 for offset in offsets], 1)
         zero = [cycle for cycle in cycles if cycle["nominal"] == 0]
@@ -60,16 +60,19 @@ class Bench:
         return {"reset_delay_s": zero[0]["overlap"], "sampler_offset_s": model_blocks.sampler_offset(offsets, late)}
 
     def filter_and_regulator(self, taps):
-        lf = (ROOT / "circuits" / "lf.spice").read_text()
+        lf = model_blocks.subcircuit(Path(self.netlist).read_text(), "lf")
         elements = model_blocks.filter_elements(lf)
         wires = model_blocks.wire_caps((ROOT / "circuits" / "pll.spice").read_text() + lf, ["vctrl", "vc3"])
-        self.deck("model_ac", "Filter devices, pump and regulator in AC at V_mid", model_blocks.ac_deck(elements, taps["vreg"] / taps["ireg"], taps["ireg"] / (taps["vreg"] * taps["f_hz"])))
+        load_ohm = taps["vreg"] / taps["ireg"]
+        load_f = taps["ireg"] / (taps["vreg"] * taps["f_hz"])
+        self.deck("model_ac", "Filter devices, pump and regulator in AC at V_mid",
+                  model_blocks.ac_deck(elements, load_ohm, load_f))
         return model_blocks.ac_figures(model_blocks.read_table(self.folder / "model_ac.dat"), wires)
 
     def hold_path(self):
         log = self.deck("model_hold", "Pump and filter with the hold closed", model_blocks.hold_deck())
-        values = hold.figures(hold.parse(log))
         modes = hold.parse(log)
+        values = hold.figures(modes)
         values["v_mid_v"] = (modes["down"]["vref"] + modes["up"]["vref"]) / 2
         return values
 

@@ -14,8 +14,8 @@ SAMPLER_SPAN = 5                             # steps either side of zero
 DIVIDER_TAP_HZ = 500e6
 DIVIDER_MODULUS = 7
 DIVIDER_WORD = 16                            # D at the centre of its range, in eighths
-DIVIDER_CYCLES = 6
-DIVIDER_WARMUP = 3
+DIVIDER_CYCLES = 5
+DIVIDER_WARMUP = 2
 LATENCY_SPREAD_S = 5e-12
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                      re.IGNORECASE | re.MULTILINE)
@@ -211,27 +211,21 @@ def sampler_offsets(step=SAMPLER_STEP_S, span=SAMPLER_SPAN):
     return [index * step for index in range(-span, span + 1)]
 
 
-def pfd_deck(offsets, period=20e-9, start=5e-9, edge=100e-12):
-    """The PFD deck of the pfd bench with one warm-up cycle and then one cycle per feedback offset."""
-    def train(shifts):
-        points = ["0 0"]
-        for index, shift in enumerate(shifts):
-            rise = start + index * period + shift
-            points += [f"{rise:.4e} 0", f"{rise + edge:.4e} {{vdd}}",
-                       f"{rise + period / 2:.4e} {{vdd}}", f"{rise + period / 2 + edge:.4e} 0"]
-        return "pwl(" + " ".join(points) + ")"
-
-    stop = start + (len(offsets) + 1) * period
+def pfd_deck(step=SAMPLER_STEP_S, span=SAMPLER_SPAN, period=20e-9, start=5e-9, edge=100e-12):
+    """The PFD deck of the pfd bench, the feedback period longer by one step, so that its lag grows by one
+    step a cycle from -(span + 1) steps in the warm-up cycle to +span steps."""
+    cycles = 2 * span + 2
+    stop = start + cycles * period
     return f"""
 * SUPPLY
 Vdd vdd 0 {{vdd}}
 
 * REFERENCE AND FEEDBACK
-Vref refsrc 0 {train([0.0] * (len(offsets) + 1))}
+Vref refsrc 0 pulse(0 {{vdd}} {start:.6e} {edge:g} {edge:g} {period / 2 - edge:.6e} {period:.6e})
 Rref refsrc refin 50
 Xrefbuf vdd 0 refin ref refbuf
 Cw_ref ref 0 6f
-Vfb fbsrc 0 {train([0.0] + list(offsets))}
+Vfb fbsrc 0 pulse(0 {{vdd}} {start - (span + 1) * step:.6e} {edge:g} {edge:g} {period / 2 - edge:.6e} {period + step:.6e})
 Rfb fbsrc fbin 50
 Xfbbuf vdd 0 fbin fb refbuf
 Cw_fb fb 0 6f
@@ -253,8 +247,9 @@ Cgdnb gdnb 0 20f
 Cw_late late 0 20f
 Xlatebuf late 0 0 vdd vdd latebuf sky130_fd_sc_hd__buf_2
 
-.option method=trap
-.tran 10p {stop:.4e} 0 10p
+* Without a least breakpoint spacing the run stalls on a feedback edge with a time step of 1e-23 s.
+.option method=trap minbreak=1e-13
+.tran 10p {stop:.6e} 0 10p
 
 .control
 set num_threads=1
@@ -287,6 +282,13 @@ def sampler_offset(offsets, late):
 FILTER_DEVICES = {"r1": "XR1", "r3": "XR3", "c1": "XC1", "c2": "XC2", "c3": "XC3"}
 AC_LOW_HZ = 1e3
 AC_CAP_HZ = 1e6
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", text)
+    if not found:
+        raise BlockError(f"the netlist has no subcircuit {name}")
+    return found.group(0)
 
 
 def filter_elements(lf_text):
