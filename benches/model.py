@@ -17,7 +17,7 @@ from benches.ringosc import BANDS, OscError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = 3
 F_REF = 50e6
-VCTRL_POINTS = (0.5, 0.65, 0.78, 0.85, 0.92, 1.05, 1.2)
+VCTRL_POINTS = (0.5, 0.7, 0.85, 1.0, 1.2)
 TAP_TARGET_HZ = 800e6
 TAP_PERIODS = 8
 TAP_STEPS = 200                              # points a period for phase spacing

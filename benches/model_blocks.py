@@ -14,8 +14,8 @@ SAMPLER_SPAN = 5                             # steps either side of zero
 DIVIDER_TAP_HZ = 500e6
 DIVIDER_MODULUS = 7
 DIVIDER_WORD = 16                            # D at the centre of its range, in eighths
-DIVIDER_CYCLES = 5
-DIVIDER_WARMUP = 2
+DIVIDER_CYCLES = 4
+DIVIDER_WARMUP = 1
 LATENCY_SPREAD_S = 5e-12
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                      re.IGNORECASE | re.MULTILINE)
