@@ -1,0 +1,162 @@
+import os
+import resource
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from model import mash, params as model_params
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "model"
+BINARY = BUILD / "obj" / "loop_model"
+RTL = [ROOT / "rtl" / "hkmash.sv", ROOT / "rtl" / "requantizer.sv", ROOT / "rtl" / "retimer_word.sv"]
+MODEL = ROOT / "model"
+SOURCES = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
+INCLUDES = sorted(MODEL.glob("*.svh"))
+M = mash.modulus(20, 3)
+VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
+FC = 2.5e6
+COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# BUILD
+
+def build():
+    """Verilates the model once; a later call rebuilds only when a source or the command changed."""
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise ModelError("verilator is not installed")
+    command = [verilator, "--binary", "--timing", "-O3", "-Wall", "-Wno-fatal", "-Wno-DECLFILENAME",
+               "-Wno-UNUSEDSIGNAL", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-ZERODLY",
+               "--top-module", "loop_model", "--Mdir", str(BINARY.parent), "-o", BINARY.name,
+               "-j", "2", f"-I{MODEL}", *map(str, SOURCES)]
+    stamp = BUILD / "command.txt"
+    text = " ".join(command)
+    sources = SOURCES + INCLUDES
+    if (BINARY.exists() and stamp.exists() and stamp.read_text() == text
+            and all(path.stat().st_mtime < BINARY.stat().st_mtime for path in sources)):
+        return BINARY
+    BUILD.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not BINARY.exists():
+        raise ModelError(f"verilator failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    stamp.write_text(text)
+    return BINARY
+
+
+# PRESET
+
+def band_curve(params, band):
+    entry = params["ring"]["bands"][band]
+    return np.asarray(entry["vctrl_v"], dtype=float), np.asarray(entry["f_hz"], dtype=float)
+
+
+def preset(params, nint, k_word, fc=FC):
+    """Band, V_ctrl and trim code for N = nint + K/M, as the calibration would choose them: the band
+    whose V_ctrl for the target lies nearest V_mid inside the window, and the code that puts the
+    open-loop unity gain near fc (Icp R1 Kvco = 2 pi N fc)."""
+    f_ref = params["f_ref_hz"]
+    total = nint + k_word / M
+    target = total * f_ref
+    v_mid = params["filter"]["v_mid_v"]
+    best = None
+    for band in range(model_params.BANDS):
+        volts, frequency = band_curve(params, band)
+        if not frequency.min() <= target <= frequency.max() or np.any(np.diff(frequency) <= 0):
+            continue
+        v = float(np.interp(target, frequency, volts))
+        if not WINDOW[0] <= v <= WINDOW[1]:
+            continue
+        if best is None or abs(v - v_mid) < abs(best[1] - v_mid):
+            best = (band, v)
+    if best is None:
+        raise ModelError(f"no band reaches {target / 1e6:.1f} MHz inside the control window")
+    band, v = best
+    volts, frequency = band_curve(params, band)
+    segment = min(max(int(np.searchsorted(volts, v)) - 1, 0), len(volts) - 2)
+    kvco = (frequency[segment + 1] - frequency[segment]) / (volts[segment + 1] - volts[segment])
+    icp = 2 * np.pi * total * fc / (kvco * params["filter"]["r1_ohm"])
+    trim = int(np.clip(round(icp / params["pump"]["unit_a"]), 1, 63))
+    return {"nint": nint, "k": k_word, "band": band, "vctrl": v, "trim": trim, "kvco_hz_per_v": kvco}
+
+
+# RUN
+
+class Run:
+    """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
+    node, the last retimed edge less the last reference edge, the early/late sample, and the words
+    that the divider and the retimer captured last."""
+
+    def __init__(self, table, f_ref, total, cpu):
+        for index, name in enumerate(COLUMNS):
+            setattr(self, name, table[:, index])
+        self.f_ref = f_ref
+        self.total = total
+        self.cpu = cpu
+
+    def phase_error(self):
+        """Ring phase against an ideal clock at N f_ref, in periods."""
+        return self.theta - self.total * self.f_ref * self.t
+
+
+def run(params, preset_point, cycles, *, corner=None, phase=0.0, k_after=None, switch=None,
+        folder=None):
+    for key in ("nint", "k", "band", "trim", "vctrl"):
+        if key not in preset_point:
+            raise ModelError(f"preset has no {key}")
+    if cycles < 1:
+        raise ModelError("at least one cycle is needed")
+    corner = corner or params["corner"]
+    if corner not in VDD:
+        raise ModelError(f"no supply for corner {corner}")
+    binary = build()
+    own = folder is None
+    folder = Path(tempfile.mkdtemp(prefix="loop_model_")) if own else Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        (folder / "params.txt").write_text(model_params.flatten(params))
+        out = folder / "cycles.txt"
+        command = [str(binary), f"+params={folder / 'params.txt'}", f"+out={out}", f"+cycles={cycles}",
+                   f"+nint={preset_point['nint']}", f"+k={preset_point['k']}",
+                   f"+band={preset_point['band']}", f"+trim={preset_point['trim']}",
+                   f"+vctrl={preset_point['vctrl']!r}", f"+phase={phase!r}", f"+vdd={VDD[corner]}"]
+        if k_after is not None:
+            command += [f"+k_after={k_after}", f"+switch={switch}"]
+        before = cpu_seconds()
+        result = subprocess.run(command, capture_output=True, text=True)
+        cpu = cpu_seconds() - before
+        if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
+            raise ModelError(f"model run failed ({result.returncode}):\n{result.stdout[-2000:]}\n"
+                             f"{result.stderr[-2000:]}")
+        table = np.loadtxt(out, ndmin=2)
+        if table.shape != (cycles, len(COLUMNS)):
+            raise ModelError(f"model wrote {table.shape} values, not {cycles} cycles")
+    finally:
+        if own:
+            shutil.rmtree(folder, ignore_errors=True)
+    k_final = preset_point["k"] if k_after is None else k_after
+    total = preset_point["nint"] + k_final / M
+    return Run(table, params["f_ref_hz"], total, cpu)
+
+
+# LOOP BENCH ENTRY
+
+def run_from_preset(params_path, preset_point, phase_offset_s, cycles, corner=None):
+    """The model from the loop bench's preset with the feedback late by phase_offset_s: the PFD's
+    phase error (retimed edge less reference edge, s) and V_ctrl (V), one value a reference cycle."""
+    params = model_params.load(params_path)
+    result = run(params, preset_point, cycles, corner=corner, phase=phase_offset_s)
+    return result.pfd_error, result.vctrl

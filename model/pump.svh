@@ -1,0 +1,20 @@
+class Pump;
+  real unit_a;                  // Icp = T unit_a
+  real up_scale;
+  real down_scale;
+
+  function new(ModelParams p);
+    unit_a = p.get("pump.unit_a");
+    up_scale = p.get("pump.up_scale");
+    down_scale = p.get("pump.down_scale");
+  endfunction
+
+  // The force modes run at half code, as in the trim.
+  function real current(int trim, bit up, bit down, bit force_up, bit force_down);
+    real icp;
+    icp = trim * unit_a;
+    if (force_up) return 0.5 * icp * up_scale;
+    if (force_down) return -0.5 * icp * down_scale;
+    return icp * ((up ? up_scale : 0.0) - (down ? down_scale : 0.0));
+  endfunction
+endclass
