@@ -11,10 +11,12 @@ from model import mash, params as model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
-BINARY = BUILD / "obj" / "loop_model"
 RTL = [ROOT / "rtl" / "hkmash.sv", ROOT / "rtl" / "requantizer.sv", ROOT / "rtl" / "retimer_word.sv"]
 MODEL = ROOT / "model"
-SOURCES = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
+TOPS = {
+    "loop_model": RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"],
+    "block_tb": [MODEL / "loop_model_pkg.sv", MODEL / "block_tb.sv"],
+}
 INCLUDES = sorted(MODEL.glob("*.svh"))
 M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
@@ -34,27 +36,29 @@ def cpu_seconds():
 
 # BUILD
 
-def build():
-    """Verilates the model once; a later call rebuilds only when a source or the command changed."""
+def build(top="loop_model"):
+    """Verilates a top once; a later call rebuilds only when a source or the command changed."""
     verilator = shutil.which("verilator")
     if verilator is None:
         raise ModelError("verilator is not installed")
+    folder = BUILD / top
+    binary = folder / top
+    sources = TOPS[top]
     command = [verilator, "--binary", "--timing", "-O3", "-Wall", "-Wno-fatal", "-Wno-DECLFILENAME",
                "-Wno-UNUSEDSIGNAL", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-ZERODLY",
-               "--top-module", "loop_model", "--Mdir", str(BINARY.parent), "-o", BINARY.name,
-               "-j", "2", f"-I{MODEL}", *map(str, SOURCES)]
-    stamp = BUILD / "command.txt"
+               "-Wno-TIMESCALEMOD", "--top-module", top, "--Mdir", str(folder), "-o", top,
+               "-j", "2", f"-I{MODEL}", *map(str, sources)]
+    stamp = folder / "command.txt"
     text = " ".join(command)
-    sources = SOURCES + INCLUDES
-    if (BINARY.exists() and stamp.exists() and stamp.read_text() == text
-            and all(path.stat().st_mtime < BINARY.stat().st_mtime for path in sources)):
-        return BINARY
-    BUILD.mkdir(parents=True, exist_ok=True)
+    if (binary.exists() and stamp.exists() and stamp.read_text() == text
+            and all(path.stat().st_mtime < binary.stat().st_mtime for path in sources + INCLUDES)):
+        return binary
+    folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not BINARY.exists():
+    if result.returncode != 0 or not binary.exists():
         raise ModelError(f"verilator failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
     stamp.write_text(text)
-    return BINARY
+    return binary
 
 
 # PRESET
@@ -98,11 +102,12 @@ def preset(params, nint, k_word, fc=FC):
 class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
     node, the last retimed edge less the last reference edge, the early/late sample, and the words
-    that the divider and the retimer captured last."""
+    that the divider and the retimer captured last. words holds (n, D) of every divider edge."""
 
-    def __init__(self, table, f_ref, total, cpu):
+    def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):
             setattr(self, name, table[:, index])
+        self.words = words
         self.f_ref = f_ref
         self.total = total
         self.cpu = cpu
@@ -112,8 +117,10 @@ class Run:
         return self.theta - self.total * self.f_ref * self.t
 
 
-def run(params, preset_point, cycles, *, corner=None, phase=0.0, k_after=None, switch=None,
+def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
         folder=None):
+    """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
+    written at reference edge switch."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")
@@ -122,7 +129,7 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, k_after=None, s
     corner = corner or params["corner"]
     if corner not in VDD:
         raise ModelError(f"no supply for corner {corner}")
-    binary = build()
+    binary = build("loop_model")
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix="loop_model_")) if own else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,8 +140,10 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, k_after=None, s
                    f"+nint={preset_point['nint']}", f"+k={preset_point['k']}",
                    f"+band={preset_point['band']}", f"+trim={preset_point['trim']}",
                    f"+vctrl={preset_point['vctrl']!r}", f"+phase={phase!r}", f"+vdd={VDD[corner]}"]
-        if k_after is not None:
-            command += [f"+k_after={k_after}", f"+switch={switch}"]
+        words = folder / "words.txt"
+        command.append(f"+words={words}")
+        if word_after is not None:
+            command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
         before = cpu_seconds()
         result = subprocess.run(command, capture_output=True, text=True)
         cpu = cpu_seconds() - before
@@ -144,12 +153,13 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, k_after=None, s
         table = np.loadtxt(out, ndmin=2)
         if table.shape != (cycles, len(COLUMNS)):
             raise ModelError(f"model wrote {table.shape} values, not {cycles} cycles")
+        captured = np.loadtxt(words, ndmin=2, dtype=np.int64)
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
-    k_final = preset_point["k"] if k_after is None else k_after
-    total = preset_point["nint"] + k_final / M
-    return Run(table, params["f_ref_hz"], total, cpu)
+    nint, k_word = (preset_point["nint"], preset_point["k"]) if word_after is None else word_after
+    total = nint + k_word / M
+    return Run(table, captured, params["f_ref_hz"], total, cpu)
 
 
 # LOOP BENCH ENTRY

@@ -55,8 +55,8 @@ module loop_model;
   DividerRetimer divider;
 
   // RUN SETTINGS
-  string params_path, out_path;
-  int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start;
+  string params_path, out_path, words_path;
+  int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start, nint_after;
   real v_preset, phase_offset;
 
   // EVENT STATE
@@ -67,7 +67,7 @@ module loop_model;
   bit  feedback_pending, retimed_pending, divider_armed, retimed_armed;
   real divider_target, retimed_target, count_start;
   int  reference_count, sample_count;
-  int  fd;
+  int  fd, words_fd;
   bit  late;
   int  n_captured;
 
@@ -98,6 +98,7 @@ module loop_model;
     if (!$value$plusargs("phase=%f", phase_offset)) $fatal(1, "+phase= missing");
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "+vdd= missing");
     if (!$value$plusargs("k_after=%d", k_after)) k_after = k_start;
+    if (!$value$plusargs("nint_after=%d", nint_after)) nint_after = nint_start;
     if (!$value$plusargs("switch=%d", switch_cycle)) switch_cycle = -1;
 
     params = new(params_path);
@@ -110,16 +111,23 @@ module loop_model;
 
     fd = $fopen(out_path, "w");
     if (fd == 0) $fatal(1, "cannot write %s", out_path);
+    words_fd = 0;
+    if ($value$plusargs("words=%s", words_path)) begin
+      words_fd = $fopen(words_path, "w");
+      if (words_fd == 0) $fatal(1, "cannot write %s", words_path);
+    end
 
     // START
-    // The ring starts half a period before the divider's first count ends,
-    // and the first reference edge is placed so that the first retimed edge
-    // (D = 16 after reset) lags it by the phase offset.
+    // The ring starts half a period before the divider's first count ends.
+    // The logic's first cycle after reset is its pipeline fill (modulus
+    // NINT, D = 16), so the first reference edge is placed against the
+    // second retimed edge, late by the phase offset, and the PFD ignores
+    // the retimed edge before it.
     nint = 5'(nint_start);
     k_word = 20'(k_start);
     plant.preset(v_preset, -0.5);
     t = 0.0;
-    t_reference0 = 2.5 / plant.frequency() + divider.retimed_delay(16) - phase_offset;
+    t_reference0 = (nint_start + 2.5) / plant.frequency() + divider.retimed_delay(16) - phase_offset;
     t_reference_next = t_reference0;
     t_sample_next = t_reference0 + 0.5 * period;
     t_reference_last = -1.0;
@@ -167,6 +175,7 @@ module loop_model;
             divider_target = count_start + n_captured;
             retimed_target = divider.retimed_phase(count_start, int'(d));
             retimed_armed = 1'b1;
+            if (words_fd != 0) $fwrite(words_fd, "%0d %0d\n", n_captured, d);
             feedback_pending = 1'b1;
             t_feedback = t + divider.divider_latency;
             #0.001 capture = 1'b0;
@@ -186,7 +195,10 @@ module loop_model;
       case (kind)
         REFERENCE: begin
           ref_clk = 1'b1;
-          if (reference_count == switch_cycle) k_word = 20'(k_after);
+          if (reference_count == switch_cycle) begin
+            nint = 5'(nint_after);
+            k_word = 20'(k_after);
+          end
           pfd.reference_edge(t);
           drive_pump();
           t_reference_last = t;
@@ -217,8 +229,10 @@ module loop_model;
 
         RETIMED: begin
           retimed_pending = 1'b0;
-          late = pfd.feedback_edge(t);
-          drive_pump();
+          if (t > t_reference0 - 0.5 * period) begin
+            late = pfd.feedback_edge(t);
+            drive_pump();
+          end
           t_retimed_last = t;
           v_ctrl_now = plant.v_ctrl();
           retimed = 1'b1;
@@ -228,6 +242,7 @@ module loop_model;
     end
 
     $fclose(fd);
+    if (words_fd != 0) $fclose(words_fd);
     $finish;
   end
 
