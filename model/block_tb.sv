@@ -28,10 +28,10 @@ module block_tb;
 
     // PUMP
     for (int trim = 1; trim < 64; trim++)
-      $fwrite(fd, "pump %0d %.17e %.17e %.17e %.17e %.17e\n", trim,
+      $fwrite(fd, "pump %0d %.17e %.17e %.17e %.17e %.17e %.17e\n", trim,
               pump.current(trim, 1'b1, 1'b0, 1'b0, 1'b0), pump.current(trim, 1'b0, 1'b1, 1'b0, 1'b0),
               pump.current(trim, 1'b1, 1'b1, 1'b0, 1'b0), pump.current(trim, 1'b0, 1'b0, 1'b1, 1'b0),
-              pump.current(trim, 1'b0, 1'b0, 1'b0, 1'b1));
+              pump.current(trim, 1'b0, 1'b0, 1'b0, 1'b1), pump.current(trim, 1'b0, 1'b0, 1'b1, 1'b1));
 
     // PFD
     // Reference at 0, feedback 100 ps later; then feedback alone 300 ps before the next reference.

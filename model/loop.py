@@ -11,18 +11,25 @@ from model import mash, params as model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
-RTL = [ROOT / "rtl" / "hkmash.sv", ROOT / "rtl" / "requantizer.sv", ROOT / "rtl" / "retimer_word.sv"]
+RTL = [ROOT / "rtl" / name for name in (
+    "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "retimer_word.sv",
+    "reset_sync.sv", "sync_bit.sv", "registers.sv", "word_crossing.sv", "edge_counter.sv", "lock_detect.sv",
+    "sequencer.sv", "bayfrac_logic.sv")]
 MODEL = ROOT / "model"
+LOOP = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
+# build name: top module, sources, parameters
 TOPS = {
-    "loop_model": RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"],
-    "block_tb": [MODEL / "loop_model_pkg.sv", MODEL / "block_tb.sv"],
+    "loop_model": ("loop_model", LOOP, []),
+    "loop_model_whole": ("loop_model", LOOP, ["-GWHOLE=1"]),
+    "block_tb": ("block_tb", [MODEL / "loop_model_pkg.sv", MODEL / "block_tb.sv"], []),
 }
 INCLUDES = sorted(MODEL.glob("*.svh"))
 M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
-COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n")
+COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim")
+TABLE_COLUMNS = 8                      # offset table, 1/1024 period
 
 
 class ModelError(RuntimeError):
@@ -36,18 +43,18 @@ def cpu_seconds():
 
 # BUILD
 
-def build(top="loop_model"):
+def build(name="loop_model"):
     """Verilates a top once; a later call rebuilds only when a source or the command changed."""
     verilator = shutil.which("verilator")
     if verilator is None:
         raise ModelError("verilator is not installed")
-    folder = BUILD / top
-    binary = folder / top
-    sources = TOPS[top]
+    folder = BUILD / name
+    binary = folder / name
+    top, sources, parameters = TOPS[name]
     command = [verilator, "--binary", "--timing", "-O3", "-Wall", "-Wno-fatal", "-Wno-DECLFILENAME",
                "-Wno-UNUSEDSIGNAL", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-ZERODLY",
-               "-Wno-TIMESCALEMOD", "--top-module", top, "--Mdir", str(folder), "-o", top,
-               "-j", "2", f"-I{MODEL}", *map(str, sources)]
+               "-Wno-TIMESCALEMOD", "--top-module", top, "--Mdir", str(folder), "-o", name,
+               "-j", "2", *parameters, f"-I{MODEL}", *map(str, sources)]
     stamp = folder / "command.txt"
     text = " ".join(command)
     if (binary.exists() and stamp.exists() and stamp.read_text() == text
@@ -102,11 +109,13 @@ def preset(params, nint, k_word, fc=FC):
 class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
     node, the last retimed edge less the last reference edge, the early/late sample, and the words
-    that the divider and the retimer captured last. words holds (n, D) of every divider edge."""
+    that the divider and the retimer captured last, and the offset table. words holds (n, D) of
+    every divider edge."""
 
     def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):
             setattr(self, name, table[:, index])
+        self.offsets = table[:, len(COLUMNS):]
         self.words = words
         self.f_ref = f_ref
         self.total = total
@@ -118,7 +127,7 @@ class Run:
 
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
-        folder=None):
+        first_order=False, calibrate=False, whole=False, writes=None, folder=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
     written at reference edge switch."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
@@ -129,7 +138,7 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
     corner = corner or params["corner"]
     if corner not in VDD:
         raise ModelError(f"no supply for corner {corner}")
-    binary = build("loop_model")
+    binary = build("loop_model_whole" if whole else "loop_model")
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix="loop_model_")) if own else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -142,16 +151,25 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
                    f"+vctrl={preset_point['vctrl']!r}", f"+phase={phase!r}", f"+vdd={VDD[corner]}"]
         words = folder / "words.txt"
         command.append(f"+words={words}")
+        if writes is not None:
+            command.append(f"+writes={writes}")
+        if first_order:
+            command.append("+first")
+        if calibrate:
+            command.append("+calibrate")
         if word_after is not None:
             command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
         before = cpu_seconds()
-        result = subprocess.run(command, capture_output=True, text=True)
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=60 + cycles * 2e-3)
+        except subprocess.TimeoutExpired as error:
+            raise ModelError(f"model run of {cycles} cycles timed out") from error
         cpu = cpu_seconds() - before
         if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
             raise ModelError(f"model run failed ({result.returncode}):\n{result.stdout[-2000:]}\n"
                              f"{result.stderr[-2000:]}")
         table = np.loadtxt(out, ndmin=2)
-        if table.shape != (cycles, len(COLUMNS)):
+        if table.shape != (cycles, len(COLUMNS) + TABLE_COLUMNS):
             raise ModelError(f"model wrote {table.shape} values, not {cycles} cycles")
         captured = np.loadtxt(words, ndmin=2, dtype=np.int64)
     finally:

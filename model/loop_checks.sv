@@ -13,10 +13,13 @@ module loop_checks (
 );
 
   // LOGIC OUTPUTS
-  always @(negedge fb_clk) begin
+  always @(negedge fb_clk)
     assert (!$isunknown(n) && !$isunknown(d)) else $error("X on the logic's words");
-    assert (n >= 7 && n <= 20) else $error("modulus %0d outside 7 to 20", n);
-    assert (d <= 35) else $error("retimer word %0d above 35", d);
+
+  // WORDS TAKEN
+  always @(posedge capture) begin
+    assert (n >= 7 && n <= 20) else $fatal(1, "modulus %0d outside 7 to 20", n);
+    assert (d <= 39) else $fatal(1, "retimer word %0d above 39", d);
   end
 
   // EDGE K GETS D_K

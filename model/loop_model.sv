@@ -1,38 +1,101 @@
 // Real-number loop around the product's fraction logic, advanced from event to event.
 `timescale 1ns/1fs
 
-module loop_model;
+module loop_model #(
+  parameter bit WHOLE = 1'b0               // bayfrac_logic in place of its fraction path
+);
   import loop_model_pkg::*;
 
   // LOGIC
+  // The fraction path alone, as bayfrac_logic wires it, has its requantizer
+  // chosen at run time so that the first-order one can run beside the
+  // second HK-MASH. The whole logic adds registers, sequencer and lock
+  // detector, which set band, trim, hold and the force modes.
+  localparam int D_CENTRE = 20;
+
   logic        fb_clk = 1'b0;
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
-  logic [4:0]  nint = 5'd15;
-  logic [19:0] k_word = '0;
-  logic signed [9:0] offset = '0;
+  logic        late = 1'b0;
   logic [4:0]  n;
   logic [5:0]  d;
-  logic        saturated;
-  logic signed [24:0] e_units;
+  logic [3:0]  band_word;
+  logic [5:0]  trim_word;
+  logic        hold, force_up, force_down, pump_enable, lock;
+  logic [2:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  real         table_entry [8];
 
-  retimer_word #(.N(20), .A(3)) word (
-    .fb_clk(fb_clk),
-    .rst_n(rst_n),
-    .nint(nint),
-    .k_word(k_word),
-    .offset(offset),
-    .n(n),
-    .d(d),
-    .saturated(saturated),
-    .e_units(e_units)
-  );
+  // Fraction path settings
+  logic [4:0]  nint = 5'd15;
+  logic [19:0] k_word = '0;
+  logic        first_order = 1'b0;
+  logic        calibrate = 1'b0;
+  logic [3:0]  band_set = '0;
+  logic [5:0]  trim_set = '0;
+
+  if (WHOLE) begin : whole
+    logic analog_enable;
+
+    bayfrac_logic #(.N(20), .A(3)) logic_top (
+      .ref_clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+      .reg_rdata(reg_rdata), .lock(lock), .band(band_word), .trim(trim_word), .hold(hold),
+      .force_up(force_up), .force_down(force_down), .pump_enable(pump_enable),
+      .analog_enable(analog_enable), .fb_clk(fb_clk), .late(late), .n(n), .d(d)
+    );
+
+    always_comb
+      for (int i = 0; i < 8; i++) table_entry[i] = real'(logic_top.offsets.entry[i]) / 256.0;
+  end else begin : fraction
+    logic signed [3:0] y;
+    logic [5:0]  d_second, d_first;
+    logic        saturated, saturated_second, saturated_first;
+    logic signed [33:0] residue, residue_second, residue_first;
+    logic signed [9:0] offset;
+
+    hkmash #(.N(20), .A(3)) modulator (.clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y));
+
+    assign n = nint + 5'(y);
+
+    requantizer #(.N(20), .A(3)) second (
+      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
+      .d(d_second), .residue(residue_second), .saturated(saturated_second)
+    );
+
+    requantizer_first #(.N(20), .A(3)) first (
+      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
+      .d(d_first), .residue(residue_first), .saturated(saturated_first)
+    );
+
+    assign d = first_order ? d_first : d_second;
+    assign residue = first_order ? residue_first : residue_second;
+    assign saturated = first_order ? saturated_first : saturated_second;
+
+    phase_cal #(.N(20), .A(3)) offsets (
+      .fb_clk(fb_clk), .rst_n(rst_n), .enable(calibrate && k_word != '0), .late(late),
+      .phase(d[2:0]), .residue(residue), .saturated(saturated), .offset(offset)
+    );
+
+    assign band_word = band_set;
+    assign trim_word = trim_set;
+    assign hold = 1'b0;
+    assign force_up = 1'b0;
+    assign force_down = 1'b0;
+    assign pump_enable = 1'b1;
+    assign lock = 1'b0;
+    assign reg_rdata = '0;
+
+    always_comb
+      for (int i = 0; i < 8; i++) table_entry[i] = real'(offsets.entry[i]) / 256.0;
+  end
 
   // CHECKS
   logic       retimed = 1'b0;
   logic       capture = 1'b0;
   logic       retimer_busy = 1'b0;
-  logic [5:0] d_in_use = 6'd16;
+  logic [5:0] d_in_use = 6'(D_CENTRE);
   real        v_ctrl_now = 0.0;
   real        vdd = 1.8;
 
@@ -55,7 +118,7 @@ module loop_model;
   DividerRetimer divider;
 
   // RUN SETTINGS
-  string params_path, out_path, words_path;
+  string params_path, out_path, words_path, writes_path;
   int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start, nint_after;
   real v_preset, phase_offset;
 
@@ -67,12 +130,22 @@ module loop_model;
   bit  feedback_pending, retimed_pending, divider_armed, retimed_armed;
   real divider_target, retimed_target, count_start;
   int  reference_count, sample_count;
-  int  fd, words_fd;
-  bit  late;
+  int  fd, words_fd, writes_fd;
+  int  write_cycle, write_address, write_data;
+  bit  write_waiting;
   int  n_captured;
 
   function automatic void drive_pump();
-    plant.drive(pump.current(trim, pfd.up, pfd.down, 1'b0, 1'b0), 1'b0);
+    plant.ring.band = int'(band_word);
+    plant.drive(pump.current(int'(trim_word), pfd.up && pump_enable, pfd.down && pump_enable, force_up,
+                             force_down), hold);
+  endfunction
+
+  // Register writes, one a reference cycle: "cycle address data" lines.
+  function automatic void next_write();
+    write_waiting = 1'b0;
+    if (writes_fd != 0 && !$feof(writes_fd))
+      write_waiting = $fscanf(writes_fd, "%d %d %d\n", write_cycle, write_address, write_data) == 3;
   endfunction
 
   task automatic wait_until(real when);
@@ -92,21 +165,30 @@ module loop_model;
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "+cycles= missing");
     if (!$value$plusargs("nint=%d", nint_start)) $fatal(1, "+nint= missing");
     if (!$value$plusargs("k=%d", k_start)) $fatal(1, "+k= missing");
-    if (!$value$plusargs("band=%d", band)) $fatal(1, "+band= missing");
-    if (!$value$plusargs("trim=%d", trim)) $fatal(1, "+trim= missing");
+    if (!WHOLE && !$value$plusargs("band=%d", band)) $fatal(1, "+band= missing");
+    if (!WHOLE && !$value$plusargs("trim=%d", trim)) $fatal(1, "+trim= missing");
     if (!$value$plusargs("vctrl=%f", v_preset)) $fatal(1, "+vctrl= missing");
     if (!$value$plusargs("phase=%f", phase_offset)) $fatal(1, "+phase= missing");
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "+vdd= missing");
     if (!$value$plusargs("k_after=%d", k_after)) k_after = k_start;
     if (!$value$plusargs("nint_after=%d", nint_after)) nint_after = nint_start;
     if (!$value$plusargs("switch=%d", switch_cycle)) switch_cycle = -1;
+    first_order = $test$plusargs("first");
+    writes_fd = 0;
+    if ($value$plusargs("writes=%s", writes_path)) begin
+      writes_fd = $fopen(writes_path, "r");
+      if (writes_fd == 0) $fatal(1, "cannot read %s", writes_path);
+    end
+    next_write();
+    calibrate = $test$plusargs("calibrate");
 
     params = new(params_path);
     pump = new(params);
     pfd = new(params);
     plant = new(params);
     divider = new(params, plant.ring);
-    plant.ring.band = band;
+    band_set = 4'(band);
+    trim_set = 6'(trim);
     period = 1.0 / params.get("f_ref_hz");
 
     fd = $fopen(out_path, "w");
@@ -120,14 +202,29 @@ module loop_model;
     // START
     // The ring starts half a period before the divider's first count ends.
     // The logic's first cycle after reset is its pipeline fill (modulus
-    // NINT, D = 16), so the first reference edge is placed against the
+    // NINT, D at its centre), so the first reference edge is placed against the
     // second retimed edge, late by the phase offset, and the PFD ignores
     // the retimed edge before it.
+    // Words and controls settle through their assigns and the logic's reset
+    // before the ring's frequency is read.
     nint = 5'(nint_start);
     k_word = 20'(k_start);
+    // Every flop starts at zero in this two-state simulation, so a domain
+    // reset that is low from the start gives no edge. Both clocks therefore
+    // run a few edges inside the reset, as the ring and divider do on chip.
+    rst_n = 1'b0;
+    repeat (4) begin
+      #0.001 fb_clk = 1'b1;
+      ref_clk = 1'b1;
+      #0.001 fb_clk = 1'b0;
+      ref_clk = 1'b0;
+    end
+    #0.001 rst_n = 1'b1;
+    #0.001 drive_pump();
     plant.preset(v_preset, -0.5);
     t = 0.0;
-    t_reference0 = (nint_start + 2.5) / plant.frequency() + divider.retimed_delay(16) - phase_offset;
+    t_reference0 = (nint_start + 0.5 + D_CENTRE / 8.0) / plant.frequency() + divider.retimed_delay(D_CENTRE)
+                 - phase_offset;
     t_reference_next = t_reference0;
     t_sample_next = t_reference0 + 0.5 * period;
     t_reference_last = -1.0;
@@ -136,9 +233,6 @@ module loop_model;
     divider_target = 0.0;
     divider_armed = 1'b1;
     retimed_armed = 1'b0;
-    drive_pump();
-    rst_n = 1'b0;
-    #0.001 rst_n = 1'b1;
 
     while (sample_count < cycles) begin
       // NEXT TIMED EVENT
@@ -194,7 +288,14 @@ module loop_model;
 
       case (kind)
         REFERENCE: begin
+          if (write_waiting && write_cycle == reference_count) begin
+            reg_addr = 3'(write_address);
+            reg_wdata = 16'(write_data);
+            reg_we = 1'b1;
+            next_write();
+          end
           ref_clk = 1'b1;
+          #0.001 reg_we = 1'b0;
           if (reference_count == switch_cycle) begin
             nint = 5'(nint_after);
             k_word = 20'(k_after);
@@ -209,9 +310,12 @@ module loop_model;
         SAMPLE: begin
           ref_clk = 1'b0;
           v_ctrl_now = plant.v_ctrl();
-          $fwrite(fd, "%0d %.17e %.17e %.9e %.9e %.9e %0d %0d %0d\n", sample_count, t, plant.theta,
+          $fwrite(fd, "%0d %.17e %.17e %.9e %.9e %.9e %0d %0d %0d", sample_count, t, plant.theta,
                   plant.v_ctrl(), plant.s.x[V1], t_retimed_last - t_reference_last, late, d_in_use,
                   n_captured);
+          $fwrite(fd, " %0d %0d %0d", lock, band_word, trim_word);
+          for (int i = 0; i < 8; i++) $fwrite(fd, " %.6f", table_entry[i]);
+          $fwrite(fd, "\n");
           sample_count++;
           t_sample_next = t_reference0 + (sample_count + 0.5) * period;
         end
@@ -225,6 +329,7 @@ module loop_model;
           feedback_pending = 1'b0;
           fb_clk = 1'b1;
           #0.001 fb_clk = 1'b0;
+          if (WHOLE) drive_pump();
         end
 
         RETIMED: begin
@@ -243,6 +348,7 @@ module loop_model;
 
     $fclose(fd);
     if (words_fd != 0) $fclose(words_fd);
+    if (writes_fd != 0) $fclose(writes_fd);
     $finish;
   end
 

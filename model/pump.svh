@@ -9,12 +9,13 @@ class Pump;
     down_scale = p.get("pump.down_scale");
   endfunction
 
-  // The force modes run at half code, as in the trim.
+  // A force mode steers the code's whole current, and force down wins, as
+  // in the circuit. The sequencer sets the half code itself.
   function real current(int trim, bit up, bit down, bit force_up, bit force_down);
     real icp;
     icp = trim * unit_a;
-    if (force_up) return 0.5 * icp * up_scale;
-    if (force_down) return -0.5 * icp * down_scale;
+    if (force_down) return -icp * down_scale;
+    if (force_up) return icp * up_scale;
     return icp * ((up ? up_scale : 0.0) - (down ? down_scale : 0.0));
   endfunction
 endclass

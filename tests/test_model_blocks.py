@@ -48,8 +48,9 @@ def test_pump_every_code(params, printed):
     np.testing.assert_allclose(rows[:, 1], icp * pump["up_scale"], rtol=1e-12)
     np.testing.assert_allclose(rows[:, 2], -icp * pump["down_scale"], rtol=1e-12)
     np.testing.assert_allclose(rows[:, 3], icp * (pump["up_scale"] - pump["down_scale"]), rtol=1e-9)
-    np.testing.assert_allclose(rows[:, 4], 0.5 * icp * pump["up_scale"], rtol=1e-12)
-    np.testing.assert_allclose(rows[:, 5], -0.5 * icp * pump["down_scale"], rtol=1e-12)
+    np.testing.assert_allclose(rows[:, 4], icp * pump["up_scale"], rtol=1e-12)
+    np.testing.assert_allclose(rows[:, 5], -icp * pump["down_scale"], rtol=1e-12)
+    np.testing.assert_allclose(rows[:, 6], -icp * pump["down_scale"], rtol=1e-12)
 
 
 # PFD AND SAMPLER

@@ -55,7 +55,7 @@ def test_edge_k_gets_its_words(locked):
     """The divider and the retimer take the logic's words in the order of the timing contract."""
     _, _, result = locked
     words = result.words
-    assert tuple(words[0]) == (NINT, 16)
+    assert tuple(words[0]) == (NINT, mash.D_CENTRE)
     n_words, d_words = mash.contract_words(NINT, K, len(words) - 1)
     assert len(words) > CYCLES
     assert np.array_equal(words[1:, 0], n_words)
