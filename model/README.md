@@ -1,0 +1,56 @@
+# Loop model
+
+The loop model is a set of real-number SystemVerilog blocks around the product's logic RTL, run by
+Verilator. Between events (reference edge, retimed edge, PFD reset, divider edge, mid-cycle sample)
+the pump current is constant, so the filter and regulator node equations are integrated exactly by
+the matrix exponential of their state matrix, with the pump current in an augmented column. The ring
+frequency is linear in V_reg inside each segment of its table, so the integral of V_reg over the
+interval gives the ring's phase exactly. Divider and retimed edges are the instants at which that
+phase crosses P_j + n_j and P_j + D_j/8 tap-0 periods, found by Newton steps on the exact phase.
+
+| File | Block |
+|---|---|
+| pump.svh | Icp = T unit_a, up and down scales, force modes at the code |
+| pfd.svh | tri-state PFD with its reset delay, early/late sampler with its offset |
+| loop_filter.svh | R1, C1, C2, R3, C3, hold switch to V_mid |
+| regulator.svh | gain and one pole |
+| ring.svh | frequency against V_ctrl per band, tap delay errors |
+| divider_retimer.svh | divider and retimer latencies, retimer skew per tap |
+| state_space.svh, plant.svh | exact propagation and the ring's phase |
+| model_params.svh | reader of the flat parameter file |
+| loop_checks.sv | assertions |
+| loop_model.sv | the event loop around the logic |
+| block_tb.sv | known-answer stimulus of every block for the tests |
+
+The divider and the retimer take the words that the logic put out after the previous divider edge:
+n sets the cycle that starts at edge j and D moves edge j. `loop_model` runs the fraction path
+(HK-MASH, either requantizer and the offset table) with band and trim preset, and
+`loop_model_whole` (`-GWHOLE=1`) runs bayfrac_logic, whose registers, sequencer and lock detector
+drive band, trim, hold and the force modes.
+
+## Parameters
+
+Every run reads the corner's JSON parameter file (model/params.py checks it and fails on a missing
+or garbled key) and hands the model a flat "name value" file. The typed-in case
+tests/cases/model_params_tt.json carries figures from the datasheet at tt, and its read_from key
+says which run each came from and which are constructed.
+
+## Runs
+
+| Run | Command | CPU at tt |
+|---|---|---|
+| spur sweep and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 127 s sweep, 20 s offset run |
+| cold start and relock | `python3 -m model.relock PARAMS.json` | 0.9 s |
+| loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | 0.1 ms a cycle |
+
+Each build takes about a minute and is reused until a source changes.
+
+The spur is read from the ring's phase against an ideal clock. Once a reference cycle, in the
+middle of the cycle, the model writes the tap-0 phase theta. The phase error theta - N f_ref t is
+taken in windows, its linear trend removed, weighted by a flat-top window and transformed. A phase
+sine of peak A rad reads A, and its sideband is 20 log10(A/2) dBc. The spur of a window is its
+largest bin from bin 8 to f_ref/2, and a case reports its worst window. Tones above 25 MHz fold
+into the band because the samples come at f_ref.
+
+Tap errors in the sweep lie on a sine whose largest adjacent spacing error is 8 ps, the
+phase_spacing limit, which gives the largest first harmonic (10.45 ps) that the row allows.
