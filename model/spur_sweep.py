@@ -91,10 +91,14 @@ def sweep(params, corner=None, cases=CASES, taps=None):
     loop.build("loop_model")
     with ThreadPoolExecutor(PARALLEL) as pool:
         rows = list(pool.map(lambda item: run_case(params, corner, item), cases))
+    return rows, worst(rows)
+
+
+def worst(rows):
     product = [row["spur_dbc"] for row in rows if row["setting"] == PRODUCT]
     if not product:
         raise loop.ModelError("no case of the product's setting")
-    return rows, max(product)
+    return max(product)
 
 
 # SAMPLER OFFSET

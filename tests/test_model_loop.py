@@ -85,3 +85,14 @@ def test_preset_without_band_fails():
     params = model_params.load(CASE)
     with pytest.raises(loop.ModelError):
         loop.preset(params, 40, 0)
+
+
+def test_integer_word_holds_the_retimer_word():
+    """N = 16.0 committed after 15.9: the modulator stops and D holds its last word."""
+    params = model_params.load(CASE)
+    point = loop.preset(params, 15, int(round(0.9 * loop.M)))
+    result = loop.run(params, point, 3000, word_after=(16, 0), switch=1000)
+    after = result.words[-1500:]
+    assert np.all(after[:, 0] == 16)
+    assert len(np.unique(after[:, 1])) == 1
+    assert abs(np.mean(result.pfd_error[-500:])) < 50e-12

@@ -75,3 +75,13 @@ def test_sweep_taps_just_meet_the_spacing_row():
     assert spur_sweep.max_spacing_error(taps) == pytest.approx(8e-12, rel=1e-9)
     first_harmonic = 2 * abs(np.fft.fft(taps)[1]) / 8
     assert first_harmonic == pytest.approx(10.45e-12, abs=0.01e-12)
+
+
+def test_figure_takes_the_product_setting_in_either_order():
+    rows = [{"spur_dbc": -40.0, "setting": spur_sweep.PRODUCT},
+            {"spur_dbc": -36.0, "setting": spur_sweep.PRODUCT},
+            {"spur_dbc": -20.0, "setting": spur_sweep.FIRST_ORDER}]
+    assert spur_sweep.worst(rows) == -36.0
+    assert spur_sweep.worst(rows[::-1]) == -36.0
+    with pytest.raises(Exception):
+        spur_sweep.worst(rows[2:])
