@@ -47,7 +47,8 @@ module loop_model #(
     );
 
     always_comb
-      for (int i = 0; i < 8; i++) table_entry[i] = real'(logic_top.offsets.entry[i]) / 256.0;
+      for (int i = 0; i < 8; i++)
+        table_entry[i] = real'(logic_top.offsets.entry[i]) / real'(1 << logic_top.offsets.FRACTION);
   end else begin : fraction
     logic signed [3:0] y;
     logic [5:0]  d_second, d_first;
@@ -88,7 +89,7 @@ module loop_model #(
     assign reg_rdata = '0;
 
     always_comb
-      for (int i = 0; i < 8; i++) table_entry[i] = real'(offsets.entry[i]) / 256.0;
+      for (int i = 0; i < 8; i++) table_entry[i] = real'(offsets.entry[i]) / real'(1 << offsets.FRACTION);
   end
 
   // CHECKS
