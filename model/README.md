@@ -39,9 +39,9 @@ says which run each came from and which are constructed.
 
 | Run | Command | CPU at tt |
 |---|---|---|
-| spur sweep and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 127 s sweep, 20 s offset run |
-| cold start and relock | `python3 -m model.relock PARAMS.json` | 0.9 s |
-| loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | 0.1 ms a cycle |
+| spur sweep and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 173 s (18 cases of 2.1 ms, one of 5 ms) |
+| cold start and relock | `python3 -m model.relock PARAMS.json` | 0.6 s |
+| loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | about 0.1 ms a cycle |
 
 Each build takes about a minute and is reused until a source changes.
 
