@@ -1,8 +1,11 @@
 import json
 import math
 import os
+import re
 import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,6 +38,12 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = ringosc.supply_voltage(self.header)
         self.cpu = {}
+        self.slots = threading.Semaphore(PROCESSES)
+
+    def slot(self, function, *args):
+        # Each job runs one ngspice at a time, so the semaphore bounds the processes.
+        with self.slots:
+            return function(*args)
 
     def deck(self, name, title, body, extra=()):
         text = model_blocks.assemble(title, self.header, self.netlist, body, extra)
@@ -90,11 +99,10 @@ class Bench:
         skip = 1 if vctrl < 0.65 else 1.5
         return ringosc.sweep(self.folder, self.header, self.netlist, vctrl, bands, periods=periods, skip=skip)
 
-    def taps(self, table):
+    def taps(self, middle):
         # The band nearest the target at V_mid, as the band search would pick it.
-        middle = VCTRL_POINTS.index(V_MID)
-        band = min(range(BANDS), key=lambda code: abs(table[code][middle] - TAP_TARGET_HZ))
-        frequency = table[band][middle]
+        band = min(middle, key=lambda code: abs(middle[code] - TAP_TARGET_HZ))
+        frequency = middle[band]
         settle = max(ringosc.SETTLE_S, 4 / frequency)
         stop = settle + (TAP_PERIODS + 2) / frequency
         step = 1 / (TAP_STEPS * frequency)
@@ -116,13 +124,17 @@ class Bench:
 def run():
     bench = Bench()
     started = time.time()
-    pool = ThreadPoolExecutor(max_workers=PROCESSES)
+    pool = ThreadPoolExecutor(max_workers=4 + len(VCTRL_POINTS))
     try:
-        divider = pool.submit(bench.divider)
-        pump = pool.submit(bench.pump)
-        pfd = pool.submit(bench.pfd)
-        held = pool.submit(bench.hold_path)
-        points = {vctrl: pool.submit(bench.ring_point, vctrl) for vctrl in VCTRL_POINTS}
+        points = {V_MID: pool.submit(bench.slot, bench.ring_point, V_MID)}
+        divider = pool.submit(bench.slot, bench.divider)
+        points[VCTRL_POINTS[0]] = pool.submit(bench.slot, bench.ring_point, VCTRL_POINTS[0])
+        taps = pool.submit(lambda: bench.slot(bench.taps, points[V_MID].result()))
+        pump = pool.submit(bench.slot, bench.pump)
+        pfd = pool.submit(bench.slot, bench.pfd)
+        held = pool.submit(bench.slot, bench.hold_path)
+        points.update({vctrl: pool.submit(bench.slot, bench.ring_point, vctrl)
+                       for vctrl in VCTRL_POINTS if vctrl not in points})
 
         pump, pfd, held = pump.result(), pfd.result(), held.result()
         found = {vctrl: future.result() for vctrl, future in points.items()}
@@ -132,7 +144,6 @@ def run():
             if missing:
                 raise BlockError(f"band {band} has no frequency at {missing} V")
             table[band] = [found[vctrl][band] for vctrl in VCTRL_POINTS]
-        taps = pool.submit(bench.taps, table)
         taps = taps.result()
         ac = bench.filter_and_regulator(taps)
         divider = divider.result()
@@ -191,15 +202,38 @@ def run():
     for name, value in budget.report(budget.parameters(params)).items():
         print(f"{name} = {value:.6g}")
 
-    # FRACTIONAL SPUR
-    # The real-number model's spur sweep reads params.json from this folder and prints frac_spur_dbc
-    # here. Until it is merged the bench prints no frac_spur figure.
-
-    # COST
+    # COST OF THE CHARACTERISATION
     for name, value in sorted(bench.cpu.items()):
         print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+
+    # FRACTIONAL SPUR
+    spur_dbc, spur_cpu = spur_sweep(bench.folder)
+    print(f"frac_spur_dbc = {spur_dbc:.2f}")
+    print(f"spur_cpu_s = {spur_cpu:.1f}")
+
+
+SPUR_FIGURE = re.compile(r"^frac_spur_dbc = (\S+)$", re.MULTILINE)
+SPUR_CPU = re.compile(r"^cpu_s = (\S+)$", re.MULTILINE)
+
+
+def spur_sweep(folder):
+    """The real-number model's fraction sweep on this corner's parameters; its table goes to spur.log."""
+    done = subprocess.run([sys.executable, "-m", "model.spur_sweep", str(folder / "params.json")], cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / "spur.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BlockError(f"spur sweep exited with {done.returncode}, see spur.log")
+    return spur_figures(done.stdout)
+
+
+def spur_figures(text):
+    figures = SPUR_FIGURE.findall(text)
+    cpu = SPUR_CPU.findall(text)
+    if len(figures) != 1 or len(cpu) != 1:
+        raise BlockError(f"spur sweep printed {len(figures)} spur figures and {len(cpu)} CPU times, not one each")
+    return model_blocks.number(figures[0]), model_blocks.number(cpu[0])
 
 
 def main():

@@ -214,3 +214,20 @@ def test_sampler_deck_steps_the_lag_once_a_cycle():
     assert feedback[-1] - ref[-1] == pytest.approx(2e-12, abs=1e-16)
     lags = [feedback[0] - ref[0] + cycle * (feedback[-1] - ref[-1]) for cycle in range(1, 12)]
     assert np.allclose(lags, model_blocks.sampler_offsets(2e-12, 5), atol=1e-16)
+
+
+# SPUR SWEEP OUTPUT
+
+def test_spur_figure_is_read_once():
+    from benches import model
+    text = "case table\ncpu_s = 173.2\nfrac_spur_dbc = -47.31\n"
+    assert model.spur_figures(text) == (-47.31, 173.2)
+
+
+@pytest.mark.parametrize("text", ["cpu_s = 1\n", "cpu_s = 1\nfrac_spur_dbc = nan\n",
+                                  "cpu_s = 1\nfrac_spur_dbc = -40\nfrac_spur_dbc = -41\n",
+                                  "cpu_s = 1\nfrac_spur_dbc = -4o\n"])
+def test_spur_output_missing_or_garbled_fails(text):
+    from benches import model
+    with pytest.raises(BlockError):
+        model.spur_figures(text)
