@@ -9,8 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 V_MID = 0.85
 PUMP_CODES = (8, 32)
-SAMPLER_STEP_S = 2e-12
-SAMPLER_SPAN = 4                             # steps either side of zero
+SAMPLER_STEP_S = 4e-12
+SAMPLER_SPAN = 6                             # steps either side of zero; the ss offset lies beyond 8 ps
 DIVIDER_TAP_HZ = 500e6
 DIVIDER_MODULUS = 7
 DIVIDER_WORD = 16                            # D at the centre of its range, in eighths
