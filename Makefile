@@ -35,11 +35,8 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, one corner
-loop osc pump bias pfd whole:
+loop osc pump bias pfd divider whole:
 	$(SIGNOFF_SIM) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
-
-divider:
-	$(SIGNOFF_SIM) divider_full --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
 # Renews doc/lock_transient.png from the last 'make loop'.
 plots:

@@ -1,61 +1,67 @@
-// Word source for the divider bench, standing in for the logic on fb_clk.
+// Word source for the divider bench, a flop on the divider output as the logic has it.
 `timescale 1ns / 1ps
 
-module divider_words (
-    input  logic       fb_clk,
-    output logic [4:0] n,
-    output logic [5:0] d
+module divider_words #(
+  parameter int MODULATOR = 0,         // 1: words from the modulator and requantizer
+  parameter int NINT = 10,
+  parameter int K = 1027602,
+  parameter int LENGTH = 256
+) (
+  input  logic [1:0]  in_bits,         // {rst_n, fb_clk}
+  output logic [10:0] out_bits         // {n[4:0], d[5:0]}
 );
 
-  localparam int WARMUP = 6;         // cycles the post script skips
-  localparam int SWEEP = 2 * 25;     // moduli 7 to 31, two cycles each
-  localparam int MODULATOR = 16;     // NINT = 16, y = -3 and +4 in turn
-  localparam int CYCLES = WARMUP + SWEEP + MODULATOR;
-
-  int modulus[CYCLES + 4];
-  int offset[CYCLES + 4];
+  logic fb_clk, rst_n;
+  logic [10:0] program_words [LENGTH];
+  logic [10:0] word;
+  logic [4:0] n;
+  logic [5:0] d;
   int edge_count;
 
+  assign fb_clk = in_bits[0];
+  assign rst_n = in_bits[1];
+
   // PROGRAM
-  // The warm-up passes through every range, so each cell leaves its power-up state.
+  // Entry i is the word on the pins at divider edge i: its modulus sets the cycle that the
+  // edge starts and its offset moves the retimed copy of that edge.
   initial begin
-    for (int i = 0; i < CYCLES + 4; i++) begin
-      if (i < WARMUP) begin
-        case (i)
-          0: modulus[i] = 31;
-          1: modulus[i] = 20;
-          2: modulus[i] = 9;
-          3: modulus[i] = 6;
-          4: modulus[i] = 13;
-          default: modulus[i] = 24;
-        endcase
-        offset[i] = (i * 29 + 4) % 36;
-      end else if (i < WARMUP + SWEEP) begin
-        modulus[i] = 7 + (i - WARMUP) / 2;
-        offset[i] = (i - WARMUP) % 36;
-      end else begin
-        modulus[i] = ((i - WARMUP - SWEEP) % 2 == 0) ? 13 : 20;
-        offset[i] = ((i - WARMUP - SWEEP) % 2 == 0) ? 4 : 28;
-      end
-    end
+    if (!MODULATOR)
+      $readmemh("program.hex", program_words);
     edge_count = 0;
-    n = 5'(modulus[1]);
-    d = 6'(offset[0]);
+    out_bits = MODULATOR ? {5'(NINT), 6'd16} : program_words[0];
   end
 
+  // verilator lint_off PINCONNECTEMPTY
+  retimer_word #(.N(20), .A(3)) modulator (
+    .fb_clk(fb_clk),
+    .rst_n(rst_n),
+    .nint(5'(NINT)),
+    .k_word(20'(K)),
+    .offset('0),
+    .n(n),
+    .d(d),
+    .saturated(),
+    .e_units()
+  );
+  // verilator lint_on PINCONNECTEMPTY
+
+  always @(posedge fb_clk or negedge rst_n)
+    if (!rst_n)
+      edge_count <= 0;
+    else
+      edge_count <= edge_count + 1;
+
+  assign word = MODULATOR ? {n, d} : program_words[edge_count % LENGTH];
+
   // OUTPUT
-  // After edge j the logic drives the modulus of cycle j + 2 and the offset of edge j + 1.
-  // The clock-to-output delay alternates between 0.3 ns and 1.3 ns, the fast and slow ends
-  // of the logic, so both are seen at every corner.
+  // The word is taken 0.3 ns or 1.3 ns after the edge, the fast and slow ends of the logic,
+  // in the pattern short, short, long, long, so each delay follows both steps of a word that
+  // alternates.
   always @(posedge fb_clk) begin
-    edge_count <= edge_count + 1;
-    if (edge_count % 2 == 0) begin
-      n <= #0.3 5'(modulus[(edge_count + 2) % (CYCLES + 4)]);
-      d <= #0.3 6'(offset[(edge_count + 1) % (CYCLES + 4)]);
-    end else begin
-      n <= #1.3 5'(modulus[(edge_count + 2) % (CYCLES + 4)]);
-      d <= #1.3 6'(offset[(edge_count + 1) % (CYCLES + 4)]);
-    end
+    if (edge_count % 4 < 2)
+      #0.3 out_bits = word;
+    else
+      #1.3 out_bits = word;
   end
 
 endmodule

@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from benches import divider, divider_check, waves
+from benches.divider_check import CheckError
+
+VDD = 1.8
+PERIOD = 1e-9
+STEP = 2e-12
+RAMP = 40e-12
+LATENCY = 1.3e-9
+DIVIDER_DELAY = 0.55e-9          # divider edge after a tap-0 rising edge
+
+
+def pulses(time, starts, width):
+    """Logic level with linear ramps, high for width from each start."""
+    starts = np.sort(np.asarray(starts, dtype=float))
+    corners = np.stack([starts - RAMP / 2, starts + RAMP / 2, starts + width - RAMP / 2, starts + width + RAMP / 2], 1)
+    levels = np.tile([0.0, 1.0, 1.0, 0.0], len(starts))
+    return VDD * np.interp(time, corners.ravel(), levels, left=0.0, right=0.0)
+
+
+def make_wave(program, path_shift=None, cycle_error=None, fb_shift=None, delays=(0.3e-9, 0.3e-9, 1.3e-9, 1.3e-9),
+              taps=8, tap_duty=0.4):
+    """A run that does exactly what the program asks, with the faults given.
+
+    program[j] is the word (modulus, D) on the pins at divider edge j. path_shift[k] adds to the
+    path from tap k, cycle_error[j] lengthens cycle j, fb_shift[j] moves retimed edge j.
+    """
+    path_shift = path_shift or {}
+    division = [20 * PERIOD + DIVIDER_DELAY]
+    for j, (modulus, _) in enumerate(program[:-1]):
+        division.append(division[-1] + modulus * PERIOD + (cycle_error or {}).get(j, 0.0))
+    stop = division[-1] + 12 * PERIOD
+    time = np.arange(0, stop, STEP)
+    wave = {"time": time}
+    for k in range(taps):
+        starts = np.arange(k * PERIOD / 8, stop, PERIOD)
+        wave[f"v(tap{k})"] = pulses(time, starts, tap_duty * PERIOD)
+    wave["v(div)"] = pulses(time, division, PERIOD)
+    feedback = []
+    for j, (_, offset) in enumerate(program):
+        moment = division[j] + offset * PERIOD / 8 + LATENCY + path_shift.get(offset % 8, 0.0)
+        feedback.append(moment + (fb_shift or {}).get(j, 0.0))
+    wave["v(fb)"] = pulses(time, feedback, PERIOD / 2)
+    for stem, width, field in (("n", 5, 0), ("d", 6, 1)):
+        for bit in range(width):
+            level = np.full_like(time, (program[0][field] >> bit) & 1)
+            for j in range(1, len(program)):
+                change = division[j - 1] + delays[(j - 1) % len(delays)]
+                level[time >= change] = (program[j][field] >> bit) & 1
+            # Bits ramp like the rest, so an edge search on them has real crossings.
+            wave[f"v({stem}{bit})"] = VDD * np.convolve(level, np.ones(20) / 20, mode="same")
+    return wave
+
+
+def program():
+    words = [(7, 16), (7, 16)]
+    words += [(7, offset) for offset in (0, 39, 9, 30, 20, 3, 36, 14)]
+    words += [(12, 5), (9, 33), (14, 22)]
+    return words
+
+
+# KNOWN ANSWERS
+
+def test_clean_run_has_no_fault_and_known_figures():
+    result = divider_check.check_run(make_wave(program()), VDD, PERIOD)
+    assert result["bad"] == []
+    assert result["period"] == pytest.approx(PERIOD, rel=1e-6)
+    assert result["moduli"] == [modulus for modulus, _ in program()[2:-1]]
+    assert result["offsets"] == [offset for _, offset in program()[2:-1]]
+    assert np.allclose(result["latencies"], LATENCY, atol=0.2e-12)
+    # The path runs from the tap edge before the retimed edge: (0.55 + 1.3) ns modulo 1 ns.
+    assert np.allclose(result["paths"], 0.85e-9, atol=0.2e-12)
+    assert divider_check.spread(result["paths"]) < 0.5e-12
+
+
+def test_word_delays_are_measured_from_the_divider_edge():
+    result = divider_check.check_run(make_wave(program()), VDD, PERIOD)
+    delays = np.array(result["word_delays"])
+    moved = delays[np.isfinite(delays)]
+    assert moved.min() == pytest.approx(0.3e-9, abs=30e-12)
+    assert moved.max() == pytest.approx(1.3e-9, abs=30e-12)
+
+
+def test_d_counts_in_eighths_not_quarters():
+    # A factor of 2 in the weight of D would move the latency of D = 39 by 39/8 periods.
+    wave = make_wave(program())
+    result = divider_check.check_run(wave, VDD, PERIOD)
+    by_offset = dict(zip(result["offsets"], result["latencies"]))
+    assert by_offset[39] == pytest.approx(by_offset[0], abs=0.5e-12)
+
+
+def test_tap_period_must_match_the_run():
+    with pytest.raises(CheckError):
+        divider_check.check_run(make_wave(program()), VDD, 2 * PERIOD)
+
+
+# FAULTS THAT MUST COUNT
+
+def test_long_cycle_is_a_bad_period():
+    wave = make_wave(program(), cycle_error={5: PERIOD})
+    kinds = [kind for kind, _, _ in divider_check.check_run(wave, VDD, PERIOD)["bad"]]
+    assert "period" in kinds
+
+
+def test_six_picoseconds_off_is_bad_and_four_is_not():
+    late = divider_check.check_run(make_wave(program(), fb_shift={6: 6e-12}), VDD, PERIOD)
+    near = divider_check.check_run(make_wave(program(), fb_shift={6: 4e-12}), VDD, PERIOD)
+    assert [kind for kind, _, _ in late["bad"]] == ["spacing", "spacing"]
+    assert near["bad"] == []
+
+
+def test_edge_on_the_wrong_tap_is_counted():
+    wave = make_wave(program(), fb_shift={7: PERIOD / 8})
+    assert len(divider_check.check_run(wave, VDD, PERIOD)["bad"]) == 2
+
+
+def test_missing_retimed_edge_is_counted():
+    wave = make_wave(program(), fb_shift={8: 40 * PERIOD})
+    kinds = [kind for kind, _, _ in divider_check.check_run(wave, VDD, PERIOD)["bad"]]
+    assert "edges" in kinds
+
+
+def test_falling_tap_edges_are_not_taken():
+    # With a 40% duty the falling edge of each tap lies 0.4 ns after its rising edge, so a
+    # swapped edge would read paths near 0.45 ns.
+    result = divider_check.check_run(make_wave(program(), tap_duty=0.4), VDD, PERIOD)
+    assert np.allclose(result["paths"], 0.85e-9, atol=0.2e-12)
+
+
+# WORST CASES IN BOTH ORDERS
+
+@pytest.mark.parametrize("slow, fast", [(1, 6), (6, 1)])
+def test_skew_and_latency_take_the_worst_tap(slow, fast):
+    shifts = {slow: 3e-12, fast: -1e-12}
+    result = divider_check.check_run(make_wave(program(), path_shift=shifts), VDD, PERIOD)
+    assert divider_check.spread(result["paths"]) == pytest.approx(4e-12, abs=0.3e-12)
+    assert max(result["latencies"]) == pytest.approx(LATENCY + 3e-12, abs=0.3e-12)
+    assert min(result["latencies"]) == pytest.approx(LATENCY - 1e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("values", [[1.0, 4.0, 2.5], [4.0, 1.0, 2.5], [2.5, 1.0, 4.0]])
+def test_spread_in_any_order(values):
+    assert divider_check.spread(values) == pytest.approx(3.0)
+
+
+# RANGE CHANGES
+
+def test_range_changes_find_every_direction():
+    assert divider_check.range_changes([7, 8, 31, 7, 16, 15, 7]) == divider_check.DIRECTIONS
+    assert divider_check.range_changes([7, 7, 9, 15]) == {(2, 3)}
+    with pytest.raises(CheckError):
+        divider_check.active_cells(32)
+
+
+# MISSING AND GARBLED INPUT
+
+def test_missing_column_fails():
+    wave = make_wave(program())
+    del wave["v(fb)"]
+    with pytest.raises(waves.WaveError):
+        divider_check.check_run(wave, VDD, PERIOD)
+
+
+def test_run_without_divider_edges_fails():
+    wave = make_wave(program())
+    wave["v(div)"] = np.zeros_like(wave["time"])
+    with pytest.raises(CheckError):
+        divider_check.check_run(wave, VDD, PERIOD)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    (tmp_path / "run.dat").write_text("time v(div)\n1 2 3\nnot numbers\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(str(tmp_path / "run.dat"))
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(str(tmp_path / "none.dat"))
+
+
+def test_spread_of_nothing_fails():
+    with pytest.raises(CheckError):
+        divider_check.spread([])
+
+
+# PROGRAMS
+
+def test_programs_cover_what_the_bench_claims():
+    moduli = set()
+    offsets = set()
+    for index in range(len(divider.FREQUENCIES_MHZ)):
+        words = divider.moduli_program(index)
+        assert divider_check.range_changes([m for m, _ in words[divider.SKIP:]]) == divider_check.DIRECTIONS
+        moduli |= {m for m, _ in words}
+        sweep = divider.offsets_program(index)[divider.SKIP:divider.SKIP + 8]
+        assert {d % 8 for _, d in sweep} == set(range(8))
+        assert {d // 8 for _, d in sweep} == set(range(5))
+        offsets |= {d for _, d in sweep}
+    assert set(range(7, 32)) <= {m for m, _ in divider.moduli_program(0)}
+    assert moduli == set(range(7, 32))
+    assert offsets == set(range(40))
+
+
+def test_program_outside_the_range_fails():
+    with pytest.raises(divider.BenchError):
+        divider.hex_program([(7, 40)])
+    with pytest.raises(divider.BenchError):
+        divider.hex_program([(32, 0)])
+    assert divider.hex_program([(31, 39)]).split()[0] == f"{(31 << 6) | 39:03x}"
+
+
+# LOADS OF A BLOCK LEFT OUT
+
+FAKE = """\
+.subckt fake vdd vss clk div q
+xlatch q div vss vss vdd vdd w wb sky130_fd_sc_hd__dlxbn_1   ; latch on div
+xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
+xn1 x div vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+cdiv div vss 5f
+.ends
+"""
+
+
+def test_block_inputs_keep_the_cells_on_the_pin(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE)
+    text = divider.block_inputs(netlist, "fake", {"div": "div_bench"})
+    lines = text.split("\n")
+    assert "xload_fake_xlatch 0 div_bench 0 0 vdd vdd load_fake_xlatch_q load_fake_xlatch_q_n sky130_fd_sc_hd__dlxbn_1" in lines
+    assert "xload_fake_xn1 0 div_bench 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15" in lines
+    assert "cload_fake_cdiv div_bench 0 5f" in lines
+    assert not any("clkinv" in line for line in lines)
+
+
+def test_block_inputs_refuse_a_channel_on_the_pin(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE.replace("xn1 x div vss", "xn1 div x vss"))
+    with pytest.raises(divider.BenchError):
+        divider.block_inputs(netlist, "fake", {"div": "div_bench"})
+    with pytest.raises(divider.BenchError):
+        divider.block_inputs(netlist, "absent", {"div": "div_bench"})
