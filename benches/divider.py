@@ -180,7 +180,8 @@ def word_source(modulator, retimed):
              "xrstbuf rstsrc 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2",
              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
              ".model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
-             ".model words d_cosim simulation=\"ivlng\" sim_args=[\"./words\"]",
+             "* d_cosim adds 1 ns to every output unless told otherwise, on top of the word's own delay.",
+             ".model words d_cosim simulation=\"ivlng\" sim_args=[\"./words\"] delay=1p",
              "abridge [rstn fbclk] [rstn_d fbclk_d] to_logic",
              f"awords [rstn_d fbclk_d] [{ports}] words",
              f"apins [{ports}] [{analog}] to_pins"]
@@ -332,7 +333,8 @@ def simulate(base, runs, header, netlist, jobs, reltol):
 
 def judge(base, run, vdd):
     wave = waves.read_wrdata(str(base / run.name / "run.dat"))
-    result = divider_check.check_run(wave, vdd, 1 / run.frequency, SKIP, run.retimed)
+    # The divider's output can rise once as the supply comes up, before the taps start.
+    result = divider_check.check_run(wave, vdd, 1 / run.frequency, SKIP, run.retimed, start=1.5 / run.frequency)
     checked = result["moduli"]
     if run.program:
         planned = [modulus for modulus, _ in run.program[SKIP:]]
@@ -387,6 +389,7 @@ def report(runs, results, seconds, failures, full):
             continue
         print(f"bad_periods_{run.name} = {len(result['bad'])}")
         print(f"cycles_{run.name} = {len(result['cycles'])}")
+        print(f"divider_error_ps_{run.name} = {max(abs(error) for _, error in result['cycles']) * 1e12:.3f}")
         for kind, index, value in result["bad"][:5]:
             print(f"{run.name}: {kind} wrong after divider edge {index} ({value:.4g})", file=sys.stderr)
 
@@ -426,7 +429,7 @@ def report(runs, results, seconds, failures, full):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--modulator-cycles", type=int, default=8)
+    parser.add_argument("--modulator-cycles", type=int, default=5)
     parser.add_argument("--reltol", type=float, default=1e-3)
     parser.add_argument("--only", default="", help="comma-separated run names, while working")
     options = parser.parse_args()

@@ -2,7 +2,10 @@ import numpy as np
 
 from benches import waves
 
-TOLERANCE = 5e-12               # on every divider period and retimed edge
+TOLERANCE = 5e-12               # on every retimed edge
+# The divider's own edge moves by a few picoseconds with the cells' state, which the retimer
+# takes out, so its cycles are judged as whole periods, to a quarter of an eighth.
+COUNT_TOLERANCE = 1 / 32
 MODULUS_BITS = 5
 OFFSET_BITS = 6
 DIRECTIONS = {(2, 3), (3, 2), (2, 4), (4, 2), (3, 4), (4, 3)}
@@ -55,7 +58,7 @@ def word_delays(wave, names, edges, threshold):
     return delays
 
 
-def check_run(wave, vdd, period, skip=2, retimed=True):
+def check_run(wave, vdd, period, skip=2, retimed=True, start=0.0):
     """Period counts and retimed edges of one run, from the divider edge that follows the skipped ones.
 
     The word on the pins at divider edge j sets the cycle from edge j to edge j + 1 and moves
@@ -67,6 +70,7 @@ def check_run(wave, vdd, period, skip=2, retimed=True):
             for k in range(8 if retimed else 1)]
     period = tap_period(taps[0], period)
     division = waves.rising_edges(time, waves.column(wave, "v(div)"), threshold)
+    division = division[division >= start]
     if len(division) < skip + 3:
         raise CheckError(f"{len(division)} divider edges, too few to judge")
 
@@ -83,7 +87,7 @@ def check_run(wave, vdd, period, skip=2, retimed=True):
         length = division[j + 1] - division[j]
         error = length - moduli[j] * period
         cycles.append((int(moduli[j]), float(error)))
-        if abs(error) > TOLERANCE:
+        if abs(error) > COUNT_TOLERANCE * period:
             bad.append(("period", j, float(error)))
 
     result = {

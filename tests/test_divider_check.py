@@ -28,9 +28,13 @@ def make_wave(program, path_shift=None, cycle_error=None, fb_shift=None, delays=
     path from tap k, cycle_error[j] lengthens cycle j, fb_shift[j] moves retimed edge j.
     """
     path_shift = path_shift or {}
+    cycle_error = cycle_error or {}
     division = [20 * PERIOD + DIVIDER_DELAY]
+    grid = [division[0]]
     for j, (modulus, _) in enumerate(program[:-1]):
-        division.append(division[-1] + modulus * PERIOD + (cycle_error or {}).get(j, 0.0))
+        division.append(division[-1] + modulus * PERIOD + cycle_error.get(j, 0.0))
+        # The retimer takes its edges from the taps, so only whole periods of error reach fb.
+        grid.append(grid[-1] + modulus * PERIOD + round(cycle_error.get(j, 0.0) / PERIOD) * PERIOD)
     stop = division[-1] + 12 * PERIOD
     time = np.arange(0, stop, STEP)
     wave = {"time": time}
@@ -40,7 +44,7 @@ def make_wave(program, path_shift=None, cycle_error=None, fb_shift=None, delays=
     wave["v(div)"] = pulses(time, division, PERIOD)
     feedback = []
     for j, (_, offset) in enumerate(program):
-        moment = division[j] + offset * PERIOD / 8 + LATENCY + path_shift.get(offset % 8, 0.0)
+        moment = grid[j] + offset * PERIOD / 8 + LATENCY + path_shift.get(offset % 8, 0.0)
         feedback.append(moment + (fb_shift or {}).get(j, 0.0))
     wave["v(fb)"] = pulses(time, feedback, PERIOD / 2)
     for stem, width, field in (("n", 5, 0), ("d", 6, 1)):
@@ -97,6 +101,26 @@ def test_tap_period_must_match_the_run():
 
 
 # FAULTS THAT MUST COUNT
+
+def test_divider_cycle_is_judged_as_whole_periods():
+    # A quarter of an eighth is 31 ps at 1 GHz: 20 ps of state-dependent delay is no wrong count.
+    near = divider_check.check_run(make_wave(program(), cycle_error={5: 20e-12}), VDD, PERIOD)
+    far = divider_check.check_run(make_wave(program(), cycle_error={5: 40e-12}), VDD, PERIOD)
+    assert [kind for kind, _, _ in near["bad"]] == []
+    assert "period" in [kind for kind, _, _ in far["bad"]]
+    assert max(abs(error) for _, error in near["cycles"]) == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_edge_before_the_start_is_left_out():
+    wave = make_wave(program())
+    early = (wave["time"] > 1e-9) & (wave["time"] < 1.5e-9)
+    wave["v(div)"] = np.where(early, VDD, wave["v(div)"])
+    shifted = divider_check.check_run(wave, VDD, PERIOD)
+    result = divider_check.check_run(wave, VDD, PERIOD, start=5e-9)
+    assert shifted["moduli"] != result["moduli"]
+    assert result["moduli"] == [modulus for modulus, _ in program()[2:-1]]
+    assert result["bad"] == []
+
 
 def test_long_cycle_is_a_bad_period():
     wave = make_wave(program(), cycle_error={5: PERIOD})
