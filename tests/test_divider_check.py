@@ -263,3 +263,41 @@ def test_block_inputs_refuse_a_channel_on_the_pin(tmp_path):
         divider.block_inputs(netlist, "fake", {"div": "div_bench"})
     with pytest.raises(divider.BenchError):
         divider.block_inputs(netlist, "absent", {"div": "div_bench"})
+
+
+# BENCH FIGURES FROM EVERY RUN
+
+def bench_results(dr11=None):
+    runs, results = [], {}
+    for index, mhz in enumerate(divider.FREQUENCIES_MHZ):
+        plans = [("moduli", False, divider.moduli_program(index)),
+                 ("offsets", True, divider.offsets_program(index)),
+                 ("dr11", True, dr11 or divider.dr11_program()),
+                 ("modulator", True, divider.WARMUP + [(11, 15), (9, 20), (12, 13), (10, 18)])]
+        for kind, retimed, words in plans:
+            run = divider.Run(f"{kind}_{mhz}", mhz * 1e6, retimed, words)
+            wave = make_wave(words + [words[-1]] * 2, taps=8 if retimed else 1)
+            results[run.name] = divider_check.check_run(wave, VDD, PERIOD, divider.SKIP, retimed)
+            runs.append(run)
+    return runs, results
+
+
+def test_bench_prints_its_figures_when_every_run_is_covered(capsys):
+    runs, results = bench_results()
+    failures = {}
+    divider.report(runs, results, {run.name: 60.0 for run in runs}, failures, full=True)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert failures == {}
+    assert printed["bad_periods"] == "0"
+    assert float(printed["skew_ps"]) < 0.5
+    assert float(printed["latency_ns_714"]) == pytest.approx(LATENCY * 1e9, abs=1e-3)
+    assert float(printed["cpu_s"]) == pytest.approx(60.0 * len(runs))
+
+
+def test_bench_without_both_word_delays_on_a_dr11_step_fails(capsys):
+    runs, results = bench_results(dr11=divider.WARMUP + [(7, 28), (14, 4), (7, 28)])
+    failures = {}
+    divider.report(runs, results, {}, failures, full=True)
+    assert "DR11" in failures["coverage"]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "bad_periods" not in printed and "skew_ps" not in printed
