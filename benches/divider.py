@@ -28,7 +28,7 @@ STEPS_PER_PERIOD = {False: 10, True: 50}
 MODULATOR_NINT = 10
 MODULATOR_K = 1027602
 WORD_DELAY_SPLIT = 0.8e-9       # between the short and the long word delay
-RETIMED = ("offsets", "dr11", "modulator")
+RETIMED = ("offsets1", "offsets2", "dr11", "modulator")
 
 
 class BenchError(RuntimeError):
@@ -51,11 +51,17 @@ def moduli_program(frequency_index):
     return WARMUP + [(modulus, 16) for modulus in changes + inner]
 
 
-def offsets_program(frequency_index):
-    """Every tap and every count of whole periods, so that each D is retimed at one frequency."""
+def offsets_program(frequency_index, part=None):
+    """Every tap and every count of whole periods, so that each D is retimed at one frequency.
+
+    The eight words are split over two runs (part 1 and 2), each short enough for the slow corner.
+    """
     offsets = [8 * ((tap + frequency_index) % 5) + tap for tap in range(8)]
     order = [0, 7, 2, 5, 4, 1, 6, 3]          # large steps of D both ways
-    return WARMUP + [(7, offsets[index]) for index in order]
+    words = [(7, offsets[index]) for index in order]
+    if part:
+        words = words[4 * (part - 1):4 * part]
+    return WARMUP + words
 
 
 def dr11_program():
@@ -356,10 +362,10 @@ def coverage(runs, results):
             changes = divider_check.range_changes(moduli["moduli"])
             if changes != divider_check.DIRECTIONS:
                 missing.append(f"{mhz} MHz: range changes {sorted(divider_check.DIRECTIONS - changes)} not seen")
-        offsets = results.get(f"offsets_{mhz}")
-        if offsets:
-            taps = {offset % 8 for offset in offsets["offsets"]}
-            counts = {offset // 8 for offset in offsets["offsets"]}
+        parts = [results.get(f"offsets{part}_{mhz}") for part in (1, 2)]
+        if all(parts):
+            taps = {offset % 8 for part in parts for offset in part["offsets"]}
+            counts = {offset // 8 for part in parts for offset in part["offsets"]}
             if taps != set(range(8)) or counts != set(range(5)):
                 missing.append(f"{mhz} MHz: taps {sorted(taps)} and counts {sorted(counts)} seen")
         dr11 = results.get(f"dr11_{mhz}")
@@ -372,9 +378,10 @@ def coverage(runs, results):
     if "moduli_1000" in results and not set(range(7, 32)) <= seen:
         missing.append(f"1000 MHz: moduli {sorted(set(range(7, 32)) - seen)} not counted")
     offsets = set()
-    for mhz in FREQUENCIES_MHZ:
-        offsets |= set(results.get(f"offsets_{mhz}", {}).get("offsets", []))
-    if all(f"offsets_{mhz}" in results for mhz in FREQUENCIES_MHZ) and offsets != set(range(40)):
+    names = [f"offsets{part}_{mhz}" for part in (1, 2) for mhz in FREQUENCIES_MHZ]
+    for name in names:
+        offsets |= set(results.get(name, {}).get("offsets", []))
+    if all(name in results for name in names) and offsets != set(range(40)):
         missing.append(f"D {sorted(set(range(40)) - offsets)} not retimed")
     return missing
 
@@ -443,7 +450,8 @@ def main():
     for index, mhz in enumerate(FREQUENCIES_MHZ):
         frequency = mhz * 1e6
         runs.append(Run(f"moduli_{mhz}", frequency, False, moduli_program(index)))
-        runs.append(Run(f"offsets_{mhz}", frequency, True, offsets_program(index)))
+        runs.append(Run(f"offsets1_{mhz}", frequency, True, offsets_program(index, 1)))
+        runs.append(Run(f"offsets2_{mhz}", frequency, True, offsets_program(index, 2)))
         runs.append(Run(f"dr11_{mhz}", frequency, True, dr11_program()))
         runs.append(Run(f"modulator_{mhz}", frequency, True, modulator_cycles=options.modulator_cycles))
     if options.only:

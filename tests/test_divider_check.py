@@ -216,7 +216,9 @@ def test_programs_cover_what_the_bench_claims():
         words = divider.moduli_program(index)
         assert divider_check.range_changes([m for m, _ in words[divider.SKIP:]]) == divider_check.DIRECTIONS
         moduli |= {m for m, _ in words}
-        sweep = divider.offsets_program(index)[divider.SKIP:divider.SKIP + 8]
+        sweep = divider.offsets_program(index)[divider.SKIP:]
+        halves = [divider.offsets_program(index, part)[divider.SKIP:] for part in (1, 2)]
+        assert halves[0] + halves[1] == sweep
         assert {d % 8 for _, d in sweep} == set(range(8))
         assert {d // 8 for _, d in sweep} == set(range(5))
         offsets |= {d for _, d in sweep}
@@ -271,7 +273,8 @@ def bench_results(dr11=None):
     runs, results = [], {}
     for index, mhz in enumerate(divider.FREQUENCIES_MHZ):
         plans = [("moduli", False, divider.moduli_program(index)),
-                 ("offsets", True, divider.offsets_program(index)),
+                 ("offsets1", True, divider.offsets_program(index, 1)),
+                 ("offsets2", True, divider.offsets_program(index, 2)),
                  ("dr11", True, dr11 or divider.dr11_program()),
                  ("modulator", True, divider.WARMUP + [(11, 15), (9, 20), (12, 13), (10, 18)])]
         for kind, retimed, words in plans:
