@@ -31,6 +31,9 @@ WORD_DELAY_SPLIT = 0.8e-9       # between the short and the long word delay
 RETIMED = ("offsets1", "offsets2", "dr11", "modulator")
 
 
+SHIM_REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$")
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -303,7 +306,11 @@ def finish(folder, process):
     _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    # The Icarus shim reports each step that ngspice takes back after the logic has run ahead.
+    # The word source's timing and content are read back from the pins, so these notes are
+    # passed over.
+    lines = [line for line in text.splitlines() if not SHIM_REVERSAL.match(line)]
+    bad = [line for line in lines
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "aborted" in line.lower()]
     if code != 0 or bad:

@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -304,3 +306,15 @@ def test_bench_without_both_word_delays_on_a_dr11_step_fails(capsys):
     assert "DR11" in failures["coverage"]
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert "bad_periods" not in printed and "skew_ps" not in printed
+
+
+def test_only_the_shim_reversal_note_is_passed_over(tmp_path):
+    note = "Error: time reversal (1.1242e-08->1.122953738e-08) in Icarus Shim VPI!\n"
+    (tmp_path / "run.log").write_text(note * 3)
+    assert divider.finish(tmp_path, subprocess.Popen(["true"])) >= 0
+    (tmp_path / "run.log").write_text(note + "Error: no such vector v(fb)\n")
+    with pytest.raises(divider.BenchError):
+        divider.finish(tmp_path, subprocess.Popen(["true"]))
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(divider.BenchError):
+        divider.finish(tmp_path, subprocess.Popen(["false"]))
