@@ -355,8 +355,9 @@ def judge(base, run, vdd):
             raise CheckError(f"{run.name}: moduli on the pins {checked[:len(planned)]} are not the program {planned}")
     if run.retimed and run.program:
         planned = [offset for _, offset in run.program[SKIP:]]
-        if result["offsets"][:len(planned)] != planned:
-            raise CheckError(f"{run.name}: D on the pins {result['offsets'][:len(planned)]} is not the program {planned}")
+        if result["pin_offsets"][:len(planned)] != planned:
+            raise CheckError(f"{run.name}: D on the pins {result['pin_offsets'][:len(planned)]} "
+                             f"is not the program {planned}")
     return result
 
 
@@ -413,6 +414,8 @@ def report(runs, results, seconds, failures, full):
             continue
         paths = np.concatenate([results[name]["paths"] for name in names])
         latencies = np.concatenate([results[name]["latencies"] for name in names])
+        if not paths.size:
+            continue
         print(f"skew_ps_{mhz} = {divider_check.spread(paths) * 1e12:.3f}")
         print(f"latency_ns_{mhz} = {np.max(latencies) * 1e9:.4f}")
         print(f"latency_min_ns_{mhz} = {np.min(latencies) * 1e9:.4f}")
@@ -430,13 +433,14 @@ def report(runs, results, seconds, failures, full):
     if missing:
         failures["coverage"] = "; ".join(missing)
         return
-    skews = [divider_check.spread(np.concatenate([results[f"{kind}_{mhz}"]["paths"] for kind in RETIMED]))
-             for mhz in FREQUENCIES_MHZ]
-    latencies = [np.max(np.concatenate([results[f"{kind}_{mhz}"]["latencies"] for kind in RETIMED]))
-                 for mhz in FREQUENCIES_MHZ]
-    print(f"skew_ps = {max(skews) * 1e12:.3f}")
-    print(f"latency_ns = {max(latencies) * 1e9:.4f}")
     print(f"cpu_s = {sum(seconds.values()):.1f}")
+    # The worst skew and latency are printed only where every frequency retimed some edge.
+    paths = [np.concatenate([results[f"{kind}_{mhz}"]["paths"] for kind in RETIMED]) for mhz in FREQUENCIES_MHZ]
+    latencies = [np.concatenate([results[f"{kind}_{mhz}"]["latencies"] for kind in RETIMED])
+                 for mhz in FREQUENCIES_MHZ]
+    if all(len(values) for values in paths):
+        print(f"skew_ps = {max(divider_check.spread(values) for values in paths) * 1e12:.3f}")
+        print(f"latency_ns = {max(np.max(values) for values in latencies) * 1e9:.4f}")
     print(f"bad_periods = {sum(len(result['bad']) for result in results.values())}")
 
 

@@ -124,10 +124,8 @@ def check_run(wave, vdd, period, skip=2, retimed=True, start=0.0):
             error = edge - retimed_edges[j - 1] - expected
             if abs(error) > TOLERANCE:
                 bad.append(("spacing", j, float(error)))
-    if not paths:
-        raise CheckError("no retimed edge to judge")
 
-    result.update(paths=paths, latencies=latencies, offsets=used,
+    result.update(paths=paths, latencies=latencies, offsets=used, pin_offsets=offsets[skip:-1].tolist(),
                   pairs=[(int(offsets[j - 1]), int(offsets[j]), delays[j - 1])
                          for j in range(skip + 1, len(division) - 1)])
     return result

@@ -318,3 +318,11 @@ def test_only_the_shim_reversal_note_is_passed_over(tmp_path):
     (tmp_path / "run.log").write_text("")
     with pytest.raises(divider.BenchError):
         divider.finish(tmp_path, subprocess.Popen(["false"]))
+
+
+def test_run_with_every_retimed_edge_lost_counts_them():
+    wave = make_wave(program())
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    result = divider_check.check_run(wave, VDD, PERIOD)
+    assert result["paths"] == []
+    assert len(result["bad"]) == len(program()) - 3
