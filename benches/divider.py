@@ -313,9 +313,10 @@ def finish(folder, process):
     bad = [line for line in lines
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "aborted" in line.lower()]
+    seconds = usage.ru_utime + usage.ru_stime
     if code != 0 or bad:
-        raise BenchError(f"ngspice in {folder.name}: exit {code}; {bad[:3]}")
-    return usage.ru_utime + usage.ru_stime
+        raise BenchError(f"ngspice in {folder.name}: exit {code}, {seconds:.0f} s of CPU; {bad[:3]}")
+    return seconds
 
 
 def simulate(base, runs, header, netlist, jobs, reltol):
