@@ -21,16 +21,14 @@ RING_RESISTANCE = 1e3           # output resistance of a ring stage
 RESET_RELEASE = 1.1e-9
 SKIP = 1                        # the cycle from power-up is not judged
 WARMUP = [(7, 16)]
-# Most steps are set by the edges in flight. The divider alone is judged on whole periods, so
-# its runs take a longer longest step than the runs that time the retimer's paths.
+# The divider alone is judged on whole periods, so its runs allow a longer step than the runs
+# that time the retimer's paths.
 STEPS_PER_PERIOD = {False: 10, True: 50}
 # NINT = 10 gives the shortest modulator cycles (7 to 14) and so the most edges a nanosecond.
 MODULATOR_NINT = 10
 MODULATOR_K = 1027602
 WORD_DELAY_SPLIT = 0.8e-9       # between the short and the long word delay
 RETIMED = ("offsets1", "offsets2", "dr11", "modulator")
-
-
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$")
 
 
