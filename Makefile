@@ -51,7 +51,7 @@ osc-%:
 	$(SIGNOFF_SIM) osc --corner $* --out build/signoff/sim-osc-$* -j 1
 
 divider:
-	$(SIGNOFF_SIM) divider_full --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+	$(SIGNOFF_SIM) divider_program --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
 # LOOP BENCH
 # signoff sim prints nothing until the bench ends, so the bench's own log is followed meanwhile.
