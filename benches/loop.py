@@ -236,7 +236,11 @@ def finish_settling(folder, process, phi0, vdd):
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
 
-ALIGN_AT = 35e-9                           # ring and divider settled from the preset
+# The ring and divider have settled from the preset by ALIGN_AT. With the reset word D = 20 the
+# tt run found no rising feedback edge between reset and a stop at 35 ns, while a 45 ns run with
+# the pump on had its edges at 14.3 and 34.3 ns. The retimer's output is high from power-up,
+# which the check for a missing edge takes for an edge, so the stop leaves a margin past 35 ns.
+ALIGN_AT = 40e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
