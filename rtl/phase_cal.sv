@@ -6,7 +6,8 @@ module phase_cal #(
   parameter int A = 3,
   parameter int LIMIT = 63,                          // largest entry, 1/1024 period
   parameter int FRACTION = 10,                       // entry bits below 1/1024 period
-  parameter int STEP = 1
+  parameter int STEP = 1,
+  parameter int LATENCY = 3                          // words from a lookup to the word it moves
 ) (
   input  logic                 fb_clk,
   input  logic                 rst_n,
@@ -25,9 +26,10 @@ module phase_cal #(
   logic signed [EW-1:0] entry [8];
   logic signed [EW-1:0] entry_next [8];
   logic signed [8:0]    common;                      // mean sign, 1/128
-  logic [2:0]           phase_word, phase_sample;
+  logic [2:0]           phase_history [LATENCY];     // taps of the last words
+  logic [2:0]           phase_sample;
   logic                 gate_word, gate_sample, late_sample;
-  logic                 near_zero, fits;
+  logic                 near_zero, own_entry, fits;
   logic signed [5:0]    change;                      // sign less its mean, 1/8
 
   // GATE
@@ -35,21 +37,28 @@ module phase_cal #(
   // table; elsewhere the residue, not the tap, decides the sign.
   assign near_zero = residue < RW'(4 * MODULUS) && residue > -RW'(4 * MODULUS);
 
+  // The offset looked up for a word reaches the requantizer's output
+  // LATENCY words later, so an edge carries the entry of an earlier word's
+  // tap. Only an edge whose tap equals that word's tap judges its own entry
+  // alone, and only such an edge updates the table.
+  assign own_entry = phase == phase_history[LATENCY-1];
+
   // PIPELINE
   // At the edge after word D_j was taken, late holds the sample of retimed
   // edge j. It is taken there and used one edge later, which gives the
   // sampler's flop a whole cycle to settle.
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n) begin
-      phase_word <= '0;
+      for (int i = 0; i < LATENCY; i++) phase_history[i] <= '0;
       gate_word <= 1'b0;
       phase_sample <= '0;
       gate_sample <= 1'b0;
       late_sample <= 1'b0;
     end else begin
-      phase_word <= phase;
-      gate_word <= enable && near_zero && !saturated;
-      phase_sample <= phase_word;
+      phase_history[0] <= phase;
+      for (int i = 1; i < LATENCY; i++) phase_history[i] <= phase_history[i-1];
+      gate_word <= enable && near_zero && !saturated && own_entry;
+      phase_sample <= phase_history[0];
       gate_sample <= gate_word;
       late_sample <= late;
     end

@@ -11,6 +11,7 @@ M = 2**20 - 3
 NEAR = 4 * M                       # 1/256 period in 1/(1024 M) period
 FRACTION = 10
 LIMIT = 63
+LATENCY = 3                        # words from a lookup to the word that it moves
 
 
 class PhaseTable:
@@ -19,7 +20,8 @@ class PhaseTable:
     def __init__(self):
         self.entries = [0] * 8
         self.common = 0
-        self.phase_word = self.gate_word = 0
+        self.history = [0] * LATENCY
+        self.gate_word = 0
         self.phase_sample = self.gate_sample = self.late_sample = 0
 
     def step(self, enable, late, phase, residue, saturated):
@@ -33,10 +35,11 @@ class PhaseTable:
             if fits:
                 self.entries = following
             self.common += sign - (self.common >> 4)
-        self.phase_sample, self.gate_sample = self.phase_word, self.gate_word
+        self.phase_sample, self.gate_sample = self.history[0], self.gate_word
         self.late_sample = late
-        self.phase_word = phase
-        self.gate_word = int(bool(enable) and -NEAR < residue < NEAR and not saturated)
+        own_entry = phase == self.history[LATENCY - 1]
+        self.history = [phase] + self.history[:LATENCY - 1]
+        self.gate_word = int(bool(enable) and -NEAR < residue < NEAR and not saturated and own_entry)
         return offset
 
 
@@ -69,24 +72,26 @@ def reference_run(rows):
 
 
 def test_gate_by_residue_and_clamp(phase_cal_binary):
-    # Words at the gate's edges, a clamped word and a disabled stretch; each
-    # update lands two edges after its word.
-    rows = [(1, 0, 2, 0, 0), (1, 1, 5, NEAR - 1, 0), (1, 1, 5, NEAR, 0), (1, 0, 3, -NEAR, 0),
-            (1, 1, 6, -NEAR + 1, 1), (1, 0, 1, 1, 0), (1, 1, 1, 1, 0), (0, 1, 4, 0, 0),
-            (0, 0, 4, 0, 0), (1, 1, 4, 0, 0), (1, 0, 4, 0, 0), (1, 1, 4, 0, 0)]
+    # Update at edge r: gate of word r-2, late of edge r-2 (presented at
+    # r-1), entry of the tap of word r-2. A word qualifies only if its tap
+    # equals that of the word LATENCY earlier, whose offset moved it.
+    rows = [(1, 0, 2, 2 * NEAR, 0), (1, 0, 5, 2 * NEAR, 0), (1, 0, 3, 2 * NEAR, 0), (1, 0, 2, 0, 0),
+            (1, 1, 5, NEAR - 1, 0), (1, 0, 1, 0, 0), (1, 1, 2, NEAR, 0), (1, 0, 5, -NEAR, 0),
+            (1, 1, 1, -NEAR + 1, 1), (0, 1, 2, 0, 0), (0, 0, 2, 0, 0), (1, 1, 2, 0, 0), (1, 0, 2, 0, 0)]
     found = table_run(phase_cal_binary, rows, "gate")
     expected = reference_run(rows)
     assert np.array_equal(found, expected)
 
-    # Edge 3 updates phase 2 (late from edge 2), edge 4 phase 5 (the word
-    # just inside the gate); the words at +NEAR, -NEAR and the clamped one
-    # leave the table alone.
-    assert found[1, 1:9].tolist() == [0] * 8
-    assert found[2, 3] == -56 and found[2, 1] == 8
-    assert found[3, 6] < found[2, 6]
-    assert np.array_equal(found[4, 1:9], found[5, 1:9]) and np.array_equal(found[5, 1:9], found[6, 1:9])
+    # Word 3 (tap 2) is judged late and word 4 (tap 5) early. Word 5 has a
+    # tap other than word 2's, and the words at +NEAR, -NEAR and the clamped
+    # one leave the table alone.
+    assert found[4, 1:9].tolist() == [0] * 8
+    assert found[5, 3] == -56 and found[5, 1] == 8 and found[5, 4] == 8
+    assert found[6, 6] == 64 and found[6, 3] == -64 and found[6, 1] == 0
+    assert np.array_equal(found[6, 1:9], found[7, 1:9]) and np.array_equal(found[7, 1:9], found[8, 1:9])
+    assert np.array_equal(found[8, 1:9], found[9, 1:9])
     assert (found[:, 1:9].sum(axis=1) == 0).all()
-    assert found[7, 0] == 0 and found[8, 0] == 0
+    assert found[9, 0] == 0 and found[10, 0] == 0
 
 
 def test_random_words_match_reference(phase_cal_binary):
@@ -127,3 +132,46 @@ def test_common_bias_walks_no_entry(phase_cal_binary):
     errors, offsets, total = closed_loop(phase_cal_binary, "+errors=0", "+bias=6", "+weight=5")
     assert total == 0
     assert np.abs(offsets).max() <= 2
+
+
+# CLOSED LOOP WITH THE WORD LATENCY
+
+TAP_ERRORS = 8.0 * np.sin(2 * np.pi * (np.arange(8) + 0.3) / 8)     # 1/1024 period
+
+
+def ramp_loop(edges, fraction, errors, bias=0.0, seed=5):
+    """The reference table in a stand-in loop: the target tap phase ramps by 8 fraction eighths an
+    edge, the word is the target plus first-order shaped dither, rounded, and the offset looked up
+    at word j moves the target of word j + LATENCY. The sampler sees the edge's tap error, its
+    position error and uniform noise of +-10 steps. Returns the stimulus rows and the reference's table."""
+    rng = np.random.default_rng(seed)
+    table = PhaseTable()
+    dither = rng.uniform(-1.0, 1.0, edges + 1)
+    applied = [0] * LATENCY
+    rows = []
+    late = 0
+    for j in range(edges):
+        ramp = 20.0 - 8 * fraction * j
+        target = ramp + applied[0] / 128
+        word = int(np.floor(target + dither[j + 1] - dither[j] + 0.5))
+        residue = int(round((word - target) * 128 * M))
+        row = (1, late, word % 8, residue, 0)
+        rows.append(row)
+        applied = applied[1:] + [table.step(*row)]
+        edge = errors[word % 8] + (word - ramp) * 128 + bias + rng.uniform(-10, 10)
+        late = int(edge > 0)
+    return rows, table
+
+
+def test_table_learns_through_the_word_latency(phase_cal_binary):
+    # Near K/M = 0.02 the table must take the shape of the tap errors, with
+    # the opposite sign, and the RTL must follow the reference bit for bit.
+    # The fraction is kept off 1/50 because there the residue is a multiple of
+    # 1/25 eighth and only two taps ever pass the gate.
+    rows, table = ramp_loop(100000, 0.0199, TAP_ERRORS)
+    found = table_run(phase_cal_binary, rows, "ramp")
+    assert np.array_equal(found, reference_run(rows))
+    learnt = np.array(table.entries) / (1 << FRACTION)
+    print(f"errors {np.round(TAP_ERRORS, 2).tolist()}, table {np.round(learnt, 2).tolist()}")
+    assert np.corrcoef(learnt, TAP_ERRORS)[0, 1] < -0.95
+    assert 3.0 <= np.abs(learnt).max() <= np.abs(TAP_ERRORS).max() + 1.0
