@@ -54,3 +54,17 @@ into the band because the samples come at f_ref.
 
 Tap errors in the sweep lie on a sine whose largest adjacent spacing error is 8 ps, the
 phase_spacing limit, which gives the largest first harmonic (10.45 ps) that the row allows.
+
+## Offset table in the loop
+
+The requantizer applies the offset that the table puts out for a word three words later, so a
+retimed edge carries the entry of an earlier word's tap. The table is therefore updated only on
+edges that pass the residue gate and whose tap equals that of the word three words earlier (about
+1300 edges in 2 ms at K/M = 0.02 and 0.98, some 160 for each tap). With the step of 0.055 of
+1/1024 period, an entry needs several milliseconds to reach a tap error of 8/1024 period, so the
+2 ms cases of the sweep start and end with a table that is still learning.
+
+| Run (K/M 0.02, tap errors at the spacing limit, tt) | 2 ms | 4 ms | 6 ms |
+|---|---|---|---|
+| spur over that millisecond, dBc | -34.6 | -38.8 | -42.4 |
+| largest entry, 1/1024 period (ideal 8.6) | 3.9 | 4.5 | 5.3 |
