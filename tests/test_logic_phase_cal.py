@@ -166,8 +166,8 @@ def ramp_loop(edges, fraction, errors, bias=0.0, seed=5):
 def test_table_learns_through_the_word_latency(phase_cal_binary):
     # Near K/M = 0.02 the table must take the shape of the tap errors, with
     # the opposite sign, and the RTL must follow the reference bit for bit.
-    # The fraction is kept off 1/50 because there the residue is a multiple of
-    # 1/25 eighth and only two taps ever pass the gate.
+    # The fraction is kept off 1/50, because with this ramp and its dither only
+    # two taps then pass the gate.
     rows, table = ramp_loop(100000, 0.0199, TAP_ERRORS)
     found = table_run(phase_cal_binary, rows, "ramp")
     assert np.array_equal(found, reference_run(rows))

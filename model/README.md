@@ -67,4 +67,5 @@ edges that pass the residue gate and whose tap equals that of the word three wor
 | Run (K/M 0.02, tap errors at the spacing limit, tt) | 2 ms | 4 ms | 6 ms |
 |---|---|---|---|
 | spur over that millisecond, dBc | -34.6 | -38.8 | -42.4 |
-| largest entry, 1/1024 period (ideal 8.6) | 3.9 | 4.5 | 5.3 |
+| entry of tap 2, 1/1024 period (ideal -8.6) | -1.9 | -4.1 | -5.3 |
+| entry of tap 6, 1/1024 period (ideal +8.6) | 2.3 | 4.5 | 5.0 |
