@@ -28,7 +28,7 @@ module divider_words #(
     if (!MODULATOR)
       $readmemh("program.hex", program_words);
     edge_count = 0;
-    out_bits = MODULATOR ? {5'(NINT), 6'd16} : program_words[0];
+    out_bits = MODULATOR ? {5'(NINT), 6'd20} : program_words[0];
   end
 
   // verilator lint_off PINCONNECTEMPTY
@@ -41,7 +41,7 @@ module divider_words #(
     .n(n),
     .d(d),
     .saturated(),
-    .e_units()
+    .residue()
   );
   // verilator lint_on PINCONNECTEMPTY
 

@@ -13,7 +13,7 @@ from pathlib import Path
 # The model package is imported first, because pfd_post puts benches/ on the path, where this
 # file would stand in for it.
 from model import budget  # isort: skip
-from benches import hold, model_blocks, pfd_post, ringosc  # noqa: E402
+from benches import hold_post as hold, model_blocks, pfd_post, ringosc  # noqa: E402
 from benches.model_blocks import V_MID, BlockError  # noqa: E402
 from benches.ringosc import BANDS, OscError  # noqa: E402
 
