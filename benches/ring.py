@@ -5,7 +5,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import ringosc, ringspacing, waves  # noqa: E402
-from benches.osc import cpu_seconds  # noqa: E402
 from benches.ringosc import OscError  # noqa: E402
 from benches.waves import WaveError  # noqa: E402
 
@@ -64,7 +63,7 @@ def main():
     print(f"search_freq_mhz = {freq / 1e6:.3f}")
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.5f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {waves.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

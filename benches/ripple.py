@@ -5,7 +5,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import ringosc, ripplemeas, waves  # noqa: E402
-from benches.osc import cpu_seconds  # noqa: E402
 from benches.ringosc import BANDS, OscError  # noqa: E402
 from benches.waves import WaveError  # noqa: E402
 
@@ -95,7 +94,7 @@ def main():
     print(f"rejection_db_top = {top['rejection_db']:.2f}")
     print(f"vreg_top_v = {top['vreg_mean']:.4f}")
     print(f"f_top_mhz = {top['freq_hz'] / 1e6:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {waves.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
