@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and reviewed again by reading the plan and the
-specification alone. Each finding below came with a failing case. We keep the fix, the test or run
+specification alone, then once more after the first loop and after the plan was revised. Each
+finding below came with a failing case. We keep the fix, the test or run
 that covers it, and whether that test exists in this tree. A finding whose test does not exist yet
 has a row in signoff/pending.
 
@@ -33,33 +34,38 @@ First round
      - blocks bandwidth, phase margin
      - Force down then up at half code around V_mid, two iterations, cal_fail outside 0.25 to 4
        times the target.
-     - Pump force modes exist (pump bench). Trim logic and model cases: not built.
+     - Pump bench forces at half of codes 9, 10, 24 and 63 with the hold closed; the sequencer
+       runs the trim from code 24; the model bench gives bandwidth and phase margin after trim
+       over N. Code 31 (half of 63) still leaves the window at every corner (pending).
    * - DR3
      - The held C1 node returns the forced current through the hold path, so the trim measures
        Icp (R1 + R_hold); a resistor ladder puts fc at 1.6 MHz.
      - blocks bandwidth
      - Unity-gain V_mid buffer, hold path at most 80 Ohm at ss; settle before each count; target
        scaled by N/N_int; 128-cycle windows.
-     - Hold bench (``make hold``) exists and is recorded in the datasheet; logic case at
-       N = 10.99: not built.
+     - Hold bench and pump bench (V_ctrl - V_mid within 0.35% of Icp R1 at every corner); the
+       model bench's trim at N = 10.99. Logic bench case at N = 10.99 around the model: not
+       built.
    * - DR4
      - Each phase's delay error becomes a tone at frac(K/M) f_ref, in band near integers; 13 ps on
        phases 4 to 7 gives -34 dBc.
      - blocks frac_spur
      - Matched taps, identical restorers for k and k+4, skew budgets, background per-phase offset
        calibration.
-     - Matched taps and dummies are in the top cell. Offset calibration, model sweep and planted
-       fault: not built.
+     - Matched taps and dummies are in the top cell. The offset table is built and the model's
+       sweep runs with tap errors, giving -32.7 dBc (open). Planted fault: not built.
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
      - Trim error within 8%, measured latency in the model, corner table.
-     - Model bench: not built.
+     - Model bench: phase margin 62.4 deg at tt and 59.9 deg at ss after trim, 58.5 deg at ss
+       with the count off by two.
    * - DR6
      - At 30 dB of regulator rejection the ripple row is missed (0.101%).
      - risks supply_ripple
      - 36 dB of rejection at 5 MHz at every corner, one Kvco per corner from the osc bench.
-     - Ripple bench: not built.
+     - Ripple bench at every corner: 42.7, 40.0 and 44.8 dB at the lock point, 0.072 to
+       0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending).
    * - DR7
      - The whole transistor loop needs 2 to 3 hours a corner.
      - risks lock rows, power
@@ -78,20 +84,22 @@ First round
        unlike the others.
      - blocks phase_spacing, divider_moduli
      - Eight identical restorers, tap buffers, dummies on unused taps.
-     - Top cell and osc bench hold the taps. Ring bench over ss samples: not built.
+     - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples give up
+       to 31.9 ps of spacing error, set by the restorers (pending).
    * - DR10
      - A two-register FRAC write passes through a rejected value and locks at the wrong frequency.
      - risks logic_bench
      - Shadow registers committed as a whole, carried to fb_clk by a handshake.
-     - Register block and logic bench: not built.
+     - Register block built; the logic testbench commits in both orders and refuses TRIM = 0
+       and every bad word. Logic bench around the model: not built.
    * - DR11
      - The logic updates the modulus and D_k 0.3 to 1.3 ns after edge k, while the retimer still
        needs D_k.
      - blocks jitter, divider_moduli, lock rows
      - Program register and D register clocked by the divider's own output edge.
      - The ten-cycle run counts every divider and retimer cycle against its word at every corner
-       in sign-off (transistor_count). Divider bench with the word from a register clocked by the
-       divider output: a make target, not run to its end. Model assertion: not built.
+       in sign-off (transistor_count). The divider program's DR11 run failed at ss on the former
+       retimer and passed at ff; the model asserts that edge k gets D_k.
 
 Second round
 ------------
@@ -111,44 +119,147 @@ Second round
      - blocks frac_spur
      - Offsets are held in 1/1024 period; the model's spur run takes tap errors that just meet the
        8 ps row.
-     - The requantizer's offset input is in 1/1024 period and is tested. Offset table and model
-       spur run: not built.
+     - Offset table in 1/1024 period built; the model's spur run with tap errors at the 8 ps
+       row gives -32.7 dBc with or without the table (open).
    * - S2
      - A common sampler or pump offset biases every phase the same way, which the loop cancels, so
        the table climbs until it saturates.
      - blocks frac_spur
      - Subtract the mean sign over the eight phases from each update and hold the table's mean at
        zero.
-     - Offset calibration and a long model run with a sampler offset: not built.
+     - Built and tested in RTL; a 5 ms model run with a 20 ps sampler offset holds the mean at
+       zero with a spread of 1.2 LSB, but without an offset the spread grows (open).
    * - S3
      - At N = 16.0 (K = 0) a one-step offset makes the requantizer move every eighth edge, a
        6.25 MHz tone near -29 dBc.
      - blocks frac_spur
      - At K = 0 the modulator and requantizer are cleared, offsets bypassed and D held at 16.
-     - RTL tests at K = 0 and at a change to K = 0 followed by a restart. Model spur run at 16.0
-       entered from a fractional word: not built.
+     - RTL tests at K = 0 and through a change to K = 0; the model at N = 16.0 entered from
+       15.9 holds D and shows no tone.
    * - S4
      - Acquisition after calibration can drive the ring above the divider's limit, which then
        stalls and locks the loop up.
      - blocks lock
-     - Run the divider at the ring's frequency with the pump stuck up at every corner and clamp
-       V_ctrl if it fails; a timeout on the lock wait that returns to band search.
-     - The osc bench shows the case holds: by its measured gain the operating band reaches about
-       1.6 GHz, and the fastest
-       band 2.0 GHz at V_ctrl = 1.2 V (tt), while the divider is tested to 1 GHz. Clamp, divider
-       run at that frequency and sequencer timeout: not built.
+     - A frequency watchdog, a lock-wait timeout that returns to band search, and recalibration
+       with C1 held at V_mid.
+     - The overspeed bench forces the pump up at the fastest band: the ring reaches 2321,
+       1685 and 3108 MHz (tt, ss, ff) and the divider counts 14 for 15 there (open). The
+       watchdog, the timeout and the recalibration pass the logic testbench's stalled and
+       miscounting divider cases.
    * - S5
      - The transistor retimer runs only at 1.0 GHz and 800 MHz, so a capture edge that moves
        between 500 and 800 MHz is never seen.
      - blocks lock
      - Every tap-to-tap path settles within its capture window at 1.0 GHz; the divider bench
        also runs from 500 to 800 MHz.
-     - The chain runs on the falling edge of tap 0 so that div is captured a whole period later
-       on tap 4, which keeps the capture edge the same from 500 to 800 MHz (analysis). The divider
-       bench has the frequency as a parameter; its runs at 500 to 800 MHz: not run.
+     - The divider program runs every tap-to-tap path at 500, 600, 714, 800 MHz and 1 GHz,
+       but only 714 MHz and 1 GHz were run (tt, former retimer), so the case stays open.
    * - S6
      - No minimum fb_clk period is set, so the flow's slack can pass at 20 ns while cycles of
        8.75 ns occur.
      - blocks logic slack
      - Constrain fb_clk at 7 ns in the flow and pipeline as needed, keeping y_k and D_k aligned.
-     - Flow: not built.
+     - Flow: not built. An estimate before layout puts the fraction path at about 17 ns of
+       logic at ss, so it needs pipelining.
+
+Review of the first loop
+------------------------
+
+The landed netlists, benches, waveforms and figures of the first loop were read at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R1
+     - The ten transistor cycles take about two hours of CPU a corner, so transistor_count,
+       transistor_sign and power stay out of the sign-off run. The retimer is 1164 of the 2700
+       devices.
+     - blocks those rows
+     - A leaner retimer that holds at ss with a late divider edge, a start nearer lock and fewer
+       rejected points, each lever measured on a 10 ns trial first.
+     - The retimer has 397 transistors. On the 10 ns trial at tt it cut the equations from 12 711
+       to 8 491 and the CPU from 450 to 237 s; the ten cycles run in the loop bench at every
+       corner, with their CPU time in the datasheet.
+   * - R2
+     - Each band spans about 24 MHz to 2.6 GHz over the window (Kvco 2.1 to 2.5 GHz/V), so V_ctrl
+       and not the bank sets the range, the forced trim leaves the window at ss, and the ring can
+       reach 2 GHz.
+     - blocks calibration, risks lock
+     - Ring and regulator reworked to Kvco 0.5 to 1.0 GHz/V at V_mid, with the bank setting the
+       range.
+     - Not done: the ring is reworked with its layout. The osc bench and the model bench give Kvco
+       per band and corner (datasheet).
+   * - R3
+     - The divider program takes five hours of CPU a corner, so divider_moduli is open.
+     - blocks divider_moduli
+     - Short runs side by side covering moduli 7 to 31, range changes, every D and modulator
+       words, at five frequencies.
+     - The divider program of short runs exists (``make divider``) but takes about six hours of CPU
+       a corner, so divider_moduli stays open.
+   * - R4
+     - Retimer path skew was 2.6 ps at tt and 4.6 ps at ss on four taps, and the latency about
+       2.8 ns at 500 MHz.
+     - risks frac_spur, phase margin
+     - Measure every tap and frequency, and give the skew and latency to the model; the offset
+       calibration removes the rest.
+     - Skew and latency measured on the former retimer at 1 GHz and 714 MHz (tt) and at 500 MHz
+       by the model bench; the model takes the measured latency. The new retimer is not
+       measured with the real taps yet.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - V1
+     - At N = 12.001 the requantizer alternates two taps with residues of opposite sign, so the
+       early/late signs follow the residue and not the tap, and each entry swings about 42 LSB.
+     - blocks frac_spur
+     - An entry is updated only on edges whose residue is within 1/256 period of zero.
+     - Built in the offset table (rtl/phase_cal.sv) and tested in RTL. The model's runs at
+       K/M = 0.001 and 0.0001 give -35.3 and -36.1 dBc with the table, which does not yet
+       remove the tap errors (frac_spur open).
+   * - V2
+     - Where 8K/M is near an integer the first-order requantizer repeats a pattern while its rate
+       sweeps slowly, up to -36 dBc in 100 us windows at K = 393 215.
+     - blocks frac_spur
+     - A second HK-MASH 1-1-1 on the fine fraction (8K mod M) as the requantizer.
+     - Built (rtl/requantizer.sv, bit-exact against model/mash.py). In the loop model the second
+       requantizer gives -40.0, -36.9, -44.8 and -43.1 dBc at N = 12.5, 12.125, K = 1 and
+       K = 393 215, against -34.0, -29.2, -36.9 and -27.6 dBc for the first-order one.
+   * - V3
+     - The named speed levers for the ten transistor cycles were estimated at 1.9 to 2.5 times
+       together.
+     - risks transistor rows
+     - Measure every lever on the 10 ns trial; a run over 30 minutes stays in the loop bench while
+       CI keeps within 90 minutes on 8 cores.
+     - Measured on the 10 ns trial: reltol = 3e-3 and the smaller retimer each help; set
+       xtrtol=7 removes every rejected point but waits for a run at the default tolerance.
+   * - V4
+     - Clearing the requantizer at K = 0 moves the retimed edge by up to 2.5 ns at 800 MHz, so a
+       commit from 15.9 to 16.0 loses lock.
+     - risks relock, lock rows
+     - D holds its last word at K = 0 and returns to its centre one eighth at a time.
+     - Built: D holds at K = 0 and returns by one eighth every four cycles; the logic testbench
+       commits 15.9, 16.0 and 15.9 with no lost_lock, and the model at N = 16.0 entered from
+       15.9 shows no tone.
+   * - V5
+     - Trims started from code 63 or 1 read 4.8 and 0.09 times their target and end in cal_fail.
+     - risks bandwidth, phase margin
+     - The trim starts from code 24, and only its second measurement is held to 0.25 to 4.
+     - Built: the trim starts from code 24; the model bench gives the bandwidth after trim over
+       N. The runs from manual codes 1 and 63 at ss and ff in the logic bench around the model
+       are not built.

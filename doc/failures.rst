@@ -72,6 +72,16 @@ Regulator, ring and phase buffers
   (1.1 dB).
 - The osc bench took 4.4 minutes at tt. The band code now steps inside one transient.
 
+- The ripple bench first fitted the 5 MHz sine with a drift line alone, and the ring's own
+  ripple on V_reg leaked into the result (a test read 25 dB of rejection where 40 dB was right).
+  The trace is now averaged over one clock period before the fit, and the second and third
+  harmonics are fitted with the line.
+- The eight buffered phases are spaced 13.4 to 31.9 ps off an eighth of a period in the 16 ss
+  mismatch samples (ring bench), against 8 ps, while the ring nodes alone hold 0.8 to 2.3 ps. The
+  restorer and lane-buffer path takes about 380 ps for a rising edge at ss and varies by about
+  7.5 ps (one sigma) from lane to lane, and the lane duty cycle is 38.5 to 47.4%. Not fixed yet:
+  the restorer must be resized for matching.
+
 Divider and retimer
 -------------------
 
@@ -105,6 +115,32 @@ Divider and retimer
   flip-flops (div23); only cells 2 and 3, which can be out of range, take the held ones
   (div23_hold). The loop bench's ten-cycle run at ss then counts every cycle right.
 
+- The 1164-transistor retimer made the ten cycles on transistors take about an hour of CPU a
+  corner. It was redrawn with 397 transistors (hand-written TSPC word flip-flops, a token chain
+  for the period count, one transmission gate a count, a four-level edge tree). The first cut
+  picked the token through a five-branch AND-OR with a five-high PMOS stack, 151 to 188 ps to
+  start and 470 ps to end at tt, so tap 0 fired a period late, D = 32 was lost and D = 9 fired
+  twice. One transmission gate a count replaced it.
+- In that retimer tap 0 was still late at tt, because the three-inverter token clock, the token,
+  the pick and the enable gate took more than half a period. Taps 0 to 3 now start from a
+  flip-flop on the tap-0 inverter itself, with D below 4 latched while the divider output is low.
+- Two flip-flops in the generated retimer netlist shared an internal node name, so the enable of
+  taps 0 to 3 was stuck on and every tap-0 to tap-3 edge passed. The node was renamed.
+- With taps 4 to 7 clocked by the tap-4 inverter, the pick fell only 92 ps before that clock at
+  ss, so D = 4 and 5 fired twice; a buffered tap-4 clock then left the tap-4 enable rising at
+  tap 4's edge (8 ps late). Full-size word flip-flops let the pick settle early enough for the
+  plain tap-4 inverter.
+- The divider program's DR11 words (D alternating 28 and 4, the word changing 0.55 and 1.55 ns
+  after the edge) at ss and 1 GHz lost every D = 28 edge and fired D = 4 twice on the former
+  retimer, while the divider counted right. The 397-transistor retimer passes the same words in
+  a scratch run at ss with a late divider edge but has not been through the program yet.
+- ngspice's d_cosim adds 1 ns to every output unless given a delay, so the divider program's
+  words came 1.47 and 2.47 ns after the edge instead of 0.3 and 1.3 ns. Its bridge now sets
+  delay=1p.
+- With the pump forced up at band 0 the divider programmed to 15 counts 14 in every cycle from
+  1.68 to 3.1 GHz (overspeed bench), and tap 0 swings only to about 1.58 V. The cause is not
+  traced (the TSPC first cell missing a period, or the tap buffer's short swing). Not fixed.
+
 Logic
 -----
 
@@ -120,6 +156,18 @@ Logic
   e was offset by -K/M for good. At K/M = 0.98 it reached -2.84, D asked for 39 eighths and
   clamped at 35 on 4 of the first 260 cycles. The fill cycle is now left out, so e stays within
   +-2 and D within 1 to 34 for this word.
+
+- The first offset table stepped 0.22 LSB an edge and wandered by up to 3 LSB under 20 LSB of
+  sampler noise in the logic's closed-loop test. It now carries 10 fraction bits (0.055 LSB a
+  step) and learns each tap within 1.5 LSB there.
+- The trim's half code at code 63 was computed as (T+1)>>1 in 6 bits and wrapped to 0, so the
+  pump was forced at code 0. It is computed in 7 bits.
+- The loop model froze with a modulus of 0 around the whole logic, because every flop starts at
+  zero in a two-state simulation and the fb_clk reset saw no edge. The model clocks both domains
+  during reset, and its modulus check stops the run at the capture.
+- The model's trim first came out at twice the right code, because its pump halved the current
+  in force mode while the circuit forces at the code and the sequencer supplies the half code.
+  The model forces at the code.
 
 Loop bench
 ----------
@@ -171,6 +219,16 @@ Loop bench
   pump's mismatch over ten cycles: +28.5 fC at tt, +40.5 at ss and +44.5 at ff, correct_sign 1 at
   each.
 
+- With the second requantizer the reset word is D = 20, and the tt ten-cycle run found no second
+  feedback edge by its 35 ns stop, so it never aligned. The stop is now 40 ns.
+- The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole loop deck. On the 10 ns
+  trial with the new retimer, `set xtrtol=7` removed every rejected point and 34% of the
+  transient iterations. It is not in the bench yet, because no run at the default tolerance
+  stands beside it.
+- The main job ended in make's Error 1, because signoff sim exits 1 while rows of the bench are
+  not measured, and it printed nothing for minutes. `make loop` now fails only where the bench
+  itself failed, follows the bench's log and prints each simulation's start, end and CPU time.
+
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
 - Its tap-0 enable came 90 ps late, because the tap-0 inverter clocked every flip-flop through a
@@ -181,3 +239,11 @@ A lighter retimer (391 transistors against 1164) was tried and not taken into th
 - At ss and 1 GHz, with the divider edge 0.82 ns after tap 0 falls, every D below 8 lost its edge
   (the fire flip-flop missed the start by about 60 ps). This is not fixed, which is why the
   variant is not used.
+
+Model bench
+-----------
+
+- The early/late sampler turned at +14 ps at ss, outside the first sweep of +-8 ps, so the bench
+  failed there. The sweep now spans -24 to +24 ps in 4 ps steps.
+- A PWL or pulse feedback source stalled ngspice at an edge with a 1e-23 s step. The sampler runs
+  set `.option minbreak=1e-13`.
