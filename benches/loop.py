@@ -250,6 +250,13 @@ def finish_settling(folder, process, phi0, vdd):
 # the pump on had its edges at 14.3 and 34.3 ns. The retimer's output is high from power-up,
 # which the check for a missing edge takes for an edge, so the stop leaves a margin past 35 ns.
 ALIGN_AT = 40e-9
+# The moved reference must not leave a feedback edge unpaired in the PFD, or every later feedback
+# edge pairs with the next reference edge and the pump turns on holding down for most of a
+# cycle. So the run aligns on the third feedback edge, stops ALIGN_AFTER past it, holds the
+# reference low and lets it rise ALIGN_EDGE later, inside the moved reference's high half-period:
+# that rising edge pairs with whatever the PFD holds.
+ALIGN_AFTER = 2e-9
+ALIGN_EDGE = 0.3e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
@@ -264,11 +271,11 @@ RATE_EDGES = 14
 def transistor_deck(paths, point, code, stop, aligned, vdd):
     """The whole loop from the preset. Where aligned, the run stops at ALIGN_AT (ALIGN_LATE if
     no feedback edge has come by then) or once the second feedback edge has come, whichever is
-    later. It sets the reference rate to the ring's rate over RATE_EDGES periods divided by the
-    mean modulus, so that the ten cycles start in lock in frequency, moves the reference so that
-    its next edge leads the second feedback edge's train by OFFSET at the PFD, turns the pump on
-    ten nanoseconds after that edge, and stops eleven reference cycles later. Otherwise the pump
-    is on from the start."""
+    later, and then just past the third. It sets the reference rate to the ring's rate over
+    RATE_EDGES periods divided by the mean modulus, so that the ten cycles start in lock in
+    frequency, moves the reference so that its next edge leads the third feedback edge's train by
+    OFFSET at the PFD, turns the pump on ten nanoseconds after that edge, and stops eleven
+    reference cycles later. Otherwise the pump is on from the start."""
     band = bits(point["band"], 4)
     trim = bits(code, 6)
     vctrl = point["vctrl"]
@@ -341,11 +348,21 @@ if second_by > now
 stop when time = $&second_by
 resume
 end
-meas tran feedback when v(xpll.fb)={vdd / 2} rise=2 td={RESET_RELEASE}
+meas tran second when v(xpll.fb)={vdd / 2} rise=2 td={RESET_RELEASE}
+let third_by = second + 1 / refrate + {ALIGN_AFTER}
+stop when time = $&third_by
+resume
+meas tran feedback when v(xpll.fb)={vdd / 2} rise=3 td={RESET_RELEASE}
 meas tran source when v(ref_clk)={vdd / 2} rise=1
 meas tran buffered when v(xpll.refb)={vdd / 2} rise=1
 let delay = feedback - {OFFSET} - (buffered - source)
+let now = time[length(time) - 1]
+let quiet = now - 0.75 / refrate
 alter vrate dc = $&refrate
+alter vdelay dc = $&quiet
+let edge_at = now + {ALIGN_EDGE}
+stop when time = $&edge_at
+resume
 alter vdelay dc = $&delay
 let pump_on = feedback + {1 / F_REF - OFFSET + 10e-9}
 print pump_on
@@ -373,7 +390,7 @@ def ring_frequency(ring, start, stop=np.inf):
 
 def start_transistors(folder, paths, point, code, vdd):
     compile_logic(folder, "logic", "bayfrac_cosim")
-    stop = ALIGN_LATE + SECOND_BY + 13 / F_REF + 20e-9    # the run stops at finish, before this
+    stop = ALIGN_LATE + SECOND_BY + 14 / F_REF + 20e-9    # the run stops at finish, before this
     return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
 
 
