@@ -4,10 +4,13 @@ Bayfrac datasheet
 Bayfrac is a fractional-N charge-pump PLL for SKY130 at 1.8 V. A 50 MHz reference is multiplied
 by N = 10.0 to 16.0 into eight phases of a 500 to 800 MHz clock. The fraction comes from a
 third-order HK-MASH (modulus 2^20 - 3), and a retimer on the ring's eight phases moves each divider
-edge by the modulator's accumulated error, requantized to eighths of a period.
+edge by the modulator's accumulated error, requantized to eighths of a period by a second HK-MASH
+on the fine fraction. A per-phase offset table in the logic trims the taps' delay errors.
 
-Every figure below names the run that made it. All of them come from schematics with estimated
-wire loads. Nothing has been drawn or extracted yet, and the loop model does not exist yet.
+Every figure below names the run that made it. Circuit figures come from schematics with
+estimated wire loads; nothing has been drawn or extracted yet. The bandwidth, phase margin,
+fractional spur and relock figures come from the loop model, a real-number SystemVerilog model
+around the logic's RTL, with block parameters measured by the model bench at that corner.
 
 Ports
 -----
@@ -44,7 +47,7 @@ Ports
      - divider modulus, captured at the divider's own output edge
    * - d0 to d5
      - in
-     - retimer word D (0 to 35 eighths), captured at the divider edge
+     - retimer word D (0 to 39 eighths), captured at the divider edge
    * - fb_clk
      - out
      - divider output, the logic's clock
@@ -55,14 +58,114 @@ Ports
 The analog top cell is circuits/pll.spice. The logic that drives n and d (rtl/) runs beside it in
 the benches through ngspice's Icarus bridge, with kit buffers on both sides of every bridge.
 
+Logic
+-----
+
+The logic (rtl/, top module ``bayfrac_logic``) runs on ref_clk for the registers, sequencer and
+lock detector, and on fb_clk for the modulator, requantizer and offset table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Bits
+     - Description
+   * - ref_clk
+     - in
+     - 1
+     - 50 MHz reference
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low; each clock domain releases it on its second edge
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 16, 1
+     - register port, synchronous to ref_clk
+   * - reg_rdata
+     - out
+     - 16
+     - read data, combinational on reg_addr
+   * - lock
+     - out
+     - 1
+     - lock indication, synchronous to ref_clk
+   * - band, trim
+     - out
+     - 4, 6
+     - bank code and pump code (the half code while forced)
+   * - hold, force_up, force_down, pump_enable, analog_enable
+     - out
+     - 1 each
+     - C1 node held at V_mid, pump force modes, pump on, regulator and ring on
+   * - fb_clk
+     - in
+     - 1
+     - divider output
+   * - late
+     - in
+     - 1
+     - the PFD's early/late sample
+   * - n, d
+     - out
+     - 5, 6
+     - divider modulus (7 to 20) and retimer word (0 to 39 eighths), on fb_clk
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0
+     - CTRL
+     - [0] enable, [1] calibrate (write 1), [2] auto_recal, [3] manual, [4] commit (write 1)
+   * - 1
+     - NINT
+     - [4:0] integer part, 10 to 16, shadow, reset 12
+   * - 2, 3
+     - FRAC
+     - K[15:0] and K[19:16], shadow
+   * - 4
+     - BAND
+     - write: manual band (reset 8); read: band in use
+   * - 5
+     - TRIM
+     - write: manual code (reset 24; 0 is refused and sets config_error); read: code in use
+   * - 6
+     - STATUS
+     - [0] locked, [1] cal_done, [2] cal_fail, [3] config_error, [4] lost_lock (sticky), [5] word
+       pending; writing 1 clears bits 3 and 4
+   * - 7
+     - LOCKCFG
+     - [5:0] window (reset 8), [15:6] count (reset 128)
+
+A commit checks NINT and FRAC as a whole. NINT outside 10 to 16, NINT = 16 with K > 0, or
+K >= M sets config_error and changes nothing. The accepted word crosses to fb_clk by a handshake
+and takes effect on one modulator edge. The lock detector's window is the longest run of equal
+early/late signs in reference cycles. Loss of lock comes from the frequency watchdog, which
+allows one edge of difference in a 32-cycle window (D moves the divider edge against the
+reference) and declares a stall after 4 reference cycles without an fb_clk edge. The sequencer
+allows three returns to band search after a lock-wait timeout, and the fourth sets cal_fail.
+
 Results
 -------
 
 The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C), ss (1.71 V,
-125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), run one bench at one corner
-by ``make osc``, ``make loop``, ``make pump`` and ``make bias``. The loop's figures are from
-``make loop`` on this tree at each corner; the other benches' figures are from an earlier tree, whose only circuit difference is the divider's cell 1, which none of them holds.
-All are schematic figures.
+125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each run by ``signoff sim``
+one bench at one corner while the blocks were designed: osc, pump, bias and hold on this tree's
+circuits; ripple, ring and refspur on the same circuits before the retimer and logic changes,
+which none of them holds; the model bench on the former retimer; the settling run on this tree.
+Circuit rows are schematic figures; bandwidth, phase margin and the fractional spur are model
+figures with the corner's measured block parameters.
+
+The ten-cycle figures marked scratch come from runs of the bench's own deck with the
+397-transistor retimer at tt and ss, before the second requantizer and the present alignment
+(below) were merged. At ss the merged tree's first ten-cycle run, with the former alignment,
+lost a feedback edge (doc/failures.rst); a run of the present alignment at ss to 15 ns past
+the pump's turn-on kept V_ctrl within 1 mV and paired every edge. The sign-off run on this tree
+gives the three corners; its figures were not in hand when this table was written.
 
 .. list-table::
    :header-rows: 1
@@ -91,29 +194,65 @@ All are schematic figures.
      - 96.0
      - 96.2
      - osc bench
+   * - supply_ripple
+     - at most 0.1%
+     - 0.072
+     - 0.089
+     - 0.052
+     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz
+   * - phase_spacing
+     - at most 8 ps (ss, 16 samples)
+     - 0.12 (no mismatch, not judged)
+     - 31.9 (missed)
+     - not run
+     - ring bench, eight buffered phases at 800 MHz
+   * - bandwidth
+     - 1.8 to 3.2 MHz
+     - 2.32 to 2.63
+     - 2.23 to 2.58
+     - 2.35 to 2.66
+     - model bench, after trim, least margin over N = 10 to 16 (model)
+   * - phase_margin
+     - at least 55 deg
+     - 62.4
+     - 59.9
+     - 64.1
+     - model bench, lowest over N (model)
+   * - frac_spur
+     - at most -35 dBc
+     - -32.7 (missed)
+     - -32.7 (missed)
+     - -32.6 (missed)
+     - model bench, the loop model's fraction sweep (model)
+   * - ref_spur
+     - at most -35 dBc
+     - -68.4
+     - -71.1
+     - -63.9
+     - refspur bench, PFD, pump and filter in lock with the corner's Kvco
    * - lock_typical, lock_corners
      - at most 3 us
-     - 0.39
-     - 0.43
-     - 1.07
+     - 0.37
+     - 0.41
+     - 1.13
      - loop bench, settling run
    * - transistor_count
      - 0 wrong cycles
-     - 0
-     - 0
-     - 0
+     - 0 (scratch)
+     - 0 (scratch)
+     - not run
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
-     - 1
-     - 1
-     - 1
+     - 1 (scratch)
+     - 1 (scratch)
+     - not run
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
-     - 7.60
-     - 6.58 (not judged)
-     - 9.23 (not judged)
+     - 7.64 (scratch)
+     - 6.63 (scratch, not judged)
+     - not run
      - loop bench, ten cycles on transistors alone
    * - pump_match
      - at most 5%
@@ -127,6 +266,21 @@ All are schematic figures.
      - 0
      - 0
      - bias bench, 20 us supply ramp
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - 
+     - 
+     - logic bench, Icarus reset test through a calibration (no corner)
+
+Not built: jitter, model_agreement, the logic bench around the model (logic_bench, logic_cases)
+and the OpenROAD flow (logic slack and routing). divider_moduli is measured by the divider program
+(``make divider``), which takes about six hours of CPU a corner and is not in the sign-off run.
+The stretch rows stand at -32.8 dBc (frac_spur_stretch, -45 dBc) and 26.4 us (relock, 20 us,
+loop model at tt on parameters typed in from this datasheet, ``python3 -m model.relock``).
+
+Settling and ten-cycle runs
+---------------------------
 
 The settling run has the PFD, pump, filter, regulator, bias and reference buffer in transistors,
 and the oscillator, divider and retimer behavioural, fitted at each corner to a run of the ring,
@@ -134,136 +288,307 @@ regulator and phase buffers. The HK-MASH and requantizer run as their RTL throug
 Icarus bridge. It starts from the preset with the feedback 2.5 ns late, and lock_us is the first
 time after which the 16-cycle mean PFD error stays within 50 ps of its final value and the
 16-cycle mean frequency within 0.1% of 799.0 MHz, held for at least 1 us to the end of the run.
-The final mean errors are -8.2 ps (tt), -25 ps (ss) and -3.5 ps (ff). The residue of the
-requantizer (below an eighth of a period, 156 ps) stays on every cycle of this noiseless run, so
-its cycle-to-cycle error is no random jitter figure.
+The requantizer's residue stays on every cycle of this noiseless run, so its cycle-to-cycle error
+is no random jitter figure.
 
 The ten-cycle run has every block in transistors: the whole top cell with its lane loads, and
 the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset with
-the pump off (trim code 0). It measures the ring's rate over 14 periods from 12 ns and sets the
-reference to that rate divided by the mean modulus, so that the ten cycles start in lock in
-frequency. The logic's first cycle after reset is its pipeline fill, of modulus 15 with D
-unchanged, so the run waits for the second feedback edge after reset (stopping at 35 ns, or at
-60 ns where no feedback edge has come by then), moves the reference so that its next edge leads
-that train by 1 ns, turns the pump on 10 ns after that edge, and follows ten reference cycles.
-count_errors counts the cycles in which the divider interval differs from the modulus that the
-logic asked for, or the retimed interval from 8M + D_k - D_(k-1) eighths by more than 1/32 of a
-period, both counted in ring cycles between tap-0 edges. correct_sign is 1 where the net charge
-that the pump put on the filter in the ten cycles moves the oscillator in the direction that
-removes the starting offset, the phase error of the first of the ten cycles. The charge is the
-change of C1 v(c1) + C2 v(V_ctrl) + C3 v(vc3) from 1 ns before the first to 1 ns before the
-eleventh reference edge, with C1 = 160 pF, C2 = 0.80 pF and C3 = 0.32 pF (the filter's MIM
-capacitors with their estimated wire loads). power_mw is the mean vdd power over the ten cycles.
+the pump off. It measures the ring's rate over 14 periods from 12 ns and sets the reference to
+that rate divided by the mean modulus, so that the ten cycles start in lock in frequency. The
+logic's first cycle after reset is its pipeline fill, so the run aligns on the third feedback
+edge after reset. It stops 2 ns past that edge, moves the reference so that its next edge leads
+that train by 1 ns, and lets the reference rise once 0.3 ns later, inside the moved reference's
+high half-period, so that the PFD holds no unpaired feedback edge. It turns the pump on 10 ns
+after the next feedback edge and follows ten reference cycles. count_errors counts the cycles in which the
+divider interval differs from the modulus that the logic asked for, or the retimed interval from
+8M + D_k - D_(k-1) eighths by more than 1/32 of a period. correct_sign is 1 where the net charge
+on the filter over the ten cycles, the change of C1 v(c1) + C2 v(V_ctrl) + C3 v(vc3) with
+C1 = 160 pF, C2 = 0.80 pF and C3 = 0.32 pF, opposes the starting offset. power_mw is the mean vdd
+power over the ten cycles.
 
 .. list-table::
    :header-rows: 1
 
-   * - Ten-cycle run
+   * - Ten-cycle run (scratch, 397-transistor retimer)
      - tt
      - ss
-     - ff
    * - count_errors
-     - 0
      - 0
      - 0
    * - correct_sign
      - 1
      - 1
-     - 1
-   * - reference rate set at the alignment
-     - 49.939 MHz
-     - 50.062 MHz
-     - 50.001 MHz
    * - starting offset (feedback late is positive)
-     - +983 ps
-     - +1104 ps
-     - +1038 ps
-   * - mean offset of the ten cycles
-     - +199 ps
-     - +255 ps
-     - +278 ps
+     - +1054 ps
+     - +1096 ps
    * - net charge on the filter over the ten cycles
-     - +28.5 fC
-     - +40.5 fC
-     - +44.5 fC
-   * - C1 change over the ten cycles
-     - +179 uV
-     - +251 uV
-     - +276 uV
-   * - V_ctrl change over the ten cycles (read 1 ns before a reference edge)
-     - -0.12 mV
-     - +0.38 mV
-     - +0.25 mV
-   * - ring frequency over the ten cycles
-     - 802.2 MHz
-     - 804.4 MHz
-     - 803.2 MHz
+     - +41.8 fC
+     - +39.1 fC
    * - power
-     - 7.60 mW
-     - 6.58 mW
-     - 9.23 mW
+     - 7.639 mW
+     - 6.628 mW
+   * - CPU of the ten cycles
+     - 1860.5 s
+     - 1596.9 s
 
-Every column is from ``make loop`` on this tree at its corner, the three run side by side.
+These two runs used reltol = 3e-3 and ``set xtrtol=7``, which the bench does not use yet, on a
+loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
+xtrtol = 7 restores it: on a 10 ns trial it removed every rejected point and 34% of the
+transient iterations. It stays out of the bench until a run at the default tolerance stands
+beside it. With the first retimer the sign-off run gave count 0, sign 1 and 7.60, 6.58 and
+9.23 mW at tt, ss and ff.
 
-The starting offset differs from the intended 1 ns by the difference between the requantizer residues
-of the aligned edge and the first edge of the ten cycles, which is at most one fine-phase step
-(156 ps). The sign is read from the charge on the filter's capacitors because V_ctrl alone does
-not show it: V_ctrl, read 1 ns before a reference edge, still carries up to 0.5 mV from the last
-pump pulse, which varies from cycle to cycle, while ten cycles of net charge move the 160 pF C1
-by only tens to hundreds of microvolts. At tt V_ctrl fell by 0.12 mV over the ten cycles while
-C1 rose by 179 uV. With the earlier 300 ps start the loop took the offset out within two cycles
-(+284, +214, then -15 to -167 ps at tt), the net charge was +1.1 fC and V_ctrl fell by 0.23 mV,
-so the former V_ctrl figure gave correct_sign 0 at tt; the charge on the same run's waveforms
-gives 1. A start of 1 ns keeps the charge large against the pump's mismatch over ten cycles.
+Loop model and budget
+---------------------
 
-The slow-corner count was mended in this tree. With the held 2/3 cell used for every cell of the
-divider, six of ten cycles were wrong at ss: on words of 14 and above whose fine phase is 6 or 7
-the retimed edge came from tap 0, 6/8 or 7/8 of a period early, because the set flip-flop of
-cell 1 made the divider's output about 200 ps later. Cell 1 is clocked in every cycle, so it
-keeps plain flip-flops (div23), and only cells 2 and 3 are held (div23_hold). divider_moduli,
-from the full divider program (``make divider``), takes about five hours of CPU a corner and
-stays open. Every other row of the specification is not built yet.
-
-Loop operating point
---------------------
-
-From the osc bench's operating-point search in the loop bench, at 799.0 MHz (N = 15 + 1027602/M):
+The model bench measures the blocks at its corner (pump unit current and up/down scale at V_mid,
+PFD reset delay and sampler offset, R1, C1, C2, R3 and C3 from the kit's devices, the hold path,
+the regulator's gain and pole loaded by the ring, every band at five control voltages, the taps'
+delay errors, and the divider and retimer latency at 500 MHz). It then runs the trim as the
+sequencer does (start code 24, forced down then up at half code with the C1 node held, 128-cycle
+counts, two iterations) at every N from 10 to 16 in half steps, with 10.99 and 12.125, and
+computes the open-loop gain with the PFD's half-period sampling delay and the measured latency.
+The loop model then runs its fraction sweep on the same parameters.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Band
-     - V_ctrl preset (V)
-     - Preset error (mV)
-     - Kvco (MHz/V)
-     - Trim code T
-   * - tt
-     - 5
-     - 0.8487
-     - 0.10
-     - 2365
-     - 9
-   * - ss
+   * - Model bench
+     - tt
+     - ss
+     - ff
+   * - bandwidth after trim, lowest to highest over N
+     - 2.32 to 2.63 MHz
+     - 2.23 to 2.58 MHz
+     - 2.35 to 2.66 MHz
+   * - phase margin, lowest over N
+     - 62.4 deg
+     - 59.9 deg
+     - 64.1 deg
+   * - bandwidth and phase margin with the count 2 high
+     - 2.25 to 2.45 MHz, 63.9 deg
+     - 2.18 to 2.49 MHz, 60.7 deg
+     - 2.24 to 2.52 MHz, 65.1 deg
+   * - bandwidth and phase margin with the count 2 low
+     - 2.41 to 2.68 MHz, 61.9 deg
+     - 2.35 to 2.72 MHz, 58.5 deg
+     - 2.46 to 2.75 MHz, 63.4 deg
+   * - trim code over N
+     - 7 to 9
+     - 6 to 7
+     - 6 to 10
+   * - Kvco at the lock points over N
+     - 1.73 to 2.41 GHz/V
+     - 1.65 to 2.21 GHz/V
+     - 2.33 to 2.38 GHz/V
+   * - fractional spur, worst case
+     - -32.7 dBc
+     - -32.7 dBc
+     - -32.6 dBc
+   * - cal_fail over N
      - 0
-     - 0.8415
-     - 0.17
-     - 2124
-     - 10
-   * - ff
-     - 14
-     - 0.8538
-     - 0.01
-     - 2396
-     - 9
+     - 0
+     - 0
 
-The trim code is the one that puts fc at 2.5 MHz with the measured Kvco and R1 = 8 kOhm. Kvco is
-about three times the plan's 0.5 to 0.9 GHz/V, so the code sits near 9 instead of 19 to 46, and
-at N = 10 a code step would be about 8% of fc. The band for 800 MHz is 0, the fastest, at ss and
-14 at ff, which leaves no margin at the fast end of the bank and little at the slow end.
+The ss run's figures were taken from its own ngspice runs by a replay of the bench's analysis,
+because that run stopped on a sampler sweep that was then too narrow (doc/failures.rst); the tt
+and ff runs are the bench's own. The spur figure at tt was run beside the bench, on its
+parameters. With the trim started from manual codes 1 or 63 instead of 24, the forced swing
+would be 0.846 to 0.859 V or 0.459 to 1.243 V at tt, which is why the trim always starts from 24.
 
-The osc bench loads every ring node with the 6 fF wire to its restorer that the top cell has.
-Without it the preset was 3% slow in the whole loop at tt (775 against 799 MHz).
+The fraction sweep puts tap errors on a 10.45 ps sine, whose largest adjacent spacing error is
+the 8 ps that the phase_spacing row allows, and reads 100 us windows across 2 ms; the row takes
+the worst window of every case. At tt (parameters typed in from this datasheet, model/README.md)
+the product's setting gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Second requantizer and offset table (product)
+     - Second requantizer, no table
+     - First-order requantizer and table
+   * - K/M = 0.98
+     - -32.8
+     - -32.8
+     -
+   * - K/M = 0.02
+     - -33.5
+     - -33.3
+     -
+   * - K/M = 0.999
+     - -33.5
+     -
+     -
+   * - K/M = 0.001
+     - -35.7
+     - -35.3
+     -
+   * - K/M = 0.0001
+     - -35.4
+     - -35.5
+     -
+   * - N = 12.5
+     - -44.5
+     -
+     - -34.0
+   * - N = 12.125
+     - -39.5
+     -
+     - -32.7
+   * - K = 1
+     - -45.0
+     -
+     - -36.9
+   * - K = 393 215
+     - -44.1
+     -
+     - -28.5
+   * - N = 16.0 entered from 15.9
+     - -178.7 (D held)
+     -
+     -
+
+The tap tone at frac(K/M) f_ref sets the row. The offset table learns the tap errors at
+K/M = 0.02 (-34.6, -38.8 and -42.4 dBc over the second, fourth and sixth millisecond), but at
+0.055 of 1/1024 period a step and about 80 qualifying edges a tap a millisecond it needs more than
+the sweep's 2 ms, and at K/M = 0.98 it does not learn in the loop model; the cause is open. With
+pump mismatch alone the sweep gives -43.2 dBc. A 5 ms run with a 20 ps sampler offset holds the
+table's mean at zero with a spread of 0.45 of 1/1024 period.
+
+Kvco per band and corner
+------------------------
+
+Slope of the ring's frequency against V_ctrl between 0.7 and 1.0 V (MHz/V), and the frequency at
+V_mid = 0.85 V (MHz), from the model bench's ring table (schematic). A higher band code is slower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Kvco tt
+     - Kvco ss
+     - Kvco ff
+     - f tt
+     - f ss
+     - f ff
+   * - 0
+     - 2872
+     - 2136
+     - 3683
+     - 1028
+     - 820
+     - 1317
+   * - 1
+     - 2757
+     - 2042
+     - 3562
+     - 974
+     - 773
+     - 1260
+   * - 2
+     - 2661
+     - 1973
+     - 3448
+     - 927
+     - 730
+     - 1205
+   * - 3
+     - 2561
+     - 1905
+     - 3333
+     - 881
+     - 693
+     - 1155
+   * - 4
+     - 2477
+     - 1842
+     - 3231
+     - 843
+     - 659
+     - 1111
+   * - 5
+     - 2377
+     - 1766
+     - 3117
+     - 803
+     - 626
+     - 1066
+   * - 6
+     - 2298
+     - 1697
+     - 3023
+     - 770
+     - 597
+     - 1027
+   * - 7
+     - 2213
+     - 1633
+     - 2930
+     - 737
+     - 570
+     - 990
+   * - 8
+     - 2156
+     - 1580
+     - 2852
+     - 712
+     - 547
+     - 956
+   * - 9
+     - 2062
+     - 1513
+     - 2759
+     - 681
+     - 523
+     - 923
+   * - 10
+     - 1997
+     - 1454
+     - 2682
+     - 656
+     - 502
+     - 893
+   * - 11
+     - 1930
+     - 1402
+     - 2606
+     - 633
+     - 483
+     - 865
+   * - 12
+     - 1878
+     - 1359
+     - 2537
+     - 612
+     - 465
+     - 839
+   * - 13
+     - 1812
+     - 1309
+     - 2467
+     - 591
+     - 448
+     - 814
+   * - 14
+     - 1760
+     - 1265
+     - 2404
+     - 572
+     - 432
+     - 790
+   * - 15
+     - 1707
+     - 1223
+     - 2344
+     - 554
+     - 418
+     - 768
+
+The bands overlap by about 96%, because V_ctrl rather than the bank sets the range: Kvco is 1.2
+to 3.7 GHz/V against the planned 0.5 to 1.0 GHz/V, so the trim code sits at 6 to 9. The tuning
+curves of every band at the three corners are in doc/tuning_curves.png (osc bench, drawn by
+doc/plots.py).
 
 Blocks
 ------
@@ -285,97 +610,136 @@ Block figures from their own benches, schematic:
      - 10.80 uA
      - 10.22 uA
      - bias bench
-   * - bias
-     - power (with the four bench loads)
-     - 0.113 mW
-     - 0.113 mW
-     - 0.120 mW
-     - bias bench
    * - pfd
-     - reset delay
+     - reset delay (budget 250 to 400 ps)
      - 353 ps
      - 493 ps
      - 262 ps
-     - pfd bench (budget 250 to 400 ps, missed at ss)
+     - pfd bench; missed at ss
    * - pfd
-     - up/down overlap difference
+     - up/down overlap difference (budget 20 ps)
      - 4.5 ps
      - 4.7 ps
      - 4.6 ps
-     - pfd bench (budget 20 ps)
+     - pfd bench
    * - pfd
-     - up minus down width at +100 ps
-     - 107.7 ps
-     - 108.6 ps
-     - 107.4 ps
-     - pfd bench, no dead zone
+     - early/late sampler offset
+     - +1 ps
+     - +14 ps
+     - -6 ps
+     - model bench
    * - cp
-     - Icp at T = 32
-     - 49.6 uA
-     - 52.7 uA
-     - 49.6 uA
-     - pump bench
+     - unit current at V_mid
+     - 1.554 uA
+     - 1.648 uA
+     - 1.554 uA
+     - model bench
+   * - cp
+     - V_ctrl forced up / down at code 12 (half the start code)
+     - 1.001 / 0.702 V
+     - 0.993 / 0.625 V
+     - 1.023 / 0.766 V
+     - pump bench, hold closed
+   * - cp
+     - V_ctrl forced up / down at code 31 (half of 63)
+     - 1.236 / 0.467 V
+     - 1.281 / 0.337 V
+     - 1.225 / 0.563 V
+     - pump bench; outside 0.5 to 1.2 V
    * - lf
-     - hold path (DR3, limit 80 Ohm at ss)
+     - V_ctrl - V_mid against Icp R1 at half codes 4, 5, 12, 31 (limit 2%)
+     - 0.29%
+     - 0.32%
+     - 0.30%
+     - pump bench, worst code
+   * - lf
+     - hold path (limit 80 Ohm at ss)
      - 19.9 Ohm
      - 25.4 Ohm
      - 17.4 Ohm
-     - ``make hold``
+     - hold bench
    * - lf
-     - V_ctrl - V_mid against Icp R1, forced at half code
-     - 0.29%
-     - 0.34%
-     - 0.30%
-     - ``make hold`` (limit 2%)
+     - R1, C1
+     - 7.99 kOhm, 160.0 pF
+     - 9.29 kOhm, 179.5 pF
+     - 6.87 kOhm, 141.5 pF
+     - model bench
+   * - lf
+     - V_mid
+     - 0.853 V
+     - 0.810 V
+     - 0.895 V
+     - model bench
    * - reg
-     - closed-loop bandwidth
-     - 91 MHz
-     - 53 MHz
-     - 132 MHz
-     - scratch AC run with a resistive ring stand-in
+     - gain V_reg/V_ctrl and pole, loaded by the ring
+     - 1.167, 140 MHz
+     - 1.169, 109 MHz
+     - 1.166, 173 MHz
+     - model bench
    * - reg
-     - rejection at 5 MHz (budget 36 dB)
-     - 45.0 dB
-     - 41.2 dB
-     - 48.2 dB
-     - same
+     - rejection at 5 MHz at the 800 MHz point (budget 36 dB)
+     - 42.7 dB
+     - 40.0 dB
+     - 44.8 dB
+     - ripple bench
+   * - reg
+     - rejection at 5 MHz at V_ctrl = 1.2 V
+     - 30.3 dB
+     - 18.7 dB
+     - 37.6 dB
+     - ripple bench; missed at tt and ss
    * - reg
      - output noise at 100 kHz (budget 15 nV/rtHz)
      - 14.7
      - 18.8
      - not run
-     - same, .noise
+     - scratch AC and .noise run of the first loop
    * - ring
-     - supply ripple deviation (not the sign-off bench)
-     - 0.079%
-     - not run
-     - not run
-     - scratch transient, 20 mV at 5 MHz on vdd
+     - highest frequency with the pump forced up at band 0
+     - 2321 MHz
+     - 1685 MHz
+     - 3108 MHz
+     - overspeed bench
+   * - divider
+     - count at that frequency, programmed 15
+     - 14
+     - 14
+     - 14
+     - overspeed bench; its budget is a right count or no edge
+   * - divider
+     - latency at 500 MHz
+     - 609 ps
+     - 796 ps
+     - 469 ps
+     - model bench
    * - retimer
-     - latency besides D
-     - 1.37 ns
-     - 1.38 ns
-     - not run
-     - retimer alone, D = 0, 1, 4, 5
+     - latency besides D at 500 MHz (budget 1.5 ns at 1 GHz)
+     - 2.79 ns
+     - 2.74 ns
+     - 2.85 ns
+     - model bench, former retimer
    * - retimer
-     - spread of latency over taps 0, 1, 4, 5 (budget 2 ps)
-     - 2.6 ps
-     - 4.6 ps
-     - not run
-     - same
+     - latency besides D at 1 GHz and 714 MHz
+     - 1.39 ns, 2.00 ns
+     - 
+     - 1.43 ns (1 GHz)
+     - divider program in parts, former retimer
+   * - retimer
+     - path skew over the taps (budget 2 ps)
+     - 2.93 ps (1 GHz), 2.03 ps (714 MHz, four taps)
+     - 
+     - 0.23 ps (1 GHz, taps 0 and 4)
+     - divider program in parts, former retimer
 
-The divider chain ran once at tt for 86 ns of its bench (periods 6, 13, 24, 7, 7, 8, 8 exactly as
-programmed, including range changes), with an earlier retimer. The pump's force modes at half
-code move V_ctrl to 0.32 and 1.30 V at ss, outside the window, because the oscillator gain is
-higher than planned (DR2 assumed +-0.25 V).
+The model bench's figures above come from its runs at each corner before the 397-transistor
+retimer was merged; CI's run on this tree measures the latency again. The lane duty cycle is 38.5
+to 47.4% at ss in the mismatch samples (ring bench).
 
 Simulation cost
 ---------------
 
-CPU time of one run on one core (ngspice 45, single thread). The loop's figures are from
-``make loop`` on this tree, the three corners run side by side with one more ten-cycle run on
-eight cores (about seven simulations at once). The osc and pump times are from the runs of an
-earlier tree, on the same benches.
+CPU time on one core (ngspice 45, single thread), from the logs of CI's sign-off run on this
+tree, with the corners and benches run side by side on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -384,60 +748,87 @@ earlier tree, on the same benches.
      - tt
      - ss
      - ff
+     - Run
    * - loop: operating point
-     - 278 s
-     - 307 s
-     - 475 s
+     - 305 s
+     - 337 s
+     - 539 s
+     - signoff sim on this tree, the three corners side by side
    * - loop: settling run, 4.2 us
-     - 817 s
-     - 767 s
-     - 859 s
-   * - loop: ten cycles on transistors, to 11 reference cycles after the pump turns on
-     - 4769 s
-     - 2896 s
-     - 5705 s
+     - 864 s
+     - 808 s
+     - 903 s
+     - same
+   * - loop: ten cycles on transistors
+     - 1861 s
+     - 1597 s
+     - not run
+     - scratch, with xtrtol = 7 (see above)
+   * - model (characterisation, three runs at a time)
+     - 1585 s
+     - not recorded
+     - 2147 s
+     - signoff sim, former retimer
+   * - model: spur sweep
+     - 249 s
+     - 165 s
+     - about 250 s
+     - same
    * - osc
-     - 225 s
-     - 207 s
-     - 335 s
+     - 438 s
+     - 414 s
+     - 575 s
+     - signoff sim
+   * - ripple
+     - 590 s
+     - 653 s
+     - 1020 s
+     - signoff sim
+   * - ring, a mismatch sample
+     - 
+     - 219 to 305 s
+     - 
+     - signoff sim, 16 samples
+   * - refspur
+     - 830 s
+     - 868 s
+     - 1139 s
+     - signoff sim
    * - pump
-     - 84 s
-     - 94 s
-     - 90 s
+     - 367 s
+     - 357 s
+     - 385 s
+     - signoff sim, wall time
+   * - overspeed (not in the sign-off run)
+     - 461 s
+     - 424 s
+     - 538 s
+     - signoff sim
+   * - hold
+     - about 25 s
+     - 
+     - 
+     - make hold
+   * - logic
+     - about 3 s
+     - 
+     - 
+     - signoff sim, no corner
 
-The whole loop on transistors holds about 2700 devices, 1164 of them in the retimer, and expands
-to 12 567 equations. The ten-cycle run spends about 5 minutes on expansion and the operating
-point and then about 12 s of CPU a nanosecond at tt. It runs at reltol = 3e-3. On the earlier
-deck with the 300 ps start and the V_ctrl figure, the same tt deck at the default tolerance (run
-beside it, outside the sign-off run) took 5495 s against 4036 s and gave the same count (0) and
-power (7.592 against 7.578 mW), but correct_sign 1 against 0: there the first feedback edge after
-reset came at 13.6 ns instead of 35.0 ns, so the run aligned on another edge and started 381 ps
-late, with a mean offset of +110 ps and V_ctrl up 0.21 mV. The present deck (1 ns start, charge figure) at the default
-tolerance, run at tt beside the three corner runs and outside the sign-off run, took 6525 s
-against 4769 s and gave the same count (0) and sign (1), power 7.618 against 7.604 mW, and a net
-charge of +43.5 against +28.5 fC. It set the reference to 50.068 against 49.939 MHz, from the
-ring's rate over the same 14 periods, and started 1082 against 983 ps late (mean offset +303
-against +199 ps), which accounts for the larger charge. Both tolerances thus agree on count,
-sign and power.
-On a 10 ns trial of the same deck with a kit buffer in the retimer's place, the transient ran 2.9
-times faster (20 s against 58 s), so the retimer is the main lever left.
-
-``make whole`` runs 0.5 us of the whole loop on transistors at tt from the preset, with the pump
-on from the start and the same deck and tolerance as the ten-cycle run. On the tree before the
-divider's cell 1 change it took
-5042 s of CPU after the 188 s operating-point search, about 10 100 s a microsecond, so 3.5 us
-would take about 9.8 hours a corner. An earlier run at the default tolerance was stopped by the
-bench's former 120-minute limit before it ended. The full divider program takes about five
-hours a corner.
+These runs shared the machine with up to fifteen other simulations, so the times are high. The
+divider program (``make divider``) costs about 16 s of CPU a tap period with the divider and
+retimer at tt, about six hours a corner for the whole program, and ran in parts only. ``make
+whole`` (0.5 us of the whole loop on transistors at tt, on the first retimer) took 5042 s of CPU
+after its operating point, about 10 100 s a microsecond.
 
 Not run
 -------
 
-- The loop model, and with it bandwidth, phase margin, fractional spurs, relock and the model's
-  agreement with the transistors on a phase step (within 20% is required).
-- Supply ripple, reference spur, jitter and phase spacing benches.
-- Mismatch runs of any block.
+- Jitter: the estimate from the ring's impulse sensitivity, .noise by source and the modulator's
+  residue is not built.
+- The model's agreement with the transistors on a phase step (within 20% is required).
+- The logic bench around the model, and the trim from manual codes 1 and 63 at ss and ff in it.
+- The OpenROAD flow of the logic.
 - Layout: the ring is not drawn, so there is no area figure and no extracted run.
-- The logic bench, the reset test of the whole logic and the OpenROAD flow; the sequencer,
-  detectors, registers, band search and trim logic do not exist yet.
+- The divider program at every corner and frequency (run in parts only, on the former retimer).
 - The shortest bench of each block at the crossings of the ranges.

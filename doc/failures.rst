@@ -221,6 +221,13 @@ Loop bench
 
 - With the second requantizer the reset word is D = 20, and the tt ten-cycle run found no second
   feedback edge by its 35 ns stop, so it never aligned. The stop is now 40 ns.
+- With that stop the ten-cycle run at ss lost a feedback edge. The reference was moved at 40 ns,
+  which swallowed its own edge there, so the feedback edge at 29.2 ns stayed unpaired in the PFD
+  and every later feedback edge paired with the next reference edge. When the pump turned on it
+  held down for most of a cycle, V_ctrl fell from 0.842 to 0.70 V and the ring to 500 MHz. The
+  run had worked at the earlier stop by the chance phase of that edge. It now aligns on the third
+  feedback edge, stops 2 ns past it and gives the PFD one reference edge inside the moved
+  reference's high half-period, which pairs with whatever the PFD holds.
 - The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole loop deck. On the 10 ns
   trial with the new retimer, `set xtrtol=7` removed every rejected point and 34% of the
   transient iterations. It is not in the bench yet, because no run at the default tolerance
