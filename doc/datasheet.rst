@@ -156,7 +156,9 @@ The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C)
 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each run by ``signoff sim``
 one bench at one corner while the blocks were designed: osc, pump, bias and hold on this tree's
 circuits; ripple, ring and refspur on the same circuits before the retimer and logic changes,
-which none of them holds; the model bench on the former retimer; the settling run on this tree.
+which none of them holds; the settling run on this tree. The model rows at tt and ss, and the
+osc and ripple rows, are the same in CI's sign-off run on this tree; the model rows at ff come
+from the bench on the former retimer.
 Circuit rows are schematic figures; bandwidth, phase margin and the fractional spur are model
 figures with the corner's measured block parameters.
 
@@ -214,14 +216,14 @@ gives the three corners; its figures were not in hand when this table was writte
      - model bench, after trim, least margin over N = 10 to 16 (model)
    * - phase_margin
      - at least 55 deg
-     - 62.4
-     - 59.9
+     - 62.5
+     - 60.1
      - 64.1
      - model bench, lowest over N (model)
    * - frac_spur
      - at most -35 dBc
-     - -32.7 (missed)
-     - -32.7 (missed)
+     - -33.0 (missed)
+     - -33.0 (missed)
      - -32.6 (missed)
      - model bench, the loop model's fraction sweep (model)
    * - ref_spur
@@ -362,16 +364,16 @@ The loop model then runs its fraction sweep on the same parameters.
      - 2.23 to 2.58 MHz
      - 2.35 to 2.66 MHz
    * - phase margin, lowest over N
-     - 62.4 deg
-     - 59.9 deg
+     - 62.5 deg
+     - 60.1 deg
      - 64.1 deg
    * - bandwidth and phase margin with the count 2 high
-     - 2.25 to 2.45 MHz, 63.9 deg
-     - 2.18 to 2.49 MHz, 60.7 deg
+     - 2.25 to 2.45 MHz, 64.0 deg
+     - 2.18 to 2.49 MHz, 60.9 deg
      - 2.24 to 2.52 MHz, 65.1 deg
    * - bandwidth and phase margin with the count 2 low
-     - 2.41 to 2.68 MHz, 61.9 deg
-     - 2.35 to 2.72 MHz, 58.5 deg
+     - 2.41 to 2.68 MHz, 62.1 deg
+     - 2.35 to 2.72 MHz, 58.7 deg
      - 2.46 to 2.75 MHz, 63.4 deg
    * - trim code over N
      - 7 to 9
@@ -382,19 +384,23 @@ The loop model then runs its fraction sweep on the same parameters.
      - 1.65 to 2.21 GHz/V
      - 2.33 to 2.38 GHz/V
    * - fractional spur, worst case
-     - -32.7 dBc
-     - -32.7 dBc
+     - -33.0 dBc
+     - -33.0 dBc
      - -32.6 dBc
+   * - divider and retimer latency at 500 MHz
+     - 597 ps, 2.63 ns
+     - 782 ps, 2.52 ns
+     - 469 ps, 2.85 ns
    * - cal_fail over N
      - 0
      - 0
      - 0
 
-The ss run's figures were taken from its own ngspice runs by a replay of the bench's analysis,
-because that run stopped on a sampler sweep that was then too narrow (doc/failures.rst); the tt
-and ff runs are the bench's own. The spur figure at tt was run beside the bench, on its
-parameters. With the trim started from manual codes 1 or 63 instead of 24, the forced swing
-would be 0.846 to 0.859 V or 0.459 to 1.243 V at tt, which is why the trim always starts from 24.
+The tt and ss columns come from CI's sign-off run on this tree (397-transistor retimer, offset
+table with the word latency). The ff column comes from a ``signoff sim`` run of the bench on the
+former retimer and offset table. With the trim started from manual codes 1 or 63 instead of 24,
+the forced swing would be 0.846 to 0.859 V or 0.459 to 1.243 V at tt, which is why the trim
+always starts from 24.
 
 The fraction sweep puts tap errors on a 10.45 ps sine, whose largest adjacent spacing error is
 the 8 ps that the phase_spacing row allows, and reads 100 us windows across 2 ms; the row takes
@@ -624,7 +630,7 @@ Block figures from their own benches, schematic:
      - pfd bench
    * - pfd
      - early/late sampler offset
-     - +1 ps
+     - +2 ps
      - +14 ps
      - -6 ps
      - model bench
@@ -708,16 +714,16 @@ Block figures from their own benches, schematic:
      - overspeed bench; its budget is a right count or no edge
    * - divider
      - latency at 500 MHz
-     - 609 ps
-     - 796 ps
+     - 597 ps
+     - 782 ps
      - 469 ps
      - model bench
    * - retimer
      - latency besides D at 500 MHz (budget 1.5 ns at 1 GHz)
-     - 2.79 ns
-     - 2.74 ns
-     - 2.85 ns
-     - model bench, former retimer
+     - 2.63 ns
+     - 2.52 ns
+     - 2.85 ns (former retimer)
+     - model bench
    * - retimer
      - latency besides D at 1 GHz and 714 MHz
      - 1.39 ns, 2.00 ns
@@ -731,8 +737,8 @@ Block figures from their own benches, schematic:
      - 0.23 ps (1 GHz, taps 0 and 4)
      - divider program in parts, former retimer
 
-The model bench's figures above come from its runs at each corner before the 397-transistor
-retimer was merged; CI's run on this tree measures the latency again. The lane duty cycle is 38.5
+The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
+from a run on the former retimer. The lane duty cycle is 38.5
 to 47.4% at ss in the mismatch samples (ring bench).
 
 Simulation cost
@@ -765,25 +771,25 @@ tree, with the corners and benches run side by side on eight cores.
      - not run
      - scratch, with xtrtol = 7 (see above)
    * - model (characterisation, three runs at a time)
-     - 1585 s
-     - not recorded
+     - 1304 s
+     - 1371 s
      - 2147 s
-     - signoff sim, former retimer
+     - CI's sign-off run (tt, ss); signoff sim on the former retimer (ff)
    * - model: spur sweep
-     - 249 s
-     - 165 s
+     - 180 s
+     - 187 s
      - about 250 s
      - same
    * - osc
-     - 438 s
-     - 414 s
-     - 575 s
-     - signoff sim
+     - 496 s
+     - 449 s
+     - 696 s
+     - CI's sign-off run
    * - ripple
-     - 590 s
-     - 653 s
-     - 1020 s
-     - signoff sim
+     - 656 s
+     - 642 s
+     - 960 s
+     - CI's sign-off run
    * - ring, a mismatch sample
      - 
      - 219 to 305 s

@@ -34,8 +34,8 @@ three corners.
 | Supply ripple, 20 mV at 5 MHz | at most 0.1% | 0.072 | 0.089 | 0.052% | ripple bench | met |
 | Phase spacing, 16 mismatch samples | at most 8 ps (ss) | | 31.9 ps | | ring bench | missed |
 | Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.32 to 2.63 | 2.23 to 2.58 | 2.35 to 2.66 MHz | model bench (model, schematic parameters) | met |
-| Phase margin after trim, over N | at least 55 deg | 62.4 | 59.9 | 64.1 deg | model bench (model) | met |
-| Fractional spur | at most -35 dBc | -32.7 | -32.7 | -32.6 dBc | model bench (model) | missed |
+| Phase margin after trim, over N | at least 55 deg | 62.5 | 60.1 | 64.1 deg | model bench (model) | met |
+| Fractional spur | at most -35 dBc | -33.0 | -33.0 | -32.6 dBc | model bench (model) | missed |
 | Reference spur | at most -35 dBc | -68.4 | -71.1 | -63.9 dBc | refspur bench | met |
 | Lock from preset, 2.5 ns phase error | at most 3 us | 0.37 | 0.41 | 1.13 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
 | Count over ten cycles on transistors alone | 0 | 0 | 0 | not run | scratch runs of the loop bench's ten-cycle deck with the 397-transistor retimer | met on the first retimer at every corner |
