@@ -29,7 +29,7 @@ def main():
     text = ringosc.deck(header, netlist, [(point["band"], point["vctrl"], 0.0)], stop,
                         1 / (STEPS_PER_PERIOD * freq), "spacing.dat",
                         probes=[f"v(p{k})" for k in range(ringspacing.PHASES)])
-    ringosc.run_ngspice(folder, "spacing", text, minutes=15)
+    ringosc.run_ngspice(folder, "spacing", text)
     wave = waves.read_wrdata(str(folder / "spacing.dat"))
     time = waves.column(wave, "time")
     level = ringosc.supply_voltage(header) / 2

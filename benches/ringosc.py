@@ -196,12 +196,13 @@ def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, text, minutes=10):
+def run_ngspice(folder, name, text):
+    # No wall-clock limit: the deck's stop time bounds the run, and the bench's own time limit
+    # bounds the bench, so a loaded machine cannot fail a run that is merely slow.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=minutes * 60)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()

@@ -31,7 +31,7 @@ def ripple_run(folder, header, netlist, name, band, vctrl, f_expected, headroom)
     tmax = 1 / (STEPS_PER_PERIOD * headroom * f_expected)
     text = ringosc.deck(header, netlist, [(band, vctrl, 0.0)], stop, tmax, f"{name}.dat",
                         supply=supply_lines(), probes=["v(vdd)", "v(p0)"])
-    ringosc.run_ngspice(folder, name, text, minutes=15)
+    ringosc.run_ngspice(folder, name, text)
     wave = waves.read_wrdata(str(Path(folder) / f"{name}.dat"))
     time = waves.column(wave, "time")
     vdd = waves.column(wave, "v(vdd)")

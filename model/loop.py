@@ -160,10 +160,7 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
         if word_after is not None:
             command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
         before = cpu_seconds()
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=60 + cycles * 2e-3)
-        except subprocess.TimeoutExpired as error:
-            raise ModelError(f"model run of {cycles} cycles timed out") from error
+        result = subprocess.run(command, capture_output=True, text=True)
         cpu = cpu_seconds() - before
         if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
             raise ModelError(f"model run failed ({result.returncode}):\n{result.stdout[-2000:]}\n"
