@@ -256,6 +256,6 @@ Model bench
   set `.option minbreak=1e-13`.
 - In the first sign-off run with every new bench, the model bench at ff stopped because one ring
   run of its band table took over 600 s of wall time on the loaded machine, the limit that the
-  ring runs' helper then set. The ring runs and the loop model's runs now have no wall-clock
+  ring runs' function (ringosc.run_ngspice) then set. The ring runs and the loop model's runs now have no wall-clock
   limit; the deck's stop time and the cycle count bound them, and the bench's own time limit
   bounds the bench.
