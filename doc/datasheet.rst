@@ -162,12 +162,11 @@ from the bench on the former retimer.
 Circuit rows are schematic figures; bandwidth, phase margin and the fractional spur are model
 figures with the corner's measured block parameters.
 
-The ten-cycle figures marked scratch come from runs of the bench's own deck with the
-397-transistor retimer at tt and ss, before the second requantizer and the present alignment
-(below) were merged. At ss the merged tree's first ten-cycle run, with the former alignment,
-lost a feedback edge (doc/failures.rst); a run of the present alignment at ss to 15 ns past
-the pump's turn-on kept V_ctrl within 1 mV and paired every edge. The sign-off run on this tree
-gives the three corners; its figures were not in hand when this table was written.
+The ten-cycle figures at ss come from CI's sign-off run on this tree. Those marked scratch come
+from runs of the bench's own deck with the 397-transistor retimer at tt, before the second
+requantizer and the present alignment (below) were merged. At ss the merged tree's first
+ten-cycle run, with the former alignment, lost a feedback edge (doc/failures.rst). The sign-off
+run's ten cycles at tt and ff were still running when this was written.
 
 .. list-table::
    :header-rows: 1
@@ -242,19 +241,19 @@ gives the three corners; its figures were not in hand when this table was writte
      - 0 wrong cycles
      - 0 (scratch)
      - 0 (scratch)
-     - not run
+     - not in hand
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
      - 1 (scratch)
      - 1 (scratch)
-     - not run
+     - not in hand
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
      - 7.64 (scratch)
-     - 6.63 (scratch, not judged)
-     - not run
+     - 6.59 (not judged)
+     - not in hand
      - loop bench, ten cycles on transistors alone
    * - pump_match
      - at most 5%
@@ -311,9 +310,9 @@ power over the ten cycles.
 .. list-table::
    :header-rows: 1
 
-   * - Ten-cycle run (scratch, 397-transistor retimer)
-     - tt
-     - ss
+   * - Ten-cycle run, 397-transistor retimer
+     - tt (scratch)
+     - ss (sign-off run)
    * - count_errors
      - 0
      - 0
@@ -322,19 +321,22 @@ power over the ten cycles.
      - 1
    * - starting offset (feedback late is positive)
      - +1054 ps
-     - +1096 ps
+     - +1098 ps
+   * - mean offset of the ten cycles
+     - not recorded
+     - +272 ps
    * - net charge on the filter over the ten cycles
      - +41.8 fC
-     - +39.1 fC
+     - +41.5 fC
    * - power
      - 7.639 mW
-     - 6.628 mW
+     - 6.585 mW
    * - CPU of the ten cycles
      - 1860.5 s
-     - 1596.9 s
+     - 1911.5 s
 
-These two runs used reltol = 3e-3 and ``set xtrtol=7``, which the bench does not use yet, on a
-loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
+Both use reltol = 3e-3; the tt scratch run also used ``set xtrtol=7``, which the bench does not
+use yet, on a loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
 xtrtol = 7 restores it: on a 10 ns trial it removed every rejected point and 34% of the
 transient iterations. It stays out of the bench until a run at the default tolerance stands
 beside it. With the first retimer the sign-off run gave count 0, sign 1 and 7.60, 6.58 and
@@ -756,20 +758,20 @@ tree, with the corners and benches run side by side on eight cores.
      - ff
      - Run
    * - loop: operating point
-     - 305 s
-     - 337 s
-     - 539 s
-     - signoff sim on this tree, the three corners side by side
+     - 325 s
+     - 369 s
+     - 597 s
+     - CI's sign-off run
    * - loop: settling run, 4.2 us
-     - 864 s
-     - 808 s
-     - 903 s
-     - same
+     - 872 s
+     - 821 s
+     - 896 s
+     - CI's sign-off run
    * - loop: ten cycles on transistors
-     - 1861 s
-     - 1597 s
-     - not run
-     - scratch, with xtrtol = 7 (see above)
+     - over 2713 s (still running at the time of writing)
+     - 1912 s
+     - over 1996 s (still running)
+     - CI's sign-off run
    * - model (characterisation, three runs at a time)
      - 1304 s
      - 1371 s
@@ -795,11 +797,11 @@ tree, with the corners and benches run side by side on eight cores.
      - 219 to 305 s
      - 
      - signoff sim, 16 samples
-   * - refspur
-     - 830 s
-     - 868 s
-     - 1139 s
-     - signoff sim
+   * - refspur (ring runs and spur runs)
+     - 337 + 474 s
+     - 364 + 478 s
+     - 567 + 488 s
+     - CI's sign-off run
    * - pump
      - 367 s
      - 357 s
@@ -815,6 +817,11 @@ tree, with the corners and benches run side by side on eight cores.
      - 
      - 
      - make hold
+   * - bias
+     - 1.5 s
+     - 1.1 s
+     - 0.6 s
+     - CI's sign-off run, ngspice's analysis time
    * - logic
      - about 3 s
      - 
