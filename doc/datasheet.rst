@@ -162,11 +162,9 @@ from the bench on the former retimer.
 Circuit rows are schematic figures; bandwidth, phase margin and the fractional spur are model
 figures with the corner's measured block parameters.
 
-The ten-cycle figures at ss come from CI's sign-off run on this tree. Those marked scratch come
-from runs of the bench's own deck with the 397-transistor retimer at tt, before the second
-requantizer and the present alignment (below) were merged. At ss the merged tree's first
-ten-cycle run, with the former alignment, lost a feedback edge (doc/failures.rst). The sign-off
-run's ten cycles at tt and ff were still running when this was written.
+The ten-cycle figures at tt and ss come from CI's sign-off run on this tree. At ss the merged
+tree's first ten-cycle run, with the former alignment, lost a feedback edge (doc/failures.rst).
+The sign-off run's ten cycles at ff were still running when this was written.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +249,7 @@ run's ten cycles at tt and ff were still running when this was written.
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
-     - 7.64 (scratch)
+     - 7.59
      - 6.59 (not judged)
      - not in hand
      - loop bench, ten cycles on transistors alone
@@ -310,9 +308,9 @@ power over the ten cycles.
 .. list-table::
    :header-rows: 1
 
-   * - Ten-cycle run, 397-transistor retimer
-     - tt (scratch)
-     - ss (sign-off run)
+   * - Ten-cycle run, 397-transistor retimer, sign-off run
+     - tt
+     - ss
    * - count_errors
      - 0
      - 0
@@ -320,23 +318,24 @@ power over the ten cycles.
      - 1
      - 1
    * - starting offset (feedback late is positive)
-     - +1054 ps
+     - +1047 ps
      - +1098 ps
    * - mean offset of the ten cycles
-     - not recorded
+     - +311 ps
      - +272 ps
    * - net charge on the filter over the ten cycles
-     - +41.8 fC
+     - +43.7 fC
      - +41.5 fC
    * - power
-     - 7.639 mW
+     - 7.589 mW
      - 6.585 mW
    * - CPU of the ten cycles
-     - 1860.5 s
-     - 1911.5 s
+     - 2995 s
+     - 1912 s
 
-Both use reltol = 3e-3; the tt scratch run also used ``set xtrtol=7``, which the bench does not
-use yet, on a loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
+Both use reltol = 3e-3. A scratch run of the same deck at tt before the second requantizer and
+the present alignment, with ``set xtrtol=7`` added, gave count 0, sign 1 and 7.639 mW in 1860.5 s
+of CPU on a loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
 xtrtol = 7 restores it: on a 10 ns trial it removed every rejected point and 34% of the
 transient iterations. It stays out of the bench until a run at the default tolerance stands
 beside it. With the first retimer the sign-off run gave count 0, sign 1 and 7.60, 6.58 and
@@ -768,7 +767,7 @@ tree, with the corners and benches run side by side on eight cores.
      - 896 s
      - CI's sign-off run
    * - loop: ten cycles on transistors
-     - over 2713 s (still running at the time of writing)
+     - 2995 s
      - 1912 s
      - over 1996 s (still running)
      - CI's sign-off run

@@ -23,8 +23,8 @@ Every figure below comes from the schematics, with estimated wire loads and no l
 the loop model where the row says so. The figures are from the benches of `signoff/bayfrac.toml`
 at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), each run by `signoff sim` one
 bench at one corner, and the datasheet (doc/datasheet.rst) names the run of each. The ten-cycle
-figures at tt come from a scratch run of the bench's deck; at ss from the sign-off run on this
-tree, whose ten cycles at tt and ff were still running when this was written.
+figures come from the sign-off run on this tree, whose ten cycles at ff were still running when
+this was written.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -38,9 +38,9 @@ tree, whose ten cycles at tt and ff were still running when this was written.
 | Fractional spur | at most -35 dBc | -33.0 | -33.0 | -32.6 dBc | model bench (model) | missed |
 | Reference spur | at most -35 dBc | -68.4 | -71.1 | -63.9 dBc | refspur bench | met |
 | Lock from preset, 2.5 ns phase error | at most 3 us | 0.37 | 0.41 | 1.13 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
-| Count over ten cycles on transistors alone | 0 | 0 (scratch) | 0 | not in hand | loop bench, ten-cycle run: ss from the sign-off run, tt from a scratch run of its deck | met on the first retimer at every corner |
-| Sign of the correction over the ten cycles | 1 | 1 (scratch) | 1 | not in hand | same | met on the first retimer at every corner |
-| Power at 800 MHz | at most 44 mW (tt) | 7.64 mW | | | same | met |
+| Count over ten cycles on transistors alone | 0 | 0 | 0 | not in hand | loop bench, ten-cycle run | met at tt and ss |
+| Sign of the correction over the ten cycles | 1 | 1 | 1 | not in hand | same | met at tt and ss |
+| Power at 800 MHz | at most 44 mW (tt) | 7.59 mW | | | same | met |
 | Pump up/down match | at most 5% | 2.09 | 2.11 | 2.37% | pump bench | met |
 | Bias start-up | at most 5 us | 0 | 0 | 0 us | bias bench | met |
 | Logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) | met |
