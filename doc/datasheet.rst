@@ -237,14 +237,14 @@ The sign-off run's ten cycles at ff were still running when this was written.
      - loop bench, settling run
    * - transistor_count
      - 0 wrong cycles
-     - 0 (scratch)
-     - 0 (scratch)
+     - 0
+     - 0
      - not in hand
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
-     - 1 (scratch)
-     - 1 (scratch)
+     - 1
+     - 1
      - not in hand
      - loop bench, ten cycles on transistors alone
    * - power
