@@ -260,14 +260,7 @@ def harmonic_amplitudes(time, signal, period, start, cycles, count):
     The line through the window's end points is removed first, so a steady drift does not leak
     into the harmonics. The ends lie a whole number of periods apart, so a periodic part is kept.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise WaveError("time and signal must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise WaveError("a sample is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise WaveError("time does not increase")
+    time, signal = _checked_trace(time, signal)
     if not (period > 0 and cycles >= 1 and count >= 1):
         raise WaveError("period, cycles and count must be positive")
     stop = start + cycles * period
