@@ -6,7 +6,7 @@ LOGIC = rtl/sync_bit.sv rtl/reset_sync.sv rtl/edge_counter.sv rtl/word_crossing.
 	rtl/requantizer.sv rtl/requantizer_first.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
 LOGIC_TOPS = bayfrac_logic bayfrac_cosim requantizer_first
 
-.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole logic plots tuning clean
+.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole logic plots tuning sta clean
 
 all: deps build loop
 
@@ -89,6 +89,12 @@ TUNING_CORNERS = tt ss ff
 tuning:
 	$(MAKE) --no-print-directory -j2 $(addprefix osc-,$(TUNING_CORNERS))
 	$(PYTHON) doc/plots.py tuning $(foreach corner,$(TUNING_CORNERS),build/signoff/sim-osc-$(corner)/spec/osc/$(corner))
+
+# TIMING
+# Synthesis and OpenSTA at ss. The target fails when a step fails or a figure
+# is missing, and reports negative slack without failing.
+sta:
+	PYTHON=$(PYTHON) flow/sta.sh $(LOGIC)
 
 clean:
 	rm -rf build

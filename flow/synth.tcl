@@ -1,0 +1,47 @@
+yosys -import
+
+set liberty $::env(LIBERTY)
+set out $::env(STA_DIR)
+
+# The power-gating and probe cells need a second supply or carry metal on
+# every layer, so the mapper must never pick them.
+set dont_use {}
+foreach pattern {*lpflow* *probe*} {
+  lappend dont_use -dont_use $pattern
+}
+
+# READ
+yosys read_liberty -lib $liberty
+yosys read_slang --top bayfrac_logic {*}$::env(LOGIC)
+yosys hierarchy -check -top bayfrac_logic
+
+# GENERIC SYNTHESIS
+# Adders are built as Han-Carlson prefix trees. The default ripple carry left
+# the longest fb_clk path near 36 ns at ss instead of 26 ns, and Kogge-Stone
+# kept ABC busy for over eight minutes.
+yosys synth -top bayfrac_logic -flatten -extra-map +/choices/han-carlson.v
+
+# CELL MAPPING
+set constraints [open $out/abc.constr w]
+puts $constraints "set_driving_cell sky130_fd_sc_hd__buf_2"
+puts $constraints "set_load 5"
+close $constraints
+
+yosys dfflibmap -liberty $liberty {*}$dont_use
+yosys abc -D 7000 -liberty $liberty -constr $out/abc.constr {*}$dont_use
+yosys opt_clean -purge
+
+# NETLIST FOR STA
+# Constants become tie cells and port-to-port assigns become buffers,
+# because OpenSTA reads a netlist of cell instances alone.
+yosys setundef -zero
+yosys splitnets
+yosys opt_clean -purge
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
+yosys check -assert -mapped
+
+# Flops are named after their outputs, so that paths read by register name.
+yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__*df*
+yosys tee -o $out/cells.txt stat -liberty $liberty
+yosys write_verilog -noattr -noexpr -nohex -nodec $out/bayfrac_logic.v
