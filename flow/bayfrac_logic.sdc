@@ -18,8 +18,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {reg_addr[*] reg_wd
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
-# The load is four inverter inputs, about what the divider, the retimer and
-# the analog controls present.
+# Every output drives 18 fF, about four inverter inputs.
 set_output_delay 0 -clock ref_clk [get_ports {reg_rdata[*] lock band[*] trim[*] hold force_up force_down pump_enable analog_enable}]
 set_output_delay 0 -clock fb_clk [get_ports {n[*] d[*]}]
 set_load 0.018 [all_outputs]

@@ -1,10 +1,8 @@
-yosys -import
-
 set liberty $::env(LIBERTY)
 set out $::env(STA_DIR)
 
-# The power-gating and probe cells need a second supply or carry metal on
-# every layer, so the mapper must never pick them.
+# The power-gating cells need a second supply and the probe cells carry metal
+# on every layer, so neither is mapped to.
 set dont_use {}
 foreach pattern {*lpflow* *probe*} {
   lappend dont_use -dont_use $pattern
@@ -17,8 +15,8 @@ yosys hierarchy -check -top bayfrac_logic
 
 # GENERIC SYNTHESIS
 # Adders are built as Han-Carlson prefix trees. The default ripple carry left
-# the longest fb_clk path near 36 ns at ss instead of 26 ns, and Kogge-Stone
-# kept ABC busy for over eight minutes.
+# the longest fb_clk path at 36 ns at ss instead of 27 ns, and Kogge-Stone
+# took over eight minutes in ABC.
 yosys synth -top bayfrac_logic -flatten -extra-map +/choices/han-carlson.v
 
 # CELL MAPPING
