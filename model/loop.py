@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 RTL = [ROOT / "rtl" / name for name in (
     "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "retimer_word.sv",
-    "reset_sync.sv", "sync_bit.sv", "registers.sv", "word_crossing.sv", "edge_counter.sv", "lock_detect.sv",
-    "sequencer.sv", "bayfrac_logic.sv")]
+    "fraction_path.sv", "reset_sync.sv", "sync_bit.sv", "registers.sv", "word_crossing.sv", "edge_counter.sv",
+    "lock_detect.sv", "sequencer.sv", "bayfrac_logic.sv")]
 MODEL = ROOT / "model"
 LOOP = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
 # build name: top module, sources, parameters
