@@ -1,4 +1,4 @@
-// Lock from the early/late sign on ref_clk, loss of lock from a watchdog on the fb_clk edge count.
+// Lock detector on ref_clk: runs of the early/late sign and a watchdog on the fb_clk edge count.
 `timescale 1ns/1ps
 
 module lock_detect #(
@@ -22,11 +22,12 @@ module lock_detect #(
   logic                   late_synced, last_sign;
   logic [5:0]             run;
   logic [9:0]             dwell;              // cycles inside the window
+  logic [9:0]             outside;            // cycles beyond the window, while locked
   logic [COUNT_WIDTH-1:0] last_count, watch_start;
   logic [2:0]             still;
   logic [4:0]             watch_cycle;
   logic [COUNT_WIDTH-1:0] edges;
-  logic                   inside_window, miscount;
+  logic                   inside_window, miscount, slipping;
 
   sync_bit late_sync (
     .clk(ref_clk),
@@ -70,12 +71,20 @@ module lock_detect #(
   assign miscount = edges > COUNT_WIDTH'(WATCH_CYCLES + WATCH_TOLERANCE)
                  || edges < COUNT_WIDTH'(WATCH_CYCLES - WATCH_TOLERANCE);
 
+  // SLIP
+  // A frequency error too small for the watchdog slips the phase slowly,
+  // so the sign holds for long runs that still alternate. Cycles beyond the
+  // window therefore add up while locked, and only a stretch of the set
+  // count inside the window clears them, as it declares lock.
+  assign slipping = !inside_window && outside + 10'd1 >= count;
+
   // LOCK
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       locked <= 1'b0;
       lost <= 1'b0;
       dwell <= '0;
+      outside <= '0;
       watch_cycle <= '0;
       watch_start <= '0;
     end else begin
@@ -87,18 +96,30 @@ module lock_detect #(
         if (!inside_window) dwell <= '0;
         else if (dwell + 10'd1 >= count) begin
           locked <= 1'b1;
+          dwell <= '0;
+          outside <= '0;
           watch_cycle <= '0;
           watch_start <= fb_count;
         end else dwell <= dwell + 10'd1;
-      end else if (stalled || (watch_cycle == 5'(WATCH_CYCLES - 1) && miscount)) begin
+      end else if (stalled || slipping || (watch_cycle == 5'(WATCH_CYCLES - 1) && miscount)) begin
         locked <= 1'b0;
         lost <= 1'b1;
         dwell <= '0;
-      end else if (watch_cycle == 5'(WATCH_CYCLES - 1)) begin
-        watch_cycle <= '0;
-        watch_start <= fb_count;
       end else begin
-        watch_cycle <= watch_cycle + 5'd1;
+        if (!inside_window) begin
+          dwell <= '0;
+          outside <= outside + 10'd1;
+        end else if (dwell + 10'd1 >= count) begin
+          dwell <= '0;
+          outside <= '0;
+        end else dwell <= dwell + 10'd1;
+
+        if (watch_cycle == 5'(WATCH_CYCLES - 1)) begin
+          watch_cycle <= '0;
+          watch_start <= fb_count;
+        end else begin
+          watch_cycle <= watch_cycle + 5'd1;
+        end
       end
     end
 

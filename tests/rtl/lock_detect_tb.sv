@@ -52,8 +52,32 @@ module lock_detect_tb;
     arm = 1'b0;
     cycle(1, 0);
     arm = 1'b1;
-    for (int i = 0; i < 60 && !locked; i++) cycle(1, 1'(i));
+    for (int i = 0; i < 200 && !locked; i++) cycle(1, 1'(i));
   endtask
+
+  // A ring off by the given fraction: its edges and the sign of its phase
+  // error, which holds for half a slip period at a time.
+  real slip_phase, fb_cycles;
+  task automatic slipping_cycle(input real slip);
+    int edges_before;
+    edges_before = int'($floor(fb_cycles));
+    fb_cycles = fb_cycles + 1.0 + slip;
+    slip_phase = slip_phase + slip;
+    slip_phase = slip_phase - $floor(slip_phase);
+    cycle(int'($floor(fb_cycles)) - edges_before, slip_phase >= 0.5);
+  endtask
+
+  // The sign that the requantizer residue gives in lock: second-order
+  // shaped noise with a static offset, so one sign leads but flips often.
+  real noise [3] = '{0.0, 0.0, 0.0};
+  task automatic residue_cycle();
+    noise[2] = noise[1];
+    noise[1] = noise[0];
+    noise[0] = real'($urandom % 1024) / 1024.0 - 0.5;
+    cycle(1, noise[0] - 2.0 * noise[1] + noise[2] + 0.2 > 0.0);
+  endtask
+
+  real slips [4] = '{-0.01, -0.015, -0.02, 0.015};
 
   initial begin
     int cycles_to_lock;
@@ -97,6 +121,34 @@ module lock_detect_tb;
     arm = 1'b0;
     cycle(1, 0);
     check(!locked, "disarmed");
+
+    // SIGN HELD BEYOND THE WINDOW
+    window = 6'd8;
+    count = 10'd128;
+    relock();
+    losses = 0;
+    for (int i = 0; i < 20000; i++) residue_cycle();
+    check(locked && losses == 0, "residue-like signs for 20000 cycles keep lock");
+    for (int i = 0; i < 50000; i++) cycle(1, 1'($urandom));
+    check(locked && losses == 0, "random signs for 50000 cycles keep lock");
+
+    foreach (slips[j]) begin
+      int cycles_to_loss;
+      bit by_sign;
+      relock();
+      losses = 0;
+      slip_phase = 0.0;
+      fb_cycles = 0.0;
+      cycles_to_loss = 0;
+      by_sign = 1'b0;
+      while (locked && cycles_to_loss < 1000) begin
+        by_sign = dut.slipping;
+        slipping_cycle(slips[j]);
+        cycles_to_loss++;
+      end
+      check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
+            $sformatf("ring %.1f%% off: lost by the sign after %0d cycles", slips[j] * 100.0, cycles_to_loss));
+    end
 
     $display("case lock_detect checks %0d failures %0d", checks, failures);
     $finish;
