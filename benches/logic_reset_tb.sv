@@ -123,8 +123,9 @@ module logic_reset_tb;
     write(3'd1, 16'd15);
     write(3'd2, 16'(1027602 & 'hFFFF));
     write(3'd3, 16'(1027602 >> 16));
-    write(3'd0, 16'b10111);                  // commit, auto_recal, calibrate, enable
-    repeat (3000) @(posedge ref_clk);
+    write(3'd0, 16'h10);                     // commit
+    write(3'd0, 16'b00111);                  // auto_recal, calibrate, enable
+    repeat (3000 + dut.control.LEARN_COARSE_CYCLES + dut.control.LEARN_FINE_CYCLES) @(posedge ref_clk);
     read_all();
 
     // RESET AGAIN WHILE RUNNING

@@ -1,4 +1,4 @@
-// Bayfrac logic: registers, sequencer and lock detector on ref_clk, modulator, retimer word and offset table on fb_clk.
+// Bayfrac logic: registers, sequencer and lock detector on ref_clk, the fraction path on fb_clk.
 `timescale 1ns/1ps
 
 module bayfrac_logic #(
@@ -41,13 +41,12 @@ module bayfrac_logic #(
   logic [9:0] lock_count;
   logic accept, word_pending;
   logic [4:0] nint, fb_nint;
-  logic [N-1:0] k_word, fb_k_word, fb_k_running;
+  logic [N-1:0] k_word, fb_k_word;
   logic [COUNT_WIDTH-1:0] fb_count;
-  logic stalled, locked, lost, arm, run, fb_run;
+  logic stalled, locked, lost, arm;
+  logic run, calibration, learn, coarse;
+  logic fb_run, fb_calibration, fb_learn, fb_coarse;
   logic cal_done, cal_fail;
-  logic signed [9:0] offset;
-  logic signed [N+13:0] residue;
-  logic saturated;
 
   // RESETS
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .domain_rst_n(ref_rst_n));
@@ -140,6 +139,9 @@ module bayfrac_logic #(
     .pump_enable(pump_enable),
     .analog_enable(analog_enable),
     .run(run),
+    .calibration(calibration),
+    .learn(learn),
+    .coarse(coarse),
     .arm(arm),
     .lock(lock),
     .cal_done(cal_done),
@@ -147,33 +149,24 @@ module bayfrac_logic #(
   );
 
   // FRACTION PATH
-  // While the sequencer holds the loop, the modulator sees K = 0, so the
-  // divider counts N_int and D holds its word.
   sync_bit run_sync (.clk(fb_clk), .rst_n(fb_rst_n), .level(run), .synced(fb_run));
+  sync_bit calibration_sync (.clk(fb_clk), .rst_n(fb_rst_n), .level(calibration), .synced(fb_calibration));
+  sync_bit learn_sync (.clk(fb_clk), .rst_n(fb_rst_n), .level(learn), .synced(fb_learn));
+  sync_bit coarse_sync (.clk(fb_clk), .rst_n(fb_rst_n), .level(coarse), .synced(fb_coarse));
 
-  assign fb_k_running = fb_run ? fb_k_word : '0;
-
-  retimer_word #(.N(N), .A(A)) word (
+  fraction_path #(.N(N), .A(A)) fraction (
     .fb_clk(fb_clk),
     .rst_n(fb_rst_n),
     .nint(fb_nint),
-    .k_word(fb_k_running),
-    .offset(offset),
-    .n(n),
-    .d(d),
-    .saturated(saturated),
-    .residue(residue)
-  );
-
-  phase_cal #(.N(N), .A(A)) offsets (
-    .fb_clk(fb_clk),
-    .rst_n(fb_rst_n),
-    .enable(fb_k_running != '0),
+    .k_word(fb_k_word),
+    .run(fb_run),
+    .calibration(fb_calibration),
+    .learn(fb_learn),
+    .coarse(fb_coarse),
     .late(late),
-    .phase(d[2:0]),
-    .residue(residue),
-    .saturated(saturated),
-    .offset(offset)
+    .table_preset('0),
+    .n(n),
+    .d(d)
   );
 
 endmodule

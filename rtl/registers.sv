@@ -76,12 +76,13 @@ module registers #(
 
       if (reg_we)
         case (reg_addr)
-          CTRL: begin
-            enable <= reg_wdata[0];
-            calibrate <= reg_wdata[1];
-            auto_recal <= reg_wdata[2];
-            manual <= reg_wdata[3];
-          end
+          CTRL:
+            if (!commit) begin
+              enable <= reg_wdata[0];
+              calibrate <= reg_wdata[1];
+              auto_recal <= reg_wdata[2];
+              manual <= reg_wdata[3];
+            end
           NINT: shadow_nint <= reg_wdata[4:0];
           FRAC_LOW: shadow_k[15:0] <= reg_wdata;
           FRAC_HIGH: shadow_k[N-1:16] <= reg_wdata[N-17:0];
@@ -99,12 +100,15 @@ module registers #(
           end
         endcase
 
-      // A refused word leaves the accepted one as it was.
+      // A commit is a strobe that keeps enable, auto_recal and manual. A
+      // refused word leaves the accepted one as it was and starts no
+      // calibration either.
       if (commit) begin
         if (word_valid) begin
           nint <= shadow_nint;
           k_word <= shadow_k;
           accept <= 1'b1;
+          calibrate <= reg_wdata[1];
           config_error <= 1'b0;
         end else begin
           config_error <= 1'b1;

@@ -1,4 +1,4 @@
-// Start-up and calibration sequencer on ref_clk: band search, pump trim, release and lock wait.
+// Start-up and calibration sequencer on ref_clk: band search, pump trim, table learning and lock wait.
 `timescale 1ns/1ps
 
 module sequencer #(
@@ -12,7 +12,11 @@ module sequencer #(
   parameter int LOCK_TIMEOUT = 1024,
   parameter int RETURNS = 3,
   parameter int TRIM_START = 24,
-  parameter int TRIM_TARGET = 10294        // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
+  parameter int TRIM_TARGET = 10294,       // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
+  parameter int LEARN_COARSE_CYCLES = 2048,
+  parameter int LEARN_FINE_CYCLES = 2048,
+  parameter int BAND_RATIO = 63046,        // frequency of band b + 1 over band b, 1/65536
+  parameter int BAND_MIDPOINT = 64279      // square root of BAND_RATIO, 1/65536
 ) (
   input  logic                   ref_clk,
   input  logic                   rst_n,
@@ -39,6 +43,9 @@ module sequencer #(
   output logic                   pump_enable,
   output logic                   analog_enable,
   output logic                   run,                 // modulator, retimer and offset table
+  output logic                   calibration,         // calibration word in place of the user's
+  output logic                   learn,               // offset table updates
+  output logic                   coarse,              // coarse table step
   output logic                   arm,                 // lock detector
   output logic                   lock,
   output logic                   cal_done,
@@ -49,18 +56,24 @@ module sequencer #(
   localparam int NW = N + 5;                          // N_int M and N_int M + K
   localparam int BW = N + 18;                         // band error
   localparam int WW = N + 32;                         // trim arithmetic
+  localparam int CW = NW + COUNT_WIDTH;               // ring cycles in a band count, 1/M
+  localparam int PW = CW + 16;                        // band prediction
+  localparam int KW = N + 3;                          // 5 K
+  localparam int TW = 16;
 
-  typedef enum logic [3:0] {
-    OFF, BIAS, IDLE, HOLD_SETTLE, BAND_SETTLE, BAND_COUNT, TRIM_SETTLE, TRIM_COUNT,
-    TRIM_PRODUCT, TRIM_DIVIDE, LOCK_WAIT, LOCKED, TRACK, FAIL
+  typedef enum logic [4:0] {
+    OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, BAND_SETTLE, BAND_COUNT, TRIM_SETTLE, TRIM_COUNT,
+    TRIM_PRODUCT, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT, LOCKED, TRACK, FAIL
   } state_t;
 
   state_t                 state;
-  logic [10:0]            timer;
+  logic [TW-1:0]          timer;
   logic                   start_pending;
   logic [1:0]             returns;
   logic [COUNT_WIDTH-1:0] count_start, count_down, count_up;
   logic                   stall_seen;
+  logic                   learned;                    // table learnt since reset
+  logic                   relocking;                  // walk from a predicted band, one trim
 
   logic [3:0]             probe, band_chosen;
   logic [1:0]             bit_index;
@@ -68,6 +81,11 @@ module sequencer #(
   logic [15:0]            probed;
   logic [3:0]             best_band;
   logic [BW-1:0]          best_distance;
+  logic [CW-1:0]          best_cycles;
+  logic                   band_known;                 // band_cycles measured for band_chosen
+  logic [CW-1:0]          band_cycles;                // band_chosen at V_mid
+  logic [CW-1:0]          estimate, goal;
+  logic                   walk_started, walk_slower;
 
   logic [5:0]             code;
   logic                   upward, second, failing, overflow;
@@ -80,8 +98,12 @@ module sequencer #(
   logic [COUNT_WIDTH-1:0] counted;
   logic signed [BW-1:0]   band_error;
   logic [BW-1:0]          band_distance;
-  logic                   too_fast;
-  logic [3:0]             decided;
+  logic                   too_fast, keep_probe, at_end;
+  logic [3:0]             decided, nearest_band;
+  logic [CW-1:0]          probe_cycles, nearest_cycles;
+  logic                   step_faster, step_slower;
+  logic [KW-1:0]          k_times_5;
+  logic                   user_learns;
   logic [5:0]             half;
   logic signed [COUNT_WIDTH:0] measured;
   logic [WW-1:0]          target_product, measured_product, shifted;
@@ -99,6 +121,23 @@ module sequencer #(
   // because the divider gives no edge only above its top frequency.
   assign too_fast = stall_seen || band_error > 0;
   assign decided = too_fast ? probe : probe & ~(4'd1 << bit_index);
+
+  assign probe_cycles = CW'(counted) * CW'(nm);
+  assign keep_probe = !stall_seen && band_distance < best_distance;
+  assign nearest_band = keep_probe ? probe : best_band;
+  assign nearest_cycles = keep_probe ? probe_cycles : best_cycles;
+  assign at_end = too_fast ? probe == 4'd15 : probe == 4'd0;
+
+  // The bands are taken as a geometric series. The prediction steps from
+  // the band in use until the new target lies within half a band of the
+  // estimate, and scales the target in place of the estimate on a step to
+  // a faster band, which needs no divider.
+  assign step_faster = PW'(goal) * PW'(BAND_MIDPOINT) > PW'(estimate) << 16 && probe != 4'd0;
+  assign step_slower = PW'(estimate) * PW'(BAND_MIDPOINT) > PW'(goal) << 16 && probe != 4'd15;
+
+  // The user's word learns only while its tap tone lies above about 4 fc.
+  assign k_times_5 = KW'(k_word) * KW'(5);
+  assign user_learns = k_times_5 >= KW'(MODULUS) && k_times_5 <= KW'(4 * MODULUS);
 
   // The pump is forced at half the code, so the count difference is scaled
   // by twice the half code, which differs from the code when it is odd.
@@ -119,6 +158,9 @@ module sequencer #(
     pump_enable = 1'b0;
     analog_enable = state != OFF && state != BIAS;
     run = 1'b0;
+    calibration = 1'b0;
+    learn = 1'b0;
+    coarse = 1'b0;
     case (state)
       BAND_SETTLE, BAND_COUNT: band = probe;
       TRIM_SETTLE, TRIM_COUNT: begin
@@ -127,16 +169,27 @@ module sequencer #(
         force_down = !upward;
         pump_enable = 1'b1;
       end
+      LEARN_COARSE, LEARN_FINE: begin
+        hold = 1'b0;
+        pump_enable = 1'b1;
+        run = 1'b1;
+        calibration = 1'b1;
+        learn = 1'b1;
+        coarse = state == LEARN_COARSE;
+      end
       LOCK_WAIT, LOCKED, TRACK: begin
         hold = 1'b0;
         pump_enable = 1'b1;
         run = 1'b1;
+        learn = state == LOCKED && user_learns;
       end
       default: ;
     endcase
   end
 
-  assign arm = run;
+  // The detector is armed at the user's word only, so that a lock at the
+  // calibration word never counts.
+  assign arm = state == LOCK_WAIT || state == LOCKED || state == TRACK;
   assign lock = state == LOCKED && locked;
 
   // STATE
@@ -150,6 +203,8 @@ module sequencer #(
       count_down <= '0;
       count_up <= '0;
       stall_seen <= 1'b0;
+      learned <= 1'b0;
+      relocking <= 1'b0;
       probe <= 4'd8;
       band_chosen <= 4'd8;
       bit_index <= 2'd3;
@@ -157,6 +212,13 @@ module sequencer #(
       probed <= '0;
       best_band <= 4'd8;
       best_distance <= '1;
+      best_cycles <= '0;
+      band_known <= 1'b0;
+      band_cycles <= '0;
+      estimate <= '0;
+      goal <= '0;
+      walk_started <= 1'b0;
+      walk_slower <= 1'b0;
       code <= 6'(TRIM_START);
       upward <= 1'b0;
       second <= 1'b0;
@@ -169,7 +231,7 @@ module sequencer #(
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
-      timer <= timer + 11'd1;
+      timer <= timer + TW'(1);
       if (calibrate) start_pending <= 1'b1;
       if (stalled) stall_seen <= 1'b1;
 
@@ -182,7 +244,7 @@ module sequencer #(
         returns <= '0;
         cal_done <= 1'b0;
         cal_fail <= 1'b0;
-        restart();
+        restart((state == LOCKED || state == TRACK) && band_known);
       end else begin
         case (state)
           OFF: begin
@@ -191,17 +253,27 @@ module sequencer #(
           end
 
           BIAS:
-            if (timer == 11'(BIAS_CYCLES - 1)) state <= IDLE;
+            if (timer == TW'(BIAS_CYCLES - 1)) state <= IDLE;
 
           HOLD_SETTLE:
-            if (timer == 11'(SETTLE_CYCLES - 1)) begin
-              state <= LOCK_WAIT;
+            if (timer == TW'(SETTLE_CYCLES - 1)) release_loop();
+
+          // BAND PREDICTION
+          PREDICT:
+            if (step_faster) begin
+              goal <= CW'(PW'(goal) * PW'(BAND_RATIO) >> 16);
+              probe <= probe - 4'd1;
+            end else if (step_slower) begin
+              estimate <= CW'(PW'(estimate) * PW'(BAND_RATIO) >> 16);
+              probe <= probe + 4'd1;
+            end else begin
+              state <= BAND_SETTLE;
               timer <= '0;
             end
 
           // BAND SEARCH
           BAND_SETTLE:
-            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+            if (timer == TW'(SETTLE_CYCLES - 1)) begin
               state <= BAND_COUNT;
               timer <= '0;
               count_start <= fb_count;
@@ -209,17 +281,27 @@ module sequencer #(
             end
 
           BAND_COUNT:
-            if (timer == 11'(BAND_CYCLES - 1)) begin
+            if (timer == TW'(BAND_CYCLES - 1)) begin
               probed[probe] <= 1'b1;
-              if (!stall_seen && band_distance < best_distance) begin
+              if (keep_probe) begin
                 best_band <= probe;
                 best_distance <= band_distance;
+                best_cycles <= probe_cycles;
               end
               state <= BAND_SETTLE;
               timer <= '0;
-              if (last_probe) begin
-                state <= TRIM_SETTLE;
-                band_chosen <= !stall_seen && band_distance < best_distance ? probe : best_band;
+              if (relocking) begin
+                // The walk ends where the count changes side, on the nearer
+                // of the last two bands, or at the end of the bank.
+                if ((walk_started && too_fast != walk_slower) || at_end) begin
+                  choose_band();
+                end else begin
+                  probe <= too_fast ? probe + 4'd1 : probe - 4'd1;
+                  walk_started <= 1'b1;
+                  walk_slower <= too_fast;
+                end
+              end else if (last_probe) begin
+                choose_band();
               end else if (bit_index != '0) begin
                 probe <= decided | (4'd1 << (bit_index - 2'd1));
                 bit_index <= bit_index - 2'd1;
@@ -228,21 +310,20 @@ module sequencer #(
                 probe <= decided;
                 last_probe <= 1'b1;
               end else begin
-                state <= TRIM_SETTLE;
-                band_chosen <= !stall_seen && band_distance < best_distance ? probe : best_band;
+                choose_band();
               end
             end
 
           // TRIM
           TRIM_SETTLE:
-            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+            if (timer == TW'(SETTLE_CYCLES - 1)) begin
               state <= TRIM_COUNT;
               timer <= '0;
               count_start <= fb_count;
             end
 
           TRIM_COUNT:
-            if (timer == 11'(TRIM_CYCLES - 1)) begin
+            if (timer == TW'(TRIM_CYCLES - 1)) begin
               timer <= '0;
               if (!upward) begin
                 count_down <= counted;
@@ -276,18 +357,32 @@ module sequencer #(
               divide_bit <= divide_bit - 3'd1;
             end
 
+          // TABLE LEARNING
+          LEARN_COARSE:
+            if (timer == TW'(LEARN_COARSE_CYCLES - 1)) begin
+              state <= LEARN_FINE;
+              timer <= '0;
+            end
+
+          LEARN_FINE:
+            if (timer == TW'(LEARN_FINE_CYCLES - 1)) begin
+              learned <= 1'b1;
+              state <= LOCK_WAIT;
+              timer <= '0;
+            end
+
           // LOCK
           LOCK_WAIT:
             if (locked) begin
               state <= LOCKED;
               cal_done <= 1'b1;
-            end else if (timer == 11'(LOCK_TIMEOUT - 1)) begin
+            end else if (timer == TW'(LOCK_TIMEOUT - 1)) begin
               if (returns == 2'(RETURNS)) begin
                 state <= FAIL;
                 cal_fail <= 1'b1;
               end else begin
                 returns <= returns + 2'd1;
-                restart();
+                restart(1'b0);
               end
             end
 
@@ -295,7 +390,7 @@ module sequencer #(
             if (lost) begin
               if (auto_recal) begin
                 returns <= '0;
-                restart();
+                restart(1'b0);
               end else begin
                 state <= TRACK;
               end
@@ -310,37 +405,65 @@ module sequencer #(
     end
   end
 
-  // A manual start skips the band search and the trim.
-  task automatic restart();
+  // A manual start skips the band search and the trim. A start while a band
+  // and code are in use walks from the band predicted for the new word and
+  // trims once from that code. Every other start searches from the middle
+  // band and trims twice from TRIM_START.
+  task automatic restart(input logic relock);
     timer <= '0;
+    relocking <= 1'b0;
+    walk_started <= 1'b0;
+    probed <= '0;
+    best_band <= 4'd8;
+    best_distance <= '1;
+    best_cycles <= '0;
+    upward <= 1'b0;
     if (manual) begin
       state <= HOLD_SETTLE;
+    end else if (relock) begin
+      state <= PREDICT;
+      relocking <= 1'b1;
+      probe <= band_chosen;
+      estimate <= band_cycles;
+      goal <= CW'(total) << 6;
+      second <= 1'b1;
     end else begin
       state <= BAND_SETTLE;
       probe <= 4'd8;
       bit_index <= 2'd3;
       last_probe <= 1'b0;
-      probed <= '0;
-      best_band <= 4'd8;
-      best_distance <= '1;
       code <= 6'(TRIM_START);
-      upward <= 1'b0;
       second <= 1'b0;
     end
   endtask
 
+  task automatic choose_band();
+    state <= TRIM_SETTLE;
+    band_chosen <= nearest_band;
+    band_cycles <= nearest_cycles;
+    band_known <= 1'b1;
+  endtask
+
+  // Only the first start after reset learns the offset table, at the
+  // calibration word; every later start keeps it.
+  task automatic release_loop();
+    timer <= '0;
+    if (learned) state <= LOCK_WAIT;
+    else state <= LEARN_COARSE;
+  endtask
+
   task automatic finish_trim(input logic [5:0] new_code);
     code <= new_code;
-    timer <= '0;
     upward <= 1'b0;
     if (!second) begin
       second <= 1'b1;
+      timer <= '0;
       state <= TRIM_SETTLE;
     end else if (failing) begin
       state <= FAIL;
       cal_fail <= 1'b1;
     end else begin
-      state <= LOCK_WAIT;
+      release_loop();
     end
   endtask
 

@@ -17,7 +17,7 @@ LOGIC = ["sync_bit.sv", "reset_sync.sv", "edge_counter.sv", "word_crossing.sv", 
          "requantizer.sv", "retimer_word.sv", "fraction_path.sv", "bayfrac_logic.sv"]
 EVERY_MODULE = LOGIC + ["requantizer_first.sv", "bayfrac_cosim.sv"]
 CASES = ["calibrate", "commit", "timeout", "trim_fail", "stall", "miscount", "overspeed", "manual",
-         "integer"]
+         "integer", "strobe", "slip", "learning", "learn_gate", "relock"]
 
 
 def run(command, **options):

@@ -7,6 +7,7 @@ module logic_tb;
   localparam real F_REF_MHZ = 50.0;
   localparam real V_MID = 0.85;
   localparam real UNIT_V = 1.5e-6 * 8e3;        // Iu R1 per code
+  localparam int K_CAL = 393215;
   localparam logic [2:0] CTRL = 0, NINT = 1, FRAC_LOW = 2, FRAC_HIGH = 3, BAND = 4, TRIM = 5,
                          STATUS = 6, LOCKCFG = 7;
 
@@ -33,6 +34,7 @@ module logic_tb;
   bit stall = 1'b0;                             // the divider gives no edge
   int miscount = 0;                             // periods added to every divider cycle
   real top_mhz = 2000.0;                        // above it the divider gives no edge
+  real slip = 0.0;                              // frequency error of the released ring
   int failures = 0;
   int checks = 0;
   string name;
@@ -42,7 +44,8 @@ module logic_tb;
 
   // RING AND PUMP
   // Held, the ring sits at its band's frequency moved by the forced pump
-  // current through R1. Released, the stand-in loop is at once in lock.
+  // current through R1. Released, the stand-in loop is at once in lock at
+  // the running word, unless a slip is set.
   function automatic real band_mhz(input logic [3:0] code);
     return 820.0 - 22.0 * code;
   endfunction
@@ -54,7 +57,7 @@ module logic_tb;
       forced = !pump_enable ? 0.0 : force_up ? real'(trim) * UNIT_V : force_down ? -real'(trim) * UNIT_V : 0.0;
       return band_mhz(band) + kvco_mhz_per_v * forced;
     end
-    return F_REF_MHZ * (dut.fb_nint + real'(dut.fb_k_word) / M);
+    return F_REF_MHZ * (dut.fb_nint + real'(dut.fb_calibration ? K_CAL : dut.fb_k_word) / M) * (1.0 + slip);
   endfunction
 
   // DIVIDER
@@ -71,8 +74,18 @@ module logic_tb;
   end
 
   // SAMPLER
+  // A slipping ring gives the sign of its phase error, which holds for half
+  // a slip period at a time. Otherwise the sign is random, as the residue
+  // makes it in lock.
   int seed = 7;
-  always @(posedge ref_clk) late <= late_stuck ? 1'b1 : 1'($random(seed));
+  real slip_phase = 0.0;
+  always @(posedge ref_clk) begin
+    slip_phase = slip_phase - slip;
+    slip_phase = slip_phase - $floor(slip_phase);
+    if (late_stuck) late <= 1'b1;
+    else if (slip != 0.0) late <= slip_phase >= 0.5;
+    else late <= 1'($random(seed));
+  end
 
   // REGISTER ACCESS
   task automatic write(input logic [2:0] address, input logic [15:0] data);
@@ -110,7 +123,14 @@ module logic_tb;
     write(NINT, 16'(nint));
     write(FRAC_LOW, k_word[15:0]);
     write(FRAC_HIGH, 16'(k_word[19:16]));
-    write(CTRL, {11'd0, 1'b1, 4'd0} | 16'(dut.register_file.enable));
+    write(CTRL, 16'h10);
+  endtask
+
+  task automatic commit_and_calibrate(input int nint, input int k_word);
+    write(NINT, 16'(nint));
+    write(FRAC_LOW, k_word[15:0]);
+    write(FRAC_HIGH, 16'(k_word[19:16]));
+    write(CTRL, 16'h12);
   endtask
 
   task automatic wait_state(input int state, input int limit, output bit reached);
@@ -173,6 +193,52 @@ module logic_tb;
         && dut.control.probe == 4'd8 && dut.control.bit_index == 2'd3)
       band_searches++;
 
+  // LEARNING PHASES
+  // Every stretch of one {calibration, learn, coarse} value and its length
+  // in reference cycles, and the detector's arming during calibration.
+  logic [2:0] phase_words [$];
+  int phase_lengths [$];
+  logic [2:0] phase_now = '0;
+  int phase_length = 0;
+  int armed_in_calibration = 0;
+  int calibration_starts = 0;
+  always @(negedge ref_clk) begin
+    if ({dut.calibration, dut.learn, dut.coarse} != phase_now) begin
+      if (dut.calibration && !phase_now[2]) calibration_starts++;
+      phase_words.push_back(phase_now);
+      phase_lengths.push_back(phase_length);
+      phase_now = {dut.calibration, dut.learn, dut.coarse};
+      phase_length = 0;
+    end
+    phase_length++;
+    if (dut.calibration && (dut.arm || hold || !dut.run)) armed_in_calibration++;
+  end
+
+  // Index of the first stretch of the given value, -1 if none.
+  function automatic int first_stretch(input logic [2:0] word);
+    int index = -1;
+    foreach (phase_words[i])
+      if (phase_words[i] == word && index < 0) index = i;
+    return index;
+  endfunction
+
+  int now = 0;
+  always @(posedge ref_clk) now++;
+
+  int since_calibration = 0;
+  always @(negedge ref_clk) since_calibration = dut.calibration ? 0 : since_calibration + 1;
+
+  int band_counts = 0;
+  always @(posedge ref_clk)
+    if (dut.control.state == dut.control.BAND_SETTLE && dut.control.timer == 0) band_counts++;
+
+  // Causes of a loss of lock, taken in the cycle before the detector drops it.
+  int losses_by_slip = 0, losses_by_watchdog = 0;
+  always @(negedge ref_clk) if (dut.arm && dut.detector.locked) begin
+    if (dut.detector.slipping) losses_by_slip++;
+    if (dut.detector.stalled || (dut.detector.watch_cycle == 31 && dut.detector.miscount)) losses_by_watchdog++;
+  end
+
   bit trace = 1'b0;
   always @(dut.control.state) if (trace)
     #0 $display("%0t state %0d timer %0d code %0d band %0d", $time, dut.control.state, dut.control.timer,
@@ -182,6 +248,8 @@ module logic_tb;
   initial begin
     logic [15:0] value;
     bit reached;
+    int learning, index;
+    learning = dut.control.LEARN_COARSE_CYCLES + dut.control.LEARN_FINE_CYCLES;
     accepted_nint.push_back(12);
     accepted_k.push_back(0);
     if (!$value$plusargs("case=%s", name)) name = "calibrate";
@@ -192,7 +260,7 @@ module logic_tb;
         write(TRIM, 16'd63);                     // the trim starts from 24 whatever was written
         commit_word(15, 1027602);
         write(CTRL, 16'b00111);                  // enable, calibrate, auto_recal
-        wait_state(dut.control.LOCKED, 5000, reached);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "calibration reaches lock");
         check(lock && !hold && pump_enable && dut.run, "lock, hold released, loop running");
         read(STATUS, value);
@@ -299,6 +367,7 @@ module logic_tb;
         wait_state(dut.control.FAIL, 20000, reached);
         check(reached, "lock wait gives up");
         check(band_searches == 4, $sformatf("band search ran %0d times, 4", band_searches));
+        check(calibration_starts == 1, $sformatf("the table learnt once (%0d times)", calibration_starts));
         read(STATUS, value);
         check(value[2] && !value[1] && !value[0], "cal_fail set");
         cycles(100);
@@ -318,7 +387,7 @@ module logic_tb;
     end else if (name == "stall") begin
         commit_word(15, 1027602);
         write(CTRL, 16'b00111);
-        wait_state(dut.control.LOCKED, 5000, reached);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "locked before the stall");
         stall = 1'b1;
         wait_state(dut.control.BAND_SETTLE, 200, reached);
@@ -328,6 +397,7 @@ module logic_tb;
         check(value[4] && !value[0], "lost_lock set");
         wait_state(dut.control.LOCKED, 5000, reached);
         check(reached, "relock after the stall");
+        check(calibration_starts == 1, "the table is kept through the recalibration");
         read(STATUS, value);
         check(value[4], "lost_lock stays set");
         write(STATUS, 16'b10000);
@@ -336,7 +406,7 @@ module logic_tb;
     end else if (name == "miscount") begin
         commit_word(14, 300000);
         write(CTRL, 16'b00011);                  // no auto_recal
-        wait_state(dut.control.LOCKED, 5000, reached);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "locked before the miscount");
         miscount = 1;
         wait_state(dut.control.TRACK, 200, reached);
@@ -363,7 +433,7 @@ module logic_tb;
         write(TRIM, 16'd33);
         commit_word(11, 7);
         write(CTRL, 16'b01011);                  // enable, calibrate, manual
-        wait_state(dut.control.LOCKED, 3000, reached);
+        wait_state(dut.control.LOCKED, 3000 + learning, reached);
         check(reached, "manual start locks");
         check(band == 5 && trim == 33 && force_sequence.size() == 0 && band_searches == 0,
               "manual band and trim, no search, no forcing");
@@ -374,7 +444,7 @@ module logic_tb;
         int moves;
         commit_word(15, 943716);                 // 15.9
         write(CTRL, 16'b00111);
-        wait_state(dut.control.LOCKED, 5000, reached);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "locked at 15.9");
         cycles(100);
         commit_word(16, 0);
@@ -383,10 +453,175 @@ module logic_tb;
         moves = 0;
         repeat (200) @(posedge fb_clk) if (d != held) moves++;
         check(moves == 0 && n == 16, $sformatf("N = 16.0: d held at %0d (%0d moves)", held, moves));
+        check(!dut.learn && dut.control.state == dut.control.LOCKED, "K = 0: table held");
         commit_word(15, 943716);
         cycles(400);
         read(STATUS, value);
         check(value[0] && !value[4], "15.9, 16.0, 15.9 without lost_lock");
+    end else if (name == "strobe") begin
+        int counts;
+        commit_word(14, 300000);
+        write(CTRL, 16'b00111);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
+        check(reached, "locked at 14.29");
+        counts = band_counts;
+
+        // A small step committed alone.
+        commit_word(14, 310000);
+        cycles(20);
+        read(CTRL, value);
+        check(value[0] && value[2] && !value[3], $sformatf("CTRL = 0x10 keeps enable and auto_recal (%b)",
+                                                             value[3:0]));
+        check(dut.fb_nint == 14 && dut.fb_k_word == 310000, "CTRL = 0x10 commits the word");
+        cycles(300);
+        check(dut.control.state == dut.control.LOCKED && lock && band_counts == counts,
+              "no calibration, lock holds");
+
+        // A rate change committed with a calibration.
+        commit_and_calibrate(15, 500000);
+        cycles(2);
+        check(dut.control.state != dut.control.LOCKED && !lock, "CTRL = 0x12 starts a calibration");
+        check(dut.nint == 15 && dut.k_word == 500000, "CTRL = 0x12 commits the word");
+        wait_state(dut.control.LOCKED, 5000, reached);
+        read(CTRL, value);
+        check(reached && value[0] && value[2], "relocked, enable and auto_recal kept");
+
+        // A refused word starts no calibration either.
+        counts = band_counts;
+        write(NINT, 16'd9);
+        write(CTRL, 16'h12);
+        cycles(200);
+        read(STATUS, value);
+        check(value[3] && dut.nint == 15 && dut.control.state == dut.control.LOCKED && band_counts == counts,
+              "refused word with calibrate: config_error, nothing changes");
+        check(foreign_words == 0, "feedback side saw only accepted words");
+    end else if (name == "slip") begin
+        int start;
+        commit_word(14, 300000);
+        write(CTRL, 16'b00011);                  // no auto_recal
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
+        check(reached, "locked before the slip");
+        cycles(300);
+        check(lock && losses_by_slip == 0, "random signs keep lock");
+
+        slip = -0.015;
+        start = now;
+        wait_state(dut.control.TRACK, 1000, reached);
+        $display("lost %0d cycles after the ring fell 1.5%% slow", now - start);
+        check(reached && !lock, "ring 1.5% slow: lock lost");
+        check(losses_by_slip == 1 && losses_by_watchdog == 0,
+              $sformatf("lost by the held sign (%0d), not by the watchdog (%0d)", losses_by_slip,
+                        losses_by_watchdog));
+        read(STATUS, value);
+        check(value[4] && !value[0], "lost_lock set");
+
+        slip = 0.0;
+        wait_state(dut.control.LOCKED, 1000, reached);
+        check(reached, "lock again once the ring is back");
+        write(CTRL, 16'b00101);                  // enable, auto_recal
+        cycles(200);
+        slip = -0.015;
+        wait_state(dut.control.BAND_SETTLE, 1000, reached);
+        check(reached && hold && losses_by_slip == 2, "with auto_recal the loss starts a calibration, C1 held");
+        slip = 0.0;
+        wait_state(dut.control.LOCKED, 5000, reached);
+        check(reached && calibration_starts == 1, "relock, table kept");
+    end else if (name == "learning") begin
+        int coarse_index, fine_index;
+        commit_word(12, 100000);
+        write(CTRL, 16'b00011);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
+        check(reached, "cold start reaches lock");
+        coarse_index = first_stretch(3'b111);
+        fine_index = first_stretch(3'b110);
+        check(coarse_index > 0 && phase_lengths[coarse_index] == dut.control.LEARN_COARSE_CYCLES
+              && phase_words[coarse_index - 1] == 3'b000,
+              $sformatf("coarse learning for %0d cycles", coarse_index > 0 ? phase_lengths[coarse_index] : 0));
+        check(fine_index == coarse_index + 1 && phase_lengths[fine_index] == dut.control.LEARN_FINE_CYCLES,
+              $sformatf("then fine learning for %0d cycles", fine_index > 0 ? phase_lengths[fine_index] : 0));
+        check(phase_words.size() == fine_index + 1 && phase_now == 3'b000,
+              "then the user's word, K = 0.095 M, table held");
+        check(armed_in_calibration == 0, "during learning: C1 released, loop running, detector not armed");
+        check(since_calibration >= 128 + 1, $sformatf("lock declared %0d cycles after the user's word",
+                                                      since_calibration));
+        check(calibration_starts == 1 && force_sequence.size() == 4, "one learning, after two trim measurements");
+
+        // A calibration while locked keeps the table.
+        write(CTRL, 16'b00011);
+        cycles(2);
+        check(dut.control.state != dut.control.LOCKED, "CTRL calibrate restarts");
+        wait_state(dut.control.LOCKED, 3000, reached);
+        check(reached && calibration_starts == 1 && phase_words.size() == fine_index + 1,
+              "recalibration without learning");
+    end else if (name == "learn_gate") begin
+        int entries_before [8];
+        int moved;
+        commit_word(15, 104857);                 // K = 0.1 M
+        write(CTRL, 16'b00011);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
+        check(reached, "locked at K = 0.1 M");
+        foreach (entries_before[i]) entries_before[i] = dut.fraction.offsets.entry[i];
+        cycles(1000);
+        moved = 0;
+        foreach (entries_before[i]) if (dut.fraction.offsets.entry[i] != entries_before[i]) moved++;
+        check(!dut.learn && !dut.fb_learn && moved == 0, $sformatf("K = 0.1 M: table held (%0d moved)", moved));
+
+        commit_word(15, 324000);                 // K = 0.309 M
+        cycles(20);
+        check(dut.learn && dut.fb_learn, "K = 0.309 M: table learns");
+        foreach (entries_before[i]) entries_before[i] = dut.fraction.offsets.entry[i];
+        cycles(2000);
+        moved = 0;
+        foreach (entries_before[i]) if (dut.fraction.offsets.entry[i] != entries_before[i]) moved++;
+        check(moved > 0, $sformatf("K = 0.309 M: %0d entries moved", moved));
+
+        // Edges of 0.2 M and 0.8 M.
+        commit_word(15, 209714);
+        cycles(8);
+        check(!dut.learn, "K = 209714, below 0.2 M: held");
+        commit_word(15, 209715);
+        cycles(8);
+        check(dut.learn, "K = 209715, above 0.2 M: learns");
+        commit_word(15, 838858);
+        cycles(8);
+        check(dut.learn, "K = 838858, below 0.8 M: learns");
+        commit_word(15, 838859);
+        cycles(8);
+        check(!dut.learn, "K = 838859, above 0.8 M: held");
+    end else if (name == "relock") begin
+        int start, searches, counts, forced, code_before, predicted;
+        commit_word(10, 524287);                 // 10.5
+        write(CTRL, 16'b00111);
+        wait_state(dut.control.LOCKED, 5000 + learning, reached);
+        // 525 MHz: band 13 (534 MHz) is the nearest.
+        check(reached && band == 13, $sformatf("locked at 10.5 in band %0d, 13", band));
+        cycles(100);
+        searches = band_searches;
+        counts = band_counts;
+        forced = force_sequence.size();
+        code_before = int'(trim);
+
+        commit_and_calibrate(15, 734001);        // 15.7
+        start = now;
+        wait_state(dut.control.BAND_SETTLE, 100, reached);
+        predicted = int'(dut.control.probe);
+        wait_state(dut.control.LOCKED, 3000, reached);
+        $display("relock in %0d reference cycles: %0d band counts, predicted band %0d, band %0d, trim %0d to %0d",
+                 now - start, band_counts - counts, predicted, band, code_before, trim);
+        check(reached, "relock at 15.7");
+        // 785 MHz: band 2 (776 MHz) is the nearest.
+        check(band == 2, $sformatf("band %0d, 2", band));
+        check(band_searches == searches && predicted >= 1 && predicted <= 3,
+              $sformatf("search from the predicted band %0d, not from 8", predicted));
+        check(band_counts - counts <= 3, $sformatf("%0d band counts", band_counts - counts));
+        check(force_sequence.size() == forced + 2 && force_sequence[forced] == -((code_before + 1) / 2)
+              && force_sequence[forced + 1] == (code_before + 1) / 2,
+              {"one trim measurement at half the code in use:", forces()});
+        // The code scales with N: about 1.5 times the code at 10.5.
+        check(trim >= 6'((code_before * 3 + 1) / 2 - 2) && trim <= 6'((code_before * 3 + 1) / 2 + 2),
+              $sformatf("trim %0d from %0d", trim, code_before));
+        check(calibration_starts == 1, "table kept");
+        check(now - start < 1000, "relock within 1000 reference cycles (20 us)");
     end else begin
       check(1'b0, {"unknown case ", name});
     end
