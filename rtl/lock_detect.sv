@@ -22,7 +22,9 @@ module lock_detect #(
   logic                   late_synced, last_sign;
   logic [5:0]             run;
   logic [9:0]             dwell;              // cycles inside the window
-  logic [9:0]             outside;            // cycles beyond the window, while locked
+  logic [9:0]             outside;            // cycles beyond the window less cycles inside it
+  logic [COUNT_WIDTH-1:0] slip_start, slip_cycles;
+  logic signed [COUNT_WIDTH-1:0] drift;       // edges less cycles since outside was empty
   logic [COUNT_WIDTH-1:0] last_count, watch_start;
   logic [2:0]             still;
   logic [4:0]             watch_cycle;
@@ -73,10 +75,17 @@ module lock_detect #(
 
   // SLIP
   // A frequency error too small for the watchdog slips the phase slowly,
-  // so the sign holds for long runs that still alternate. Cycles beyond the
-  // window therefore add up while locked, and only a stretch of the set
-  // count inside the window clears them, as it declares lock.
-  assign slipping = !inside_window && outside + 10'd1 >= count;
+  // so the sign holds for long runs that still alternate: about three
+  // quarters of the cycles lie beyond the window at a 1.5% error. At a
+  // word near a multiple of 1/8 the residue wanders slowly, and the sign can
+  // then sit on one side for a hundred cycles in lock too. A slip is
+  // therefore declared only when the cycles beyond the window outnumber
+  // those inside it by the set count and the edge count since that balance
+  // was last empty has drifted by more than the watchdog's tolerance.
+  assign drift = fb_count - slip_start - slip_cycles;
+  assign slipping = outside >= count
+                 && (drift > $signed(COUNT_WIDTH'(WATCH_TOLERANCE))
+                     || drift < -$signed(COUNT_WIDTH'(WATCH_TOLERANCE)));
 
   // LOCK
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -85,6 +94,8 @@ module lock_detect #(
       lost <= 1'b0;
       dwell <= '0;
       outside <= '0;
+      slip_start <= '0;
+      slip_cycles <= '0;
       watch_cycle <= '0;
       watch_start <= '0;
     end else begin
@@ -96,8 +107,9 @@ module lock_detect #(
         if (!inside_window) dwell <= '0;
         else if (dwell + 10'd1 >= count) begin
           locked <= 1'b1;
-          dwell <= '0;
           outside <= '0;
+          slip_start <= fb_count;
+          slip_cycles <= COUNT_WIDTH'(1);
           watch_cycle <= '0;
           watch_start <= fb_count;
         end else dwell <= dwell + 10'd1;
@@ -107,12 +119,15 @@ module lock_detect #(
         dwell <= '0;
       end else begin
         if (!inside_window) begin
-          dwell <= '0;
-          outside <= outside + 10'd1;
-        end else if (dwell + 10'd1 >= count) begin
-          dwell <= '0;
-          outside <= '0;
-        end else dwell <= dwell + 10'd1;
+          if (outside < count) outside <= outside + 10'd1;
+        end else if (outside != '0) outside <= outside - 10'd1;
+
+        if (outside == '0) begin
+          slip_start <= fb_count;
+          slip_cycles <= COUNT_WIDTH'(1);
+        end else begin
+          slip_cycles <= slip_cycles + COUNT_WIDTH'(1);
+        end
 
         if (watch_cycle == 5'(WATCH_CYCLES - 1)) begin
           watch_cycle <= '0;

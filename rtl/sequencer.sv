@@ -409,6 +409,12 @@ module sequencer #(
   // and code are in use walks from the band predicted for the new word and
   // trims once from that code. Every other start searches from the middle
   // band and trims twice from TRIM_START.
+  //
+  // Relock budget at the default counts, from the CTRL write: a cycle for
+  // each band the prediction steps (10 from N = 10.5 to 15.7), two or three
+  // band counts of 32 + 64 cycles, a trim of 2 x (32 + 128) + 7 cycles, then
+  // the loop's settling and the 128-cycle lock count. About 530 cycles come
+  // before the lock wait, which leaves about 470 of the 1000 in 20 us.
   task automatic restart(input logic relock);
     timer <= '0;
     relocking <= 1'b0;

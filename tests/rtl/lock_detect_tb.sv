@@ -132,6 +132,18 @@ module lock_detect_tb;
     for (int i = 0; i < 50000; i++) cycle(1, 1'($urandom));
     check(locked && losses == 0, "random signs for 50000 cycles keep lock");
 
+    // The residue sitting on one side at a slow-ramp word: runs of 29 with
+    // single flips, and the edge count reading one short now and then.
+    losses = 0;
+    for (int i = 0; i < 5000; i++) begin
+      bit flip;
+      flip = i % 30 == 29;
+      cycle(i % 50 == 20 ? 0 : i % 50 == 30 ? 2 : 1, !flip);
+    end
+    check(locked && losses == 0 && dut.outside > count - 10,
+          $sformatf("one-sided sign without a frequency error keeps lock (%0d losses, balance %0d)", losses,
+                    dut.outside));
+
     foreach (slips[j]) begin
       int cycles_to_loss;
       bit by_sign;

@@ -575,6 +575,10 @@ module logic_tb;
         foreach (entries_before[i]) if (dut.fraction.offsets.entry[i] != entries_before[i]) moved++;
         check(moved > 0, $sformatf("K = 0.309 M: %0d entries moved", moved));
 
+        commit_word(15, 524287);
+        cycles(8);
+        check(dut.learn, "K = 0.5 M: table learns");
+
         // Edges of 0.2 M and 0.8 M.
         commit_word(15, 209714);
         cycles(8);
