@@ -19,7 +19,7 @@ module lock_detect #(
   output logic                   stalled
 );
 
-  logic                   late_synced, last_sign;
+  logic                   late_sample, late_synced, last_sign;
   logic [5:0]             run;
   logic [9:0]             dwell;              // cycles inside the window
   logic [9:0]             outside;            // cycles beyond the window less cycles inside it
@@ -31,12 +31,20 @@ module lock_detect #(
   logic [COUNT_WIDTH-1:0] edges;
   logic                   inside_window, miscount, slipping;
 
-  sync_bit late_sync (
-    .clk(ref_clk),
-    .rst_n(rst_n),
-    .level(late),
-    .synced(late_synced)
-  );
+  // SIGN SAMPLE
+  // The sampler moves at the retimed edge, which lies within a few
+  // nanoseconds of the reference edge in lock. A flop on that same edge
+  // would read an early edge's sample at once and a late edge's a cycle
+  // later, which stretches the runs of one sign. The sample is therefore
+  // taken on the falling edge of ref_clk, half a period from that move,
+  // and the second flop leaves it half a period to settle.
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) late_sample <= 1'b0;
+    else late_sample <= late;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) late_synced <= 1'b0;
+    else late_synced <= late_sample;
 
   // SIGN RUNS
   // Inside the window the residue and the noise flip the sign often; a

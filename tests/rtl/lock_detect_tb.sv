@@ -20,10 +20,8 @@ module lock_detect_tb;
 
   always #10 ref_clk = !ref_clk;
   bit stall_seen = 1'b0;
-  always @(negedge ref_clk) begin
-    if (lost) losses++;
-    if (stalled) stall_seen = 1'b1;
-  end
+  always @(posedge lost) losses++;
+  always @(posedge stalled) stall_seen = 1'b1;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -31,9 +29,11 @@ module lock_detect_tb;
     $display("check %s %s", condition ? "ok" : "FAIL", what);
   endtask
 
-  // One reference cycle with the given number of feedback edges and sign.
+  // One reference cycle with the given number of feedback edges and sign,
+  // which the sampler gives just after the reference edge.
   task automatic cycle(input int edges, input bit sign);
-    @(negedge ref_clk);
+    @(posedge ref_clk);
+    #1;
     fb_count = fb_count + 10'(edges);
     late = sign;
   endtask
@@ -65,6 +65,15 @@ module lock_detect_tb;
     slip_phase = slip_phase + slip;
     slip_phase = slip_phase - $floor(slip_phase);
     cycle(int'($floor(fb_cycles)) - edges_before, slip_phase >= 0.5);
+  endtask
+
+  // A sampler that moves at the retimed edge, 0.3 ns before the reference
+  // edge when that edge is early and 0.3 ns after it when late.
+  task automatic edge_cycle(input bit late_edge);
+    @(negedge ref_clk);
+    #(late_edge ? 10.3 : 9.7);
+    late = late_edge;
+    fb_count = fb_count + 10'd1;
   endtask
 
   // The sign that the requantizer residue gives in lock: second-order
@@ -121,6 +130,15 @@ module lock_detect_tb;
     arm = 1'b0;
     cycle(1, 0);
     check(!locked, "disarmed");
+
+    // SAMPLER AT THE REFERENCE EDGE
+    window = 6'd4;
+    count = 10'd50;
+    arm = 1'b0;
+    edge_cycle(1'b0);
+    arm = 1'b1;
+    for (int i = 0; i < 200 && !locked; i++) edge_cycle(1'(i));
+    check(locked, "edges alternately just early and just late give lock");
 
     // SIGN HELD BEYOND THE WINDOW
     window = 6'd8;
