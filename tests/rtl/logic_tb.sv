@@ -119,18 +119,28 @@ module logic_tb;
     cycles(4);
   endtask
 
-  task automatic commit_word(input int nint, input int k_word);
+  // The word is committed alone, or with a calibration by control = 0x12.
+  task automatic commit_word(input int nint, input int k_word, input logic [15:0] control = 16'h10);
     write(NINT, 16'(nint));
     write(FRAC_LOW, k_word[15:0]);
     write(FRAC_HIGH, 16'(k_word[19:16]));
-    write(CTRL, 16'h10);
+    write(CTRL, control);
   endtask
 
-  task automatic commit_and_calibrate(input int nint, input int k_word);
-    write(NINT, 16'(nint));
-    write(FRAC_LOW, k_word[15:0]);
-    write(FRAC_HIGH, 16'(k_word[19:16]));
-    write(CTRL, 16'h12);
+  // Commits K at N_int 15 and checks whether the user's word learns.
+  task automatic learn_at(input int k_word, input bit learns, input string what);
+    commit_word(15, k_word);
+    cycles(8);
+    check(dut.learn == learns && dut.fb_learn == learns, what);
+  endtask
+
+  // Entries of the offset table that move over the given cycles.
+  task automatic table_moves(input int count, output int moved);
+    int entries [8];
+    foreach (entries[i]) entries[i] = dut.fraction.offsets.entry[i];
+    cycles(count);
+    moved = 0;
+    foreach (entries[i]) if (dut.fraction.offsets.entry[i] != entries[i]) moved++;
   endtask
 
   task automatic wait_state(input int state, input int limit, output bit reached);
@@ -478,7 +488,7 @@ module logic_tb;
               "no calibration, lock holds");
 
         // A rate change committed with a calibration.
-        commit_and_calibrate(15, 500000);
+        commit_word(15, 500000, 16'h12);
         cycles(2);
         check(dut.control.state != dut.control.LOCKED && !lock, "CTRL = 0x12 starts a calibration");
         check(dut.nint == 15 && dut.k_word == 500000, "CTRL = 0x12 commits the word");
@@ -554,44 +564,24 @@ module logic_tb;
         check(reached && calibration_starts == 1 && phase_words.size() == fine_index + 1,
               "recalibration without learning");
     end else if (name == "learn_gate") begin
-        int entries_before [8];
         int moved;
         commit_word(15, 104857);                 // K = 0.1 M
         write(CTRL, 16'b00011);
         wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "locked at K = 0.1 M");
-        foreach (entries_before[i]) entries_before[i] = dut.fraction.offsets.entry[i];
-        cycles(1000);
-        moved = 0;
-        foreach (entries_before[i]) if (dut.fraction.offsets.entry[i] != entries_before[i]) moved++;
+        table_moves(1000, moved);
         check(!dut.learn && !dut.fb_learn && moved == 0, $sformatf("K = 0.1 M: table held (%0d moved)", moved));
 
-        commit_word(15, 324000);                 // K = 0.309 M
-        cycles(20);
-        check(dut.learn && dut.fb_learn, "K = 0.309 M: table learns");
-        foreach (entries_before[i]) entries_before[i] = dut.fraction.offsets.entry[i];
-        cycles(2000);
-        moved = 0;
-        foreach (entries_before[i]) if (dut.fraction.offsets.entry[i] != entries_before[i]) moved++;
+        learn_at(324000, 1'b1, "K = 0.309 M: table learns");
+        table_moves(2000, moved);
         check(moved > 0, $sformatf("K = 0.309 M: %0d entries moved", moved));
-
-        commit_word(15, 524287);
-        cycles(8);
-        check(dut.learn, "K = 0.5 M: table learns");
+        learn_at(524287, 1'b1, "K = 0.5 M: table learns");
 
         // Edges of 0.2 M and 0.8 M.
-        commit_word(15, 209714);
-        cycles(8);
-        check(!dut.learn, "K = 209714, below 0.2 M: held");
-        commit_word(15, 209715);
-        cycles(8);
-        check(dut.learn, "K = 209715, above 0.2 M: learns");
-        commit_word(15, 838858);
-        cycles(8);
-        check(dut.learn, "K = 838858, below 0.8 M: learns");
-        commit_word(15, 838859);
-        cycles(8);
-        check(!dut.learn, "K = 838859, above 0.8 M: held");
+        learn_at(209714, 1'b0, "K = 209714, below 0.2 M: held");
+        learn_at(209715, 1'b1, "K = 209715, above 0.2 M: learns");
+        learn_at(838858, 1'b1, "K = 838858, below 0.8 M: learns");
+        learn_at(838859, 1'b0, "K = 838859, above 0.8 M: held");
     end else if (name == "relock") begin
         int start, searches, counts, forced, code_before, predicted;
         commit_word(10, 524287);                 // 10.5
@@ -605,7 +595,7 @@ module logic_tb;
         forced = force_sequence.size();
         code_before = int'(trim);
 
-        commit_and_calibrate(15, 734001);        // 15.7
+        commit_word(15, 734001, 16'h12);        // 15.7
         start = now;
         wait_state(dut.control.BAND_SETTLE, 100, reached);
         predicted = int'(dut.control.probe);
