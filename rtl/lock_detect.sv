@@ -22,7 +22,7 @@ module lock_detect #(
   logic                   late_sample, late_synced, last_sign;
   logic [5:0]             run;
   logic [9:0]             dwell;              // cycles inside the window
-  logic [9:0]             outside;            // cycles beyond the window less cycles inside it
+  logic [9:0]             outside;            // twice the cycles beyond the window less those inside
   logic [COUNT_WIDTH-1:0] slip_start, slip_cycles;
   logic signed [COUNT_WIDTH-1:0] drift;       // edges less cycles since outside was empty
   logic [COUNT_WIDTH-1:0] last_count, watch_start;
@@ -83,13 +83,14 @@ module lock_detect #(
 
   // SLIP
   // A frequency error too small for the watchdog slips the phase slowly,
-  // so the sign holds for long runs that still alternate: about three
-  // quarters of the cycles lie beyond the window at a 1.5% error. At a
-  // word near a multiple of 1/8 the residue wanders slowly, and the sign can
-  // then sit on one side for a hundred cycles in lock too. A slip is
-  // therefore declared only when the cycles beyond the window outnumber
-  // those inside it by the set count and the edge count since that balance
-  // was last empty has drifted by more than the watchdog's tolerance.
+  // so the sign holds for long runs that still alternate: about half the
+  // cycles lie beyond the window at a 3% error and three quarters at 1.5%.
+  // At an integer word, or one near a multiple of 1/8, the residue gives
+  // the sign little or no dither, and it can sit on one side in lock too.
+  // A slip is therefore declared only when the cycles beyond the window,
+  // counted twice, outnumber those inside it by the set count, and the edge
+  // count since that balance was last empty has drifted by more than the
+  // watchdog's tolerance.
   assign drift = fb_count - slip_start - slip_cycles;
   assign slipping = outside >= count
                  && (drift > $signed(COUNT_WIDTH'(WATCH_TOLERANCE))
@@ -127,7 +128,8 @@ module lock_detect #(
         dwell <= '0;
       end else begin
         if (!inside_window) begin
-          if (outside < count) outside <= outside + 10'd1;
+          if (outside + 10'd2 < count) outside <= outside + 10'd2;
+          else outside <= count;
         end else if (outside != '0) outside <= outside - 10'd1;
 
         if (outside == '0) begin

@@ -21,6 +21,10 @@ module lock_detect_tb;
   always #10 ref_clk = !ref_clk;
   bit stall_seen = 1'b0;
   always @(posedge lost) losses++;
+
+  // The detector's own reason, read before the edge that drops lock.
+  bit by_sign = 1'b0;
+  always @(posedge ref_clk) if (locked) by_sign = dut.slipping;
   always @(posedge stalled) stall_seen = 1'b1;
 
   task automatic check(input bit condition, input string what);
@@ -86,7 +90,7 @@ module lock_detect_tb;
     cycle(1, noise[0] - 2.0 * noise[1] + noise[2] + 0.2 > 0.0);
   endtask
 
-  real slips [4] = '{-0.01, -0.015, -0.02, 0.015};
+  real slips [6] = '{-0.01, -0.015, -0.02, -0.03, 0.015, 0.03};
 
   initial begin
     int cycles_to_lock;
@@ -164,20 +168,18 @@ module lock_detect_tb;
 
     foreach (slips[j]) begin
       int cycles_to_loss;
-      bit by_sign;
       relock();
       losses = 0;
       slip_phase = 0.0;
       fb_cycles = 0.0;
       cycles_to_loss = 0;
-      by_sign = 1'b0;
       while (locked && cycles_to_loss < 1000) begin
-        by_sign = dut.slipping;
         slipping_cycle(slips[j]);
         cycles_to_loss++;
       end
       check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
-            $sformatf("ring %.1f%% off: lost by the sign after %0d cycles", slips[j] * 100.0, cycles_to_loss));
+            $sformatf("ring %.1f%% off: lost by the sign after %0d cycles (%0d losses, by sign %0d)",
+                      slips[j] * 100.0, cycles_to_loss, losses, by_sign));
     end
 
     $display("case lock_detect checks %0d failures %0d", checks, failures);
