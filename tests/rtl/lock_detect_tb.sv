@@ -20,10 +20,12 @@ module lock_detect_tb;
 
   always #10 ref_clk = !ref_clk;
   bit stall_seen = 1'b0;
-  always @(negedge ref_clk) begin
-    if (lost) losses++;
-    if (stalled) stall_seen = 1'b1;
-  end
+  always @(posedge lost) losses++;
+
+  // The detector's own reason, read before the edge that drops lock.
+  bit by_sign = 1'b0;
+  always @(posedge ref_clk) if (locked) by_sign = dut.slipping;
+  always @(posedge stalled) stall_seen = 1'b1;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -31,9 +33,11 @@ module lock_detect_tb;
     $display("check %s %s", condition ? "ok" : "FAIL", what);
   endtask
 
-  // One reference cycle with the given number of feedback edges and sign.
+  // One reference cycle with the given number of feedback edges and sign,
+  // which the sampler gives just after the reference edge.
   task automatic cycle(input int edges, input bit sign);
-    @(negedge ref_clk);
+    @(posedge ref_clk);
+    #1;
     fb_count = fb_count + 10'(edges);
     late = sign;
   endtask
@@ -52,8 +56,41 @@ module lock_detect_tb;
     arm = 1'b0;
     cycle(1, 0);
     arm = 1'b1;
-    for (int i = 0; i < 60 && !locked; i++) cycle(1, 1'(i));
+    for (int i = 0; i < 200 && !locked; i++) cycle(1, 1'(i));
   endtask
+
+  // A ring off by the given fraction: its edges and the sign of its phase
+  // error, which holds for half a slip period at a time.
+  real slip_phase, fb_cycles;
+  task automatic slipping_cycle(input real slip);
+    int edges_before;
+    edges_before = int'($floor(fb_cycles));
+    fb_cycles = fb_cycles + 1.0 + slip;
+    slip_phase = slip_phase + slip;
+    slip_phase = slip_phase - $floor(slip_phase);
+    cycle(int'($floor(fb_cycles)) - edges_before, slip_phase >= 0.5);
+  endtask
+
+  // A sampler that moves at the retimed edge, 0.3 ns before the reference
+  // edge when that edge is early and 0.3 ns after it when late.
+  task automatic edge_cycle(input bit late_edge);
+    @(negedge ref_clk);
+    #(late_edge ? 10.3 : 9.7);
+    late = late_edge;
+    fb_count = fb_count + 10'd1;
+  endtask
+
+  // The sign that the requantizer residue gives in lock: second-order
+  // shaped noise with a static offset, so one sign leads but flips often.
+  real noise [3] = '{0.0, 0.0, 0.0};
+  task automatic residue_cycle();
+    noise[2] = noise[1];
+    noise[1] = noise[0];
+    noise[0] = real'($urandom % 1024) / 1024.0 - 0.5;
+    cycle(1, noise[0] - 2.0 * noise[1] + noise[2] + 0.2 > 0.0);
+  endtask
+
+  real slips [6] = '{-0.01, -0.015, -0.02, -0.03, 0.015, 0.03};
 
   initial begin
     int cycles_to_lock;
@@ -97,6 +134,53 @@ module lock_detect_tb;
     arm = 1'b0;
     cycle(1, 0);
     check(!locked, "disarmed");
+
+    // SAMPLER AT THE REFERENCE EDGE
+    window = 6'd4;
+    count = 10'd50;
+    arm = 1'b0;
+    edge_cycle(1'b0);
+    arm = 1'b1;
+    for (int i = 0; i < 200 && !locked; i++) edge_cycle(1'(i));
+    check(locked, "edges alternately just early and just late give lock");
+
+    // SIGN HELD BEYOND THE WINDOW
+    window = 6'd8;
+    count = 10'd128;
+    relock();
+    losses = 0;
+    for (int i = 0; i < 20000; i++) residue_cycle();
+    check(locked && losses == 0, "residue-like signs for 20000 cycles keep lock");
+    for (int i = 0; i < 50000; i++) cycle(1, 1'($urandom));
+    check(locked && losses == 0, "random signs for 50000 cycles keep lock");
+
+    // The residue sitting on one side at a slow-ramp word: runs of 29 with
+    // single flips, and the edge count reading one short now and then.
+    losses = 0;
+    for (int i = 0; i < 5000; i++) begin
+      bit flip;
+      flip = i % 30 == 29;
+      cycle(i % 50 == 20 ? 0 : i % 50 == 30 ? 2 : 1, !flip);
+    end
+    check(locked && losses == 0 && dut.outside > count - 10,
+          $sformatf("one-sided sign without a frequency error keeps lock (%0d losses, balance %0d)", losses,
+                    dut.outside));
+
+    foreach (slips[j]) begin
+      int cycles_to_loss;
+      relock();
+      losses = 0;
+      slip_phase = 0.0;
+      fb_cycles = 0.0;
+      cycles_to_loss = 0;
+      while (locked && cycles_to_loss < 1000) begin
+        slipping_cycle(slips[j]);
+        cycles_to_loss++;
+      end
+      check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
+            $sformatf("ring %.1f%% off: lost by the sign after %0d cycles (%0d losses, by sign %0d)",
+                      slips[j] * 100.0, cycles_to_loss, losses, by_sign));
+    end
 
     $display("case lock_detect checks %0d failures %0d", checks, failures);
     $finish;
