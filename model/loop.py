@@ -28,7 +28,8 @@ M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
-COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim")
+COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim",
+           "status", "controls")
 TABLE_COLUMNS = 8                      # offset table, 1/1024 period
 
 
@@ -108,9 +109,10 @@ def preset(params, nint, k_word, fc=FC):
 
 class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
-    node, the last retimed edge less the last reference edge, the early/late sample, and the words
-    that the divider and the retimer captured last, and the offset table. words holds (n, D) of
-    every divider edge."""
+    node, the last retimed edge less the last reference edge, the early/late sample, the words
+    that the divider and the retimer captured last, lock, band, trim, the STATUS register, the
+    analog controls (bits from 0: hold, force up, force down, pump enable, analog enable) and the
+    offset table. words holds (n, D) of every divider edge."""
 
     def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):

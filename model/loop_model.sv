@@ -12,6 +12,7 @@ module loop_model #(
   // second HK-MASH. The whole logic adds registers, sequencer and lock
   // detector, which set band, trim, hold and the force modes.
   localparam int D_CENTRE = 20;
+  localparam logic [2:0] STATUS = 3'd6;
 
   logic        fb_clk = 1'b0;
   logic        ref_clk = 1'b0;
@@ -21,8 +22,8 @@ module loop_model #(
   logic [5:0]  d;
   logic [3:0]  band_word;
   logic [5:0]  trim_word;
-  logic        hold, force_up, force_down, pump_enable, lock;
-  logic [2:0]  reg_addr = '0;
+  logic        hold, force_up, force_down, pump_enable, analog_enable, lock;
+  logic [2:0]  reg_addr = STATUS;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
@@ -37,8 +38,6 @@ module loop_model #(
   logic [5:0]  trim_set = '0;
 
   if (WHOLE) begin : whole
-    logic analog_enable;
-
     bayfrac_logic #(.N(20), .A(3)) logic_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
       .reg_rdata(reg_rdata), .lock(lock), .band(band_word), .trim(trim_word), .hold(hold),
@@ -123,6 +122,10 @@ module loop_model #(
   int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start, nint_after;
   real v_preset, phase_offset;
 
+  // Faults from their reference cycle, -1 never
+  real ring_scale, short_above_hz;
+  int  ring_scale_cycle, stall_cycle, reset_cycle;
+
   // EVENT STATE
   typedef enum int {REFERENCE, SAMPLE, RESET, FEEDBACK, RETIMED} event_kind;
   real t;
@@ -182,6 +185,12 @@ module loop_model #(
     end
     next_write();
     calibrate = $test$plusargs("calibrate");
+    if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
+    if (!$value$plusargs("ring_scale_cycle=%d", ring_scale_cycle)) ring_scale_cycle = 0;
+    if (!$value$plusargs("stall_cycle=%d", stall_cycle)) stall_cycle = -1;
+    if (!$value$plusargs("short_above_hz=%f", short_above_hz)) short_above_hz = -1.0;
+    if (!$value$plusargs("reset_cycle=%d", reset_cycle)) reset_cycle = -1;
+    if (ring_scale <= 0.0) $fatal(1, "+ring_scale=%f must be positive", ring_scale);
 
     params = new(params_path);
     pump = new(params);
@@ -268,6 +277,7 @@ module loop_model #(
             d_in_use = d;
             count_start = divider_target;
             divider_target = count_start + n_captured;
+            if (short_above_hz > 0.0 && plant.frequency() > short_above_hz) divider_target -= 1.0;
             retimed_target = divider.retimed_phase(count_start, int'(d));
             retimed_armed = 1'b1;
             if (words_fd != 0) $fwrite(words_fd, "%0d %0d\n", n_captured, d);
@@ -289,6 +299,12 @@ module loop_model #(
 
       case (kind)
         REFERENCE: begin
+          // FAULTS
+          // The reset pulse lasts until the middle of its reference cycle.
+          if (reference_count == ring_scale_cycle) plant.ring.scale = ring_scale;
+          if (reference_count == stall_cycle) divider_armed = 1'b0;
+          if (reference_count == reset_cycle) rst_n = 1'b0;
+
           if (write_waiting && write_cycle == reference_count) begin
             reg_addr = 3'(write_address);
             reg_wdata = 16'(write_data);
@@ -297,6 +313,7 @@ module loop_model #(
           end
           ref_clk = 1'b1;
           #0.001 reg_we = 1'b0;
+          reg_addr = STATUS;
           if (reference_count == switch_cycle) begin
             nint = 5'(nint_after);
             k_word = 20'(k_after);
@@ -310,11 +327,13 @@ module loop_model #(
 
         SAMPLE: begin
           ref_clk = 1'b0;
+          rst_n = 1'b1;
           v_ctrl_now = plant.v_ctrl();
           $fwrite(fd, "%0d %.17e %.17e %.9e %.9e %.9e %0d %0d %0d", sample_count, t, plant.theta,
                   plant.v_ctrl(), plant.s.x[V1], t_retimed_last - t_reference_last, late, d_in_use,
                   n_captured);
-          $fwrite(fd, " %0d %0d %0d", lock, band_word, trim_word);
+          $fwrite(fd, " %0d %0d %0d %0d %0d", lock, band_word, trim_word, reg_rdata,
+                  {analog_enable, pump_enable, force_down, force_up, hold});
           for (int i = 0; i < 8; i++) $fwrite(fd, " %.6f", table_entry[i]);
           $fwrite(fd, "\n");
           sample_count++;

@@ -8,6 +8,7 @@ class Ring;
   real frequency_hz [BANDS][POINTS];
   real tap_error [8];
   int  band;
+  real scale = 1.0;             // fault injection, set by +ring_scale
 
   function new(ModelParams p);
     gain = p.get("regulator.gain");
@@ -37,7 +38,7 @@ class Ring;
   function real frequency(real v_reg);
     real f_at, slope, v_at;
     segment(v_reg / gain, f_at, slope, v_at);
-    return f_at + slope * (v_reg / gain - v_at);
+    return scale * (f_at + slope * (v_reg / gain - v_at));
   endfunction
 
   // Phase gained in dt, in periods. f is linear in V_reg inside a segment, so
@@ -47,6 +48,6 @@ class Ring;
     real f_at, slope, v_at;
     if (dt <= 0.0) return 0.0;
     segment(v_reg_integral / dt / gain, f_at, slope, v_at);
-    return (f_at - slope * v_at) * dt + slope * v_reg_integral / gain;
+    return scale * ((f_at - slope * v_at) * dt + slope * v_reg_integral / gain);
   endfunction
 endclass
