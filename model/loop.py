@@ -129,9 +129,12 @@ class Run:
 
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
-        first_order=False, calibrate=False, whole=False, writes=None, folder=None):
+        first_order=False, calibrate=False, whole=False, writes=None, folder=None, ring_scale=None,
+        ring_scale_cycle=None, stall_cycle=None, short_above_hz=None, reset_cycle=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
-    written at reference edge switch."""
+    written at reference edge switch. The faults take effect from their reference cycle: the ring's
+    frequency times ring_scale, no divider edge, a divider count one short while the ring runs above
+    short_above_hz, and rst_n low for half a cycle."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")
@@ -161,6 +164,10 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
             command.append("+calibrate")
         if word_after is not None:
             command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
+        faults = {"ring_scale": (ring_scale, float), "ring_scale_cycle": (ring_scale_cycle, int),
+                  "stall_cycle": (stall_cycle, int), "short_above_hz": (short_above_hz, float),
+                  "reset_cycle": (reset_cycle, int)}
+        command += [f"+{name}={kind(value)!r}" for name, (value, kind) in faults.items() if value is not None]
         before = cpu_seconds()
         result = subprocess.run(command, capture_output=True, text=True)
         cpu = cpu_seconds() - before
