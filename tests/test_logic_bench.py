@@ -1,0 +1,177 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import logic
+from model import mash
+
+M = logic.M
+
+
+def moduli(nint, k_word, count):
+    words, _ = mash.contract_words(nint, k_word, count)
+    return np.asarray(words, dtype=float)
+
+
+# REGISTER COLUMNS
+
+def test_status_bits_by_name():
+    flags = logic.bits([0b10101, 0b00010, 0], logic.STATUS_BITS)
+    assert list(flags["locked"]) == [True, False, False]
+    assert list(flags["cal_done"]) == [False, True, False]
+    assert list(flags["cal_fail"]) == [True, False, False]
+    assert list(flags["config_error"]) == [False, False, False]
+    assert list(flags["lost_lock"]) == [True, False, False]
+
+
+@pytest.mark.parametrize("column", [[1, -1], [1.5], [np.nan], [[1, 2]]])
+def test_garbled_register_column_fails(column):
+    with pytest.raises(logic.BenchError):
+        logic.bits(column, logic.STATUS_BITS)
+
+
+def test_first_set_held_and_constant():
+    flags = np.array([0, 1, 0, 1, 1], dtype=bool)
+    assert logic.first_set(flags) == 1
+    assert logic.first_set(flags, 2) == 3
+    assert logic.first_set(np.zeros(4, dtype=bool)) is None
+    assert logic.held(flags, 3) and not logic.held(flags, 1)
+    assert not logic.held(flags, 5)
+    assert logic.constant([[1, 2], [3, 4], [3, 4]], 1)
+    assert not logic.constant([[1, 2], [3, 4], [3, 5]], 1)
+
+
+def test_ring_frequency():
+    t = np.arange(5) * 20e-9
+    assert logic.ring_frequency(800e6 * t, t) == pytest.approx([800e6] * 4)
+
+
+def test_edges_by_cycle():
+    # edges at phases 0, 15, 31, 46
+    assert list(logic.edges_by_cycle([-0.5, 0.0, 14.9, 15.0, 40.0, 50.0], [15, 16, 15])) == [0, 1, 1, 2, 3, 4]
+
+
+# WORD CHECKS
+
+def test_error_span_of_a_modulator_sequence():
+    sequence = moduli(15, int(round(0.9 * M)), 4000)
+    assert sequence.mean() == pytest.approx(15.9, abs=0.01)
+    assert logic.error_span(sequence, 15.9) <= 5.0
+    assert logic.error_span(sequence, 16.0) > 100
+    assert logic.error_span([], 16.0) == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.0), (0.0, 0.9)])
+def test_word_switch_both_ways(first, second):
+    old = moduli(15, int(round(first * M)), 1000) if first else np.full(1000, 16.0)
+    new = moduli(15, int(round(second * M)), 800) if second else np.full(800, 16.0)
+    words = np.concatenate([old, new])
+    old_total, new_total = (15 + first if first else 16.0), (15 + second if second else 16.0)
+    assert 990 <= logic.word_switch(words, old_total, new_total, 990, 1010) <= 1010
+    with pytest.raises(logic.BenchError):
+        logic.word_switch(words, old_total, new_total, 500, 510)
+
+
+def test_word_switch_catches_a_third_word():
+    """Forty edges at 15.0 between 15.9 and 16.0, as a half-written FRAC would give."""
+    words = np.concatenate([moduli(15, int(round(0.9 * M)), 1000), np.full(40, 15.0), np.full(800, 16.0)])
+    with pytest.raises(logic.BenchError):
+        logic.word_switch(words, 15.9, 16.0, 990, 1050)
+
+
+def test_word_switch_outside_the_edges_fails():
+    with pytest.raises(logic.BenchError):
+        logic.word_switch(np.full(10, 16.0), 16.0, 16.0, 5, 20)
+
+
+# TABLE
+
+def test_expected_entries_known_answer():
+    taps = [2e-12, 0, 0, 0, 0, 0, 0, -2e-12]
+    params = {"ring": {"tap_error_s": taps}, "retimer": {"skew_s": [0.0] * 7 + [1e-12]}}
+    entries = logic.expected_entries(params, 800e6)
+    # 1/1024 of 1.25 ns is 1.2207 ps; the mean of 1 ps over eight taps is removed
+    mean = 1e-12 / 8
+    assert entries[0] == pytest.approx((2e-12 - mean) / 1.25e-9 * 1024)
+    assert entries[7] == pytest.approx((-1e-12 - mean) / 1.25e-9 * 1024)
+    assert entries[0] > 0 > entries[7]
+    assert entries.sum() == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spacing_sine_entries_are_about_eight_and_a_half():
+    params = {"ring": {"tap_error_s": logic.spur_sweep.spacing_taps()}, "retimer": {"skew_s": [0.0] * 8}}
+    entries = logic.expected_entries(params, (15 + logic.K_CAL / M) * 50e6)
+    assert np.max(entries) == pytest.approx(10.45e-12 * 768.75e6 * 1024, rel=1e-3)
+    assert np.argmax(entries) == 2 and np.argmin(entries) == 6
+
+
+# STIMULUS
+
+def test_word_writes_in_both_orders():
+    k_word = 0xE6654
+    first = logic.word_writes(10, (15, k_word))
+    assert first == [(10, logic.NINT, 15), (11, logic.FRAC_LOW, 0x6654), (12, logic.FRAC_HIGH, 0xE),
+                     (13, logic.CTRL, logic.COMMIT)]
+    second = logic.word_writes(10, (15, k_word), logic.FRAC_FIRST, logic.COMMIT | logic.CALIBRATE)
+    assert second == [(10, logic.FRAC_HIGH, 0xE), (11, logic.FRAC_LOW, 0x6654), (12, logic.NINT, 15),
+                      (13, logic.CTRL, 0x12)]
+
+
+def test_cold_start_ends_with_enable_and_calibrate():
+    writes = logic.cold_start(2, (10, 5))
+    assert writes[-2] == (5, logic.CTRL, 0x10)
+    assert writes[-1] == (6, logic.CTRL, 0x07)
+
+
+# LOCK EXPECTATION
+
+def synthetic_run(lock_from, cycles=3000, total=15.9, error=5e-12):
+    lock = np.zeros(cycles)
+    lock[lock_from:] = 1
+    status = np.where(lock > 0, 0b00011, 0)
+    run = SimpleNamespace(lock=lock, words=np.column_stack([moduli(15, int(round((total - 15) * M)), 2000),
+                                                            np.zeros(2000)]),
+                          pfd_error=np.full(cycles, error), vctrl=np.full(cycles, 0.85))
+    run.flags = logic.bits(status, logic.STATUS_BITS)
+    return run
+
+
+def test_expect_lock_known_answer():
+    params = {"f_ref_hz": 50e6}
+    outcome = logic.Outcome("lock")
+    assert logic.expect_lock(outcome, synthetic_run(1500), 10, (15, int(round(0.9 * M))), params) == 1500
+    assert outcome.misses == []
+    assert outcome.figures["lock_us"] == "29.80"
+    assert outcome.line().startswith("lock: pass")
+
+
+@pytest.mark.parametrize("run, miss", [
+    (synthetic_run(2500), "no lock"),
+    (synthetic_run(1500, error=80e-12), "mean phase error"),
+    (synthetic_run(1500, total=15.7), "mean modulus"),
+])
+def test_expect_lock_misses(run, miss):
+    outcome = logic.Outcome("lock")
+    logic.expect_lock(outcome, run, 10, (15, int(round(0.9 * M))), {"f_ref_hz": 50e6}, by=2000)
+    assert any(text.startswith(miss) for text in outcome.misses)
+    assert ": FAIL: " in outcome.line()
+
+
+# RESET TEST LOG
+
+def test_reset_log_known_answer():
+    text = "searched 1\nlocked_once 1\nunknown lock\nunknown_outputs 1\n"
+    assert logic.parse(text) == (1, ["lock"])
+
+
+@pytest.mark.parametrize("text", [
+    "searched 1\nlocked_once 1\n",
+    "searched 1\nlocked_once 1\nunknown_outputs 0\nunknown_outputs 0\n",
+    "searched 0\nlocked_once 1\nunknown_outputs 0\n",
+    "searched 1\nlocked_once 1\nunknown_outputs 2\nunknown lock\n",
+    "",
+])
+def test_garbled_reset_log_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse(text)
