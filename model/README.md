@@ -28,6 +28,21 @@ n sets the cycle that starts at edge j and D moves edge j. `loop_model` runs the
 `loop_model_whole` (`-GWHOLE=1`) runs bayfrac_logic, whose registers, sequencer and lock detector
 drive band, trim, hold and the force modes.
 
+## Faults
+
+The logic bench injects faults through plusargs of either top, each from a reference cycle, and
+model.loop.run passes them as keyword options of the same names.
+
+| Plusarg | Fault |
+|---|---|
+| +ring_scale=F +ring_scale_cycle=C | ring frequency times F from cycle C (cycle 0 if C is not given) |
+| +stall_cycle=C | no divider edge from cycle C |
+| +short_above_hz=F | the divider counts n - 1 in every cycle that starts with the ring above F |
+| +reset_cycle=C | rst_n low from reference edge C to the middle of that cycle |
+
+Every cycle the model also writes reg_rdata with the address left at STATUS between writes, and
+the analog controls as one word (hold, force up, force down, pump enable and analog enable from bit 0).
+
 ## Parameters
 
 Every run reads the corner's JSON parameter file (model/params.py checks it and fails on a missing
