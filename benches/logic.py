@@ -30,7 +30,7 @@ FRAC_FIRST = (FRAC_HIGH, FRAC_LOW, NINT)
 
 # RUN LENGTHS, reference cycles
 START = 2                              # first write of a cold start
-CYCLES = 8000
+CYCLES = 9000
 LOCK_BY = 6000                         # cold start to lock, calibration included
 EVENT = 4000                           # fault or commit, long after the cold start has locked
 RELOCK_BY = 3000
@@ -282,7 +282,6 @@ def case_unreachable(bench):
         outcome.figures["cal_fail_us"] = f"{us(failed - writes[-1][0], params):.2f}"
         after = failed + 2
         outcome.expect(held(run.flags["cal_fail"], failed), "cal_fail not held to the end")
-        outcome.expect(not np.any(run.lock[after:]), "lock set after cal_fail")
         outputs = np.column_stack([run.band, run.trim, run.controls, run.n, run.d])
         outcome.expect(constant(outputs, after), "band, trim, analog controls or words toggle after cal_fail")
     outcome.expect(not np.any(run.lock), "lock set during a calibration that cannot succeed")
@@ -392,7 +391,7 @@ def case_short_ring(bench):
     outcome = Outcome("ring 1.5% short after lock")
     params = bench.params("tt")
     writes = cold_start(START, WORD)
-    run = bench.simulate("short_ring", params, writes, WORD, cycles=CYCLES + 2000, ring_scale=0.985,
+    run = bench.simulate("short_ring", params, writes, WORD, ring_scale=0.985,
                          ring_scale_cycle=EVENT)
     if not outcome.expect(held(run.lock, EVENT - 100, EVENT), "not locked before the ring slowed"):
         return outcome
