@@ -164,6 +164,14 @@ def expected_entries(params, frequency_hz):
     return (delay - delay.mean()) * frequency_hz * 1024
 
 
+def release(run, start):
+    """End of the first calibration after start: the first cycle after the C1 node was held
+    with the node released and the pump on, where the band and the code are chosen. None if the
+    loop never got there."""
+    held_from = first_set(run.flags["hold"], start)
+    return None if held_from is None else first_set(run.flags["pump_enable"] & ~run.flags["hold"], held_from)
+
+
 def us(cycles, params):
     return cycles / params["f_ref_hz"] * 1e6
 
@@ -264,7 +272,9 @@ def case_cold_start(bench, corner):
     outcome = Outcome(f"cold start at {corner}")
     run, start = bench.cold_run(corner, TOP_WORD)
     expect_lock(outcome, run, start, TOP_WORD, bench.params(corner))
-    outcome.figures.update(band=int(run.band[-1]), trim=int(run.trim[-1]))
+    released = release(run, start)
+    if released is not None:
+        outcome.figures.update(band=int(run.band[released]), trim=int(run.trim[released]))
     return outcome
 
 
@@ -327,13 +337,15 @@ def case_trim_from(bench, corner, code):
     writes.append((restart, CTRL, ENABLE | CALIBRATE | AUTO_RECAL))
     run = bench.simulate(f"trim_from_{code}_{corner}", params, writes, WORD)
     outcome.expect(int(run.trim[restart - 1]) == code, f"manual code {code} not in use before the calibration")
-    outcome.expect(not np.any(run.flags["cal_fail"][restart + 2:]), "cal_fail set by the calibration")
     expect_lock(outcome, run, restart, WORD, params)
-    cold, _ = bench.cold_run(corner, WORD)
-    reference = int(cold.trim[-1])
-    outcome.figures.update(trim=int(run.trim[-1]), trim_from_24=reference)
-    outcome.expect(abs(int(run.trim[-1]) - reference) <= 1,
-                   f"code {int(run.trim[-1])} against {reference} from code 24")
+    cold, cold_start_cycle = bench.cold_run(corner, WORD)
+    released, reference = release(run, restart + 2), release(cold, cold_start_cycle)
+    if not outcome.expect(released is not None and reference is not None, "a calibration never released the loop"):
+        return outcome
+    outcome.expect(not np.any(run.flags["cal_fail"][restart + 2:released + 1]), "cal_fail set by the trim")
+    trimmed, from_24 = int(run.trim[released]), int(cold.trim[reference])
+    outcome.figures.update(trim=trimmed, trim_from_24=from_24)
+    outcome.expect(abs(trimmed - from_24) <= 1, f"code {trimmed} against {from_24} from code 24")
     return outcome
 
 
@@ -341,8 +353,11 @@ def case_trim_zero(bench):
     """Manual lock at the calibrated band and code, then TRIM = 0."""
     outcome = Outcome("TRIM = 0 refused")
     params = bench.params("tt")
-    cold, _ = bench.cold_run("tt", WORD)
-    band, code = int(cold.band[-1]), int(cold.trim[-1])
+    cold, cold_start_cycle = bench.cold_run("tt", WORD)
+    released = release(cold, cold_start_cycle)
+    if not outcome.expect(released is not None, "the cold start never released the loop"):
+        return outcome
+    band, code = int(cold.band[released]), int(cold.trim[released])
     writes = word_writes(START, WORD)
     writes += [(writes[-1][0] + 1, BAND, band), (writes[-1][0] + 2, TRIM, code),
                (writes[-1][0] + 3, CTRL, ENABLE | MANUAL | CALIBRATE), (EVENT, TRIM, 0)]
@@ -482,10 +497,10 @@ def case_trim_fraction(bench):
     for word in (WORD_10_99, WORD_11_01):
         writes = cold_start(START, word)
         run = bench.simulate(f"trim_{word[0]}_{word[1]}", params, writes, word)
-        released = first_set(run.flags["pump_enable"] & ~run.flags["hold"], writes[-1][0])
+        released = release(run, writes[-1][0])
         if not outcome.expect(released is not None, f"the calibration at N_int {word[0]} never released the loop"):
             return outcome
-        outcome.expect(not np.any(run.flags["cal_fail"]), f"cal_fail at N_int {word[0]}")
+        outcome.expect(not np.any(run.flags["cal_fail"][:released + 1]), f"cal_fail in the trim at N_int {word[0]}")
         codes[word], bands[word] = int(run.trim[released]), int(run.band[released])
     outcome.figures.update(trim_10_99=codes[WORD_10_99], trim_11_01=codes[WORD_11_01])
     outcome.expect(bands[WORD_10_99] == bands[WORD_11_01], "the two words chose other bands")
