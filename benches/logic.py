@@ -21,7 +21,7 @@ PARAMS = {corner: ROOT / "tests" / "cases" / f"model_bench_params_{corner}.json"
 M = loop.M
 
 # REGISTERS
-CTRL, NINT, FRAC_LOW, FRAC_HIGH, BAND, TRIM, STATUS, LOCKCFG = range(8)
+CTRL, NINT, FRAC_LOW, FRAC_HIGH, BAND, TRIM = range(6)
 ENABLE, CALIBRATE, AUTO_RECAL, MANUAL, COMMIT = 1, 2, 4, 8, 16
 STATUS_BITS = ("locked", "cal_done", "cal_fail", "config_error", "lost_lock")
 CONTROL_BITS = ("hold", "force_up", "force_down", "pump_enable", "analog_enable")
