@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from benches import logic
-from model import mash
+from model import loop, mash, params as model_params
+from tests.tooling import tool
 
 M = logic.M
 
@@ -184,3 +185,33 @@ def test_release_after_the_hold():
     assert logic.release(run, 0) == 4
     assert logic.release(run, 5) == 7
     assert logic.release(SimpleNamespace(flags={"hold": np.zeros(3, bool), "pump_enable": np.ones(3, bool)}), 0) is None
+
+
+# MODEL FAULTS
+
+def fraction_run(**faults):
+    tool("verilator")
+    params = model_params.load(logic.PARAMS["tt"])
+    point = loop.preset(params, *logic.WORD)
+    return loop.run(params, point, 200, **faults)
+
+
+def test_ring_scale_from_its_cycle():
+    run = fraction_run(ring_scale=1.02, ring_scale_cycle=100)
+    frequency = logic.ring_frequency(run.theta, run.t)
+    assert frequency[100] / frequency[98] == pytest.approx(1.02, abs=0.004)
+    assert frequency[97] / frequency[95] == pytest.approx(1.0, abs=0.002)
+
+
+def test_stall_stops_the_divider():
+    run = fraction_run(stall_cycle=100)
+    assert 100 <= len(run.words) <= 104
+    assert len(fraction_run().words) >= 200
+
+
+def test_short_count_above_a_frequency():
+    """Every count one short: the edges lie at the phases of n - 1."""
+    run = fraction_run(short_above_hz=1.0)
+    edges = logic.edges_by_cycle(run.theta, run.words[:, 0] - 1)
+    assert edges[-1] == len(run.words)
+    assert logic.edges_by_cycle(run.theta, run.words[:, 0])[-1] < len(run.words) - 5
