@@ -197,10 +197,12 @@ def fraction_run(**faults):
 
 
 def test_ring_scale_from_its_cycle():
-    run = fraction_run(ring_scale=1.02, ring_scale_cycle=100)
-    frequency = logic.ring_frequency(run.theta, run.t)
-    assert frequency[100] / frequency[98] == pytest.approx(1.02, abs=0.004)
-    assert frequency[97] / frequency[95] == pytest.approx(1.0, abs=0.002)
+    scaled = fraction_run(ring_scale=1.02, ring_scale_cycle=100)
+    plain = fraction_run()
+    ratio = logic.ring_frequency(scaled.theta, scaled.t) / logic.ring_frequency(plain.theta, plain.t)
+    # The samples lie mid-cycle, so the interval 99 holds half a cycle at the new frequency.
+    assert ratio[98] == pytest.approx(1.0, abs=1e-9)
+    assert ratio[99] == pytest.approx(1.01, abs=5e-4)
 
 
 def test_stall_stops_the_divider():
