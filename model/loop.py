@@ -28,7 +28,8 @@ M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
-COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim")
+COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim",
+           "status", "controls")
 TABLE_COLUMNS = 8                      # offset table, 1/1024 period
 
 
@@ -108,9 +109,10 @@ def preset(params, nint, k_word, fc=FC):
 
 class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
-    node, the last retimed edge less the last reference edge, the early/late sample, and the words
-    that the divider and the retimer captured last, and the offset table. words holds (n, D) of
-    every divider edge."""
+    node, the last retimed edge less the last reference edge, the early/late sample, the words
+    that the divider and the retimer captured last, lock, band, trim, the STATUS register, the
+    analog controls (bits from 0: hold, force up, force down, pump enable, analog enable) and the
+    offset table. words holds (n, D) of every divider edge."""
 
     def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):
@@ -127,9 +129,12 @@ class Run:
 
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
-        first_order=False, calibrate=False, whole=False, writes=None, folder=None):
+        first_order=False, calibrate=False, whole=False, writes=None, folder=None, ring_scale=None,
+        ring_scale_cycle=None, stall_cycle=None, short_above_hz=None, reset_cycle=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
-    written at reference edge switch."""
+    written at reference edge switch. The faults take effect from their reference cycle: the ring's
+    frequency times ring_scale, no divider edge, a divider count one short while the ring runs above
+    short_above_hz, and rst_n low for half a cycle."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")
@@ -159,6 +164,10 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
             command.append("+calibrate")
         if word_after is not None:
             command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
+        faults = {"ring_scale": (ring_scale, float), "ring_scale_cycle": (ring_scale_cycle, int),
+                  "stall_cycle": (stall_cycle, int), "short_above_hz": (short_above_hz, float),
+                  "reset_cycle": (reset_cycle, int)}
+        command += [f"+{name}={kind(value)!r}" for name, (value, kind) in faults.items() if value is not None]
         before = cpu_seconds()
         result = subprocess.run(command, capture_output=True, text=True)
         cpu = cpu_seconds() - before
