@@ -174,113 +174,236 @@ def first_order_chain(y, k_word, m, offsets=None):
     return e_units, words, residues, saturated
 
 
-# SHAPED REQUANTIZER
+# FRACTION PATH
 
-class ShapedRequantizer:
-    """D = D_CENTRE + A - 8 C, where A sums 8 N_int + floor(8K/M) + w in
-    eighths and w comes from a second HK-MASH on the fine fraction 8K mod M.
-    The offset (in 1/1024 period, clamped to OFFSET_LIMIT) enters that
-    modulator's input a clock later as a difference, rounded to 1/M of an
-    eighth. A zero
-    word clears both sums and holds D, and a later fraction takes D back to
-    the centre by one eighth every RECENTRE_CYCLES clocks. Mirrors the RTL
-    clock by clock; step returns the word, D less its target in 1/(1024 M)
-    period, and the clamp flag."""
+GRID = 16                      # fine grid steps per eighth
+LEVEL_UNITS = 128              # table and quantizer units per eighth, 1/1024 period
+LEVEL_LIMIT = 63
+MAIN_DELAY = 2
+FINE_DELAY = 3
+NINT_DELAY = 6
+FILL_CYCLES = 7                # divider cycles at N_int after reset, D at its centre
 
-    def __init__(self, n=20, a=3, centre=D_CENTRE, d_max=D_MAX):
-        self.n = n
-        self.a = a
-        self.m = modulus(n, a)
-        self.centre = centre
-        self.d_max = d_max
+
+class PipelinedMash:
+    """hkmash_core clock by clock: one register between stages, a step that
+    is not valid clears its stage, y is registered."""
+
+    def __init__(self, n=20, a=3):
+        self.n, self.a = n, a
+        self.mask = (1 << n) - 1
+        self.acc = [0] * STAGES
+        self.carry_last = [0] * STAGES
+        self.valid_last = [False] * STAGES
+        self.carry1_delayed = self.carry2_before_last = self.carry3_before_last = 0
+        self.y = 0
+
+    @property
+    def y_valid(self):
+        return self.valid_last[-1]
+
+    def clock(self, valid, x):
+        inputs = [x, self.acc[0], self.acc[1]]
+        valids = [valid, self.valid_last[0], self.valid_last[1]]
+        sums = [inputs[i] + self.acc[i] + self.a * self.carry_last[i] for i in range(STAGES)]
+        carry = [value >> self.n for value in sums]
+        y_next = (self.carry1_delayed + self.carry_last[1] - self.carry2_before_last
+                  + carry[2] - 2 * self.carry_last[2] + self.carry3_before_last)
+        carry1, carry2 = self.carry_last[0], self.carry_last[1]
+        if valids[2]:
+            self.carry3_before_last, self.y = self.carry_last[2], y_next
+        else:
+            self.carry3_before_last, self.y = 0, 0
+        for i in range(STAGES):
+            if valids[i]:
+                self.acc[i], self.carry_last[i], self.valid_last[i] = sums[i] & self.mask, carry[i], True
+            else:
+                self.acc[i], self.carry_last[i], self.valid_last[i] = 0, 0, False
+        self.carry1_delayed, self.carry2_before_last = carry1, carry2
+
+
+def signed_bits(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def fine_split(k_word, m):
+    """128 K = coarse M + fine: whole and remaining fine-grid steps a cycle."""
+    return divmod(GRID * 8 * k_word, m)
+
+
+class TapRequantizer:
+    """requantizer clock by clock. The phase T runs on the fine grid, u = T
+    - 2 q1 + q2 (+ debt) is quantized to the nearer of the calibrated levels
+    P + tau(P) around it, and D = D_CENTRE + P - 8 C. Levels, tau and q are
+    in 1/128 eighth, the residue in 1/(128 M) eighth."""
+
+    PHASE_BITS = 14
+
+    def __init__(self, m, centre=D_CENTRE, d_max=D_MAX):
+        self.m, self.centre, self.d_max = m, centre, d_max
+        self.phase_valid = False
+        self.phase = self.phase_ahead = self.error = self.debt = self.count = self.debt_word = 0
+        self.word_valid = False
+        self.position = self.position_step = self.q1 = self.q2 = self.q3 = 0
+        self.error_word = self.debt_residue = 0
+        self.tau = [0] * 8
+        self.pair = [0] * 8
+        self.track = centre
         self.d = centre
-        self.debt = 0
-        self.count = 0
-        self.restart()
+        self.tap = centre % 8
+        self.residue = 0
+        self.usable = self.saturated = False
 
-    def restart(self):
-        self.mash = Mash111(self.n, self.a)
-        self.w = 0
-        self.filled = False
-        self.track = self.centre
-        self.error = 0                             # sum of M w - r, 1/M eighth
-        self.o_held = 0
-        self.o_last = 0
-        self.q_last = 0
-        self.r_last = 0
+    def clock(self, coarse, fine, w, w_valid, y, level):
+        mask = (1 << self.PHASE_BITS) - 1
 
-    def split(self, k_word, offset):
-        """The offset converted for the next clock, and this clock's split
-        of 8K plus the last converted offset's change."""
-        offset = min(max(offset, -OFFSET_LIMIT), OFFSET_LIMIT)
-        converted = (offset * self.m + 64) >> 7    # 1/M eighth
-        coarse, fine = divmod(8 * k_word, self.m)
-        wrap, r = divmod(fine + self.o_held - self.o_last, self.m)
-        return converted, coarse + wrap, r
+        # PHASE
+        debt_base = self.debt if self.phase_valid else self.d - self.centre
+        debt_next, count_next = debt_base, 0
+        if debt_base:
+            count_next = self.count + 1 if self.phase_valid else 1
+            if self.phase_valid and self.count == RECENTRE_CYCLES - 1:
+                debt_next = debt_base - (1 if debt_base > 0 else -1)
+                count_next = 0
+        phase_next = (self.phase + 8 * (coarse + w)) & mask
+        q_before = self.q1 if self.phase_valid else 0
 
-    def step(self, k_word, y, offset=0):
+        # QUANTIZER
+        u = (self.phase_ahead - 2 * self.q1) & mask
+        floor_u, part = u >> 7, u & 127
+        t = floor_u & 7
+        upper = 2 * part > 128 + self.pair[t]
+        position_next = (floor_u + int(upper)) & 127
+        q = 128 + self.tau[(t + 1) & 7] - part if upper else self.tau[t] - part
+
+        # WORD
+        track_next = self.track + self.position_step - 8 * y
+        realized = ((self.q1 - 2 * self.q2 + self.q3) * self.m + 8 * self.error_word
+                    + self.debt_residue * self.m * LEVEL_UNITS)
+
+        if not self.word_valid:
+            self.track = self.centre
+            self.residue = (self.d - self.centre) * self.m * LEVEL_UNITS
+            self.usable = self.saturated = False
+        else:
+            self.track = track_next
+            self.d = min(max(track_next, 0), self.d_max)
+            self.tap = track_next % 8
+            self.residue = realized
+            self.saturated = not 0 <= track_next <= self.d_max
+            self.usable = not self.saturated and self.debt_residue == 0
+
+        rotated = [level[(i + self.centre) % 8] for i in range(8)]
+        if not self.phase_valid:
+            self.word_valid = False
+            self.position = self.position_step = self.q1 = self.q2 = self.q3 = 0
+            self.error_word = self.debt_residue = 0
+        else:
+            self.word_valid = True
+            self.position_step = signed_bits(position_next - self.position, 7)
+            self.position = position_next
+            self.q1, self.q2, self.q3 = q, self.q1, self.q2
+            self.error_word, self.debt_residue = self.error, self.debt_word
+        self.tau = rotated
+        self.pair = [rotated[i] + rotated[(i + 1) % 8] for i in range(8)]
+
+        if not w_valid:
+            self.phase_valid = False
+            self.phase = self.phase_ahead = self.error = self.debt = self.count = self.debt_word = 0
+        else:
+            self.phase_valid = True
+            self.phase = phase_next
+            self.phase_ahead = (phase_next + q_before + LEVEL_UNITS * debt_next) & mask
+            self.error += self.m * w - fine
+            self.debt = self.debt_word = debt_next
+            self.count = count_next
+
+
+class PhaseTable:
+    """phase_cal clock by clock: entries in 2^-fraction of 1/1024 period,
+    positive for a late tap, updated two edges after the word's sample."""
+
+    def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8):
+        self.m, self.fraction, self.limit = m, fraction, limit
+        self.fine_step, self.coarse_step = fine_step, coarse_step
+        self.entries = [min(max(value, -limit), limit) << fraction for value in preset]
+        self.common = 0
+        self.tap_word = self.gate_word = self.tap_sample = self.gate_sample = self.late_sample = 0
+
+    def levels(self):
+        return [(entry + (1 << (self.fraction - 1))) >> self.fraction for entry in self.entries]
+
+    def clock(self, learn, coarse, late, tap, residue, usable):
+        sign = 8 if self.late_sample else -8
+        change = sign - (self.common >> 4)
+        step = self.coarse_step if coarse else self.fine_step
+        following = [entry - change * step for entry in self.entries]
+        following[self.tap_sample] += 8 * change * step
+        fits = all(abs(value) <= self.limit << self.fraction for value in following)
+        near = -4 * self.m < residue < 4 * self.m
+        if learn and self.gate_sample:
+            if fits:
+                self.entries = following
+            self.common += sign - (self.common >> 4)
+        self.tap_sample, self.gate_sample, self.late_sample = self.tap_word, self.gate_word, int(late)
+        self.tap_word, self.gate_word = tap, int(bool(usable) and near)
+
+
+class FractionPath:
+    """fraction_path clock by clock. clock() applies one fb_clk edge and
+    returns the words (n, d) driven after it."""
+
+    def __init__(self, n=20, a=3, k_cal=393215, preset=(0,) * 8):
+        self.m = modulus(n, a)
+        self.k_cal = k_cal
+        self.word_held = self.coarse_held = self.fine_held = 0
+        self.main = PipelinedMash(n, a)
+        self.fine_modulator = PipelinedMash(n, a)
+        self.y_delay = [0] * MAIN_DELAY
+        self.y_delay_valid = [False] * MAIN_DELAY
+        self.nint_delay = [0] * NINT_DELAY
+        self.coarse_delay = [0] * FINE_DELAY
+        self.fine_delay = [0] * FINE_DELAY
+        self.requantizer = TapRequantizer(self.m)
+        self.table = PhaseTable(self.m, preset)
+
+    @property
+    def y(self):
+        return self.y_delay[-1]
+
+    def words(self, nint):
+        base = self.nint_delay[-1] if self.y_delay_valid[-1] else nint
+        return base + self.y, self.requantizer.d
+
+    def clock(self, nint, k_word, run=True, calibration=False, learn=False, coarse=False, late=False):
         if not 0 <= k_word < self.m:
             raise ValueError(f"K = {k_word} outside 0..{self.m - 1}")
-        if k_word == 0:
-            self.debt = self.d - self.centre
-            self.count = 0
-            self.restart()
-            return self.d, self.debt * self.m * 128, False
-
-        converted, q, r = self.split(k_word, offset)
-        if self.filled:
-            self.track += self.q_last + self.w - 8 * y
-            self.error += self.m * self.w - self.r_last
-        if self.debt:
-            if self.count == RECENTRE_CYCLES - 1:
-                self.debt -= 1 if self.debt > 0 else -1
-                self.count = 0
-            else:
-                self.count += 1
-        self.filled = True
-        self.o_last, self.o_held = self.o_held, converted
-        self.q_last, self.r_last = q, r
-        self.w = self.mash.step(r)
-
-        word = self.track + self.debt
-        self.d = min(max(word, 0), self.d_max)
-        return self.d, (self.error + self.debt * self.m) * 128, not 0 <= word <= self.d_max
-
-
-def retimer_chain(y, k_words, m, offsets=None, n=20, a=3):
-    """The shaped requantizer as the RTL clocks it, one clock for each y
-    taken (the modulator's output one clock late) and each word K. Returns
-    D, its residue and the clamp flags."""
-    y = np.asarray(y, dtype=np.int64)
-    k_words = np.broadcast_to(np.asarray(k_words, dtype=np.int64), y.shape)
-    if offsets is None:
-        offsets = np.zeros(len(y), dtype=np.int64)
-    offsets = np.asarray(offsets, dtype=np.int64)
-    if offsets.shape != y.shape:
-        raise ValueError("offsets and y differ in length")
-    if modulus(n, a) != m:
-        raise ValueError(f"M = {m} is not 2^{n} - {a}")
-    requantizer = ShapedRequantizer(n, a)
-    words = np.zeros(len(y), dtype=np.int64)
-    residues = np.zeros(len(y), dtype=np.int64)
-    saturated = np.zeros(len(y), dtype=bool)
-    for index, (y_value, k_word, offset) in enumerate(zip(y.tolist(), k_words.tolist(),
-                                                          offsets.tolist())):
-        words[index], residues[index], saturated[index] = requantizer.step(k_word, y_value, offset)
-    return words, residues, saturated
+        word = 0 if not run else self.k_cal if calibration else k_word
+        coarse_next, fine_next = fine_split(word, self.m)
+        requantizer = self.requantizer
+        table_inputs = (learn, coarse, late, requantizer.tap, requantizer.residue, requantizer.usable)
+        requantizer.clock(self.coarse_delay[-1], self.fine_delay[-1], self.fine_modulator.y,
+                          self.fine_modulator.y_valid, self.y, self.table.levels())
+        self.table.clock(*table_inputs)
+        y_made, y_made_valid = self.main.y, self.main.y_valid
+        self.main.clock(self.word_held != 0, self.word_held)
+        self.fine_modulator.clock(self.word_held != 0, self.fine_held)
+        self.y_delay = [y_made] + self.y_delay[:-1]
+        self.y_delay_valid = [y_made_valid] + self.y_delay_valid[:-1]
+        self.nint_delay = [nint] + self.nint_delay[:-1]
+        self.coarse_delay = [self.coarse_held] + self.coarse_delay[:-1]
+        self.fine_delay = [self.fine_held] + self.fine_delay[:-1]
+        self.word_held, self.coarse_held, self.fine_held = word, coarse_next, fine_next
+        return self.words(nint)
 
 
 def word_range(k_word, steps, n=20, a=3):
-    """Lowest and highest D reached from reset at a fixed word, with the
-    modulator's output one clock late, as in the RTL."""
-    m = modulus(n, a)
-    modulator = Mash111(n, a)
-    requantizer = ShapedRequantizer(n, a)
-    lowest = highest = requantizer.d
-    y_taken = 0
+    """Lowest and highest D reached from reset at a fixed word."""
+    path = FractionPath(n, a)
+    lowest = highest = path.requantizer.d
     for _ in range(steps):
-        d, _, _ = requantizer.step(k_word, y_taken)
-        y_taken = modulator.step(k_word)
+        _, d = path.clock(12, k_word)
         lowest, highest = min(lowest, d), max(highest, d)
     return lowest, highest
 
@@ -288,19 +411,16 @@ def word_range(k_word, steps, n=20, a=3):
 # TIMING CONTRACT
 
 def contract_words(nint, k_word, edges, n=20, a=3):
-    """Divider word n and retimer word d driven after fb_clk edges 1..edges.
-
-    Cycle j lasts NINT + y_j periods, with y_1 = y_2 = 0 while the pipeline
-    fills and y_(k+2) the k-th modulator output from a zero state. The
-    requantizer's sums start with D_1 = D_CENTRE, the reset word. After
-    edge j the logic drives n = NINT + y_(j+2) and d = D_(j+1)."""
+    """Divider word n and retimer word d driven after fb_clk edges 1..edges
+    from reset. Cycle j lasts n_j periods and edge j is moved by D_j; the
+    words driven after edge j are n_(j+2) and D_(j+1). The first
+    FILL_CYCLES cycles count N_int with D at its centre, and y_(FILL_CYCLES
+    + i) is the i-th modulator output from a zero state."""
     m = modulus(n, a)
     if not 0 <= k_word < m:
         raise ValueError(f"K = {k_word} outside 0..{m - 1}")
     if edges < 1:
         raise ValueError("at least one edge is needed")
-    modulator = output(n, a, k_word, edges) if k_word else np.zeros(edges, dtype=np.int64)
-    y = np.concatenate(([0, 0], modulator))                # y_1 .. y_(edges+2)
-    d_words, _, _ = retimer_chain(y[1:edges + 1], k_word, m, n=n, a=a)  # D_2 .. D_(edges+1)
-    n_words = nint + y[2:edges + 2]                          # NINT + y_3 .. y_(edges+2)
-    return n_words, d_words
+    path = FractionPath(n, a)
+    words = np.array([path.clock(nint, k_word) for _ in range(edges)], dtype=np.int64)
+    return words[:, 0], words[:, 1]

@@ -12,19 +12,20 @@ module bayfrac_cosim #(
   logic [4:0] n;
   logic [5:0] d;
 
-  // verilator lint_off PINCONNECTEMPTY
-  retimer_word #(.N(20), .A(3)) word (
+  fraction_path #(.N(20), .A(3)) path (
     .fb_clk(in_bits[0]),
     .rst_n(in_bits[1]),
     .nint(5'(NINT)),
     .k_word(20'(K)),
-    .offset('0),
+    .run(1'b1),
+    .calibration(1'b0),
+    .learn(1'b0),
+    .coarse(1'b0),
+    .late(1'b0),
+    .table_preset('0),
     .n(n),
-    .d(d),
-    .saturated(),
-    .residue()
+    .d(d)
   );
-  // verilator lint_on PINCONNECTEMPTY
 
   assign out_bits = {n, d};
 

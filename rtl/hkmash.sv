@@ -11,12 +11,15 @@ module hkmash #(
   output logic signed [3:0]   y          // -3..+4
 );
 
+  // verilator lint_off PINCONNECTEMPTY
   hkmash_core #(.N(N), .A(A)) core (
     .clk(clk),
     .rst_n(rst_n),
-    .clear(k_word == '0),
+    .valid(k_word != '0),
     .x(k_word),
-    .y(y)
+    .y(y),
+    .y_valid()
   );
+  // verilator lint_on PINCONNECTEMPTY
 
 endmodule

@@ -1,4 +1,4 @@
-// Per-phase offset table on fb_clk, learnt from the early/late sign of the retimed edge.
+// Per-tap position table on fb_clk, learnt from the early/late sign of the retimed edge.
 `timescale 1ns/1ps
 
 module phase_cal #(
@@ -6,91 +6,97 @@ module phase_cal #(
   parameter int A = 3,
   parameter int LIMIT = 63,                          // largest entry, 1/1024 period
   parameter int FRACTION = 10,                       // entry bits below 1/1024 period
-  parameter int STEP = 1,
-  parameter int LATENCY = 3                          // words from a lookup to the word it moves
+  parameter int STEP_FINE = 1,                       // 2^-FRACTION of 1/1024 period
+  parameter int STEP_COARSE = 8
 ) (
   input  logic                 fb_clk,
   input  logic                 rst_n,
-  input  logic                 enable,               // loop running at K > 0
+  input  logic                 learn,
+  input  logic                 coarse,
   input  logic                 late,                 // asynchronous
-  input  logic [2:0]           phase,                // tap of the word that the retimer takes next
+  input  logic [2:0]           tap,                  // of the word put out at this edge
   input  logic signed [N+13:0] residue,              // of that word, 1/(1024 M) period
-  input  logic                 saturated,
-  output logic signed [9:0]    offset                // 1/1024 period, for that tap
+  input  logic                 usable,
+  input  logic [7:0][9:0]      preset,               // 1/1024 period, loaded at reset
+  output logic signed [7:0]    level [8]             // entries rounded to 1/1024 period
 );
 
   localparam longint MODULUS = (longint'(1) << N) - longint'(A);
   localparam int EW = 10 + FRACTION;
   localparam int RW = N + 14;
 
-  logic signed [EW-1:0] entry [8];
+  logic signed [EW-1:0] entry [8];                   // positive: the tap is late
   logic signed [EW-1:0] entry_next [8];
   logic signed [8:0]    common;                      // mean sign, 1/128
-  logic [2:0]           phase_history [LATENCY];     // taps of the last words
-  logic [2:0]           phase_sample;
+  logic [2:0]           tap_word, tap_sample;
   logic                 gate_word, gate_sample, late_sample;
-  logic                 near_zero, own_entry, fits;
+  logic                 near_zero, fits;
   logic signed [5:0]    change;                      // sign less its mean, 1/8
+  logic signed [EW-1:0] step;
 
   // GATE
-  // Only an edge whose residue is within 1/256 period of zero updates the
-  // table; elsewhere the residue, not the tap, decides the sign.
+  // Only an edge whose realized error is within 1/256 period of zero
+  // updates the table; elsewhere that error, not the tap, decides the sign.
   assign near_zero = residue < RW'(4 * MODULUS) && residue > -RW'(4 * MODULUS);
 
-  // The offset looked up for a word reaches the requantizer's output
-  // LATENCY words later, so an edge carries the entry of an earlier word's
-  // tap. Only an edge whose tap equals that word's tap judges its own entry
-  // alone, and only such an edge updates the table.
-  assign own_entry = phase == phase_history[LATENCY-1];
-
   // PIPELINE
-  // At the edge after word D_j was taken, late holds the sample of retimed
-  // edge j. It is taken there and used one edge later, which gives the
-  // sampler's flop a whole cycle to settle.
+  // Word j leaves the requantizer at edge j - 1 and moves edge j. At edge
+  // j + 1 late holds the sample of retimed edge j; it is taken there and
+  // used one edge later, which gives the sampler's flop a whole cycle to
+  // settle.
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n) begin
-      for (int i = 0; i < LATENCY; i++) phase_history[i] <= '0;
+      tap_word <= '0;
       gate_word <= 1'b0;
-      phase_sample <= '0;
+      tap_sample <= '0;
       gate_sample <= 1'b0;
       late_sample <= 1'b0;
     end else begin
-      phase_history[0] <= phase;
-      for (int i = 1; i < LATENCY; i++) phase_history[i] <= phase_history[i-1];
-      gate_word <= enable && near_zero && !saturated && own_entry;
-      phase_sample <= phase_history[0];
+      tap_word <= tap;
+      gate_word <= usable && near_zero;
+      tap_sample <= tap_word;
       gate_sample <= gate_word;
       late_sample <= late;
     end
 
   // UPDATE
-  // The entry used moves against the sign less its running mean over all
-  // phases, and every entry takes back an eighth of that move, so the table
-  // mean stays exactly zero. A common bias from the pump or the sampler
-  // then walks no entry. An update that would take any entry past its limit
-  // is dropped whole, which keeps the mean.
+  // The sampled tap's entry moves with the sign less its running mean over
+  // all taps, and every entry gives back an eighth of that move, so the
+  // table mean stays where the preset put it. A common bias from the pump
+  // or the sampler then walks no entry. An update that would take any
+  // entry past its limit is dropped whole, which keeps the mean.
   always_comb begin
     change = (late_sample ? 6'sd8 : -6'sd8) - 6'(common >>> 4);
+    step = coarse ? EW'(STEP_COARSE) : EW'(STEP_FINE);
     fits = 1'b1;
     for (int i = 0; i < 8; i++) begin
-      entry_next[i] = entry[i] + EW'(change) * EW'(STEP);
-      if (3'(i) == phase_sample) entry_next[i] = entry_next[i] - EW'(change) * EW'(8 * STEP);
+      entry_next[i] = entry[i] - EW'(change) * step;
+      if (3'(i) == tap_sample) entry_next[i] = entry_next[i] + EW'(change) * step * EW'(8);
       if (entry_next[i] > EW'(LIMIT << FRACTION) || entry_next[i] < -EW'(LIMIT << FRACTION))
         fits = 1'b0;
     end
   end
 
+  // The preset is clamped to the limit, which keeps every level within
+  // half an eighth of its tap as the requantizer needs.
+  function automatic logic signed [EW-1:0] preset_entry(input logic signed [9:0] value);
+    if (value > 10'(LIMIT)) return EW'(LIMIT) <<< FRACTION;
+    if (value < -10'(LIMIT)) return -(EW'(LIMIT) <<< FRACTION);
+    return EW'(value) <<< FRACTION;
+  endfunction
+
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n) begin
-      for (int i = 0; i < 8; i++) entry[i] <= '0;
+      for (int i = 0; i < 8; i++) entry[i] <= preset_entry(preset[i]);
       common <= '0;
-    end else if (enable && gate_sample) begin
+    end else if (learn && gate_sample) begin
       if (fits)
         for (int i = 0; i < 8; i++) entry[i] <= entry_next[i];
       common <= common + (late_sample ? 9'sd8 : -9'sd8) - (common >>> 4);
     end
 
-  // OUTPUT
-  assign offset = enable ? 10'((entry[phase] + EW'(1 << (FRACTION - 1))) >>> FRACTION) : '0;
+  // LEVELS
+  always_comb
+    for (int i = 0; i < 8; i++) level[i] = 8'((entry[i] + EW'(1 << (FRACTION - 1))) >>> FRACTION);
 
 endmodule

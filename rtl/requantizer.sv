@@ -1,172 +1,217 @@
-// Retimer word from the running divider count and a second HK-MASH on the fine fraction 8K mod M.
+// Retimer word quantized against the calibrated tap positions by second-order error feedback.
 `timescale 1ns/1ps
 
 module requantizer #(
   parameter int N = 20,
   parameter int A = 3,
-  parameter int OFFSET_BITS = 10,
-  parameter int OFFSET_LIMIT = 63,
   parameter int D_CENTRE = 20,
   parameter int D_MAX = 39,
   parameter int RECENTRE_CYCLES = 4
 ) (
-  input  logic                          clk,
-  input  logic                          rst_n,
-  input  logic [N-1:0]                  k_word,
-  input  logic signed [3:0]             y,
-  input  logic signed [OFFSET_BITS-1:0] offset,     // 1/1024 period
-  output logic [5:0]                    d,          // eighths
-  output logic signed [N+13:0]          residue,    // 1/(1024 M) period, D less its target
-  output logic                          saturated
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic [6:0]             coarse,     // 1/16 eighth a step, of the step that w belongs to
+  input  logic [N-1:0]           fine,       // 1/(16 M) eighth a step, below M
+  input  logic signed [3:0]      w,          // fine modulator output, 1/16 eighth
+  input  logic                   w_valid,
+  input  logic signed [3:0]      y,          // divider word of the step that reaches the word stage
+  input  logic signed [7:0]      level [8],  // tap positions, 1/1024 period, positive late
+  output logic [5:0]             d,          // eighths
+  output logic [2:0]             tap,
+  output logic signed [N+13:0]   residue,    // 1/(1024 M) period, D less its target
+  output logic                   usable,     // running, unclamped and centred
+  output logic                   saturated
 );
 
   localparam longint MODULUS = (longint'(1) << N) - longint'(A);
-  localparam int OW = N + 1;                         // offset in 1/M eighth, below M/2
-  localparam int PW = N + OFFSET_BITS + 1;
-  localparam int UW = N + 3;
+  localparam int UW = 14;                            // phase in 1/128 eighth, modulo 128 eighths
+  localparam int QW = 9;
+  localparam int EW = N + 6;                         // T less its ideal, 1/(16 M) eighth
   localparam int TW = 10;                            // word before the clamp
-  localparam int EW = N + 4;                         // sum of M w - r
   localparam int RW = N + 14;
 
-  logic                 filled;
-  logic signed [TW-1:0] track;
-  logic signed [6:0]    debt;                        // held word less the centre
-  logic [1:0]           count;
+  // Phase stage
+  logic            phase_valid;
+  logic [UW-1:0]   phase;                            // T, the fine modulator's running sum
+  logic [UW-1:0]   phase_ahead;                      // T + q two steps back + debt
   logic signed [EW-1:0] error;
-  logic signed [OW-1:0] o_held, o_last;
-  logic signed [4:0]    q_last;
-  logic [N-1:0]         r_last;
-  logic signed [3:0]    w;
+  logic signed [6:0] debt;                           // eighths still to re-centre
+  logic signed [6:0] debt_word;                      // debt of the step in the quantizer
+  logic [1:0]      count;
 
-  logic running;
-  logic [2:0] coarse;
-  logic [N-1:0] fine;
-  logic signed [OFFSET_BITS-1:0] limited;
-  logic signed [OW-1:0] o_converted;
-  logic signed [UW-1:0] u;
-  logic signed [4:0] q;
-  logic [N-1:0] r;
-  logic signed [TW-1:0] track_next, word;
-  logic signed [EW-1:0] error_next;
-  logic signed [6:0] debt_next;
+  // Quantizer stage
+  logic            word_valid;
+  logic [6:0]      position;                         // P, whole eighths modulo 128
+  logic signed [6:0] position_step;
+  logic signed [QW-1:0] q1, q2, q3;                  // last errors, 1/128 eighth
+  logic signed [EW-1:0] error_word;
+  logic signed [6:0] debt_residue;
+  logic signed [7:0] tau [8];                        // level of P mod 8
+  logic signed [8:0] pair [8];                       // tau[t] + tau[t + 1]
+
+  // Word stage
+  logic signed [TW-1:0] track;
+
+  // PHASE
+  // T gains (coarse + w)/16 eighth a step and follows the ideal ramp with
+  // the fine modulator's own shaped error, which error keeps exactly. The
+  // debt left by a zero word enters here, so the quantizer picks the taps
+  // of the words that re-centre D. The held D is read as the first step
+  // after a zero word arrives, which is exact when the word was zero for
+  // two steps or more; run and the word never drop for a single fb_clk cycle.
+  logic signed [6:0] debt_base, debt_next;
   logic [1:0] count_next;
+  logic signed [9:0] increment;
+  logic signed [QW-1:0] q_before;
+  logic [UW-1:0] phase_next;
 
-  assign running = k_word != '0;
-
-  // FINE FRACTION
-  // 8K = coarse M + fine, with fine below M.
   always_comb begin
-    logic [N+2:0] eight_k;
-    eight_k = {k_word, 3'b000};
-    coarse = '0;
-    for (int j = 1; j < 8; j++)
-      if (eight_k >= (N+3)'(j * MODULUS)) coarse = 3'(j);
-    fine = N'(eight_k - (N+3)'(coarse) * (N+3)'(MODULUS));
-  end
-
-  // OFFSET
-  // The offset enters the modulator as its change since the last clock, so
-  // its rounding to 1/M of an eighth never accumulates. It is clamped to
-  // keep that change within one modulus, and converted a clock ahead to keep
-  // the table lookup and the product out of the modulator's path.
-  always_comb begin
-    if (offset > OFFSET_BITS'(OFFSET_LIMIT)) limited = OFFSET_BITS'(OFFSET_LIMIT);
-    else if (offset < -OFFSET_BITS'(OFFSET_LIMIT)) limited = -OFFSET_BITS'(OFFSET_LIMIT);
-    else limited = offset;
-    o_converted = OW'((PW'(limited) * PW'(MODULUS) + PW'(64)) >>> 7);
-
-    u = UW'(fine) + UW'(o_held) - UW'(o_last);
-    if (u < 0) begin
-      q = 5'(coarse) - 5'sd1;
-      r = N'(u + UW'(MODULUS));
-    end else if (u >= UW'(MODULUS)) begin
-      q = 5'(coarse) + 5'sd1;
-      r = N'(u - UW'(MODULUS));
-    end else begin
-      q = 5'(coarse);
-      r = N'(u);
-    end
-  end
-
-  // FINE MODULATOR
-  hkmash_core #(.N(N), .A(A)) fine_modulator (
-    .clk(clk),
-    .rst_n(rst_n),
-    .clear(!running),
-    .x(r),
-    .y(w)
-  );
-
-  // RUNNING WORD
-  // The track is D_CENTRE + A - 8C less the cycles before the pipeline
-  // filled, and the error is what the fine modulator has put out beyond its
-  // input. Neither sees the clamp, so an excursion cannot wind them up.
-  always_comb begin
-    track_next = track;
-    error_next = error;
-    if (filled) begin
-      track_next = track + TW'(q_last) + TW'(w) - (TW'(y) <<< 3);
-      error_next = error + EW'(w) * EW'(MODULUS) - EW'({1'b0, r_last});
-    end
-
-    debt_next = debt;
+    debt_base = phase_valid ? debt : 7'(7'(d) - 7'(D_CENTRE));
+    debt_next = debt_base;
     count_next = '0;
-    if (debt != '0) begin
-      count_next = count + 2'd1;
-      if (count == 2'(RECENTRE_CYCLES - 1)) begin
-        debt_next = debt > 0 ? debt - 7'sd1 : debt + 7'sd1;
+    if (debt_base != '0) begin
+      count_next = phase_valid ? count + 2'd1 : 2'd1;
+      if (phase_valid && count == 2'(RECENTRE_CYCLES - 1)) begin
+        debt_next = debt_base > 0 ? debt_base - 7'sd1 : debt_base + 7'sd1;
         count_next = '0;
       end
     end
+    increment = $signed({3'b000, coarse}) + 10'(w);
+    phase_next = phase + (UW'(increment) <<< 3);
 
-    word = track_next + TW'(debt_next);
+    // A step that follows an empty one starts from zero errors.
+    q_before = phase_valid ? q1 : '0;
   end
 
-  // REGISTERS
-  // A zero word clears the sums and holds D, because a jump to the centre
-  // would move the retimed edge by up to 2.5 periods.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      filled <= 1'b0;
-      track <= TW'(D_CENTRE);
+      phase_valid <= 1'b0;
+      phase <= '0;
+      phase_ahead <= '0;
       error <= '0;
       debt <= '0;
       count <= '0;
-      o_held <= '0;
-      o_last <= '0;
-      q_last <= '0;
-      r_last <= '0;
-      d <= 6'(D_CENTRE);
-      residue <= '0;
-      saturated <= 1'b0;
-    end else if (!running) begin
-      filled <= 1'b0;
-      track <= TW'(D_CENTRE);
+      debt_word <= '0;
+    end else if (!w_valid) begin
+      phase_valid <= 1'b0;
+      phase <= '0;
+      phase_ahead <= '0;
       error <= '0;
-      debt <= 7'(d) - 7'(D_CENTRE);
+      debt <= '0;
       count <= '0;
-      o_held <= '0;
-      o_last <= '0;
-      q_last <= '0;
-      r_last <= '0;
-      residue <= RW'(7'(d) - 7'(D_CENTRE)) * RW'(MODULUS) * RW'(128);
-      saturated <= 1'b0;
+      debt_word <= '0;
     end else begin
-      filled <= 1'b1;
-      track <= track_next;
-      error <= error_next;
+      phase_valid <= 1'b1;
+      phase <= phase_next;
+      phase_ahead <= phase_next + UW'(q_before) + (UW'(debt_next) <<< 7);
+      error <= error + EW'(w) * EW'(MODULUS) - EW'({1'b0, fine});
       debt <= debt_next;
       count <= count_next;
-      o_held <= o_converted;
-      o_last <= o_held;
-      q_last <= q;
-      r_last <= r;
-      if (word < 0) d <= '0;
-      else if (word > TW'(D_MAX)) d <= 6'(D_MAX);
-      else d <= 6'(word);
-      residue <= (RW'(error_next) + RW'(debt_next) * RW'(MODULUS)) <<< 7;
-      saturated <= word < 0 || word > TW'(D_MAX);
+      debt_word <= debt_next;
     end
+
+  // QUANTIZER
+  // u = T - 2 q1 + q2 lies between the levels of floor(u) and floor(u) + 1,
+  // because every level is within 63/128 eighth of its tap, and the nearer
+  // of the two is taken (the lower on a tie). The levels are rotated by the
+  // centre, so P mod 8 names the tap of D.
+  logic [UW-1:0] u;
+  logic [6:0] floor_u, position_next;
+  logic [6:0] part;
+  logic [2:0] t;
+  logic upper;
+  logic signed [QW-1:0] q;
+
+  assign u = phase_ahead - (UW'(q1) <<< 1);
+  assign floor_u = u[UW-1:7];
+  assign part = u[6:0];
+  assign t = floor_u[2:0];
+
+  always_comb begin
+    upper = $signed({2'b00, part, 1'b0}) > 10'sd128 + 10'(pair[t]);
+    position_next = floor_u + 7'(upper);
+    q = upper ? QW'(9'sd128 + 9'(tau[t + 3'd1]) - 9'(part)) : QW'(9'(tau[t]) - 9'(part));
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 8; i++) begin
+        tau[i] <= '0;
+        pair[i] <= '0;
+      end
+    end else begin
+      for (int i = 0; i < 8; i++) begin
+        tau[i] <= level[(i + D_CENTRE) % 8];
+        pair[i] <= 9'(level[(i + D_CENTRE) % 8]) + 9'(level[(i + 1 + D_CENTRE) % 8]);
+      end
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_valid <= 1'b0;
+      position <= '0;
+      position_step <= '0;
+      q1 <= '0;
+      q2 <= '0;
+      q3 <= '0;
+      error_word <= '0;
+      debt_residue <= '0;
+    end else if (!phase_valid) begin
+      word_valid <= 1'b0;
+      position <= '0;
+      position_step <= '0;
+      q1 <= '0;
+      q2 <= '0;
+      q3 <= '0;
+      error_word <= '0;
+      debt_residue <= '0;
+    end else begin
+      word_valid <= 1'b1;
+      position <= position_next;
+      position_step <= 7'(position_next - position);
+      q1 <= q;
+      q2 <= q1;
+      q3 <= q2;
+      error_word <= error;
+      debt_residue <= debt_word;
+    end
+
+  // RUNNING WORD
+  // D = D_CENTRE + P - 8C, with C the sum of the divider's own y, so D stays
+  // paired with the y that the divider loads. A zero word holds D, because a
+  // jump to the centre would move the retimed edge by up to 2.5 periods.
+  logic signed [TW-1:0] track_next;
+  logic signed [RW-1:0] realized;
+
+  always_comb begin
+    track_next = track + TW'(position_step) - (TW'(y) <<< 3);
+    realized = RW'(RW'(q1) - (RW'(q2) <<< 1) + RW'(q3)) * RW'(MODULUS)
+             + (RW'(error_word) <<< 3)
+             + RW'(debt_residue) * RW'(MODULUS) * RW'(128);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      track <= TW'(D_CENTRE);
+      d <= 6'(D_CENTRE);
+      tap <= 3'(D_CENTRE);
+      residue <= '0;
+      usable <= 1'b0;
+      saturated <= 1'b0;
+    end else if (!word_valid) begin
+      track <= TW'(D_CENTRE);
+      residue <= RW'(7'(d) - 7'(D_CENTRE)) * RW'(MODULUS) * RW'(128);
+      usable <= 1'b0;
+      saturated <= 1'b0;
+    end else begin
+      track <= track_next;
+      if (track_next < 0) d <= '0;
+      else if (track_next > TW'(D_MAX)) d <= 6'(D_MAX);
+      else d <= 6'(track_next);
+      tap <= 3'(track_next);
+      residue <= realized;
+      saturated <= track_next < 0 || track_next > TW'(D_MAX);
+      usable <= track_next >= 0 && track_next <= TW'(D_MAX) && debt_residue == '0;
+    end
 
 endmodule

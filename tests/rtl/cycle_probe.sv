@@ -17,7 +17,7 @@ module cycle_probe #(
   output logic          found
 );
 
-  localparam int STATE_BITS = 3 * N + 8;
+  localparam int STATE_BITS = 3 * N + 12;
 
   logic signed [3:0] y;
   logic [STATE_BITS-1:0] state, start;
@@ -33,7 +33,8 @@ module cycle_probe #(
 
   assign state = {modulator.core.stage[0].acc, modulator.core.stage[1].acc, modulator.core.stage[2].acc,
                   modulator.core.carry_last[0], modulator.core.carry_last[1],
-                  modulator.core.carry_last[2], modulator.core.carry3_before_last};
+                  modulator.core.carry_last[2], modulator.core.carry1_delayed,
+                  modulator.core.carry2_before_last, modulator.core.carry3_before_last};
 
   // CYCLE
   always_ff @(posedge clk) begin

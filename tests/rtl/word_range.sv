@@ -12,19 +12,20 @@ module word_range (
 
   logic [4:0] n;
   logic [5:0] d;
-  logic saturated;
-  logic signed [33:0] residue;
 
-  retimer_word #(.N(20), .A(3)) chain (
+  fraction_path #(.N(20), .A(3)) chain (
     .fb_clk(clk),
     .rst_n(rst_n),
     .nint(5'd12),
     .k_word(k_word),
-    .offset('0),
+    .run(1'b1),
+    .calibration(1'b0),
+    .learn(1'b0),
+    .coarse(1'b0),
+    .late(1'b0),
+    .table_preset('0),
     .n(n),
-    .d(d),
-    .saturated(saturated),
-    .residue(residue)
+    .d(d)
   );
 
   always_ff @(posedge clk or negedge rst_n)
@@ -35,9 +36,9 @@ module word_range (
     end else begin
       if (d < lowest) lowest <= d;
       if (d > highest) highest <= d;
-      if (saturated) saturations <= saturations + 32'd1;
+      if (chain.saturated) saturations <= saturations + 32'd1;
     end
 
-  wire unused = &{1'b0, n, residue};
+  wire unused = &{1'b0, n};
 
 endmodule

@@ -1,0 +1,179 @@
+// Divider and retimer words from the HK-MASH, the tap-level requantizer and its table, clocked by the divider output.
+`timescale 1ns/1ps
+
+module fraction_path #(
+  parameter int N = 20,
+  parameter int A = 3,
+  parameter int K_CAL = 393215                       // calibration word, 8 K_CAL = 3 M + 1
+) (
+  input  logic              fb_clk,
+  input  logic              rst_n,
+  input  logic [4:0]        nint,
+  input  logic [N-1:0]      k_word,
+  input  logic              run,
+  input  logic              calibration,
+  input  logic              learn,
+  input  logic              coarse,
+  input  logic              late,
+  input  logic [7:0][9:0]   table_preset,
+  output logic [4:0]        n,                       // 7..20
+  output logic [5:0]        d                        // eighths
+);
+
+  localparam longint MODULUS = (longint'(1) << N) - longint'(A);
+  localparam int SHIFT = 7;                          // 8 x 16 steps of the fine grid an period
+  localparam int MAIN_DELAY = 2;                     // y waits for the requantizer's two extra stages
+  localparam int FINE_DELAY = 3;                     // split waits for the fine modulator
+  localparam int NINT_DELAY = 3 + MAIN_DELAY + 1;
+
+  // WORD
+  // The split 128 K = coarse M + fine is registered with the word, as both
+  // change only at a commit. With 128 K = c 2^N + low, the remainder
+  // low + A c passes M at most once.
+  logic [N-1:0] word, word_held;
+  logic [6:0]   coarse_next, coarse_held;
+  logic [N-1:0] fine_next, fine_held;
+
+  logic [6:0]   high;
+  logic [N+1:0] remainder;
+
+  assign word = !run ? '0 : calibration ? N'(K_CAL) : k_word;
+  assign high = word[N-1:N-SHIFT];
+  assign remainder = (N+2)'({word[N-SHIFT-1:0], 7'b0}) + (N+2)'(high) * (N+2)'(A);
+
+  always_comb begin
+    if (remainder >= (N+2)'(MODULUS)) begin
+      coarse_next = high + 7'd1;
+      fine_next = N'(remainder - (N+2)'(MODULUS));
+    end else begin
+      coarse_next = high;
+      fine_next = N'(remainder);
+    end
+  end
+
+  always_ff @(posedge fb_clk or negedge rst_n)
+    if (!rst_n) begin
+      word_held <= '0;
+      coarse_held <= '0;
+      fine_held <= '0;
+    end else begin
+      word_held <= word;
+      coarse_held <= coarse_next;
+      fine_held <= fine_next;
+    end
+
+  // MAIN MODULATOR
+  logic signed [3:0] y_made, y;
+  logic              y_made_valid, y_valid;
+  logic signed [3:0] y_delay [MAIN_DELAY];
+  logic              y_delay_valid [MAIN_DELAY];
+  logic [4:0]        nint_delay [NINT_DELAY];
+
+  hkmash_core #(.N(N), .A(A)) modulator (
+    .clk(fb_clk),
+    .rst_n(rst_n),
+    .valid(word_held != '0),
+    .x(word_held),
+    .y(y_made),
+    .y_valid(y_made_valid)
+  );
+
+  always_ff @(posedge fb_clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < MAIN_DELAY; i++) begin
+        y_delay[i] <= '0;
+        y_delay_valid[i] <= 1'b0;
+      end
+      for (int i = 0; i < NINT_DELAY; i++) nint_delay[i] <= '0;
+    end else begin
+      y_delay[0] <= y_made;
+      y_delay_valid[0] <= y_made_valid;
+      for (int i = 1; i < MAIN_DELAY; i++) begin
+        y_delay[i] <= y_delay[i-1];
+        y_delay_valid[i] <= y_delay_valid[i-1];
+      end
+      nint_delay[0] <= nint;
+      for (int i = 1; i < NINT_DELAY; i++) nint_delay[i] <= nint_delay[i-1];
+    end
+
+  assign y = y_delay[MAIN_DELAY-1];
+  assign y_valid = y_delay_valid[MAIN_DELAY-1];
+
+  // DIVIDER WORD
+  // The divider loads n at the edge after the one that produced it, so y is
+  // two cycles ahead of the cycle that it sets. N_int travels with its word
+  // and takes over when that word's first y arrives, so a commit changes
+  // both in the same divider cycle.
+  assign n = (y_valid ? nint_delay[NINT_DELAY-1] : nint) + 5'(y);
+
+  // FINE MODULATOR
+  // Its input is frac(128 K / M), so the fine phase runs on a grid of 1/16
+  // eighth with a shaped error of a few grid steps.
+  logic signed [3:0] w;
+  logic              w_valid;
+  logic [6:0]        coarse_delay [FINE_DELAY];
+  logic [N-1:0]      fine_delay [FINE_DELAY];
+
+  hkmash_core #(.N(N), .A(A)) fine_modulator (
+    .clk(fb_clk),
+    .rst_n(rst_n),
+    .valid(word_held != '0),
+    .x(fine_held),
+    .y(w),
+    .y_valid(w_valid)
+  );
+
+  always_ff @(posedge fb_clk or negedge rst_n)
+    if (!rst_n)
+      for (int i = 0; i < FINE_DELAY; i++) begin
+        coarse_delay[i] <= '0;
+        fine_delay[i] <= '0;
+      end
+    else begin
+      coarse_delay[0] <= coarse_held;
+      fine_delay[0] <= fine_held;
+      for (int i = 1; i < FINE_DELAY; i++) begin
+        coarse_delay[i] <= coarse_delay[i-1];
+        fine_delay[i] <= fine_delay[i-1];
+      end
+    end
+
+  // REQUANTIZER AND TABLE
+  logic signed [7:0]   level [8];
+  logic [2:0]          tap;
+  logic signed [N+13:0] residue;
+  logic                usable;
+  // verilator lint_off UNUSEDSIGNAL
+  logic                saturated;                 // read by the testbenches
+  // verilator lint_on UNUSEDSIGNAL
+
+  requantizer #(.N(N), .A(A)) requantize (
+    .clk(fb_clk),
+    .rst_n(rst_n),
+    .coarse(coarse_delay[FINE_DELAY-1]),
+    .fine(fine_delay[FINE_DELAY-1]),
+    .w(w),
+    .w_valid(w_valid),
+    .y(y),
+    .level(level),
+    .d(d),
+    .tap(tap),
+    .residue(residue),
+    .usable(usable),
+    .saturated(saturated)
+  );
+
+  phase_cal #(.N(N), .A(A)) offsets (
+    .fb_clk(fb_clk),
+    .rst_n(rst_n),
+    .learn(learn),
+    .coarse(coarse),
+    .late(late),
+    .tap(tap),
+    .residue(residue),
+    .usable(usable),
+    .preset(table_preset),
+    .level(level)
+  );
+
+endmodule
