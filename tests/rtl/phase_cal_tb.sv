@@ -1,16 +1,18 @@
-// The offset table alone: a stimulus file edge by edge, or a closed loop with modelled tap errors.
+// The tap table alone: a stimulus file edge by edge, or a closed loop with modelled tap errors.
 `timescale 1ns/1ps
 
 module phase_cal_tb;
 
   logic fb_clk = 1'b0;
   logic rst_n = 1'b1;
-  logic enable = 1'b0;
+  logic learn = 1'b0;
+  logic coarse = 1'b0;
   logic late = 1'b0;
-  logic [2:0] phase = '0;
+  logic [2:0] tap = '0;
   logic signed [33:0] residue = '0;
-  logic saturated = 1'b0;
-  logic signed [9:0] offset;
+  logic usable = 1'b0;
+  logic [7:0][9:0] preset = '0;
+  logic signed [7:0] level [8];
 
   phase_cal #(.N(20), .A(3)) dut (.*);
 
@@ -19,8 +21,8 @@ module phase_cal_tb;
     #5 fb_clk = 1'b0;
   endtask
 
-  task automatic print_table(input int offset_shown);
-    $write("edge %0d", offset_shown);
+  task automatic print_table();
+    $write("edge");
     for (int i = 0; i < 8; i++) $write(" %0d", dut.entry[i]);
     $write(" %0d\n", dut.common);
   endtask
@@ -31,9 +33,9 @@ module phase_cal_tb;
   endfunction
 
   initial begin
-    string stimulus, mode;
-    int file, edges, seed, weight_zero, shown;
-    int stim_enable, stim_late, stim_phase, stim_saturated;
+    string stimulus;
+    int file, edges, seed, weight_zero;
+    int stim_learn, stim_coarse, stim_late, stim_tap, stim_usable;
     longint stim_residue;
     real bias, noise, errors;
     bit sampled;
@@ -42,53 +44,54 @@ module phase_cal_tb;
     #2 rst_n = 1'b1;
 
     // STIMULUS FILE
-    // Each line: enable, late, phase, residue, saturated for one edge.
+    // Each line: learn, coarse, late, tap, residue and usable for one edge.
     if ($value$plusargs("stimulus=%s", stimulus)) begin
       file = $fopen(stimulus, "r");
       if (file == 0) begin
         $display("no stimulus %s", stimulus);
         $finish;
       end
-      while ($fscanf(file, "%d %d %d %d %d\n", stim_enable, stim_late, stim_phase, stim_residue,
-                     stim_saturated) == 5) begin
-        enable = 1'(stim_enable);
+      while ($fscanf(file, "%d %d %d %d %d %d\n", stim_learn, stim_coarse, stim_late, stim_tap,
+                     stim_residue, stim_usable) == 6) begin
+        learn = 1'(stim_learn);
+        coarse = 1'(stim_coarse);
         late = 1'(stim_late);
-        phase = 3'(stim_phase);
+        tap = 3'(stim_tap);
         residue = 34'(stim_residue);
-        saturated = 1'(stim_saturated);
-        #1 shown = int'(offset);
+        usable = 1'(stim_usable);
         clock();
-        print_table(shown);
+        print_table();
       end
       $display("done");
       $finish;
     end
 
     // CLOSED LOOP
-    // The sampler sees the tap error of the word it follows, plus its
-    // offset, a common bias and uniform noise, and reports late when the
-    // sum is positive.
-    if (!$value$plusargs("mode=%s", mode)) mode = "learn";
+    // The sampler sees the tap error of the word it follows less that
+    // tap's level, plus a common bias and uniform noise, and reports late
+    // when the sum is positive.
     if (!$value$plusargs("edges=%d", edges)) edges = 40000;
     if (!$value$plusargs("bias=%f", bias)) bias = 0.0;
     if (!$value$plusargs("errors=%f", errors)) errors = 1.0;
     if (!$value$plusargs("weight=%d", weight_zero)) weight_zero = 1;
+    coarse = $test$plusargs("coarse");
     seed = 17;
-    enable = 1'b1;
+    learn = 1'b1;
+    usable = 1'b1;
     residue = '0;
     sampled = 1'b0;
     for (int j = 0; j < edges; j++) begin
       int draw;
       draw = $urandom(seed) % (7 + weight_zero);
-      phase = draw < weight_zero ? 3'd0 : 3'(draw - weight_zero + 1);
+      tap = draw < weight_zero ? 3'd0 : 3'(draw - weight_zero + 1);
       late = sampled;
       #1;
       noise = (real'($urandom(seed) % 4001) - 2000.0) / 100.0;
-      sampled = errors * tap_error(phase) + real'(offset) + bias + noise > 0.0;
+      sampled = errors * tap_error(tap) - real'(level[tap]) + bias + noise > 0.0;
       clock();
     end
     for (int i = 0; i < 8; i++)
-      $display("tap %0d error %0.3f offset %0d", i, errors * tap_error(i), (dut.entry[i] + 512) >>> 10);
+      $display("tap %0d error %0.3f level %0d", i, errors * tap_error(i), level[i]);
     $display("sum %0d", dut.entry[0] + dut.entry[1] + dut.entry[2] + dut.entry[3] + dut.entry[4]
                         + dut.entry[5] + dut.entry[6] + dut.entry[7]);
     $display("done");
