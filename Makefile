@@ -3,7 +3,7 @@ SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
 PYTHON ?= python3
 LOGIC = rtl/sync_bit.sv rtl/reset_sync.sv rtl/edge_counter.sv rtl/word_crossing.sv rtl/registers.sv \
 	rtl/lock_detect.sv rtl/sequencer.sv rtl/phase_cal.sv rtl/hkmash_core.sv rtl/hkmash.sv \
-	rtl/requantizer.sv rtl/requantizer_first.sv rtl/retimer_word.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
+	rtl/requantizer.sv rtl/requantizer_first.sv rtl/fraction_path.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
 LOGIC_TOPS = bayfrac_logic bayfrac_cosim requantizer_first
 
 .PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole logic plots tuning clean

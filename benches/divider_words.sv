@@ -31,19 +31,20 @@ module divider_words #(
     out_bits = MODULATOR ? {5'(NINT), 6'd20} : program_words[0];
   end
 
-  // verilator lint_off PINCONNECTEMPTY
-  retimer_word #(.N(20), .A(3)) modulator (
+  fraction_path #(.N(20), .A(3)) modulator (
     .fb_clk(fb_clk),
     .rst_n(rst_n),
     .nint(5'(NINT)),
     .k_word(20'(K)),
-    .offset('0),
+    .run(1'b1),
+    .calibration(1'b0),
+    .learn(1'b0),
+    .coarse(1'b0),
+    .late(1'b0),
+    .table_preset('0),
     .n(n),
-    .d(d),
-    .saturated(),
-    .residue()
+    .d(d)
   );
-  // verilator lint_on PINCONNECTEMPTY
 
   always @(posedge fb_clk or negedge rst_n)
     if (!rst_n)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ["sync_bit.sv", "reset_sync.sv", "edge_counter.sv", "word_crossing.sv", "registers.sv",
          "lock_detect.sv", "sequencer.sv", "phase_cal.sv", "hkmash_core.sv", "hkmash.sv",
-         "requantizer.sv", "retimer_word.sv", "bayfrac_logic.sv"]
+         "requantizer.sv", "fraction_path.sv", "bayfrac_logic.sv"]
 LINE = re.compile(r"^(unknown_outputs|searched|locked_once) (\d+)$")
 
 

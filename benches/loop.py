@@ -33,7 +33,8 @@ FILTER_CAPS = {"v(xpll.xlf.c1)": 160.02e-12, "v(xpll.vctrl)": 0.80e-12, "v(xpll.
 SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
 RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
-LOGIC = ["rtl/hkmash_core.sv", "rtl/hkmash.sv", "rtl/requantizer.sv", "rtl/retimer_word.sv", "rtl/bayfrac_cosim.sv"]
+LOGIC = ["rtl/hkmash_core.sv", "rtl/requantizer.sv", "rtl/phase_cal.sv", "rtl/fraction_path.sv",
+         "rtl/bayfrac_cosim.sv"]
 
 
 class BenchError(RuntimeError):

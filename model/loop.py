@@ -12,7 +12,7 @@ from model import mash, params as model_params
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 RTL = [ROOT / "rtl" / name for name in (
-    "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "retimer_word.sv",
+    "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "fraction_path.sv",
     "reset_sync.sv", "sync_bit.sv", "registers.sv", "word_crossing.sv", "edge_counter.sv", "lock_detect.sv",
     "sequencer.sv", "bayfrac_logic.sv")]
 MODEL = ROOT / "model"

@@ -15,8 +15,9 @@ HARNESS = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build"
 MISSES = ROOT / "tests" / "cases" / "hkmash_cycle_misses.txt"
 
-PRODUCT_RTL = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
-               RTL / "retimer_word.sv", RTL / "bayfrac_cosim.sv"]
+PATH_RTL = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv", RTL / "phase_cal.sv",
+            RTL / "fraction_path.sv"]
+PRODUCT_RTL = PATH_RTL + [RTL / "bayfrac_cosim.sv"]
 SWEEP_WIDTHS = [(5, 1), (6, 3), (7, 1), (8, 5)]
 RANGE_WIDTHS = [(5, 1), (6, 3), (7, 1)]      # y range checked over every cycle
 N_BITS, A_TERM = 20, 3
@@ -182,156 +183,235 @@ def test_conventional_mash_beside_it(n, a):
     assert max(lengths.values()) < mash.guaranteed_cycle(n, a)
 
 
-# REQUANTIZERS AT N = 20, A = 3
+# FRACTION PATH AT N = 20, A = 3
 
-WORD_CHECK_SOURCES = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
-                      RTL / "requantizer_first.sv", RTL / "retimer_word.sv",
-                      HARNESS / "word_check.sv", HARNESS / "word_check.cpp"]
+WORD_CHECK_SOURCES = PATH_RTL + [HARNESS / "word_check.sv", HARNESS / "word_check.cpp"]
 STEPS = 4000
-COLUMNS = 10
+COLUMNS = 14                   # n, d, saturated, residue, tap, usable, eight entries
+FILL = mash.FILL_CYCLES
+EIGHTH = 128 * M               # residue units per eighth
+SPACING_SINE = 8e-12 / (2 * np.sin(np.pi / 8)) * 800e6 * 1024     # 8.56/1024 period, 10.45 ps
+TAP_ERRORS = np.round(SPACING_SINE * np.sin(2 * np.pi * (np.arange(8) + 0.3) / 8)).astype(int)
 
 
 @pytest.fixture(scope="module")
 def word_check():
     binary = verilate("word_check", "word_check", WORD_CHECK_SOURCES)
 
-    def clock(nint, k_words, offsets, given_y):
-        stimulus = "".join(f"{nint} {k} {o} {g}\n"
-                           for k, o, g in zip(k_words, offsets, given_y))
-        text = run([str(binary)], input=stimulus)
+    def clock(lines, preset=(0,) * 8):
+        """lines of (nint, K, run, calibration, learn, coarse, late), one a
+        clock; returns the row before the first clock and one after each."""
+        stimulus = "".join(" ".join(str(int(value)) for value in line) + "\n" for line in lines)
+        text = run([str(binary), *map(str, preset)], input=stimulus)
         rows = np.array([[int(field) for field in line.split()]
                          for line in text.splitlines() if line.strip()], dtype=np.int64)
-        if rows.shape != (len(k_words) + 1, COLUMNS):
-            pytest.fail(f"word_check printed {rows.shape} values for {len(k_words)} clocks")
+        if rows.shape != (len(lines) + 1, COLUMNS):
+            pytest.fail(f"word_check printed {rows.shape} values for {len(lines)} clocks")
         return rows
 
     return clock
 
 
-def chain_reference(k_words, offsets):
-    """The requantizer takes y one edge after the modulator makes it, and
-    the modulator's register starts at zero and clears at K = 0."""
-    k_words = np.asarray(k_words, dtype=np.int64)
-    produced = np.zeros(len(k_words), dtype=np.int64)
-    modulator = mash.Mash111(N_BITS, A_TERM)
-    for index, k_word in enumerate(k_words.tolist()):
-        if k_word:
-            produced[index] = modulator.step(k_word)
-        else:
-            modulator = mash.Mash111(N_BITS, A_TERM)
-    y_taken = np.concatenate(([0], produced[:-1]))
-    words, residues, saturated = mash.retimer_chain(y_taken, k_words, M, offsets)
-    return produced, words, residues, saturated
+def steady(nint, k_word, steps=STEPS, **options):
+    line = (nint, k_word, options.get("run", 1), options.get("calibration", 0), options.get("learn", 0),
+            options.get("coarse", 0), 0)
+    return [line] * steps
+
+
+def mirror(lines, preset=(0,) * 8):
+    path = mash.FractionPath(preset=preset)
+
+    def row(n, d):
+        requantizer = path.requantizer
+        return [n, d, int(requantizer.saturated), requantizer.residue, requantizer.tap,
+                int(requantizer.usable), *path.table.entries]
+
+    rows = [row(*path.words(lines[0][0]))]
+    for nint, k_word, run_bit, calibration, learn, coarse, late in lines:
+        rows.append(row(*path.clock(nint, k_word, bool(run_bit), bool(calibration), bool(learn),
+                                    bool(coarse), bool(late))))
+    return np.array(rows, dtype=np.int64)
+
+
+def plain_positions(k_word, steps, levels=(0,) * 8):
+    """The quantizer written from its definition: T from an unpipelined fine
+    modulator, u = T - 2 q1 + q2, P the candidate whose level P + tau(P) is
+    nearest u (the lower on a tie), q = level - u, in 1/128 eighth. levels
+    are indexed by the tap of D = D_CENTRE + P."""
+    coarse, fine = mash.fine_split(k_word, M)
+    w = mash.output(N_BITS, A_TERM, fine, steps) if fine else np.zeros(steps, dtype=np.int64)
+    phase = 8 * np.cumsum(coarse + w)
+    positions = np.zeros(steps, dtype=np.int64)
+    q1 = q2 = 0
+    for k in range(steps):
+        u = phase[k] - 2 * q1 + q2
+        base = u // 128
+        best = None
+        for candidate in (base - 1, base, base + 1, base + 2):
+            error = 128 * candidate + levels[(candidate + mash.D_CENTRE) % 8] - u
+            if best is None or abs(error) < abs(best[1]):
+                best = (candidate, error)
+        positions[k] = best[0]
+        q1, q2 = best[1], q1
+    return positions
+
+
+def positions_from_words(rows, nint):
+    """P_k = D_k - D_CENTRE + 8 C_k, with C the running sum of the divider's
+    own y, read back from the words driven after each edge: n after edge j
+    sets cycle j + 2 and d after edge j moves edge j + 1."""
+    y = rows[1:, 0] - nint
+    c_sum = np.cumsum(np.concatenate(([0, 0], y)))     # C_1, C_2, ...
+    d_words = rows[:, 1]                                # D_1, D_2, ...
+    count = min(len(d_words), len(c_sum))
+    return d_words[:count] - mash.D_CENTRE + 8 * c_sum[:count]
 
 
 @pytest.mark.parametrize("k_word", [1, 7, 131072, 393215, M // 2, M // 2 + 1, 1027602,
                                     M - 2, M - 1])
-def test_chain_matches_reference(word_check, k_word):
-    offsets = np.zeros(STEPS, dtype=np.int64)
-    rows = word_check(15, [k_word] * STEPS, offsets, [0] * STEPS)
-    assert rows[0, :4].tolist() == [15, mash.D_CENTRE, 0, 0]
+def test_path_matches_reference(word_check, k_word):
+    lines = steady(15, k_word)
+    rows = word_check(lines)
+    assert rows[0, :2].tolist() == [15, mash.D_CENTRE]
+    assert np.array_equal(rows, mirror(lines))
 
-    produced, words, residues, saturated = chain_reference([k_word] * STEPS, offsets)
-    after = rows[1:]
-    assert np.array_equal(after[:, 0], 15 + produced)
-    assert np.array_equal(after[:, 1], words)
-    assert np.array_equal(after[:, 2], saturated)
-    assert np.array_equal(after[:, 3], residues)
-    assert produced.min() >= -3 and produced.max() <= 4
-    assert not saturated.any()
-
-
-def test_chain_with_offsets(word_check):
-    # Offsets beyond the limit of 63 are clamped, within it they step freely.
-    rng = np.random.default_rng(11)
-    offsets = rng.integers(-63, 64, STEPS)
-    offsets[1000:1100] = rng.integers(-512, 512, 100)
-    k_words = [1027602] * STEPS
-    rows = word_check(12, k_words, offsets, [0] * STEPS)
-    produced, words, residues, saturated = chain_reference(k_words, offsets)
-    assert np.array_equal(rows[1:, 0], 12 + produced)
-    assert np.array_equal(rows[1:, 1], words)
-    assert np.array_equal(rows[1:, 2], saturated)
-    assert np.array_equal(rows[1:, 3], residues)
+    # The main modulator's sequence is the unpipelined one after the fill,
+    # and its range is -3..+4.
+    y = rows[1:, 0] - 15
+    assert (y[:FILL - 1] == 0).all() and (rows[:FILL, 1] == mash.D_CENTRE).all()
+    assert np.array_equal(y[FILL - 2:], mash.output(N_BITS, A_TERM, k_word, STEPS - FILL + 2))
+    assert y.min() >= -3 and y.max() <= 4
+    assert not rows[:, 2].any()
 
 
-def test_requantizers_clamp_both_ends(word_check):
-    # Six extra periods each way, then back, so the track returns to its own course. The
-    # given y is the modulator's output one clock late, as the chain takes it.
-    k_word = 1027602
-    y = np.concatenate(([0], mash.output(N_BITS, A_TERM, k_word, STEPS - 1)))
-    push = np.zeros(STEPS, dtype=np.int64)
-    push[200:204] = [3, 3, -3, -3]
-    push[900:904] = [-3, -3, 3, 3]
-    given = y + push
-    offsets = np.zeros(STEPS, dtype=np.int64)
-    rows = word_check(15, [k_word] * STEPS, offsets, given)
-
-    words, residues, saturated = mash.retimer_chain(given, k_word, M, offsets)
-    assert words[saturated].min() == 0 and words[saturated].max() == mash.D_MAX
-    assert np.array_equal(rows[1:, 4], words)
-    assert np.array_equal(rows[1:, 5], saturated)
-    assert np.array_equal(rows[1:, 6], residues)
-    assert not saturated[:200].any() and not saturated[1000:].any()
-
-    _, first_words, first_residues, first_saturated = mash.first_order_chain(given, k_word, M,
-                                                                             offsets)
-    assert first_words[first_saturated].min() == 0
-    assert first_words[first_saturated].max() == mash.D_MAX
-    assert np.array_equal(rows[1:, 7], first_words)
-    assert np.array_equal(rows[1:, 8], first_saturated)
-    assert np.array_equal(rows[1:, 9], first_residues)
+@pytest.mark.parametrize("k_word", [393215, 1027602])
+def test_zero_table_is_the_plain_quantizer(word_check, k_word):
+    rows = word_check(steady(12, k_word))
+    positions = positions_from_words(rows, 12)
+    assert (positions[:FILL] == 0).all()
+    expected = plain_positions(k_word, len(positions) - FILL)
+    assert np.array_equal(positions[FILL:], expected)
 
 
-def test_first_order_requantizer_with_offsets(word_check):
-    rng = np.random.default_rng(3)
-    k_word = 393215
-    offsets = rng.integers(-512, 512, STEPS)
-    given = mash.output(N_BITS, A_TERM, k_word, STEPS)
-    rows = word_check(12, [k_word] * STEPS, offsets, given)
-    _, words, residues, saturated = mash.first_order_chain(given, k_word, M, offsets)
-    assert np.array_equal(rows[1:, 7], words)
-    assert np.array_equal(rows[1:, 8], saturated)
-    assert np.array_equal(rows[1:, 9], residues)
+def test_preset_table_moves_the_choice(word_check):
+    preset = TAP_ERRORS.tolist()
+    rows = word_check(steady(12, 1027602), preset)
+    positions = positions_from_words(rows, 12)
+    expected = plain_positions(1027602, len(positions) - FILL, preset)
+    assert np.array_equal(positions[FILL:], expected)
+    assert not np.array_equal(expected, plain_positions(1027602, len(expected)))
+    assert (rows[:, 6:] == np.array(preset) << 10).all()
+
+
+def edge_errors(rows, nint, k_word, tap_errors):
+    """Realized edge error in eighths: 8 sum n + D + true tap error less
+    the ideal ramp 8 (N_int + K/M) a cycle, mean and trend removed, from the
+    first cycle after the fill."""
+    cycles = len(rows) - 2
+    n_words = rows[1:cycles + 1, 0]
+    edges = 8 * np.cumsum(np.concatenate(([nint, nint], n_words[:cycles - 2])))
+    d_words = rows[:cycles, 1]
+    position = edges + d_words + np.asarray(tap_errors)[d_words % 8] / 128
+    ideal = 8 * (nint + k_word / M) * np.arange(1, cycles + 1)
+    error = (position - ideal)[FILL + 1:]
+    steps = np.arange(len(error))
+    return error - np.polyval(np.polyfit(steps, error, 1), steps)
+
+
+def tone_db(error, k_word):
+    """Amplitude of the component at frac(K/M) f_ref, in dB of an eighth,
+    from a Hann-windowed transform."""
+    window = np.hanning(len(error))
+    spectrum = np.abs(np.fft.rfft(error * window)) * 2 / window.sum()
+    frequency = k_word / M
+    frequency = min(frequency, 1 - frequency)
+    index = int(round(frequency * len(error)))
+    return 20 * np.log10(spectrum[max(index - 3, 0):index + 4].max())
+
+
+TONE_STEPS = 16384
+TONE_LIMIT_DB = -60                       # with the true errors in the table
+
+
+@pytest.mark.parametrize("k_word", [round(0.02 * M), round(0.98 * M)])
+def test_table_removes_the_tap_tone(word_check, k_word):
+    # With the tap errors (a 10.45 ps sine at 800 MHz, in whole 1/1024 period)
+    # preset and frozen, the realized error at frac(K/M) f_ref falls from
+    # the tap tone to below TONE_LIMIT_DB of an eighth.
+    lines = steady(12, k_word, TONE_STEPS)
+    bare = tone_db(edge_errors(word_check(lines), 12, k_word, TAP_ERRORS), k_word)
+    table = tone_db(edge_errors(word_check(lines, TAP_ERRORS.tolist()), 12, k_word, TAP_ERRORS), k_word)
+    ideal = tone_db(edge_errors(word_check(lines), 12, k_word, np.zeros(8)), k_word)
+    print(f"K = {k_word}: tap tone {bare:.1f} dB of an eighth with a zero table, {table:.1f} dB with the "
+          f"true errors, {ideal:.1f} dB without tap errors")
+    assert bare > -30
+    assert table < TONE_LIMIT_DB
+    assert table < ideal + 6
+
+
+def test_commit_changes_nint_and_k_in_one_cycle(word_check):
+    # 12.98 to 13.02: were N_int and K to change a cycle apart, the edges
+    # would jump by a whole period.
+    before, after = round(0.98 * M), round(0.02 * M)
+    lines = steady(12, before, 600) + steady(13, after, 600)
+    rows = word_check(lines)
+    assert np.array_equal(rows, mirror(lines))
+    n_words = rows[1:, 0]
+    edges = 8 * np.cumsum(np.concatenate(([12, 12], n_words[:-2]))) + rows[:-1, 1]
+    rate = np.where(np.arange(len(edges)) < 600 + FILL, 8 * (12 + before / M), 8 * (13 + after / M))
+    error = (edges - np.cumsum(rate))[FILL + 1:]
+    assert np.ptp(error) < 4
+
+
+def test_calibration_and_run_select_the_word(word_check):
+    # calibration runs K_CAL at the given N_int, run low is a zero word.
+    calibrating = word_check(steady(13, 5, 300, calibration=1))
+    plain = word_check(steady(13, 393215, 300))
+    assert np.array_equal(calibrating[:, :6], plain[:, :6])
+    stopped = word_check(steady(13, 1027602, 300, run=0))
+    assert (stopped[:, 0] == 13).all() and (stopped[:, 1] == mash.D_CENTRE).all()
 
 
 def test_zero_word_holds_then_recentres(word_check):
-    # Run, hold with K = 0 while the offset keeps moving, then restart: D
-    # starts from the held word and walks back by one eighth every four
-    # clocks while the modulators begin again from a zero state.
+    # Run, hold with K = 0, then restart: D starts from the held word and
+    # walks back by one eighth every four clocks, so beside a fresh start the
+    # words differ by the held distance, shrinking by one.
     k_word = 1027602
-    rng = np.random.default_rng(5)
-    run = 291                                       # ends on a word far from the centre
-    k_words = [k_word] * run + [0] * 50 + [k_word] * 300
-    offsets = rng.integers(-63, 64, len(k_words))
-    given = rng.integers(-3, 5, len(k_words))
-    rows = word_check(15, k_words, offsets, given)
+    run_length = 291                              # ends on a word far from the centre
+    lines = steady(15, k_word, run_length) + steady(15, 0, 50) + steady(15, k_word, 300)
+    rows = word_check(lines)
+    assert np.array_equal(rows, mirror(lines))
 
-    held_word = rows[run, 1]
-    held = rows[run + 1:run + 51]
-    assert abs(held_word - mash.D_CENTRE) >= 4, "the case needs a word away from the centre"
-    assert (held[:, 0] == 15).all() and (held[:, 1] == held_word).all()
-    assert (held[:, 2] == 0).all()
+    held = rows[run_length + FILL:run_length + 50 + FILL, 1]
+    assert (held == held[0]).all() and abs(held[0] - mash.D_CENTRE) >= 4
+    assert (rows[run_length + FILL:run_length + 50, 0] == 15).all()
 
-    produced, words, residues, saturated = chain_reference(k_words, offsets)
-    assert np.array_equal(rows[1:, 0], 15 + produced)
-    assert np.array_equal(rows[1:, 1], words)
-    assert np.array_equal(rows[1:, 3], residues)
-
-    # Beside a fresh start, the restarted word differs by the held distance,
-    # which shrinks by one eighth every four clocks (while neither clamps).
-    fresh, _, _ = chain_reference([k_word] * 300, offsets[run + 50:])[1:]
-    difference = rows[run + 51:, 1] - fresh
-    expected = np.maximum(np.abs(held_word - mash.D_CENTRE) - np.arange(1, 301) // 4, 0)
-    expected *= np.sign(held_word - mash.D_CENTRE)
-    clear = (rows[run + 51:, 1] > 0) & (rows[run + 51:, 1] < mash.D_MAX)
+    fresh = word_check(steady(15, k_word, 300))
+    restarted = rows[run_length + 50:, 1]
+    difference = restarted[FILL:] - fresh[FILL:, 1]
+    distance = held[0] - mash.D_CENTRE
+    expected = np.sign(distance) * np.maximum(abs(distance) - np.arange(1, len(difference) + 1) // 4, 0)
+    clear = (restarted[FILL:] > 0) & (restarted[FILL:] < mash.D_MAX)
     assert np.array_equal(difference[clear], expected[clear])
+
+
+@pytest.mark.parametrize("stop, low", [(32, True), (803, False)])
+def test_clamp_at_both_ends(word_check, stop, low):
+    # Restarting from a word held near an end, the re-centring track passes
+    # that end: D is clamped and flagged, and the track goes on unclamped.
+    lines = steady(15, 300000, stop) + steady(15, 0, 20) + steady(15, 393215, 100)
+    rows = word_check(lines)
+    assert np.array_equal(rows, mirror(lines))
+    flagged = rows[:, 2] == 1
+    assert flagged.any()
+    assert (rows[flagged, 1] == (0 if low else mash.D_MAX)).all()
+    assert not rows[flagged, 5].any()
+    assert rows[-1, 2] == 0
 
 
 # LONG RUNS OF THE WORD
 
-RANGE_SOURCES = [RTL / "hkmash_core.sv", RTL / "hkmash.sv", RTL / "requantizer.sv",
-                 RTL / "retimer_word.sv", HARNESS / "word_range.sv", HARNESS / "word_range.cpp"]
+RANGE_SOURCES = PATH_RTL + [HARNESS / "word_range.sv", HARNESS / "word_range.cpp"]
 RANGE_EDGES = 10_000_000
 RANGE_WORDS = {"K = 1": 1, "K/M near 0": 7, "N = 12.125": 131072, "K = 393215": 393215,
                "N = 12.5": 524286, "K/M near 0.5": 524287, "K/M near 1": M - 1,

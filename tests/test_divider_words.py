@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 from benches import divider
+from model import mash
 from tests.tooling import tool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,3 +69,11 @@ def test_modulator_words_stay_in_range_and_move(tmp_path):
     offsets = {words[(edge, "1.4")][1] for edge in range(12)}
     assert moduli <= set(range(7, 15)) and len(moduli) >= 3
     assert offsets <= set(range(0, 36)) and len(offsets) >= 3
+
+
+def test_modulator_words_follow_the_contract(tmp_path):
+    # The words on the pins after each edge are the fraction path's, n for the
+    # cycle after next and D for the next edge, so y and D stay paired.
+    words = simulate(tmp_path, 1)
+    n_words, d_words = mash.contract_words(10, 1027602, 12)
+    assert [words[(edge, "1.4")] for edge in range(12)] == list(zip(n_words.tolist(), d_words.tolist()))
