@@ -45,9 +45,6 @@ module bayfrac_logic #(
   logic [COUNT_WIDTH-1:0] fb_count;
   logic stalled, locked, lost, arm, run, fb_run;
   logic cal_done, cal_fail;
-  logic signed [9:0] offset;
-  logic signed [N+13:0] residue;
-  logic saturated;
 
   // RESETS
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .domain_rst_n(ref_rst_n));
@@ -153,27 +150,19 @@ module bayfrac_logic #(
 
   assign fb_k_running = fb_run ? fb_k_word : '0;
 
-  retimer_word #(.N(N), .A(A)) word (
+  fraction_path #(.N(N), .A(A)) fraction (
     .fb_clk(fb_clk),
     .rst_n(fb_rst_n),
     .nint(fb_nint),
-    .k_word(fb_k_running),
-    .offset(offset),
-    .n(n),
-    .d(d),
-    .saturated(saturated),
-    .residue(residue)
-  );
-
-  phase_cal #(.N(N), .A(A)) offsets (
-    .fb_clk(fb_clk),
-    .rst_n(fb_rst_n),
-    .enable(fb_k_running != '0),
+    .k_word(fb_k_word),
+    .run(fb_run),
+    .calibration(1'b0),
+    .learn(fb_k_running != '0),
+    .coarse(1'b0),
     .late(late),
-    .phase(d[2:0]),
-    .residue(residue),
-    .saturated(saturated),
-    .offset(offset)
+    .table_preset('0),
+    .n(n),
+    .d(d)
   );
 
 endmodule
