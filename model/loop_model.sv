@@ -7,11 +7,12 @@ module loop_model #(
   import loop_model_pkg::*;
 
   // LOGIC
-  // The fraction path alone, as bayfrac_logic wires it, has its requantizer
-  // chosen at run time so that the first-order one can run beside the
-  // second HK-MASH. The whole logic adds registers, sequencer and lock
-  // detector, which set band, trim, hold and the force modes.
+  // The fraction path alone, as bayfrac_logic wires it, can hand the retimer
+  // the first-order requantizer's word instead of its own. The whole logic
+  // adds registers, sequencer and lock detector, which set band, trim, hold
+  // and the force modes.
   localparam int D_CENTRE = 20;
+  localparam int FILL_CYCLES = 7;          // divider cycles at NINT after reset
 
   logic        fb_clk = 1'b0;
   logic        ref_clk = 1'b0;
@@ -33,6 +34,9 @@ module loop_model #(
   logic [19:0] k_word = '0;
   logic        first_order = 1'b0;
   logic        calibrate = 1'b0;
+  logic        learn = 1'b0;
+  logic        coarse = 1'b0;
+  logic [7:0][9:0] table_preset = '0;               // 1/1024 period
   logic [3:0]  band_set = '0;
   logic [5:0]  trim_set = '0;
 
@@ -48,36 +52,32 @@ module loop_model #(
 
     always_comb
       for (int i = 0; i < 8; i++)
-        table_entry[i] = real'(logic_top.offsets.entry[i]) / real'(1 << logic_top.offsets.FRACTION);
+        table_entry[i] = real'(logic_top.fraction.offsets.entry[i])
+                         / real'(1 << logic_top.fraction.offsets.FRACTION);
   end else begin : fraction
-    logic signed [3:0] y;
-    logic [5:0]  d_second, d_first;
-    logic        saturated, saturated_second, saturated_first;
-    logic signed [33:0] residue, residue_second, residue_first;
-    logic signed [9:0] offset;
+    logic [4:0]  n_path;
+    logic [5:0]  d_path, d_first;
+    logic [19:0] k_first;
+    logic        saturated_first;
+    logic signed [33:0] residue_first;
 
-    hkmash #(.N(20), .A(3)) modulator (.clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y));
-
-    assign n = nint + 5'(y);
-
-    requantizer #(.N(20), .A(3)) second (
-      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
-      .d(d_second), .residue(residue_second), .saturated(saturated_second)
+    fraction_path #(.N(20), .A(3)) path (
+      .fb_clk(fb_clk), .rst_n(rst_n), .nint(nint), .k_word(k_word), .run(1'b1), .calibration(1'b0),
+      .learn(learn), .coarse(coarse), .late(late), .table_preset(table_preset), .n(n_path), .d(d_path)
     );
 
+    // The first-order requantizer takes the path's own y, so it starts a
+    // clock before that y turns valid, as its pipeline fill expects. It has
+    // no table.
+    assign k_first = path.y_valid || path.y_delay_valid[0] ? k_word : '0;
+
     requantizer_first #(.N(20), .A(3)) first (
-      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
+      .clk(fb_clk), .rst_n(rst_n), .k_word(k_first), .y(path.y), .offset('0),
       .d(d_first), .residue(residue_first), .saturated(saturated_first)
     );
 
-    assign d = first_order ? d_first : d_second;
-    assign residue = first_order ? residue_first : residue_second;
-    assign saturated = first_order ? saturated_first : saturated_second;
-
-    phase_cal #(.N(20), .A(3)) offsets (
-      .fb_clk(fb_clk), .rst_n(rst_n), .enable(calibrate && k_word != '0), .late(late),
-      .phase(d[2:0]), .residue(residue), .saturated(saturated), .offset(offset)
-    );
+    assign n = n_path;
+    assign d = first_order ? d_first : d_path;
 
     assign band_word = band_set;
     assign trim_word = trim_set;
@@ -89,7 +89,8 @@ module loop_model #(
     assign reg_rdata = '0;
 
     always_comb
-      for (int i = 0; i < 8; i++) table_entry[i] = real'(offsets.entry[i]) / real'(1 << offsets.FRACTION);
+      for (int i = 0; i < 8; i++)
+        table_entry[i] = real'(path.offsets.entry[i]) / real'(1 << path.offsets.FRACTION);
   end
 
   // CHECKS
@@ -119,7 +120,9 @@ module loop_model #(
   DividerRetimer divider;
 
   // RUN SETTINGS
-  string params_path, out_path, words_path, writes_path;
+  string params_path, out_path, words_path, writes_path, table_text;
+  real preset_value [8];
+  int  coarse_cycles;
   int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start, nint_after;
   real v_preset, phase_offset;
 
@@ -183,6 +186,19 @@ module loop_model #(
     next_write();
     calibrate = $test$plusargs("calibrate");
 
+    // TABLE
+    // The preset is rounded to whole 1/1024 period. coarse_cycles keeps the
+    // coarse step for that many reference cycles.
+    if ($value$plusargs("table=%s", table_text)) begin
+      if ($sscanf(table_text, "%f,%f,%f,%f,%f,%f,%f,%f", preset_value[0], preset_value[1], preset_value[2],
+                  preset_value[3], preset_value[4], preset_value[5], preset_value[6], preset_value[7]) != 8)
+        $fatal(1, "+table= needs eight values, not %s", table_text);
+      for (int i = 0; i < 8; i++) table_preset[i] = 10'($rtoi(preset_value[i] + (preset_value[i] < 0 ? -0.5 : 0.5)));
+    end
+    learn = calibrate && !$test$plusargs("freeze");
+    if (!$value$plusargs("coarse_cycles=%d", coarse_cycles)) coarse_cycles = 0;
+    coarse = coarse_cycles > 0;
+
     params = new(params_path);
     pump = new(params);
     pfd = new(params);
@@ -202,10 +218,10 @@ module loop_model #(
 
     // START
     // The ring starts half a period before the divider's first count ends.
-    // The logic's first cycle after reset is its pipeline fill (modulus
+    // The logic's first cycles after reset are its pipeline fill (modulus
     // NINT, D at its centre), so the first reference edge is placed against the
-    // second retimed edge, late by the phase offset, and the PFD ignores
-    // the retimed edge before it.
+    // last retimed edge of the fill, late by the phase offset, and the PFD
+    // ignores the retimed edges before it.
     // Words and controls settle through their assigns and the logic's reset
     // before the ring's frequency is read.
     nint = 5'(nint_start);
@@ -224,8 +240,8 @@ module loop_model #(
     #0.001 drive_pump();
     plant.preset(v_preset, -0.5);
     t = 0.0;
-    t_reference0 = (nint_start + 0.5 + D_CENTRE / 8.0) / plant.frequency() + divider.retimed_delay(D_CENTRE)
-                 - phase_offset;
+    t_reference0 = ((FILL_CYCLES - 1) * nint_start + 0.5 + D_CENTRE / 8.0) / plant.frequency()
+                 + divider.retimed_delay(D_CENTRE) - phase_offset;
     t_reference_next = t_reference0;
     t_sample_next = t_reference0 + 0.5 * period;
     t_reference_last = -1.0;
@@ -297,6 +313,7 @@ module loop_model #(
           end
           ref_clk = 1'b1;
           #0.001 reg_we = 1'b0;
+          if (reference_count == coarse_cycles) coarse = 1'b0;
           if (reference_count == switch_cycle) begin
             nint = 5'(nint_after);
             k_word = 20'(k_after);
