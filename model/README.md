@@ -24,7 +24,7 @@ phase crosses P_j + n_j and P_j + D_j/8 tap-0 periods, found by Newton steps on 
 
 The divider and the retimer take the words that the logic put out after the previous divider edge:
 n sets the cycle that starts at edge j and D moves edge j. `loop_model` runs the fraction path
-(HK-MASH, either requantizer and the offset table) with band and trim preset, and
+(fraction_path, or its y with the first-order requantizer and no table) with band and trim preset, and
 `loop_model_whole` (`-GWHOLE=1`) runs bayfrac_logic, whose registers, sequencer and lock detector
 drive band, trim, hold and the force modes.
 
@@ -55,17 +55,29 @@ into the band because the samples come at f_ref.
 Tap errors in the sweep lie on a sine whose largest adjacent spacing error is 8 ps, the
 phase_spacing limit, which gives the largest first harmonic (10.45 ps) that the row allows.
 
-## Offset table in the loop
+## Tap table in the loop
 
-The requantizer applies the offset that the table puts out for a word three words later, so a
-retimed edge carries the entry of an earlier word's tap. The table is therefore updated only on
-edges that pass the residue gate and whose tap equals that of the word three words earlier (about
-1300 edges in 2 ms at K/M = 0.02 and 0.98, some 160 for each tap). With the step of 0.055 of
-1/1024 period, an entry needs several milliseconds to reach a tap error of 8/1024 period, so the
-2 ms cases of the sweep start and end with a table that is still learning.
+The table holds the position of each of the eight taps, in 1/1024 period and positive for a late
+tap, and the requantizer quantizes against those positions rather than against whole eighths. The
+fine phase T runs on a grid of 1/16 eighth from a second HK-MASH on frac(128 K/M), and a
+second-order error-feedback loop picks the word P whose calibrated level P + tau(P) lies nearest
+u = T - 2 q1 + q2, with q = level - u. The chosen tap's own error therefore enters the quantizer's
+error on the same edge and is shaped with it, so a table that holds the true tap errors leaves no
+tone at frac(K/M) f_ref. An earlier form added the entry looked up for one word to a word three
+edges later, which applied (1 - z^-3) to the tap errors and could raise the spur above that of no
+table. The loop is a single short adder, a compare and a mux, so it fits one fb_clk cycle, and the
+modulators are pipelined a stage at a time ahead of it.
 
-| Run (K/M 0.02, tap errors at the spacing limit, tt) | 2 ms | 4 ms | 6 ms |
-|---|---|---|---|
-| spur over that millisecond, dBc | -34.6 | -38.8 | -42.4 |
-| entry of tap 2, 1/1024 period (ideal -8.6) | -1.9 | -4.1 | -5.3 |
-| entry of tap 6, 1/1024 period (ideal +8.6) | 2.3 | 4.5 | 5.0 |
+The realized error of each edge against its ideal instant, less the tap's table error, is known
+exactly from the registers. An edge updates the entry of its own tap only when that error lies
+within 1/256 period of zero, and the mean sign over all taps is removed from every update.
+
+| Step | Own entry a sign, 1/1024 period |
+|---|---|
+| coarse | 0.4375 |
+| fine | 0.0547 |
+
+The path has seven divider cycles of fill after reset (modulus N_int, D at its centre), and the
+model places its first reference edge against the last of them. `+table=v0,...,v7` presets the
+entries, `+freeze` holds them, and `+coarse_cycles=C` keeps the coarse step for the first C
+reference cycles.
