@@ -117,74 +117,63 @@ def test_first_order_chain_clears_at_zero_word():
     assert not saturated.any()
 
 
-# SHAPED REQUANTIZER
+# FRACTION PATH
 
 M20 = mash.modulus(20, 3)
 
 
-def shaped_run(k_word, steps, offsets=None):
-    y = np.concatenate(([0], mash.output(20, 3, k_word, steps - 1)))
-    words, residues, saturated = mash.retimer_chain(y, k_word, M20, offsets)
-    return y, words, residues, saturated
+def test_pipelined_mash_is_the_mash_three_clocks_late():
+    # A step passes a stage a clock, so the registered y after clock c is
+    # the unpipelined output of step c - 2, and the first is zero.
+    for k_word in (1, 393215, 1027602, M20 - 1):
+        pipelined = mash.PipelinedMash(20, 3)
+        y = []
+        for _ in range(3000):
+            pipelined.clock(True, k_word)
+            y.append(pipelined.y)
+        assert y[:2] == [0, 0]
+        assert np.array_equal(y[2:], mash.output(20, 3, k_word, 2998))
+        assert y[2] == 0
 
 
-def test_shaped_residue_is_word_less_target():
-    # The target in 1/M of an eighth gains 8K - 8 M y a clock from the
-    # second clock on, so M (D - 20) less it is the residue. y is taken one
-    # clock late and the first clock is the pipeline's fill.
-    k_word = 393215
-    y, words, residues, saturated = shaped_run(k_word, 5000)
-    filled = np.arange(5000)
-    target = 8 * k_word * filled - 8 * M20 * np.cumsum(np.concatenate(([0], y[1:])))
-    assert not saturated.any()
-    assert np.array_equal(128 * (M20 * (words - mash.D_CENTRE) - target), residues)
+def realized(k_word, steps, preset=(0,) * 8):
+    """Words from reset, and P with the level of its tap, in 1/128 eighth."""
+    path = mash.FractionPath(preset=preset)
+    rows = []
+    for _ in range(steps):
+        n, d = path.clock(12, k_word)
+        rows.append((n, d, path.requantizer.residue))
+    rows = np.array(rows, dtype=np.int64)
+    y = rows[:, 0] - 12
+    c_sum = np.cumsum(np.concatenate(([0, 0], y)))[:steps]
+    d_words = np.concatenate(([mash.D_CENTRE], rows[:-1, 1]))      # D_1 .. D_steps
+    positions = d_words - mash.D_CENTRE + 8 * c_sum
+    levels = np.array(path.table.levels())
+    return positions, positions * 128 + levels[d_words % 8], rows[:, 2]
 
 
-def test_shaped_residue_is_second_order_shaped():
-    # The fine modulator's error runs within two eighths, and its running sum
-    # stays bounded, where the first-order requantizer's is a ramp at this word.
-    k_word = 524287
-    _, words, residues, _ = shaped_run(k_word, 20000)
-    eighth = 128 * M20
-    assert np.abs(residues).max() < 2 * eighth
-    assert np.abs(np.cumsum(residues)).max() < 2 * eighth
-    assert np.abs(residues).max() > eighth // 2
-    assert words.min() >= 0 and words.max() <= mash.D_MAX
-
-
-def test_shaped_offset_moves_the_mean():
-    # A constant offset of 64 steps (half an eighth) raises the mean word by
-    # half an eighth; 200 steps are clamped to 63.
+@pytest.mark.parametrize("preset", [(0,) * 8, (9, -4, 63, 0, -63, 2, 5, -12)])
+def test_residue_is_the_realized_error(preset):
+    # The residue driven with D_k is M (128 P_k + tau) less 1024 K times the
+    # steps since the fill, in 1/(1024 M) period, exactly.
     k_word = 1027602
-    _, base, _, _ = shaped_run(k_word, 40000)
-    for offset, shift in ((64, 63 / 128), (-200, -63 / 128)):
-        _, words, _, _ = shaped_run(k_word, 40000, np.full(40000, offset))
-        assert abs((words - base).mean() - shift) < 0.01
+    positions, level_units, residues = realized(k_word, 3000, preset)
+    fill = mash.FILL_CYCLES
+    steps = np.arange(1, 3000 - fill + 1)
+    error = M20 * level_units[fill:] - 1024 * k_word * steps
+    assert np.array_equal(residues[fill - 1:-1], error)
+    assert np.abs(error).max() < 4 * 128 * M20
 
 
-def test_shaped_word_holds_at_zero_and_recentres():
-    requantizer = mash.ShapedRequantizer()
-    fresh = mash.ShapedRequantizer()
-    modulator = mash.Mash111(20, 3)
-    y = 0
-    for _ in range(291):
-        word = requantizer.step(1027602, y)[0]
-        y = modulator.step(1027602)
-    assert word == 6
-    held = [requantizer.step(0, 3) for _ in range(10)]
-    assert held == [(6, -14 * M20 * 128, False)] * 10
-
-    # Beside a fresh start the residue, which the clamp does not touch, stays
-    # 14, 14, 14, 13 ... eighths low.
-    modulator = mash.Mash111(20, 3)
-    y = 0
-    distance = []
-    for _ in range(24):
-        difference = requantizer.step(1027602, y)[1] - fresh.step(1027602, y)[1]
-        distance.append(difference // (128 * M20))
-        y = modulator.step(1027602)
-    assert distance == [-14, -14, -14, -13, -13, -13, -13, -12, -12, -12, -12, -11,
-                        -11, -11, -11, -10, -10, -10, -10, -9, -9, -9, -9, -8]
+def test_residue_is_second_order_shaped():
+    # The running sum of the realized error stays within a few eighths where
+    # a first-order requantizer's would ramp at this word.
+    k_word = 524287
+    _, _, residues = realized(k_word, 20000)
+    eighth = 128 * M20
+    assert np.abs(np.cumsum(residues)).max() < 4 * eighth
+    assert np.abs(np.cumsum(np.cumsum(residues))).max() < 8 * eighth
+    assert np.abs(residues).max() > eighth // 2
 
 
 @pytest.mark.parametrize("call", [
@@ -194,9 +183,7 @@ def test_shaped_word_holds_at_zero_and_recentres():
     lambda: mash.contract_words(15, -1, 4),
     lambda: mash.contract_words(15, 5, 0),
     lambda: mash.requantize([0, 0], 61, [0]),
-    lambda: mash.retimer_chain([0, 0], 5, 61),
-    lambda: mash.retimer_chain([0, 0], 5, M20, [0]),
-    lambda: mash.ShapedRequantizer().step(M20, 0),
+    lambda: mash.FractionPath().clock(15, M20),
 ])
 def test_bad_input_is_refused(call):
     with pytest.raises(ValueError):
