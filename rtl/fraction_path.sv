@@ -20,8 +20,7 @@ module fraction_path #(
   output logic [5:0]        d                        // eighths
 );
 
-  localparam longint MODULUS = (longint'(1) << N) - longint'(A);
-  localparam int SHIFT = 7;                          // 8 x 16 steps of the fine grid an period
+  localparam int SHIFT = 7;                          // 128 fine-grid steps a period
   localparam int MAIN_DELAY = 2;                     // y waits for the requantizer's two extra stages
   localparam int FINE_DELAY = 3;                     // split waits for the fine modulator
   localparam int NINT_DELAY = 3 + MAIN_DELAY + 1;
@@ -29,27 +28,20 @@ module fraction_path #(
   // WORD
   // The split 128 K = coarse M + fine is registered with the word, as both
   // change only at a commit. With 128 K = c 2^N + low, the remainder
-  // low + A c passes M at most once.
+  // low + A c passes M at most once, and it does so exactly when
+  // low + A (c + 1) reaches 2^N, which is then the remainder less M. Both
+  // sums are formed side by side to keep a single adder in the path.
   logic [N-1:0] word, word_held;
-  logic [6:0]   coarse_next, coarse_held;
-  logic [N-1:0] fine_next, fine_held;
-
+  logic [6:0]   coarse_held;
+  logic [N-1:0] fine_held;
   logic [6:0]   high;
-  logic [N+1:0] remainder;
+  logic [N-1:0] remainder;
+  logic [N:0]   remainder_over;
 
   assign word = !run ? '0 : calibration ? N'(K_CAL) : k_word;
   assign high = word[N-1:N-SHIFT];
-  assign remainder = (N+2)'({word[N-SHIFT-1:0], 7'b0}) + (N+2)'(high) * (N+2)'(A);
-
-  always_comb begin
-    if (remainder >= (N+2)'(MODULUS)) begin
-      coarse_next = high + 7'd1;
-      fine_next = N'(remainder - (N+2)'(MODULUS));
-    end else begin
-      coarse_next = high;
-      fine_next = N'(remainder);
-    end
-  end
+  assign remainder = {word[N-SHIFT-1:0], 7'b0} + N'(high) * N'(A);
+  assign remainder_over = (N+1)'({word[N-SHIFT-1:0], 7'b0}) + (N+1)'(8'(high) + 8'd1) * (N+1)'(A);
 
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n) begin
@@ -58,8 +50,8 @@ module fraction_path #(
       fine_held <= '0;
     end else begin
       word_held <= word;
-      coarse_held <= coarse_next;
-      fine_held <= fine_next;
+      coarse_held <= remainder_over[N] ? high + 7'd1 : high;
+      fine_held <= remainder_over[N] ? remainder_over[N-1:0] : remainder;
     end
 
   // MAIN MODULATOR

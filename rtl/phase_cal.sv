@@ -32,7 +32,7 @@ module phase_cal #(
   logic                 gate_word, gate_sample, late_sample;
   logic                 near_zero, fits;
   logic signed [5:0]    change;                      // sign less its mean, 1/8
-  logic signed [EW-1:0] step;
+  logic signed [EW-1:0] step;                        // change times the step size
 
   // GATE
   // Only an edge whose realized error is within 1/256 period of zero
@@ -67,11 +67,10 @@ module phase_cal #(
   // entry past its limit is dropped whole, which keeps the mean.
   always_comb begin
     change = (late_sample ? 6'sd8 : -6'sd8) - 6'(common >>> 4);
-    step = coarse ? EW'(STEP_COARSE) : EW'(STEP_FINE);
+    step = coarse ? EW'(change) * EW'(STEP_COARSE) : EW'(change) * EW'(STEP_FINE);
     fits = 1'b1;
     for (int i = 0; i < 8; i++) begin
-      entry_next[i] = entry[i] - EW'(change) * step;
-      if (3'(i) == tap_sample) entry_next[i] = entry_next[i] + EW'(change) * step * EW'(8);
+      entry_next[i] = 3'(i) == tap_sample ? entry[i] + step * EW'(7) : entry[i] - step;
       if (entry_next[i] > EW'(LIMIT << FRACTION) || entry_next[i] < -EW'(LIMIT << FRACTION))
         fits = 1'b0;
     end

@@ -116,7 +116,7 @@ module requantizer #(
   // of the two is taken (the lower on a tie). The levels are rotated by the
   // centre, so P mod 8 names the tap of D.
   logic [UW-1:0] u;
-  logic [6:0] floor_u, position_next;
+  logic [6:0] floor_u, position_next, step_lower;
   logic [6:0] part;
   logic [2:0] t;
   logic upper;
@@ -130,6 +130,7 @@ module requantizer #(
   always_comb begin
     upper = $signed({2'b00, part, 1'b0}) > 10'sd128 + 10'(pair[t]);
     position_next = floor_u + 7'(upper);
+    step_lower = floor_u - position;
     q = upper ? QW'(9'sd128 + 9'(tau[t + 3'd1]) - 9'(part)) : QW'(9'(tau[t]) - 9'(part));
   end
 
@@ -168,7 +169,7 @@ module requantizer #(
     end else begin
       word_valid <= 1'b1;
       position <= position_next;
-      position_step <= 7'(position_next - position);
+      position_step <= 7'(step_lower + 7'(upper));
       q1 <= q;
       q2 <= q1;
       q3 <= q2;
