@@ -354,7 +354,7 @@ class FractionPath:
     """fraction_path clock by clock. clock() applies one fb_clk edge and
     returns the words (n, d) driven after it."""
 
-    def __init__(self, n=20, a=3, k_cal=393215, preset=(0,) * 8):
+    def __init__(self, n=20, a=3, k_cal=474270, preset=(0,) * 8):
         self.m = modulus(n, a)
         self.k_cal = k_cal
         self.word_held = self.coarse_held = self.fine_held = 0

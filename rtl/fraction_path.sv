@@ -4,7 +4,7 @@
 module fraction_path #(
   parameter int N = 20,
   parameter int A = 3,
-  parameter int K_CAL = 393215                       // calibration word, 8 K_CAL = 3 M + 1
+  parameter int K_CAL = 474270                       // calibration word, K/M = 0.4523
 ) (
   input  logic              fb_clk,
   input  logic              rst_n,
@@ -26,6 +26,11 @@ module fraction_path #(
   localparam int NINT_DELAY = 3 + MAIN_DELAY + 1;
 
   // WORD
+  // The table learns at K_CAL, whose tap tone (22.6 MHz) lies far above the
+  // loop bandwidth and whose fine phase moves by 0.618 eighth a cycle, so
+  // every tap meets every realized error. A word with 8K/M near an integer,
+  // such as 393215 (8K = 3M + 1), leaves each tap's realized error fixed by
+  // the table itself, and the gate stops opening once the table moves.
   // The split 128 K = coarse M + fine is registered with the word, as both
   // change only at a commit. With 128 K = c 2^N + low, the remainder
   // low + A c passes M at most once, and it does so exactly when

@@ -366,7 +366,7 @@ def test_commit_changes_nint_and_k_in_one_cycle(word_check):
 def test_calibration_and_run_select_the_word(word_check):
     # calibration runs K_CAL at the given N_int, run low is a zero word.
     calibrating = word_check(steady(13, 5, 300, calibration=1))
-    plain = word_check(steady(13, 393215, 300))
+    plain = word_check(steady(13, mash.FractionPath().k_cal, 300))
     assert np.array_equal(calibrating[:, :6], plain[:, :6])
     stopped = word_check(steady(13, 1027602, 300, run=0))
     assert (stopped[:, 0] == 13).all() and (stopped[:, 1] == mash.D_CENTRE).all()
