@@ -14,7 +14,7 @@ BUILD = ROOT / "build"
 
 LOGIC = ["sync_bit.sv", "reset_sync.sv", "edge_counter.sv", "word_crossing.sv", "registers.sv",
          "lock_detect.sv", "sequencer.sv", "phase_cal.sv", "hkmash_core.sv", "hkmash.sv",
-         "requantizer.sv", "retimer_word.sv", "bayfrac_logic.sv"]
+         "requantizer.sv", "fraction_path.sv", "bayfrac_logic.sv"]
 EVERY_MODULE = LOGIC + ["requantizer_first.sv", "bayfrac_cosim.sv"]
 CASES = ["calibrate", "commit", "timeout", "trim_fail", "stall", "miscount", "overspeed", "manual",
          "integer"]
