@@ -95,11 +95,7 @@ module requantizer #(
     end else if (!w_valid) begin
       phase_valid <= 1'b0;
       phase <= '0;
-      phase_ahead <= '0;
       error <= '0;
-      debt <= '0;
-      count <= '0;
-      debt_word <= '0;
     end else begin
       phase_valid <= 1'b1;
       phase <= phase_next;
@@ -147,6 +143,8 @@ module requantizer #(
       end
     end
 
+  // A step after an empty one starts from P = 0 and zero errors; the other
+  // registers are read only behind a valid step.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       word_valid <= 1'b0;
@@ -160,12 +158,7 @@ module requantizer #(
     end else if (!phase_valid) begin
       word_valid <= 1'b0;
       position <= '0;
-      position_step <= '0;
-      q1 <= '0;
-      q2 <= '0;
-      q3 <= '0;
-      error_word <= '0;
-      debt_residue <= '0;
+      {q1, q2, q3} <= '0;
     end else begin
       word_valid <= 1'b1;
       position <= position_next;
