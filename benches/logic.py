@@ -15,7 +15,7 @@ from model import loop, params as model_params, relock, spur_sweep  # noqa: E402
 
 LOGIC = ["sync_bit.sv", "reset_sync.sv", "edge_counter.sv", "word_crossing.sv", "registers.sv",
          "lock_detect.sv", "sequencer.sv", "phase_cal.sv", "hkmash_core.sv", "hkmash.sv",
-         "requantizer.sv", "retimer_word.sv", "fraction_path.sv", "bayfrac_logic.sv"]
+         "requantizer.sv", "fraction_path.sv", "bayfrac_logic.sv"]
 LINE = re.compile(r"^(unknown_outputs|searched|locked_once) (\d+)$")
 PARAMS = {corner: ROOT / "tests" / "cases" / f"model_bench_params_{corner}.json" for corner in ("tt", "ss", "ff")}
 M = loop.M
