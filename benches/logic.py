@@ -47,7 +47,7 @@ WORD_10_5 = (10, int(round(0.5 * M)))
 WORD_10_99 = (10, int(round(0.99 * M)))
 WORD_11_01 = (11, int(round(0.01 * M)))
 WORD_12_3 = (12, int(round(0.3 * M)))
-K_CAL = 393215                         # the calibration word's K
+K_CAL = 474270                         # the calibration word's K, as fraction_path
 TABLE_LIMIT = 1.5                      # 1/1024 period
 UNREACHABLE_SCALE = 0.02               # even code 63 reads a tenth of the trim target
 

@@ -13,8 +13,8 @@ module sequencer #(
   parameter int RETURNS = 3,
   parameter int TRIM_START = 24,
   parameter int TRIM_TARGET = 10294,       // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
-  parameter int LEARN_COARSE_CYCLES = 2048,
-  parameter int LEARN_FINE_CYCLES = 2048,
+  parameter int LEARN_COARSE_CYCLES = 12288,    // 246 us
+  parameter int LEARN_FINE_CYCLES = 53248,      // 1.06 ms
   parameter int BAND_RATIO = 63046,        // frequency of band b + 1 over band b, 1/65536
   parameter int BAND_MIDPOINT = 64279      // square root of BAND_RATIO, 1/65536
 ) (
