@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -8,7 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loopmeas, ringosc, waves
+# The model package goes first, because benches.model puts benches/ on the path, where
+# benches/model.py would stand in for it.
+from model import loop as model_loop, params as model_params  # isort: skip
+from benches import loopmeas, ringosc, waves  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from benches.model_blocks import V_MID, BlockError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
@@ -238,9 +244,14 @@ def finish_settling(folder, process, phi0, vdd):
     ref = loopmeas.crossings(time, wave["v(refb)"], vdd / 2)
     feedback = loopmeas.crossings(time, wave["v(fb)"], vdd / 2)
     ref_times, error = loopmeas.pair_errors(ref, feedback, 1 / F_REF)
+    series = {"ref_s": ref_times, "error_s": error, "complete": ref_times.size == ref.size}
     phase = loopmeas.interpolate(time, wave["v(phase)"], ref_times) + TARGET * ref_times + phi0
-    locked, final = loopmeas.lock_time(ref_times, error, phase, TARGET)
-    return {"lock_us": locked * 1e6, "final_error_ps": final * 1e12}, seconds
+    try:
+        locked, final = loopmeas.lock_time(ref_times, error, phase, TARGET)
+    except loopmeas.MeasureError as error:
+        print(f"settling run, no lock figures: {error}", file=sys.stderr)
+        return {}, seconds, series
+    return {"lock_us": locked * 1e6, "final_error_ps": final * 1e12}, seconds, series
 
 
 # STEP 3: TEN REFERENCE CYCLES ON TRANSISTORS
@@ -438,13 +449,19 @@ def finish_transistors(folder, process, vdd):
     before, after = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], window)
     c1_before, c1_after = loopmeas.interpolate(time, wave["v(xpll.xlf.c1)"], window)
     power = loopmeas.mean_power(time, -wave["i(vdd)"], vdd, *window)
+    middle = loopmeas.interpolate(time, wave["v(xpll.vctrl)"], ref[:10] + 0.5 / float(rate.group(1)))
+    first = int(np.searchsorted(division, ref_times[0] + error[0])) - 1
+    if first < 0:
+        raise BenchError("no divider edge before the first feedback edge of the ten cycles")
+    series = {"ref_s": ref_times, "error_s": error, "vctrl_step_v": middle - before,
+              "words": np.column_stack((modulus[first:], word[first:]))}
     return {"count_errors": errors, "correct_sign": sign, "power_mw": power * 1e3,
             "ten_cycle_start_offset_ps": start * 1e12,
             "ten_cycle_offset_ps": offset * 1e12, "ten_cycle_vctrl_step_mv": (after - before) * 1e3,
             "ten_cycle_c1_step_uv": (c1_after - c1_before) * 1e6,
             "ten_cycle_charge_fc": (charge_after - charge_before) * 1e15,
             "ten_cycle_ring_mhz": frequency / 1e6,
-            "ten_cycle_reference_mhz": float(rate.group(1)) / 1e6}, seconds
+            "ten_cycle_reference_mhz": float(rate.group(1)) / 1e6}, seconds, series
 
 
 def whole_loop(folder, paths, point, code, stop, vdd):
@@ -452,6 +469,117 @@ def whole_loop(folder, paths, point, code, stop, vdd):
     compile_logic(folder, "logic", "bayfrac_cosim")
     seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd))
     return seconds
+
+
+# STEP 4: MODEL AGAINST THE TRANSISTORS
+
+# The band in use is measured at these offsets from the preset. The inner pair are the points
+# from which the operating point takes its gain, and the outer pair cover the swing of V_ctrl in
+# the settling run.
+BAND_STEPS = (-0.05, -0.01, 0.01, 0.05)
+ALIGN_CYCLES = 8                             # model cycles searched for the ten cycles' first edge
+MODEL_ERRORS = (BlockError, ringosc.OscError, model_bench.hold.HoldError, model_bench.pfd_post.WaveError,
+                model_loop.ModelError, model_params.ParamsError, OSError, KeyError, ValueError, IndexError)
+
+
+def characterise(folder, point):
+    """The model's parameters from this bench's own block runs at the corner, one ngspice at a
+    time, beside the settling and transistor runs. Returns the parameters and their CPU seconds."""
+    start = cpu_seconds()
+    progress("model characterisation started")
+    bench = model_bench.Bench()
+    pump, pfd, held, divider = bench.pump(), bench.pfd(), bench.hold_path(), bench.divider()
+
+    # BAND IN USE
+    band = point["band"]
+    curve = {point["vctrl"]: point["freq_hz"]}
+    for step in BAND_STEPS:
+        vctrl = point["vctrl"] + step
+        guess = point["freq_hz"] + step * point["kvco_hz_per_v"]
+        curve[vctrl] = ringosc.measure(folder, bench.header, bench.netlist, band, vctrl, guess)["freq_hz"]
+    volts = sorted(curve)
+    frequencies = [curve[vctrl] for vctrl in volts]
+    taps = bench.taps({band: float(np.interp(V_MID, volts, frequencies))})
+    ac = bench.filter_and_regulator(taps)
+
+    # The model reads only the band that its preset selects, so the other bands repeat that
+    # curve to fill the table and are listed as not measured.
+    curves = [{"band": index, "vctrl_v": volts, "f_hz": frequencies} for index in range(ringosc.BANDS)]
+    params = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "source": "schematic",
+        "f_ref_hz": F_REF,
+        "pump": {"unit_a": pump["unit_a"], "up_scale": pump["up_scale"], "down_scale": pump["down_scale"],
+                 "reset_delay_s": pfd["reset_delay_s"], "sampler_offset_s": pfd["sampler_offset_s"]},
+        "filter": {"r1_ohm": ac["r1_ohm"], "c1_f": ac["c1_f"], "c2_f": ac["c2_total_f"], "r3_ohm": ac["r3_ohm"],
+                   "c3_f": ac["c3_total_f"], "r_hold_ohm": held["hold_ohm"], "v_mid_v": held["v_mid_v"]},
+        "regulator": {"gain": ac["reg_gain"], "pole_hz": ac["reg_pole_hz"]},
+        "ring": {"bands": curves, "tap_error_s": taps["errors"], "tap_f_hz": taps["f_hz"]},
+        "divider": {"latency_s": divider["divider_s"], "f_hz": 1 / divider["period_s"]},
+        "retimer": {"latency_s": divider["retimer_s"], "f_hz": 1 / divider["period_s"], "skew_s": [0.0] * 8},
+        "not_measured": ["retimer.skew_s", f"ring.bands other than band {band}"],
+    }
+    model_params.check(params)
+    model_loop.build("loop_model")
+    seconds = cpu_seconds() - start
+    progress(f"model characterisation finished, {seconds:.1f} s CPU")
+    return params, seconds
+
+
+def model_run(folder, name, params, point, trim, phase, cycles):
+    """The loop model from the transistor runs' preset, its first reference edge ahead of the
+    second retimed edge by phase. Its parameters, words and cycles stay in the run folder."""
+    # The model writes its plusargs with repr, which turns a numpy scalar into text that the
+    # simulator reads as zero, so every value goes in as a Python number.
+    preset = {"nint": NINT, "k": K, "band": int(point["band"]), "trim": int(trim), "vctrl": float(point["vctrl"])}
+    (folder / f"{name}_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return model_loop.run(params, preset, cycles, phase=float(phase), folder=folder / name)
+
+
+def write_side_by_side(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(names), comments="")
+
+
+def compare_settling(folder, params, point, code, series):
+    if not series["complete"]:
+        raise loopmeas.MeasureError("a reference cycle of the settling run has no feedback edge")
+    error = series["error_s"]
+
+    # The settling run pairs its first reference edge with the feedback edge before the logic's
+    # pipeline fill of NINT periods, while the model pairs it with the edge after the fill. A
+    # phase longer by the fill makes the model pair it with the earlier edge too.
+    phase = error[0] + NINT / point["freq_hz"]
+    model = model_run(folder, "model_settle", params, point, code, phase, error.size)
+    write_side_by_side(folder / "model_settle.txt", {
+        "cycle": np.arange(error.size), "ref_s": series["ref_s"], "settling_error_s": error,
+        "model_error_s": model.pfd_error})
+    return {"settling": loopmeas.difference_pct(error, model.pfd_error)}
+
+
+def compare_transistors(folder, params, point, code, series):
+    # The transistor run sets its reference to the ring's own rate over the mean modulus, so the
+    # model's reference follows the same rule on the model's ring at the preset.
+    params = {**params, "f_ref_hz": point["freq_hz"] / (NINT + K / M)}
+    error, step = series["error_s"], series["vctrl_step_v"]
+    cycles = error.size + ALIGN_CYCLES
+
+    # The ten cycles start a few feedback edges after the logic's reset. A run with the pump off
+    # finds that edge among the model's words and the phase that puts the same offset on it, and
+    # the model then skips the edges before it, as the transistor run did with its pump off.
+    free = model_run(folder, "model_free", params, point, 0, 0.0, cycles)
+    skip = loopmeas.sequence_offset(free.words, series["words"]) - 1
+    if not 0 <= skip <= ALIGN_CYCLES:
+        raise loopmeas.MeasureError(f"the ten cycles start {skip} edges after the model's first")
+    phase = error[0] - free.pfd_error[skip] - skip / params["f_ref_hz"]
+    model = model_run(folder, "model_ten", params, point, code, phase, error.size)
+    model_step = model.vctrl - point["vctrl"]
+    write_side_by_side(folder / "model_ten.txt", {
+        "cycle": np.arange(error.size), "ref_s": series["ref_s"], "transistor_error_s": error,
+        "model_error_s": model.pfd_error, "transistor_vctrl_step_v": step, "model_vctrl_step_v": model_step})
+    return {"vctrl": loopmeas.difference_pct(step, model_step),
+            "phase": loopmeas.difference_pct(error, model.pfd_error)}
 
 
 def main():
@@ -486,7 +614,8 @@ def main():
         print(f"cpu_for_3p5_us_h = {seconds / (stop * 1e6) * 3.5 / 3600:.2f}")
         return
 
-    # The two runs are independent, so they go side by side, one thread each.
+    # The two runs are independent, so they go side by side, one thread each, and the model's
+    # blocks are characterised on a third process meanwhile.
     # A run that holds no lock prints no figure; a simulation that fails fails the bench.
     failed = []
     runs = {}
@@ -497,21 +626,51 @@ def main():
             runs[name] = starts[name]()
         except BenchError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-            failed.append(name)
+            failed.append(f"{name} simulation")
+    params = None
+    try:
+        params, seconds = characterise(folder, point)
+        print(f"cpu_model_characterisation_s = {seconds:.1f}")
+    except MODEL_ERRORS as error:
+        print(f"model characterisation: {error}", file=sys.stderr)
+        failed.append("model characterisation")
+    sys.stdout.flush()
+
+    compare = {"settling": compare_settling, "transistor": compare_transistors}
+    differences = {}
     for name, (finish, process, *more) in runs.items():
         try:
-            figures, seconds = finish(folder, process, *more, vdd)
+            figures, seconds, series = finish(folder, process, *more, vdd)
             for key, value in figures.items():
                 print(f"{key} = {value:.6g}")
             print(f"cpu_{name}_s = {seconds:.1f}")
         except loopmeas.MeasureError as error:
             print(f"{name} run, no figures: {error}", file=sys.stderr)
+            continue
         except BenchError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-            failed.append(name)
+            failed.append(f"{name} simulation")
+            continue
+        if params is None:
+            continue
+        try:
+            start = cpu_seconds()
+            differences.update(compare[name](folder, params, point, code, series))
+            print(f"cpu_model_{name}_s = {cpu_seconds() - start:.1f}")
+        except loopmeas.MeasureError as error:
+            print(f"model against the {name} run, no figures: {error}", file=sys.stderr)
+        except MODEL_ERRORS as error:
+            print(f"model against the {name} run: {error}", file=sys.stderr)
+            failed.append(f"model against the {name} run")
         sys.stdout.flush()
+
+    # AGREEMENT
+    for name, value in differences.items():
+        print(f"model_err_{name}_pct = {value:.3f}")
+    if len(differences) == 3:
+        print(f"model_err_pct = {loopmeas.worst_part(differences)[1]:.3f}")
     if failed:
-        sys.exit(f"loop bench: the {' and '.join(failed)} simulation failed")
+        sys.exit(f"loop bench: the {' and '.join(failed)} failed")
 
 
 if __name__ == "__main__":

@@ -125,3 +125,38 @@ def opposes(offset_s, charge_before, charge_after):
     if not np.isfinite(moved):
         raise MeasureError("the charge or voltage is not a number")
     return int(np.sign(moved) == np.sign(offset_s) and moved != 0)
+
+
+def difference_pct(transistors, model):
+    """Largest cycle-by-cycle difference of the model from the transistors, in percent of the
+    largest magnitude that the transistor series reaches."""
+    transistors, model = checked(transistors, model)
+    scale = np.max(np.abs(transistors))
+    if scale == 0:
+        raise MeasureError("the transistor series is zero throughout, so it sets no scale")
+    return float(np.max(np.abs(model - transistors)) / scale * 100)
+
+
+def worst_part(parts):
+    """The part whose difference is largest, as (name, percent)."""
+    if not parts:
+        raise MeasureError("no part to compare")
+    for name, value in parts.items():
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"part {name} has no valid difference: {value!r}")
+    name = max(parts, key=parts.get)
+    return name, parts[name]
+
+
+def sequence_offset(sequence, rows):
+    """Index at which rows (one divider word a row) occur in sequence, which must be exactly once."""
+    sequence = np.asarray(sequence)
+    rows = np.asarray(rows)
+    if rows.ndim != 2 or sequence.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != sequence.shape[1]:
+        raise MeasureError("word rows are empty or of unequal width")
+    count = rows.shape[0]
+    found = [index for index in range(sequence.shape[0] - count + 1)
+             if np.array_equal(sequence[index:index + count], rows)]
+    if len(found) != 1:
+        raise MeasureError(f"the words occur {len(found)} times in the sequence, not once")
+    return found[0]

@@ -180,3 +180,97 @@ def test_stored_charge_garbled():
         loopmeas.stored_charge(time, [(1e-12, np.where(time > 5e-9, np.nan, wave))], [0.0])
     with pytest.raises(MeasureError):
         loopmeas.stored_charge(time, [(1e-12, wave)], [20e-9])
+
+
+# MODEL AGAINST TRANSISTORS
+
+def step_response(cycles=20, start=1e-9, decay=0.7):
+    return start * decay ** np.arange(cycles)
+
+
+def test_difference_known_answer():
+    transistors = step_response()
+    model = transistors.copy()
+    model[5] += 0.1e-9
+    assert loopmeas.difference_pct(transistors, model) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_difference_scales_with_the_transistor_peak():
+    transistors = step_response()
+    model = transistors + 50e-12
+    assert loopmeas.difference_pct(transistors, model) == pytest.approx(5.0, rel=1e-9)
+    assert loopmeas.difference_pct(2 * transistors, 2 * model) == pytest.approx(5.0, rel=1e-9)
+    assert loopmeas.difference_pct(-transistors, -model) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_difference_catches_a_factor_of_two_and_a_sign():
+    transistors = step_response()
+    assert loopmeas.difference_pct(transistors, 2 * transistors) == pytest.approx(100.0)
+    assert loopmeas.difference_pct(transistors, 0.5 * transistors) == pytest.approx(50.0)
+    assert loopmeas.difference_pct(transistors, -transistors) == pytest.approx(200.0)
+
+
+def test_difference_is_cycle_by_cycle():
+    # A model one cycle late has the same values, but not in the same cycles.
+    transistors = step_response()
+    late = np.concatenate(([transistors[0]], transistors[:-1]))
+    assert loopmeas.difference_pct(transistors, late) == pytest.approx(30.0)
+
+
+def test_difference_garbled():
+    transistors = step_response()
+    with pytest.raises(MeasureError):
+        loopmeas.difference_pct(transistors, transistors[:-1])
+    with pytest.raises(MeasureError):
+        loopmeas.difference_pct([], [])
+    broken = transistors.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        loopmeas.difference_pct(transistors, broken)
+    with pytest.raises(MeasureError):
+        loopmeas.difference_pct(broken, transistors)
+    with pytest.raises(MeasureError):
+        loopmeas.difference_pct(np.zeros(10), np.ones(10))
+
+
+def test_worst_part_in_both_orders():
+    assert loopmeas.worst_part({"settling": 4.0, "vctrl": 12.5, "phase": 7.0}) == ("vctrl", 12.5)
+    assert loopmeas.worst_part({"phase": 7.0, "vctrl": 12.5, "settling": 4.0}) == ("vctrl", 12.5)
+    assert loopmeas.worst_part({"settling": 21.0, "phase": 3.0}) == ("settling", 21.0)
+    assert loopmeas.worst_part({"phase": 3.0, "settling": 21.0}) == ("settling", 21.0)
+
+
+def test_worst_part_garbled():
+    with pytest.raises(MeasureError):
+        loopmeas.worst_part({})
+    with pytest.raises(MeasureError):
+        loopmeas.worst_part({"settling": float("nan"), "phase": 3.0})
+    with pytest.raises(MeasureError):
+        loopmeas.worst_part({"settling": -1.0, "phase": 3.0})
+
+
+def test_sequence_offset_known_answer():
+    sequence = [[15, 20], [15, 20], [18, 27], [15, 13], [16, 19], [16, 19], [15, 20], [18, 27], [14, 10]]
+    assert loopmeas.sequence_offset(sequence, [[15, 13], [16, 19], [16, 19]]) == 3
+    assert loopmeas.sequence_offset(sequence, [[15, 20], [18, 27], [14, 10]]) == 6
+    assert loopmeas.sequence_offset(sequence, [[15, 20], [15, 20]]) == 0
+
+
+def test_sequence_offset_needs_exactly_one_match():
+    sequence = [[15, 20], [15, 20], [18, 27], [15, 13], [16, 19], [16, 19], [15, 20], [18, 27], [14, 10]]
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, [[15, 20], [18, 27]])
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, [[18, 13]])
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, [[20, 18], [27, 15]])
+
+
+def test_sequence_offset_garbled():
+    sequence = [[15, 20], [15, 20], [18, 27]]
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, np.zeros((0, 2)))
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, [15, 20])
+    with pytest.raises(MeasureError):
+        loopmeas.sequence_offset(sequence, [[15, 20, 1]])
