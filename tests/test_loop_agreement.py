@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loop as bench
+from benches.loopmeas import MeasureError
+from model import loop, params as model_params
+from tests.tooling import tool
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
+TRIM = 9
+
+
+@pytest.fixture(scope="module")
+def setting():
+    tool("verilator")
+    params = model_params.load(CASE)
+    preset = loop.preset(params, bench.NINT, bench.K)
+    frequency = float(np.interp(preset["vctrl"], *loop.band_curve(params, preset["band"])))
+    point = {"band": preset["band"], "vctrl": np.float64(preset["vctrl"]), "freq_hz": frequency}
+    return params, point
+
+
+def transistor_stand_in(folder, params, point, skip, offset):
+    """Ten cycles made by the model itself, starting skip edges late, as the transistor run would give them."""
+    params = {**params, "f_ref_hz": point["freq_hz"] / (bench.NINT + bench.K / bench.M)}
+    free = bench.model_run(folder, "stand_in_free", params, point, 0, 0.0, 10 + skip)
+    phase = offset - free.pfd_error[skip] - skip / params["f_ref_hz"]
+    run = bench.model_run(folder, "stand_in", params, point, TRIM, phase, 10)
+    return {"ref_s": np.arange(10) / params["f_ref_hz"], "error_s": run.pfd_error.copy(),
+            "vctrl_step_v": run.vctrl - point["vctrl"], "words": run.words[skip + 1:skip + 12]}
+
+
+# TEN CYCLES
+
+def test_ten_cycles_agree_with_themselves(setting, tmp_path):
+    params, point = setting
+    series = transistor_stand_in(tmp_path, params, point, 3, 1e-9)
+    assert series["error_s"][0] == pytest.approx(1e-9, abs=1e-15)
+    differences = bench.compare_transistors(tmp_path, params, point, TRIM, series)
+    assert differences["phase"] == pytest.approx(0, abs=1e-6)
+    assert differences["vctrl"] == pytest.approx(0, abs=1e-3)
+    table = np.loadtxt(tmp_path / "model_ten.txt", skiprows=1)
+    assert table.shape == (10, 6)
+
+
+def test_ten_cycles_find_a_wrong_response(setting, tmp_path):
+    params, point = setting
+    series = transistor_stand_in(tmp_path, params, point, 2, 1e-9)
+    # The model starts from the first cycle's offset, so the response after it is what doubles.
+    series["error_s"][1:] *= 2
+    series["vctrl_step_v"] = -series["vctrl_step_v"]
+    differences = bench.compare_transistors(tmp_path, params, point, TRIM, series)
+    assert differences["phase"] > 40
+    assert differences["vctrl"] == pytest.approx(200, rel=1e-3)
+
+
+def test_ten_cycles_need_their_words(setting, tmp_path):
+    params, point = setting
+    series = transistor_stand_in(tmp_path, params, point, 3, 1e-9)
+    series["words"] = series["words"][:, ::-1]
+    with pytest.raises(MeasureError):
+        bench.compare_transistors(tmp_path, params, point, TRIM, series)
+
+
+# SETTLING RUN
+
+def test_settling_pairs_the_edge_before_the_fill(setting, tmp_path):
+    params, point = setting
+    cycles = 30
+    # A settling run made by the model, its first reference edge 2.5 ns ahead of the first retimed edge.
+    run = bench.model_run(tmp_path, "stand_in", params, point, TRIM, 2.5e-9 + bench.NINT / point["freq_hz"], cycles)
+    series = {"ref_s": np.arange(cycles) / bench.F_REF, "error_s": run.pfd_error.copy(), "complete": True}
+    assert series["error_s"][0] == pytest.approx(2.5e-9, abs=1e-12)
+    # The fill is NINT periods against N = 15.98, so the second edge comes about 0.98 period early.
+    assert series["error_s"][1] < 2.5e-9 - 0.9 / point["freq_hz"]
+    assert bench.compare_settling(tmp_path, params, point, TRIM, series)["settling"] == pytest.approx(0, abs=0.1)
+
+    series["complete"] = False
+    with pytest.raises(MeasureError):
+        bench.compare_settling(tmp_path, params, point, TRIM, series)
