@@ -561,7 +561,7 @@ def compare_settling(folder, params, point, code, series):
 def compare_transistors(folder, params, point, code, series):
     # The transistor run sets its reference to the ring's own rate over the mean modulus, so the
     # model's reference follows the same rule on the model's ring at the preset.
-    params = {**params, "f_ref_hz": point["freq_hz"] / (NINT + K / M)}
+    params = {**params, "f_ref_hz": float(point["freq_hz"]) / (NINT + K / M)}
     error, step = series["error_s"], series["vctrl_step_v"]
     cycles = error.size + ALIGN_CYCLES
 
@@ -616,7 +616,9 @@ def main():
 
     # The two runs are independent, so they go side by side, one thread each, and the model's
     # blocks are characterised on a third process meanwhile.
-    # A run that holds no lock prints no figure; a simulation that fails fails the bench.
+    # A run that holds no lock prints no figure; a simulation that fails fails the bench. Where
+    # the model cannot run, model_err_pct is not printed, so its row fails while the rows of the
+    # transistor runs are still judged.
     failed = []
     runs = {}
     starts = {"settling": lambda: (finish_settling, *start_settling(folder, paths, point, code, vdd)),
@@ -626,14 +628,13 @@ def main():
             runs[name] = starts[name]()
         except BenchError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-            failed.append(f"{name} simulation")
+            failed.append(name)
     params = None
     try:
         params, seconds = characterise(folder, point)
         print(f"cpu_model_characterisation_s = {seconds:.1f}")
     except MODEL_ERRORS as error:
         print(f"model characterisation: {error}", file=sys.stderr)
-        failed.append("model characterisation")
     sys.stdout.flush()
 
     compare = {"settling": compare_settling, "transistor": compare_transistors}
@@ -649,7 +650,7 @@ def main():
             continue
         except BenchError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-            failed.append(f"{name} simulation")
+            failed.append(name)
             continue
         if params is None:
             continue
@@ -657,11 +658,8 @@ def main():
             start = cpu_seconds()
             differences.update(compare[name](folder, params, point, code, series))
             print(f"cpu_model_{name}_s = {cpu_seconds() - start:.1f}")
-        except loopmeas.MeasureError as error:
-            print(f"model against the {name} run, no figures: {error}", file=sys.stderr)
         except MODEL_ERRORS as error:
-            print(f"model against the {name} run: {error}", file=sys.stderr)
-            failed.append(f"model against the {name} run")
+            print(f"model against the {name} run, no figures: {error}", file=sys.stderr)
         sys.stdout.flush()
 
     # AGREEMENT
@@ -670,7 +668,7 @@ def main():
     if len(differences) == 3:
         print(f"model_err_pct = {loopmeas.worst_part(differences)[1]:.3f}")
     if failed:
-        sys.exit(f"loop bench: the {' and '.join(failed)} failed")
+        sys.exit(f"loop bench: the {' and '.join(failed)} simulation failed")
 
 
 if __name__ == "__main__":

@@ -19,13 +19,14 @@ def setting():
     params = model_params.load(CASE)
     preset = loop.preset(params, bench.NINT, bench.K)
     frequency = float(np.interp(preset["vctrl"], *loop.band_curve(params, preset["band"])))
-    point = {"band": preset["band"], "vctrl": np.float64(preset["vctrl"]), "freq_hz": frequency}
+    # The operating point holds numpy scalars, which must reach the model as numbers.
+    point = {"band": preset["band"], "vctrl": np.float64(preset["vctrl"]), "freq_hz": np.float64(frequency)}
     return params, point
 
 
 def transistor_stand_in(folder, params, point, skip, offset):
     """Ten cycles made by the model itself, starting skip edges late, as the transistor run would give them."""
-    params = {**params, "f_ref_hz": point["freq_hz"] / (bench.NINT + bench.K / bench.M)}
+    params = {**params, "f_ref_hz": float(point["freq_hz"]) / (bench.NINT + bench.K / bench.M)}
     free = bench.model_run(folder, "stand_in_free", params, point, 0, 0.0, 10 + skip)
     phase = offset - free.pfd_error[skip] - skip / params["f_ref_hz"]
     run = bench.model_run(folder, "stand_in", params, point, TRIM, phase, 10)
