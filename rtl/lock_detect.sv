@@ -1,4 +1,4 @@
-// Lock detector on ref_clk: runs of the early/late sign and a watchdog on the fb_clk edge count.
+// Lock detector on ref_clk: runs of the early/late sign, a static phase and a watchdog on the fb_clk edge count.
 `timescale 1ns/1ps
 
 module lock_detect #(
@@ -29,7 +29,9 @@ module lock_detect #(
   logic [2:0]             still;
   logic [4:0]             watch_cycle;
   logic [COUNT_WIDTH-1:0] edges;
-  logic                   inside_window, miscount, slipping;
+  logic [9:0]             steady;             // cycles since steady_start, one sign while armed
+  logic [COUNT_WIDTH-1:0] steady_start;
+  logic                   inside_window, miscount, slipping, static_phase;
 
   // SIGN SAMPLE
   // The sampler moves at the retimed edge, which lies within a few
@@ -96,6 +98,27 @@ module lock_detect #(
                  && (drift > $signed(COUNT_WIDTH'(WATCH_TOLERANCE))
                      || drift < -$signed(COUNT_WIDTH'(WATCH_TOLERANCE)));
 
+  // STATIC PHASE
+  // At an integer word the residue is zero, so pump mismatch leaves a static
+  // phase offset of a few picoseconds and the sign never flips. Lock is then
+  // declared when one sign has held for the set count and the edge count has
+  // advanced by exactly that count. A ring off by e slips one reference
+  // period every 1/e cycles and flips the sign every 1/(2e) cycles, so any
+  // error above 1/(2 count) restarts this count. A held sign from a sampler
+  // that reads one side while the ring is off moves the edge count instead.
+  assign static_phase = steady == count && fb_count - steady_start == COUNT_WIDTH'(count);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      steady <= '0;
+      steady_start <= '0;
+    end else if (!arm || late_synced != last_sign || steady == count) begin
+      steady <= 10'd1;
+      steady_start <= fb_count;
+    end else begin
+      steady <= steady + 10'd1;
+    end
+
   // LOCK
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -113,15 +136,15 @@ module lock_detect #(
         locked <= 1'b0;
         dwell <= '0;
       end else if (!locked) begin
-        if (!inside_window) dwell <= '0;
-        else if (dwell + 10'd1 >= count) begin
+        if (static_phase || (inside_window && dwell + 10'd1 >= count)) begin
           locked <= 1'b1;
           outside <= '0;
           slip_start <= fb_count;
           slip_cycles <= COUNT_WIDTH'(1);
           watch_cycle <= '0;
           watch_start <= fb_count;
-        end else dwell <= dwell + 10'd1;
+        end else if (!inside_window) dwell <= '0;
+        else dwell <= dwell + 10'd1;
       end else if (stalled || slipping || (watch_cycle == 5'(WATCH_CYCLES - 1) && miscount)) begin
         locked <= 1'b0;
         lost <= 1'b1;

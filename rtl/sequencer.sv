@@ -63,7 +63,7 @@ module sequencer #(
 
   typedef enum logic [4:0] {
     OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, BAND_SETTLE, BAND_COUNT, TRIM_SETTLE, TRIM_COUNT,
-    TRIM_PRODUCT, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT, LOCKED, TRACK, FAIL
+    TRIM_PRODUCT, TRIM_SCALE, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT, LOCKED, TRACK, FAIL
   } state_t;
 
   state_t                 state;
@@ -89,6 +89,7 @@ module sequencer #(
 
   logic [5:0]             code;
   logic                   upward, second, failing, overflow;
+  logic [WW-1:0]          target_product, measured_product;
   logic [WW-1:0]          remainder, divisor;
   logic [5:0]             quotient;
   logic [2:0]             divide_bit;
@@ -106,7 +107,7 @@ module sequencer #(
   logic                   user_learns;
   logic [5:0]             half;
   logic signed [COUNT_WIDTH:0] measured;
-  logic [WW-1:0]          target_product, measured_product, shifted;
+  logic [WW-1:0]          shifted;
   logic [5:0]             quotient_next;
 
   assign nm = NW'(nint) * NW'(MODULUS);
@@ -143,8 +144,6 @@ module sequencer #(
   // by twice the half code, which differs from the code when it is odd.
   assign half = 6'((7'(code) + 7'd1) >> 1);
   assign measured = (COUNT_WIDTH+1)'(count_up) - (COUNT_WIDTH+1)'(count_down);
-  assign target_product = WW'(TRIM_TARGET) * WW'(total);
-  assign measured_product = (WW'(measured) * WW'(nm)) << 8;
   assign shifted = divisor << divide_bit;
   assign quotient_next = remainder >= shifted ? quotient | (6'd1 << divide_bit) : quotient;
 
@@ -224,6 +223,8 @@ module sequencer #(
       second <= 1'b0;
       failing <= 1'b0;
       overflow <= 1'b0;
+      target_product <= '0;
+      measured_product <= '0;
       remainder <= '0;
       divisor <= '0;
       quotient <= '0;
@@ -335,7 +336,15 @@ module sequencer #(
               end
             end
 
+          // The products are registered before they are scaled, because
+          // the three chained multiplications do not fit one ref_clk cycle.
           TRIM_PRODUCT: begin
+            target_product <= WW'(TRIM_TARGET) * WW'(total);
+            measured_product <= (WW'(measured) * WW'(nm)) << 8;
+            state <= TRIM_SCALE;
+          end
+
+          TRIM_SCALE: begin
             // new code = round(2 half target / measured), target = TRIM_TARGET (N_int M + K) / (256 N_int M)
             remainder <= (WW'(half) * target_product << 2) + measured_product;
             divisor <= measured_product << 1;

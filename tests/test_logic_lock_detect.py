@@ -14,5 +14,5 @@ def test_lock_and_watchdog():
     summary = re.search(r"^case lock_detect checks (\d+) failures (\d+)$", text, re.M)
     assert summary, text[-2000:]
     checks, failures = map(int, summary.groups())
-    assert checks == 18
+    assert checks == 38
     assert failures == 0, "\n".join(line for line in text.splitlines() if "FAIL" in line)

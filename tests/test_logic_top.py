@@ -17,7 +17,7 @@ LOGIC = ["sync_bit.sv", "reset_sync.sv", "edge_counter.sv", "word_crossing.sv", 
          "requantizer.sv", "retimer_word.sv", "fraction_path.sv", "bayfrac_logic.sv"]
 EVERY_MODULE = LOGIC + ["requantizer_first.sv", "bayfrac_cosim.sv"]
 CASES = ["calibrate", "commit", "timeout", "trim_fail", "stall", "miscount", "overspeed", "manual",
-         "integer", "strobe", "slip", "learning", "learn_gate", "relock"]
+         "integer", "integer_start", "strobe", "slip", "learning", "learn_gate", "relock"]
 
 
 def run(command, **options):
@@ -87,6 +87,63 @@ def test_logic_case(logic_binary, case):
     checks, failures = map(int, summary.groups())
     assert checks == len(re.findall(r"^check ", text, re.M)) and checks > 0
     assert failures == 0, "\n".join(line for line in text.splitlines() if "FAIL" in line)
+
+
+# TRIM ARITHMETIC
+
+MODULUS = (1 << 20) - 3
+TRIM_TARGET = 10294
+WORD = (1 << 52) - 1
+TRIM_LINE = re.compile(r"^trim nint (\d+) k (\d+) half (\d+) down (\d+) up (\d+) second ([01]) "
+                       r"code (\d+) fail ([01])$", re.M)
+
+
+def trim_code(nint, k_word, half, down, up, second):
+    """The sequencer's trim result, bit for bit: the code and whether the trim fails."""
+    nm = nint * MODULUS
+    target = TRIM_TARGET * (nm + k_word) & WORD
+    measured = up - down
+    product = (measured * nm << 8) & WORD
+    remainder = ((half * target << 2) + product) & WORD
+    divisor = (product << 1) & WORD
+    failing = bool(second) and (measured <= 0 or (product << 2) & WORD < target or product > (target << 2) & WORD)
+    quotient = 0
+    for bit in range(5, -1, -1):
+        if measured <= 0 or remainder >= (divisor << 6) & WORD:
+            return 63, failing
+        shifted = (divisor << bit) & WORD
+        if remainder >= shifted:
+            remainder -= shifted
+            quotient |= 1 << bit
+    return max(quotient, 1), failing
+
+
+def test_trim_reference_known_answer():
+    # Code 24 at N = 15.7 (half 12): target 10294 x 15.7 / 15 / 256 = 42.09 counts.
+    assert trim_code(15, 734001, 12, 100, 142, 0) == (24, False)
+    assert trim_code(15, 734001, 12, 100, 184, 1) == (12, False)
+    assert trim_code(15, 734001, 12, 100, 121, 0) == (48, False)
+    assert trim_code(15, 734001, 3, 100, 300, 0) == (1, False)
+    assert trim_code(15, 734001, 1, 100, 400, 0) == (1, False)
+    assert trim_code(15, 734001, 12, 100, 100, 1) == (63, True)
+    assert trim_code(15, 734001, 12, 100, 99, 0) == (63, False)
+    assert trim_code(15, 734001, 32, 100, 108, 1) == (63, True)
+
+
+def test_trim_sweep_matches_the_arithmetic(logic_binary):
+    text = run([tool("vvp"), "-n", str(logic_binary), "+case=trim_sweep"], timeout=600)
+    trims = TRIM_LINE.findall(text)
+    assert len(trims) == 108 and len(trims) == len(re.findall(r"^trim ", text, re.M)), text[-2000:]
+    assert re.search(r"^case trim_sweep checks 1 failures 0$", text, re.M), text[-2000:]
+    misses = []
+    for fields in trims:
+        nint, k_word, half, down, up, second, code, fail = map(int, fields)
+        expected = trim_code(nint, k_word, half, down, up, second)
+        if (code, bool(fail)) != expected:
+            misses.append(f"{fields}: expected {expected}")
+    assert not misses, "\n".join(misses)
+    codes = {int(fields[6]) for fields in trims}
+    assert min(codes) <= 6 and 63 in codes and any(fields[7] == "1" for fields in trims)
 
 
 # RESET BENCH

@@ -91,6 +91,19 @@ module lock_detect_tb;
   endtask
 
   real slips [6] = '{-0.01, -0.015, -0.02, -0.03, 0.015, 0.03};
+  real slow_slips [8] = '{-0.005, -0.01, -0.015, -0.03, 0.005, 0.01, 0.015, 0.03};
+
+  // Cycles to lock from arming, or the limit.
+  task automatic arm_and_wait(input int limit, input int edges, input bit sign, output int cycles_to_lock);
+    arm = 1'b0;
+    cycle(1, sign);
+    arm = 1'b1;
+    cycles_to_lock = 0;
+    while (!locked && cycles_to_lock < limit) begin
+      cycle(edges, sign);
+      cycles_to_lock++;
+    end
+  endtask
 
   initial begin
     int cycles_to_lock;
@@ -180,6 +193,73 @@ module lock_detect_tb;
       check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
             $sformatf("ring %.1f%% off: lost by the sign after %0d cycles (%0d losses, by sign %0d)",
                       slips[j] * 100.0, cycles_to_loss, losses, by_sign));
+    end
+
+    // STATIC PHASE
+    window = 6'd8;
+    count = 10'd128;
+    losses = 0;
+    arm_and_wait(1000, 1, 1'b1, cycles_to_lock);
+    check(locked && cycles_to_lock >= 128 && cycles_to_lock <= 132,
+          $sformatf("held sign, one edge a cycle: lock after %0d cycles", cycles_to_lock));
+    for (int i = 0; i < 20000; i++) cycle(1, 1'b1);
+    check(locked && losses == 0, "held sign and exact count for 20000 cycles keep lock");
+
+    // One edge late at the sampler, the next cycle reads two: the count stays exact.
+    arm_and_wait(1000, 1, 1'b0, cycles_to_lock);
+    for (int i = 0; i < 2000; i++) cycle(i % 97 == 5 ? 0 : i % 97 == 6 ? 2 : 1, 1'b0);
+    check(locked && losses == 0, "a late read of one edge keeps a static lock");
+
+    // A held sign with a drifting count, as a sampler stuck on one side of a
+    // ring 1% off, never locks.
+    arm_and_wait(3000, 1, 1'b1, cycles_to_lock);
+    for (int i = 0; i < 3000 && locked; i++) cycle(i % 100 == 50 ? 2 : 1, 1'b1);
+    check(!locked, "held sign while the ring runs 1% fast: lock dropped");
+    cycles_to_lock = 0;
+    while (!locked && cycles_to_lock < 3000) begin
+      cycle(cycles_to_lock % 100 == 50 ? 2 : 1, 1'b1);
+      cycles_to_lock++;
+    end
+    check(!locked, "held sign while the ring runs 1% fast: never locks");
+    cycles_to_lock = 0;
+    while (!locked && cycles_to_lock < 3000) begin
+      cycle(cycles_to_lock % 67 == 30 ? 0 : 1, 1'b0);
+      cycles_to_lock++;
+    end
+    check(!locked, "held sign while the ring runs 1.5% slow: never locks");
+
+    // Slipping rings from arming, each for 4000 cycles: none locks, down to
+    // 0.5%, where the sign holds for 100 cycles.
+    foreach (slow_slips[j]) begin
+      arm = 1'b0;
+      cycle(1, 0);
+      arm = 1'b1;
+      slip_phase = 0.0;
+      fb_cycles = 0.0;
+      cycles_to_lock = 0;
+      while (!locked && cycles_to_lock < 4000) begin
+        slipping_cycle(slow_slips[j]);
+        cycles_to_lock++;
+      end
+      check(!locked, $sformatf("ring %.1f%% off from arming: no lock (%0d cycles)", slow_slips[j] * 100.0,
+                               cycles_to_lock));
+    end
+
+    // A static lock that starts to slip is lost by the sign's balance and the drift.
+    foreach (slips[j]) begin
+      int cycles_to_loss;
+      arm_and_wait(1000, 1, 1'b0, cycles_to_lock);
+      losses = 0;
+      slip_phase = 0.0;
+      fb_cycles = 0.0;
+      cycles_to_loss = 0;
+      while (locked && cycles_to_loss < 1000) begin
+        slipping_cycle(slips[j]);
+        cycles_to_loss++;
+      end
+      check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
+            $sformatf("static lock, then ring %.1f%% off: lost by the sign after %0d cycles", slips[j] * 100.0,
+                      cycles_to_loss));
     end
 
     $display("case lock_detect checks %0d failures %0d", checks, failures);

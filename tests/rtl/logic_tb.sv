@@ -75,8 +75,9 @@ module logic_tb;
 
   // SAMPLER
   // A slipping ring gives the sign of its phase error, which holds for half
-  // a slip period at a time. Otherwise the sign is random, as the residue
-  // makes it in lock.
+  // a slip period at a time. At an integer word the released loop sits at a
+  // static phase offset, so the sign holds late. Otherwise the sign is
+  // random, as the residue makes it in lock.
   int seed = 7;
   real slip_phase = 0.0;
   always @(posedge ref_clk) begin
@@ -84,6 +85,7 @@ module logic_tb;
     slip_phase = slip_phase - $floor(slip_phase);
     if (late_stuck) late <= 1'b1;
     else if (slip != 0.0) late <= slip_phase >= 0.5;
+    else if (!hold && !dut.fb_calibration && dut.fb_k_word == 0) late <= 1'b1;
     else late <= 1'($random(seed));
   end
 
@@ -249,6 +251,32 @@ module logic_tb;
     if (dut.detector.stalled || (dut.detector.watch_cycle == 31 && dut.detector.miscount)) losses_by_watchdog++;
   end
 
+  // TRIM RECORD
+  // Every trim's inputs and result, for a check of its arithmetic.
+  int trim_half, trim_down, trim_up, trim_second;
+  logic dividing = 1'b0;
+  always @(posedge ref_clk) begin
+    if (dut.control.state == dut.control.TRIM_PRODUCT) begin
+      trim_half = int'(dut.control.half);
+      trim_down = int'(dut.control.count_down);
+      trim_up = int'(dut.control.count_up);
+      trim_second = int'(dut.control.second);
+    end
+    #1;
+    if (dividing && dut.control.state != dut.control.TRIM_DIVIDE)
+      $display("trim nint %0d k %0d half %0d down %0d up %0d second %0d code %0d fail %0d", dut.nint, dut.k_word,
+               trim_half, trim_down, trim_up, trim_second, dut.control.code, dut.control.state == dut.control.FAIL);
+    dividing = dut.control.state == dut.control.TRIM_DIVIDE;
+  end
+
+  int locks_by_static = 0;
+  always @(negedge ref_clk) if (dut.arm && !dut.detector.locked && dut.detector.static_phase) locks_by_static++;
+
+  int integer_words [2] = '{12, 16};
+  int sweep_nint [6] = '{10, 10, 12, 13, 15, 16};
+  int sweep_k [6] = '{0, 524287, 0, 314572, 734001, 0};
+  real sweep_gain [9] = '{-300.0, 0.0, 40.0, 150.0, 400.0, 750.0, 1100.0, 1600.0, 2400.0};
+
   bit trace = 1'b0;
   always @(dut.control.state) if (trace)
     #0 $display("%0t state %0d timer %0d code %0d band %0d", $time, dut.control.state, dut.control.timer,
@@ -371,7 +399,10 @@ module logic_tb;
         check(foreign_words == 0, $sformatf("feedback side saw only accepted words (%0d others)",
                                             foreign_words));
     end else if (name == "timeout") begin
+        // A held sign with an exact edge count is a static phase, which
+        // locks, so the ring runs 2% fast as well.
         late_stuck = 1'b1;
+        slip = 0.02;
         commit_word(15, 1027602);
         write(CTRL, 16'b00011);
         wait_state(dut.control.FAIL, 20000, reached);
@@ -464,10 +495,59 @@ module logic_tb;
         repeat (200) @(posedge fb_clk) if (d != held) moves++;
         check(moves == 0 && n == 16, $sformatf("N = 16.0: d held at %0d (%0d moves)", held, moves));
         check(!dut.learn && dut.control.state == dut.control.LOCKED, "K = 0: table held");
+        cycles(1000);
+        check(lock && late && dut.control.state == dut.control.LOCKED && losses_by_slip == 0,
+              "N = 16.0, sign held late for 1000 cycles: lock holds");
         commit_word(15, 943716);
         cycles(400);
         read(STATUS, value);
         check(value[0] && !value[4], "15.9, 16.0, 15.9 without lost_lock");
+    end else if (name == "integer_start") begin
+        int start, static_locks;
+        foreach (integer_words[i]) begin
+          if (i > 0) reset();
+          static_locks = locks_by_static;
+          commit_word(integer_words[i], 0);
+          write(CTRL, 16'b00111);
+          start = now;
+          wait_state(dut.control.LOCKED, 5000 + learning, reached);
+          check(reached && locks_by_static == static_locks + 1,
+                $sformatf("cold start at %0d.0 locks on the static phase after %0d cycles", integer_words[i],
+                          now - start));
+          cycles(2000);
+          read(STATUS, value);
+          check(value[0] && value[1] && !value[4] && late, $sformatf("%0d.0: lock holds with the sign held late",
+                                                                     integer_words[i]));
+        end
+
+        // A slip at an integer word: the ring 1.5% slow from lock.
+        slip = -0.015;
+        start = now;
+        wait_state(dut.control.BAND_SETTLE, 1000, reached);
+        check(reached && hold && losses_by_slip == 1 && losses_by_watchdog == 0,
+              $sformatf("16.0, ring 1.5%% slow: lost by the sign after %0d cycles, recalibrating", now - start));
+        slip = 0.0;
+        wait_state(dut.control.LOCKED, 5000, reached);
+        check(reached && locks_by_static == 3, "relock at 16.0 on the static phase");
+        check(foreign_words == 0, "feedback side saw only accepted words");
+    end else if (name == "trim_sweep") begin
+        // Cold starts at every word and ring gain below, each up to the end
+        // of its second trim. A negative gain makes the difference negative.
+        int starts = 0, ends = 0;
+        foreach (sweep_nint[i]) foreach (sweep_gain[j]) begin
+          reset();
+          kvco_mhz_per_v = sweep_gain[j];
+          commit_word(sweep_nint[i], sweep_k[i]);
+          write(CTRL, 16'b00011);
+          starts++;
+          reached = 1'b0;
+          for (int cycle = 0; cycle < 5000 && !reached; cycle++) begin
+            @(posedge ref_clk);
+            reached = dut.control.state == dut.control.LEARN_COARSE || dut.control.state == dut.control.FAIL;
+          end
+          if (reached) ends++;
+        end
+        check(ends == starts, $sformatf("%0d of %0d starts ended their trim", ends, starts));
     end else if (name == "strobe") begin
         int counts;
         commit_word(14, 300000);
