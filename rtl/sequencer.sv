@@ -62,8 +62,9 @@ module sequencer #(
   localparam int TW = 16;
 
   typedef enum logic [4:0] {
-    OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, BAND_SETTLE, BAND_COUNT, TRIM_SETTLE, TRIM_COUNT,
-    TRIM_PRODUCT, TRIM_SCALE, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT, LOCKED, TRACK, FAIL
+    OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, PREDICT_STEP, BAND_SETTLE, BAND_COUNT, BAND_ERROR, BAND_DECIDE,
+    TRIM_SETTLE, TRIM_COUNT, TRIM_PRODUCT, TRIM_SCALE, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT,
+    LOCKED, TRACK, FAIL
   } state_t;
 
   state_t                 state;
@@ -85,37 +86,39 @@ module sequencer #(
   logic                   band_known;                 // band_cycles measured for band_chosen
   logic [CW-1:0]          band_cycles;                // band_chosen at V_mid
   logic [CW-1:0]          estimate, goal;
+  logic                   faster, slower;             // prediction steps, registered
   logic                   walk_started, walk_slower;
+  logic [CW-1:0]          probe_cycles;               // counted N_int M
+  logic signed [BW-1:0]   band_error;
 
   logic [5:0]             code;
   logic                   upward, second, failing, overflow;
   logic [WW-1:0]          target_product, measured_product;
-  logic [WW-1:0]          remainder, divisor;
+  logic [WW-1:0]          remainder, divisor, step_divisor;
   logic [5:0]             quotient;
   logic [2:0]             divide_bit;
 
   // MEASUREMENT ARITHMETIC
   logic [NW-1:0]          nm, total;
+  logic [NW-1:0]          word_nm, word_total;        // registered copies
   logic [COUNT_WIDTH-1:0] counted;
-  logic signed [BW-1:0]   band_error;
   logic [BW-1:0]          band_distance;
   logic                   too_fast, keep_probe, at_end;
   logic [3:0]             decided, nearest_band;
-  logic [CW-1:0]          probe_cycles, nearest_cycles;
+  logic [CW-1:0]          nearest_cycles;
   logic                   step_faster, step_slower;
   logic [KW-1:0]          k_times_5;
   logic                   user_learns;
   logic [5:0]             half;
   logic signed [COUNT_WIDTH:0] measured;
-  logic [WW-1:0]          shifted;
   logic [5:0]             quotient_next;
 
   assign nm = NW'(nint) * NW'(MODULUS);
   assign total = nm + NW'(k_word);
   assign counted = fb_count - count_start;
 
-  // The count is compared with 64 (N_int + K/M)/N_int in units of 1/(N_int M).
-  assign band_error = BW'(counted) * BW'(nm) - (BW'(total) <<< 6);
+  // The count is compared with 64 (N_int + K/M)/N_int in units of 1/(N_int M),
+  // over BAND_COUNT, BAND_ERROR and BAND_DECIDE.
   assign band_distance = band_error < 0 ? -band_error : band_error;
 
   // A band that stalls the divider counts as too fast and is never kept,
@@ -123,7 +126,6 @@ module sequencer #(
   assign too_fast = stall_seen || band_error > 0;
   assign decided = too_fast ? probe : probe & ~(4'd1 << bit_index);
 
-  assign probe_cycles = CW'(counted) * CW'(nm);
   assign keep_probe = !stall_seen && band_distance < best_distance;
   assign nearest_band = keep_probe ? probe : best_band;
   assign nearest_cycles = keep_probe ? probe_cycles : best_cycles;
@@ -144,8 +146,17 @@ module sequencer #(
   // by twice the half code, which differs from the code when it is odd.
   assign half = 6'((7'(code) + 7'd1) >> 1);
   assign measured = (COUNT_WIDTH+1)'(count_up) - (COUNT_WIDTH+1)'(count_down);
-  assign shifted = divisor << divide_bit;
-  assign quotient_next = remainder >= shifted ? quotient | (6'd1 << divide_bit) : quotient;
+  assign quotient_next = remainder >= step_divisor ? quotient | (6'd1 << divide_bit) : quotient;
+
+  // WORD PRODUCTS
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      word_nm <= '0;
+      word_total <= '0;
+    end else begin
+      word_nm <= nm;
+      word_total <= total;
+    end
 
   // OUTPUTS
   always_comb begin
@@ -161,7 +172,7 @@ module sequencer #(
     learn = 1'b0;
     coarse = 1'b0;
     case (state)
-      BAND_SETTLE, BAND_COUNT: band = probe;
+      BAND_SETTLE, BAND_COUNT, BAND_ERROR, BAND_DECIDE: band = probe;
       TRIM_SETTLE, TRIM_COUNT: begin
         trim = half;
         force_up = upward;
@@ -216,6 +227,10 @@ module sequencer #(
       band_cycles <= '0;
       estimate <= '0;
       goal <= '0;
+      faster <= 1'b0;
+      slower <= 1'b0;
+      probe_cycles <= '0;
+      band_error <= '0;
       walk_started <= 1'b0;
       walk_slower <= 1'b0;
       code <= 6'(TRIM_START);
@@ -227,6 +242,7 @@ module sequencer #(
       measured_product <= '0;
       remainder <= '0;
       divisor <= '0;
+      step_divisor <= '0;
       quotient <= '0;
       divide_bit <= '0;
       cal_done <= 1'b0;
@@ -260,13 +276,21 @@ module sequencer #(
             if (timer == TW'(SETTLE_CYCLES - 1)) release_loop();
 
           // BAND PREDICTION
-          PREDICT:
-            if (step_faster) begin
+          PREDICT: begin
+            faster <= step_faster;
+            slower <= step_slower;
+            state <= PREDICT_STEP;
+          end
+
+          PREDICT_STEP:
+            if (faster) begin
               goal <= CW'(PW'(goal) * PW'(BAND_RATIO) >> 16);
               probe <= probe - 4'd1;
-            end else if (step_slower) begin
+              state <= PREDICT;
+            end else if (slower) begin
               estimate <= CW'(PW'(estimate) * PW'(BAND_RATIO) >> 16);
               probe <= probe + 4'd1;
+              state <= PREDICT;
             end else begin
               state <= BAND_SETTLE;
               timer <= '0;
@@ -283,37 +307,47 @@ module sequencer #(
 
           BAND_COUNT:
             if (timer == TW'(BAND_CYCLES - 1)) begin
-              probed[probe] <= 1'b1;
-              if (keep_probe) begin
-                best_band <= probe;
-                best_distance <= band_distance;
-                best_cycles <= probe_cycles;
-              end
-              state <= BAND_SETTLE;
-              timer <= '0;
-              if (relocking) begin
-                // The walk ends where the count changes side, on the nearer
-                // of the last two bands, or at the end of the bank.
-                if ((walk_started && too_fast != walk_slower) || at_end) begin
-                  choose_band();
-                end else begin
-                  probe <= too_fast ? probe + 4'd1 : probe - 4'd1;
-                  walk_started <= 1'b1;
-                  walk_slower <= too_fast;
-                end
-              end else if (last_probe) begin
-                choose_band();
-              end else if (bit_index != '0) begin
-                probe <= decided | (4'd1 << (bit_index - 2'd1));
-                bit_index <= bit_index - 2'd1;
-              end else if (!probed[decided] && decided != probe) begin
-                // The search ends on a band it has not counted yet.
-                probe <= decided;
-                last_probe <= 1'b1;
-              end else begin
-                choose_band();
-              end
+              probe_cycles <= CW'(counted) * CW'(word_nm);
+              state <= BAND_ERROR;
             end
+
+          BAND_ERROR: begin
+            band_error <= BW'(probe_cycles) - (BW'(word_total) <<< 6);
+            state <= BAND_DECIDE;
+          end
+
+          BAND_DECIDE: begin
+            probed[probe] <= 1'b1;
+            if (keep_probe) begin
+              best_band <= probe;
+              best_distance <= band_distance;
+              best_cycles <= probe_cycles;
+            end
+            state <= BAND_SETTLE;
+            timer <= '0;
+            if (relocking) begin
+              // The walk ends where the count changes side, on the nearer
+              // of the last two bands, or at the end of the bank.
+              if ((walk_started && too_fast != walk_slower) || at_end) begin
+                choose_band();
+              end else begin
+                probe <= too_fast ? probe + 4'd1 : probe - 4'd1;
+                walk_started <= 1'b1;
+                walk_slower <= too_fast;
+              end
+            end else if (last_probe) begin
+              choose_band();
+            end else if (bit_index != '0) begin
+              probe <= decided | (4'd1 << (bit_index - 2'd1));
+              bit_index <= bit_index - 2'd1;
+            end else if (!probed[decided] && decided != probe) begin
+              // The search ends on a band it has not counted yet.
+              probe <= decided;
+              last_probe <= 1'b1;
+            end else begin
+              choose_band();
+            end
+          end
 
           // TRIM
           TRIM_SETTLE:
@@ -339,8 +373,8 @@ module sequencer #(
           // The products are registered before they are scaled, because
           // the three chained multiplications do not fit one ref_clk cycle.
           TRIM_PRODUCT: begin
-            target_product <= WW'(TRIM_TARGET) * WW'(total);
-            measured_product <= (WW'(measured) * WW'(nm)) << 8;
+            target_product <= WW'(TRIM_TARGET) * WW'(word_total);
+            measured_product <= (WW'(measured) * WW'(word_nm)) << 8;
             state <= TRIM_SCALE;
           end
 
@@ -348,6 +382,7 @@ module sequencer #(
             // new code = round(2 half target / measured), target = TRIM_TARGET (N_int M + K) / (256 N_int M)
             remainder <= (WW'(half) * target_product << 2) + measured_product;
             divisor <= measured_product << 1;
+            step_divisor <= measured_product << 6;
             quotient <= '0;
             divide_bit <= 3'd5;
             failing <= second && (measured <= 0 || (measured_product << 2) < target_product
@@ -361,9 +396,10 @@ module sequencer #(
             if (overflow || remainder >= divisor << 6) finish_trim(6'd63);
             else if (divide_bit == '0) finish_trim(quotient_next == '0 ? 6'd1 : quotient_next);
             else begin
-              if (remainder >= shifted) remainder <= remainder - shifted;
+              if (remainder >= step_divisor) remainder <= remainder - step_divisor;
               quotient <= quotient_next;
               divide_bit <= divide_bit - 3'd1;
+              step_divisor <= step_divisor >> 1;
             end
 
           // TABLE LEARNING
@@ -419,11 +455,11 @@ module sequencer #(
   // trims once from that code. Every other start searches from the middle
   // band and trims twice from TRIM_START.
   //
-  // Relock budget at the default counts, from the CTRL write: a cycle for
+  // Relock budget at the default counts, from the CTRL write: two cycles for
   // each band the prediction steps (10 from N = 10.5 to 15.7), two or three
-  // band counts of 32 + 64 cycles, a trim of 2 x (32 + 128) + 7 cycles, then
-  // the loop's settling and the 128-cycle lock count. About 530 cycles come
-  // before the lock wait, which leaves about 470 of the 1000 in 20 us.
+  // band counts of 32 + 64 + 2 cycles, a trim of 2 x (32 + 128) + 8 cycles,
+  // then the loop's settling and the 128-cycle lock count. About 550 cycles
+  // come before the lock wait, which leaves about 450 of the 1000 in 20 us.
   task automatic restart(input logic relock);
     timer <= '0;
     relocking <= 1'b0;

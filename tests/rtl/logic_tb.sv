@@ -531,9 +531,11 @@ module logic_tb;
         check(reached && locks_by_static == 3, "relock at 16.0 on the static phase");
         check(foreign_words == 0, "feedback side saw only accepted words");
     end else if (name == "trim_sweep") begin
-        // Cold starts at every word and ring gain below, each up to the end
+        // Cold starts at every sweep word and ring gain, each up to the end
         // of its second trim. A negative gain makes the difference negative.
-        int starts = 0, ends = 0;
+        int starts, ends;
+        starts = 0;
+        ends = 0;
         foreach (sweep_nint[i]) foreach (sweep_gain[j]) begin
           reset();
           kvco_mhz_per_v = sweep_gain[j];
