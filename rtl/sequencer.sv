@@ -58,20 +58,23 @@ module sequencer #(
   localparam int WW = N + 32;                         // trim arithmetic
   localparam int CW = NW + COUNT_WIDTH;               // ring cycles in a band count, 1/M
   localparam int PW = CW + 16;                        // band prediction
+  localparam int DROPPED = 14;                        // low bits left out of the midpoint test
+  localparam int MW = CW - DROPPED + 16;
   localparam int KW = N + 3;                          // 5 K
   localparam int TW = 16;
+  localparam int HW = WW / 2;                         // lower half of a trim subtraction
 
   typedef enum logic [4:0] {
-    OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, PREDICT_STEP, BAND_SETTLE, BAND_COUNT, BAND_ERROR, BAND_DECIDE,
-    TRIM_SETTLE, TRIM_COUNT, TRIM_PRODUCT, TRIM_SCALE, TRIM_DIVIDE, LEARN_COARSE, LEARN_FINE, LOCK_WAIT,
-    LOCKED, TRACK, FAIL
+    OFF, BIAS, IDLE, HOLD_SETTLE, PREDICT, PREDICT_COMPARE, PREDICT_STEP, BAND_SETTLE, BAND_COUNT,
+    BAND_PRODUCT, BAND_ERROR, BAND_DECIDE, TRIM_SETTLE, TRIM_COUNT, TRIM_PRODUCT, TRIM_SCALE, TRIM_DIVIDE,
+    LEARN_COARSE, LEARN_FINE, LOCK_WAIT, LOCKED, TRACK, FAIL
   } state_t;
 
   state_t                 state;
   logic [TW-1:0]          timer;
   logic                   start_pending;
   logic [1:0]             returns;
-  logic [COUNT_WIDTH-1:0] count_start, count_down, count_up;
+  logic [COUNT_WIDTH-1:0] count_start, count_down;
   logic                   stall_seen;
   logic                   learned;                    // table learnt since reset
   logic                   relocking;                  // walk from a predicted band, one trim
@@ -86,17 +89,25 @@ module sequencer #(
   logic                   band_known;                 // band_cycles measured for band_chosen
   logic [CW-1:0]          band_cycles;                // band_chosen at V_mid
   logic [CW-1:0]          estimate, goal;
+  logic [MW-1:0]          goal_midpoint, estimate_midpoint;
   logic                   faster, slower;             // prediction steps, registered
   logic                   walk_started, walk_slower;
-  logic [CW-1:0]          probe_cycles;               // counted N_int M
+  logic [COUNT_WIDTH-1:0] probe_count;
+  logic [CW-1:0]          probe_cycles;               // probe_count N_int M
   logic signed [BW-1:0]   band_error;
 
   logic [5:0]             code;
   logic                   upward, second, failing, overflow;
+  logic signed [COUNT_WIDTH:0] measured;              // up count less down count
   logic [WW-1:0]          target_product, measured_product;
-  logic [WW-1:0]          remainder, divisor, step_divisor;
+  logic [WW-1:0]          remainder, step_divisor;
+  logic [WW-1:0]          addend;                     // target_product times a power of two
+  logic [5:0]             half_left;                  // bits of half still to add
+  logic [HW:0]            low_difference;             // with its borrow
+  logic                   carry;                      // from the lower half of a scaling step
+  logic                   upper;                      // second half of a scaling or division step
   logic [5:0]             quotient;
-  logic [2:0]             divide_bit;
+  logic [2:0]             scale_bit, divide_bit;
 
   // MEASUREMENT ARITHMETIC
   logic [NW-1:0]          nm, total;
@@ -110,7 +121,8 @@ module sequencer #(
   logic [KW-1:0]          k_times_5;
   logic                   user_learns;
   logic [5:0]             half;
-  logic signed [COUNT_WIDTH:0] measured;
+  logic [WW-HW:0]         high_difference;
+  logic                   fits;
   logic [5:0]             quotient_next;
 
   assign nm = NW'(nint) * NW'(MODULUS);
@@ -118,7 +130,7 @@ module sequencer #(
   assign counted = fb_count - count_start;
 
   // The count is compared with 64 (N_int + K/M)/N_int in units of 1/(N_int M),
-  // over BAND_COUNT, BAND_ERROR and BAND_DECIDE.
+  // over BAND_COUNT to BAND_DECIDE.
   assign band_distance = band_error < 0 ? -band_error : band_error;
 
   // A band that stalls the divider counts as too fast and is never kept,
@@ -134,9 +146,11 @@ module sequencer #(
   // The bands are taken as a geometric series. The prediction steps from
   // the band in use until the new target lies within half a band of the
   // estimate, and scales the target in place of the estimate on a step to
-  // a faster band, which needs no divider.
-  assign step_faster = PW'(goal) * PW'(BAND_MIDPOINT) > PW'(estimate) << 16 && probe != 4'd0;
-  assign step_slower = PW'(estimate) * PW'(BAND_MIDPOINT) > PW'(goal) << 16 && probe != 4'd15;
+  // a faster band, which needs no divider. The midpoint test leaves out the
+  // low bits of goal and estimate, about 3e-5 of their size, so that its
+  // products fit one cycle. That is far below the half band that it decides.
+  assign step_faster = goal_midpoint > MW'(estimate[CW-1:DROPPED]) << 16 && probe != 4'd0;
+  assign step_slower = estimate_midpoint > MW'(goal[CW-1:DROPPED]) << 16 && probe != 4'd15;
 
   // The user's word learns only while its tap tone lies above about 4 fc.
   assign k_times_5 = KW'(k_word) * KW'(5);
@@ -145,8 +159,14 @@ module sequencer #(
   // The pump is forced at half the code, so the count difference is scaled
   // by twice the half code, which differs from the code when it is odd.
   assign half = 6'((7'(code) + 7'd1) >> 1);
-  assign measured = (COUNT_WIDTH+1)'(count_up) - (COUNT_WIDTH+1)'(count_down);
-  assign quotient_next = remainder >= step_divisor ? quotient | (6'd1 << divide_bit) : quotient;
+
+  // Each division step subtracts the lower half in one cycle and the upper
+  // half with its borrow in the next, because a whole subtraction at this
+  // width and the choice of the quotient bit do not fit one ref_clk cycle.
+  assign high_difference = {1'b0, remainder[WW-1:HW]} - {1'b0, step_divisor[WW-1:HW]}
+                         - (WW-HW+1)'(low_difference[HW]);
+  assign fits = !high_difference[WW-HW];
+  assign quotient_next = fits ? quotient | 6'(7'd1 << divide_bit) : quotient;
 
   // WORD PRODUCTS
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -172,7 +192,7 @@ module sequencer #(
     learn = 1'b0;
     coarse = 1'b0;
     case (state)
-      BAND_SETTLE, BAND_COUNT, BAND_ERROR, BAND_DECIDE: band = probe;
+      BAND_SETTLE, BAND_COUNT, BAND_PRODUCT, BAND_ERROR, BAND_DECIDE: band = probe;
       TRIM_SETTLE, TRIM_COUNT: begin
         trim = half;
         force_up = upward;
@@ -211,7 +231,6 @@ module sequencer #(
       returns <= '0;
       count_start <= '0;
       count_down <= '0;
-      count_up <= '0;
       stall_seen <= 1'b0;
       learned <= 1'b0;
       relocking <= 1'b0;
@@ -227,8 +246,11 @@ module sequencer #(
       band_cycles <= '0;
       estimate <= '0;
       goal <= '0;
+      goal_midpoint <= '0;
+      estimate_midpoint <= '0;
       faster <= 1'b0;
       slower <= 1'b0;
+      probe_count <= '0;
       probe_cycles <= '0;
       band_error <= '0;
       walk_started <= 1'b0;
@@ -238,13 +260,19 @@ module sequencer #(
       second <= 1'b0;
       failing <= 1'b0;
       overflow <= 1'b0;
+      measured <= '0;
       target_product <= '0;
       measured_product <= '0;
       remainder <= '0;
-      divisor <= '0;
       step_divisor <= '0;
+      low_difference <= '0;
+      carry <= 1'b0;
+      upper <= 1'b0;
       quotient <= '0;
+      scale_bit <= '0;
       divide_bit <= '0;
+      addend <= '0;
+      half_left <= '0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
@@ -277,6 +305,12 @@ module sequencer #(
 
           // BAND PREDICTION
           PREDICT: begin
+            goal_midpoint <= MW'(goal[CW-1:DROPPED]) * MW'(BAND_MIDPOINT);
+            estimate_midpoint <= MW'(estimate[CW-1:DROPPED]) * MW'(BAND_MIDPOINT);
+            state <= PREDICT_COMPARE;
+          end
+
+          PREDICT_COMPARE: begin
             faster <= step_faster;
             slower <= step_slower;
             state <= PREDICT_STEP;
@@ -307,9 +341,14 @@ module sequencer #(
 
           BAND_COUNT:
             if (timer == TW'(BAND_CYCLES - 1)) begin
-              probe_cycles <= CW'(counted) * CW'(word_nm);
-              state <= BAND_ERROR;
+              probe_count <= counted;
+              state <= BAND_PRODUCT;
             end
+
+          BAND_PRODUCT: begin
+            probe_cycles <= CW'(probe_count) * CW'(word_nm);
+            state <= BAND_ERROR;
+          end
 
           BAND_ERROR: begin
             band_error <= BW'(probe_cycles) - (BW'(word_total) <<< 6);
@@ -365,41 +404,66 @@ module sequencer #(
                 upward <= 1'b1;
                 state <= TRIM_SETTLE;
               end else begin
-                count_up <= counted;
+                measured <= (COUNT_WIDTH+1)'(counted) - (COUNT_WIDTH+1)'(count_down);
                 state <= TRIM_PRODUCT;
               end
             end
 
-          // The products are registered before they are scaled, because
-          // the three chained multiplications do not fit one ref_clk cycle.
+          // new code = round(2 half target / measured), target = TRIM_TARGET (N_int M + K) / (256 N_int M)
+          // The products are registered, and 4 half target_product is added
+          // one bit of half and one half word at a time, because the adders
+          // at this width ripple and do not fit one ref_clk cycle whole.
           TRIM_PRODUCT: begin
             target_product <= WW'(TRIM_TARGET) * WW'(word_total);
+            addend <= (WW'(TRIM_TARGET) * WW'(word_total)) << 2;
             measured_product <= (WW'(measured) * WW'(word_nm)) << 8;
+            remainder <= (WW'(measured) * WW'(word_nm)) << 8;
+            half_left <= half;
+            scale_bit <= '0;
+            upper <= 1'b0;
             state <= TRIM_SCALE;
           end
 
-          TRIM_SCALE: begin
-            // new code = round(2 half target / measured), target = TRIM_TARGET (N_int M + K) / (256 N_int M)
-            remainder <= (WW'(half) * target_product << 2) + measured_product;
-            divisor <= measured_product << 1;
-            step_divisor <= measured_product << 6;
-            quotient <= '0;
-            divide_bit <= 3'd5;
-            failing <= second && (measured <= 0 || (measured_product << 2) < target_product
-                                  || measured_product > (target_product << 2));
-            overflow <= measured <= 0;
-            state <= TRIM_DIVIDE;
-          end
+          TRIM_SCALE:
+            if (!upper) begin
+              {carry, remainder[HW-1:0]} <= {1'b0, remainder[HW-1:0]}
+                                          + {1'b0, half_left[0] ? addend[HW-1:0] : HW'(0)};
+              upper <= 1'b1;
+            end else begin
+              remainder[WW-1:HW] <= remainder[WW-1:HW] + (half_left[0] ? addend[WW-1:HW] : (WW-HW)'(0))
+                                  + (WW-HW)'(carry);
+              addend <= addend << 1;
+              half_left <= half_left >> 1;
+              scale_bit <= scale_bit + 3'd1;
+              upper <= 1'b0;
+              if (scale_bit == 3'd5) begin
+                step_divisor <= measured_product << 7;
+                quotient <= '0;
+                divide_bit <= 3'd6;
+                failing <= second && (measured <= 0 || (measured_product << 2) < target_product
+                                      || measured_product > (target_product << 2));
+                overflow <= measured <= 0;
+                state <= TRIM_DIVIDE;
+              end
+            end
 
-          // A count difference of zero or less reads as an infinite ratio.
+          // A count difference of zero or less reads as an infinite ratio,
+          // and so does a quotient bit 6, which would make the code 64 or more.
           TRIM_DIVIDE:
-            if (overflow || remainder >= divisor << 6) finish_trim(6'd63);
-            else if (divide_bit == '0) finish_trim(quotient_next == '0 ? 6'd1 : quotient_next);
-            else begin
-              if (remainder >= step_divisor) remainder <= remainder - step_divisor;
-              quotient <= quotient_next;
-              divide_bit <= divide_bit - 3'd1;
-              step_divisor <= step_divisor >> 1;
+            if (overflow) finish_trim(6'd63);
+            else if (!upper) begin
+              low_difference <= {1'b0, remainder[HW-1:0]} - {1'b0, step_divisor[HW-1:0]};
+              upper <= 1'b1;
+            end else begin
+              upper <= 1'b0;
+              if (divide_bit == 3'd6 && fits) finish_trim(6'd63);
+              else if (divide_bit == '0) finish_trim(quotient_next == '0 ? 6'd1 : quotient_next);
+              else begin
+                if (fits) remainder <= {high_difference[WW-HW-1:0], low_difference[HW-1:0]};
+                quotient <= quotient_next;
+                divide_bit <= divide_bit - 3'd1;
+                step_divisor <= step_divisor >> 1;
+              end
             end
 
           // TABLE LEARNING
@@ -455,11 +519,12 @@ module sequencer #(
   // trims once from that code. Every other start searches from the middle
   // band and trims twice from TRIM_START.
   //
-  // Relock budget at the default counts, from the CTRL write: two cycles for
-  // each band the prediction steps (10 from N = 10.5 to 15.7), two or three
-  // band counts of 32 + 64 + 2 cycles, a trim of 2 x (32 + 128) + 8 cycles,
-  // then the loop's settling and the 128-cycle lock count. About 550 cycles
-  // come before the lock wait, which leaves about 450 of the 1000 in 20 us.
+  // Relock budget at the default counts, from the CTRL write: three cycles
+  // for each band the prediction steps (10 from N = 10.5 to 15.7), two or
+  // three band counts of 32 + 64 + 3 cycles, a trim of 2 x (32 + 128) + 27
+  // cycles, then the loop's settling and the 128-cycle lock count. About 580
+  // cycles come before the lock wait, which leaves about 420 of the 1000 in
+  // 20 us.
   task automatic restart(input logic relock);
     timer <= '0;
     relocking <= 1'b0;

@@ -259,7 +259,7 @@ module logic_tb;
     if (dut.control.state == dut.control.TRIM_PRODUCT) begin
       trim_half = int'(dut.control.half);
       trim_down = int'(dut.control.count_down);
-      trim_up = int'(dut.control.count_up);
+      trim_up = trim_down + int'(dut.control.measured);
       trim_second = int'(dut.control.second);
     end
     #1;
