@@ -71,6 +71,18 @@ module lock_detect_tb;
     cycle(int'($floor(fb_cycles)) - edges_before, slip_phase >= 0.5);
   endtask
 
+  // Slipping cycles from lock until the detector drops it, at most 1000.
+  task automatic slip_until_lost(input real slip, output int cycles_to_loss);
+    losses = 0;
+    slip_phase = 0.0;
+    fb_cycles = 0.0;
+    cycles_to_loss = 0;
+    while (locked && cycles_to_loss < 1000) begin
+      slipping_cycle(slip);
+      cycles_to_loss++;
+    end
+  endtask
+
   // A sampler that moves at the retimed edge, 0.3 ns before the reference
   // edge when that edge is early and 0.3 ns after it when late.
   task automatic edge_cycle(input bit late_edge);
@@ -182,14 +194,7 @@ module lock_detect_tb;
     foreach (slips[j]) begin
       int cycles_to_loss;
       relock();
-      losses = 0;
-      slip_phase = 0.0;
-      fb_cycles = 0.0;
-      cycles_to_loss = 0;
-      while (locked && cycles_to_loss < 1000) begin
-        slipping_cycle(slips[j]);
-        cycles_to_loss++;
-      end
+      slip_until_lost(slips[j], cycles_to_loss);
       check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
             $sformatf("ring %.1f%% off: lost by the sign after %0d cycles (%0d losses, by sign %0d)",
                       slips[j] * 100.0, cycles_to_loss, losses, by_sign));
@@ -249,14 +254,7 @@ module lock_detect_tb;
     foreach (slips[j]) begin
       int cycles_to_loss;
       arm_and_wait(1000, 1, 1'b0, cycles_to_lock);
-      losses = 0;
-      slip_phase = 0.0;
-      fb_cycles = 0.0;
-      cycles_to_loss = 0;
-      while (locked && cycles_to_loss < 1000) begin
-        slipping_cycle(slips[j]);
-        cycles_to_loss++;
-      end
+      slip_until_lost(slips[j], cycles_to_loss);
       check(!locked && losses == 1 && by_sign && cycles_to_loss <= 400,
             $sformatf("static lock, then ring %.1f%% off: lost by the sign after %0d cycles", slips[j] * 100.0,
                       cycles_to_loss));
