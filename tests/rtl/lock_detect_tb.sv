@@ -71,6 +71,12 @@ module lock_detect_tb;
     cycle(int'($floor(fb_cycles)) - edges_before, slip_phase >= 0.5);
   endtask
 
+  // One sign for 3000 cycles or until lock, with one cycle of the given
+  // period reading the given number of edges in place of one.
+  task automatic held_sign_drifting(input int period, input int edges, input bit sign);
+    for (int i = 0; i < 3000 && !locked; i++) cycle(i % period == period / 2 ? edges : 1, sign);
+  endtask
+
   // Slipping cycles from lock until the detector drops it, at most 1000.
   task automatic slip_until_lost(input real slip, output int cycles_to_loss);
     losses = 0;
@@ -220,17 +226,9 @@ module lock_detect_tb;
     arm_and_wait(3000, 1, 1'b1, cycles_to_lock);
     for (int i = 0; i < 3000 && locked; i++) cycle(i % 100 == 50 ? 2 : 1, 1'b1);
     check(!locked, "held sign while the ring runs 1% fast: lock dropped");
-    cycles_to_lock = 0;
-    while (!locked && cycles_to_lock < 3000) begin
-      cycle(cycles_to_lock % 100 == 50 ? 2 : 1, 1'b1);
-      cycles_to_lock++;
-    end
+    held_sign_drifting(100, 2, 1'b1);
     check(!locked, "held sign while the ring runs 1% fast: never locks");
-    cycles_to_lock = 0;
-    while (!locked && cycles_to_lock < 3000) begin
-      cycle(cycles_to_lock % 67 == 30 ? 0 : 1, 1'b0);
-      cycles_to_lock++;
-    end
+    held_sign_drifting(67, 0, 1'b0);
     check(!locked, "held sign while the ring runs 1.5% slow: never locks");
 
     // Slipping rings from arming, each for 4000 cycles: none locks, down to
