@@ -20,6 +20,21 @@ LINE = re.compile(r"^(unknown_outputs|searched|locked_once) (\d+)$")
 PARAMS = {corner: ROOT / "tests" / "cases" / f"model_bench_params_{corner}.json" for corner in ("tt", "ss", "ff")}
 M = loop.M
 
+
+class BenchError(RuntimeError):
+    pass
+
+
+def declared(path, name):
+    """The number that a source assigns to name at its one declaration, so the bench follows the
+    RTL and the model in place of a copy."""
+    path = Path(path)
+    found = re.findall(rf"\b{name}\s*=\s*(\d+(?:\.\d+)?)\b", path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path.name} assigns {name} {len(found)} times")
+    return float(found[0]) if "." in found[0] else int(found[0])
+
+
 # REGISTERS
 CTRL, NINT, FRAC_LOW, FRAC_HIGH, BAND, TRIM = range(6)
 ENABLE, CALIBRATE, AUTO_RECAL, MANUAL, COMMIT = 1, 2, 4, 8, 16
@@ -28,11 +43,20 @@ CONTROL_BITS = ("hold", "force_up", "force_down", "pump_enable", "analog_enable"
 NINT_FIRST = (NINT, FRAC_LOW, FRAC_HIGH)
 FRAC_FIRST = (FRAC_HIGH, FRAC_LOW, NINT)
 
+# FROM THE RTL AND THE MODEL
+K_CAL = declared(ROOT / "rtl/fraction_path.sv", "K_CAL")
+LEARN = (declared(ROOT / "rtl/sequencer.sv", "LEARN_COARSE_CYCLES")
+         + declared(ROOT / "rtl/sequencer.sv", "LEARN_FINE_CYCLES"))
+V_CTRL_MAX = declared(ROOT / "model/ring.svh", "v_ctrl_max")
+
 # RUN LENGTHS, reference cycles
+# The first calibration after reset learns the offset table for LEARN cycles
+# before the lock wait, and every later one skips it.
 START = 2                              # first write of a cold start
-CYCLES = 9000
-LOCK_BY = 6000                         # cold start to lock, calibration included
-EVENT = 4000                           # fault or commit, long after the cold start has locked
+CYCLES = LEARN + 9000
+LOCK_BY = LEARN + 6000                 # cold start to lock, calibration included
+EVENT = LEARN + 4000                   # fault or commit, long after the cold start has locked
+CALIBRATION_CYCLES = 9000              # runs that end before the table learning
 RELOCK_BY = 3000
 WATCHDOG_BY = 80                       # two 32-cycle windows and the synchronisers
 STALL_BY = 12                          # four silent cycles and the synchronisers
@@ -47,13 +71,13 @@ WORD_10_5 = (10, int(round(0.5 * M)))
 WORD_10_99 = (10, int(round(0.99 * M)))
 WORD_11_01 = (11, int(round(0.01 * M)))
 WORD_12_3 = (12, int(round(0.3 * M)))
-K_CAL = 474270                         # the calibration word's K, as fraction_path
 TABLE_LIMIT = 1.5                      # 1/1024 period
 UNREACHABLE_SCALE = 0.02               # even code 63 reads a tenth of the trim target
-
-
-class BenchError(RuntimeError):
-    pass
+SHORT_RING = 0.985                     # ring at the top of its control against the target
+RAIL_WORD = (14, int(round(0.6 * M)))  # above the calibration word, so the learning runs below the top
+RAIL_MARGIN = 1.02                     # top of the slowed ring over the first word
+RAIL_DELAY = 1000                      # ring slowed this long after the learning starts
+RAIL_SETTLE = 50                       # V_ctrl reaches the top after the commit
 
 
 # RESET TEST
@@ -225,6 +249,9 @@ class Bench:
             self.loaded[corner] = model_params.load(PARAMS[corner])
         return copy.deepcopy(self.loaded[corner])
 
+    # The model times its first reference edge from the word it starts with, and
+    # that phase can move the band search's choice. A run that is compared with
+    # a cold start must therefore start from the cold start's word.
     def simulate(self, name, params, writes, word, cycles=CYCLES, **faults):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -286,7 +313,7 @@ def case_unreachable(bench):
     for band in params["ring"]["bands"]:
         band["f_hz"] = [UNREACHABLE_SCALE * f for f in band["f_hz"]]
     writes = cold_start(START, TOP_WORD)
-    run = bench.simulate("unreachable", params, writes, TOP_WORD)
+    run = bench.simulate("unreachable", params, writes, TOP_WORD, CALIBRATION_CYCLES)
     failed = first_set(run.flags["cal_fail"], writes[-1][0])
     if outcome.expect(failed is not None, "cal_fail never set"):
         outcome.figures["cal_fail_us"] = f"{us(failed - writes[-1][0], params):.2f}"
@@ -401,21 +428,90 @@ def case_short_count(bench):
     return outcome
 
 
+def top_frequency(params, band):
+    """Ring frequency of a band at the top of its control, where the model's ring goes flat."""
+    volts, frequency = loop.band_curve(params, band)
+    segment = min(max(int(np.searchsorted(volts, V_CTRL_MAX)) - 1, 0), len(volts) - 2)
+    slope = (frequency[segment + 1] - frequency[segment]) / (volts[segment + 1] - volts[segment])
+    return float(frequency[segment] + slope * (V_CTRL_MAX - volts[segment]))
+
+
+def shortfall(run, start, stop, word):
+    """Mean ring frequency from cycle start to stop, as a fraction below the word's target."""
+    frequency = ring_frequency(run.theta, run.t)[start:stop]
+    if len(frequency) == 0:
+        raise BenchError(f"no cycles from {start} to {stop}")
+    return 1.0 - float(np.mean(frequency)) / ((word[0] + word[1] / M) * run.f_ref)
+
+
+def expect_faster_relock(outcome, run, dropped, band, word, params):
+    """Recalibration after a drop, onto a band faster than the one in use, and relock there."""
+    if not outcome.expect(first_set(run.flags["hold"], dropped) is not None, "no recalibration after the loss"):
+        return
+    locked = expect_lock(outcome, run, dropped, word, params, by=RELOCK_BY, name="relock")
+    if locked is not None:
+        outcome.figures["bands"] = f"{band} to {int(run.band[locked])}"
+        outcome.expect(run.band[locked] < band, f"relocked on band {int(run.band[locked])}, not faster than {band}")
+
+
 def case_short_ring(bench):
-    """The ring 1.5% short of its target after lock."""
-    outcome = Outcome("ring 1.5% short after lock")
+    """After lock the ring is scaled so that even at the top of its control it runs 1.5% short of
+    the target. The step from the locked V_ctrl is far larger, so the watchdog can see it first."""
+    outcome = Outcome("ring 1.5% short at the top of its control after lock")
     params = bench.params("tt")
+    cold, _ = bench.cold_run("tt", WORD)
+    band = int(cold.band[EVENT])
+    scale = SHORT_RING * (WORD[0] + WORD[1] / M) * params["f_ref_hz"] / top_frequency(params, band)
+    outcome.figures["ring_scale"] = f"{scale:.4f}"
     writes = cold_start(START, WORD)
-    run = bench.simulate("short_ring", params, writes, WORD, ring_scale=0.985,
-                         ring_scale_cycle=EVENT)
-    if not outcome.expect(held(run.lock, EVENT - 100, EVENT), "not locked before the ring slowed"):
+    run = bench.simulate("short_ring", params, writes, WORD, ring_scale=scale, ring_scale_cycle=EVENT)
+    if not outcome.expect(held(run.lock, EVENT - 100, EVENT) and run.band[EVENT] == band,
+                          f"not locked on band {band} before the ring slowed"):
         return outcome
     dropped = first_set(~np.asarray(run.lock, dtype=bool), EVENT)
-    if not outcome.expect(dropped is not None and run.flags["lost_lock"][-1], "lock never dropped"):
+    if not outcome.expect(dropped is not None and np.any(run.flags["lost_lock"][dropped:dropped + 4]),
+                          "lock never dropped with lost_lock"):
         return outcome
     outcome.figures["dropped_after_cycles"] = dropped - EVENT
-    outcome.expect(first_set(run.flags["hold"], dropped) is not None, "no recalibration after the loss")
-    expect_lock(outcome, run, dropped, WORD, params, by=RELOCK_BY, name="relock")
+    outcome.figures["short_until_drop"] = f"{shortfall(run, EVENT + 1, dropped, WORD):.3f}"
+    expect_faster_relock(outcome, run, dropped, band, WORD, params)
+    return outcome
+
+
+def case_railed_commit(bench):
+    """The ring slowed during the table learning, so the loop locks at the user's word near the top
+    of its control. A word committed alone then asks 1.5% more than the top gives: the error lies
+    inside the watchdog's 1/32, so only the slip rule can drop lock."""
+    outcome = Outcome("ring railed 1.5% short after a commit")
+    params = bench.params("tt")
+    cold, cold_start_cycle = bench.cold_run("tt", RAIL_WORD)
+    released = release(cold, cold_start_cycle)
+    if not outcome.expect(released is not None, "the cold start never released the loop"):
+        return outcome
+    band = int(cold.band[released])
+    top = RAIL_MARGIN * (RAIL_WORD[0] + RAIL_WORD[1] / M)
+    scale = top * params["f_ref_hz"] / top_frequency(params, band)
+    total = top / SHORT_RING
+    word = (int(total), int(round((total - int(total)) * M)))
+    outcome.figures.update(ring_scale=f"{scale:.4f}", word=f"{total:.4f}")
+    writes = cold_start(START, RAIL_WORD)
+    change = word_writes(EVENT, word)
+    run = bench.simulate("railed_commit", params, writes + change, RAIL_WORD, ring_scale=scale,
+                         ring_scale_cycle=released + RAIL_DELAY)
+    commit = change[-1][0]
+    if not outcome.expect(held(run.lock, EVENT - 100, commit) and run.band[EVENT] == band,
+                          f"not locked on band {band} before the commit"):
+        return outcome
+    outcome.figures["vctrl_before"] = f"{run.vctrl[EVENT]:.3f}"
+    dropped = first_set(~np.asarray(run.lock, dtype=bool), commit)
+    if not outcome.expect(dropped is not None and np.any(run.flags["lost_lock"][dropped:dropped + 4]),
+                          "lock never dropped with lost_lock"):
+        return outcome
+    outcome.figures["dropped_after_cycles"] = dropped - commit
+    short = shortfall(run, commit + RAIL_SETTLE, dropped, word)
+    outcome.figures["short_until_drop"] = f"{short:.4f}"
+    outcome.expect(0.01 <= short <= 0.02, f"the ring ran {short:.2%} short before the drop, not about 1.5%")
+    expect_faster_relock(outcome, run, dropped, band, word, params)
     return outcome
 
 
@@ -496,7 +592,7 @@ def case_trim_fraction(bench):
     codes, bands = {}, {}
     for word in (WORD_10_99, WORD_11_01):
         writes = cold_start(START, word)
-        run = bench.simulate(f"trim_{word[0]}_{word[1]}", params, writes, word)
+        run = bench.simulate(f"trim_{word[0]}_{word[1]}", params, writes, word, CALIBRATION_CYCLES)
         released = release(run, writes[-1][0])
         if not outcome.expect(released is not None, f"the calibration at N_int {word[0]} never released the loop"):
             return outcome
@@ -542,6 +638,7 @@ def cases(bench):
         lambda: case_stall(bench),
         lambda: case_short_count(bench),
         lambda: case_short_ring(bench),
+        lambda: case_railed_commit(bench),
         lambda: case_commit_running(bench, COMMIT, (15, int(round(0.75 * M)))),
         lambda: case_commit_running(bench, COMMIT | CALIBRATE, WORD_12_3),
         lambda: case_loss(bench, True),

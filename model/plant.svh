@@ -26,7 +26,11 @@ class Plant;
     cached_dt = -1.0;
   endfunction
 
+  // The pump sources no current once V_ctrl reaches the top of its range.
+  // The check is made at each event, so the pump node can pass the top by
+  // up to Icp R1 within one pulse, where the ring's frequency is flat.
   function void drive(real i_pump, bit hold);
+    if (i_pump > 0.0 && v_ctrl() >= ring.v_ctrl_max) i_pump = 0.0;
     filter.stamp(s, i_pump, hold);
     cached_dt = -1.0;
   endfunction

@@ -9,6 +9,7 @@ class Ring;
   real tap_error [8];
   int  band;
   real scale = 1.0;             // fault injection, set by +ring_scale
+  real v_ctrl_max = 1.2;        // V, top of the control window
 
   function new(ModelParams p);
     gain = p.get("regulator.gain");
@@ -25,14 +26,22 @@ class Ring;
   endfunction
 
   // TABLE SEGMENT
-  // Beyond the table the end segments are extended.
+  // Below the table the first segment is extended. Above v_ctrl_max the
+  // frequency is flat, because the pump and the regulator cannot take the
+  // ring's control past the top of the window. The pump bench measures the
+  // current up to 1.2 V and the band tables end there.
   function void segment(real v, output real f_at, output real slope, output real v_at);
     int i;
     i = 0;
-    while (i < points[band] - 2 && v > vctrl[band][i+1]) i++;
+    while (i < points[band] - 2 && v > vctrl[band][i+1] && v_ctrl_max > vctrl[band][i+1]) i++;
     v_at = vctrl[band][i];
     f_at = frequency_hz[band][i];
     slope = (frequency_hz[band][i+1] - f_at) / (vctrl[band][i+1] - v_at);
+    if (v > v_ctrl_max) begin
+      f_at += slope * (v_ctrl_max - v_at);
+      v_at = v_ctrl_max;
+      slope = 0.0;
+    end
   endfunction
 
   function real frequency(real v_reg);
