@@ -1,3 +1,4 @@
+import subprocess
 from types import SimpleNamespace
 
 import numpy as np
@@ -11,8 +12,9 @@ M = logic.M
 
 
 def moduli(nint, k_word, count):
-    words, _ = mash.contract_words(nint, k_word, count)
-    return np.asarray(words, dtype=float)
+    """Moduli after the pipeline fill at N_int."""
+    words, _ = mash.contract_words(nint, k_word, count + mash.FILL_CYCLES)
+    return np.asarray(words[mash.FILL_CYCLES:], dtype=float)
 
 
 # REGISTER COLUMNS
@@ -102,9 +104,57 @@ def test_expected_entries_known_answer():
 
 def test_spacing_sine_entries_are_about_eight_and_a_half():
     params = {"ring": {"tap_error_s": logic.spur_sweep.spacing_taps()}, "retimer": {"skew_s": [0.0] * 8}}
-    entries = logic.expected_entries(params, (15 + logic.K_CAL / M) * 50e6)
+    entries = logic.expected_entries(params, 768.75e6)
     assert np.max(entries) == pytest.approx(10.45e-12 * 768.75e6 * 1024, rel=1e-3)
     assert np.argmax(entries) == 2 and np.argmin(entries) == 6
+
+
+# VALUES FROM THE SOURCES
+
+def test_declared_reads_one_assignment(tmp_path):
+    source = tmp_path / "block.sv"
+    source.write_text("  parameter int K_CAL = 474270   // word\n  real v_top = 1.25;        // V\n")
+    assert logic.declared(source, "K_CAL") == 474270
+    assert logic.declared(source, "v_top") == 1.25
+
+
+@pytest.mark.parametrize("text", ["parameter int K_CAL = 1,\nparameter int K_CAL = 2\n", "parameter int K = 3\n",
+                                  "parameter int K_CAL = WIDTH\n"])
+def test_declared_missing_or_twice_fails(tmp_path, text):
+    source = tmp_path / "block.sv"
+    source.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.declared(source, "K_CAL")
+
+
+def test_values_from_the_sources():
+    assert logic.K_CAL == 474270
+    assert logic.LEARN == 12288 + 53248
+    assert logic.V_CTRL_MAX == 1.2
+
+
+# RING AT THE TOP
+
+def band_params(volts, frequency):
+    return {"ring": {"bands": [{"band": 0, "vctrl_v": volts, "f_hz": frequency}]}}
+
+
+def test_top_frequency_inside_and_beyond_the_table():
+    assert logic.top_frequency(band_params([0.5, 0.85, 1.2], [100e6, 300e6, 700e6]), 0) == pytest.approx(700e6)
+    assert logic.top_frequency(band_params([0.5, 1.0, 1.4], [100e6, 300e6, 700e6]), 0) == pytest.approx(500e6)
+    # the last segment is extended to the top when the table ends below it
+    assert logic.top_frequency(band_params([0.5, 0.7, 1.0], [100e6, 300e6, 400e6]), 0) == pytest.approx(
+        400e6 + 0.2 * 100e6 / 0.3)
+
+
+def test_shortfall_known_answer():
+    t = np.arange(11) * 20e-9
+    run = SimpleNamespace(theta=0.985 * 785e6 * t, t=t, f_ref=50e6)
+    assert logic.shortfall(run, 2, 8, (15, int(round(0.7 * M)))) == pytest.approx(0.015, abs=1e-5)
+    assert logic.shortfall(SimpleNamespace(theta=1.03 * 785e6 * t, t=t, f_ref=50e6), 0, 10,
+                           (15, int(round(0.7 * M)))) == pytest.approx(-0.03, abs=1e-5)
+    with pytest.raises(logic.BenchError):
+        logic.shortfall(run, 8, 8, (15, 0))
 
 
 # STIMULUS
@@ -207,7 +257,8 @@ def test_ring_scale_from_its_cycle():
 
 def test_stall_stops_the_divider():
     run = fraction_run(stall_cycle=100)
-    assert 100 <= len(run.words) <= 104
+    # edges of the pipeline fill come before the first reference edge
+    assert 100 <= len(run.words) <= 100 + mash.FILL_CYCLES + 1
     assert len(fraction_run().words) >= 200
 
 
@@ -217,3 +268,39 @@ def test_short_count_above_a_frequency():
     edges = logic.edges_by_cycle(run.theta, run.words[:, 0] - 1)
     assert edges[-1] == len(run.words)
     assert logic.edges_by_cycle(run.theta, run.words[:, 0])[-1] < len(run.words) - 5
+
+
+def test_ring_flat_and_pump_stopped_at_the_top():
+    """A ring at 30% cannot reach the target: V_ctrl climbs to the top and stays there, and the
+    ring runs at 30% of its band's frequency at the top."""
+    tool("verilator")
+    params = model_params.load(logic.PARAMS["tt"])
+    point = loop.preset(params, *logic.WORD)
+    run = loop.run(params, point, 1500, ring_scale=0.3, ring_scale_cycle=0)
+    icp = point["trim"] * params["pump"]["unit_a"] * params["pump"]["up_scale"]
+    assert run.v1[-1] == pytest.approx(logic.V_CTRL_MAX, abs=0.01)
+    assert np.max(run.vctrl) <= logic.V_CTRL_MAX + icp * params["filter"]["r1_ohm"] + 0.01
+    frequency = np.mean(logic.ring_frequency(run.theta, run.t)[-200:])
+    assert frequency == pytest.approx(0.3 * logic.top_frequency(params, point["band"]), rel=1e-3)
+
+
+def test_ring_table_flat_above_the_top(tmp_path):
+    """The block testbench prints every band's frequency from 0.4 to 1.4 V."""
+    tool("verilator")
+    params = model_params.load(logic.PARAMS["tt"])
+    binary = loop.build("block_tb")
+    (tmp_path / "params.txt").write_text(model_params.flatten(params))
+    done = subprocess.run([str(binary), f"+params={tmp_path / 'params.txt'}", f"+out={tmp_path / 'out.txt'}"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = np.array([[float(v) for v in line.split()[1:]] for line in (tmp_path / "out.txt").read_text().splitlines()
+                     if line.startswith("ring ")])
+    assert len(rows) == 16 * 41
+    for band in range(16):
+        chosen = rows[rows[:, 0] == band]
+        volts, frequency = loop.band_curve(params, band)
+        above = chosen[:, 1] > logic.V_CTRL_MAX + 1e-9
+        inside = (chosen[:, 1] >= volts[0]) & ~above
+        assert np.count_nonzero(above) == 8
+        np.testing.assert_allclose(chosen[above, 2], logic.top_frequency(params, band), rtol=1e-12)
+        np.testing.assert_allclose(chosen[inside, 2], np.interp(chosen[inside, 1], volts, frequency), rtol=1e-12)
