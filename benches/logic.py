@@ -272,6 +272,11 @@ class Bench:
                                                      writes, word), writes[-1][0])
         return self.cold[corner, word]
 
+    def cold_release(self, corner, word):
+        """The shared cold start and the cycle where its calibration released the loop, or None."""
+        run, start = self.cold_run(corner, word)
+        return run, release(run, start)
+
 
 def expect_lock(outcome, run, start, word, params, by=LOCK_BY, name="lock"):
     """Lock reached within by cycles of start and held to the end, at the right modulus and with
@@ -365,8 +370,8 @@ def case_trim_from(bench, corner, code):
     run = bench.simulate(f"trim_from_{code}_{corner}", params, writes, WORD)
     outcome.expect(int(run.trim[restart - 1]) == code, f"manual code {code} not in use before the calibration")
     expect_lock(outcome, run, restart, WORD, params)
-    cold, cold_start_cycle = bench.cold_run(corner, WORD)
-    released, reference = release(run, restart + 2), release(cold, cold_start_cycle)
+    cold, reference = bench.cold_release(corner, WORD)
+    released = release(run, restart + 2)
     if not outcome.expect(released is not None and reference is not None, "a calibration never released the loop"):
         return outcome
     outcome.expect(not np.any(run.flags["cal_fail"][restart + 2:released + 1]), "cal_fail set by the trim")
@@ -380,8 +385,7 @@ def case_trim_zero(bench):
     """Manual lock at the calibrated band and code, then TRIM = 0."""
     outcome = Outcome("TRIM = 0 refused")
     params = bench.params("tt")
-    cold, cold_start_cycle = bench.cold_run("tt", WORD)
-    released = release(cold, cold_start_cycle)
+    cold, released = bench.cold_release("tt", WORD)
     if not outcome.expect(released is not None, "the cold start never released the loop"):
         return outcome
     band, code = int(cold.band[released]), int(cold.trim[released])
@@ -484,8 +488,7 @@ def case_railed_commit(bench):
     inside the watchdog's 1/32, so only the slip rule can drop lock."""
     outcome = Outcome("ring railed 1.5% short after a commit")
     params = bench.params("tt")
-    cold, cold_start_cycle = bench.cold_run("tt", RAIL_WORD)
-    released = release(cold, cold_start_cycle)
+    cold, released = bench.cold_release("tt", RAIL_WORD)
     if not outcome.expect(released is not None, "the cold start never released the loop"):
         return outcome
     band = int(cold.band[released])
