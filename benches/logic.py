@@ -104,7 +104,8 @@ def parse(text):
     return found["unknown_outputs"], names
 
 
-def reset_test(rtl, folder):
+def run(rtl, folder):
+    """The Icarus reset test of the sources in rtl: the count and names of the unknown outputs."""
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "logic_reset"
     sources = [str(rtl / name) for name in LOGIC] + [str(ROOT / "benches/logic_reset_tb.sv")]
@@ -659,7 +660,7 @@ def main():
     rtl = Path(parser.parse_args().rtl)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     try:
-        count, names = reset_test(rtl, folder)
+        count, names = run(rtl, folder)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"logic bench: {error}")
     for name in names:
