@@ -4,6 +4,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+import control
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
@@ -166,46 +167,50 @@ def load(path):
 
 # OPEN-LOOP GAIN
 
-def open_loop(frequency, loop):
-    """Open-loop gain at frequency (Hz): pump, filter, regulator, ring, divider and delay."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    admittance = s * loop.c2 + 1 / (loop.r1 + 1 / (s * loop.c1))
-    third = 1.0
+def rational_part(loop):
+    """Pump, filter, third pole, regulator, ring and divider as a transfer function in s; the delay
+    is left out because a transfer function cannot hold it exactly."""
+    s = control.tf("s")
+    admittance = s * loop.c2 + s * loop.c1 / (1 + s * loop.r1 * loop.c1)
+    third = 1
     if loop.c3 > 0:
-        admittance = admittance + 1 / (loop.r3 + 1 / (s * loop.c3))
+        admittance = admittance + s * loop.c3 / (1 + s * loop.r3 * loop.c3)
         third = 1 / (1 + s * loop.r3 * loop.c3)
-    regulator = 1 / (1 + s / (2 * np.pi * loop.pole_hz)) if math.isfinite(loop.pole_hz) else 1.0
-    return loop.icp / admittance * third * regulator * loop.kvco / (s * loop.ratio) * np.exp(-s * loop.delay_s)
+    regulator = 1 / (1 + s / (2 * np.pi * loop.pole_hz)) if math.isfinite(loop.pole_hz) else 1
+    return loop.icp / admittance * third * regulator * loop.kvco / (loop.ratio * s)
 
 
-def phase_deg(frequency, loop):
-    """Unwrapped phase of the open-loop gain: each factor lies within 90 degrees, so each is taken alone."""
-    s = 2j * np.pi * frequency
-    admittance = s * loop.c2 + 1 / (loop.r1 + 1 / (s * loop.c1))
-    phase = -90.0
-    if loop.c3 > 0:
-        admittance = admittance + 1 / (loop.r3 + 1 / (s * loop.c3))
-        phase += math.degrees(np.angle(1 / (1 + s * loop.r3 * loop.c3)))
-    phase += math.degrees(np.angle(1 / admittance))
-    if math.isfinite(loop.pole_hz):
-        phase -= math.degrees(math.atan(frequency / loop.pole_hz))
-    return phase - 360 * frequency * loop.delay_s
+def open_loop(frequency, loop, system=None):
+    """Open-loop gain at frequency (Hz). The delay enters the frequency response exactly as
+    exp(-j w T), not through a Pade approximant."""
+    system = rational_part(loop) if system is None else system
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return system(1j * omega) * np.exp(-1j * omega * loop.delay_s)
 
 
-def crossover(loop, low=1e3, high=1e10):
+def phase_deg(frequency, loop, system=None, points=400):
+    """Phase of the open-loop gain, unwrapped from a thousandth of the frequency upwards, where the
+    two integrators and the zero's lead put it just above -180 degrees."""
+    response = open_loop(np.geomspace(frequency / 1000, frequency, points), loop, system)
+    return math.degrees(np.unwrap(np.angle(response))[-1])
+
+
+def crossover(loop, system=None, low=1e3, high=1e10):
+    system = rational_part(loop) if system is None else system
     grid = np.logspace(math.log10(low), math.log10(high), 400)
-    magnitude = np.abs(open_loop(grid, loop))
+    magnitude = np.abs(open_loop(grid, loop, system))
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] <= 1 or below.size == 0:
         raise BudgetError("the open-loop gain does not cross unity inside the search")
     index = below[0]
-    return brentq(lambda f: math.log(abs(open_loop(f, loop))), grid[index - 1], grid[index], xtol=1e-3)
+    return brentq(lambda f: math.log(abs(open_loop(f, loop, system))), grid[index - 1], grid[index], xtol=1e-3)
 
 
 def margins(loop):
     """Unity-gain frequency (Hz) and phase margin (deg)."""
-    fc = crossover(loop)
-    return fc, 180 + phase_deg(fc, loop)
+    system = rational_part(loop)
+    fc = crossover(loop, system)
+    return fc, 180 + phase_deg(fc, loop, system)
 
 
 # CALIBRATION
