@@ -12,7 +12,7 @@ from pathlib import Path
 
 # The model package is imported first, because pfd_post puts benches/ on the path, where this
 # file would stand in for it.
-from model import budget  # isort: skip
+from model import budget, loop, params as model_params, relock  # isort: skip
 from benches import hold_post as hold, model_blocks, pfd_post, ringosc  # noqa: E402
 from benches.model_blocks import V_MID, BlockError  # noqa: E402
 from benches.ringosc import BANDS, OscError  # noqa: E402
@@ -208,39 +208,89 @@ def run():
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
-    # FRACTIONAL SPUR
-    spur_dbc, spur_cpu = spur_sweep(bench.folder)
-    print(f"frac_spur_dbc = {spur_dbc:.2f}")
-    print(f"spur_cpu_s = {spur_cpu:.1f}")
+    # FRACTIONAL SPUR, OFFSET TABLE AND RELOCK
+    failures = []
+    for name, part in (("spur", spur_sweep), ("table", frozen_table), ("relock", relock_run)):
+        try:
+            figures, cpu = part(bench.folder)
+        except (BlockError, loop.ModelError, model_params.ParamsError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.6g}")
+        print(f"{name}_cpu_s = {cpu:.1f}")
+    if failures:
+        raise BlockError("; ".join(failures))
 
 
-SPUR_FIGURE = re.compile(r"^frac_spur_dbc = (\S+)$", re.MULTILINE)
-SPUR_CPU = re.compile(r"^cpu_s = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
+
+
+def printed_figures(text, required, optional=()):
+    """Figures printed once each as "name = number": a required one missing, any printed twice or
+    garbled raises BlockError."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name not in required and name not in optional:
+            continue
+        if name in found:
+            raise BlockError(f"{name} printed twice")
+        found[name] = model_blocks.number(value.strip())
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not printed")
+    return found
+
+
+def sweep_process(folder, log, extra=()):
+    done = subprocess.run([sys.executable, "-m", "model.spur_sweep", str(folder / "params.json"), *extra], cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / log).write_text(done.stdout + done.stderr)
+    return done
 
 
 def spur_sweep(folder):
-    """The real-number model's fraction sweep on this corner's parameters; its table goes to spur.log."""
-    done = subprocess.run([sys.executable, "-m", "model.spur_sweep", str(folder / "params.json")], cwd=ROOT,
-                          capture_output=True, text=True)
-    (folder / "spur.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    """The real-number model's fraction sweep on this corner's parameters; its table goes to spur.log.
+    The learning figures come from the same runs and stand even when a case leaves no spur figure."""
+    done = sweep_process(folder, "spur.log")
+    figures = printed_figures(done.stdout, ("cpu_s", "learn_err_lsb"), ("frac_spur_dbc", "learn_us"))
+    cpu = figures.pop("cpu_s")
+    if done.returncode != 0 or "frac_spur_dbc" not in figures:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"spur_cpu_s = {cpu:.1f}")
         raise BlockError(f"spur sweep exited with {done.returncode}, see spur.log")
-    return spur_figures(done.stdout)
+    return figures, cpu
 
 
-def spur_figures(text):
-    figures = SPUR_FIGURE.findall(text)
-    cpu = SPUR_CPU.findall(text)
-    if len(figures) != 1 or len(cpu) != 1:
-        raise BlockError(f"spur sweep printed {len(figures)} spur figures and {len(cpu)} CPU times, not one each")
-    return model_blocks.number(figures[0]), model_blocks.number(cpu[0])
+def frozen_table(folder):
+    """The true tap errors frozen in the table against no table, K/M 0.01 to 0.99; table.log."""
+    done = sweep_process(folder, "table.log", ["--frozen"])
+    if done.returncode != 0:
+        raise BlockError(f"frozen-table sweep exited with {done.returncode}, see table.log")
+    figures = printed_figures(done.stdout, ("cpu_s", "table_gain_db_max", "table_spur_dbc_max"))
+    return figures, figures.pop("cpu_s")
+
+
+def relock_run(folder):
+    """Cold start at N = 10.5 and relock to 15.7 with the whole logic."""
+    outcome = relock.cold_start_and_relock(model_params.load(folder / "params.json"))
+    cpu = outcome["run"].cpu
+    figures = {name: outcome[name] for name in ("cold_start_us", "relock_us") if outcome[name] is not None}
+    if len(figures) < 2:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"relock_cpu_s = {cpu:.1f}")
+        missing = {"cold_start_us", "relock_us"} - set(figures)
+        raise BlockError(f"no lock for {', '.join(sorted(missing))}")
+    return figures, cpu
 
 
 def main():
     try:
         run()
-    except (BlockError, OscError, budget.BudgetError, hold.HoldError, pfd_post.WaveError, OSError, KeyError,
-            ValueError) as error:
+    except (BlockError, OscError, budget.BudgetError, hold.HoldError, pfd_post.WaveError, loop.ModelError, OSError,
+            KeyError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

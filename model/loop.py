@@ -17,10 +17,12 @@ RTL = [ROOT / "rtl" / name for name in (
     "sequencer.sv", "bayfrac_logic.sv")]
 MODEL = ROOT / "model"
 LOOP = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
+# The whole logic's offset table moves into fraction_path when that module joins the sources.
+TABLE_PATH = ["-DFRACTION_PATH"] if any(path.name == "fraction_path.sv" for path in RTL) else []
 # build name: top module, sources, parameters
 TOPS = {
     "loop_model": ("loop_model", LOOP, []),
-    "loop_model_whole": ("loop_model", LOOP, ["-GWHOLE=1"]),
+    "loop_model_whole": ("loop_model", LOOP, ["-GWHOLE=1", *TABLE_PATH]),
     "block_tb": ("block_tb", [MODEL / "loop_model_pkg.sv", MODEL / "block_tb.sv"], []),
 }
 INCLUDES = sorted(MODEL.glob("*.svh"))
@@ -28,8 +30,11 @@ M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
+COLD_START_S = 1e-3                    # bound on a cold start to lock, foreground learning included
 COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim")
 TABLE_COLUMNS = 8                      # offset table, 1/1024 period
+CTRL, NINT, FRAC_LOW, FRAC_HIGH = 0, 1, 2, 3
+ENABLE, CALIBRATE, AUTO_RECAL, COMMIT = 0x01, 0x02, 0x04, 0x10
 
 
 class ModelError(RuntimeError):
@@ -66,6 +71,32 @@ def build(name="loop_model"):
         raise ModelError(f"verilator failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
     stamp.write_text(text)
     return binary
+
+
+# REGISTER WRITES
+
+def word_writes(cycle, nint, k_word, control):
+    """NINT, FRAC low, FRAC high, then CTRL, one write a reference cycle from cycle on."""
+    if not 0 <= k_word < M:
+        raise ModelError(f"K = {k_word} lies outside 0 to M - 1")
+    return [(cycle, NINT, nint), (cycle + 1, FRAC_LOW, k_word & 0xFFFF), (cycle + 2, FRAC_HIGH, k_word >> 16),
+            (cycle + 3, CTRL, control)]
+
+
+def cold_start(cycle, nint, k_word):
+    """The word committed, then the loop enabled with a calibration and auto_recal."""
+    return word_writes(cycle, nint, k_word, COMMIT) + [(cycle + 4, CTRL, ENABLE | CALIBRATE | AUTO_RECAL)]
+
+
+def rate_change(cycle, nint, k_word, calibrate=True):
+    """A new word while running, committed with a recalibration or, for a small step, alone."""
+    return word_writes(cycle, nint, k_word, COMMIT | (CALIBRATE if calibrate else 0))
+
+
+def table_argument(entries):
+    if len(entries) != 8 or not all(np.isfinite(entries)):
+        raise ModelError("the table preset needs eight finite entries")
+    return "+table=" + ",".join(f"{float(entry):.6f}" for entry in entries)
 
 
 # PRESET
@@ -127,9 +158,10 @@ class Run:
 
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
-        first_order=False, calibrate=False, whole=False, writes=None, folder=None):
+        first_order=False, calibrate=False, table=None, freeze=False, whole=False, writes=None, folder=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
-    written at reference edge switch."""
+    written at reference edge switch. table presets the offset table (1/1024 period) and freeze
+    holds it; writes is a file of register writes or a list of (cycle, address, data)."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")
@@ -151,8 +183,15 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
                    f"+vctrl={preset_point['vctrl']!r}", f"+phase={phase!r}", f"+vdd={VDD[corner]}"]
         words = folder / "words.txt"
         command.append(f"+words={words}")
+        if writes is not None and not isinstance(writes, (str, Path)):
+            (folder / "writes.txt").write_text("".join(f"{c} {a} {d}\n" for c, a, d in sorted(writes)))
+            writes = folder / "writes.txt"
         if writes is not None:
             command.append(f"+writes={writes}")
+        if table is not None:
+            command.append(table_argument(table))
+        if freeze:
+            command.append("+freeze")
         if first_order:
             command.append("+first")
         if calibrate:

@@ -46,9 +46,17 @@ module loop_model #(
       .analog_enable(analog_enable), .fb_clk(fb_clk), .late(late), .n(n), .d(d)
     );
 
+    // The table moves into fraction_path with that module; model/loop.py
+    // defines FRACTION_PATH when the module is among the sources.
+`ifdef FRACTION_PATH
+    always_comb
+      for (int i = 0; i < 8; i++)
+        table_entry[i] = real'(logic_top.fraction.offsets.entry[i]) / real'(1 << logic_top.fraction.offsets.FRACTION);
+`else
     always_comb
       for (int i = 0; i < 8; i++)
         table_entry[i] = real'(logic_top.offsets.entry[i]) / real'(1 << logic_top.offsets.FRACTION);
+`endif
   end else begin : fraction
     logic signed [3:0] y;
     logic [5:0]  d_second, d_first;
