@@ -247,10 +247,13 @@ def frozen_pair(params, corner, fraction, taps):
     for name, table in (("on", entries), ("off", None)):
         result = loop.run(params, point, cycles, corner=corner, table=table, freeze=True)
         held_table(result.offsets, np.zeros(8) if table is None else table)
-        windows = spur.windowed_spurs(result.phase_error()[settle:], f_ref, WINDOW_S)
-        levels[name] = max(windows)[0]
+        levels[name] = worst_window(result.phase_error(), f_ref, settle)
         levels[f"cpu_{name}"] = result.cpu
     return {"fraction": fraction, **levels}
+
+
+def worst_window(phase, f_ref, settle):
+    return max(spur.windowed_spurs(np.asarray(phase)[settle:], f_ref, WINDOW_S))[0]
 
 
 def frozen_figures(rows):
