@@ -218,16 +218,17 @@ def test_sampler_deck_steps_the_lag_once_a_cycle():
 
 # SPUR SWEEP OUTPUT
 
-def test_spur_figure_is_read_once():
+def test_printed_figures_are_read_once():
     from benches import model
-    text = "case table\ncpu_s = 173.2\nfrac_spur_dbc = -47.31\n"
-    assert model.spur_figures(text) == (-47.31, 173.2)
+    text = "case table\nlearn_err_lsb = 0.8\ncpu_s = 173.2\nfrac_spur_dbc = -47.31\nother = x\n"
+    assert model.printed_figures(text, ("cpu_s", "frac_spur_dbc"), ("learn_err_lsb", "learn_us")) == \
+        {"learn_err_lsb": 0.8, "cpu_s": 173.2, "frac_spur_dbc": -47.31}
 
 
 @pytest.mark.parametrize("text", ["cpu_s = 1\n", "cpu_s = 1\nfrac_spur_dbc = nan\n",
                                   "cpu_s = 1\nfrac_spur_dbc = -40\nfrac_spur_dbc = -41\n",
-                                  "cpu_s = 1\nfrac_spur_dbc = -4o\n"])
+                                  "cpu_s = 1\nfrac_spur_dbc = -4o\n", "cpu_s = 1\nfrac_spur_dbc =\n"])
 def test_spur_output_missing_or_garbled_fails(text):
     from benches import model
     with pytest.raises(BlockError):
-        model.spur_figures(text)
+        model.printed_figures(text, ("cpu_s", "frac_spur_dbc"))

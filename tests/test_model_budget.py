@@ -66,6 +66,20 @@ def test_third_pole_and_regulator_against_control():
     assert found_pm == pytest.approx(margin, rel=0.01)
 
 
+def test_delay_against_a_pade_approximant():
+    """The exact delay in the frequency response against a sixth-order Pade approximant in the
+    transfer function, read at the crossover that the budget finds."""
+    loop, _, _ = textbook(delay=12e-9, pole=40e6, r3=8e3, c3=0.32e-12)
+    numerator, denominator = control.pade(loop.delay_s, 6)
+    system = budget.rational_part(loop) * control.tf(numerator, denominator)
+    found_fc, found_pm = budget.margins(loop)
+    response = system(2j * math.pi * found_fc)
+    assert abs(response) == pytest.approx(1, rel=1e-3)
+    assert 180 + math.degrees(np.angle(response)) == pytest.approx(found_pm, abs=0.05)
+    assert budget.margins(textbook(pole=40e6, r3=8e3, c3=0.32e-12)[0])[1] - found_pm == \
+        pytest.approx(360 * found_fc * 12e-9, rel=0.02)
+
+
 def test_doubled_pump_current_raises_the_crossover():
     loop, fc, _ = textbook()
     loop.icp *= 2

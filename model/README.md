@@ -39,11 +39,13 @@ says which run each came from and which are constructed.
 
 | Run | Command | CPU at tt |
 |---|---|---|
-| spur sweep and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 173 s (18 cases of 2.1 ms, one of 5 ms) |
-| cold start and relock | `python3 -m model.relock PARAMS.json` | 0.6 s |
+| spur sweep, table learning and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 333 s (13 cold starts of 3 ms, 11 preset runs of 2.1 ms, one of 5 ms) |
+| frozen-table sweep | `python3 -m model.spur_sweep PARAMS.json --frozen` | about 230 s (198 runs of 12 500 cycles, 1.15 s each) |
+| cold start and relock | `python3 -m model.relock PARAMS.json` | 4.3 s (55 000 cycles) |
 | loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | about 0.1 ms a cycle |
 
-Each build takes about a minute and is reused until a source changes.
+Each build takes about a minute and is reused until a source changes. Two builds of one top must
+not run at once, because they share a folder.
 
 The spur is read from the ring's phase against an ideal clock. Once a reference cycle, in the
 middle of the cycle, the model writes the tap-0 phase theta. The phase error theta - N f_ref t is
@@ -52,8 +54,32 @@ sine of peak A rad reads A, and its sideband is 20 log10(A/2) dBc. The spur of a
 largest bin from bin 8 to f_ref/2, and a case reports its worst window. Tones above 25 MHz fold
 into the band because the samples come at f_ref.
 
-Tap errors in the sweep lie on a sine whose largest adjacent spacing error is 8 ps, the
-phase_spacing limit, which gives the largest first harmonic (10.45 ps) that the row allows.
+## Spur sweep
+
+Tap errors in the sweep are the corner's nominal errors plus a sine whose largest adjacent spacing
+error is 8 ps, the phase_spacing limit, which gives the largest first harmonic (10.45 ps) that the
+row allows.
+
+The product's cases run the whole logic from reset with the register writes of a cold start (NINT,
+FRAC low, FRAC high, CTRL = 0x10, CTRL = 0x07), so the offset table is learnt as the product learns
+it. Their 100 us windows begin at the lock flag and run to the end, at least 2 ms. A case whose lock
+does not come within 1 ms of the enable, or leaves less than 2 ms after it, fails, and the sweep then
+prints no figure. The case N = 16.0 from 15.9 commits the integer word alone (CTRL = 0x10) at 1 ms
+and reads its windows from 100 us after that commit. The rows without the table and with the
+first-order requantizer run the fraction path from a preset and are printed beside the figure.
+
+The table's learning is read from the cold start at K = 1. Its tap tone lies far below 4 fc, so the
+table holds from the end of calibration to the lock flag. learn_err_lsb is the largest distance of
+an entry from its mean-removed tap error (in 1/1024 period at the calibration word's frequency) at
+the lock flag, and learn_us the time from the first move of any entry until every entry stays
+within 1.5 of 1/1024 period.
+
+The frozen-table sweep presets the table with the mean-removed tap errors at each word's frequency
+and holds it (+table, +freeze), for K/M = 0.01 to 0.99 at N_int = 15, and runs each word again
+without the table. Each run has 50 us of settling and two 100 us windows. table_gain_db_max is the
+largest rise of the spur that the table gives, and table_spur_dbc_max the largest spur with the
+table; both must be at most 0 dB and -40 dBc. A run whose table output differs from the preset by
+more than half of 1/1024 period, or moves, fails.
 
 ## Offset table in the loop
 
