@@ -250,8 +250,8 @@ def sweep_process(folder, log, extra=()):
 
 
 def spur_sweep(folder):
-    """The real-number model's fraction sweep on this corner's parameters; its table goes to spur.log.
-    The learning figures come from the same runs and stand even when a case leaves no spur figure."""
+    """The real-number model's fraction sweep on this corner's parameters, logged in spur.log. The
+    learning figures come from the same runs and stand even when a case leaves no spur figure."""
     done = sweep_process(folder, "spur.log")
     figures = printed_figures(done.stdout, ("cpu_s", "learn_err_lsb"), ("frac_spur_dbc", "learn_us"))
     cpu = figures.pop("cpu_s")
@@ -264,7 +264,7 @@ def spur_sweep(folder):
 
 
 def frozen_table(folder):
-    """The true tap errors frozen in the table against no table, K/M 0.01 to 0.99; table.log."""
+    """The true tap errors frozen in the table against no table, K/M 0.01 to 0.99, logged in table.log."""
     done = sweep_process(folder, "table.log", ["--frozen"])
     if done.returncode != 0:
         raise BlockError(f"frozen-table sweep exited with {done.returncode}, see table.log")

@@ -161,7 +161,7 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
         first_order=False, calibrate=False, table=None, freeze=False, whole=False, writes=None, folder=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
     written at reference edge switch. table presets the offset table (1/1024 period) and freeze
-    holds it; writes is a file of register writes or a list of (cycle, address, data)."""
+    holds it. writes is a file of register writes or a list of (cycle, address, data)."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")

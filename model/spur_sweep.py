@@ -94,8 +94,8 @@ def table_target(taps, frequency):
 # LOCK AND LEARNING
 
 def lock_start(lock, start, length):
-    """First cycle at or after start with the lock flag set; the run must go on for length cycles
-    after it."""
+    """First cycle at or after start with the lock flag set, which must leave length cycles of the
+    run after it."""
     lock = np.asarray(lock, dtype=float)
     if lock.ndim != 1 or not np.all(np.isin(lock, (0, 1))):
         raise SweepError("the lock flag is not a column of 0 and 1")
