@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_bench_params_tt.json"
 
 
-# About 220 s of CPU on two processes: 99 fractions, each 12 500 reference cycles with the table and
+# About 230 s of CPU on two processes: 99 fractions, each 12 500 reference cycles with the table and
 # without it. The fraction path takes a preset table only from fraction_path on.
 @pytest.mark.xfail(raises=spur_sweep.SweepError, strict=False,
                    reason="the fraction path in use takes no preset table (+table, +freeze)")
