@@ -12,7 +12,7 @@ from pathlib import Path
 
 # The model package is imported first, because pfd_post puts benches/ on the path, where this
 # file would stand in for it.
-from model import budget, loop, params as model_params, relock  # isort: skip
+from model import budget, loop, params as model_params, relock, spur_sweep  # isort: skip
 from benches import hold_post as hold, model_blocks, pfd_post, ringosc  # noqa: E402
 from benches.model_blocks import V_MID, BlockError  # noqa: E402
 from benches.ringosc import BANDS, OscError  # noqa: E402
@@ -209,16 +209,20 @@ def run():
     print(f"wall_s = {time.time() - started:.1f}")
 
     # FRACTIONAL SPUR, OFFSET TABLE AND RELOCK
+    # A case that does not lock leaves its own figure out, and its row fails alone. A run that
+    # cannot be made fails the bench.
     failures = []
-    for name, part in (("spur", spur_sweep), ("table", frozen_table), ("relock", relock_run)):
+    for name, part in (("spur", spur_part), ("table", table_part), ("relock", relock_part)):
         try:
-            figures, cpu = part(bench.folder)
+            figures, cpu, misses = part(bench.folder)
         except (BlockError, loop.ModelError, model_params.ParamsError) as error:
             failures.append(f"{name}: {error}")
             continue
         for figure, value in figures.items():
             print(f"{figure} = {value:.6g}")
         print(f"{name}_cpu_s = {cpu:.1f}")
+        for miss in misses:
+            print(f"{name}: no figure, {miss}", file=sys.stderr)
     if failures:
         raise BlockError("; ".join(failures))
 
@@ -249,41 +253,34 @@ def sweep_process(folder, log, extra=()):
     return done
 
 
-def spur_sweep(folder):
+def spur_part(folder):
     """The real-number model's fraction sweep on this corner's parameters, logged in spur.log. The
     learning figures come from the same runs and stand even when a case leaves no spur figure."""
     done = sweep_process(folder, "spur.log")
-    figures = printed_figures(done.stdout, ("cpu_s", "learn_err_lsb"), ("frac_spur_dbc", "learn_us"))
-    cpu = figures.pop("cpu_s")
-    if done.returncode != 0 or "frac_spur_dbc" not in figures:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"spur_cpu_s = {cpu:.1f}")
+    if done.returncode not in (0, spur_sweep.MISSED):
         raise BlockError(f"spur sweep exited with {done.returncode}, see spur.log")
-    return figures, cpu
+    figures = printed_figures(done.stdout, ("cpu_s",), ("frac_spur_dbc", "learn_err_lsb", "learn_us"))
+    misses = [name for name in ("frac_spur_dbc", "learn_err_lsb") if name not in figures]
+    if (done.returncode == 0) != (not misses):
+        raise BlockError(f"spur sweep exited with {done.returncode} but left out {misses or 'nothing'}")
+    return figures, figures.pop("cpu_s"), [f"{name}, see spur.log" for name in misses]
 
 
-def frozen_table(folder):
+def table_part(folder):
     """The true tap errors frozen in the table against no table, K/M 0.01 to 0.99, logged in table.log."""
     done = sweep_process(folder, "table.log", ["--frozen"])
     if done.returncode != 0:
         raise BlockError(f"frozen-table sweep exited with {done.returncode}, see table.log")
     figures = printed_figures(done.stdout, ("cpu_s", "table_gain_db_max", "table_spur_dbc_max"))
-    return figures, figures.pop("cpu_s")
+    return figures, figures.pop("cpu_s"), []
 
 
-def relock_run(folder):
+def relock_part(folder):
     """Cold start at N = 10.5 and relock to 15.7 with the whole logic."""
     outcome = relock.cold_start_and_relock(model_params.load(folder / "params.json"))
-    cpu = outcome["run"].cpu
     figures = {name: outcome[name] for name in ("cold_start_us", "relock_us") if outcome[name] is not None}
-    if len(figures) < 2:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"relock_cpu_s = {cpu:.1f}")
-        missing = {"cold_start_us", "relock_us"} - set(figures)
-        raise BlockError(f"no lock for {', '.join(sorted(missing))}")
-    return figures, cpu
+    misses = [f"{name}, no lock" for name in ("cold_start_us", "relock_us") if outcome[name] is None]
+    return figures, outcome["run"].cpu, misses
 
 
 def main():

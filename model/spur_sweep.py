@@ -23,6 +23,7 @@ FROZEN_FRACTIONS = [step / 100 for step in range(1, 100)]
 FROZEN_SETTLE_S = 50e-6
 FROZEN_LENGTH_S = 200e-6
 FROZEN_LIMIT_DBC = -40
+MISSED = 2                              # exit status: the runs finished, a figure is missing
 
 
 class SweepError(RuntimeError):
@@ -169,14 +170,15 @@ def preset_case(params, corner, item):
 
 
 def run_case(params, corner, item, taps):
+    # A case that never locks is a result and stays in the table. A model that fails stops the sweep.
     try:
         if item["setting"] == PRODUCT:
             result, phase, extra = cold_start_case(params, corner, item, taps)
         else:
             result, phase, extra = preset_case(params, corner, item)
-        windows = spur.windowed_spurs(phase, params["f_ref_hz"], item["window"])
-    except (SweepError, loop.ModelError, spur.SpurError) as error:
+    except SweepError as error:
         return {"case": item["name"], "setting": item["setting"], "failed": str(error)}
+    windows = spur.windowed_spurs(phase, params["f_ref_hz"], item["window"])
     level, frequency, floor = max(windows)
     total = result.total
     return {
@@ -338,13 +340,21 @@ def report_sweep(params, corner):
     for ms, mean, spread, largest in zip(drift["ms"], drift["mean"], drift["spread"], drift["largest"]):
         print(f"  {ms:3.0f} ms  mean {mean:7.3f}  spread {spread:6.2f}  largest {largest:6.2f}")
     print(f"  spur over the last ms {drift['spur_dbc']:.1f} dBc, cpu {drift['cpu_s']:.1f} s")
-    learnt = learn_row(rows)
-    print(f"learn_err_lsb = {learnt['learn_err_lsb']:.3f}")
-    if learnt["learn_us"] is None:
-        print(f"table not within {LEARN_LIMIT} of 1/1024 period when calibration ended")
-    else:
-        print(f"learn_us = {learnt['learn_us']:.2f}")
-    print(f"frac_spur_dbc = {worst(rows):.2f}")
+    misses = []
+    try:
+        learnt = learn_row(rows)
+        print(f"learn_err_lsb = {learnt['learn_err_lsb']:.3f}")
+        if learnt["learn_us"] is None:
+            print(f"table not within {LEARN_LIMIT} of 1/1024 period when calibration ended")
+        else:
+            print(f"learn_us = {learnt['learn_us']:.2f}")
+    except SweepError as error:
+        misses.append(str(error))
+    try:
+        print(f"frac_spur_dbc = {worst(rows):.2f}")
+    except SweepError as error:
+        misses.append(str(error))
+    return misses
 
 
 def report_frozen(params, corner):
@@ -356,6 +366,7 @@ def report_frozen(params, corner):
           f"largest spur with the table at K/M {figures['table_spur_fraction']:.2f}")
     print(f"table_gain_db_max = {figures['table_gain_db_max']:.2f}")
     print(f"table_spur_dbc_max = {figures['table_spur_dbc_max']:.2f}")
+    return []
 
 
 def main(argv=None):
@@ -367,16 +378,16 @@ def main(argv=None):
     params = model_params.load(args.params)
     before = loop.cpu_seconds()
     try:
-        if args.frozen:
-            report_frozen(params, args.corner)
-        else:
-            report_sweep(params, args.corner)
+        misses = report_frozen(params, args.corner) if args.frozen else report_sweep(params, args.corner)
     except (SweepError, loop.ModelError, spur.SpurError) as error:
         print(f"cpu_s = {loop.cpu_seconds() - before:.1f}")
         print(f"spur sweep failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {loop.cpu_seconds() - before:.1f}")
-    return 0
+    # Every run finished, but a case that did not lock leaves its figure out.
+    for miss in misses:
+        print(f"no figure: {miss}", file=sys.stderr)
+    return MISSED if misses else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import math
 import re
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -232,3 +233,36 @@ def test_spur_output_missing_or_garbled_fails(text):
     from benches import model
     with pytest.raises(BlockError):
         model.printed_figures(text, ("cpu_s", "frac_spur_dbc"))
+
+
+def sweep_outcome(monkeypatch, text, status):
+    from benches import model
+    monkeypatch.setattr(model, "sweep_process",
+                        lambda folder, log, extra=(): subprocess.CompletedProcess([], status, text, ""))
+    return model
+
+
+def test_spur_part_with_every_figure(monkeypatch):
+    model = sweep_outcome(monkeypatch, "learn_err_lsb = 0.9\nlearn_us = 310\nfrac_spur_dbc = -41.2\ncpu_s = 300\n", 0)
+    figures, cpu, misses = model.spur_part(None)
+    assert figures == {"learn_err_lsb": 0.9, "learn_us": 310, "frac_spur_dbc": -41.2}
+    assert cpu == 300 and misses == []
+
+
+def test_spur_part_without_a_figure_is_a_miss(monkeypatch):
+    from model import spur_sweep
+    model = sweep_outcome(monkeypatch, "learn_err_lsb = 8.4\ncpu_s = 300\n", spur_sweep.MISSED)
+    figures, _, misses = model.spur_part(None)
+    assert figures == {"learn_err_lsb": 8.4}
+    assert len(misses) == 1 and misses[0].startswith("frac_spur_dbc")
+
+
+@pytest.mark.parametrize("text, status", [("learn_err_lsb = 1\ncpu_s = 3\n", 0),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\ncpu_s = 3\n", 2),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\ncpu_s = 3\n", 1),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\n", 0)],
+                         ids=["figure left out", "miss with every figure", "crash", "no cpu"])
+def test_spur_part_inconsistent_or_failed_run_fails(monkeypatch, text, status):
+    model = sweep_outcome(monkeypatch, text, status)
+    with pytest.raises(BlockError):
+        model.spur_part(None)
