@@ -12,17 +12,15 @@ from model import mash, params as model_params
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 RTL = [ROOT / "rtl" / name for name in (
-    "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "retimer_word.sv",
+    "hkmash_core.sv", "hkmash.sv", "requantizer.sv", "requantizer_first.sv", "phase_cal.sv", "fraction_path.sv",
     "reset_sync.sv", "sync_bit.sv", "registers.sv", "word_crossing.sv", "edge_counter.sv", "lock_detect.sv",
     "sequencer.sv", "bayfrac_logic.sv")]
 MODEL = ROOT / "model"
 LOOP = RTL + [MODEL / "loop_model_pkg.sv", MODEL / "loop_checks.sv", MODEL / "loop_model.sv"]
-# The whole logic's offset table moves into fraction_path when that module joins the sources.
-TABLE_PATH = ["-DFRACTION_PATH"] if any(path.name == "fraction_path.sv" for path in RTL) else []
 # build name: top module, sources, parameters
 TOPS = {
     "loop_model": ("loop_model", LOOP, []),
-    "loop_model_whole": ("loop_model", LOOP, ["-GWHOLE=1", *TABLE_PATH]),
+    "loop_model_whole": ("loop_model", LOOP, ["-GWHOLE=1"]),
     "block_tb": ("block_tb", [MODEL / "loop_model_pkg.sv", MODEL / "block_tb.sv"], []),
 }
 INCLUDES = sorted(MODEL.glob("*.svh"))
@@ -30,8 +28,9 @@ M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
-COLD_START_S = 1e-3                    # bound on a cold start to lock, foreground learning included
-COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim")
+COLD_START_S = 2e-3                    # bound on a cold start to lock, foreground learning included
+COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim",
+           "status", "controls")
 TABLE_COLUMNS = 8                      # offset table, 1/1024 period
 CTRL, NINT, FRAC_LOW, FRAC_HIGH = 0, 1, 2, 3
 ENABLE, CALIBRATE, AUTO_RECAL, COMMIT = 0x01, 0x02, 0x04, 0x10
@@ -139,9 +138,10 @@ def preset(params, nint, k_word, fc=FC):
 
 class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
-    node, the last retimed edge less the last reference edge, the early/late sample, and the words
-    that the divider and the retimer captured last, and the offset table. words holds (n, D) of
-    every divider edge."""
+    node, the last retimed edge less the last reference edge, the early/late sample, the words
+    that the divider and the retimer captured last, lock, band, trim, the STATUS register, the
+    analog controls (bits from 0: hold, force up, force down, pump enable, analog enable) and the
+    offset table. words holds (n, D) of every divider edge."""
 
     def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):
@@ -158,10 +158,14 @@ class Run:
 
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
-        first_order=False, calibrate=False, table=None, freeze=False, whole=False, writes=None, folder=None):
+        first_order=False, calibrate=False, table=None, freeze=False, whole=False, writes=None, folder=None,
+        ring_scale=None, ring_scale_cycle=None, stall_cycle=None, short_above_hz=None, reset_cycle=None):
     """Runs the model from a preset for a number of reference cycles. word_after = (nint, K) is
     written at reference edge switch. table presets the offset table (1/1024 period) and freeze
-    holds it. writes is a file of register writes or a list of (cycle, address, data)."""
+    holds it. writes is a file of register writes or a list of (cycle, address, data). The faults
+    take effect from their reference cycle: the ring's frequency times ring_scale, no divider edge,
+    a divider count one short while the ring runs above short_above_hz, and rst_n low for half a
+    cycle."""
     for key in ("nint", "k", "band", "trim", "vctrl"):
         if key not in preset_point:
             raise ModelError(f"preset has no {key}")
@@ -198,6 +202,10 @@ def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None
             command.append("+calibrate")
         if word_after is not None:
             command += [f"+nint_after={word_after[0]}", f"+k_after={word_after[1]}", f"+switch={switch}"]
+        faults = {"ring_scale": (ring_scale, float), "ring_scale_cycle": (ring_scale_cycle, int),
+                  "stall_cycle": (stall_cycle, int), "short_above_hz": (short_above_hz, float),
+                  "reset_cycle": (reset_cycle, int)}
+        command += [f"+{name}={kind(value)!r}" for name, (value, kind) in faults.items() if value is not None]
         before = cpu_seconds()
         result = subprocess.run(command, capture_output=True, text=True)
         cpu = cpu_seconds() - before

@@ -7,11 +7,13 @@ module loop_model #(
   import loop_model_pkg::*;
 
   // LOGIC
-  // The fraction path alone, as bayfrac_logic wires it, has its requantizer
-  // chosen at run time so that the first-order one can run beside the
-  // second HK-MASH. The whole logic adds registers, sequencer and lock
-  // detector, which set band, trim, hold and the force modes.
+  // The fraction path alone, as bayfrac_logic wires it, can hand the retimer
+  // the first-order requantizer's word instead of its own. The whole logic
+  // adds registers, sequencer and lock detector, which set band, trim, hold
+  // and the force modes.
   localparam int D_CENTRE = 20;
+  localparam logic [2:0] STATUS = 3'd6;
+  localparam int FILL_CYCLES = 7;          // divider cycles at NINT after reset
 
   logic        fb_clk = 1'b0;
   logic        ref_clk = 1'b0;
@@ -21,8 +23,8 @@ module loop_model #(
   logic [5:0]  d;
   logic [3:0]  band_word;
   logic [5:0]  trim_word;
-  logic        hold, force_up, force_down, pump_enable, lock;
-  logic [2:0]  reg_addr = '0;
+  logic        hold, force_up, force_down, pump_enable, analog_enable, lock;
+  logic [2:0]  reg_addr = STATUS;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
@@ -33,12 +35,13 @@ module loop_model #(
   logic [19:0] k_word = '0;
   logic        first_order = 1'b0;
   logic        calibrate = 1'b0;
+  logic        learn = 1'b0;
+  logic        coarse = 1'b0;
+  logic [7:0][9:0] table_preset = '0;               // 1/1024 period
   logic [3:0]  band_set = '0;
   logic [5:0]  trim_set = '0;
 
   if (WHOLE) begin : whole
-    logic analog_enable;
-
     bayfrac_logic #(.N(20), .A(3)) logic_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
       .reg_rdata(reg_rdata), .lock(lock), .band(band_word), .trim(trim_word), .hold(hold),
@@ -46,46 +49,34 @@ module loop_model #(
       .analog_enable(analog_enable), .fb_clk(fb_clk), .late(late), .n(n), .d(d)
     );
 
-    // The table moves into fraction_path with that module; model/loop.py
-    // defines FRACTION_PATH when the module is among the sources.
-`ifdef FRACTION_PATH
     always_comb
       for (int i = 0; i < 8; i++)
-        table_entry[i] = real'(logic_top.fraction.offsets.entry[i]) / real'(1 << logic_top.fraction.offsets.FRACTION);
-`else
-    always_comb
-      for (int i = 0; i < 8; i++)
-        table_entry[i] = real'(logic_top.offsets.entry[i]) / real'(1 << logic_top.offsets.FRACTION);
-`endif
+        table_entry[i] = real'(logic_top.fraction.offsets.entry[i])
+                         / real'(1 << logic_top.fraction.offsets.FRACTION);
   end else begin : fraction
-    logic signed [3:0] y;
-    logic [5:0]  d_second, d_first;
-    logic        saturated, saturated_second, saturated_first;
-    logic signed [33:0] residue, residue_second, residue_first;
-    logic signed [9:0] offset;
+    logic [4:0]  n_path;
+    logic [5:0]  d_path, d_first;
+    logic [19:0] k_first;
+    logic        saturated_first;
+    logic signed [33:0] residue_first;
 
-    hkmash #(.N(20), .A(3)) modulator (.clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y));
-
-    assign n = nint + 5'(y);
-
-    requantizer #(.N(20), .A(3)) second (
-      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
-      .d(d_second), .residue(residue_second), .saturated(saturated_second)
+    fraction_path #(.N(20), .A(3)) path (
+      .fb_clk(fb_clk), .rst_n(rst_n), .nint(nint), .k_word(k_word), .run(1'b1), .calibration(1'b0),
+      .learn(learn), .coarse(coarse), .late(late), .table_preset(table_preset), .n(n_path), .d(d_path)
     );
 
+    // The first-order requantizer takes the path's own y, so it starts a
+    // clock before that y turns valid, as its pipeline fill expects. It has
+    // no table.
+    assign k_first = path.y_valid || path.y_delay_valid[0] ? k_word : '0;
+
     requantizer_first #(.N(20), .A(3)) first (
-      .clk(fb_clk), .rst_n(rst_n), .k_word(k_word), .y(y), .offset(offset),
+      .clk(fb_clk), .rst_n(rst_n), .k_word(k_first), .y(path.y), .offset('0),
       .d(d_first), .residue(residue_first), .saturated(saturated_first)
     );
 
-    assign d = first_order ? d_first : d_second;
-    assign residue = first_order ? residue_first : residue_second;
-    assign saturated = first_order ? saturated_first : saturated_second;
-
-    phase_cal #(.N(20), .A(3)) offsets (
-      .fb_clk(fb_clk), .rst_n(rst_n), .enable(calibrate && k_word != '0), .late(late),
-      .phase(d[2:0]), .residue(residue), .saturated(saturated), .offset(offset)
-    );
+    assign n = n_path;
+    assign d = first_order ? d_first : d_path;
 
     assign band_word = band_set;
     assign trim_word = trim_set;
@@ -97,7 +88,8 @@ module loop_model #(
     assign reg_rdata = '0;
 
     always_comb
-      for (int i = 0; i < 8; i++) table_entry[i] = real'(offsets.entry[i]) / real'(1 << offsets.FRACTION);
+      for (int i = 0; i < 8; i++)
+        table_entry[i] = real'(path.offsets.entry[i]) / real'(1 << path.offsets.FRACTION);
   end
 
   // CHECKS
@@ -127,9 +119,15 @@ module loop_model #(
   DividerRetimer divider;
 
   // RUN SETTINGS
-  string params_path, out_path, words_path, writes_path;
+  string params_path, out_path, words_path, writes_path, table_text;
+  real preset_value [8];
+  int  coarse_cycles;
   int  cycles, trim, band, k_start, k_after, switch_cycle, nint_start, nint_after;
   real v_preset, phase_offset;
+
+  // Faults from their reference cycle, -1 never
+  real ring_scale, short_above_hz;
+  int  ring_scale_cycle, stall_cycle, reset_cycle;
 
   // EVENT STATE
   typedef enum int {REFERENCE, SAMPLE, RESET, FEEDBACK, RETIMED} event_kind;
@@ -190,6 +188,25 @@ module loop_model #(
     end
     next_write();
     calibrate = $test$plusargs("calibrate");
+    if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
+    if (!$value$plusargs("ring_scale_cycle=%d", ring_scale_cycle)) ring_scale_cycle = 0;
+    if (!$value$plusargs("stall_cycle=%d", stall_cycle)) stall_cycle = -1;
+    if (!$value$plusargs("short_above_hz=%f", short_above_hz)) short_above_hz = -1.0;
+    if (!$value$plusargs("reset_cycle=%d", reset_cycle)) reset_cycle = -1;
+    if (ring_scale <= 0.0) $fatal(1, "+ring_scale=%f must be positive", ring_scale);
+
+    // TABLE
+    // The preset is rounded to whole 1/1024 period. coarse_cycles keeps the
+    // coarse step for that many reference cycles.
+    if ($value$plusargs("table=%s", table_text)) begin
+      if ($sscanf(table_text, "%f,%f,%f,%f,%f,%f,%f,%f", preset_value[0], preset_value[1], preset_value[2],
+                  preset_value[3], preset_value[4], preset_value[5], preset_value[6], preset_value[7]) != 8)
+        $fatal(1, "+table= needs eight values, not %s", table_text);
+      for (int i = 0; i < 8; i++) table_preset[i] = 10'($rtoi(preset_value[i] + (preset_value[i] < 0 ? -0.5 : 0.5)));
+    end
+    learn = calibrate && !$test$plusargs("freeze");
+    if (!$value$plusargs("coarse_cycles=%d", coarse_cycles)) coarse_cycles = 0;
+    coarse = coarse_cycles > 0;
 
     params = new(params_path);
     pump = new(params);
@@ -210,10 +227,10 @@ module loop_model #(
 
     // START
     // The ring starts half a period before the divider's first count ends.
-    // The logic's first cycle after reset is its pipeline fill (modulus
+    // The logic's first cycles after reset are its pipeline fill (modulus
     // NINT, D at its centre), so the first reference edge is placed against the
-    // second retimed edge, late by the phase offset, and the PFD ignores
-    // the retimed edge before it.
+    // last retimed edge of the fill, late by the phase offset, and the PFD
+    // ignores the retimed edges before it.
     // Words and controls settle through their assigns and the logic's reset
     // before the ring's frequency is read.
     nint = 5'(nint_start);
@@ -232,8 +249,8 @@ module loop_model #(
     #0.001 drive_pump();
     plant.preset(v_preset, -0.5);
     t = 0.0;
-    t_reference0 = (nint_start + 0.5 + D_CENTRE / 8.0) / plant.frequency() + divider.retimed_delay(D_CENTRE)
-                 - phase_offset;
+    t_reference0 = ((FILL_CYCLES - 1) * nint_start + 0.5 + D_CENTRE / 8.0) / plant.frequency()
+                 + divider.retimed_delay(D_CENTRE) - phase_offset;
     t_reference_next = t_reference0;
     t_sample_next = t_reference0 + 0.5 * period;
     t_reference_last = -1.0;
@@ -276,6 +293,7 @@ module loop_model #(
             d_in_use = d;
             count_start = divider_target;
             divider_target = count_start + n_captured;
+            if (short_above_hz > 0.0 && plant.frequency() > short_above_hz) divider_target -= 1.0;
             retimed_target = divider.retimed_phase(count_start, int'(d));
             retimed_armed = 1'b1;
             if (words_fd != 0) $fwrite(words_fd, "%0d %0d\n", n_captured, d);
@@ -297,6 +315,12 @@ module loop_model #(
 
       case (kind)
         REFERENCE: begin
+          // FAULTS
+          // The reset pulse lasts until the middle of its reference cycle.
+          if (reference_count == ring_scale_cycle) plant.ring.scale = ring_scale;
+          if (reference_count == stall_cycle) divider_armed = 1'b0;
+          if (reference_count == reset_cycle) rst_n = 1'b0;
+
           if (write_waiting && write_cycle == reference_count) begin
             reg_addr = 3'(write_address);
             reg_wdata = 16'(write_data);
@@ -305,6 +329,8 @@ module loop_model #(
           end
           ref_clk = 1'b1;
           #0.001 reg_we = 1'b0;
+          reg_addr = STATUS;
+          if (reference_count == coarse_cycles) coarse = 1'b0;
           if (reference_count == switch_cycle) begin
             nint = 5'(nint_after);
             k_word = 20'(k_after);
@@ -318,11 +344,13 @@ module loop_model #(
 
         SAMPLE: begin
           ref_clk = 1'b0;
+          rst_n = 1'b1;
           v_ctrl_now = plant.v_ctrl();
           $fwrite(fd, "%0d %.17e %.17e %.9e %.9e %.9e %0d %0d %0d", sample_count, t, plant.theta,
                   plant.v_ctrl(), plant.s.x[V1], t_retimed_last - t_reference_last, late, d_in_use,
                   n_captured);
-          $fwrite(fd, " %0d %0d %0d", lock, band_word, trim_word);
+          $fwrite(fd, " %0d %0d %0d %0d %0d", lock, band_word, trim_word, reg_rdata,
+                  {analog_enable, pump_enable, force_down, force_up, hold});
           for (int i = 0; i < 8; i++) $fwrite(fd, " %.6f", table_entry[i]);
           $fwrite(fd, "\n");
           sample_count++;

@@ -8,7 +8,7 @@ import numpy as np
 from model import loop, params as model_params, spur
 
 M = loop.M
-K_CAL = 393215                          # calibration word of the fraction path, K/M 0.375
+K_CAL = 474270                          # calibration word of the fraction path, K/M 0.4523
 SETTLE_S = 100e-6
 LENGTH_S = 2e-3
 WINDOW_S = 100e-6

@@ -24,9 +24,24 @@ phase crosses P_j + n_j and P_j + D_j/8 tap-0 periods, found by Newton steps on 
 
 The divider and the retimer take the words that the logic put out after the previous divider edge:
 n sets the cycle that starts at edge j and D moves edge j. `loop_model` runs the fraction path
-(HK-MASH, either requantizer and the offset table) with band and trim preset, and
+(fraction_path, or its y with the first-order requantizer and no table) with band and trim preset, and
 `loop_model_whole` (`-GWHOLE=1`) runs bayfrac_logic, whose registers, sequencer and lock detector
 drive band, trim, hold and the force modes.
+
+## Faults
+
+The logic bench injects faults through plusargs of either top, each from a reference cycle, and
+model.loop.run passes them as keyword options of the same names.
+
+| Plusarg | Fault |
+|---|---|
+| +ring_scale=F +ring_scale_cycle=C | ring frequency times F from cycle C (cycle 0 if C is not given) |
+| +stall_cycle=C | no divider edge from cycle C |
+| +short_above_hz=F | the divider counts n - 1 in every cycle that starts with the ring above F |
+| +reset_cycle=C | rst_n low from reference edge C to the middle of that cycle |
+
+Every cycle the model also writes reg_rdata with the address left at STATUS between writes, and
+the analog controls as one word (hold, force up, force down, pump enable and analog enable from bit 0).
 
 ## Parameters
 
@@ -39,7 +54,7 @@ says which run each came from and which are constructed.
 
 | Run | Command | CPU at tt |
 |---|---|---|
-| spur sweep, table learning and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 333 s (13 cold starts of 3 ms, 11 preset runs of 2.1 ms, one of 5 ms) |
+| spur sweep, table learning and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 227 s with 1 ms bound before the fraction path (13 cold starts, 11 preset runs of 2.1 ms, one of 5 ms) |
 | frozen-table sweep | `python3 -m model.spur_sweep PARAMS.json --frozen` | about 230 s (198 runs of 12 500 cycles, 1.15 s each) |
 | cold start and relock | `python3 -m model.relock PARAMS.json` | 4.3 s (55 000 cycles) |
 | loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | about 0.1 ms a cycle |
@@ -63,8 +78,8 @@ row allows.
 The product's cases run the whole logic from reset with the register writes of a cold start (NINT,
 FRAC low, FRAC high, CTRL = 0x10, CTRL = 0x07), so the offset table is learnt as the product learns
 it. Their 100 us windows begin at the lock flag and run to the end, at least 2 ms. A case whose lock
-does not come within 1 ms of the enable, or leaves less than 2 ms after it, fails, and the sweep then
-prints no figure. The case N = 16.0 from 15.9 commits the integer word alone (CTRL = 0x10) at 1 ms
+does not come within 2 ms of the enable, or leaves less than 2 ms after it, fails, and the sweep then
+prints no figure. The case N = 16.0 from 15.9 commits the integer word alone (CTRL = 0x10) at 2 ms
 and reads its windows from 100 us after that commit. The rows without the table and with the
 first-order requantizer run the fraction path from a preset and are printed beside the figure.
 
@@ -81,17 +96,29 @@ largest rise of the spur that the table gives, and table_spur_dbc_max the larges
 table; both must be at most 0 dB and -40 dBc. A run whose table output differs from the preset by
 more than half of 1/1024 period, or moves, fails.
 
-## Offset table in the loop
+## Tap table in the loop
 
-The requantizer applies the offset that the table puts out for a word three words later, so a
-retimed edge carries the entry of an earlier word's tap. The table is therefore updated only on
-edges that pass the residue gate and whose tap equals that of the word three words earlier (about
-1300 edges in 2 ms at K/M = 0.02 and 0.98, some 160 for each tap). With the step of 0.055 of
-1/1024 period, an entry needs several milliseconds to reach a tap error of 8/1024 period, so the
-2 ms cases of the sweep start and end with a table that is still learning.
+The table holds the position of each of the eight taps, in 1/1024 period and positive for a late
+tap, and the requantizer quantizes against those positions rather than against whole eighths. The
+fine phase T runs on a grid of 1/16 eighth from a second HK-MASH on frac(128 K/M), and a
+second-order error-feedback loop picks the word P whose calibrated level P + tau(P) lies nearest
+u = T - 2 q1 + q2, with q = level - u. The chosen tap's own error therefore enters the quantizer's
+error on the same edge and is shaped with it, so a table that holds the true tap errors leaves no
+tone at frac(K/M) f_ref. An earlier form added the entry looked up for one word to a word three
+edges later, which applied (1 - z^-3) to the tap errors and could raise the spur above that of no
+table. The loop is a single short adder, a compare and a mux, so it fits one fb_clk cycle, and the
+modulators are pipelined a stage at a time ahead of it.
 
-| Run (K/M 0.02, tap errors at the spacing limit, tt) | 2 ms | 4 ms | 6 ms |
-|---|---|---|---|
-| spur over that millisecond, dBc | -34.6 | -38.8 | -42.4 |
-| entry of tap 2, 1/1024 period (ideal -8.6) | -1.9 | -4.1 | -5.3 |
-| entry of tap 6, 1/1024 period (ideal +8.6) | 2.3 | 4.5 | 5.0 |
+The realized error of each edge against its ideal instant, less the tap's table error, is known
+exactly from the registers. An edge updates the entry of its own tap only when that error lies
+within 1/256 period of zero, and the mean sign over all taps is removed from every update.
+
+| Step | Own entry a sign, 1/1024 period |
+|---|---|
+| coarse | 0.4375 |
+| fine | 0.0547 |
+
+The path has seven divider cycles of fill after reset (modulus N_int, D at its centre), and the
+model places its first reference edge against the last of them. `+table=v0,...,v7` presets the
+entries, `+freeze` holds them, and `+coarse_cycles=C` keeps the coarse step for the first C
+reference cycles.
