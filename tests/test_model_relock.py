@@ -34,7 +34,6 @@ def test_trim_lands_near_the_bandwidth_code(outcome):
     assert abs(run.trim[outcome["change"] - 1] - point["trim"]) <= 1
 
 
-@pytest.mark.xfail(reason="a commit clears enable in the register file in use (design review W4)", strict=False)
 def test_relock_after_the_rate_change(outcome):
     assert outcome["relock_us"] is not None
     params = model_params.load(CASE)
