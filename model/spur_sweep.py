@@ -55,7 +55,7 @@ FRACTIONS = [("K/M 0.98", 15, k_of(0.98), WINDOW_S), ("K/M 0.02", 15, k_of(0.02)
              ("K/M 0.0001", 12, k_of(0.0001), 2e-3), ("K/M 0.1", 15, k_of(0.1), WINDOW_S),
              ("K/M 1/6", 15, k_of(1 / 6), WINDOW_S), ("K/M 0.5", 15, k_of(0.5), WINDOW_S)]
 SLOW_RAMPS = [("N 12.5", 12, k_of(0.5)), ("N 12.125", 12, k_of(0.125)), ("K 1", 15, 1),
-              ("K/M 0.375, K_CAL", 15, K_CAL)]
+              ("K/M 0.375, K 393215", 15, 393215)]
 CASES = ([case(*fraction) for fraction in FRACTIONS]
          + [case(*ramp) for ramp in SLOW_RAMPS]
          + [case("N 16.0 from 15.9", 15, k_of(0.9), after=(16, 0))]
@@ -144,8 +144,8 @@ def cold_start_case(params, corner, item, taps):
     enabled = writes[-1][0]
     final, cycles = (item["nint"], item["k"]), bound + length
     if item["after"] is not None:
-        final, cycles = item["after"], bound + settle + length
-        writes += loop.rate_change(bound, *final, calibrate=False)
+        writes += loop.rate_change(bound, *item["after"], calibrate=False)
+        final, cycles = item["after"], writes[-1][0] + settle + length
     point = {"nint": final[0], "k": final[1], "band": 0, "trim": 1, "vctrl": params["filter"]["v_mid_v"]}
     result = loop.run(params, point, cycles, corner=corner, whole=True, writes=writes)
 
