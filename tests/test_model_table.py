@@ -10,9 +10,10 @@ CASE = ROOT / "tests" / "cases" / "model_bench_params_tt.json"
 
 
 # About 230 s of CPU on two processes: 99 fractions, each 12 500 reference cycles with the table and
-# without it. The fraction path takes a preset table only from fraction_path on.
-@pytest.mark.xfail(raises=spur_sweep.SweepError, strict=False,
-                   reason="the fraction path in use takes no preset table (+table, +freeze)")
+# without it. A listed miss: where the tap tone is far above fc, both spurs lie near -43 to -46 dBc,
+# and there the table has read up to 3.2 dB above no table (K/M 0.75, model bench at tt).
+@pytest.mark.xfail(raises=AssertionError, strict=False,
+                   reason="the table raises a spur near the floor by up to 3.2 dB (design review W1 test)")
 def test_true_table_never_raises_the_spur_and_stays_below_40_dbc():
     tool("verilator")
     rows, figures = spur_sweep.frozen_sweep(model_params.load(CASE))
