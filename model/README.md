@@ -54,9 +54,9 @@ says which run each came from and which are constructed.
 
 | Run | Command | CPU at tt |
 |---|---|---|
-| spur sweep, table learning and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 227 s with 1 ms bound before the fraction path (13 cold starts, 11 preset runs of 2.1 ms, one of 5 ms) |
-| frozen-table sweep | `python3 -m model.spur_sweep PARAMS.json --frozen` | about 230 s (198 runs of 12 500 cycles, 1.15 s each) |
-| cold start and relock | `python3 -m model.relock PARAMS.json` | 4.3 s (55 000 cycles) |
+| spur sweep, table learning and sampler-offset run | `python3 -m model.spur_sweep PARAMS.json` | 250 to 320 s (13 cold starts of 4 ms, 11 preset runs of 2.1 ms, one of 5 ms) |
+| frozen-table sweep | `python3 -m model.spur_sweep PARAMS.json --frozen` | 200 s (198 runs of 12 500 cycles) |
+| cold start and relock | `python3 -m model.relock PARAMS.json` | 7 to 9 s (105 000 cycles) |
 | loop bench entry | `model.loop.run_from_preset(path, preset, offset_s, cycles)` | about 0.1 ms a cycle |
 
 Each build takes about a minute and is reused until a source changes. Two builds of one top must
