@@ -12,7 +12,7 @@ from pathlib import Path
 
 # The model package is imported first, because pfd_post puts benches/ on the path, where this
 # file would stand in for it.
-from model import budget  # isort: skip
+from model import budget, loop, params as model_params, relock, spur_sweep  # isort: skip
 from benches import hold_post as hold, model_blocks, pfd_post, ringosc  # noqa: E402
 from benches.model_blocks import V_MID, BlockError  # noqa: E402
 from benches.ringosc import BANDS, OscError  # noqa: E402
@@ -208,39 +208,86 @@ def run():
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
-    # FRACTIONAL SPUR
-    spur_dbc, spur_cpu = spur_sweep(bench.folder)
-    print(f"frac_spur_dbc = {spur_dbc:.2f}")
-    print(f"spur_cpu_s = {spur_cpu:.1f}")
+    # FRACTIONAL SPUR, OFFSET TABLE AND RELOCK
+    # A case that does not lock leaves its own figure out, and its row fails alone. A run that
+    # cannot be made fails the bench.
+    failures = []
+    for name, part in (("spur", spur_part), ("table", table_part), ("relock", relock_part)):
+        try:
+            figures, cpu, misses = part(bench.folder)
+        except (BlockError, loop.ModelError, model_params.ParamsError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.6g}")
+        print(f"{name}_cpu_s = {cpu:.1f}")
+        for miss in misses:
+            print(f"{name}: no figure, {miss}", file=sys.stderr)
+    if failures:
+        raise BlockError("; ".join(failures))
 
 
-SPUR_FIGURE = re.compile(r"^frac_spur_dbc = (\S+)$", re.MULTILINE)
-SPUR_CPU = re.compile(r"^cpu_s = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
 
 
-def spur_sweep(folder):
-    """The real-number model's fraction sweep on this corner's parameters; its table goes to spur.log."""
-    done = subprocess.run([sys.executable, "-m", "model.spur_sweep", str(folder / "params.json")], cwd=ROOT,
+def printed_figures(text, required, optional=()):
+    """Figures printed once each as "name = number": a required one missing, any printed twice or
+    garbled raises BlockError."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name not in required and name not in optional:
+            continue
+        if name in found:
+            raise BlockError(f"{name} printed twice")
+        found[name] = model_blocks.number(value.strip())
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not printed")
+    return found
+
+
+def sweep_process(folder, log, extra=()):
+    done = subprocess.run([sys.executable, "-m", "model.spur_sweep", str(folder / "params.json"), *extra], cwd=ROOT,
                           capture_output=True, text=True)
-    (folder / "spur.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    (folder / log).write_text(done.stdout + done.stderr)
+    return done
+
+
+def spur_part(folder):
+    """The real-number model's fraction sweep on this corner's parameters, logged in spur.log. The
+    learning figures come from the same runs and stand even when a case leaves no spur figure."""
+    done = sweep_process(folder, "spur.log")
+    if done.returncode not in (0, spur_sweep.MISSED):
         raise BlockError(f"spur sweep exited with {done.returncode}, see spur.log")
-    return spur_figures(done.stdout)
+    figures = printed_figures(done.stdout, ("cpu_s",), ("frac_spur_dbc", "learn_err_lsb", "learn_us"))
+    misses = [name for name in ("frac_spur_dbc", "learn_err_lsb") if name not in figures]
+    if (done.returncode == 0) != (not misses):
+        raise BlockError(f"spur sweep exited with {done.returncode} but left out {misses or 'nothing'}")
+    return figures, figures.pop("cpu_s"), [f"{name}, see spur.log" for name in misses]
 
 
-def spur_figures(text):
-    figures = SPUR_FIGURE.findall(text)
-    cpu = SPUR_CPU.findall(text)
-    if len(figures) != 1 or len(cpu) != 1:
-        raise BlockError(f"spur sweep printed {len(figures)} spur figures and {len(cpu)} CPU times, not one each")
-    return model_blocks.number(figures[0]), model_blocks.number(cpu[0])
+def table_part(folder):
+    """The true tap errors frozen in the table against no table, K/M 0.01 to 0.99, logged in table.log."""
+    done = sweep_process(folder, "table.log", ["--frozen"])
+    if done.returncode != 0:
+        raise BlockError(f"frozen-table sweep exited with {done.returncode}, see table.log")
+    figures = printed_figures(done.stdout, ("cpu_s", "table_gain_db_max", "table_spur_dbc_max"))
+    return figures, figures.pop("cpu_s"), []
+
+
+def relock_part(folder):
+    """Cold start at N = 10.5 and relock to 15.7 with the whole logic."""
+    outcome = relock.cold_start_and_relock(model_params.load(folder / "params.json"))
+    figures = {name: outcome[name] for name in ("cold_start_us", "relock_us") if outcome[name] is not None}
+    misses = [f"{name}, no lock" for name in ("cold_start_us", "relock_us") if outcome[name] is None]
+    return figures, outcome["run"].cpu, misses
 
 
 def main():
     try:
         run()
-    except (BlockError, OscError, budget.BudgetError, hold.HoldError, pfd_post.WaveError, OSError, KeyError,
-            ValueError) as error:
+    except (BlockError, OscError, budget.BudgetError, hold.HoldError, pfd_post.WaveError, loop.ModelError, OSError,
+            KeyError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

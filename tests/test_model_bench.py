@@ -1,6 +1,7 @@
 import math
 import re
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -218,16 +219,50 @@ def test_sampler_deck_steps_the_lag_once_a_cycle():
 
 # SPUR SWEEP OUTPUT
 
-def test_spur_figure_is_read_once():
+def test_printed_figures_are_read_once():
     from benches import model
-    text = "case table\ncpu_s = 173.2\nfrac_spur_dbc = -47.31\n"
-    assert model.spur_figures(text) == (-47.31, 173.2)
+    text = "case table\nlearn_err_lsb = 0.8\ncpu_s = 173.2\nfrac_spur_dbc = -47.31\nother = x\n"
+    assert model.printed_figures(text, ("cpu_s", "frac_spur_dbc"), ("learn_err_lsb", "learn_us")) == \
+        {"learn_err_lsb": 0.8, "cpu_s": 173.2, "frac_spur_dbc": -47.31}
 
 
 @pytest.mark.parametrize("text", ["cpu_s = 1\n", "cpu_s = 1\nfrac_spur_dbc = nan\n",
                                   "cpu_s = 1\nfrac_spur_dbc = -40\nfrac_spur_dbc = -41\n",
-                                  "cpu_s = 1\nfrac_spur_dbc = -4o\n"])
+                                  "cpu_s = 1\nfrac_spur_dbc = -4o\n", "cpu_s = 1\nfrac_spur_dbc =\n"])
 def test_spur_output_missing_or_garbled_fails(text):
     from benches import model
     with pytest.raises(BlockError):
-        model.spur_figures(text)
+        model.printed_figures(text, ("cpu_s", "frac_spur_dbc"))
+
+
+def sweep_outcome(monkeypatch, text, status):
+    from benches import model
+    monkeypatch.setattr(model, "sweep_process",
+                        lambda folder, log, extra=(): subprocess.CompletedProcess([], status, text, ""))
+    return model
+
+
+def test_spur_part_with_every_figure(monkeypatch):
+    model = sweep_outcome(monkeypatch, "learn_err_lsb = 0.9\nlearn_us = 310\nfrac_spur_dbc = -41.2\ncpu_s = 300\n", 0)
+    figures, cpu, misses = model.spur_part(None)
+    assert figures == {"learn_err_lsb": 0.9, "learn_us": 310, "frac_spur_dbc": -41.2}
+    assert cpu == 300 and misses == []
+
+
+def test_spur_part_without_a_figure_is_a_miss(monkeypatch):
+    from model import spur_sweep
+    model = sweep_outcome(monkeypatch, "learn_err_lsb = 8.4\ncpu_s = 300\n", spur_sweep.MISSED)
+    figures, _, misses = model.spur_part(None)
+    assert figures == {"learn_err_lsb": 8.4}
+    assert len(misses) == 1 and misses[0].startswith("frac_spur_dbc")
+
+
+@pytest.mark.parametrize("text, status", [("learn_err_lsb = 1\ncpu_s = 3\n", 0),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\ncpu_s = 3\n", 2),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\ncpu_s = 3\n", 1),
+                                          ("learn_err_lsb = 1\nfrac_spur_dbc = -40\n", 0)],
+                         ids=["figure left out", "miss with every figure", "crash", "no cpu"])
+def test_spur_part_inconsistent_or_failed_run_fails(monkeypatch, text, status):
+    model = sweep_outcome(monkeypatch, text, status)
+    with pytest.raises(BlockError):
+        model.spur_part(None)
