@@ -16,6 +16,7 @@ deps:
 # BUILD
 build: build/logic/bayfrac_cosim.vvp build/logic/bayfrac_logic.vvp
 	for top in $(LOGIC_TOPS); do verilator --lint-only -Wall --top-module $$top $(LOGIC) || exit 1; done
+	$(PYTHON) -c "from model import loop; [loop.build(name) for name in ('loop_model', 'loop_model_whole')]"
 
 build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_settle.sv
 	mkdir -p build/logic

@@ -1,3 +1,4 @@
+import fcntl
 import os
 import resource
 import shutil
@@ -61,14 +62,19 @@ def build(name="loop_model"):
                "-j", "2", *parameters, f"-I{MODEL}", *map(str, sources)]
     stamp = folder / "command.txt"
     text = " ".join(command)
-    if (binary.exists() and stamp.exists() and stamp.read_text() == text
-            and all(path.stat().st_mtime < binary.stat().st_mtime for path in sources + INCLUDES)):
-        return binary
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not binary.exists():
-        raise ModelError(f"verilator failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
-    stamp.write_text(text)
+
+    # The benches of one sign-off run call this side by side, so the check and the build hold a
+    # lock on the folder: a second caller waits and then finds the binary current.
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (binary.exists() and stamp.exists() and stamp.read_text() == text
+                and all(path.stat().st_mtime < binary.stat().st_mtime for path in sources + INCLUDES)):
+            return binary
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0 or not binary.exists():
+            raise ModelError(f"verilator failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+        stamp.write_text(text)
     return binary
 
 

@@ -7,7 +7,7 @@ module logic_tb;
   localparam real F_REF_MHZ = 50.0;
   localparam real V_MID = 0.85;
   localparam real UNIT_V = 1.5e-6 * 8e3;        // Iu R1 per code
-  localparam int K_CAL = 393215;
+  localparam int K_CAL = 474270;
   localparam logic [2:0] CTRL = 0, NINT = 1, FRAC_LOW = 2, FRAC_HIGH = 3, BAND = 4, TRIM = 5,
                          STATUS = 6, LOCKCFG = 7;
 
