@@ -405,7 +405,7 @@ module logic_tb;
         slip = 0.02;
         commit_word(15, 1027602);
         write(CTRL, 16'b00011);
-        wait_state(dut.control.FAIL, 20000, reached);
+        wait_state(dut.control.FAIL, 20000 + learning, reached);
         check(reached, "lock wait gives up");
         check(band_searches == 4, $sformatf("band search ran %0d times, 4", band_searches));
         check(calibration_starts == 1, $sformatf("the table learnt once (%0d times)", calibration_starts));
