@@ -169,6 +169,40 @@ Logic
   in force mode while the circuit forces at the code and the sequencer supplies the half code.
   The model forces at the code.
 
+- The offset table's entry for the tap of word D_j entered the fine HK-MASH as an input change
+  and moved word D_j+3, which uses another tap. Even a table holding the true errors then left
+  e[t_k] - e[t_k-3], and with the table frozen at the true errors the loop model gave -34.0 dBc at
+  K/M = 0.1 against -38.4 dBc with no table. The fine modulator now runs on a grid 16 times finer
+  than the taps, and a second-order error-feedback quantizer picks the tap against its calibrated
+  level, so each tap's error enters the quantizer's own error on its own edge (-45.2 dBc at
+  K/M = 0.1 with the frozen table, loop model at tt).
+- Learnt at K = 393 215 (8K = 3M + 1), the table froze with entries 4.8 to 5.4 LSB off. The fine
+  phase hardly moves at that word, so every edge's realized error is set by the table itself, and
+  once an entry moved the residue gate stopped opening. The calibration word is now K = 474 270
+  (K/M = 0.4523, a 22.6 MHz tap tone), where every tap meets every realized error.
+- In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
+  sign alternated every few cycles, so several words never locked. It sampled the early/late flop
+  on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on
+  the falling edge, half a reference period away.
+- At integer words (N = 12.0, 16.0) the loop settles at a static phase of about 7.5 ps (pump
+  mismatch times the reset delay), the sign never flips, and the sign-run rule never declared
+  lock, so the lock wait timed out into cal_fail. Lock is now also declared when the sign and an
+  exact edge count hold for the whole set count, which a slipping loop cannot do above
+  1/(2 count) of frequency error.
+- A write of CTRL with commit set rewrote enable, so CTRL = 0x10 committed the word and turned the
+  PLL off. Commit is now a strobe that leaves the other fields as they are.
+- Synthesized at the slow Liberty, the fraction path was 26.7 ns long against the 7 ns fb_clk
+  period (the accepted word through 8K mod M, the offset change, the wrap and the fine HK-MASH's
+  three chained stages), and the trim's product state 28.8 ns against the 20 ns ref_clk period.
+  Both HK-MASHes are pipelined with their carries delayed to match, the word split is registered,
+  and the trim, band count and band prediction arithmetic is spread over more states.
+- The pipelined fraction path fills for 7 fb_clk edges after reset instead of 2. The ten-cycle
+  transistor run aligns on the third feedback edge, and five more reference cycles of transistor
+  simulation would cost about half as much CPU again, so the logic's wrapper for the Icarus bridge
+  clocks the path five times right after reset.
+- The benches of one sign-off run built the Verilator loop model into one folder side by side. The
+  build now holds a lock on its folder, and ``make build`` builds both models first.
+
 Loop bench
 ----------
 

@@ -489,7 +489,7 @@ module logic_tb;
         check(reached, "locked at 15.9");
         cycles(100);
         commit_word(16, 0);
-        cycles(10);
+        cycles(20);                              // crossing and the 7-edge pipeline
         @(posedge fb_clk) held = d;
         moves = 0;
         repeat (200) @(posedge fb_clk) if (d != held) moves++;
