@@ -263,3 +263,91 @@ Review of the revised plan
      - Built: the trim starts from code 24; the model bench gives the bandwidth after trim over
        N. The runs from manual codes 1 and 63 at ss and ff in the logic bench around the model
        are not built.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed RTL, model, netlists and benches were read after the logic, model and corner benches
+came in, and W1 was also run in the loop model with the table preloaded with the true tap errors
+and frozen. W6 to W8 concern the phase buffers and the divider and are taken with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - W1
+     - The entry looked up for the tap of word D_j moved word D_j+3, which uses another tap, so
+       even a perfect table left e[t_k] - e[t_k-3]: -34.1 dBc at K/M = 0.1 with the true errors
+       frozen in the table, against -38.9 dBc with none.
+     - blocks frac_spur
+     - The fine HK-MASH runs on a grid 16 times finer than the taps, and a second-order
+       error-feedback quantizer picks each word against the calibrated tap levels, so the chosen
+       tap's error enters the quantizer's own error on its own edge and is shaped with it.
+     - RTL tone test: the tap tone at K/M = 0.02 and 0.98 falls from -26.6 to -82.3 and -79.6 dB
+       of an eighth with the true errors preset. Frozen-table sweep over K/M = 0.01 to 0.99 (model
+       bench, tt): worst spur with the table -42.85 dBc (limit -40), but at K/M = 0.75, where both
+       spurs sit near the -43 to -46 dBc floor, the table reads 3.24 dB above no table, so the
+       test's first half is missed (first attempt, pending).
+   * - W2
+     - Each update moved an entry 0.055 LSB on about 1.2% of edges, and below fc the loop tracks
+       the tap tone, so the table learnt too slowly and, below the loop's zero, with the wrong
+       sign.
+     - blocks frac_spur
+     - Foreground learning after the trim at the calibration word K = 474 270 (a 22.6 MHz tap
+       tone), 12 288 reference cycles at a coarse step of 0.4375 LSB, then 53 248 at 0.0547 LSB.
+       At the user's word the table learns only for 0.2 M <= K <= 0.8 M and holds otherwise. A
+       recalibration keeps the table.
+     - Model bench at tt: worst entry 1.77 LSB from its tap error at the end of calibration,
+       against 1.5 (first attempt, pending). Logic bench case (spacing-limit sine alone): 1.35 LSB.
+       K = 393 215 froze the table (design failures).
+   * - W3
+     - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
+       high.
+     - risks lock rows, logic_bench
+     - Loss of lock also when the sign stays beyond the window for the set count while the edge
+       count drifts. The sign is sampled on the falling edge of ref_clk, and integer words lock on
+       a static phase with an exact edge count.
+     - Lock detector testbench (slips of 0.5 to 3%, static phase, residue-like signs). Logic bench
+       around the model: a ring railed 1.5% short drops lock after 123 cycles and recalibrates
+       onto a faster band.
+   * - W4
+     - CTRL = 0x10 committed the word and turned the PLL off.
+     - risks logic_bench
+     - Commit is a strobe; with bit 1 it also starts a calibration.
+     - Logic bench cases: CTRL = 0x10 keeps lock, CTRL = 0x12 relocks in 15.6 us.
+   * - W5
+     - The fraction path was about 17 ns at ss by estimate against the 7 ns fb_clk period.
+     - blocks logic_setup_slack
+     - Both HK-MASHes pipelined with carries delayed to match, the word split registered, y and
+       D kept paired through the divider's own y; the ref_clk arithmetic of the trim and band
+       search spread over more states.
+     - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns before, 17.5 ns
+       now, from the quantizer's error register to the residue register, so fb_clk still misses
+       by 10.8 ns (first attempt, pending); ref_clk meets 20 ns with 2.6 ns to spare.
+   * - W6
+     - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
+     - blocks phase_spacing
+     - Restorer resized and biased from the bias block, ring bench with the real tap load.
+     - Open: taken with the phase buffers.
+   * - W7
+     - At the ring's ceiling the divider counted 14 for 15.
+     - risks lock rows
+     - Unload cell 1's m1 output and sweep the overspeed bench to the ceiling.
+     - Open: taken with the divider. The logic bench's short-count case is caught by the watchdog.
+   * - W8
+     - divider_moduli is never run, because its bench runs the whole retimer program.
+     - blocks divider_moduli
+     - A divider bench for the row alone, in the sign-off run.
+     - Open: taken with the divider.
+   * - W9
+     - Relock after a rate change took 26 to 27 us.
+     - misses relock (stretch)
+     - A recalibration started in lock predicts the band from the count of the band in use and
+       the ratio of the words, walks from there, and trims once from the code in use.
+     - Model bench at tt: relock 16.56 us from N = 10.5 to 15.7 (stretch limit 20 us). Logic bench:
+       16.24 us.
