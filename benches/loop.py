@@ -34,7 +34,7 @@ SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
 RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
 LOGIC = ["rtl/hkmash_core.sv", "rtl/requantizer.sv", "rtl/phase_cal.sv", "rtl/fraction_path.sv",
-         "rtl/bayfrac_cosim.sv"]
+         "rtl/bayfrac_cosim.sv", "benches/loop_logic.sv"]
 
 
 class BenchError(RuntimeError):
@@ -390,7 +390,7 @@ def ring_frequency(ring, start, stop=np.inf):
 
 
 def start_transistors(folder, paths, point, code, vdd):
-    compile_logic(folder, "logic", "bayfrac_cosim")
+    compile_logic(folder, "logic", "loop_logic")
     stop = ALIGN_LATE + SECOND_BY + 14 / F_REF + 20e-9    # the run stops at finish, before this
     return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
 
@@ -450,7 +450,7 @@ def finish_transistors(folder, process, vdd):
 
 def whole_loop(folder, paths, point, code, stop, vdd):
     """The whole loop on transistors from the preset, for its CPU time."""
-    compile_logic(folder, "logic", "bayfrac_cosim")
+    compile_logic(folder, "logic", "loop_logic")
     seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd))
     return seconds
 

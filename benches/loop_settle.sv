@@ -14,7 +14,7 @@ module loop_settle #(
   logic [5:0]  word;
   logic [5:0]  previous;
 
-  bayfrac_cosim #(.NINT(NINT), .K(K)) control (.in_bits(in_bits), .out_bits(words));
+  loop_logic #(.NINT(NINT), .K(K)) control (.in_bits(in_bits), .out_bits(words));
 
   initial begin
     out_bits = 0;
