@@ -261,7 +261,8 @@ ALIGN_EDGE = 0.3e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
-# long after the first (past NINT periods, short of the next edge).
+# long after the first (past NINT periods, short of the next edge). The fraction path fills over
+# seven edges, and loop_logic.sv clocks five of them in at reset to keep this alignment.
 SECOND_BY = (NINT + 2.5) / TARGET
 # The ring's rate before alignment, from 12 ns (past its start from the preset) over 14 periods,
 # which end by about 30 ns even 10% below 800 MHz.

@@ -294,10 +294,11 @@ The ten-cycle run has every block in transistors: the whole top cell with its la
 the HK-MASH and requantizer RTL through the Icarus bridge. It starts from the same preset with
 the pump off. It measures the ring's rate over 14 periods from 12 ns and sets the reference to
 that rate divided by the mean modulus, so that the ten cycles start in lock in frequency. The
-logic's first cycle after reset is its pipeline fill, so the run aligns on the third feedback
-edge after reset. It stops 2 ns past that edge, moves the reference so that its next edge leads
-that train by 1 ns, and lets the reference rise once 0.3 ns later, inside the moved reference's
-high half-period, so that the PFD holds no unpaired feedback edge. It turns the pump on 10 ns
+fraction path fills its pipeline over seven edges after reset. The bench's wrapper clocks five of
+them within 20 ps of the reset's release, so the divider sees a fill of two edges (modulus N_int,
+D at its centre) and the run aligns on the third feedback edge after reset. It stops 2 ns past
+that edge, moves the reference so that its next edge leads that train by 1 ns, and lets the
+reference rise once 0.3 ns later, inside the moved reference's high half-period, so that the PFD holds no unpaired feedback edge. It turns the pump on 10 ns
 after the next feedback edge and follows ten reference cycles. count_errors counts the cycles in which the
 divider interval differs from the modulus that the logic asked for, or the retimed interval from
 8M + D_k - D_(k-1) eighths by more than 1/32 of a period. correct_sign is 1 where the net charge
