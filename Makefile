@@ -17,10 +17,11 @@ deps:
 build: build/logic/bayfrac_cosim.vvp build/logic/bayfrac_logic.vvp
 	for top in $(LOGIC_TOPS); do verilator --lint-only -Wall --top-module $$top $(LOGIC) || exit 1; done
 
-build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_settle.sv
+build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_logic.sv benches/loop_settle.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ -s bayfrac_cosim $(LOGIC)
-	iverilog -g2012 -o build/logic/loop_settle.vvp -s loop_settle $(LOGIC) benches/loop_settle.sv
+	iverilog -g2012 -o build/logic/loop_logic.vvp -s loop_logic $(LOGIC) benches/loop_logic.sv
+	iverilog -g2012 -o build/logic/loop_settle.vvp -s loop_settle $(LOGIC) benches/loop_logic.sv benches/loop_settle.sv
 
 build/logic/bayfrac_logic.vvp: $(LOGIC)
 	mkdir -p build/logic
