@@ -18,10 +18,11 @@ build: build/logic/bayfrac_cosim.vvp build/logic/bayfrac_logic.vvp
 	for top in $(LOGIC_TOPS); do verilator --lint-only -Wall --top-module $$top $(LOGIC) || exit 1; done
 	$(PYTHON) -c "from model import loop; [loop.build(name) for name in ('loop_model', 'loop_model_whole')]"
 
-build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_settle.sv
+build/logic/bayfrac_cosim.vvp: $(LOGIC) benches/loop_logic.sv benches/loop_settle.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ -s bayfrac_cosim $(LOGIC)
-	iverilog -g2012 -o build/logic/loop_settle.vvp -s loop_settle $(LOGIC) benches/loop_settle.sv
+	iverilog -g2012 -o build/logic/loop_logic.vvp -s loop_logic $(LOGIC) benches/loop_logic.sv
+	iverilog -g2012 -o build/logic/loop_settle.vvp -s loop_settle $(LOGIC) benches/loop_logic.sv benches/loop_settle.sv
 
 build/logic/bayfrac_logic.vvp: $(LOGIC)
 	mkdir -p build/logic

@@ -40,7 +40,7 @@ SETTLE_STOP = 4.2e-6
 REF_START = 10e-9
 RESET_RELEASE = 1.1e-9                     # the logic's reset ends; an edge before it is not counted
 LOGIC = ["rtl/hkmash_core.sv", "rtl/requantizer.sv", "rtl/phase_cal.sv", "rtl/fraction_path.sv",
-         "rtl/bayfrac_cosim.sv"]
+         "rtl/bayfrac_cosim.sv", "benches/loop_logic.sv"]
 
 
 class BenchError(RuntimeError):
@@ -272,7 +272,8 @@ ALIGN_EDGE = 0.3e-9
 ALIGN_LATE = 60e-9                         # where the divider's first cycle from power-up is long
 # The logic's first cycle after reset is its pipeline fill, of modulus NINT with D unchanged, so
 # the feedback train holds its phase from its second edge after reset, which is awaited until this
-# long after the first (past NINT periods, short of the next edge).
+# long after the first (past NINT periods, short of the next edge). The fraction path fills over
+# seven edges, and loop_logic.sv clocks five of them in at reset to keep this alignment.
 SECOND_BY = (NINT + 2.5) / TARGET
 # The ring's rate before alignment, from 12 ns (past its start from the preset) over 14 periods,
 # which end by about 30 ns even 10% below 800 MHz.
@@ -401,7 +402,7 @@ def ring_frequency(ring, start, stop=np.inf):
 
 
 def start_transistors(folder, paths, point, code, vdd):
-    compile_logic(folder, "logic", "bayfrac_cosim")
+    compile_logic(folder, "logic", "loop_logic")
     stop = ALIGN_LATE + SECOND_BY + 14 / F_REF + 20e-9    # the run stops at finish, before this
     return launch(folder, "ten", transistor_deck(paths, point, code, stop, True, vdd))
 
@@ -467,7 +468,7 @@ def finish_transistors(folder, process, vdd):
 
 def whole_loop(folder, paths, point, code, stop, vdd):
     """The whole loop on transistors from the preset, for its CPU time."""
-    compile_logic(folder, "logic", "bayfrac_cosim")
+    compile_logic(folder, "logic", "loop_logic")
     seconds = ngspice(folder, "ten", transistor_deck(paths, point, code, stop, False, vdd))
     return seconds
 
