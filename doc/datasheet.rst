@@ -120,7 +120,7 @@ lock detector, and on fb_clk for the modulator, requantizer and offset table.
      - Fields
    * - 0
      - CTRL
-     - [0] enable, [1] calibrate (write 1), [2] auto_recal, [3] manual, [4] commit (write 1)
+     - [0] enable, [1] calibrate (write 1), [2] auto_recal, [3] manual, [4] commit (strobe, see below)
    * - 1
      - NINT
      - [4:0] integer part, 10 to 16, shadow, reset 12
@@ -141,13 +141,35 @@ lock detector, and on fb_clk for the modulator, requantizer and offset table.
      - LOCKCFG
      - [5:0] window (reset 8), [15:6] count (reset 128)
 
+A write of CTRL with bit 4 set is a commit strobe. It commits the shadow NINT and FRAC and, with
+bit 1 also set, starts a calibration, while enable, auto_recal and manual keep their values. A
+write with bit 4 clear sets enable, auto_recal and manual, and bit 1 starts a calibration. A cold
+start is therefore NINT, FRAC low, FRAC high, CTRL = 0x10, then CTRL = 0x07. A rate change while
+running is NINT, FRAC low, FRAC high, then CTRL = 0x12, or CTRL = 0x10 for a step that the loop
+can follow (15.9 to 16.0 and back keeps lock).
+
 A commit checks NINT and FRAC as a whole. NINT outside 10 to 16, NINT = 16 with K > 0, or
-K >= M sets config_error and changes nothing. The accepted word crosses to fb_clk by a handshake
-and takes effect on one modulator edge. The lock detector's window is the longest run of equal
-early/late signs in reference cycles. Loss of lock comes from the frequency watchdog, which
-allows one edge of difference in a 32-cycle window (D moves the divider edge against the
-reference) and declares a stall after 4 reference cycles without an fb_clk edge. The sequencer
-allows three returns to band search after a lock-wait timeout, and the fourth sets cal_fail.
+K >= M sets config_error and changes nothing, and a refused commit starts no calibration. The
+accepted word crosses to fb_clk by a handshake and reaches the divider six fb_clk edges later,
+through the pipelined modulators.
+
+The first calibration after reset searches the band, trims the pump from code 24 in two
+iterations, and then learns the offset table in the foreground with the C1 node released: 12 288
+reference cycles at the calibration word K = 474 270 with a coarse step, then 53 248 with a fine
+step (1.31 ms in all), before the user's word is applied and the lock wait starts. At the user's
+word the table goes on learning only for 0.2 M <= K <= 0.8 M, where the tap tone lies above about
+4 fc, and holds otherwise. Only rst_n clears the table. A calibration started in lock keeps the
+table, predicts the band from the count of the band in use and the ratio of the words, walks from
+there, and trims once from the code in use.
+
+The lock detector samples the early/late flop on the falling edge of ref_clk, half a period from
+the instant at which the retimed edge sets it. Lock is declared when the sign's runs stay within
+the window for the set count, or when the sign and an exact fb_clk edge count both hold for the
+whole count, which is how an integer word, with its static phase, locks. Lock is lost when the
+sign stays beyond the window for the set count while the edge count drifts (a slow frequency
+error), when the watchdog counts more than one edge of difference in a 32-cycle window, or after 4
+reference cycles without an fb_clk edge. The sequencer allows three returns to band search after
+a lock-wait timeout, and the fourth sets cal_fail.
 
 Results
 -------
