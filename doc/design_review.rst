@@ -44,16 +44,19 @@ First round
      - Unity-gain V_mid buffer, hold path at most 80 Ohm at ss; settle before each count; target
        scaled by N/N_int; 128-cycle windows.
      - Hold bench and pump bench (V_ctrl - V_mid within 0.35% of Icp R1 at every corner); the
-       model bench's trim at N = 10.99. Logic bench case at N = 10.99 around the model: not
-       built.
+       model bench's trim at N = 10.99. Logic bench around the model: trim at N = 10.99 and 11.01
+       gives codes 8 and 8 at tt, which is under one code step there, so the check is weak.
    * - DR4
      - Each phase's delay error becomes a tone at frac(K/M) f_ref, in band near integers; 13 ps on
        phases 4 to 7 gives -34 dBc.
      - blocks frac_spur
      - Matched taps, identical restorers for k and k+4, skew budgets, background per-phase offset
        calibration.
-     - Matched taps and dummies are in the top cell. The offset table is built and the model's
-       sweep runs with tap errors, giving -32.7 dBc (open). Planted fault: not built.
+     - Matched taps and dummies are in the top cell. The model's sweep takes the model bench's
+       measured tap errors plus the spacing-limit sine and learns the table as the product does:
+       -42.4 dBc at tt (model bench). The planted fault of phases 4 to 7 from an inverted copy is
+       built, but the table learns its 17 ps step (-40.8 dBc at tt with it), so it is not caught
+       (pending).
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
@@ -91,7 +94,8 @@ First round
      - risks logic_bench
      - Shadow registers committed as a whole, carried to fb_clk by a handshake.
      - Register block built; the logic testbench commits in both orders and refuses TRIM = 0
-       and every bad word. Logic bench around the model: not built.
+       and every bad word. Logic bench around the model: 15.9 to 16.0 and back in both write
+       orders with no lost_lock, and TRIM = 0 refused.
    * - DR11
      - The logic updates the modulus and D_k 0.3 to 1.3 ns after edge k, while the retimer still
        needs D_k.
@@ -119,16 +123,18 @@ Second round
      - blocks frac_spur
      - Offsets are held in 1/1024 period; the model's spur run takes tap errors that just meet the
        8 ps row.
-     - Offset table in 1/1024 period built; the model's spur run with tap errors at the 8 ps
-       row gives -32.7 dBc with or without the table (open).
+     - Offset table in 1/1024 period, applied by the requantizer against the calibrated tap
+       levels (W1). The spur sweep with tap errors at the 8 ps row plus the measured ones gives
+       -42.4 dBc at tt with the table against -32.8 dBc without it (model bench).
    * - S2
      - A common sampler or pump offset biases every phase the same way, which the loop cancels, so
        the table climbs until it saturates.
      - blocks frac_spur
      - Subtract the mean sign over the eight phases from each update and hold the table's mean at
        zero.
-     - Built and tested in RTL; a 5 ms model run with a 20 ps sampler offset holds the mean at
-       zero with a spread of 1.2 LSB, but without an offset the spread grows (open).
+     - Built and tested in RTL. The model's 5 ms run with a 20 ps sampler offset still runs the
+       fraction path alone at K/M = 0.02, where the product now holds its table, so it does not
+       show the product's case (open).
    * - S3
      - At N = 16.0 (K = 0) a one-step offset makes the requantizer move every eighth edge, a
        6.25 MHz tone near -29 dBc.
@@ -229,9 +235,10 @@ Review of the revised plan
        early/late signs follow the residue and not the tap, and each entry swings about 42 LSB.
      - blocks frac_spur
      - An entry is updated only on edges whose residue is within 1/256 period of zero.
-     - Built in the offset table (rtl/phase_cal.sv) and tested in RTL. The model's runs at
-       K/M = 0.001 and 0.0001 give -35.3 and -36.1 dBc with the table, which does not yet
-       remove the tap errors (frac_spur open).
+     - Built in the offset table (rtl/phase_cal.sv) and tested in RTL, with the residue now the
+       realized error against the calibrated tap level. The model bench's cold starts at K/M =
+       0.001 and 0.0001 give -54.7 and -55.2 dBc at ss (spur sweep on the recorded ss
+       parameters).
    * - V2
      - Where 8K/M is near an integer the first-order requantizer repeats a pattern while its rate
        sweeps slowly, up to -36 dBc in 100 us windows at K = 393 215.
@@ -261,8 +268,8 @@ Review of the revised plan
      - risks bandwidth, phase margin
      - The trim starts from code 24, and only its second measurement is held to 0.25 to 4.
      - Built: the trim starts from code 24; the model bench gives the bandwidth after trim over
-       N. The runs from manual codes 1 and 63 at ss and ff in the logic bench around the model
-       are not built.
+       N. The logic bench around the model trims from manual codes 1 and 63 at ss and ff to the
+       same code as from 24 (7 at ss, 10 at ff).
 
 Review of the logic, model and corners
 --------------------------------------
