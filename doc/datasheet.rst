@@ -334,7 +334,10 @@ power over the ten cycles.
      - 2995 s
      - 1912 s
 
-Both use reltol = 3e-3. A scratch run of the same deck at tt before the second requantizer and
+Both use reltol = 3e-3. With the pipelined fraction path and the wrapper's five fill edges at
+reset, the loop bench at tt (signoff sim, schematic) gave count 0, sign 1, 7.584 mW, a starting
+offset of +1048 ps, a mean offset of +288 ps and +40.0 fC, in 2844 s of CPU for the ten cycles.
+Its settling run gave lock_us = 0.370 in 885 s. A scratch run of the same deck at tt before the second requantizer and
 the present alignment, with ``set xtrtol=7`` added, gave count 0, sign 1 and 7.639 mW in 1860.5 s
 of CPU on a loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
 xtrtol = 7 restores it: on a 10 ns trial it removed every rejected point and 34% of the
