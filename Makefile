@@ -29,12 +29,13 @@ build/logic/bayfrac_logic.vvp: $(LOGIC)
 	iverilog -g2012 -Wall -o $@ -s bayfrac_logic $(LOGIC)
 
 # TESTS
-# The tests run beside the sign-off run, whose ten-cycle loop runs set its length.
+# The tests run beside the sign-off run, whose ten-cycle loop runs set its length, at a low
+# priority so that they take only the cores that the benches leave idle.
 test: deps build
 	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q
+	nice -n 10 $(PYTHON) -m pytest -q
 
 signoff:
 	status=0; \
