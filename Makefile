@@ -37,10 +37,15 @@ test: deps build
 pytest:
 	nice -n 10 $(PYTHON) -m pytest -q
 
+# signoff starts the benches in the order of the locked rows, which puts the loop bench, the
+# longest, behind 28 shorter runs. Twenty runs side by side start it within minutes, and its
+# transistor runs take a higher priority (benches/loop.py), so the others fill the idle cores.
+SIGNOFF_RUNS = 20
+
 signoff:
 	status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_RUNS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

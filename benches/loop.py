@@ -60,7 +60,7 @@ def ahead():
     # The settling and ten-cycle runs are the longest of a sign-off run and start late in it, so
     # they run ahead of the other benches where the user may raise a priority (root in CI).
     try:
-        os.nice(-5)
+        os.nice(-10)
     except OSError:
         pass
 
