@@ -16,8 +16,10 @@ yosys hierarchy -check -top bayfrac_logic
 # GENERIC SYNTHESIS
 # Adders are built as Han-Carlson prefix trees. The default ripple carry left
 # the longest fb_clk path at 36 ns at ss instead of 27 ns, and Kogge-Stone
-# took over eight minutes in ABC.
-yosys synth -top bayfrac_logic -flatten -extra-map +/choices/han-carlson.v
+# took over eight minutes in ABC. The generic ABC pass inside synth is left
+# out, because its area mapping folded the prefix trees back into carry
+# chains (a 22-bit sum took 7.6 ns at ss instead of 2.9 ns).
+yosys synth -top bayfrac_logic -flatten -noabc -extra-map +/choices/han-carlson.v
 
 # CELL MAPPING
 set constraints [open $out/abc.constr w]
@@ -26,7 +28,10 @@ puts $constraints "set_load 5"
 close $constraints
 
 yosys dfflibmap -liberty $liberty {*}$dont_use
-yosys abc -D 7000 -liberty $liberty -constr $out/abc.constr {*}$dont_use
+# The mapping script keeps the adder structure, with structural choices from
+# dch alone and no dc2 rewriting, and maps every path for delay.
+set script "+strash;dch;map,-D,2000;buffer;upsize,-D,2000;dnsize,-D,2000;stime,-p"
+yosys abc -liberty $liberty -constr $out/abc.constr {*}$dont_use -script $script
 yosys opt_clean -purge
 
 # NETLIST FOR STA
