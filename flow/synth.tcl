@@ -30,7 +30,7 @@ close $constraints
 yosys dfflibmap -liberty $liberty {*}$dont_use
 # The mapping script keeps the adder structure, with structural choices from
 # dch alone and no dc2 rewriting, and maps every path for delay.
-set script "+strash;dch;map,-D,2000;buffer;upsize,-D,2000;dnsize,-D,2000;stime,-p"
+set script "+strash;dch;map,-D,2000;cleanup;buffer;upsize,-D,2000;dnsize,-D,2000;stime,-p"
 yosys abc -liberty $liberty -constr $out/abc.constr {*}$dont_use -script $script
 yosys opt_clean -purge
 

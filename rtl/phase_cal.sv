@@ -31,8 +31,11 @@ module phase_cal #(
   logic [2:0]           tap_word, tap_sample;
   logic                 gate_word, gate_sample, late_sample;
   logic                 near_zero, fits;
-  logic signed [5:0]    change;                      // sign less its mean, 1/8
-  logic signed [EW-1:0] step;                        // change times the step size
+  logic signed [8:0]    common_next;
+  logic signed [5:0]    late_next, early_next;
+  logic signed [5:0]    change_late, change_early;   // sign less its mean, 1/8
+  logic signed [8:0]    change_late7, change_early7; // seven times the change
+  logic signed [EW-1:0] step, step7;                 // change times the step size
 
   // GATE
   // Only an edge whose realized error is within 1/256 period of zero
@@ -65,12 +68,39 @@ module phase_cal #(
   // table mean stays where the preset put it. A common bias from the pump
   // or the sampler then walks no entry. An update that would take any
   // entry past its limit is dropped whole, which keeps the mean.
+  // The change for either sign is formed an edge ahead from the mean that
+  // the update will see, so the update itself only selects it by the sample.
+  assign common_next = learn && gate_sample ? common + (late_sample ? 9'sd8 : -9'sd8) - (common >>> 4)
+                                            : common;
+  assign late_next = 6'sd8 - 6'(common_next >>> 4);
+  assign early_next = -6'sd8 - 6'(common_next >>> 4);
+
+  always_ff @(posedge fb_clk or negedge rst_n)
+    if (!rst_n) begin
+      change_late <= 6'sd8;
+      change_early <= -6'sd8;
+      change_late7 <= 9'sd56;
+      change_early7 <= -9'sd56;
+    end else begin
+      change_late <= late_next;
+      change_early <= early_next;
+      change_late7 <= (9'(late_next) <<< 3) - 9'(late_next);
+      change_early7 <= (9'(early_next) <<< 3) - 9'(early_next);
+    end
+
   always_comb begin
-    change = (late_sample ? 6'sd8 : -6'sd8) - 6'(common >>> 4);
-    step = coarse ? EW'(change) * EW'(STEP_COARSE) : EW'(change) * EW'(STEP_FINE);
+    step = EW'(late_sample ? change_late : change_early);
+    step7 = EW'(late_sample ? change_late7 : change_early7);
+    if (coarse) begin
+      step = step * EW'(STEP_COARSE);
+      step7 = step7 * EW'(STEP_COARSE);
+    end else begin
+      step = step * EW'(STEP_FINE);
+      step7 = step7 * EW'(STEP_FINE);
+    end
     fits = 1'b1;
     for (int i = 0; i < 8; i++) begin
-      entry_next[i] = 3'(i) == tap_sample ? entry[i] + step * EW'(7) : entry[i] - step;
+      entry_next[i] = 3'(i) == tap_sample ? entry[i] + step7 : entry[i] - step;
       if (entry_next[i] > EW'(LIMIT << FRACTION) || entry_next[i] < -EW'(LIMIT << FRACTION))
         fits = 1'b0;
     end
@@ -91,7 +121,7 @@ module phase_cal #(
     end else if (learn && gate_sample) begin
       if (fits)
         for (int i = 0; i < 8; i++) entry[i] <= entry_next[i];
-      common <= common + (late_sample ? 9'sd8 : -9'sd8) - (common >>> 4);
+      common <= common_next;
     end
 
   // LEVELS

@@ -43,8 +43,8 @@ module requantizer #(
   logic            word_valid;
   logic [6:0]      position;                         // P, whole eighths modulo 128
   logic signed [6:0] position_step;
-  logic signed [QW-1:0] q1, q2, q3;                  // last errors, 1/128 eighth
-  logic signed [EW-1:0] error_word;
+  logic signed [QW-1:0] q1, q2;                      // last errors, 1/128 eighth
+  logic signed [RW-1:0] realized_rest;               // realized error less its q1 term
   logic signed [6:0] debt_residue;
   logic signed [7:0] tau [8];                        // level of P mod 8
   logic signed [8:0] pair [8];                       // tau[t] + tau[t + 1]
@@ -143,6 +143,15 @@ module requantizer #(
       end
     end
 
+  // The realized error is summed here except for the term of the new q1, so
+  // the word stage adds two operands instead of a 34-bit three-operand sum.
+  // Products by the modulus are written as shifts, which keeps the sum to a
+  // few operands.
+  logic signed [RW-1:0] spread, realized_rest_next;
+
+  assign spread = RW'(q2) - (RW'(q1) <<< 1) + (RW'(debt_word) <<< 7);
+  assign realized_rest_next = (spread <<< N) - spread * RW'(A) + (RW'(error) <<< 3);
+
   // A step after an empty one starts from P = 0 and zero errors; the other
   // registers are read only behind a valid step.
   always_ff @(posedge clk or negedge rst_n)
@@ -152,21 +161,19 @@ module requantizer #(
       position_step <= '0;
       q1 <= '0;
       q2 <= '0;
-      q3 <= '0;
-      error_word <= '0;
+      realized_rest <= '0;
       debt_residue <= '0;
     end else if (!phase_valid) begin
       word_valid <= 1'b0;
       position <= '0;
-      {q1, q2, q3} <= '0;
+      {q1, q2} <= '0;
     end else begin
       word_valid <= 1'b1;
       position <= position_next;
       position_step <= 7'(step_lower + 7'(upper));
       q1 <= q;
       q2 <= q1;
-      q3 <= q2;
-      error_word <= error;
+      realized_rest <= realized_rest_next;
       debt_residue <= debt_word;
     end
 
@@ -179,9 +186,7 @@ module requantizer #(
 
   always_comb begin
     track_next = track + TW'(position_step) - (TW'(y) <<< 3);
-    realized = RW'(RW'(q1) - (RW'(q2) <<< 1) + RW'(q3)) * RW'(MODULUS)
-             + (RW'(error_word) <<< 3)
-             + RW'(debt_residue) * RW'(MODULUS) * RW'(128);
+    realized = (RW'(q1) <<< N) - RW'(q1) * RW'(A) + realized_rest;
   end
 
   always_ff @(posedge clk or negedge rst_n)
