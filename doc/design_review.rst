@@ -332,10 +332,14 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
      - blocks logic_setup_slack
      - Both HK-MASHes pipelined with carries delayed to match, the word split registered, y and
        D kept paired through the divider's own y; the ref_clk arithmetic of the trim and band
-       search spread over more states.
-     - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns before, 17.5 ns
-       now, from the quantizer's error register to the residue register, so fb_clk still misses
-       by 10.8 ns (first attempt, pending); ref_clk meets 20 ns with 2.6 ns to spare.
+       search spread over more states. Synthesis keeps the prefix adders, the realized error is
+       summed a stage ahead but for its q1 term, and the table's change is formed an edge ahead
+       for both signs, all without moving the words or the table's updates by a cycle.
+     - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns, then 17.5 ns
+       after the pipelining, now 7.74 ns from the table's change register to a table entry, so
+       fb_clk still misses by 1.0 ns (second attempt, pending). The quantizer's own loop (7.4 ns),
+       the word split (7.4 ns) and the realized error (7.5 ns) come next. ref_clk meets 20 ns
+       with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -26,16 +26,16 @@ module phase_cal #(
   localparam int RW = N + 14;
 
   logic signed [EW-1:0] entry [8];                   // positive: the tap is late
-  logic signed [EW-1:0] entry_next [8];
-  logic signed [8:0]    common;                      // mean sign, 1/128
+  logic signed [EW-1:0] entry_next [2][8];           // for an early and a late sample
+  logic                 fits [2];
+  logic signed [8:0]    common, common_next;         // mean sign, 1/128
   logic [2:0]           tap_word, tap_sample;
   logic                 gate_word, gate_sample, late_sample;
-  logic                 near_zero, fits;
-  logic signed [8:0]    common_next;
-  logic signed [5:0]    late_next, early_next;
-  logic signed [5:0]    change_late, change_early;   // sign less its mean, 1/8
-  logic signed [8:0]    change_late7, change_early7; // seven times the change
-  logic signed [EW-1:0] step, step7;                 // change times the step size
+  logic                 near_zero;
+  logic signed [5:0]    change_next [2];
+  logic signed [5:0]    change [2];                  // sign less its mean, 1/8
+  logic signed [8:0]    change7 [2];                 // seven times the change
+  logic signed [EW-1:0] step [2], step7 [2];         // change times the step size
 
   // GATE
   // Only an edge whose realized error is within 1/256 period of zero
@@ -69,42 +69,36 @@ module phase_cal #(
   // or the sampler then walks no entry. An update that would take any
   // entry past its limit is dropped whole, which keeps the mean.
   // The change for either sign is formed an edge ahead from the mean that
-  // the update will see, so the update itself only selects it by the sample.
+  // the update will see, and the table is moved both ways side by side. The
+  // sample then only picks the outcome, which keeps it out of the adders.
   assign common_next = learn && gate_sample ? common + (late_sample ? 9'sd8 : -9'sd8) - (common >>> 4)
                                             : common;
-  assign late_next = 6'sd8 - 6'(common_next >>> 4);
-  assign early_next = -6'sd8 - 6'(common_next >>> 4);
+  assign change_next[0] = -6'sd8 - 6'(common_next >>> 4);
+  assign change_next[1] = 6'sd8 - 6'(common_next >>> 4);
 
   always_ff @(posedge fb_clk or negedge rst_n)
-    if (!rst_n) begin
-      change_late <= 6'sd8;
-      change_early <= -6'sd8;
-      change_late7 <= 9'sd56;
-      change_early7 <= -9'sd56;
-    end else begin
-      change_late <= late_next;
-      change_early <= early_next;
-      change_late7 <= (9'(late_next) <<< 3) - 9'(late_next);
-      change_early7 <= (9'(early_next) <<< 3) - 9'(early_next);
-    end
+    if (!rst_n)
+      for (int s = 0; s < 2; s++) begin
+        change[s] <= s == 1 ? 6'sd8 : -6'sd8;
+        change7[s] <= s == 1 ? 9'sd56 : -9'sd56;
+      end
+    else
+      for (int s = 0; s < 2; s++) begin
+        change[s] <= change_next[s];
+        change7[s] <= (9'(change_next[s]) <<< 3) - 9'(change_next[s]);
+      end
 
-  always_comb begin
-    step = EW'(late_sample ? change_late : change_early);
-    step7 = EW'(late_sample ? change_late7 : change_early7);
-    if (coarse) begin
-      step = step * EW'(STEP_COARSE);
-      step7 = step7 * EW'(STEP_COARSE);
-    end else begin
-      step = step * EW'(STEP_FINE);
-      step7 = step7 * EW'(STEP_FINE);
+  always_comb
+    for (int s = 0; s < 2; s++) begin
+      step[s] = coarse ? EW'(change[s]) * EW'(STEP_COARSE) : EW'(change[s]) * EW'(STEP_FINE);
+      step7[s] = coarse ? EW'(change7[s]) * EW'(STEP_COARSE) : EW'(change7[s]) * EW'(STEP_FINE);
+      fits[s] = 1'b1;
+      for (int i = 0; i < 8; i++) begin
+        entry_next[s][i] = 3'(i) == tap_sample ? entry[i] + step7[s] : entry[i] - step[s];
+        if (entry_next[s][i] > EW'(LIMIT << FRACTION) || entry_next[s][i] < -EW'(LIMIT << FRACTION))
+          fits[s] = 1'b0;
+      end
     end
-    fits = 1'b1;
-    for (int i = 0; i < 8; i++) begin
-      entry_next[i] = 3'(i) == tap_sample ? entry[i] + step7 : entry[i] - step;
-      if (entry_next[i] > EW'(LIMIT << FRACTION) || entry_next[i] < -EW'(LIMIT << FRACTION))
-        fits = 1'b0;
-    end
-  end
 
   // The preset is clamped to the limit, which keeps every level within
   // half an eighth of its tap as the requantizer needs.
@@ -119,8 +113,8 @@ module phase_cal #(
       for (int i = 0; i < 8; i++) entry[i] <= preset_entry(preset[i]);
       common <= '0;
     end else if (learn && gate_sample) begin
-      if (fits)
-        for (int i = 0; i < 8; i++) entry[i] <= entry_next[i];
+      if (fits[late_sample])
+        for (int i = 0; i < 8; i++) entry[i] <= entry_next[late_sample][i];
       common <= common_next;
     end
 

@@ -51,6 +51,7 @@ module requantizer #(
 
   // Word stage
   logic signed [TW-1:0] track;
+  logic signed [6:0] d_offset;                       // D less D_CENTRE
 
   // PHASE
   // T gains (coarse + w)/16 eighth a step and follows the ideal ramp with
@@ -66,7 +67,7 @@ module requantizer #(
   logic [UW-1:0] phase_next;
 
   always_comb begin
-    debt_base = phase_valid ? debt : 7'(7'(d) - 7'(D_CENTRE));
+    debt_base = phase_valid ? debt : d_offset;
     debt_next = debt_base;
     count_next = '0;
     if (debt_base != '0) begin
@@ -183,30 +184,34 @@ module requantizer #(
   // jump to the centre would move the retimed edge by up to 2.5 periods.
   logic signed [TW-1:0] track_next;
   logic signed [RW-1:0] realized;
+  logic [5:0] d_next;
 
   always_comb begin
     track_next = track + TW'(position_step) - (TW'(y) <<< 3);
     realized = (RW'(q1) <<< N) - RW'(q1) * RW'(A) + realized_rest;
+    if (track_next < 0) d_next = '0;
+    else if (track_next > TW'(D_MAX)) d_next = 6'(D_MAX);
+    else d_next = 6'(track_next);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       track <= TW'(D_CENTRE);
       d <= 6'(D_CENTRE);
+      d_offset <= '0;
       tap <= 3'(D_CENTRE);
       residue <= '0;
       usable <= 1'b0;
       saturated <= 1'b0;
     end else if (!word_valid) begin
       track <= TW'(D_CENTRE);
-      residue <= RW'(7'(d) - 7'(D_CENTRE)) * RW'(MODULUS) * RW'(128);
+      residue <= RW'(d_offset) * RW'(MODULUS) * RW'(128);
       usable <= 1'b0;
       saturated <= 1'b0;
     end else begin
       track <= track_next;
-      if (track_next < 0) d <= '0;
-      else if (track_next > TW'(D_MAX)) d <= 6'(D_MAX);
-      else d <= 6'(track_next);
+      d <= d_next;
+      d_offset <= 7'(d_next) - 7'(D_CENTRE);
       tap <= 3'(track_next);
       residue <= realized;
       saturated <= track_next < 0 || track_next > TW'(D_MAX);
