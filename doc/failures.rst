@@ -196,10 +196,10 @@ Logic
   three chained stages), and the trim's product state 28.8 ns against the 20 ns ref_clk period.
   Both HK-MASHes are pipelined with their carries delayed to match, the word split is registered,
   and the trim, band count and band prediction arithmetic is spread over more states.
-- The Han-Carlson adders chosen for synthesis came out as carry chains, because the generic ABC
-  pass inside yosys synth mapped them for area before the cell mapping. A registered 22-bit sum
-  took 7.6 ns at ss instead of 2.9 ns. That pass is now left out and the cell mapping runs a
-  delay script, which took the longest fb_clk path from 17.5 to 9.6 ns.
+- The Han-Carlson adders chosen for synthesis came out as carry chains after the generic ABC pass
+  inside yosys synth and the default cell-mapping script. A registered 22-bit sum took 7.6 ns at
+  ss instead of 2.9 ns. That pass is now left out and the cell mapping runs a delay script that
+  keeps the adder structure, which took the longest fb_clk path from 17.5 to 9.6 ns.
 - The pipelined fraction path fills for 7 fb_clk edges after reset instead of 2. The ten-cycle
   transistor run aligns on the third feedback edge, and five more reference cycles of transistor
   simulation would cost about half as much CPU again, so the logic's wrapper for the Icarus bridge

@@ -17,8 +17,9 @@ yosys hierarchy -check -top bayfrac_logic
 # Adders are built as Han-Carlson prefix trees. The default ripple carry left
 # the longest fb_clk path at 36 ns at ss instead of 27 ns, and Kogge-Stone
 # took over eight minutes in ABC. The generic ABC pass inside synth is left
-# out, because its area mapping folded the prefix trees back into carry
-# chains (a 22-bit sum took 7.6 ns at ss instead of 2.9 ns).
+# out and the cell mapping runs its own script, because the two together
+# folded the prefix trees back into carry chains (a registered 22-bit sum
+# took 7.6 ns at ss instead of 2.9 ns).
 yosys synth -top bayfrac_logic -flatten -noabc -extra-map +/choices/han-carlson.v
 
 # CELL MAPPING

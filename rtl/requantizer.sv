@@ -145,7 +145,7 @@ module requantizer #(
     end
 
   // The realized error is summed here except for the term of the new q1, so
-  // the word stage adds two operands instead of a 34-bit three-operand sum.
+  // the word stage only adds that term to it.
   // Products by the modulus are written as shifts, which keeps the sum to a
   // few operands.
   logic signed [RW-1:0] spread, realized_rest_next;
