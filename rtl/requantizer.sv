@@ -43,14 +43,15 @@ module requantizer #(
   logic            word_valid;
   logic [6:0]      position;                         // P, whole eighths modulo 128
   logic signed [6:0] position_step;
-  logic signed [QW-1:0] q1, q2, q3;                  // last errors, 1/128 eighth
-  logic signed [EW-1:0] error_word;
+  logic signed [QW-1:0] q1, q2;                      // last errors, 1/128 eighth
+  logic signed [RW-1:0] realized_rest;               // realized error less its q1 term
   logic signed [6:0] debt_residue;
   logic signed [7:0] tau [8];                        // level of P mod 8
   logic signed [8:0] pair [8];                       // tau[t] + tau[t + 1]
 
   // Word stage
   logic signed [TW-1:0] track;
+  logic signed [6:0] d_offset;                       // D less D_CENTRE
 
   // PHASE
   // T gains (coarse + w)/16 eighth a step and follows the ideal ramp with
@@ -66,7 +67,7 @@ module requantizer #(
   logic [UW-1:0] phase_next;
 
   always_comb begin
-    debt_base = phase_valid ? debt : 7'(7'(d) - 7'(D_CENTRE));
+    debt_base = phase_valid ? debt : d_offset;
     debt_next = debt_base;
     count_next = '0;
     if (debt_base != '0) begin
@@ -143,6 +144,15 @@ module requantizer #(
       end
     end
 
+  // The realized error is summed here except for the term of the new q1, so
+  // the word stage only adds that term to it.
+  // Products by the modulus are written as shifts, which keeps the sum to a
+  // few operands.
+  logic signed [RW-1:0] spread, realized_rest_next;
+
+  assign spread = RW'(q2) - (RW'(q1) <<< 1) + (RW'(debt_word) <<< 7);
+  assign realized_rest_next = (spread <<< N) - spread * RW'(A) + (RW'(error) <<< 3);
+
   // A step after an empty one starts from P = 0 and zero errors; the other
   // registers are read only behind a valid step.
   always_ff @(posedge clk or negedge rst_n)
@@ -152,21 +162,19 @@ module requantizer #(
       position_step <= '0;
       q1 <= '0;
       q2 <= '0;
-      q3 <= '0;
-      error_word <= '0;
+      realized_rest <= '0;
       debt_residue <= '0;
     end else if (!phase_valid) begin
       word_valid <= 1'b0;
       position <= '0;
-      {q1, q2, q3} <= '0;
+      {q1, q2} <= '0;
     end else begin
       word_valid <= 1'b1;
       position <= position_next;
       position_step <= 7'(step_lower + 7'(upper));
       q1 <= q;
       q2 <= q1;
-      q3 <= q2;
-      error_word <= error;
+      realized_rest <= realized_rest_next;
       debt_residue <= debt_word;
     end
 
@@ -176,32 +184,34 @@ module requantizer #(
   // jump to the centre would move the retimed edge by up to 2.5 periods.
   logic signed [TW-1:0] track_next;
   logic signed [RW-1:0] realized;
+  logic [5:0] d_next;
 
   always_comb begin
     track_next = track + TW'(position_step) - (TW'(y) <<< 3);
-    realized = RW'(RW'(q1) - (RW'(q2) <<< 1) + RW'(q3)) * RW'(MODULUS)
-             + (RW'(error_word) <<< 3)
-             + RW'(debt_residue) * RW'(MODULUS) * RW'(128);
+    realized = (RW'(q1) <<< N) - RW'(q1) * RW'(A) + realized_rest;
+    if (track_next < 0) d_next = '0;
+    else if (track_next > TW'(D_MAX)) d_next = 6'(D_MAX);
+    else d_next = 6'(track_next);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       track <= TW'(D_CENTRE);
       d <= 6'(D_CENTRE);
+      d_offset <= '0;
       tap <= 3'(D_CENTRE);
       residue <= '0;
       usable <= 1'b0;
       saturated <= 1'b0;
     end else if (!word_valid) begin
       track <= TW'(D_CENTRE);
-      residue <= RW'(7'(d) - 7'(D_CENTRE)) * RW'(MODULUS) * RW'(128);
+      residue <= RW'(d_offset) * RW'(MODULUS) * RW'(128);
       usable <= 1'b0;
       saturated <= 1'b0;
     end else begin
       track <= track_next;
-      if (track_next < 0) d <= '0;
-      else if (track_next > TW'(D_MAX)) d <= 6'(D_MAX);
-      else d <= 6'(track_next);
+      d <= d_next;
+      d_offset <= 7'(d_next) - 7'(D_CENTRE);
       tap <= 3'(track_next);
       residue <= realized;
       saturated <= track_next < 0 || track_next > TW'(D_MAX);
