@@ -311,7 +311,9 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        recalibration keeps the table.
      - Model bench at tt: worst entry 1.77 LSB from its tap error at the end of calibration,
        against 1.5 (first attempt, pending). Logic bench case (spacing-limit sine alone): 1.35 LSB.
-       K = 393 215 froze the table (design failures).
+       K = 393 215 froze the table (design failures). A second attempt (a quarter pump during the
+       learning and a gate centred on the sampler's threshold) reached 0.39, 0.58 and 0.37 LSB at
+       tt, ss and ff, but failed three logic bench cases and is not in this tree (pending).
    * - W3
      - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
        high.
