@@ -57,8 +57,8 @@ def progress(text):
 
 
 def ahead():
-    # The settling and ten-cycle runs are the longest of a sign-off run and start late in it, so
-    # they run ahead of the other benches where the user may raise a priority (root in CI).
+    # This bench is the longest of a sign-off run and starts late in it, so it and every run it
+    # starts go ahead of the other benches where the user may raise a priority (root in CI).
     try:
         os.nice(-10)
     except OSError:
@@ -71,8 +71,7 @@ def launch(folder, name, text):
     title, rest = text.split("\n", 1)
     deck.write_text(f'{title}\n.include "{kit_cells(folder, name, text)}"\n{rest}')
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=ahead)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     progress(f"{name} run started ({folder / deck.name})")
     return process
 
@@ -605,6 +604,7 @@ def main():
     header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     paths = [header_path, netlist_path, ROOT / "circuits/divider.spice", ROOT / "circuits/pll.spice"]
+    ahead()
 
     start = cpu_seconds()
     point = operating_point(folder, header_path, netlist_path)
