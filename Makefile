@@ -38,8 +38,8 @@ pytest:
 	nice -n 10 $(PYTHON) -m pytest -q
 
 # signoff starts the benches in the order of the locked rows, which puts the loop bench, the
-# longest, behind 28 shorter runs. Twenty runs side by side start it within minutes, and its
-# transistor runs take a higher priority (benches/loop.py), so the others fill the idle cores.
+# longest, behind 28 shorter runs. Twenty runs side by side start it within minutes, and it
+# runs at a higher priority (benches/loop.py), so the others fill the idle cores.
 SIGNOFF_RUNS = 20
 
 signoff:
