@@ -262,7 +262,10 @@ Review of the revised plan
      - D holds its last word at K = 0 and returns to its centre one eighth at a time.
      - Built: D holds at K = 0 and returns by one eighth every four cycles; the logic testbench
        commits 15.9, 16.0 and 15.9 with no lost_lock, and the model at N = 16.0 entered from
-       15.9 shows no tone.
+       15.9 shows no tone. In the logic bench around the model lock holds through both commits,
+       but since the fraction path was pipelined the return to 15.9 refills it for six to seven
+       edges at N_int alone, a 3.8 ns swing at the PFD, and the case fails its word check
+       (pending).
    * - V5
      - Trims started from code 63 or 1 read 4.8 and 0.09 times their target and end in cal_fail.
      - risks bandwidth, phase margin

@@ -204,6 +204,10 @@ Logic
   transistor run aligns on the third feedback edge, and five more reference cycles of transistor
   simulation would cost about half as much CPU again, so the logic's wrapper for the Icarus bridge
   clocks the path five times right after reset.
+- After the pipelining, a commit from 16.0 back to 15.9 refills the fraction path for six to seven
+  edges, in which the divider counts N_int alone. The moduli then walk more than five periods from
+  either word and the PFD sees a 3.8 ns swing, although lock holds. Open: the path must count the
+  fraction through its refill, or keep running at K = 0 with D held.
 - The benches of one sign-off run built the Verilator loop model into one folder side by side. The
   build now holds a lock on its folder, and ``make build`` builds both models first.
 
