@@ -372,10 +372,12 @@ The model bench measures the blocks at its corner (pump unit current and up/down
 PFD reset delay and sampler offset, R1, C1, C2, R3 and C3 from the kit's devices, the hold path,
 the regulator's gain and pole loaded by the ring, every band at five control voltages, the taps'
 delay errors, and the divider and retimer latency at 500 MHz). It then runs the trim as the
-sequencer does (start code 24, forced down then up at half code with the C1 node held, 128-cycle
-counts, two iterations) at every N from 10 to 16 in half steps, with 10.99 and 12.125, and
-computes the open-loop gain with the PFD's half-period sampling delay and the measured latency.
-The loop model then runs its fraction sweep on the same parameters.
+sequencer does at every N from 10 to 16 in half steps, with 10.99 and 12.125, and computes the
+open-loop gain (a python-control transfer function, the PFD's half-period sampling delay and the
+measured latency applied to its frequency response). The loop model then runs, on the same
+parameters, the fraction sweep from cold starts of the whole logic, the frozen-table sweep, the
+table's learning and the relock. Every figure below comes from the model bench in CI's sign-off
+run of this tree (model, with schematic block parameters).
 
 .. list-table::
    :header-rows: 1
@@ -391,101 +393,63 @@ The loop model then runs its fraction sweep on the same parameters.
    * - phase margin, lowest over N
      - 62.5 deg
      - 60.1 deg
-     - 64.1 deg
-   * - bandwidth and phase margin with the count 2 high
-     - 2.25 to 2.45 MHz, 64.0 deg
-     - 2.18 to 2.49 MHz, 60.9 deg
-     - 2.24 to 2.52 MHz, 65.1 deg
-   * - bandwidth and phase margin with the count 2 low
-     - 2.41 to 2.68 MHz, 62.1 deg
-     - 2.35 to 2.72 MHz, 58.7 deg
-     - 2.46 to 2.75 MHz, 63.4 deg
+     - 64.2 deg
    * - trim code over N
      - 7 to 9
      - 6 to 7
      - 6 to 10
-   * - Kvco at the lock points over N
-     - 1.73 to 2.41 GHz/V
-     - 1.65 to 2.21 GHz/V
-     - 2.33 to 2.38 GHz/V
-   * - fractional spur, worst case
-     - -33.0 dBc
-     - -33.0 dBc
-     - -32.6 dBc
-   * - divider and retimer latency at 500 MHz
-     - 597 ps, 2.63 ns
-     - 782 ps, 2.52 ns
-     - 469 ps, 2.85 ns
-   * - cal_fail over N
-     - 0
-     - 0
-     - 0
+   * - fractional spur, worst case (frac_spur)
+     - -42.6 dBc
+     - -39.8 dBc
+     - -41.0 dBc
+   * - frozen table over K/M 0.01 to 0.99, worst spur with the table
+     - -42.9 dBc
+     - -44.7 dBc
+     - -42.0 dBc
+   * - frozen table, worst rise over no table
+     - +3.24 dB
+     - +3.12 dB
+     - +2.99 dB
+   * - table learning, worst entry against its tap error
+     - 1.77 LSB
+     - 2.08 LSB
+     - 0.66 LSB
+   * - table learning, time to within 1.5 LSB
+     - not reached
+     - not reached
+     - 393 us
+   * - cold start to lock, learning included
+     - 1341 us
+     - 1342 us
+     - 1341 us
+   * - relock from N = 10.5 to 15.7
+     - 14.4 us
+     - 12.0 us
+     - 11.6 us
+   * - largest nominal tap error
+     - 0.15 ps
+     - 0.24 ps
+     - 0.01 ps
 
-The tt and ss columns come from CI's sign-off run on this tree (397-transistor retimer, offset
-table with the word latency). The ff column comes from a ``signoff sim`` run of the bench on the
-former retimer and offset table. With the trim started from manual codes 1 or 63 instead of 24,
-the forced swing would be 0.846 to 0.859 V or 0.459 to 1.243 V at tt, which is why the trim
-always starts from 24.
+The fraction sweep takes as tap errors the nominal ones that the bench measures plus a 10.45 ps
+sine, whose largest adjacent spacing error is the 8 ps that the phase_spacing row allows. Each
+product case is a cold start of the whole logic (band search, trim and the table's foreground
+learning), and its 100 us windows are read from the lock flag on across 2 ms. The cases are
+K/M = 0.98, 0.02, 0.999, 0.001, 0.0001, 0.1, 1/6, 0.5 and 0.375 (K = 393 215), N = 12.5, 12.125,
+K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 0.98 at tt (-42.6 dBc) and N = 12.125 at
+ss (-39.8 dBc). Without the table the same sweep gives -32.8 dBc at K/M = 0.98 (tt), and the
+first-order requantizer with the table gives -28.7 to -28.9 dBc at K = 393 215. frac_spur is met
+at every corner; the stretch row (-45 dBc) is not.
 
-The fraction sweep puts tap errors on a 10.45 ps sine, whose largest adjacent spacing error is
-the 8 ps that the phase_spacing row allows, and reads 100 us windows across 2 ms; the row takes
-the worst window of every case. At tt (parameters typed in from this datasheet, model/README.md)
-the product's setting gives:
+The frozen-table sweep holds the true tap errors in the table (``+table``, ``+freeze``) and runs
+each K/M from 0.01 to 0.99 for 0.2 ms after settling, with and without the table. With the table
+the spur stays at or below -42.0 dBc. Above K/M of about 0.7 both spurs sit near the -43 to
+-46 dBc floor of the requantizer's residue, and there the table's run reads up to 3.24 dB higher,
+so the requirement that the table never raises the spur is missed (signoff/pending).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Second requantizer and offset table (product)
-     - Second requantizer, no table
-     - First-order requantizer and table
-   * - K/M = 0.98
-     - -32.8
-     - -32.8
-     -
-   * - K/M = 0.02
-     - -33.5
-     - -33.3
-     -
-   * - K/M = 0.999
-     - -33.5
-     -
-     -
-   * - K/M = 0.001
-     - -35.7
-     - -35.3
-     -
-   * - K/M = 0.0001
-     - -35.4
-     - -35.5
-     -
-   * - N = 12.5
-     - -44.5
-     -
-     - -34.0
-   * - N = 12.125
-     - -39.5
-     -
-     - -32.7
-   * - K = 1
-     - -45.0
-     -
-     - -36.9
-   * - K = 393 215
-     - -44.1
-     -
-     - -28.5
-   * - N = 16.0 entered from 15.9
-     - -178.7 (D held)
-     -
-     -
-
-The tap tone at frac(K/M) f_ref sets the row. The offset table learns the tap errors at
-K/M = 0.02 (-34.6, -38.8 and -42.4 dBc over the second, fourth and sixth millisecond), but at
-0.055 of 1/1024 period a step and about 80 qualifying edges a tap a millisecond it needs more than
-the sweep's 2 ms, and at K/M = 0.98 it does not learn in the loop model; the cause is open. With
-pump mismatch alone the sweep gives -43.2 dBc. A 5 ms run with a 20 ps sampler offset holds the
-table's mean at zero with a spread of 0.45 of 1/1024 period.
+The learning figure is read from the K = 1 case, the worst entry's distance from its mean-removed
+tap error when the foreground learning ends. The learning takes 65 536 reference cycles
+(1.31 ms) at every corner.
 
 Kvco per band and corner
 ------------------------
