@@ -438,7 +438,7 @@ learning), and its 100 us windows are read from the lock flag on across 2 ms. Th
 K/M = 0.98, 0.02, 0.999, 0.001, 0.0001, 0.1, 1/6, 0.5 and 0.375 (K = 393 215), N = 12.5, 12.125,
 K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 0.98 at tt (-42.6 dBc) and N = 12.125 at
 ss (-39.8 dBc). Without the table the same sweep gives -32.8 dBc at K/M = 0.98 (tt), and the
-first-order requantizer with the table gives -28.7 to -28.9 dBc at K = 393 215. frac_spur is met
+first-order requantizer with the table gives -28.7 to -29.4 dBc at K = 393 215. frac_spur is met
 at every corner; the stretch row (-45 dBc) is not.
 
 The frozen-table sweep holds the true tap errors in the table (``+table``, ``+freeze``) and runs
