@@ -174,19 +174,12 @@ a lock-wait timeout, and the fourth sets cal_fail.
 Results
 -------
 
-The rows below come from the benches of signoff/bayfrac.toml at tt (1.8 V, 27 C), ss (1.71 V,
-125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each run by ``signoff sim``
-one bench at one corner while the blocks were designed: osc, pump, bias and hold on this tree's
-circuits; ripple, ring and refspur on the same circuits before the retimer and logic changes,
-which none of them holds; the settling run on this tree. The model rows at tt and ss, and the
-osc and ripple rows, are the same in CI's sign-off run on this tree; the model rows at ff come
-from the bench on the former retimer.
-Circuit rows are schematic figures; bandwidth, phase margin and the fractional spur are model
-figures with the corner's measured block parameters.
-
-The ten-cycle figures at tt and ss come from CI's sign-off run on this tree. At ss the merged
-tree's first ten-cycle run, with the former alignment, lost a feedback edge (doc/failures.rst).
-The sign-off run's ten cycles at ff were still running when this was written.
+Every row below comes from CI's sign-off run of this tree (``make test`` on a clean clone, commit
+a24aa1b), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+-40 C, low). Circuit rows are schematic figures with estimated wire loads; bandwidth, phase margin,
+the fractional spur and relock are model figures with the corner's measured block parameters.
+An empty cell is a corner that the row does not judge. Rows missed or not built stand in
+signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +192,9 @@ The sign-off run's ten cycles at ff were still running when this was written.
      - Source
    * - range_low
      - at most 500 MHz
-     - 26.7
-     - 41.8
-     - 23.4
+     - 26.67
+     - 41.76
+     - 23.44
      - osc bench, slowest band at V_ctrl = 0.5 V
    * - range_high
      - at least 800 MHz
@@ -212,7 +205,7 @@ The sign-off run's ten cycles at ff were still running when this was written.
    * - band_overlap
      - at least 25%
      - 95.6
-     - 96.0
+     - 96
      - 96.2
      - osc bench
    * - supply_ripple
@@ -223,58 +216,64 @@ The sign-off run's ten cycles at ff were still running when this was written.
      - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
-     - 0.12 (no mismatch, not judged)
-     - 31.9 (missed)
-     - not run
-     - ring bench, eight buffered phases at 800 MHz
+     - 
+     - 31.9
+     - 
+     - ring bench, worst of 16 mismatch samples
    * - bandwidth
      - 1.8 to 3.2 MHz
-     - 2.32 to 2.63
-     - 2.23 to 2.58
-     - 2.35 to 2.66
-     - model bench, after trim, least margin over N = 10 to 16 (model)
+     - 2.32
+     - 2.23
+     - 2.66
+     - model bench, after trim, least margin over N (model)
    * - phase_margin
      - at least 55 deg
      - 62.5
      - 60.1
-     - 64.1
+     - 64.2
      - model bench, lowest over N (model)
    * - frac_spur
      - at most -35 dBc
-     - -33.0 (missed)
-     - -33.0 (missed)
-     - -32.6 (missed)
-     - model bench, the loop model's fraction sweep (model)
+     - -42.6
+     - -39.8
+     - -41
+     - model bench, cold starts of the whole logic (model)
    * - ref_spur
      - at most -35 dBc
      - -68.4
      - -71.1
      - -63.9
-     - refspur bench, PFD, pump and filter in lock with the corner's Kvco
-   * - lock_typical, lock_corners
+     - refspur bench
+   * - lock_corners
      - at most 3 us
      - 0.37
-     - 0.41
-     - 1.13
+     - 0.49
+     - 1
      - loop bench, settling run
    * - transistor_count
-     - 0 wrong cycles
      - 0
      - 0
-     - not in hand
+     - 0
+     - 0
      - loop bench, ten cycles on transistors alone
    * - transistor_sign
      - 1
      - 1
      - 1
-     - not in hand
+     - 1
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
-     - 7.59
-     - 6.59 (not judged)
-     - not in hand
+     - 7.58
+     - 
+     - 
      - loop bench, ten cycles on transistors alone
+   * - model_agreement
+     - at most 20%
+     - 36.9
+     - 40.4
+     - 38.8
+     - loop bench, model against the settling run and the ten cycles
    * - pump_match
      - at most 5%
      - 2.09
@@ -288,11 +287,35 @@ The sign-off run's ten cycles at ff were still running when this was written.
      - 0
      - bias bench, 20 us supply ramp
    * - logic_reset
-     - 0 unknown outputs
+     - 0
      - 0
      - 
      - 
-     - logic bench, Icarus reset test through a calibration (no corner)
+     - logic bench, Icarus reset test (no corner)
+   * - logic_bench
+     - 0 failures
+     - 2
+     - 
+     - 
+     - logic bench, cases around the model (no corner)
+   * - logic_cases
+     - at least 8
+     - 23
+     - 
+     - 
+     - logic bench (no corner)
+   * - frac_spur_stretch
+     - at most -45 dBc (stretch)
+     - -42.6
+     - -39.8
+     - -41
+     - model bench (model)
+   * - relock
+     - at most 20 us (stretch)
+     - 14.4
+     - 12
+     - 11.6
+     - model bench, N = 10.5 to 15.7 (model)
 
 Not built: jitter and the OpenROAD flow (logic slack and routing). divider_moduli is measured by
 the divider program (``make divider``), which takes about six hours of CPU a corner and is not in
@@ -329,41 +352,51 @@ power over the ten cycles.
 .. list-table::
    :header-rows: 1
 
-   * - Ten-cycle run, 397-transistor retimer, sign-off run
+   * - Ten-cycle run, sign-off run of commit a24aa1b
      - tt
      - ss
+     - ff
    * - count_errors
+     - 0
      - 0
      - 0
    * - correct_sign
      - 1
      - 1
+     - 1
    * - starting offset (feedback late is positive)
-     - +1047 ps
-     - +1098 ps
+     - +1048 ps
+     - +1097 ps
+     - +1058 ps
    * - mean offset of the ten cycles
-     - +311 ps
-     - +272 ps
+     - +288 ps
+     - +255 ps
+     - +330 ps
    * - net charge on the filter over the ten cycles
-     - +43.7 fC
-     - +41.5 fC
+     - +40.0 fC
+     - +38.6 fC
+     - +52.0 fC
    * - power
-     - 7.589 mW
-     - 6.585 mW
+     - 7.584 mW
+     - 6.581 mW
+     - 9.173 mW
    * - CPU of the ten cycles
-     - 2995 s
-     - 1912 s
+     - 1773 s
+     - 1314 s
+     - 2036 s
 
-Both use reltol = 3e-3. With the pipelined fraction path and the wrapper's five fill edges at
-reset, the loop bench at tt (signoff sim, schematic) gave count 0, sign 1, 7.584 mW, a starting
-offset of +1048 ps, a mean offset of +288 ps and +40.0 fC, in 2844 s of CPU for the ten cycles.
-Its settling run gave lock_us = 0.370 in 885 s. A scratch run of the same deck at tt before the second requantizer and
-the present alignment, with ``set xtrtol=7`` added, gave count 0, sign 1 and 7.639 mW in 1860.5 s
-of CPU on a loaded machine. The logic's bridge makes ngspice cut trtol from 7 to 1 for the whole deck, and
-xtrtol = 7 restores it: on a 10 ns trial it removed every rejected point and 34% of the
-transient iterations. It stays out of the bench until a run at the default tolerance stands
-beside it. With the first retimer the sign-off run gave count 0, sign 1 and 7.60, 6.58 and
-9.23 mW at tt, ss and ff.
+The runs use reltol = 3e-3. The loop bench ran ahead of the other benches (nice -10) in that run,
+which is why its CPU times are lower than those of earlier runs under load. A scratch run of the
+same deck at tt before the second requantizer, with ``set xtrtol=7`` added, gave count 0, sign 1
+and 7.639 mW in 1860.5 s of CPU on a loaded machine. The logic's bridge makes ngspice cut trtol
+from 7 to 1 for the whole deck, and xtrtol = 7 restores it: on a 10 ns trial it removed every
+rejected point and 34% of the transient iterations. It stays out of the bench until a run at the
+default tolerance stands beside it.
+
+The loop bench also runs the loop model from the same preset and offsets. It agrees with the
+settling run's phase error within 1.1, 2.3 and 1.0% (tt, ss, ff), but over the ten transistor
+cycles its V_ctrl change differs by 36.0, 40.4 and 35.5% and its phase error by 36.9, 32.7 and
+38.8% of the transistors' largest value, so model_agreement is missed (signoff/pending).
 
 Loop model and budget
 ---------------------
