@@ -19,12 +19,10 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 ## Results
 
-Every figure below comes from the schematics, with estimated wire loads and no layout, or from
-the loop model where the row says so. The figures are from the benches of `signoff/bayfrac.toml`
-at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), each run by `signoff sim` one
-bench at one corner, and the datasheet (doc/datasheet.rst) names the run of each. The ten-cycle
-figures come from the sign-off run on this tree, whose ten cycles at ff were still running when
-this was written.
+Every figure below comes from CI's sign-off run of commit a24aa1b (`make test` on a clean clone)
+at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Circuit rows come from the
+schematics, with estimated wire loads and no layout; model rows come from the loop model with the
+corner's measured block parameters. The datasheet (doc/datasheet.rst) gives every row with its run.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -33,20 +31,23 @@ this was written.
 | Band overlap | at least 25% | 95.6 | 96.0 | 96.2% | osc bench | met |
 | Supply ripple, 20 mV at 5 MHz | at most 0.1% | 0.072 | 0.089 | 0.052% | ripple bench | met |
 | Phase spacing, 16 mismatch samples | at most 8 ps (ss) | | 31.9 ps | | ring bench | missed |
-| Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.32 to 2.63 | 2.23 to 2.58 | 2.35 to 2.66 MHz | model bench (model, schematic parameters) | met |
-| Phase margin after trim, over N | at least 55 deg | 62.5 | 60.1 | 64.1 deg | model bench (model) | met |
-| Fractional spur | at most -35 dBc | -33.0 | -33.0 | -32.6 dBc | model bench (model) | missed |
+| Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.32 to 2.63 | 2.23 to 2.58 | 2.35 to 2.66 MHz | model bench (model) | met |
+| Phase margin after trim, over N | at least 55 deg | 62.5 | 60.1 | 64.2 deg | model bench (model) | met |
+| Fractional spur | at most -35 dBc | -42.6 | -39.8 | -41.0 dBc | model bench, cold starts of the whole logic (model) | met |
 | Reference spur | at most -35 dBc | -68.4 | -71.1 | -63.9 dBc | refspur bench | met |
-| Lock from preset, 2.5 ns phase error | at most 3 us | 0.37 | 0.41 | 1.13 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
-| Count over ten cycles on transistors alone | 0 | 0 | 0 | not in hand | loop bench, ten-cycle run | met at tt and ss |
-| Sign of the correction over the ten cycles | 1 | 1 | 1 | not in hand | same | met at tt and ss |
-| Power at 800 MHz | at most 44 mW (tt) | 7.59 mW | | | same | met |
+| Lock from preset, 2.5 ns phase error | at most 3 us | 0.37 | 0.49 | 1.01 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
+| Count over ten cycles on transistors alone | 0 | 0 | 0 | 0 | loop bench, ten-cycle run | met |
+| Sign of the correction over the ten cycles | 1 | 1 | 1 | 1 | same | met |
+| Power at 800 MHz | at most 44 mW (tt) | 7.58 mW | | | same | met |
+| Model against transistors | at most 20% | 36.9 | 40.4 | 38.8% | loop bench (model and schematic) | missed |
 | Pump up/down match | at most 5% | 2.09 | 2.11 | 2.37% | pump bench | met |
 | Bias start-up | at most 5 us | 0 | 0 | 0 us | bias bench | met |
 | Logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) | met |
+| Logic bench failures around the model | 0 | 2 of 23 cases | | | logic bench (model) | missed |
 | Divider moduli | 0 wrong periods | | | | divider program, about six hours of CPU a corner | open |
-| Jitter, model agreement, logic bench around the model, flow slack and routing | see the specification | | | | not built | open |
-| Relock after a rate change (stretch) | at most 20 us | 26.4 us | | | loop model, tt | missed |
+| Jitter, flow slack and routing | see the specification | | | | not built | open |
+| Fractional spur (stretch) | at most -45 dBc | -42.6 | -39.8 | -41.0 dBc | model bench (model) | missed |
+| Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 14.4 | 12.0 | 11.6 us | model bench (model) | met |
 
 Every row that is missed or open stands in signoff/pending with its reason.
 
