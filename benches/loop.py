@@ -516,20 +516,8 @@ def characterise(folder, point):
     # The model reads only the band that its preset selects, so the other bands repeat that
     # curve to fill the table and are listed as not measured.
     curves = [{"band": index, "vctrl_v": volts, "f_hz": frequencies} for index in range(ringosc.BANDS)]
-    params = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        "source": "schematic",
-        "f_ref_hz": F_REF,
-        "pump": {"unit_a": pump["unit_a"], "up_scale": pump["up_scale"], "down_scale": pump["down_scale"],
-                 "reset_delay_s": pfd["reset_delay_s"], "sampler_offset_s": pfd["sampler_offset_s"]},
-        "filter": {"r1_ohm": ac["r1_ohm"], "c1_f": ac["c1_f"], "c2_f": ac["c2_total_f"], "r3_ohm": ac["r3_ohm"],
-                   "c3_f": ac["c3_total_f"], "r_hold_ohm": held["hold_ohm"], "v_mid_v": held["v_mid_v"]},
-        "regulator": {"gain": ac["reg_gain"], "pole_hz": ac["reg_pole_hz"]},
-        "ring": {"bands": curves, "tap_error_s": taps["errors"], "tap_f_hz": taps["f_hz"]},
-        "divider": {"latency_s": divider["divider_s"], "f_hz": 1 / divider["period_s"]},
-        "retimer": {"latency_s": divider["retimer_s"], "f_hz": 1 / divider["period_s"], "skew_s": [0.0] * 8},
-        "not_measured": ["retimer.skew_s", f"ring.bands other than band {band}"],
-    }
+    params = model_bench.parameters(pump, pfd, held, ac, divider, curves, taps,
+                                    [f"ring.bands other than band {band}"])
     model_params.check(params)
     model_loop.build("loop_model")
     seconds = cpu_seconds() - start

@@ -121,6 +121,25 @@ class Bench:
         return {"band": band, "f_hz": 1 / period, "errors": errors, "vreg": vreg, "ireg": ireg}
 
 
+def parameters(pump, pfd, held, ac, divider, bands, taps, not_measured=()):
+    """The loop model's parameter set from the block runs at this corner."""
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "source": "schematic",
+        "f_ref_hz": F_REF,
+        "pump": {"unit_a": pump["unit_a"], "up_scale": pump["up_scale"], "down_scale": pump["down_scale"],
+                 "reset_delay_s": pfd["reset_delay_s"], "sampler_offset_s": pfd["sampler_offset_s"]},
+        "filter": {"r1_ohm": ac["r1_ohm"], "c1_f": ac["c1_f"], "c2_f": ac["c2_total_f"], "r3_ohm": ac["r3_ohm"],
+                   "c3_f": ac["c3_total_f"], "r_hold_ohm": held["hold_ohm"], "v_mid_v": held["v_mid_v"]},
+        "regulator": {"gain": ac["reg_gain"], "pole_hz": ac["reg_pole_hz"]},
+        "ring": {"bands": bands, "tap_error_s": taps["errors"], "tap_f_hz": taps["f_hz"]},
+        "divider": {"latency_s": divider["divider_s"], "f_hz": 1 / divider["period_s"]},
+        # Path skew needs a run per tap and is left to the divider bench.
+        "retimer": {"latency_s": divider["retimer_s"], "f_hz": 1 / divider["period_s"], "skew_s": [0.0] * 8},
+        "not_measured": ["retimer.skew_s", *not_measured],
+    }
+
+
 def run():
     bench = Bench()
     started = time.time()
@@ -150,22 +169,8 @@ def run():
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
-    params = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        "source": "schematic",
-        "f_ref_hz": F_REF,
-        "pump": {"unit_a": pump["unit_a"], "up_scale": pump["up_scale"], "down_scale": pump["down_scale"],
-                 "reset_delay_s": pfd["reset_delay_s"], "sampler_offset_s": pfd["sampler_offset_s"]},
-        "filter": {"r1_ohm": ac["r1_ohm"], "c1_f": ac["c1_f"], "c2_f": ac["c2_total_f"], "r3_ohm": ac["r3_ohm"],
-                   "c3_f": ac["c3_total_f"], "r_hold_ohm": held["hold_ohm"], "v_mid_v": held["v_mid_v"]},
-        "regulator": {"gain": ac["reg_gain"], "pole_hz": ac["reg_pole_hz"]},
-        "ring": {"bands": [{"band": band, "vctrl_v": list(VCTRL_POINTS), "f_hz": table[band]} for band in range(BANDS)],
-                 "tap_error_s": taps["errors"], "tap_f_hz": taps["f_hz"]},
-        "divider": {"latency_s": divider["divider_s"], "f_hz": 1 / divider["period_s"]},
-        # Path skew needs a run per tap and is left to the divider bench.
-        "retimer": {"latency_s": divider["retimer_s"], "f_hz": 1 / divider["period_s"], "skew_s": [0.0] * 8},
-        "not_measured": ["retimer.skew_s"],
-    }
+    bands = [{"band": band, "vctrl_v": list(VCTRL_POINTS), "f_hz": table[band]} for band in range(BANDS)]
+    params = parameters(pump, pfd, held, ac, divider, bands, taps)
     with open(bench.folder / "params.json", "w") as handle:
         json.dump(params, handle, indent=1)
         handle.write("\n")
