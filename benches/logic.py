@@ -36,8 +36,10 @@ def declared(path, name):
 
 
 # REGISTERS
-CTRL, NINT, FRAC_LOW, FRAC_HIGH, BAND, TRIM = range(6)
-ENABLE, CALIBRATE, AUTO_RECAL, MANUAL, COMMIT = 1, 2, 4, 8, 16
+CTRL, NINT, FRAC_LOW, FRAC_HIGH = loop.CTRL, loop.NINT, loop.FRAC_LOW, loop.FRAC_HIGH
+BAND, TRIM = 4, 5
+ENABLE, CALIBRATE, AUTO_RECAL, COMMIT = loop.ENABLE, loop.CALIBRATE, loop.AUTO_RECAL, loop.COMMIT
+MANUAL = 8
 STATUS_BITS = ("locked", "cal_done", "cal_fail", "config_error", "lost_lock")
 CONTROL_BITS = ("hold", "force_up", "force_down", "pump_enable", "analog_enable")
 NINT_FIRST = (NINT, FRAC_LOW, FRAC_HIGH)
@@ -204,17 +206,11 @@ def us(cycles, params):
 # STIMULUS
 
 def word_writes(cycle, word, order=NINT_FIRST, control=COMMIT):
-    """Shadow word in the given order, one write a cycle, then the commit."""
-    nint, k_word = word
-    data = {NINT: nint, FRAC_LOW: k_word & 0xFFFF, FRAC_HIGH: k_word >> 16}
-    writes = [(cycle + i, address, data[address]) for i, address in enumerate(order)]
-    return writes + [(cycle + len(order), CTRL, control)]
+    return loop.word_writes(cycle, *word, control, order)
 
 
 def cold_start(cycle, word, control=ENABLE | CALIBRATE | AUTO_RECAL):
-    """Commit of the word, then enable and calibrate: the last write is the start."""
-    writes = word_writes(cycle, word)
-    return writes + [(writes[-1][0] + 1, CTRL, control)]
+    return loop.cold_start(cycle, *word, control)
 
 
 # CASES

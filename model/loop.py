@@ -80,17 +80,17 @@ def build(name="loop_model"):
 
 # REGISTER WRITES
 
-def word_writes(cycle, nint, k_word, control):
-    """NINT, FRAC low, FRAC high, then CTRL, one write a reference cycle from cycle on."""
+def word_writes(cycle, nint, k_word, control, order=(NINT, FRAC_LOW, FRAC_HIGH)):
+    """The shadow word in the given order, then CTRL, one write a reference cycle from cycle on."""
     if not 0 <= k_word < M:
         raise ModelError(f"K = {k_word} lies outside 0 to M - 1")
-    return [(cycle, NINT, nint), (cycle + 1, FRAC_LOW, k_word & 0xFFFF), (cycle + 2, FRAC_HIGH, k_word >> 16),
-            (cycle + 3, CTRL, control)]
+    data = {NINT: nint, FRAC_LOW: k_word & 0xFFFF, FRAC_HIGH: k_word >> 16}
+    return [(cycle + i, address, data[address]) for i, address in enumerate(order)] + [(cycle + len(order), CTRL, control)]
 
 
-def cold_start(cycle, nint, k_word):
+def cold_start(cycle, nint, k_word, control=ENABLE | CALIBRATE | AUTO_RECAL):
     """The word committed, then the loop enabled with a calibration and auto_recal."""
-    return word_writes(cycle, nint, k_word, COMMIT) + [(cycle + 4, CTRL, ENABLE | CALIBRATE | AUTO_RECAL)]
+    return word_writes(cycle, nint, k_word, COMMIT) + [(cycle + 4, CTRL, control)]
 
 
 def rate_change(cycle, nint, k_word, calibrate=True):
