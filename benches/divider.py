@@ -13,7 +13,7 @@ from benches.divider_check import CheckError
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES_MHZ = (1000, 800, 714, 600, 500)
 LOGIC = ["rtl/hkmash_core.sv", "rtl/requantizer.sv", "rtl/phase_cal.sv", "rtl/fraction_path.sv",
-         "benches/divider_words.sv"]
+         "rtl/bayfrac_cosim.sv", "benches/divider_words.sv"]
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK"}
 

@@ -13,9 +13,7 @@ module divider_words #(
 
   logic fb_clk, rst_n;
   logic [10:0] program_words [LENGTH];
-  logic [10:0] word;
-  logic [4:0] n;
-  logic [5:0] d;
+  logic [10:0] word, modulated;
   int edge_count;
 
   assign fb_clk = in_bits[0];
@@ -31,20 +29,7 @@ module divider_words #(
     out_bits = MODULATOR ? {5'(NINT), 6'd20} : program_words[0];
   end
 
-  fraction_path #(.N(20), .A(3)) modulator (
-    .fb_clk(fb_clk),
-    .rst_n(rst_n),
-    .nint(5'(NINT)),
-    .k_word(20'(K)),
-    .run(1'b1),
-    .calibration(1'b0),
-    .learn(1'b0),
-    .coarse(1'b0),
-    .late(1'b0),
-    .table_preset('0),
-    .n(n),
-    .d(d)
-  );
+  bayfrac_cosim #(.NINT(NINT), .K(K)) modulator (.in_bits(in_bits), .out_bits(modulated));
 
   always @(posedge fb_clk or negedge rst_n)
     if (!rst_n)
@@ -52,7 +37,7 @@ module divider_words #(
     else
       edge_count <= edge_count + 1;
 
-  assign word = MODULATOR ? {n, d} : program_words[edge_count % LENGTH];
+  assign word = MODULATOR ? modulated : program_words[edge_count % LENGTH];
 
   // OUTPUT
   // The word is taken 0.3 ns or 1.3 ns after the edge, the fast and slow ends of the logic,
