@@ -230,6 +230,7 @@ adac [{word_ports(threshold_bits, "fd")}] [{word_ports(threshold_bits, "fq")}] d
 
 .ic v(xlf.c1)={point["vctrl"]} v(vctrl)={point["vctrl"]} v(vc3)={point["vctrl"]} v(phase)=0
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -343,6 +344,7 @@ adac [wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] [wa10 wa9 wa8 wa7 wa6 wa5 wa
     text += f"""
 .ic v(xpll.xlf.c1)={vctrl} v(xpll.vctrl)={vctrl} v(xpll.vc3)={vctrl} v(xpll.p0)=0 v(xpll.p4)={point["vreg"]}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -565,14 +567,20 @@ def compare_transistors(folder, params, point, code, series):
     cycles = error.size + ALIGN_CYCLES
 
     # The ten cycles start a few feedback edges after the logic's reset. A run with the pump off
-    # finds that edge among the model's words and the phase that puts the same offset on it, and
-    # the model then skips the edges before it, as the transistor run did with its pump off.
+    # finds that edge among the model's words and the reference edge that the model pairs with
+    # it, and the model then skips the cycles before it, as the transistor run did with its pump
+    # off. The model's divider sees the whole fill and the transistor run's divider only its
+    # last edges, so the word's row tells nothing of the cycle, which is read from the run.
     free = model_run(folder, "model_free", params, point, 0, 0.0, cycles)
-    skip = loopmeas.sequence_offset(free.words, series["words"]) - 1
-    if not 0 <= skip <= ALIGN_CYCLES:
-        raise loopmeas.MeasureError(f"the ten cycles start {skip} edges after the model's first")
+    row = loopmeas.sequence_offset(free.words, series["words"])
+    skip = np.nonzero(free.paired_words() == row)[0]
+    if skip.size != 1:
+        raise loopmeas.MeasureError(f"{skip.size} of the model's first {cycles} cycles pair the ten cycles' first edge")
+    skip = int(skip[0])
     phase = error[0] - free.pfd_error[skip] - skip / params["f_ref_hz"]
     model = model_run(folder, "model_ten", params, point, code, phase, error.size)
+    if not np.array_equal(model.paired_words(), row + np.arange(error.size)):
+        raise loopmeas.MeasureError("the model's cycles pair other divider words than the ten cycles")
     model_step = model.vctrl - point["vctrl"]
     write_side_by_side(folder / "model_ten.txt", {
         "cycle": np.arange(error.size), "ref_s": series["ref_s"], "transistor_error_s": error,

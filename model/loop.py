@@ -162,6 +162,27 @@ class Run:
         """Ring phase against an ideal clock at N f_ref, in periods."""
         return self.theta - self.total * self.f_ref * self.t
 
+    def paired_words(self):
+        """For each cycle, the row of words whose retimed edge the PFD saw last before the middle of
+        the cycle. The rows' edges are placed from the words alone, so a run with a divider fault
+        has no answer here."""
+        if self.words.ndim != 2 or self.words.shape[0] == 0 or self.words.shape[1] != 2:
+            raise ModelError("the run holds no divider words")
+        starts = np.concatenate(([0], np.cumsum(self.words[:-1, 0])))
+        retimed = starts + self.words[:, 1] / 8
+        last = self.t - 0.5 / self.f_ref + self.pfd_error
+        if np.any(last < 0):
+            raise ModelError("a cycle saw no retimed edge")
+        rate = np.gradient(self.theta, self.t) if self.t.size > 1 else self.total * self.f_ref
+
+        # The retimed edge reaches the PFD a retimer latency after its threshold, which is well
+        # inside the next divider cycle, so the last threshold below the phase names the edge.
+        phase = self.theta - (self.t - last) * rate
+        index = np.searchsorted(retimed, phase, side="right") - 1
+        if np.any(index < 0) or np.any(phase >= starts[-1] + self.words[-1, 0]):
+            raise ModelError("a cycle's retimed edge lies outside the divider words")
+        return index
+
 
 def run(params, preset_point, cycles, *, corner=None, phase=0.0, word_after=None, switch=None,
         first_order=False, calibrate=False, table=None, freeze=False, whole=False, writes=None, folder=None,

@@ -5,7 +5,7 @@ import pytest
 
 from benches import loop as bench
 from benches.loopmeas import MeasureError
-from model import loop, params as model_params
+from model import loop, mash, params as model_params
 from tests.tooling import tool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,13 +25,17 @@ def setting():
 
 
 def transistor_stand_in(folder, params, point, skip, offset):
-    """Ten cycles made by the model itself, starting skip edges late, as the transistor run would give them."""
+    """Ten cycles made by the model itself, starting skip cycles late, as the transistor run would
+    give them. Its words begin with those of the edge that its first cycle pairs, which follows
+    the fill's last edge by skip edges, and the transistor run's divider sees only part of the fill."""
     params = {**params, "f_ref_hz": float(point["freq_hz"]) / (bench.NINT + bench.K / bench.M)}
     free = bench.model_run(folder, "stand_in_free", params, point, 0, 0.0, 10 + skip)
     phase = offset - free.pfd_error[skip] - skip / params["f_ref_hz"]
     run = bench.model_run(folder, "stand_in", params, point, TRIM, phase, 10)
+    first = mash.FILL_CYCLES - 1 + skip
+    assert (run.n[0], run.d[0]) == tuple(run.words[first])
     return {"ref_s": np.arange(10) / params["f_ref_hz"], "error_s": run.pfd_error.copy(),
-            "vctrl_step_v": run.vctrl - point["vctrl"], "words": run.words[skip + 1:skip + 12]}
+            "vctrl_step_v": run.vctrl - point["vctrl"], "words": run.words[first:first + 11]}
 
 
 # TEN CYCLES

@@ -96,3 +96,54 @@ def test_integer_word_holds_the_retimer_word():
     assert np.all(after[:, 0] == 16)
     assert len(np.unique(after[:, 1])) == 1
     assert abs(np.mean(result.pfd_error[-500:])) < 50e-12
+
+
+# PAIRED WORDS
+
+def test_every_cycle_pairs_the_next_words(locked):
+    """The first reference edge meets the last retimed edge of the fill, and each later one the next."""
+    _, _, result = locked
+    paired = result.paired_words()
+    assert paired[0] == mash.FILL_CYCLES - 1
+    assert np.array_equal(paired, paired[0] + np.arange(CYCLES))
+
+
+def test_a_longer_phase_pairs_an_earlier_edge():
+    params = model_params.load(CASE)
+    point = loop.preset(params, NINT, K)
+    frequency = float(np.interp(point["vctrl"], *loop.band_curve(params, point["band"])))
+    result = loop.run(params, point, 20, phase=STEP + NINT / frequency)
+    assert result.pfd_error[0] == pytest.approx(STEP, abs=5e-12)
+    assert np.array_equal(result.paired_words(), mash.FILL_CYCLES - 2 + np.arange(20))
+
+
+def made_run(words, theta, error):
+    """A run at 50 MHz whose ring turns at 800 MHz, with the given words, phases and PFD errors."""
+    table = np.zeros((len(theta), len(loop.COLUMNS) + loop.TABLE_COLUMNS))
+    table[:, 0] = np.arange(len(theta))
+    table[:, 1] = (np.asarray(theta) - theta[0]) / 800e6 + 100e-9
+    table[:, 2] = theta
+    table[:, 5] = error
+    return loop.Run(table, np.array(words, dtype=np.int64), 50e6, 16.0, 0.0)
+
+
+WORDS = [[15, 20], [15, 20], [15, 20], [16, 4], [15, 20]]      # retimed at 2.5, 17.5, 32.5, 45.5, 63.5
+
+
+def test_paired_words_known_answer():
+    # Retimed edges reach the PFD at phases 19.5 and 34.5 (late by 5 and 3.75 ns) and 47.0 (early by 0.625 ns).
+    run = made_run(WORDS, [23.5, 39.5, 55.5], [5e-9, 3.75e-9, -0.625e-9])
+    assert np.array_equal(run.paired_words(), [1, 2, 3])
+
+
+def test_paired_words_garbled():
+    with pytest.raises(loop.ModelError):
+        made_run(np.zeros((0, 2)), [23.5], [5e-9]).paired_words()
+    with pytest.raises(loop.ModelError):
+        made_run([[15, 20, 0]], [23.5], [5e-9]).paired_words()
+    # No retimed edge before the cycle, as the model writes it: t_retimed_last = -1 s.
+    with pytest.raises(loop.ModelError):
+        made_run(WORDS, [23.5], [-1.0]).paired_words()
+    # An edge past the last word's divider cycle.
+    with pytest.raises(loop.ModelError):
+        made_run(WORDS[:2], [23.5, 39.5], [5e-9, 3.75e-9]).paired_words()
