@@ -569,13 +569,13 @@ def compare_transistors(folder, params, point, code, series):
     # The ten cycles start a few feedback edges after the logic's reset. A run with the pump off
     # finds that edge among the model's words and the reference edge that the model pairs with
     # it, and the model then skips the cycles before it, as the transistor run did with its pump
-    # off. The model's divider sees the whole fill and the transistor run's divider only its
-    # last edges, so the word's row tells nothing of the cycle, which is read from the run.
+    # off. The model's divider counts the whole fill and the transistor run's divider only its
+    # last edges, so the cycle is read from the model's run and not from the row of the words.
     free = model_run(folder, "model_free", params, point, 0, 0.0, cycles)
     row = loopmeas.sequence_offset(free.words, series["words"])
     skip = np.nonzero(free.paired_words() == row)[0]
     if skip.size != 1:
-        raise loopmeas.MeasureError(f"{skip.size} of the model's first {cycles} cycles pair the ten cycles' first edge")
+        raise loopmeas.MeasureError(f"{skip.size} of the model's {cycles} cycles pair the ten cycles' first words")
     skip = int(skip[0])
     phase = error[0] - free.pfd_error[skip] - skip / params["f_ref_hz"]
     model = model_run(folder, "model_ten", params, point, code, phase, error.size)

@@ -367,3 +367,52 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        the ratio of the words, walks from there, and trims once from the code in use.
      - Model bench at tt: relock 16.56 us from N = 10.5 to 15.7 (stretch limit 20 us). Logic bench:
        16.24 us.
+
+Model agreement
+---------------
+
+The loop bench runs the loop model from the preset and offsets of its settling run and of its
+ten transistor cycles, and model_agreement is the worse of the two comparisons (at most 20%).
+Each attempt at the row is kept here with the runs that measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 28 12 12
+
+   * - Attempt
+     - Change
+     - Run
+     - Before
+     - After
+   * - first
+     - The comparison as it stood when the fraction path was pipelined. The settling part agreed
+       within 1.1, 2.3 and 1.0%, and the ten cycles did not.
+     - sign-off run, tt, ss and ff
+     - 8.0% at tt
+     - 36.9, 40.4, 38.8%
+   * - second
+     - The model's ten cycles start at the cycle that its own run pairs with the transistors'
+       first words.
+     - the comparison alone on the sign-off run's waveforms and parameters, tt, ss and ff, then
+       ``signoff sim signoff/bayfrac.toml loop --corner tt``
+     - 36.9, 40.4, 38.8%
+     - 8.0, 15.8, 9.4%, then 8.04% at tt
+
+We compared the transistor run's divider words, edge by edge, with the model's, then the start
+state and the phase error of each cycle. The words agree after the fill. The model's divider
+counts all seven fill edges at N_int from reset, while loop_logic.sv clocks five of them in at
+reset, so the transistor run's divider sees two. The comparison found the ten cycles' first
+words at row 9 of the model's words and skipped eight model cycles, the row less one, which was
+right only while the fill was two edges long. The model's first reference edge pairs with the fill's
+last edge (row 6), so the model ran from row 14, five edges on in the modulator's sequence, and
+its phase error parted from the transistors' in the second cycle (0.50 against 0.81 ns at tt).
+The start state was not at fault. One nanosecond before the first cycle V_ctrl and C1 lay within
+0.05 mV of the preset, and the first cycle's offset (1048 ps at tt) is set equal by construction.
+
+The comparison now takes the cycle to skip from the model's free run, as the one whose last
+retimed edge carries the first words, and fails unless the model's ten cycles pair the same ten
+words as the transistors'. What remains is the V_ctrl step at the middle of each cycle, which
+the model gives 7 to 16% below the transistors' for the same pulse, while the phase error agrees
+within 3.5%. The loop bench at tt gives 8.04% (V_ctrl 8.04%, phase error 1.58%, settling run
+1.14%) on the same transistor waveforms as the sign-off run, count 0 and sign 1, in 1651 s of
+CPU for the ten cycles.

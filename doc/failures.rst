@@ -277,6 +277,14 @@ Loop bench
 - The main job ended in make's Error 1, because signoff sim exits 1 while rows of the bench are
   not measured, and it printed nothing for minutes. `make loop` now fails only where the bench
   itself failed, follows the bench's log and prints each simulation's start, end and CPU time.
+- After the fraction path was pipelined the model disagreed with the ten transistor cycles by
+  36.9, 40.4 and 38.8% (tt, ss, ff, sign-off run) against 8.0% at tt before. The model's divider
+  counts all seven fill edges, while loop_logic.sv clocks five of them in at reset, so the
+  transistor run's divider sees two. The comparison skipped as many model cycles as the row of
+  the ten cycles' first words less one, which held only for a fill of two edges, and so started
+  the model five edges on in the modulator's sequence. The cycle to skip is now read from the
+  model's own run, and the comparison fails unless the model's ten cycles pair the same words as
+  the transistors'. On the sign-off run's own waveforms the figure falls to 8.0, 15.8 and 9.4%.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
