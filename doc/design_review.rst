@@ -399,15 +399,15 @@ Each attempt at the row is kept here with the runs that measured it.
      - 8.0, 15.8, 9.4%, then 8.04% at tt
 
 We compared the transistor run's divider words, edge by edge, with the model's, then the start
-state and the phase error of each cycle. The words agree after the fill. The model's divider
-counts all seven fill edges at N_int from reset, while loop_logic.sv clocks five of them in at
-reset, so the transistor run's divider sees two. The comparison found the ten cycles' first
-words at row 9 of the model's words and skipped eight model cycles, the row less one, which was
-right only while the fill was two edges long. The model's first reference edge pairs with the fill's
-last edge (row 6), so the model ran from row 14, five edges on in the modulator's sequence, and
-its phase error parted from the transistors' in the second cycle (0.50 against 0.81 ns at tt).
-The start state was not at fault. One nanosecond before the first cycle V_ctrl and C1 lay within
-0.05 mV of the preset, and the first cycle's offset (1048 ps at tt) is set equal by construction.
+state and the phase error of each cycle. The words agree after the fill. The model's divider counts
+all seven fill edges at N_int from reset, while loop_logic.sv clocks five of them in at reset, so
+the transistor run's divider sees two. The comparison found the ten cycles' first words at row 9 of
+the model's words and skipped eight model cycles, the row less one, which was right only while the
+fill was two edges long. The model's first reference edge pairs with the fill's last edge (row 6),
+so the model ran from row 14, five edges on in the modulator's sequence, and its phase error parted
+from the transistors' in the second cycle (0.50 against 0.81 ns at tt). The start state was not at
+fault. One nanosecond before the first cycle V_ctrl and C1 lay within 0.05 mV of the preset, and
+the first cycle's offset (1048 ps at tt) is set equal by construction.
 
 The comparison now takes the cycle to skip from the model's free run, as the one whose last
 retimed edge carries the first words, and fails unless the model's ten cycles pair the same ten
