@@ -394,9 +394,9 @@ Each attempt at the row is kept here with the runs that measured it.
      - The model's ten cycles start at the cycle that its own run pairs with the transistors'
        first words.
      - the comparison alone on the sign-off run's waveforms and parameters, tt, ss and ff, then
-       ``signoff sim signoff/bayfrac.toml loop --corner tt``
+       ``signoff sim signoff/bayfrac.toml loop`` at tt and ss
      - 36.9, 40.4, 38.8%
-     - 8.0, 15.8, 9.4%, then 8.04% at tt
+     - 8.0, 15.8, 9.4%, then 8.04% at tt and 15.77% at ss
 
 We compared the transistor run's divider words, edge by edge, with the model's, then the start
 state and the phase error of each cycle. The words agree after the fill. The model's divider counts
@@ -413,6 +413,8 @@ The comparison now takes the cycle to skip from the model's free run, as the one
 retimed edge carries the first words, and fails unless the model's ten cycles pair the same ten
 words as the transistors'. What remains is the V_ctrl step at the middle of each cycle, which
 the model gives 7 to 16% below the transistors' for the same pulse, while the phase error agrees
-within 3.5%. The loop bench at tt gives 8.04% (V_ctrl 8.04%, phase error 1.58%, settling run
-1.14%) on the same transistor waveforms as the sign-off run, count 0 and sign 1, in 1651 s of
-CPU for the ten cycles.
+within 3.5%. The loop bench gives 8.04% at tt (V_ctrl 8.04%, phase error 1.58%, settling run
+1.14%) and 15.77% at ss (15.77, 3.46 and 2.31%), on the same transistor waveforms as the sign-off
+run, with count 0 and sign 1. Its ten cycles took 1651 s of CPU at tt and 1115 s at ss. The
+V_ctrl step at ss leaves the least margin, and its cause in the model's filter has not been
+looked into.

@@ -284,7 +284,8 @@ Loop bench
   the ten cycles' first words less one, which held only for a fill of two edges, and so started
   the model five edges on in the modulator's sequence. The cycle to skip is now read from the
   model's own run, and the comparison fails unless the model's ten cycles pair the same words as
-  the transistors'. On the sign-off run's own waveforms the figure falls to 8.0, 15.8 and 9.4%.
+  the transistors'. On the sign-off run's own waveforms the figure falls to 8.0, 15.8 and 9.4%,
+  and the loop bench gives 8.04% at tt and 15.77% at ss.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
