@@ -416,5 +416,4 @@ the model gives 7 to 16% below the transistors' for the same pulse, while the ph
 within 3.5%. The loop bench gives 8.04% at tt (V_ctrl 8.04%, phase error 1.58%, settling run
 1.14%) and 15.77% at ss (15.77, 3.46 and 2.31%), on the same transistor waveforms as the sign-off
 run, with count 0 and sign 1. Its ten cycles took 1651 s of CPU at tt and 1115 s at ss. The
-V_ctrl step at ss leaves the least margin, and its cause in the model's filter has not been
-looked into.
+V_ctrl step at ss leaves the least margin, and we have not yet looked for its cause.
