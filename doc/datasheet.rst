@@ -156,7 +156,10 @@ through the pipelined modulators.
 The first calibration after reset searches the band, trims the pump from code 24 in two
 iterations, and then learns the offset table in the foreground with the C1 node released: 12 288
 reference cycles at the calibration word K = 474 270 with a coarse step, then 53 248 with a fine
-step (1.31 ms in all), before the user's word is applied and the lock wait starts. At the user's
+step (1.31 ms in all), before the user's word is applied and the lock wait starts. In this
+foreground learning the pump runs at a quarter of its trimmed code (at least 1). The table's
+residue gate is centred where late and early signs are equally frequent, which takes up a sampler
+offset or static phase error of up to 63/1024 period. At the user's
 word the table goes on learning only for 0.2 M <= K <= 0.8 M, where the tap tone lies above about
 4 fc, and holds otherwise. Only rst_n clears the table. A calibration started in lock keeps the
 table, predicts the band from the count of the band in use and the ratio of the words, walks from

@@ -310,13 +310,13 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
      - blocks frac_spur
      - Foreground learning after the trim at the calibration word K = 474 270 (a 22.6 MHz tap
        tone), 12 288 reference cycles at a coarse step of 0.4375 LSB, then 53 248 at 0.0547 LSB.
-       At the user's word the table learns only for 0.2 M <= K <= 0.8 M and holds otherwise. A
-       recalibration keeps the table.
-     - Model bench at tt: worst entry 1.77 LSB from its tap error at the end of calibration,
-       against 1.5 (first attempt, pending). Logic bench case (spacing-limit sine alone): 1.35 LSB.
-       K = 393 215 froze the table (design failures). A second attempt (a quarter pump during the
-       learning and a gate centred on the sampler's threshold) reached 0.39, 0.58 and 0.37 LSB at
-       tt, ss and ff, but failed three logic bench cases and is not in this tree (pending).
+       The pump runs at a quarter of its code during this learning, and the residue gate is
+       centred where late and early signs are equally frequent. At the user's word the table
+       learns only for 0.2 M <= K <= 0.8 M and holds otherwise. A recalibration keeps the table.
+     - Model bench (spur sweep's learning case): worst entry 0.39, 0.58 and 0.37 LSB from its tap
+       error at the end of calibration at tt, ss and ff, against 1.5, within 1.5 LSB after 253,
+       239 and 234 us. The first attempt gave 1.47, 2.08 and 0.66 LSB. K = 393 215 froze the
+       table (design failures).
    * - W3
      - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
        high.

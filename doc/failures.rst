@@ -180,6 +180,15 @@ Logic
   phase hardly moves at that word, so every edge's realized error is set by the table itself, and
   once an entry moved the residue gate stopped opening. The calibration word is now K = 474 270
   (K/M = 0.4523, a 22.6 MHz tap tone), where every tap meets every realized error.
+- Learnt at that word, the table ended 1.47, 2.08 and 0.66 LSB off at tt, ss and ff (loop model,
+  spacing-limit sine plus the measured tap errors), against 1.5, and a 400 000-cycle fine step
+  wandered by up to 2.3 LSB without settling. At the judged edges the loop's response to the
+  realized errors of the previous five edges was some 7 LSB rms, so it, not the tap, decided most
+  signs, and about 200 judged edges a tap could not average it out. At ss a 14 ps sampler offset
+  also put most judged edges on one side of the sampler. The pump now runs at a quarter of its
+  code while the table learns, which cuts that response to about 2 LSB rms, and the gate's centre
+  follows the mean sign. A quarter of the code alone left 5.5 LSB at ss, where the sign then
+  never flipped, and the centre alone left 1.3 to 1.8 LSB.
 - In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
   sign alternated every few cycles, so several words never locked. It sampled the early/late flop
   on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on

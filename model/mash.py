@@ -324,11 +324,14 @@ class PhaseTable:
     """phase_cal clock by clock: entries in 2^-fraction of 1/1024 period,
     positive for a late tap, updated two edges after the word's sample."""
 
-    def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8):
+    def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8,
+                 centre_fraction=4, centre_fine=1, centre_coarse=4):
         self.m, self.fraction, self.limit = m, fraction, limit
         self.fine_step, self.coarse_step = fine_step, coarse_step
+        self.centre_fraction, self.centre_fine, self.centre_coarse = centre_fraction, centre_fine, centre_coarse
         self.entries = [min(max(value, -limit), limit) << fraction for value in preset]
         self.common = 0
+        self.centre = 0
         self.tap_word = self.gate_word = self.tap_sample = self.gate_sample = self.late_sample = 0
 
     def levels(self):
@@ -341,8 +344,13 @@ class PhaseTable:
         following = [entry - change * step for entry in self.entries]
         following[self.tap_sample] += 8 * change * step
         fits = all(abs(value) <= self.limit << self.fraction for value in following)
-        near = -4 * self.m < residue < 4 * self.m
+        off_centre = residue - (self.centre << (self.m.bit_length() - self.centre_fraction))
+        near = -4 * self.m < off_centre < 4 * self.m
+        centre_step = self.centre_coarse if coarse else self.centre_fine
+        centre_next = self.centre - centre_step if self.late_sample else self.centre + centre_step
         if learn and self.gate_sample:
+            if abs(centre_next) <= self.limit << self.centre_fraction:
+                self.centre = centre_next
             if fits:
                 self.entries = following
             self.common += sign - (self.common >> 4)

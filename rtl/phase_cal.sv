@@ -7,7 +7,10 @@ module phase_cal #(
   parameter int LIMIT = 63,                          // largest entry, 1/1024 period
   parameter int FRACTION = 10,                       // entry bits below 1/1024 period
   parameter int STEP_FINE = 1,                       // 2^-FRACTION of 1/1024 period
-  parameter int STEP_COARSE = 8
+  parameter int STEP_COARSE = 8,
+  parameter int CENTRE_FRACTION = 4,                 // centre bits below 1/1024 period
+  parameter int CENTRE_FINE = 1,                     // 2^-CENTRE_FRACTION of 1/1024 period
+  parameter int CENTRE_COARSE = 4
 ) (
   input  logic                 fb_clk,
   input  logic                 rst_n,
@@ -24,6 +27,7 @@ module phase_cal #(
   localparam longint MODULUS = (longint'(1) << N) - longint'(A);
   localparam int EW = 10 + FRACTION;
   localparam int RW = N + 14;
+  localparam int CW = 7 + CENTRE_FRACTION;
 
   logic signed [EW-1:0] entry [8];                   // positive: the tap is late
   logic signed [EW-1:0] entry_next [2][8];           // for an early and a late sample
@@ -36,11 +40,19 @@ module phase_cal #(
   logic signed [5:0]    change [2];                  // sign less its mean, 1/8
   logic signed [8:0]    change7 [2];                 // seven times the change
   logic signed [EW-1:0] step [2], step7 [2];         // change times the step size
+  logic signed [CW-1:0] centre;                      // of the gate, positive late
+  logic signed [CW-1:0] centre_next;
+  logic signed [RW-1:0] off_centre;
 
   // GATE
-  // Only an edge whose realized error is within 1/256 period of zero
+  // Only an edge whose realized error is within 1/256 period of the centre
   // updates the table; elsewhere that error, not the tap, decides the sign.
-  assign near_zero = residue < RW'(4 * MODULUS) && residue > -RW'(4 * MODULUS);
+  // The centre moves against the sign until late and early are equally
+  // frequent, so the judged edges sit at the sampler's own threshold. A
+  // sampler offset or the pump's static phase error of some 10/1024 period
+  // would otherwise leave every judged edge on one side of it.
+  assign off_centre = residue - (RW'(centre) <<< (N - CENTRE_FRACTION));
+  assign near_zero = off_centre < RW'(4 * MODULUS) && off_centre > -RW'(4 * MODULUS);
 
   // PIPELINE
   // Word j leaves the requantizer at edge j - 1 and moves edge j. At edge
@@ -100,6 +112,14 @@ module phase_cal #(
       end
     end
 
+  // CENTRE
+  always_comb begin
+    centre_next = late_sample ? centre - CW'(coarse ? CENTRE_COARSE : CENTRE_FINE)
+                              : centre + CW'(coarse ? CENTRE_COARSE : CENTRE_FINE);
+    if (centre_next > CW'(LIMIT << CENTRE_FRACTION) || centre_next < -CW'(LIMIT << CENTRE_FRACTION))
+      centre_next = centre;
+  end
+
   // The preset is clamped to the limit, which keeps every level within
   // half an eighth of its tap as the requantizer needs.
   function automatic logic signed [EW-1:0] preset_entry(input logic signed [9:0] value);
@@ -112,7 +132,9 @@ module phase_cal #(
     if (!rst_n) begin
       for (int i = 0; i < 8; i++) entry[i] <= preset_entry(preset[i]);
       common <= '0;
+      centre <= '0;
     end else if (learn && gate_sample) begin
+      centre <= centre_next;
       if (fits[late_sample])
         for (int i = 0; i < 8; i++) entry[i] <= entry_next[late_sample][i];
       common <= common_next;

@@ -15,6 +15,7 @@ module sequencer #(
   parameter int TRIM_TARGET = 10294,       // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
   parameter int LEARN_COARSE_CYCLES = 12288,    // 246 us
   parameter int LEARN_FINE_CYCLES = 53248,      // 1.06 ms
+  parameter int LEARN_TRIM_SHIFT = 2,           // pump at a quarter of its code while learning
   parameter int BAND_RATIO = 63046,        // frequency of band b + 1 over band b, 1/65536
   parameter int BAND_MIDPOINT = 64279      // square root of BAND_RATIO, 1/65536
 ) (
@@ -120,6 +121,7 @@ module sequencer #(
   logic                   step_faster, step_slower;
   logic [KW-1:0]          k_times_5;
   logic                   user_learns;
+  logic [5:0]             trim_in_use, learn_trim;
   logic [5:0]             half;
   logic [WW-HW:0]         high_difference;
   logic                   fits;
@@ -156,6 +158,13 @@ module sequencer #(
   assign k_times_5 = KW'(k_word) * KW'(5);
   assign user_learns = k_times_5 >= KW'(MODULUS) && k_times_5 <= KW'(4 * MODULUS);
 
+  // The pump runs at a quarter of its code while the table learns, which
+  // cuts the loop's response to the realized errors of earlier edges by
+  // four. At the full code that response is some 12/1024 period rms and
+  // decides most of the signs that the table learns from.
+  assign trim_in_use = manual ? trim_manual : code;
+  assign learn_trim = (trim_in_use >> LEARN_TRIM_SHIFT) == '0 ? 6'd1 : trim_in_use >> LEARN_TRIM_SHIFT;
+
   // The pump is forced at half the code, so the count difference is scaled
   // by twice the half code, which differs from the code when it is odd.
   assign half = 6'((7'(code) + 7'd1) >> 1);
@@ -181,7 +190,7 @@ module sequencer #(
   // OUTPUTS
   always_comb begin
     band = manual ? band_manual : band_chosen;
-    trim = manual ? trim_manual : code;
+    trim = trim_in_use;
     hold = 1'b1;
     force_up = 1'b0;
     force_down = 1'b0;
@@ -200,6 +209,7 @@ module sequencer #(
         pump_enable = 1'b1;
       end
       LEARN_COARSE, LEARN_FINE: begin
+        trim = learn_trim;
         hold = 1'b0;
         pump_enable = 1'b1;
         run = 1'b1;

@@ -24,7 +24,7 @@ module phase_cal_tb;
   task automatic print_table();
     $write("edge");
     for (int i = 0; i < 8; i++) $write(" %0d", dut.entry[i]);
-    $write(" %0d\n", dut.common);
+    $write(" %0d %0d\n", dut.common, dut.centre);
   endtask
 
   // Tap errors in 1/1024 period, a sine of 10 steps and a step of 3 on taps 4 to 7.
@@ -37,7 +37,7 @@ module phase_cal_tb;
     int file, edges, seed, weight_zero;
     int stim_learn, stim_coarse, stim_late, stim_tap, stim_usable;
     longint stim_residue;
-    real bias, noise, errors;
+    real bias, noise, spread, errors, realized, reach;
     bit sampled;
 
     #1 rst_n = 1'b0;
@@ -68,10 +68,14 @@ module phase_cal_tb;
 
     // CLOSED LOOP
     // The sampler sees the tap error of the word it follows less that
-    // tap's level, plus a common bias and uniform noise, and reports late
-    // when the sum is positive.
+    // tap's level, plus the word's realized error, a common bias and
+    // uniform noise, and reports late when the sum is positive. The
+    // realized error must spread beyond the gate, or the gate's centre
+    // meets no restoring sign.
     if (!$value$plusargs("edges=%d", edges)) edges = 40000;
     if (!$value$plusargs("bias=%f", bias)) bias = 0.0;
+    if (!$value$plusargs("noise=%f", spread)) spread = 20.0;
+    if (!$value$plusargs("realized=%f", reach)) reach = 4.5;
     if (!$value$plusargs("errors=%f", errors)) errors = 1.0;
     if (!$value$plusargs("weight=%d", weight_zero)) weight_zero = 1;
     coarse = $test$plusargs("coarse");
@@ -86,12 +90,15 @@ module phase_cal_tb;
       tap = draw < weight_zero ? 3'd0 : 3'(draw - weight_zero + 1);
       late = sampled;
       #1;
-      noise = (real'($urandom(seed) % 4001) - 2000.0) / 100.0;
-      sampled = errors * tap_error(tap) - real'(level[tap]) + bias + noise > 0.0;
+      realized = reach * (real'($urandom(seed) % 2001) - 1000.0) / 1000.0;
+      residue = 34'($rtoi(realized * real'(dut.MODULUS)));
+      noise = spread * (real'($urandom(seed) % 2001) - 1000.0) / 1000.0;
+      sampled = errors * tap_error(tap) - real'(level[tap]) + realized + bias + noise > 0.0;
       clock();
     end
     for (int i = 0; i < 8; i++)
       $display("tap %0d error %0.3f level %0d", i, errors * tap_error(i), level[i]);
+    $display("centre %0d", dut.centre);
     $display("sum %0d", dut.entry[0] + dut.entry[1] + dut.entry[2] + dut.entry[3] + dut.entry[4]
                         + dut.entry[5] + dut.entry[6] + dut.entry[7]);
     $display("done");
