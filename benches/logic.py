@@ -191,6 +191,15 @@ def expected_entries(params, frequency_hz):
     return (delay - delay.mean()) * frequency_hz * 1024
 
 
+def chosen_code(run, released):
+    """The code that the first calibration after reset chose. The pump runs at a quarter of it
+    while the table learns, so it is read once the learning that starts at release has ended."""
+    after = released + LEARN + 1
+    if after >= len(run.trim):
+        raise BenchError(f"the run ends before the learning from cycle {released} does")
+    return int(run.trim[after])
+
+
 def release(run, start):
     """End of the first calibration after start: the first cycle after the C1 node was held
     with the node released and the pump on, where the band and the code are chosen. None if the
@@ -303,7 +312,7 @@ def case_cold_start(bench, corner):
     expect_lock(outcome, run, start, TOP_WORD, bench.params(corner))
     released = release(run, start)
     if released is not None:
-        outcome.figures.update(band=int(run.band[released]), trim=int(run.trim[released]))
+        outcome.figures.update(band=int(run.band[released]), trim=chosen_code(run, released))
     return outcome
 
 
@@ -372,7 +381,7 @@ def case_trim_from(bench, corner, code):
     if not outcome.expect(released is not None and reference is not None, "a calibration never released the loop"):
         return outcome
     outcome.expect(not np.any(run.flags["cal_fail"][restart + 2:released + 1]), "cal_fail set by the trim")
-    trimmed, from_24 = int(run.trim[released]), int(cold.trim[reference])
+    trimmed, from_24 = chosen_code(run, released), chosen_code(cold, reference)
     outcome.figures.update(trim=trimmed, trim_from_24=from_24)
     outcome.expect(abs(trimmed - from_24) <= 1, f"code {trimmed} against {from_24} from code 24")
     return outcome
@@ -385,7 +394,7 @@ def case_trim_zero(bench):
     cold, released = bench.cold_release("tt", WORD)
     if not outcome.expect(released is not None, "the cold start never released the loop"):
         return outcome
-    band, code = int(cold.band[released]), int(cold.trim[released])
+    band, code = int(cold.band[released]), chosen_code(cold, released)
     writes = word_writes(START, WORD)
     writes += [(writes[-1][0] + 1, BAND, band), (writes[-1][0] + 2, TRIM, code),
                (writes[-1][0] + 3, CTRL, ENABLE | MANUAL | CALIBRATE), (EVENT, TRIM, 0)]
@@ -592,12 +601,12 @@ def case_trim_fraction(bench):
     codes, bands = {}, {}
     for word in (WORD_10_99, WORD_11_01):
         writes = cold_start(START, word)
-        run = bench.simulate(f"trim_{word[0]}_{word[1]}", params, writes, word, CALIBRATION_CYCLES)
+        run = bench.simulate(f"trim_{word[0]}_{word[1]}", params, writes, word, CALIBRATION_CYCLES + LEARN)
         released = release(run, writes[-1][0])
         if not outcome.expect(released is not None, f"the calibration at N_int {word[0]} never released the loop"):
             return outcome
         outcome.expect(not np.any(run.flags["cal_fail"][:released + 1]), f"cal_fail in the trim at N_int {word[0]}")
-        codes[word], bands[word] = int(run.trim[released]), int(run.band[released])
+        codes[word], bands[word] = chosen_code(run, released), int(run.band[released])
     outcome.figures.update(trim_10_99=codes[WORD_10_99], trim_11_01=codes[WORD_11_01])
     outcome.expect(bands[WORD_10_99] == bands[WORD_11_01], "the two words chose other bands")
     outcome.expect(abs(codes[WORD_10_99] - codes[WORD_11_01]) <= 1, "codes differ by more than one")

@@ -13,8 +13,8 @@ module sequencer #(
   parameter int RETURNS = 3,
   parameter int TRIM_START = 24,
   parameter int TRIM_TARGET = 10294,       // 2 pi fc W / f_ref at 2.5 MHz, in 1/256 count
-  parameter int LEARN_COARSE_CYCLES = 12288,    // 246 us
-  parameter int LEARN_FINE_CYCLES = 53248,      // 1.06 ms
+  parameter int LEARN_COARSE_CYCLES = 6144,     // 123 us
+  parameter int LEARN_FINE_CYCLES = 20480,      // 410 us
   parameter int LEARN_TRIM_SHIFT = 2,           // pump at a quarter of its code while learning
   parameter int BAND_RATIO = 63046,        // frequency of band b + 1 over band b, 1/65536
   parameter int BAND_MIDPOINT = 64279      // square root of BAND_RATIO, 1/65536
@@ -121,7 +121,7 @@ module sequencer #(
   logic                   step_faster, step_slower;
   logic [KW-1:0]          k_times_5;
   logic                   user_learns;
-  logic [5:0]             trim_in_use, learn_trim;
+  logic [5:0]             learn_trim;
   logic [5:0]             half;
   logic [WW-HW:0]         high_difference;
   logic                   fits;
@@ -158,12 +158,11 @@ module sequencer #(
   assign k_times_5 = KW'(k_word) * KW'(5);
   assign user_learns = k_times_5 >= KW'(MODULUS) && k_times_5 <= KW'(4 * MODULUS);
 
-  // The pump runs at a quarter of its code while the table learns, which
-  // cuts the loop's response to the realized errors of earlier edges by
-  // four. At the full code that response is some 12/1024 period rms and
+  // The pump runs at a quarter of the trimmed code while the table learns,
+  // which cuts the loop's response to the realized errors of earlier edges
+  // by four. At the full code that response is some 12/1024 period rms and
   // decides most of the signs that the table learns from.
-  assign trim_in_use = manual ? trim_manual : code;
-  assign learn_trim = (trim_in_use >> LEARN_TRIM_SHIFT) == '0 ? 6'd1 : trim_in_use >> LEARN_TRIM_SHIFT;
+  assign learn_trim = (code >> LEARN_TRIM_SHIFT) == '0 ? 6'd1 : code >> LEARN_TRIM_SHIFT;
 
   // The pump is forced at half the code, so the count difference is scaled
   // by twice the half code, which differs from the code when it is odd.
@@ -190,7 +189,7 @@ module sequencer #(
   // OUTPUTS
   always_comb begin
     band = manual ? band_manual : band_chosen;
-    trim = trim_in_use;
+    trim = manual ? trim_manual : code;
     hold = 1'b1;
     force_up = 1'b0;
     force_down = 1'b0;
@@ -209,7 +208,7 @@ module sequencer #(
         pump_enable = 1'b1;
       end
       LEARN_COARSE, LEARN_FINE: begin
-        trim = learn_trim;
+        if (!manual) trim = learn_trim;
         hold = 1'b0;
         pump_enable = 1'b1;
         run = 1'b1;
@@ -524,10 +523,10 @@ module sequencer #(
     end
   end
 
-  // A manual start skips the band search and the trim. A start while a band
-  // and code are in use walks from the band predicted for the new word and
-  // trims once from that code. Every other start searches from the middle
-  // band and trims twice from TRIM_START.
+  // A manual start skips the band search, the trim and the table learning.
+  // A start while a band and code are in use walks from the band predicted
+  // for the new word and trims once from that code. Every other start
+  // searches from the middle band and trims twice from TRIM_START.
   //
   // Relock budget at the default counts, from the CTRL write: three cycles
   // for each band the prediction steps (10 from N = 10.5 to 15.7), two or
@@ -570,11 +569,13 @@ module sequencer #(
     band_known <= 1'b1;
   endtask
 
-  // Only the first start after reset learns the offset table, at the
-  // calibration word; every later start keeps it.
+  // Only the first automatic start after reset learns the offset table, at
+  // the calibration word, and every later start keeps it. A manual start
+  // learns nothing, because the learning would run the pump at another code
+  // than TRIM, and it leaves the learning to the next automatic start.
   task automatic release_loop();
     timer <= '0;
-    if (learned) state <= LOCK_WAIT;
+    if (learned || manual) state <= LOCK_WAIT;
     else state <= LEARN_COARSE;
   endtask
 

@@ -129,7 +129,7 @@ def test_declared_missing_or_twice_fails(tmp_path, text):
 
 def test_values_from_the_sources():
     assert logic.K_CAL == 474270
-    assert logic.LEARN == 12288 + 53248
+    assert logic.LEARN == 6144 + 20480
     assert logic.V_CTRL_MAX == 1.2
 
 
@@ -235,6 +235,15 @@ def test_release_after_the_hold():
     assert logic.release(run, 0) == 4
     assert logic.release(run, 5) == 7
     assert logic.release(SimpleNamespace(flags={"hold": np.zeros(3, bool), "pump_enable": np.ones(3, bool)}), 0) is None
+
+
+def test_chosen_code_after_the_learning():
+    # Released at cycle 3, a quarter of code 21 while learning, then the code itself.
+    trim = np.array([24] * 3 + [5] * logic.LEARN + [21] * 4)
+    assert logic.chosen_code(SimpleNamespace(trim=trim), 3) == 21
+    assert logic.chosen_code(SimpleNamespace(trim=trim[::-1]), 0) == 5
+    with pytest.raises(logic.BenchError):
+        logic.chosen_code(SimpleNamespace(trim=trim[:logic.LEARN + 3]), 3)
 
 
 # MODEL FAULTS

@@ -234,6 +234,19 @@ module logic_tb;
     return index;
   endfunction
 
+  // PUMP CODE
+  // Cycles of the foreground learning whose pump code is not a quarter of
+  // the trimmed code (at least 1), and cycles of a manual start whose code
+  // is not TRIM.
+  int learn_codes = 0, learn_code_misses = 0, manual_code_misses = 0;
+  always @(negedge ref_clk) begin
+    if (dut.calibration) begin
+      learn_codes++;
+      if (int'(trim) != (dut.control.code < 4 ? 1 : int'(dut.control.code) / 4)) learn_code_misses++;
+    end
+    if (dut.manual && dut.pump_enable && trim != dut.trim_manual) manual_code_misses++;
+  end
+
   int now = 0;
   always @(posedge ref_clk) now++;
 
@@ -478,6 +491,9 @@ module logic_tb;
         check(reached, "manual start locks");
         check(band == 5 && trim == 33 && force_sequence.size() == 0 && band_searches == 0,
               "manual band and trim, no search, no forcing");
+        check(calibration_starts == 0 && manual_code_misses == 0,
+              $sformatf("no learning, code 33 throughout (%0d cycles off)", manual_code_misses));
+        check(now < 3000, $sformatf("locked %0d cycles after reset, with no learning", now));
         read(BAND, value);
         check(value == 5, "BAND reads the band in use");
     end else if (name == "integer") begin
@@ -637,6 +653,10 @@ module logic_tb;
         check(since_calibration >= 128 + 1, $sformatf("lock declared %0d cycles after the user's word",
                                                       since_calibration));
         check(calibration_starts == 1 && force_sequence.size() == 4, "one learning, after two trim measurements");
+        check(learn_codes == learning && learn_code_misses == 0 && dut.control.code >= 8,
+              $sformatf("pump at a quarter of code %0d while learning (%0d of %0d cycles off)", dut.control.code,
+                        learn_code_misses, learn_codes));
+        check(trim == dut.control.code, $sformatf("pump at code %0d after the learning", trim));
 
         // A calibration while locked keeps the table.
         write(CTRL, 16'b00011);
