@@ -154,16 +154,20 @@ accepted word crosses to fb_clk by a handshake and reaches the divider six fb_cl
 through the pipelined modulators.
 
 The first calibration after reset searches the band, trims the pump from code 24 in two
-iterations, and then learns the offset table in the foreground with the C1 node released: 12 288
-reference cycles at the calibration word K = 474 270 with a coarse step, then 53 248 with a fine
-step (1.31 ms in all), before the user's word is applied and the lock wait starts. In this
-foreground learning the pump runs at a quarter of its trimmed code (at least 1). The table's
-residue gate is centred where late and early signs are equally frequent, which takes up a sampler
-offset or static phase error of up to 63/1024 period. At the user's
-word the table goes on learning only for 0.2 M <= K <= 0.8 M, where the tap tone lies above about
+iterations, and then learns the offset table in the foreground with the C1 node released: 6 144
+reference cycles at the calibration word K = 474 270 with a coarse step, then 20 480 with a fine
+step (532 us in all), before the user's word is applied and the lock wait starts. In this
+foreground learning the pump runs at a quarter of its trimmed code (at least 1), and TRIM reads
+that code. The table's residue gate is centred where late and early signs are equally frequent,
+which takes up a sampler offset or static phase error of up to 63/1024 period. At the user's word
+the table goes on learning only for 0.2 M <= K <= 0.8 M, where the tap tone lies above about
 4 fc, and holds otherwise. Only rst_n clears the table. A calibration started in lock keeps the
 table, predicts the band from the count of the band in use and the ratio of the words, walks from
 there, and trims once from the code in use.
+
+A manual start uses BAND and TRIM as written from the first cycle and learns no table. The table
+is then learnt by the first automatic calibration after reset, so a manual start straight after
+reset runs with an empty table and the fractional spur of the untrimmed taps.
 
 The lock detector samples the early/late flop on the falling edge of ref_clk, half a period from
 the instant at which the retimed edge sets it. Lock is declared when the sign's runs stay within
@@ -484,8 +488,11 @@ the spur stays at or below -42.0 dBc. Above K/M of about 0.7 both spurs sit near
 so the requirement that the table never raises the spur is missed (signoff/pending).
 
 The learning figure is read from the K = 1 case, the worst entry's distance from its mean-removed
-tap error when the foreground learning ends. The learning takes 65 536 reference cycles
-(1.31 ms) at every corner.
+tap error when the foreground learning ends. The learning takes 26 624 reference cycles
+(532 us) at every corner. The learning and cold-start rows above come from the sign-off run made
+before the learning was cut from 65 536 cycles. The spur sweep on the recorded corner parameters
+(loop model) now gives 0.58, 0.52 and 0.62 LSB at tt, ss and ff, within 1.5 LSB after 113, 105
+and 189 us, and lock 562 to 569 us after the cold start.
 
 Kvco per band and corner
 ------------------------

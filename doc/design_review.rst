@@ -132,9 +132,11 @@ Second round
      - blocks frac_spur
      - Subtract the mean sign over the eight phases from each update and hold the table's mean at
        zero.
-     - Built and tested in RTL. The model's 5 ms run with a 20 ps sampler offset still runs the
-       fraction path alone at K/M = 0.02, where the product now holds its table, so it does not
-       show the product's case (open).
+     - Built and tested in RTL. Loop model, 20 ps sampler offset, cold start at K/M = 0.02 (the
+       table learnt at K = 474 270 with the offset present, then held): worst entry 1.01, 0.85
+       and 0.73 LSB from its tap error at lock at tt, ss and ff, table mean 0.000, no entry moved
+       after lock, and a spur of -44.4, -45.6 and -43.8 dBc in 24 windows of 100 us, against
+       -43.4, -44.2 and -42.8 dBc for the same word without the offset.
    * - S3
      - At N = 16.0 (K = 0) a one-step offset makes the requantizer move every eighth edge, a
        6.25 MHz tone near -29 dBc.
@@ -309,14 +311,19 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        sign.
      - blocks frac_spur
      - Foreground learning after the trim at the calibration word K = 474 270 (a 22.6 MHz tap
-       tone), 12 288 reference cycles at a coarse step of 0.4375 LSB, then 53 248 at 0.0547 LSB.
-       The pump runs at a quarter of its code during this learning, and the residue gate is
-       centred where late and early signs are equally frequent. At the user's word the table
-       learns only for 0.2 M <= K <= 0.8 M and holds otherwise. A recalibration keeps the table.
-     - Model bench (spur sweep's learning case): worst entry 0.39, 0.58 and 0.37 LSB from its tap
-       error at the end of calibration at tt, ss and ff, against 1.5, within 1.5 LSB after 253,
-       239 and 234 us. The first attempt gave 1.47, 2.08 and 0.66 LSB. K = 393 215 froze the
-       table (design failures).
+       tone), 6 144 reference cycles at a coarse step of 0.4375 LSB, then 20 480 at 0.0547 LSB
+       (532 us). The pump runs at a quarter of the trimmed code during this learning, and the
+       residue gate is centred where late and early signs are equally frequent. A manual start
+       learns nothing and keeps the pump at TRIM. At the user's word the table learns only for
+       0.2 M <= K <= 0.8 M and holds otherwise. A recalibration keeps the table.
+     - Spur sweep's learning case (loop model on the recorded tt, ss and ff parameters): worst
+       entry 0.58, 0.52 and 0.62 LSB from its tap error when calibration ends, against 1.5,
+       within 1.5 LSB after 113, 105 and 189 us. Over 48 cold starts (four words from 10.5 to
+       16.0, the sine in four placements, three corners) the worst entry ends at most 1.30 LSB
+       off. The first attempt gave 1.77, 2.08 and 0.66 LSB after 1.31 ms. The second (quarter
+       pump and centred gate, 1.31 ms) gave 0.39, 0.58 and 0.37 LSB, but ran a manual start at a
+       quarter of TRIM and failed the logic bench's trims from code 63 (design failures). K =
+       393 215 froze the table (design failures).
    * - W3
      - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
        high.

@@ -189,6 +189,15 @@ Logic
   code while the table learns, which cuts that response to about 2 LSB rms, and the gate's centre
   follows the mean sign. A quarter of the code alone left 5.5 LSB at ss, where the sign then
   never flipped, and the centre alone left 1.3 to 1.8 LSB.
+- With the quarter pump, a manual start straight after reset learnt the table as well, at a quarter
+  of the written code, so for 1.31 ms the pump did not run at TRIM. The logic bench's trims from
+  manual code 63 at ss and ff found code 15 in use before their calibration. A manual start now
+  learns no table and keeps the pump at TRIM, and the first automatic calibration learns it.
+- The coarse step wanders by 0.8 to 3.4 LSB once it has slewed (about 120 us), and the fine step
+  needs some 400 us to bring the worst entry from there to within 1.3 LSB, so the learning was
+  cut from 65 536 to 26 624 cycles rather than further. A fine step twice as large left up to
+  1.97 LSB after 10 240 fine cycles, and a coarse step half as large was still slewing after
+  10 240 cycles (3.4 LSB), over the same 36 cold starts.
 - In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
   sign alternated every few cycles, so several words never locked. It sampled the early/late flop
   on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on

@@ -29,7 +29,7 @@ M = mash.modulus(20, 3)
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW = (0.5, 1.2)                    # V_ctrl, every corner
 FC = 2.5e6
-COLD_START_S = 2e-3                    # bound on a cold start to lock, foreground learning included
+COLD_START_S = 1e-3                    # bound on a cold start to lock, foreground learning included
 COLUMNS = ("cycle", "t", "theta", "vctrl", "v1", "pfd_error", "late", "d", "n", "lock", "band", "trim",
            "status", "controls")
 TABLE_COLUMNS = 8                      # offset table, 1/1024 period

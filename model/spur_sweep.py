@@ -15,7 +15,6 @@ WINDOW_S = 100e-6
 SPACING_LIMIT_S = 8e-12                 # phase_spacing row
 PARALLEL = 2
 SAMPLER_OFFSET_S = 20e-12
-DRIFT_LENGTH_S = 5e-3
 LEARN_LIMIT = 1.5                       # 1/1024 period
 LEARN_CASE = "K 1"
 FROZEN_NINT = 15
@@ -109,18 +108,24 @@ def lock_start(lock, start, length):
     return first
 
 
-def learning(offsets, target, end, f_ref, limit=LEARN_LIMIT):
-    """The table against its target at cycle end (calibration over): the worst entry error, and the
-    time from the first move of any entry to the cycle from which every entry stays within limit
-    (None when the table is not within limit at end)."""
+def checked_table(offsets, target, cycle, span):
+    """The table columns and their target as arrays, finite over span, with cycle inside the run."""
     offsets = np.asarray(offsets, dtype=float)
     target = np.asarray(target, dtype=float)
     if offsets.ndim != 2 or offsets.shape[1] != 8 or target.shape != (8,):
         raise SweepError("the table must have eight columns and its target eight entries")
-    if not 0 <= end < len(offsets):
-        raise SweepError(f"cycle {end} lies outside the run")
-    if not np.all(np.isfinite(offsets[:end + 1])) or not np.all(np.isfinite(target)):
+    if not 0 <= cycle < len(offsets):
+        raise SweepError(f"cycle {cycle} lies outside the run")
+    if not np.all(np.isfinite(offsets[span])) or not np.all(np.isfinite(target)):
         raise SweepError("the table or its target is not finite")
+    return offsets, target
+
+
+def learning(offsets, target, end, f_ref, limit=LEARN_LIMIT):
+    """The table against its target at cycle end (calibration over): the worst entry error, and the
+    time from the first move of any entry to the cycle from which every entry stays within limit
+    (None when the table is not within limit at end)."""
+    offsets, target = checked_table(offsets, target, end, slice(None, end + 1))
     error = np.abs(offsets[:end + 1] - target).max(axis=1)
     moved = np.nonzero(np.any(offsets[:end + 1] != 0, axis=1))[0]
     if error[end] > limit or len(moved) == 0:
@@ -157,7 +162,8 @@ def cold_start_case(params, corner, item, taps):
     learn_err, learn_us = learning(result.offsets, table_target(taps, f_learn), first_lock, f_ref)
     phase = result.phase_error()[locked:]
     return result, phase, {"lock_us": (first_lock - enabled) / f_ref * 1e6, "learn_err_lsb": learn_err,
-                           "learn_us": learn_us, "unlocked": int(np.sum(result.lock[locked:] < 0.5))}
+                           "learn_us": learn_us, "unlocked": int(np.sum(result.lock[locked:] < 0.5)),
+                           "first_lock": first_lock}
 
 
 def preset_case(params, corner, item):
@@ -288,25 +294,32 @@ def frozen_sweep(params, corner=None, fractions=FROZEN_FRACTIONS):
 
 # SAMPLER OFFSET
 
-def sampler_offset_run(params, corner=None, offset_s=SAMPLER_OFFSET_S, length_s=DRIFT_LENGTH_S):
-    """A long run at K/M = 0.02 with the early/late sampler offset: the table's mean and spread (in
-    1/1024 period) at every millisecond, and the spur over the last millisecond."""
+OFFSET_CASE = case("K/M 0.02", 15, k_of(0.02))
+
+
+def table_state(offsets, target, start):
+    """The table at cycle start against its target (1/1024 period): the worst entry error, the
+    mean and spread of the entries, and the largest move of any entry from start to the end."""
+    offsets, target = checked_table(offsets, target, start, slice(start, None))
+    entries = offsets[start]
+    return {"error": float(np.abs(entries - target).max()), "mean": float(entries.mean()),
+            "spread": float(np.ptp(entries)), "moved": float(np.abs(offsets[start:] - entries).max())}
+
+
+def sampler_offset_run(params, corner=None, offset_s=SAMPLER_OFFSET_S):
+    """The product with an early/late sampler offset: a cold start at K/M 0.02, whose table is learnt
+    in the foreground at K_CAL with the offset present and then held at that word. The table at lock
+    and after it, and the spur from lock on."""
     params = model_params.check(dict(params))
     params["pump"] = dict(params["pump"], sampler_offset_s=offset_s)
-    params["ring"] = dict(params["ring"], tap_error_s=sweep_taps(params))
-    f_ref = params["f_ref_hz"]
-    point = loop.preset(params, 15, k_of(0.02))
-    result = loop.run(params, point, int(round(length_s * f_ref)), corner=corner, calibrate=True)
-    per_ms = int(round(1e-3 * f_ref))
-    marks = np.arange(per_ms - 1, len(result.t), per_ms)
-    tail = result.phase_error()[-per_ms:]
-    windows = spur.windowed_spurs(tail, f_ref, WINDOW_S)
-    return {
-        "offset_ps": offset_s * 1e12, "ms": (marks + 1) / per_ms,
-        "mean": result.offsets[marks].mean(axis=1), "spread": np.ptp(result.offsets[marks], axis=1),
-        "largest": np.abs(result.offsets[marks]).max(axis=1),
-        "spur_dbc": max(windows)[0], "cpu_s": result.cpu,
-    }
+    taps = sweep_taps(params)
+    params["ring"] = dict(params["ring"], tap_error_s=taps)
+    result, phase, extra = cold_start_case(params, corner, OFFSET_CASE, taps)
+    f_learn = (OFFSET_CASE["nint"] + K_CAL / M) * params["f_ref_hz"]
+    state = table_state(result.offsets, table_target(taps, f_learn), extra["first_lock"])
+    windows = spur.windowed_spurs(phase, params["f_ref_hz"], WINDOW_S)
+    return {"offset_ps": offset_s * 1e12, "lock_us": extra["lock_us"], **state, "spur_dbc": max(windows)[0],
+            "windows": len(windows), "unlocked": extra["unlocked"], "cpu_s": result.cpu}
 
 
 # REPORT
@@ -335,11 +348,12 @@ def report_sweep(params, corner):
     for row in rows:
         if row["setting"] == PRODUCT and not row["failed"] and row["unlocked"]:
             print(f"{row['case']}: lock low in {row['unlocked']} cycles after the windows began")
-    drift = sampler_offset_run(params, corner)
-    print(f"sampler offset {drift['offset_ps']:.0f} ps, K/M 0.02, table in 1/1024 period:")
-    for ms, mean, spread, largest in zip(drift["ms"], drift["mean"], drift["spread"], drift["largest"]):
-        print(f"  {ms:3.0f} ms  mean {mean:7.3f}  spread {spread:6.2f}  largest {largest:6.2f}")
-    print(f"  spur over the last ms {drift['spur_dbc']:.1f} dBc, cpu {drift['cpu_s']:.1f} s")
+    offset = sampler_offset_run(params, corner)
+    print(f"sampler offset {offset['offset_ps']:.0f} ps, K/M 0.02 from a cold start, table learnt at K_CAL and "
+          f"held (1/1024 period): lock at {offset['lock_us']:.1f} us, worst entry {offset['error']:.2f} from its "
+          f"tap error, mean {offset['mean']:.3f}, spread {offset['spread']:.2f}, moved {offset['moved']:.3f} "
+          f"after lock, spur {offset['spur_dbc']:.1f} dBc over {offset['windows']} windows, lock low in "
+          f"{offset['unlocked']} cycles, cpu {offset['cpu_s']:.1f} s")
     misses = []
     try:
         learnt = learn_row(rows)

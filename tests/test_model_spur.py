@@ -181,6 +181,27 @@ def test_learning_garbled_fails(table, end):
         spur_sweep.learning(table, TARGET, end, 50e6)
 
 
+def test_table_state_at_lock_and_after():
+    table = np.tile(TARGET, (6, 1))
+    table[:2] = 0
+    table[2:, 3] += 1.25
+    table[4:, 5] -= 0.5
+    state = spur_sweep.table_state(table, TARGET, 2)
+    assert state["error"] == pytest.approx(1.25)
+    assert state["mean"] == pytest.approx(np.mean(TARGET) + 1.25 / 8)
+    assert state["spread"] == pytest.approx(np.ptp(table[2]))
+    assert state["moved"] == pytest.approx(0.5)
+    assert spur_sweep.table_state(table, TARGET, 4)["moved"] == 0
+    assert spur_sweep.table_state(table, TARGET, 0)["error"] == pytest.approx(np.abs(TARGET).max())
+
+
+@pytest.mark.parametrize("table, start", [(ramp_table()[:, :7], 0), (np.full((200, 8), np.nan), 0),
+                                          (ramp_table(), 200)], ids=["seven columns", "nan", "start outside"])
+def test_table_state_garbled_fails(table, start):
+    with pytest.raises(spur_sweep.SweepError):
+        spur_sweep.table_state(table, TARGET, start)
+
+
 def test_learn_row_is_the_named_product_case():
     rows = [{"case": spur_sweep.LEARN_CASE, "setting": spur_sweep.WITHOUT_TABLE, "failed": None, "learn_err_lsb": 9},
             {"case": spur_sweep.LEARN_CASE, "setting": spur_sweep.PRODUCT, "failed": None, "learn_err_lsb": 1}]
