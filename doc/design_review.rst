@@ -348,10 +348,10 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        summed a stage ahead but for its q1 term, and the table's change is formed an edge ahead
        for both signs, all without moving the words or the table's updates by a cycle.
      - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns, then 17.5 ns
-       after the pipelining, now 7.74 ns from the table's change register to a table entry, so
-       fb_clk still misses by 1.0 ns (second attempt, pending). The quantizer's own loop (7.4 ns),
-       the word split (7.4 ns) and the realized error (7.5 ns) come next. ref_clk meets 20 ns
-       with 9.1 ns to spare.
+       after the pipelining, then 7.74 ns from the table's change register to a table entry. The
+       table's limit test now runs beside its adders, and the same path arrives at 7.21 ns, so
+       fb_clk still misses by 0.52 ns (third attempt, pending). The requantizer's realized error
+       (-0.46 ns) and q1 (-0.41 ns) come next. ref_clk meets 20 ns with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -193,6 +193,10 @@ Logic
   of the written code, so for 1.31 ms the pump did not run at TRIM. The logic bench's trims from
   manual code 63 at ss and ff found code 15 in use before their calibration. A manual start now
   learns no table and keeps the pump at TRIM, and the first automatic calibration learns it.
+- The gate's centre took the table's longest fb_clk path from 7.74 to 8.08 ns at ss (``make sta``),
+  from the change register through an entry's adder and the limit test on its sum. The limit test
+  now takes the entry before the update, the direction of its move and the largest step, and runs
+  beside the adders (7.21 ns). It drops an update up to 7/8 of 1/1024 period short of the limit.
 - The coarse step wanders by 0.8 to 3.4 LSB once it has slewed (about 120 us), and the fine step
   needs some 400 us to bring the worst entry from there to within 1.3 LSB, so the learning was
   cut from 65 536 to 26 624 cycles rather than further. A fine step twice as large left up to

@@ -337,13 +337,20 @@ class PhaseTable:
     def levels(self):
         return [(entry + (1 << (self.fraction - 1))) >> self.fraction for entry in self.entries]
 
+    def blocked(self, tap, change):
+        """Whether an entry lies within the largest step of its limit and would move towards it."""
+        own = tap == self.tap_sample
+        bound = (self.limit << self.fraction) - (7 if own else 1) * 16 * self.coarse_step
+        move = change if own else -change
+        return (move > 0 and self.entries[tap] > bound) or (move < 0 and self.entries[tap] < -bound)
+
     def clock(self, learn, coarse, late, tap, residue, usable):
         sign = 8 if self.late_sample else -8
         change = sign - (self.common >> 4)
         step = self.coarse_step if coarse else self.fine_step
         following = [entry - change * step for entry in self.entries]
         following[self.tap_sample] += 8 * change * step
-        fits = all(abs(value) <= self.limit << self.fraction for value in following)
+        fits = not any(self.blocked(tap, change) for tap in range(8))
         off_centre = residue - (self.centre << (self.m.bit_length() - self.centre_fraction))
         near = -4 * self.m < off_centre < 4 * self.m
         centre_step = self.centre_coarse if coarse else self.centre_fine

@@ -28,10 +28,14 @@ module phase_cal #(
   localparam int EW = 10 + FRACTION;
   localparam int RW = N + 14;
   localparam int CW = 7 + CENTRE_FRACTION;
+  localparam int TOP = LIMIT << FRACTION;
+  localparam int OWN_REACH = 7 * 16 * STEP_COARSE;   // largest move of the sampled tap's entry
+  localparam int OTHER_REACH = 16 * STEP_COARSE;
 
   logic signed [EW-1:0] entry [8];                   // positive: the tap is late
   logic signed [EW-1:0] entry_next [2][8];           // for an early and a late sample
   logic                 fits [2];
+  logic                 high_own [8], low_own [8], high_other [8], low_other [8];
   logic signed [8:0]    common, common_next;         // mean sign, 1/128
   logic [2:0]           tap_word, tap_sample;
   logic                 gate_word, gate_sample, late_sample;
@@ -78,8 +82,7 @@ module phase_cal #(
   // The sampled tap's entry moves with the sign less its running mean over
   // all taps, and every entry gives back an eighth of that move, so the
   // table mean stays where the preset put it. A common bias from the pump
-  // or the sampler then walks no entry. An update that would take any
-  // entry past its limit is dropped whole, which keeps the mean.
+  // or the sampler then walks no entry.
   // The change for either sign is formed an edge ahead from the mean that
   // the update will see, and the table is moved both ways side by side. The
   // sample then only picks the outcome, which keeps it out of the adders.
@@ -107,9 +110,24 @@ module phase_cal #(
       fits[s] = 1'b1;
       for (int i = 0; i < 8; i++) begin
         entry_next[s][i] = 3'(i) == tap_sample ? entry[i] + step7[s] : entry[i] - step[s];
-        if (entry_next[s][i] > EW'(LIMIT << FRACTION) || entry_next[s][i] < -EW'(LIMIT << FRACTION))
+        if (3'(i) == tap_sample ? (change[s] > 0 && high_own[i]) || (change[s] < 0 && low_own[i])
+                                : (change[s] < 0 && high_other[i]) || (change[s] > 0 && low_other[i]))
           fits[s] = 1'b0;
       end
+    end
+
+  // LIMIT
+  // An update that could take any entry past its limit is dropped whole,
+  // which keeps the mean. The test takes the entry before the update, the
+  // direction of its move and the largest step, so that it runs beside the
+  // adders instead of after them, and it drops updates up to 7/8 of
+  // 1/1024 period short of the limit.
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      high_own[i] = entry[i] > EW'(TOP - OWN_REACH);
+      low_own[i] = entry[i] < -EW'(TOP - OWN_REACH);
+      high_other[i] = entry[i] > EW'(TOP - OTHER_REACH);
+      low_other[i] = entry[i] < -EW'(TOP - OTHER_REACH);
     end
 
   // CENTRE
