@@ -156,7 +156,8 @@ through the pipelined modulators.
 The first calibration after reset searches the band, trims the pump from code 24 in two
 iterations, and then learns the offset table in the foreground with the C1 node released: 6 144
 reference cycles at the calibration word K = 474 270 with a coarse step, then 20 480 with a fine
-step (532 us in all), before the user's word is applied and the lock wait starts. In this
+step that starts at four times its size and halves after 128 and again after 256 more updates
+(532 us in all), before the user's word is applied and the lock wait starts. In this
 foreground learning the pump runs at a quarter of its trimmed code (at least 1), and TRIM reads
 that code. The table's residue gate is centred where late and early signs are equally frequent,
 which takes up a sampler offset or static phase error of up to 63/1024 period. At the user's word
@@ -491,8 +492,8 @@ The learning figure is read from the K = 1 case, the worst entry's distance from
 tap error when the foreground learning ends. The learning takes 26 624 reference cycles
 (532 us) at every corner. The learning and cold-start rows above come from the sign-off run made
 before the learning was cut from 65 536 cycles. The spur sweep on the recorded corner parameters
-(loop model) now gives 0.58, 0.52 and 0.62 LSB at tt, ss and ff, within 1.5 LSB after 113, 105
-and 189 us, and lock 562 to 569 us after the cold start.
+(loop model) now gives 0.34, 0.73 and 0.66 LSB at tt, ss and ff, within 1.5 LSB after 139, 105
+and 204 us, and lock 562 to 611 us after the cold start.
 
 Kvco per band and corner
 ------------------------

@@ -133,10 +133,10 @@ Second round
      - Subtract the mean sign over the eight phases from each update and hold the table's mean at
        zero.
      - Built and tested in RTL. Loop model, 20 ps sampler offset, cold start at K/M = 0.02 (the
-       table learnt at K = 474 270 with the offset present, then held): worst entry 1.01, 0.85
-       and 0.73 LSB from its tap error at lock at tt, ss and ff, table mean 0.000, no entry moved
-       after lock, and a spur of -44.4, -45.6 and -43.8 dBc in 24 windows of 100 us, against
-       -43.4, -44.2 and -42.8 dBc for the same word without the offset.
+       table learnt at K = 474 270 with the offset present, then held): worst entry 0.64, 0.26
+       and 0.63 LSB from its tap error at lock at tt, ss and ff, table mean 0.000, no entry moved
+       after lock, and a spur of -43.7, -44.5 and -44.1 dBc in 24 windows of 100 us, against
+       -43.9, -45.6 and -43.6 dBc for the same word without the offset.
    * - S3
      - At N = 16.0 (K = 0) a one-step offset makes the requantizer move every eighth edge, a
        6.25 MHz tone near -29 dBc.
@@ -311,19 +311,22 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        sign.
      - blocks frac_spur
      - Foreground learning after the trim at the calibration word K = 474 270 (a 22.6 MHz tap
-       tone), 6 144 reference cycles at a coarse step of 0.4375 LSB, then 20 480 at 0.0547 LSB
-       (532 us). The pump runs at a quarter of the trimmed code during this learning, and the
-       residue gate is centred where late and early signs are equally frequent. A manual start
-       learns nothing and keeps the pump at TRIM. At the user's word the table learns only for
-       0.2 M <= K <= 0.8 M and holds otherwise. A recalibration keeps the table.
+       tone), 6 144 reference cycles at a coarse step of 0.4375 LSB, then 20 480 at a fine step
+       that starts at 0.219 LSB and halves after 128 and again after 256 more updates to
+       0.0547 LSB (532 us in all). The pump runs at a quarter of the trimmed code during this
+       learning, and the residue gate is centred where late and early signs are equally
+       frequent. A manual start learns nothing and keeps the pump at TRIM. At the user's word the
+       table learns only for 0.2 M <= K <= 0.8 M and holds otherwise. A recalibration keeps the
+       table.
      - Spur sweep's learning case (loop model on the recorded tt, ss and ff parameters): worst
-       entry 0.58, 0.52 and 0.62 LSB from its tap error when calibration ends, against 1.5,
-       within 1.5 LSB after 113, 105 and 189 us. Over 48 cold starts (four words from 10.5 to
-       16.0, the sine in four placements, three corners) the worst entry ends at most 1.30 LSB
-       off. The first attempt gave 1.77, 2.08 and 0.66 LSB after 1.31 ms. The second (quarter
-       pump and centred gate, 1.31 ms) gave 0.39, 0.58 and 0.37 LSB, but ran a manual start at a
-       quarter of TRIM and failed the logic bench's trims from code 63 (design failures). K =
-       393 215 froze the table (design failures).
+       entry 0.34, 0.73 and 0.66 LSB from its tap error when calibration ends, against 1.5,
+       within 1.5 LSB after 139, 105 and 204 us. Over 48 cold starts (four words from 10.5 to
+       16.0, the sine in four placements, three corners) the worst entry ends at most 1.06 LSB
+       off, and 1.00 LSB with a 20 ps sampler offset (third attempt). The first attempt gave
+       1.77, 2.08 and 0.66 LSB after 1.31 ms. The second (quarter pump and centred gate) gave
+       0.39, 0.58 and 0.37 LSB after 1.31 ms, but ran a manual start at a quarter of TRIM, and
+       cut to 532 us without the geared fine step it left up to 1.57 LSB over the cold starts
+       with the offset (design failures). K = 393 215 froze the table (design failures).
    * - W3
      - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
        high.
@@ -349,9 +352,10 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        for both signs, all without moving the words or the table's updates by a cycle.
      - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns, then 17.5 ns
        after the pipelining, then 7.74 ns from the table's change register to a table entry. The
-       table's limit test now runs beside its adders, and the same path arrives at 7.21 ns, so
-       fb_clk still misses by 0.52 ns (third attempt, pending). The requantizer's realized error
-       (-0.46 ns) and q1 (-0.41 ns) come next. ref_clk meets 20 ns with 9.1 ns to spare.
+       table's limit test now runs beside its adders, and the table's longest path arrives at
+       7.21 ns (slack -0.38 ns). The requantizer's realized error is now the longest fb_clk path
+       (slack -0.68 ns), so fb_clk still misses (third attempt, pending). ref_clk meets 20 ns with
+       9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -198,10 +198,18 @@ Logic
   now takes the entry before the update, the direction of its move and the largest step, and runs
   beside the adders (7.21 ns). It drops an update up to 7/8 of 1/1024 period short of the limit.
 - The coarse step wanders by 0.8 to 3.4 LSB once it has slewed (about 120 us), and the fine step
-  needs some 400 us to bring the worst entry from there to within 1.3 LSB, so the learning was
-  cut from 65 536 to 26 624 cycles rather than further. A fine step twice as large left up to
-  1.97 LSB after 10 240 fine cycles, and a coarse step half as large was still slewing after
-  10 240 cycles (3.4 LSB), over the same 36 cold starts.
+  alone needed some 400 us to bring the worst entry from there to within 1.3 LSB. With 6 144
+  coarse and 20 480 fine cycles, 48 cold starts (four words, four placements of the sine, three
+  corners) ended at most 1.30 LSB off, but 1.57 LSB with a 20 ps sampler offset. A fine step
+  twice as large left up to 1.97 LSB after 10 240 fine cycles, and a coarse step half as large
+  was still slewing after 10 240 cycles (3.4 LSB). The fine step now starts at four times its
+  size after the coarse step and halves after 128 updates and again after 256 more, which gives
+  at most 1.06 LSB, and 1.00 LSB with the 20 ps offset, over the same cold starts and cycles.
+  Stages of 64 or 256 updates left up to 1.13 and 1.28 LSB with the offset.
+- In the spur sweep at tt, the cold start at K/M = 1/6 (6K = M - 1) shows -35.6 dBc at 8.33 MHz in
+  two of its 24 windows, 0.5 to 0.7 ms after lock, and about -45 dBc in the others. The same word
+  from a preset, with the same table levels frozen, stays at or below -43.5 dBc over 4 ms, so the
+  burst follows the modulator state that the calibration word leaves and not the table. Open.
 - In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
   sign alternated every few cycles, so several words never locked. It sampled the early/late flop
   on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on

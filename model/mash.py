@@ -325,9 +325,11 @@ class PhaseTable:
     positive for a late tap, updated two edges after the word's sample."""
 
     def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8,
-                 centre_fraction=4, centre_fine=1, centre_coarse=4):
+                 centre_fraction=4, centre_fine=1, centre_coarse=4, gear_top=2, gear_updates=128):
         self.m, self.fraction, self.limit = m, fraction, limit
         self.fine_step, self.coarse_step = fine_step, coarse_step
+        self.gear_top, self.gear_updates = gear_top, gear_updates
+        self.gear = self.gear_count = 0
         self.centre_fraction, self.centre_fine, self.centre_coarse = centre_fraction, centre_fine, centre_coarse
         self.entries = [min(max(value, -limit), limit) << fraction for value in preset]
         self.common = 0
@@ -344,10 +346,20 @@ class PhaseTable:
         move = change if own else -change
         return (move > 0 and self.entries[tap] > bound) or (move < 0 and self.entries[tap] < -bound)
 
+    def shift_gear(self, coarse):
+        """After a coarse update the fine step starts at 2^gear_top times its size and halves after
+        gear_updates updates, then after twice as many."""
+        if coarse:
+            self.gear, self.gear_count = self.gear_top, 0
+        elif self.gear:
+            self.gear_count += 1
+            if self.gear_count == self.gear_updates << (self.gear_top - self.gear):
+                self.gear, self.gear_count = self.gear - 1, 0
+
     def clock(self, learn, coarse, late, tap, residue, usable):
         sign = 8 if self.late_sample else -8
         change = sign - (self.common >> 4)
-        step = self.coarse_step if coarse else self.fine_step
+        step = self.coarse_step if coarse else self.fine_step << self.gear
         following = [entry - change * step for entry in self.entries]
         following[self.tap_sample] += 8 * change * step
         fits = not any(self.blocked(tap, change) for tap in range(8))
@@ -361,6 +373,7 @@ class PhaseTable:
             if fits:
                 self.entries = following
             self.common += sign - (self.common >> 4)
+            self.shift_gear(coarse)
         self.tap_sample, self.gate_sample, self.late_sample = self.tap_word, self.gate_word, int(late)
         self.tap_word, self.gate_word = tap, int(bool(usable) and near)
 

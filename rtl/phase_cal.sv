@@ -10,7 +10,9 @@ module phase_cal #(
   parameter int STEP_COARSE = 8,
   parameter int CENTRE_FRACTION = 4,                 // centre bits below 1/1024 period
   parameter int CENTRE_FINE = 1,                     // 2^-CENTRE_FRACTION of 1/1024 period
-  parameter int CENTRE_COARSE = 4
+  parameter int CENTRE_COARSE = 4,
+  parameter int GEAR_TOP = 2,                        // fine step four times its size after coarse
+  parameter int GEAR_UPDATES = 128                   // updates at the first gear, twice as many at the next
 ) (
   input  logic                 fb_clk,
   input  logic                 rst_n,
@@ -31,6 +33,7 @@ module phase_cal #(
   localparam int TOP = LIMIT << FRACTION;
   localparam int OWN_REACH = 7 * 16 * STEP_COARSE;   // largest move of the sampled tap's entry
   localparam int OTHER_REACH = 16 * STEP_COARSE;
+  localparam int GW = $clog2(GEAR_UPDATES << GEAR_TOP);
 
   logic signed [EW-1:0] entry [8];                   // positive: the tap is late
   logic signed [EW-1:0] entry_next [2][8];           // for an early and a late sample
@@ -43,6 +46,10 @@ module phase_cal #(
   logic signed [5:0]    change_next [2];
   logic signed [5:0]    change [2];                  // sign less its mean, 1/8
   logic signed [8:0]    change7 [2];                 // seven times the change
+  logic signed [7:0]    geared [2];                  // the change at the fine step's gear
+  logic signed [10:0]   geared7 [2];
+  logic [1:0]           gear, gear_next;             // fine step 2^gear times STEP_FINE
+  logic [GW-1:0]        gear_count, gear_count_next; // updates at this gear
   logic signed [EW-1:0] step [2], step7 [2];         // change times the step size
   logic signed [CW-1:0] centre;                      // of the gate, positive late
   logic signed [CW-1:0] centre_next;
@@ -96,17 +103,54 @@ module phase_cal #(
       for (int s = 0; s < 2; s++) begin
         change[s] <= s == 1 ? 6'sd8 : -6'sd8;
         change7[s] <= s == 1 ? 9'sd56 : -9'sd56;
+        geared[s] <= s == 1 ? 8'sd8 : -8'sd8;
+        geared7[s] <= s == 1 ? 11'sd56 : -11'sd56;
       end
     else
       for (int s = 0; s < 2; s++) begin
         change[s] <= change_next[s];
         change7[s] <= (9'(change_next[s]) <<< 3) - 9'(change_next[s]);
+        geared[s] <= 8'(change_next[s]) <<< gear_next;
+        geared7[s] <= ((11'(change_next[s]) <<< 3) - 11'(change_next[s])) <<< gear_next;
       end
+
+  // GEAR
+  // Once the coarse step has slewed, it wanders by up to 3 of 1/1024 period,
+  // and the fine step alone takes some 400 us to pull that in. The fine
+  // step therefore starts at four times its size after a coarse update,
+  // halves after GEAR_UPDATES updates and again after twice as many more.
+  // It is formed an edge ahead like the change, from the gear that the
+  // update will see.
+  always_comb begin
+    gear_next = gear;
+    gear_count_next = gear_count;
+    if (learn && gate_sample) begin
+      if (coarse) begin
+        gear_next = 2'(GEAR_TOP);
+        gear_count_next = '0;
+      end else if (gear != '0) begin
+        gear_count_next = gear_count + GW'(1);
+        if (gear_count == GW'((GEAR_UPDATES << (GEAR_TOP - int'(gear))) - 1)) begin
+          gear_next = gear - 2'd1;
+          gear_count_next = '0;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge fb_clk or negedge rst_n)
+    if (!rst_n) begin
+      gear <= '0;
+      gear_count <= '0;
+    end else begin
+      gear <= gear_next;
+      gear_count <= gear_count_next;
+    end
 
   always_comb
     for (int s = 0; s < 2; s++) begin
-      step[s] = coarse ? EW'(change[s]) * EW'(STEP_COARSE) : EW'(change[s]) * EW'(STEP_FINE);
-      step7[s] = coarse ? EW'(change7[s]) * EW'(STEP_COARSE) : EW'(change7[s]) * EW'(STEP_FINE);
+      step[s] = coarse ? EW'(change[s]) * EW'(STEP_COARSE) : EW'(geared[s]) * EW'(STEP_FINE);
+      step7[s] = coarse ? EW'(change7[s]) * EW'(STEP_COARSE) : EW'(geared7[s]) * EW'(STEP_FINE);
       fits[s] = 1'b1;
       for (int i = 0; i < 8; i++) begin
         entry_next[s][i] = 3'(i) == tap_sample ? entry[i] + step7[s] : entry[i] - step[s];

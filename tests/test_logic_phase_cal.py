@@ -100,6 +100,24 @@ def test_gate_follows_its_centre(phase_cal_binary):
     assert np.array_equal(found[-1, :8], found[5, :8])
 
 
+def test_fine_step_gears_down_after_coarse(phase_cal_binary):
+    # Two coarse updates, then fine ones: 128 at four times the fine step,
+    # 256 at twice and the rest at the step itself. Signs alternate, so the
+    # change is 7 to 9 eighths, and a tap not sampled moves by 7 to 9 times
+    # the step, which tells the gears apart.
+    rows = [(1, int(r < 4), r % 2, r % 8, 0, 1) for r in range(4 + 128 + 256 + 40)]
+    found = table_run(phase_cal_binary, rows, "gear")
+    assert np.array_equal(found, reference_run(rows))
+    moves = np.abs(np.diff(found[:, :8], axis=0))
+    steps = []
+    for move in moves[moves.max(axis=1) > 0]:
+        gear = [step for step in (8, 4, 2, 1) if 7 * step <= move.min() <= 9 * step]
+        assert len(gear) == 1, move
+        steps.append(gear[0])
+    assert steps == [8] * 2 + [4] * 128 + [2] * 256 + [1] * (len(steps) - 386)
+    assert len(steps) > 400
+
+
 def test_random_rows_match_reference(phase_cal_binary):
     rng = np.random.default_rng(8)
     count = 3000
