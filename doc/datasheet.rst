@@ -166,9 +166,10 @@ the table goes on learning only for 0.2 M <= K <= 0.8 M, where the tap tone lies
 table, predicts the band from the count of the band in use and the ratio of the words, walks from
 there, and trims once from the code in use.
 
-A manual start uses BAND and TRIM as written from the first cycle and learns no table. The table
-is then learnt by the first automatic calibration after reset, so a manual start straight after
-reset runs with an empty table and the fractional spur of the untrimmed taps.
+A manual start uses BAND and TRIM as written from the first cycle and skips the foreground
+learning, which is left to the first automatic calibration after reset. A manual start straight
+after reset therefore runs with an empty table, which learns only at the user's words where it
+learns anyway.
 
 The lock detector samples the early/late flop on the falling edge of ref_clk, half a period from
 the instant at which the retimed edge sets it. Lock is declared when the sign's runs stay within
