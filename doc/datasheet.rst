@@ -168,8 +168,8 @@ there, and trims once from the code in use.
 
 A manual start uses BAND and TRIM as written from the first cycle and skips the foreground
 learning, which is left to the first automatic calibration after reset. A manual start straight
-after reset therefore runs with an empty table, which learns only at the user's words where it
-learns anyway.
+after reset therefore runs with an empty table, which then learns only in the background at
+words from 0.2 M to 0.8 M.
 
 The lock detector samples the early/late flop on the falling edge of ref_clk, half a period from
 the instant at which the retimed edge sets it. Lock is declared when the sign's runs stay within
