@@ -180,6 +180,36 @@ Logic
   phase hardly moves at that word, so every edge's realized error is set by the table itself, and
   once an entry moved the residue gate stopped opening. The calibration word is now K = 474 270
   (K/M = 0.4523, a 22.6 MHz tap tone), where every tap meets every realized error.
+- Learnt at that word, the table ended 1.47, 2.08 and 0.66 LSB off at tt, ss and ff (loop model,
+  spacing-limit sine plus the measured tap errors), against 1.5, and a 400 000-cycle fine step
+  wandered by up to 2.3 LSB without settling. At the judged edges the loop's response to the
+  realized errors of the previous five edges was some 7 LSB rms, so it, not the tap, decided most
+  signs, and about 200 judged edges a tap could not average it out. At ss a 14 ps sampler offset
+  also put most judged edges on one side of the sampler. The pump now runs at a quarter of its
+  code while the table learns, which cuts that response to about 2 LSB rms, and the gate's centre
+  follows the mean sign. A quarter of the code alone left 5.5 LSB at ss, where the sign then
+  never flipped, and the centre alone left 1.3 to 1.8 LSB.
+- With the quarter pump, a manual start straight after reset learnt the table as well, at a quarter
+  of the written code, so for 1.31 ms the pump did not run at TRIM. The logic bench's trims from
+  manual code 63 at ss and ff found code 15 in use before their calibration. A manual start now
+  learns no table and keeps the pump at TRIM, and the first automatic calibration learns it.
+- The gate's centre took the table's longest fb_clk path from 7.74 to 8.08 ns at ss (``make sta``),
+  from the change register through an entry's adder and the limit test on its sum. The limit test
+  now takes the entry before the update, the direction of its move and the largest step, and runs
+  beside the adders (7.21 ns). It drops an update up to 7/8 of 1/1024 period short of the limit.
+- The coarse step wanders by 0.8 to 3.4 LSB once it has slewed (about 120 us), and the fine step
+  alone needed some 400 us to bring the worst entry from there to within 1.3 LSB. With 6 144
+  coarse and 20 480 fine cycles, 48 cold starts (four words, four placements of the sine, three
+  corners) ended at most 1.30 LSB off, but 1.57 LSB with a 20 ps sampler offset. A fine step
+  twice as large left up to 1.97 LSB after 10 240 fine cycles, and a coarse step half as large
+  was still slewing after 10 240 cycles (3.4 LSB). The fine step now starts at four times its
+  size after the coarse step and halves after 128 updates and again after 256 more, which gives
+  at most 1.06 LSB, and 1.00 LSB with the 20 ps offset, over the same cold starts and cycles.
+  Stages of 64 or 256 updates left up to 1.13 and 1.28 LSB with the offset.
+- In the spur sweep at tt, the cold start at K/M = 1/6 (6K = M - 1) shows -35.6 dBc at 8.33 MHz in
+  two of its 24 windows, 0.5 to 0.7 ms after lock, and about -45 dBc in the others. The same word
+  from a preset, with the same table levels frozen, stays at or below -43.5 dBc over 4 ms, so the
+  burst follows the modulator state that the calibration word leaves and not the table. Open.
 - In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
   sign alternated every few cycles, so several words never locked. It sampled the early/late flop
   on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on

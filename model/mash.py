@@ -324,28 +324,56 @@ class PhaseTable:
     """phase_cal clock by clock: entries in 2^-fraction of 1/1024 period,
     positive for a late tap, updated two edges after the word's sample."""
 
-    def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8):
+    def __init__(self, m, preset=(0,) * 8, fraction=10, limit=LEVEL_LIMIT, fine_step=1, coarse_step=8,
+                 centre_fraction=4, centre_fine=1, centre_coarse=4, gear_top=2, gear_updates=128):
         self.m, self.fraction, self.limit = m, fraction, limit
         self.fine_step, self.coarse_step = fine_step, coarse_step
+        self.gear_top, self.gear_updates = gear_top, gear_updates
+        self.gear = self.gear_count = 0
+        self.centre_fraction, self.centre_fine, self.centre_coarse = centre_fraction, centre_fine, centre_coarse
         self.entries = [min(max(value, -limit), limit) << fraction for value in preset]
         self.common = 0
+        self.centre = 0
         self.tap_word = self.gate_word = self.tap_sample = self.gate_sample = self.late_sample = 0
 
     def levels(self):
         return [(entry + (1 << (self.fraction - 1))) >> self.fraction for entry in self.entries]
 
+    def blocked(self, tap, change):
+        """Whether an entry lies within the largest step of its limit and would move towards it."""
+        own = tap == self.tap_sample
+        bound = (self.limit << self.fraction) - (7 if own else 1) * 16 * self.coarse_step
+        move = change if own else -change
+        return (move > 0 and self.entries[tap] > bound) or (move < 0 and self.entries[tap] < -bound)
+
+    def shift_gear(self, coarse):
+        """After a coarse update the fine step starts at 2^gear_top times its size and halves after
+        gear_updates updates, then after twice as many."""
+        if coarse:
+            self.gear, self.gear_count = self.gear_top, 0
+        elif self.gear:
+            self.gear_count += 1
+            if self.gear_count == self.gear_updates << (self.gear_top - self.gear):
+                self.gear, self.gear_count = self.gear - 1, 0
+
     def clock(self, learn, coarse, late, tap, residue, usable):
         sign = 8 if self.late_sample else -8
         change = sign - (self.common >> 4)
-        step = self.coarse_step if coarse else self.fine_step
+        step = self.coarse_step if coarse else self.fine_step << self.gear
         following = [entry - change * step for entry in self.entries]
         following[self.tap_sample] += 8 * change * step
-        fits = all(abs(value) <= self.limit << self.fraction for value in following)
-        near = -4 * self.m < residue < 4 * self.m
+        fits = not any(self.blocked(tap, change) for tap in range(8))
+        off_centre = residue - (self.centre << (self.m.bit_length() - self.centre_fraction))
+        near = -4 * self.m < off_centre < 4 * self.m
+        centre_step = self.centre_coarse if coarse else self.centre_fine
+        centre_next = self.centre - centre_step if self.late_sample else self.centre + centre_step
         if learn and self.gate_sample:
+            if abs(centre_next) <= self.limit << self.centre_fraction:
+                self.centre = centre_next
             if fits:
                 self.entries = following
             self.common += sign - (self.common >> 4)
+            self.shift_gear(coarse)
         self.tap_sample, self.gate_sample, self.late_sample = self.tap_word, self.gate_word, int(late)
         self.tap_word, self.gate_word = tap, int(bool(usable) and near)
 
