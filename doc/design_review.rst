@@ -262,10 +262,12 @@ Review of the revised plan
      - D holds its last word at K = 0 and returns to its centre one eighth at a time.
      - Built: D holds at K = 0 and returns by one eighth every four cycles; the logic testbench
        commits 15.9, 16.0 and 15.9 with no lost_lock, and the model at N = 16.0 entered from
-       15.9 shows no tone. In the logic bench around the model lock holds through both commits,
-       but since the fraction path was pipelined the return to 15.9 refills it for six to seven
-       edges at N_int alone, a 3.8 ns swing at the PFD, and the case fails its word check
-       (pending).
+       15.9 shows no tone. Once the fraction path was pipelined, the return to 15.9 refilled it
+       for six to seven edges at the new N_int alone, a 3.8 ns swing at the PFD, and the logic
+       bench's two commit cases failed their word check. N_int now travels with the zero word
+       while running, so the divider counts 16 until the first y of 15.9 arrives with its own
+       N_int, and both cases pass (all 23 cases, logic bench around the model). RTL test: the
+       edges from 16.0 to 15.9 stay within 4 eighths of the ideal ramp (41 eighths before).
    * - V5
      - Trims started from code 63 or 1 read 4.8 and 0.09 times their target and end in cal_fail.
      - risks bandwidth, phase margin

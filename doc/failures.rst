@@ -206,8 +206,12 @@ Logic
   clocks the path five times right after reset.
 - After the pipelining, a commit from 16.0 back to 15.9 refills the fraction path for six to seven
   edges, in which the divider counts N_int alone. The moduli then walk more than five periods from
-  either word and the PFD sees a 3.8 ns swing, although lock holds. Open: the path must count the
-  fraction through its refill, or keep running at K = 0 with D held.
+  either word and the PFD sees a 3.8 ns swing, although lock holds. The divider word took the
+  new N_int whenever the modulator's output was not valid, and a zero word clears the modulator.
+  N_int now follows its word down the pipeline whenever the path runs, and the undelayed N_int is
+  used only while the path is stopped and after reset. The divider then counts 16 until the
+  first y of 15.9 arrives with 15, the fill after reset is unchanged (7 edges), and the PFD swing
+  over both commits falls from 3.8 to 1.0 ns (logic bench, tt).
 - The benches of one sign-off run built the Verilator loop model into one folder side by side. The
   build now holds a lock on its folder, and ``make build`` builds both models first.
 

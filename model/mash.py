@@ -363,6 +363,7 @@ class FractionPath:
         self.y_delay = [0] * MAIN_DELAY
         self.y_delay_valid = [False] * MAIN_DELAY
         self.nint_delay = [0] * NINT_DELAY
+        self.run_delay = [False] * NINT_DELAY
         self.coarse_delay = [0] * FINE_DELAY
         self.fine_delay = [0] * FINE_DELAY
         self.requantizer = TapRequantizer(self.m)
@@ -373,7 +374,7 @@ class FractionPath:
         return self.y_delay[-1]
 
     def words(self, nint):
-        base = self.nint_delay[-1] if self.y_delay_valid[-1] else nint
+        base = self.nint_delay[-1] if self.run_delay[-1] else nint
         return base + self.y, self.requantizer.d
 
     def clock(self, nint, k_word, run=True, calibration=False, learn=False, coarse=False, late=False):
@@ -392,6 +393,7 @@ class FractionPath:
         self.y_delay = [y_made] + self.y_delay[:-1]
         self.y_delay_valid = [y_made_valid] + self.y_delay_valid[:-1]
         self.nint_delay = [nint] + self.nint_delay[:-1]
+        self.run_delay = [run] + self.run_delay[:-1]
         self.coarse_delay = [self.coarse_held] + self.coarse_delay[:-1]
         self.fine_delay = [self.fine_held] + self.fine_delay[:-1]
         self.word_held, self.coarse_held, self.fine_held = word, coarse_next, fine_next

@@ -61,10 +61,14 @@ module fraction_path #(
 
   // MAIN MODULATOR
   logic signed [3:0] y_made, y;
-  logic              y_made_valid, y_valid;
+  logic              y_made_valid;
+  // verilator lint_off UNUSEDSIGNAL
+  logic              y_valid;                        // read by the loop model
+  // verilator lint_on UNUSEDSIGNAL
   logic signed [3:0] y_delay [MAIN_DELAY];
   logic              y_delay_valid [MAIN_DELAY];
   logic [4:0]        nint_delay [NINT_DELAY];
+  logic              run_delay [NINT_DELAY];
 
   hkmash_core #(.N(N), .A(A)) modulator (
     .clk(fb_clk),
@@ -81,7 +85,10 @@ module fraction_path #(
         y_delay[i] <= '0;
         y_delay_valid[i] <= 1'b0;
       end
-      for (int i = 0; i < NINT_DELAY; i++) nint_delay[i] <= '0;
+      for (int i = 0; i < NINT_DELAY; i++) begin
+        nint_delay[i] <= '0;
+        run_delay[i] <= 1'b0;
+      end
     end else begin
       y_delay[0] <= y_made;
       y_delay_valid[0] <= y_made_valid;
@@ -90,7 +97,11 @@ module fraction_path #(
         y_delay_valid[i] <= y_delay_valid[i-1];
       end
       nint_delay[0] <= nint;
-      for (int i = 1; i < NINT_DELAY; i++) nint_delay[i] <= nint_delay[i-1];
+      run_delay[0] <= run;
+      for (int i = 1; i < NINT_DELAY; i++) begin
+        nint_delay[i] <= nint_delay[i-1];
+        run_delay[i] <= run_delay[i-1];
+      end
     end
 
   assign y = y_delay[MAIN_DELAY-1];
@@ -100,8 +111,11 @@ module fraction_path #(
   // The divider loads n at the edge after the one that produced it, so y is
   // two cycles ahead of the cycle that it sets. N_int travels with its word
   // and takes over when that word's first y arrives, so a commit changes
-  // both in the same divider cycle.
-  assign n = (y_valid ? nint_delay[NINT_DELAY-1] : nint) + 5'(y);
+  // both in the same divider cycle. A zero word clears the modulator, whose
+  // y is then 0, but N_int still travels with it while running. Otherwise a
+  // fraction that follows K = 0 would count its own N_int alone for the
+  // whole refill.
+  assign n = (run_delay[NINT_DELAY-1] ? nint_delay[NINT_DELAY-1] : nint) + 5'(y);
 
   // FINE MODULATOR
   // Its input is frac(128 K / M), so the fine phase runs on a grid of 1/16

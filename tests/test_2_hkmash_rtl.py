@@ -363,6 +363,20 @@ def test_commit_changes_nint_and_k_in_one_cycle(word_check):
     assert np.ptp(error) < 4
 
 
+def test_fraction_after_zero_word_keeps_the_old_nint_through_the_refill(word_check):
+    # 16.0 to 15.9: the divider must count 16 until the first y of 15.9
+    # arrives with its N_int, never 15 alone while the modulator refills.
+    after = round(0.9 * M)
+    lines = steady(16, 0, 300) + steady(15, after, 300)
+    rows = word_check(lines)
+    assert np.array_equal(rows, mirror(lines))
+    n_words = rows[1:, 0]
+    edges = 8 * np.cumsum(np.concatenate(([16, 16], n_words[:-2]))) + rows[:-1, 1]
+    rate = np.where(np.arange(len(edges)) < 300 + FILL, 8 * 16, 8 * (15 + after / M))
+    error = (edges - np.cumsum(rate))[FILL + 1:]
+    assert np.ptp(error) < 4
+
+
 def test_calibration_and_run_select_the_word(word_check):
     # calibration runs K_CAL at the given N_int, run low is a zero word.
     calibrating = word_check(steady(13, 5, 300, calibration=1))
