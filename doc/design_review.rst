@@ -304,7 +304,15 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        of an eighth with the true errors preset. Frozen-table sweep over K/M = 0.01 to 0.99 (model
        bench, tt): worst spur with the table -42.85 dBc (limit -40), but at K/M = 0.75, where both
        spurs sit near the -43 to -46 dBc floor, the table reads 3.24 dB above no table, so the
-       test's first half is missed (first attempt, pending).
+       test's first half is missed (first attempt, pending). Second attempt, cause found: at that
+       word the fraction path alone shows no idle tone with the table, its tap tone at f_ref/4
+       falls by 18.5 dB and the noise beside it is unchanged. Over eight 100 us windows of the
+       loop model the worst window is -42.8 dBc with the table and -43.3 dBc without, the mean
+       level from 10 to 12.4 MHz is -62.8 and -62.9 dBc, and the table lowers the band from 0.5
+       to 2 MHz from -75.5 to -82.5 dBc. The -42.85 dBc is a peak of the shaped requantization
+       noise in the first window, so no design fault was found. A deterministic dither in the
+       quantizer (2 to 6 bits, in the decision alone or first-order shaped, Python model of the
+       path) changed none of this and was not added. The test stays a listed miss (pending).
    * - W2
      - Each update moved an entry 0.055 LSB on about 1.2% of edges, and below fc the loop tracks
        the tap tone, so the table learnt too slowly and, below the loop's zero, with the wrong
@@ -343,10 +351,15 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        summed a stage ahead but for its q1 term, and the table's change is formed an edge ahead
        for both signs, all without moving the words or the table's updates by a cycle.
      - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns, then 17.5 ns
-       after the pipelining, now 7.74 ns from the table's change register to a table entry, so
-       fb_clk still misses by 1.0 ns (second attempt, pending). The quantizer's own loop (7.4 ns),
-       the word split (7.4 ns) and the realized error (7.5 ns) come next. ref_clk meets 20 ns
-       with 9.1 ns to spare.
+       after the pipelining, then 7.74 ns from the table's change register to a table entry
+       (second attempt). The same tree later gave 7.93 ns (slack -1.22 ns). Third attempt: the
+       quantizer forms its choice and q for all eight taps from the low bits of u and the tap
+       picks one, the table checks its limit on the sign of each entry plus a bound registered
+       with the step, for both step sizes, and the cell mapping keeps fanouts to six. fb_clk is
+       now 7.39 ns (slack -0.72 ns), from a registered bound to a table entry, and still misses
+       (pending). The realized error (7.18 ns) and the bounds (7.10 ns) come next, and the
+       quantizer's loop is 6.76 ns. The cell area grew from 220 700 to 275 100 um2. ref_clk
+       meets 20 ns with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -200,6 +200,18 @@ Logic
   inside yosys synth and the default cell-mapping script. A registered 22-bit sum took 7.6 ns at
   ss instead of 2.9 ns. That pass is now left out and the cell mapping runs a delay script that
   keeps the adder structure, which took the longest fb_clk path from 17.5 to 9.6 ns.
+- After the second attempt the fb_clk logic still took 7.93 ns at ss against 7 ns (``make sta``,
+  slack -1.22 ns, 233 endpoints short). The table's limit check followed its adders, and the
+  quantizer's loop ran through the subtraction of 2 q1, the tap's level pair and the compare in
+  series. The quantizer now forms its choice and q for every tap from the low bits of u, the
+  table checks its limit on signs formed beside the update from bounds registered with the step,
+  and the cell mapping builds buffer trees of fanout six (the default left ten). That gave
+  7.39 ns (slack -0.72 ns, 222 endpoints short), at 25% more cell area. Tried and not kept:
+  the realized error written as one sum of seven terms and the limit sums narrowed to 18 bits
+  (no gain, 7.52 ns with the narrow sums), mapping targets of 1.0 and 4.0 ns (the same netlist
+  as 2.0 ns) and 6.5 ns (9.89 ns), and fanouts of four and eight (7.83 and 7.75 ns against
+  7.56 ns for six, before the table's change). An unrelated change elsewhere moves the longest
+  path by up to 0.5 ns, because the mapping is global, so only larger steps than that count.
 - The pipelined fraction path fills for 7 fb_clk edges after reset instead of 2. The ten-cycle
   transistor run aligns on the third feedback edge, and five more reference cycles of transistor
   simulation would cost about half as much CPU again, so the logic's wrapper for the Icarus bridge

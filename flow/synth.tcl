@@ -30,8 +30,10 @@ close $constraints
 
 yosys dfflibmap -liberty $liberty {*}$dont_use
 # The mapping script keeps the adder structure, with structural choices from
-# dch alone and no dc2 rewriting, and maps every path for delay.
-set script "+strash;dch;map,-D,2000;cleanup;buffer;upsize,-D,2000;dnsize,-D,2000;stime,-p"
+# dch alone and no dc2 rewriting, and maps every path for delay. Buffer trees
+# are built for a fanout of six at most, because the default left nets of ten
+# on small cells inside the fb_clk paths (0.2 to 0.5 ns on the longest ones).
+set script "+strash;dch;map,-D,2000;cleanup;buffer,-N,6;upsize,-D,2000;dnsize,-D,2000;stime,-p"
 yosys abc -liberty $liberty -constr $out/abc.constr {*}$dont_use -script $script
 yosys opt_clean -purge
 

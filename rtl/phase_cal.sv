@@ -32,10 +32,11 @@ module phase_cal #(
   logic [2:0]           tap_word, tap_sample;
   logic                 gate_word, gate_sample, late_sample;
   logic                 near_zero;
-  logic signed [5:0]    change_next [2];
-  logic signed [5:0]    change [2];                  // sign less its mean, 1/8
-  logic signed [8:0]    change7 [2];                 // seven times the change
-  logic signed [EW-1:0] step [2], step7 [2];         // change times the step size
+  logic signed [5:0]    change_next [2];           // sign less its mean, 1/8
+  logic signed [EW-1:0] step [2][2], step7 [2][2];   // [size][sign], change and seven times it, in steps
+  logic signed [EW+1:0] tap_above [2][2], tap_below [2][2], rest_above [2][2], rest_below [2][2];
+  logic signed [EW-1:0] entry_by_size [2][2][8];
+  logic                 fits_by_size [2][2];
 
   // GATE
   // Only an edge whose realized error is within 1/256 period of zero
@@ -76,29 +77,73 @@ module phase_cal #(
   assign change_next[0] = -6'sd8 - 6'(common_next >>> 4);
   assign change_next[1] = 6'sd8 - 6'(common_next >>> 4);
 
+  // The limit is checked on the sign of the entry plus a bound registered
+  // with the step, beside the update rather than on its result, which keeps
+  // the compare out of the adder's path.
+  function automatic logic signed [EW-1:0] times(input logic signed [5:0] change, input logic [6:0] factor);
+    return EW'(change) * EW'(factor);
+  endfunction
+
+  function automatic logic signed [EW+1:0] above(input logic signed [EW-1:0] move);
+    return (EW+2)'(move) - (EW+2)'(LIMIT << FRACTION) - (EW+2)'(1);
+  endfunction
+
+  function automatic logic signed [EW+1:0] below(input logic signed [EW-1:0] move);
+    return (EW+2)'(move) + (EW+2)'(LIMIT << FRACTION);
+  endfunction
+
+  function automatic logic in_range(input logic signed [EW-1:0] value, input logic signed [EW+1:0] high,
+                                    input logic signed [EW+1:0] low);
+    logic signed [EW+1:0] over, under;
+    over = (EW+2)'(value) + high;
+    under = (EW+2)'(value) + low;
+    return over < 0 && under >= 0;
+  endfunction
+
+  function automatic logic [6:0] size(input int c, input int multiple);
+    return 7'(multiple * (c == 1 ? STEP_COARSE : STEP_FINE));
+  endfunction
+
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n)
-      for (int s = 0; s < 2; s++) begin
-        change[s] <= s == 1 ? 6'sd8 : -6'sd8;
-        change7[s] <= s == 1 ? 9'sd56 : -9'sd56;
-      end
+      for (int c = 0; c < 2; c++)
+        for (int s = 0; s < 2; s++) begin
+          step[c][s] <= times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1));
+          step7[c][s] <= times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7));
+          tap_above[c][s] <= above(times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7)));
+          tap_below[c][s] <= below(times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7)));
+          rest_above[c][s] <= above(-times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1)));
+          rest_below[c][s] <= below(-times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1)));
+        end
     else
-      for (int s = 0; s < 2; s++) begin
-        change[s] <= change_next[s];
-        change7[s] <= (9'(change_next[s]) <<< 3) - 9'(change_next[s]);
-      end
+      for (int c = 0; c < 2; c++)
+        for (int s = 0; s < 2; s++) begin
+          step[c][s] <= times(change_next[s], size(c, 1));
+          step7[c][s] <= times(change_next[s], size(c, 7));
+          tap_above[c][s] <= above(times(change_next[s], size(c, 7)));
+          tap_below[c][s] <= below(times(change_next[s], size(c, 7)));
+          rest_above[c][s] <= above(-times(change_next[s], size(c, 1)));
+          rest_below[c][s] <= below(-times(change_next[s], size(c, 1)));
+        end
 
-  always_comb
-    for (int s = 0; s < 2; s++) begin
-      step[s] = coarse ? EW'(change[s]) * EW'(STEP_COARSE) : EW'(change[s]) * EW'(STEP_FINE);
-      step7[s] = coarse ? EW'(change7[s]) * EW'(STEP_COARSE) : EW'(change7[s]) * EW'(STEP_FINE);
-      fits[s] = 1'b1;
-      for (int i = 0; i < 8; i++) begin
-        entry_next[s][i] = 3'(i) == tap_sample ? entry[i] + step7[s] : entry[i] - step[s];
-        if (entry_next[s][i] > EW'(LIMIT << FRACTION) || entry_next[s][i] < -EW'(LIMIT << FRACTION))
-          fits[s] = 1'b0;
+  // The outcome is formed for both step sizes as well, so that coarse only
+  // picks one, like the sample.
+  always_comb begin
+    for (int c = 0; c < 2; c++)
+      for (int s = 0; s < 2; s++) begin
+        fits_by_size[c][s] = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+          entry_by_size[c][s][i] = 3'(i) == tap_sample ? entry[i] + step7[c][s] : entry[i] - step[c][s];
+          if (3'(i) == tap_sample ? !in_range(entry[i], tap_above[c][s], tap_below[c][s])
+                                  : !in_range(entry[i], rest_above[c][s], rest_below[c][s]))
+            fits_by_size[c][s] = 1'b0;
+        end
       end
+    for (int s = 0; s < 2; s++) begin
+      fits[s] = fits_by_size[coarse][s];
+      for (int i = 0; i < 8; i++) entry_next[s][i] = entry_by_size[coarse][s][i];
     end
+  end
 
   // The preset is clamped to the limit, which keeps every level within
   // half an eighth of its tap as the requantizer needs.

@@ -112,12 +112,17 @@ module requantizer #(
   // because every level is within 63/128 eighth of its tap, and the nearer
   // of the two is taken (the lower on a tie). The levels are rotated by the
   // centre, so P mod 8 names the tap of D.
+  // q1 closes a loop through this stage in one cycle. The choice and the new
+  // q are formed for all eight taps from the low bits of u alone, and the
+  // tap picks one of them, so the carry into the tap bits runs beside them.
   logic [UW-1:0] u;
   logic [6:0] floor_u, position_next, step_lower;
   logic [6:0] part;
   logic [2:0] t;
   logic upper;
+  logic upper_by_tap [8];
   logic signed [QW-1:0] q;
+  logic signed [QW-1:0] q_by_tap [8];
 
   assign u = phase_ahead - (UW'(q1) <<< 1);
   assign floor_u = u[UW-1:7];
@@ -125,10 +130,15 @@ module requantizer #(
   assign t = floor_u[2:0];
 
   always_comb begin
-    upper = $signed({2'b00, part, 1'b0}) > 10'sd128 + 10'(pair[t]);
-    position_next = floor_u + 7'(upper);
+    for (int j = 0; j < 8; j++) begin
+      upper_by_tap[j] = $signed({2'b00, part, 1'b0}) > 10'sd128 + 10'(pair[j]);
+      q_by_tap[j] = upper_by_tap[j] ? QW'(9'sd128 + 9'(tau[(j + 1) % 8]) - 9'(part))
+                                    : QW'(9'(tau[j]) - 9'(part));
+    end
+    upper = upper_by_tap[t];
+    q = q_by_tap[t];
+    position_next = upper ? floor_u + 7'd1 : floor_u;
     step_lower = floor_u - position;
-    q = upper ? QW'(9'sd128 + 9'(tau[t + 3'd1]) - 9'(part)) : QW'(9'(tau[t]) - 9'(part));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -171,7 +181,7 @@ module requantizer #(
     end else begin
       word_valid <= 1'b1;
       position <= position_next;
-      position_step <= 7'(step_lower + 7'(upper));
+      position_step <= upper ? step_lower + 7'd1 : step_lower;
       q1 <= q;
       q2 <= q1;
       realized_rest <= realized_rest_next;
