@@ -310,7 +310,12 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        loop model the worst window is -42.8 dBc with the table and -43.3 dBc without, the mean
        level from 10 to 12.4 MHz is -62.8 and -62.9 dBc, and the table lowers the band from 0.5
        to 2 MHz from -75.5 to -82.5 dBc. The -42.85 dBc is a peak of the shaped requantization
-       noise in the first window, so no design fault was found. A deterministic dither in the
+       noise in the first window, so no design fault was found. The sweep run again on this tree
+       (tt, 169 s of CPU) gives the same figures, and 29 of its 99 fractions read above no
+       table, 11 by more than 1 dB, all with both spurs between -42.8 and -47 dBc. At K/M 0.77
+       and 0.26 (1.2 and 0.9 dB above) the eight windows give -44.0 against -42.8 dBc and -45.6
+       against -44.1 dBc, the table lower. Where the tap tone lies in band (K/M 0.01 to 0.05 and
+       0.95 to 0.99) the table lowers the spur by 10.4 to 13.6 dB. A deterministic dither in the
        quantizer (2 to 6 bits, in the decision alone or first-order shaped, Python model of the
        path) changed none of this and was not added. The test stays a listed miss (pending).
    * - W2
