@@ -360,11 +360,12 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        (second attempt). The same tree later gave 7.93 ns (slack -1.22 ns). Third attempt: the
        quantizer forms its choice and q for all eight taps from the low bits of u and the tap
        picks one, the table checks its limit on the sign of each entry plus a bound registered
-       with the step, for both step sizes, and the cell mapping keeps fanouts to six. fb_clk is
-       now 7.39 ns (slack -0.72 ns), from a registered bound to a table entry, and still misses
-       (pending). The realized error (7.18 ns) and the bounds (7.10 ns) come next, and the
-       quantizer's loop is 6.76 ns. The cell area grew from 220 700 to 275 100 um2. ref_clk
-       meets 20 ns with 9.1 ns to spare.
+       with the step, for both step sizes, with those registers cleared rather than set at
+       reset, and the cell mapping keeps fanouts to six. fb_clk is now 7.31 ns (slack
+       -0.49 ns), from q1 to the realized error, and still misses (pending). The table's entries
+       (7.15 ns) and the running word's step (7.09 ns) come next, and 203 endpoints miss. The
+       quantizer's own loop (q1 to q1, 7.4 ns before) now meets with 0.01 ns to spare. The
+       cell area grew from 220 700 to 275 600 um2. ref_clk meets 20 ns with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -206,11 +206,14 @@ Logic
   series. The quantizer now forms its choice and q for every tap from the low bits of u, the
   table checks its limit on signs formed beside the update from bounds registered with the step,
   and the cell mapping builds buffer trees of fanout six (the default left ten). That gave
-  7.39 ns (slack -0.72 ns, 222 endpoints short), at 25% more cell area. Tried and not kept:
+  7.39 ns (slack -0.72 ns, 222 endpoints short), at 25% more cell area. The bounds then reset
+  to zero instead of their first values, which no update reads, because the kit's flop with a
+  set is 0.3 ns slower: 7.31 ns (slack -0.49 ns, 203 endpoints short). Tried and not kept:
   the realized error written as one sum of seven terms and the limit sums narrowed to 18 bits
   (no gain, 7.52 ns with the narrow sums), mapping targets of 1.0 and 4.0 ns (the same netlist
   as 2.0 ns) and 6.5 ns (9.89 ns), and fanouts of four and eight (7.83 and 7.75 ns against
-  7.56 ns for six, before the table's change). An unrelated change elsewhere moves the longest
+  7.56 ns for six, before the table's change), and both sums of each entry formed and masked
+  instead of a mux on the step (slack -0.60 ns). An unrelated change elsewhere moves the longest
   path by up to 0.5 ns, because the mapping is global, so only larger steps than that count.
 - The pipelined fraction path fills for 7 fb_clk edges after reset instead of 2. The ten-cycle
   transistor run aligns on the third feedback edge, and five more reference cycles of transistor

@@ -104,16 +104,19 @@ module phase_cal #(
     return 7'(multiple * (c == 1 ? STEP_COARSE : STEP_FINE));
   endfunction
 
+  // These registers are cleared at reset, not loaded, because the kit's
+  // flop with a set is 0.3 ns slower. No update can read them before
+  // gate_sample first rises, two edges after reset, and they load on every edge.
   always_ff @(posedge fb_clk or negedge rst_n)
     if (!rst_n)
       for (int c = 0; c < 2; c++)
         for (int s = 0; s < 2; s++) begin
-          step[c][s] <= times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1));
-          step7[c][s] <= times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7));
-          tap_above[c][s] <= above(times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7)));
-          tap_below[c][s] <= below(times(s == 1 ? 6'sd8 : -6'sd8, size(c, 7)));
-          rest_above[c][s] <= above(-times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1)));
-          rest_below[c][s] <= below(-times(s == 1 ? 6'sd8 : -6'sd8, size(c, 1)));
+          step[c][s] <= '0;
+          step7[c][s] <= '0;
+          tap_above[c][s] <= '0;
+          tap_below[c][s] <= '0;
+          rest_above[c][s] <= '0;
+          rest_below[c][s] <= '0;
         end
     else
       for (int c = 0; c < 2; c++)
