@@ -264,10 +264,12 @@ Review of the revised plan
      - D holds its last word at K = 0 and returns to its centre one eighth at a time.
      - Built: D holds at K = 0 and returns by one eighth every four cycles; the logic testbench
        commits 15.9, 16.0 and 15.9 with no lost_lock, and the model at N = 16.0 entered from
-       15.9 shows no tone. In the logic bench around the model lock holds through both commits,
-       but since the fraction path was pipelined the return to 15.9 refills it for six to seven
-       edges at N_int alone, a 3.8 ns swing at the PFD, and the case fails its word check
-       (pending).
+       15.9 shows no tone. Once the fraction path was pipelined, the return to 15.9 refilled it
+       for six to seven edges at the new N_int alone, a 3.8 ns swing at the PFD, and the logic
+       bench's two commit cases failed their word check. N_int now travels with the zero word
+       while running, so the divider counts 16 until the first y of 15.9 arrives with its own
+       N_int, and both cases pass (all 23 cases, logic bench around the model). RTL test: the
+       edges from 16.0 to 15.9 stay within 4 eighths of the ideal ramp (41 eighths before).
    * - V5
      - Trims started from code 63 or 1 read 4.8 and 0.09 times their target and end in cal_fail.
      - risks bandwidth, phase margin
@@ -304,7 +306,20 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        of an eighth with the true errors preset. Frozen-table sweep over K/M = 0.01 to 0.99 (model
        bench, tt): worst spur with the table -42.85 dBc (limit -40), but at K/M = 0.75, where both
        spurs sit near the -43 to -46 dBc floor, the table reads 3.24 dB above no table, so the
-       test's first half is missed (first attempt, pending).
+       test's first half is missed (first attempt, pending). Second attempt, cause found: at that
+       word the fraction path alone shows no idle tone with the table, its tap tone at f_ref/4
+       falls by 18.5 dB and the noise beside it is unchanged. Over eight 100 us windows of the
+       loop model the worst window is -42.8 dBc with the table and -43.3 dBc without, the mean
+       level from 10 to 12.4 MHz is -62.8 and -62.9 dBc, and the table lowers the band from 0.5
+       to 2 MHz from -75.5 to -82.5 dBc. The -42.85 dBc is a peak of the shaped requantization
+       noise in the first window, so no design fault was found. The sweep run again on this tree
+       (tt, 169 s of CPU) gives the same figures, and 29 of its 99 fractions read above no
+       table, 11 by more than 1 dB, all with both spurs between -42.8 and -47 dBc. At K/M 0.77
+       and 0.26 (1.2 and 0.9 dB above) the eight windows give -44.0 against -42.8 dBc and -45.6
+       against -44.1 dBc, the table lower. Where the tap tone lies in band (K/M 0.01 to 0.05 and
+       0.95 to 0.99) the table lowers the spur by 10.4 to 13.6 dB. A deterministic dither in the
+       quantizer (2 to 6 bits, in the decision alone or first-order shaped, Python model of the
+       path) changed none of this and was not added. The test stays a listed miss (pending).
    * - W2
      - Each update moved an entry 0.055 LSB on about 1.2% of edges, and below fc the loop tracks
        the tap tone, so the table learnt too slowly and, below the loop's zero, with the wrong
@@ -351,11 +366,16 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        summed a stage ahead but for its q1 term, and the table's change is formed an edge ahead
        for both signs, all without moving the words or the table's updates by a cycle.
      - ``make sta`` (yosys and OpenSTA at ss_100C_1v60, no layout): fb_clk 26.7 ns, then 17.5 ns
-       after the pipelining, then 7.74 ns from the table's change register to a table entry. The
-       table's limit test now runs beside its adders, and the table's longest path arrives at
-       7.21 ns (slack -0.38 ns). The requantizer's realized error is now the longest fb_clk path
-       (slack -0.68 ns), so fb_clk still misses (third attempt, pending). ref_clk meets 20 ns with
-       9.1 ns to spare.
+       after the pipelining, then 7.74 ns from the table's change register to a table entry
+       (second attempt). The same tree later gave 7.93 ns (slack -1.22 ns). Third attempt: the
+       quantizer forms its choice and q for all eight taps from the low bits of u and the tap
+       picks one, the table checks its limit on the sign of each entry plus a bound registered
+       with the step, for both step sizes, with those registers cleared rather than set at
+       reset, and the cell mapping keeps fanouts to six. fb_clk is now 7.31 ns (slack
+       -0.49 ns), from q1 to the realized error, and still misses (pending). The table's entries
+       (7.15 ns) and the running word's step (7.09 ns) come next, and 203 endpoints miss. The
+       quantizer's own loop (q1 to q1, 7.4 ns before) now meets with 0.01 ns to spare. The
+       cell area grew from 220 700 to 275 600 um2. ref_clk meets 20 ns with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing

@@ -230,14 +230,33 @@ Logic
   inside yosys synth and the default cell-mapping script. A registered 22-bit sum took 7.6 ns at
   ss instead of 2.9 ns. That pass is now left out and the cell mapping runs a delay script that
   keeps the adder structure, which took the longest fb_clk path from 17.5 to 9.6 ns.
+- After the second attempt the fb_clk logic still took 7.93 ns at ss against 7 ns (``make sta``,
+  slack -1.22 ns, 233 endpoints short). The table's limit check followed its adders, and the
+  quantizer's loop ran through the subtraction of 2 q1, the tap's level pair and the compare in
+  series. The quantizer now forms its choice and q for every tap from the low bits of u, the
+  table checks its limit on signs formed beside the update from bounds registered with the step,
+  and the cell mapping builds buffer trees of fanout six (the default left ten). That gave
+  7.39 ns (slack -0.72 ns, 222 endpoints short), at 25% more cell area. The bounds then reset
+  to zero instead of their first values, which no update reads, because the kit's flop with a
+  set is 0.3 ns slower: 7.31 ns (slack -0.49 ns, 203 endpoints short). Tried and not kept:
+  the realized error written as one sum of seven terms and the limit sums narrowed to 18 bits
+  (no gain, 7.52 ns with the narrow sums), mapping targets of 1.0 and 4.0 ns (the same netlist
+  as 2.0 ns) and 6.5 ns (9.89 ns), and fanouts of four and eight (7.83 and 7.75 ns against
+  7.56 ns for six, before the table's change), and both sums of each entry formed and masked
+  instead of a mux on the step (slack -0.60 ns). An unrelated change elsewhere moves the longest
+  path by up to 0.5 ns, because the mapping is global, so only larger steps than that count.
 - The pipelined fraction path fills for 7 fb_clk edges after reset instead of 2. The ten-cycle
   transistor run aligns on the third feedback edge, and five more reference cycles of transistor
   simulation would cost about half as much CPU again, so the logic's wrapper for the Icarus bridge
   clocks the path five times right after reset.
 - After the pipelining, a commit from 16.0 back to 15.9 refills the fraction path for six to seven
   edges, in which the divider counts N_int alone. The moduli then walk more than five periods from
-  either word and the PFD sees a 3.8 ns swing, although lock holds. Open: the path must count the
-  fraction through its refill, or keep running at K = 0 with D held.
+  either word and the PFD sees a 3.8 ns swing, although lock holds. The divider word took the
+  new N_int whenever the modulator's output was not valid, and a zero word clears the modulator.
+  N_int now follows its word down the pipeline whenever the path runs, and the undelayed N_int is
+  used only while the path is stopped and after reset. The divider then counts 16 until the
+  first y of 15.9 arrives with 15, the fill after reset is unchanged (7 edges), and the PFD swing
+  over both commits falls from 3.8 to 1.0 ns (logic bench, tt).
 - The benches of one sign-off run built the Verilator loop model into one folder side by side. The
   build now holds a lock on its folder, and ``make build`` builds both models first.
 
