@@ -369,13 +369,11 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        after the pipelining, then 7.74 ns from the table's change register to a table entry
        (second attempt). The same tree later gave 7.93 ns (slack -1.22 ns). Third attempt: the
        quantizer forms its choice and q for all eight taps from the low bits of u and the tap
-       picks one, the table checks its limit on the sign of each entry plus a bound registered
-       with the step, for both step sizes, with those registers cleared rather than set at
-       reset, and the cell mapping keeps fanouts to six. fb_clk is now 7.31 ns (slack
-       -0.49 ns), from q1 to the realized error, and still misses (pending). The table's entries
-       (7.15 ns) and the running word's step (7.09 ns) come next, and 203 endpoints miss. The
-       quantizer's own loop (q1 to q1, 7.4 ns before) now meets with 0.01 ns to spare. The
-       cell area grew from 220 700 to 275 600 um2. ref_clk meets 20 ns with 9.1 ns to spare.
+       picks one, the table's limit test runs beside its adders on the entry before the update
+       and the direction of its move, and the cell mapping keeps fanouts to six. fb_clk is now
+       7.25 ns (slack -0.56 ns), from q1 to the realized error, and still misses (pending). The
+       quantizer's own loop (q1 to q1, 7.4 ns before) now meets. The cell area grew by about
+       25%. ref_clk meets 20 ns with 9.1 ns to spare.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing
