@@ -58,8 +58,10 @@ osc: osc-$(CORNER)
 osc-%:
 	$(SIGNOFF_SIM) osc --corner $* --out build/signoff/sim-osc-$* -j 1
 
+# The retimer's whole program at five frequencies, about six hours of CPU a corner. The sign-off
+# run has the bench divider in its place, the divider alone at 1 GHz.
 divider:
-	$(SIGNOFF_SIM) divider_program --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
+	$(SIGNOFF_SIM) divider_program --corner $(CORNER) --out build/signoff/sim-divider_program-$(CORNER) -j 1
 
 # LOOP BENCH
 # signoff sim prints nothing until the bench ends, so the bench's own log is followed meanwhile.

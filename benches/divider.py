@@ -9,6 +9,7 @@ import numpy as np
 
 from benches import divider_check, waves
 from benches.divider_check import CheckError
+from model import mash
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES_MHZ = (1000, 800, 714, 600, 500)
@@ -28,6 +29,8 @@ STEPS_PER_PERIOD = {False: 10, True: 50}
 # NINT = 10 gives the shortest modulator cycles (7 to 14) and so the most edges a nanosecond.
 MODULATOR_NINT = 10
 MODULATOR_K = 1027602
+ROW_FREQUENCY = 1e9
+SEQUENCE_CYCLES = 64
 WORD_DELAY_SPLIT = 0.8e-9       # between the short and the long word delay
 RETIMED = ("offsets1", "offsets2", "dr11", "modulator")
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$")
@@ -200,7 +203,7 @@ def word_source(modulator, retimed):
     return lines, parameters
 
 
-def deck(paths, netlist, frequency, stop, retimed, modulator, reltol):
+def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
     period = 1 / frequency
     lines = [f"Divider{' and retimer' if retimed else ''} at {frequency / 1e6:g} MHz"]
     lines += [f'.include "{path}"' for path in paths]
@@ -223,7 +226,7 @@ def deck(paths, netlist, frequency, stop, retimed, modulator, reltol):
     probes += [f"v(tap{k})" for k in taps]
     if retimed:
         probes += ["v(fb)"] + [f"v(d{bit})" for bit in range(6)]
-    step = period / STEPS_PER_PERIOD[retimed]
+    step = period / steps
     # Start from zero rather than from an operating point, which leaves the flop and latch
     # loops balanced at mid-rail and stalls the first time step.
     lines += ["", ".control", "set num_threads=1", f"option reltol={reltol:g}", "option numdgt=12",
@@ -237,12 +240,14 @@ def deck(paths, netlist, frequency, stop, retimed, modulator, reltol):
 # RUNS
 
 class Run:
-    def __init__(self, name, frequency, retimed, program=None, modulator_cycles=0):
+    def __init__(self, name, frequency, retimed, program=None, modulator_cycles=0, steps=None):
         self.name = name
         self.frequency = frequency
         self.retimed = retimed
         self.program = program
         self.modulator = not program
+        self.modulator_cycles = modulator_cycles
+        self.steps = steps or STEPS_PER_PERIOD[retimed]
         if program:
             cycles = sum(modulus for modulus, _ in program)
         else:
@@ -287,7 +292,8 @@ def prepare(base, run, header, netlist, reltol):
     for old in ("run.dat", "run.log"):
         (folder / old).unlink(missing_ok=True)
     paths = [header, netlist, ROOT / "circuits/divider.spice"]
-    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol)
+    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol,
+                            run.steps)
     title, rest = text.split("\n", 1)
     (folder / "run.sp").write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
     if run.program:
@@ -361,9 +367,21 @@ def judge(base, run, vdd):
     return result
 
 
+def sequence_shortfalls(moduli, cycles):
+    """The moduli judged in the modulator run must be the fraction path's own, cycles of them."""
+    if len(moduli) < cycles:
+        return [f"modulator sequence: {len(moduli)} cycles judged of {cycles}"]
+    planned, _ = mash.contract_words(MODULATOR_NINT, MODULATOR_K, len(moduli) + 16)
+    planned = planned.tolist()
+    # The reset's release and the first divider edge fix where the judged cycles start.
+    if not any(planned[start:start + len(moduli)] == moduli for start in range(16)):
+        return [f"modulator sequence: moduli {moduli[:12]} are not the fraction path's {planned[:12]}"]
+    return []
+
+
 def coverage(runs, results):
     """What the judged cycles held, against what the bench must show; returns the shortfalls."""
-    missing = []
+    missing = [f"{run.name}: not judged" for run in runs if run.name not in results]
     for mhz in FREQUENCIES_MHZ:
         moduli = results.get(f"moduli_{mhz}")
         if moduli:
@@ -385,6 +403,10 @@ def coverage(runs, results):
     seen = set(results["moduli_1000"]["moduli"]) if "moduli_1000" in results else set()
     if "moduli_1000" in results and not set(range(7, 32)) <= seen:
         missing.append(f"1000 MHz: moduli {sorted(set(range(7, 32)) - seen)} not counted")
+    sequence = results.get("sequence_1000")
+    if sequence:
+        missing += sequence_shortfalls(sequence["moduli"], next(run.modulator_cycles for run in runs
+                                                                 if run.name == "sequence_1000"))
     offsets = set()
     names = [f"offsets{part}_{mhz}" for part in (1, 2) for mhz in FREQUENCIES_MHZ]
     for name in names:
@@ -392,6 +414,15 @@ def coverage(runs, results):
     if all(name in results for name in names) and offsets != set(range(40)):
         missing.append(f"D {sorted(set(range(40)) - offsets)} not retimed")
     return missing
+
+
+def transition(result, index):
+    """The moduli before and in a judged cycle, for a wrong period."""
+    cycle = index - SKIP
+    if not 0 <= cycle < len(result["cycles"]):
+        return ""
+    before = f"{result['cycles'][cycle - 1][0]} to " if cycle else ""
+    return f", modulus {before}{result['cycles'][cycle][0]}"
 
 
 def report(runs, results, seconds, failures, full):
@@ -406,7 +437,8 @@ def report(runs, results, seconds, failures, full):
         print(f"cycles_{run.name} = {len(result['cycles'])}")
         print(f"divider_error_ps_{run.name} = {max(abs(error) for _, error in result['cycles']) * 1e12:.3f}")
         for kind, index, value in result["bad"][:5]:
-            print(f"{run.name}: {kind} wrong after divider edge {index} ({value:.4g})", file=sys.stderr)
+            print(f"{run.name}: {kind} wrong after divider edge {index} ({value:.4g}){transition(result, index)}",
+                  file=sys.stderr)
 
     for mhz in FREQUENCIES_MHZ:
         names = [f"{kind}_{mhz}" for kind in RETIMED]
@@ -434,6 +466,9 @@ def report(runs, results, seconds, failures, full):
         failures["coverage"] = "; ".join(missing)
         return
     print(f"cpu_s = {sum(seconds.values()):.1f}")
+    if not any(run.retimed for run in runs):
+        print(f"bad_periods = {sum(len(result['bad']) for result in results.values())}")
+        return
     # The worst skew and latency are printed only where every frequency retimed some edge.
     paths = [np.concatenate([results[f"{kind}_{mhz}"]["paths"] for kind in RETIMED]) for mhz in FREQUENCIES_MHZ]
     latencies = [np.concatenate([results[f"{kind}_{mhz}"]["latencies"] for kind in RETIMED])
@@ -444,10 +479,30 @@ def report(runs, results, seconds, failures, full):
     print(f"bad_periods = {sum(len(result['bad']) for result in results.values())}")
 
 
+def program_runs(modulator_cycles, steps):
+    runs = []
+    for index, mhz in enumerate(FREQUENCIES_MHZ):
+        frequency = mhz * 1e6
+        runs.append(Run(f"moduli_{mhz}", frequency, False, moduli_program(index), steps=steps))
+        runs.append(Run(f"offsets1_{mhz}", frequency, True, offsets_program(index, 1), steps=steps))
+        runs.append(Run(f"offsets2_{mhz}", frequency, True, offsets_program(index, 2), steps=steps))
+        runs.append(Run(f"dr11_{mhz}", frequency, True, dr11_program(), steps=steps))
+        runs.append(Run(f"modulator_{mhz}", frequency, True, modulator_cycles=modulator_cycles, steps=steps))
+    return runs
+
+
+def row_runs(steps):
+    """The divider alone at 1 GHz, through the moduli program and then the modulator's words."""
+    return [Run("moduli_1000", ROW_FREQUENCY, False, moduli_program(0), steps=steps),
+            Run("sequence_1000", ROW_FREQUENCY, False, modulator_cycles=SEQUENCE_CYCLES, steps=steps)]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--row", action="store_true", help="the divider alone at 1 GHz, for divider_moduli")
     parser.add_argument("--modulator-cycles", type=int, default=5)
+    parser.add_argument("--steps", type=int, help="time steps a period in place of the bench's own")
     parser.add_argument("--reltol", type=float, default=1e-3)
     parser.add_argument("--only", default="", help="comma-separated run names, while working")
     options = parser.parse_args()
@@ -457,14 +512,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    runs = []
-    for index, mhz in enumerate(FREQUENCIES_MHZ):
-        frequency = mhz * 1e6
-        runs.append(Run(f"moduli_{mhz}", frequency, False, moduli_program(index)))
-        runs.append(Run(f"offsets1_{mhz}", frequency, True, offsets_program(index, 1)))
-        runs.append(Run(f"offsets2_{mhz}", frequency, True, offsets_program(index, 2)))
-        runs.append(Run(f"dr11_{mhz}", frequency, True, dr11_program()))
-        runs.append(Run(f"modulator_{mhz}", frequency, True, modulator_cycles=options.modulator_cycles))
+    if options.row:
+        runs = row_runs(options.steps)
+    else:
+        runs = program_runs(options.modulator_cycles, options.steps)
     if options.only:
         names = options.only.split(",")
         runs = [run for run in runs if run.name in names]

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import divider, divider_check, waves
+from model import mash
 from benches.divider_check import CheckError
 
 VDD = 1.8
@@ -326,3 +327,94 @@ def test_run_with_every_retimed_edge_lost_counts_them():
     result = divider_check.check_run(wave, VDD, PERIOD)
     assert result["paths"] == []
     assert len(result["bad"]) == len(program()) - 3
+
+
+# THE ROW'S RUNS
+
+def sequence_words(count, start=3):
+    planned, _ = mash.contract_words(divider.MODULATOR_NINT, divider.MODULATOR_K, count + start)
+    return [(int(modulus), 16) for modulus in planned[start:]]
+
+
+def row_results(cycle_error=None, sequence=None):
+    runs = divider.row_runs(None)
+    plans = {"moduli_1000": divider.moduli_program(0),
+             "sequence_1000": sequence or sequence_words(divider.SEQUENCE_CYCLES + 4)}
+    results = {}
+    for run in runs:
+        words = plans[run.name]
+        wave = make_wave(words + [words[-1]] * 2, cycle_error=(cycle_error or {}).get(run.name), taps=1)
+        results[run.name] = divider_check.check_run(wave, VDD, PERIOD, divider.SKIP, False)
+    return runs, results
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_row_runs_are_the_divider_alone_at_1_ghz():
+    runs = divider.row_runs(None)
+    assert [run.name for run in runs] == ["moduli_1000", "sequence_1000"]
+    assert all(run.frequency == 1e9 and not run.retimed and run.steps == 10 for run in runs)
+    assert runs[1].modulator and runs[1].modulator_cycles == divider.SEQUENCE_CYCLES
+    assert [run.steps for run in divider.row_runs(50)] == [50, 50]
+
+
+def test_row_prints_bad_periods_and_cpu(capsys):
+    runs, results = row_results()
+    failures = {}
+    divider.report(runs, results, {"moduli_1000": 100.0, "sequence_1000": 150.0}, failures, full=True)
+    printed = printed_figures(capsys)
+    assert failures == {}
+    assert printed["bad_periods"] == "0"
+    assert float(printed["cpu_s"]) == pytest.approx(250.0)
+    assert "skew_ps" not in printed
+
+
+@pytest.mark.parametrize("faults", [{"moduli_1000": {3: PERIOD}, "sequence_1000": {10: -PERIOD, 20: PERIOD}},
+                                    {"moduli_1000": {3: PERIOD, 7: 2 * PERIOD}, "sequence_1000": {20: PERIOD}}])
+def test_row_counts_every_wrong_period_in_both_runs(capsys, faults):
+    runs, results = row_results(cycle_error=faults)
+    failures = {}
+    divider.report(runs, results, {}, failures, full=True)
+    printed = printed_figures(capsys)
+    assert failures == {}
+    assert printed["bad_periods"] == "3"
+    assert int(printed["bad_periods_moduli_1000"]) == len(faults["moduli_1000"])
+
+
+def test_wrong_period_names_its_transition(capsys):
+    runs, results = row_results(cycle_error={"moduli_1000": {3: PERIOD}})
+    divider.report(runs, results, {}, {}, full=True)
+    # Cycle 3 of the program is its third judged cycle, from 8 to 31.
+    assert "modulus 8 to 31" in capsys.readouterr().err
+
+
+def test_sequence_that_is_not_the_fraction_path_fails(capsys):
+    words = sequence_words(divider.SEQUENCE_CYCLES + 4)
+    words[30] = (14 if words[30][0] != 14 else 7, 16)
+    runs, results = row_results(sequence=words)
+    failures = {}
+    divider.report(runs, results, {}, failures, full=True)
+    assert "not the fraction path" in failures["coverage"]
+    assert "bad_periods" not in printed_figures(capsys)
+
+
+def test_short_or_empty_sequence_fails():
+    moduli = [modulus for modulus, _ in sequence_words(40)]
+    assert divider.sequence_shortfalls(moduli, 40) == []
+    assert "cycles judged" in divider.sequence_shortfalls(moduli[:30], 40)[0]
+    assert divider.sequence_shortfalls([], 1)
+    assert divider.sequence_shortfalls([12] * 40, 40)
+
+
+def test_row_without_a_run_fails(capsys):
+    runs, results = row_results()
+    del results["sequence_1000"]
+    failures = {"sequence_1000": "ngspice in sequence_1000: exit 1"}
+    divider.report(runs, results, {}, failures, full=True)
+    assert "bad_periods" not in printed_figures(capsys)
+    failures = {}
+    divider.report(runs, results, {}, failures, full=True)
+    assert "sequence_1000: not judged" in failures["coverage"]
+    assert "bad_periods" not in printed_figures(capsys)
