@@ -274,6 +274,12 @@ signoff/pending with their reasons.
      - 40.4
      - 38.8
      - loop bench, model against the settling run and the ten cycles
+   * - divider_moduli
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider bench, signoff sim (schematic)
    * - pump_match
      - at most 5%
      - 2.09
@@ -317,9 +323,8 @@ signoff/pending with their reasons.
      - 11.6
      - model bench, N = 10.5 to 15.7 (model)
 
-Not built: jitter and the OpenROAD flow (logic slack and routing). divider_moduli is measured by
-the divider program (``make divider``), which takes about six hours of CPU a corner and is not in
-the sign-off run.
+Not built: jitter and the OpenROAD flow (logic slack and routing). The divider bench came after
+that sign-off run, so divider_moduli is taken from its own runs at each corner.
 
 Settling and ten-cycle runs
 ---------------------------
@@ -735,6 +740,12 @@ Block figures from their own benches, schematic:
      - 14
      - overspeed bench; its budget is a right count or no edge
    * - divider
+     - largest cycle error against its modulus at 1 GHz
+     - 3.31 ps
+     - 3.79 ps
+     - 4.01 ps
+     - divider bench, signoff sim
+   * - divider
      - latency at 500 MHz
      - 597 ps
      - 782 ps
@@ -762,6 +773,14 @@ Block figures from their own benches, schematic:
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
 from a run on the former retimer. The lane duty cycle is 38.5
 to 47.4% at ss in the mismatch samples (ring bench).
+
+The divider bench runs the divider alone at 1 GHz, clocked from the tap-0 lane of a phase buffer
+and loaded by the retimer's inputs. Its words come from a flop on the divider's own edge (Icarus,
+then kit buffers), 0.3 or 1.3 ns after the edge. One run steps through every modulus from 7 to 31
+and every change in the number of active 2/3 cells, and the other takes 64 cycles of the
+modulator's words at NINT = 10 and K = 1027602, which must be the fraction path's own sequence.
+bad_periods counts the cycles whose length is more than 1/32 of a period away from the modulus on
+the pins at the edge that starts them.
 
 Simulation cost
 ---------------
@@ -827,6 +846,11 @@ tree, with the corners and benches run side by side on eight cores.
      - 357 s
      - 385 s
      - signoff sim, wall time
+   * - divider (moduli run, modulator run)
+     - 601 + 927 s
+     - 554 + 883 s
+     - 798 + 1106 s
+     - signoff sim, one run after the other at ss and ff
    * - overspeed (not in the sign-off run)
      - 461 s
      - 424 s

@@ -207,7 +207,7 @@ The landed netlists, benches, waveforms and figures of the first loop were read 
      - Short runs side by side covering moduli 7 to 31, range changes, every D and modulator
        words, at five frequencies.
      - The divider program of short runs exists (``make divider``) but takes about six hours of CPU
-       a corner, so divider_moduli stays open.
+       a corner. divider_moduli is read from the divider bench in its place (W8).
    * - R4
      - Retimer path skew was 2.6 ps at tt and 4.6 ps at ss on four taps, and the latency about
        2.8 ns at 500 MHz.
@@ -359,7 +359,13 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli
      - A divider bench for the row alone, in the sign-off run.
-     - Open: taken with the divider.
+     - Built: the bench divider runs the divider alone at 1 GHz, the moduli program (every
+       modulus 7 to 31 and every change in the number of active cells) beside 64 cycles of the
+       modulator's words at NINT = 10, and judges every period. bad_periods is 0 at tt, ss and
+       ff (signoff sim, schematic), for 1528, 1436 and 1904 s of CPU. The step was checked once
+       on the moduli run at tt: at 50 steps a period in place of 10 it read the same 27 moduli
+       and no bad period, its cycle errors within 0.57 ps of the bench's own (largest 2.93 ps
+       against 3.31 ps), for 827 s of CPU against 601 s.
    * - W9
      - Relock after a rate change took 26 to 27 us.
      - misses relock (stretch)
