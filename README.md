@@ -70,8 +70,9 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 BENCH is one of loop, osc, pump, bias, pfd, hold and logic. `make tuning` runs osc at the three
 corners and redraws doc/tuning_curves.png. `make sta` synthesises the logic with yosys and reports
 its longest paths at the kit's slow Liberty with OpenSTA. Two targets run for hours and are not part of the
-sign-off run: divider (the divider program at five frequencies) and whole (0.5 us of the whole
-loop on transistors).
+sign-off run: divider (the divider and retimer program at five frequencies, bench divider_program)
+and whole (0.5 us of the whole loop on transistors). The divider row's own bench, divider, runs
+in every sign-off run.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification at
 every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
