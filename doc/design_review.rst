@@ -319,7 +319,9 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        against -44.1 dBc, the table lower. Where the tap tone lies in band (K/M 0.01 to 0.05 and
        0.95 to 0.99) the table lowers the spur by 10.4 to 13.6 dB. A deterministic dither in the
        quantizer (2 to 6 bits, in the decision alone or first-order shaped, Python model of the
-       path) changed none of this and was not added. The test stays a listed miss (pending).
+       path) changed none of this. The second-order shaped dither added later for K/M = 1/6
+       (below) gives -75.6 and -80.3 dB in the RTL tone test. The test stays a listed miss
+       (pending).
    * - W2
      - Each update moved an entry 0.055 LSB on about 1.2% of edges, and below fc the loop tracks
        the tap tone, so the table learnt too slowly and, below the loop's zero, with the wrong
@@ -373,7 +375,9 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        and the direction of its move, and the cell mapping keeps fanouts to six. fb_clk is now
        7.25 ns (slack -0.56 ns), from q1 to the realized error, and still misses (pending). The
        quantizer's own loop (q1 to q1, 7.4 ns before) now meets. The cell area grew by about
-       25%. ref_clk meets 20 ns with 9.1 ns to spare.
+       25%. ref_clk meets 20 ns with 9.1 ns to spare. With the requantizer's dither, whose
+       second difference is registered a step ahead and joins T before the q and debt terms,
+       fb_clk is 7.07 ns (slack -0.38 ns), still from q1 to the realized error.
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing
@@ -396,6 +400,28 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        the ratio of the words, walks from there, and trims once from the code in use.
      - Model bench at tt: relock 16.56 us from N = 10.5 to 15.7 (stretch limit 20 us). Logic bench:
        16.24 us.
+
+The spur sweep at tt then read -35.6 dBc at K/M = 1/6 from a cold start, in two of 24 windows
+and against about -45 dBc in the others. We traced it to the fraction path alone. At that word
+8K/M lies 1.3e-6 below 4/3, so the quantizer sees the same three fine phases for milliseconds
+while they drift by one eighth in about 15.7 ms, and at some points of the drift it holds an
+idle tone at f_ref/6. The table plays no part in it.
+
+- The Python model of the path (table as learnt, tt tap errors, 160 windows of 100 us of the
+  edge error ahead of the loop) peaks at -26.8 dBc at f_ref/6 in the window at 15.7 ms, 14.5 dB
+  above its median.
+- The requantizer now adds the second difference of a dither of 0 to 31/128 eighth to the fine
+  phase and to the residue. The dither comes from a 23-bit LFSR (x^23 + x^18 + 1) that waits at
+  a fixed seed while there is no word, so the residue stays second-order shaped and every start
+  repeats exactly.
+- The same model run then peaks at -34.5 dBc with a median of -41.5 dBc, which is the shaped
+  noise alone. The residue's rms grows by 0.27 dB, which the jitter budget must carry.
+- The spur sweep (loop model on the recorded tt, ss and ff parameters) gives -43.2, -45.3 and
+  -43.4 dBc for this case and frac_spur -42.6, -43.1 and -41.3 dBc, against -35.6 dBc at tt
+  before. The logic bench still passes its 23 cases.
+
+A Python test reads the ten windows around 15.7 ms. Without the dither it sees -26.8 dBc, and
+with it at most -37.1 dBc against a limit of -31 dBc.
 
 Model agreement
 ---------------

@@ -206,10 +206,20 @@ Logic
   size after the coarse step and halves after 128 updates and again after 256 more, which gives
   at most 1.06 LSB, and 1.00 LSB with the 20 ps offset, over the same cold starts and cycles.
   Stages of 64 or 256 updates left up to 1.13 and 1.28 LSB with the offset.
-- In the spur sweep at tt, the cold start at K/M = 1/6 (6K = M - 1) shows -35.6 dBc at 8.33 MHz in
-  two of its 24 windows, 0.5 to 0.7 ms after lock, and about -45 dBc in the others. The same word
-  from a preset, with the same table levels frozen, stays at or below -43.5 dBc over 4 ms, so the
-  burst follows the modulator state that the calibration word leaves and not the table. Open.
+- In the spur sweep at tt, the cold start at K/M = 1/6 (6K = M - 1) showed -35.6 dBc at 8.33 MHz
+  in two of its 24 windows, 0.5 to 0.7 ms after lock, and about -45 dBc in the others. At this
+  word 8K/M lies 1.3e-6 below 4/3, so the fine phase repeats a three-step pattern that drifts by
+  one eighth in about 15.7 ms. At some points of that drift the second-order error-feedback
+  quantizer settles into an idle tone at f_ref/6 for a few hundred microseconds. A preset run of
+  4 ms stays clear of such points, while the cold start begins the drift from the fine phase
+  that the calibration word leaves. The Python model of the fraction path shows it alone. From reset, with
+  the tt tap errors and the table as learnt, the edge error ahead of the loop reads -26.8 dBc at
+  f_ref/6 in the window at 15.7 ms against a median of -41.3 dBc over 160 windows of 100 us.
+  The requantizer now adds the second difference of a dither of 0 to 31/128 eighth, taken from a
+  23-bit LFSR with a fixed seed, to the fine phase and to the residue, so the residue stays
+  second-order shaped. The same model run then peaks at -34.5 dBc (median -41.5 dBc), and the
+  residue's rms grows by 0.27 dB. In the spur sweep this case now reads -43.2, -45.3 and
+  -43.4 dBc at tt, ss and ff, and frac_spur is -42.6, -43.1 and -41.3 dBc.
 - In the loop model the lock detector read a sign held for 9 to 64 cycles while the sampler's
   sign alternated every few cycles, so several words never locked. It sampled the early/late flop
   on the rising edge of ref_clk, the instant at which the retimed edge sets it. It now samples on

@@ -183,6 +183,10 @@ MAIN_DELAY = 2
 FINE_DELAY = 3
 NINT_DELAY = 6
 FILL_CYCLES = 7                # divider cycles at N_int after reset, D at its centre
+LFSR_BITS = 23                 # x^23 + x^18 + 1
+LFSR_TAPS = (22, 17)
+LFSR_SEED = 0x2D5A3F
+DITHER_TAPS = (0, 5, 10, 15, 20)   # LFSR bits of the dither, 0..31 in 1/128 eighth
 
 
 class PipelinedMash:
@@ -236,12 +240,16 @@ class TapRequantizer:
     """requantizer clock by clock. The phase T runs on the fine grid, u = T
     - 2 q1 + q2 (+ debt) is quantized to the nearer of the calibrated levels
     P + tau(P) around it, and D = D_CENTRE + P - 8 C. Levels, tau and q are
-    in 1/128 eighth, the residue in 1/(128 M) eighth."""
+    in 1/128 eighth, the residue in 1/(128 M) eighth. T and the residue also
+    take the second difference of an LFSR dither, which breaks idle tones at
+    words such as K/M = 1/6 and keeps the residue shaped."""
 
     PHASE_BITS = 14
 
     def __init__(self, m, centre=D_CENTRE, d_max=D_MAX):
         self.m, self.centre, self.d_max = m, centre, d_max
+        self.lfsr = LFSR_SEED
+        self.dither1 = self.dither2 = self.shaped_word = self.shaped_residue = 0
         self.phase_valid = False
         self.phase = self.phase_ahead = self.error = self.debt = self.count = self.debt_word = 0
         self.word_valid = False
@@ -254,6 +262,9 @@ class TapRequantizer:
         self.tap = centre % 8
         self.residue = 0
         self.usable = self.saturated = False
+
+    def dither(self):
+        return sum(((self.lfsr >> tap) & 1) << i for i, tap in enumerate(DITHER_TAPS))
 
     def clock(self, coarse, fine, w, w_valid, y, level):
         mask = (1 << self.PHASE_BITS) - 1
@@ -268,6 +279,8 @@ class TapRequantizer:
                 count_next = 0
         phase_next = (self.phase + 8 * (coarse + w)) & mask
         q_before = self.q1 if self.phase_valid else 0
+        dither = self.dither()
+        shaped_next = dither - 2 * self.dither1 + self.dither2
 
         # QUANTIZER
         u = (self.phase_ahead - 2 * self.q1) & mask
@@ -280,7 +293,7 @@ class TapRequantizer:
         # WORD
         track_next = self.track + self.position_step - 8 * y
         realized = ((self.q1 - 2 * self.q2 + self.q3) * self.m + 8 * self.error_word
-                    + self.debt_residue * self.m * LEVEL_UNITS)
+                    + self.debt_residue * self.m * LEVEL_UNITS + self.shaped_residue * self.m)
 
         if not self.word_valid:
             self.track = self.centre
@@ -298,23 +311,29 @@ class TapRequantizer:
         if not self.phase_valid:
             self.word_valid = False
             self.position = self.position_step = self.q1 = self.q2 = self.q3 = 0
-            self.error_word = self.debt_residue = 0
+            self.error_word = self.debt_residue = self.shaped_residue = 0
         else:
             self.word_valid = True
             self.position_step = signed_bits(position_next - self.position, 7)
             self.position = position_next
             self.q1, self.q2, self.q3 = q, self.q1, self.q2
             self.error_word, self.debt_residue = self.error, self.debt_word
+            self.shaped_residue = self.shaped_word
         self.tau = rotated
         self.pair = [rotated[i] + rotated[(i + 1) % 8] for i in range(8)]
 
         if not w_valid:
+            self.lfsr = LFSR_SEED
             self.phase_valid = False
             self.phase = self.phase_ahead = self.error = self.debt = self.count = self.debt_word = 0
+            self.dither1 = self.dither2 = self.shaped_word = 0
         else:
+            feedback = ((self.lfsr >> LFSR_TAPS[0]) ^ (self.lfsr >> LFSR_TAPS[1])) & 1
+            self.lfsr = ((self.lfsr << 1) | feedback) & ((1 << LFSR_BITS) - 1)
             self.phase_valid = True
             self.phase = phase_next
-            self.phase_ahead = (phase_next + q_before + LEVEL_UNITS * debt_next) & mask
+            self.phase_ahead = (phase_next + q_before + LEVEL_UNITS * debt_next + shaped_next) & mask
+            self.dither1, self.dither2, self.shaped_word = dither, self.dither1, shaped_next
             self.error += self.m * w - fine
             self.debt = self.debt_word = debt_next
             self.count = count_next

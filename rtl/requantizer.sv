@@ -29,6 +29,9 @@ module requantizer #(
   localparam int EW = N + 6;                         // T less its ideal, 1/(16 M) eighth
   localparam int TW = 10;                            // word before the clamp
   localparam int RW = N + 14;
+  localparam logic [22:0] LFSR_SEED = 23'h2D5A3F;     // x^23 + x^18 + 1
+  localparam logic [4:0] DITHER_SEED = {LFSR_SEED[20], LFSR_SEED[15], LFSR_SEED[10],
+                                        LFSR_SEED[5], LFSR_SEED[0]};
 
   // Phase stage
   logic            phase_valid;
@@ -38,6 +41,10 @@ module requantizer #(
   logic signed [6:0] debt;                           // eighths still to re-centre
   logic signed [6:0] debt_word;                      // debt of the step in the quantizer
   logic [1:0]      count;
+  logic [22:0]     lfsr;
+  logic [4:0]      dither1;                          // last dither, 1/128 eighth
+  logic signed [7:0] shaped;                         // second difference of the dither for this step
+  logic signed [14:0] offset_word;                   // debt and dither of that step, 1/128 eighth
 
   // Quantizer stage
   logic            word_valid;
@@ -60,11 +67,19 @@ module requantizer #(
   // of the words that re-centre D. The held D is read as the first step
   // after a zero word arrives, which is exact when the word was zero for
   // two steps or more; run and the word never drop for a single fb_clk cycle.
+  // A dither of 0..31/128 eighth from the LFSR enters T as its second
+  // difference and the residue with it, so it stays second-order shaped. It
+  // breaks the idle tones that the quantizer otherwise holds while 8K/M
+  // drifts slowly past a ratio of small integers, such as 4/3 at K/M = 1/6.
   logic signed [6:0] debt_base, debt_next;
+  logic [4:0] dither, dither_ahead;
+  logic signed [7:0] shaped_ahead;
+  logic signed [14:0] offset_next;
   logic [1:0] count_next;
   logic signed [9:0] increment;
   logic signed [QW-1:0] q_before;
   logic [UW-1:0] phase_next;
+  logic [UW-1:0] phase_dithered;
 
   always_comb begin
     debt_base = phase_valid ? debt : d_offset;
@@ -82,7 +97,23 @@ module requantizer #(
 
     // A step that follows an empty one starts from zero errors.
     q_before = phase_valid ? q1 : '0;
+
+    // The second difference is formed a step ahead, so the dither joins T
+    // from a register and ahead of the late q and debt terms.
+    shaped_ahead = 8'($signed({3'b000, dither_ahead})) - 8'($signed({2'b00, dither, 1'b0}))
+                   + 8'($signed({3'b000, dither1}));
+    offset_next = (15'(debt_next) <<< 7) + 15'(shaped);
+    phase_dithered = phase_next + UW'(shaped);
   end
+
+  assign dither = {lfsr[20], lfsr[15], lfsr[10], lfsr[5], lfsr[0]};
+  assign dither_ahead = {lfsr[19], lfsr[14], lfsr[9], lfsr[4], lfsr[22] ^ lfsr[17]};
+
+  // The LFSR waits at its seed without a word, so every start has the same dither.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) lfsr <= LFSR_SEED;
+    else if (!w_valid) lfsr <= LFSR_SEED;
+    else lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -93,14 +124,22 @@ module requantizer #(
       debt <= '0;
       count <= '0;
       debt_word <= '0;
+      dither1 <= '0;
+      shaped <= 8'(DITHER_SEED);
+      offset_word <= '0;
     end else if (!w_valid) begin
       phase_valid <= 1'b0;
       phase <= '0;
       error <= '0;
+      dither1 <= '0;
+      shaped <= 8'(DITHER_SEED);
     end else begin
       phase_valid <= 1'b1;
       phase <= phase_next;
-      phase_ahead <= phase_next + UW'(q_before) + (UW'(debt_next) <<< 7);
+      phase_ahead <= phase_dithered + UW'(q_before) + (UW'(debt_next) <<< 7);
+      dither1 <= dither;
+      shaped <= shaped_ahead;
+      offset_word <= offset_next;
       error <= error + EW'(w) * EW'(MODULUS) - EW'({1'b0, fine});
       debt <= debt_next;
       count <= count_next;
@@ -160,7 +199,7 @@ module requantizer #(
   // few operands.
   logic signed [RW-1:0] spread, realized_rest_next;
 
-  assign spread = RW'(q2) - (RW'(q1) <<< 1) + (RW'(debt_word) <<< 7);
+  assign spread = RW'(q2) - (RW'(q1) <<< 1) + RW'(offset_word);
   assign realized_rest_next = (spread <<< N) - spread * RW'(A) + (RW'(error) <<< 3);
 
   // A step after an empty one starts from P = 0 and zero errors; the other

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import mash
+from model import mash, spur
 
 # Conventional 14-bit MASH 1-1-1 with an input of 8, from "An Introduction to
 # Digital Delta-Sigma Modulators" (M. P. Kennedy), slides "What can go wrong
@@ -174,6 +174,44 @@ def test_residue_is_second_order_shaped():
     assert np.abs(np.cumsum(residues)).max() < 4 * eighth
     assert np.abs(np.cumsum(np.cumsum(residues))).max() < 8 * eighth
     assert np.abs(residues).max() > eighth // 2
+
+
+# Tap errors of the tt spur sweep at 758 MHz, the table as learnt at the
+# calibration word, and the window at 15.7 ms from reset where the quantizer
+# without dither held an idle tone of -26.8 dBc at f_ref/6.
+TONE_TAP_ERRORS_PS = [0.15, 7.44, 10.46, 7.30, -0.14, -7.44, -10.47, -7.30]
+TONE_TABLE = (0, 6, 8, 6, 0, -6, -8, -6)
+TONE_WINDOWS = range(150, 160)
+TONE_LIMIT_DBC = -31
+
+
+def sixth_dbc(error_periods):
+    """Largest bin within three of f_ref/6 in the flat-top spectrum that the
+    spur sweep reads."""
+    frequency, level = spur.spectrum_dbc(error_periods, 50e6)
+    centre = int(np.argmin(np.abs(frequency - 50e6 / 6)))
+    return float(level[centre - 3:centre + 4].max())
+
+
+def test_no_idle_tone_at_one_sixth():
+    # K/M = 1/6 drifts past 8K/M = 4/3 by one eighth in about 15.7 ms, and
+    # the windows read are where the tone stood. Edge error of the true taps
+    # against the table's levels, in 1/1024 period, 100 us windows.
+    k_word = round(M20 / 6)
+    f_out = (15 + k_word / M20) * 50e6
+    taps = np.array(TONE_TAP_ERRORS_PS)
+    true_levels = (taps - taps.mean()) * 1e-12 * f_out * 1024
+    path = mash.FractionPath(preset=TONE_TABLE)
+    requantizer = path.requantizer
+    window = 5000
+    error = np.zeros(window * TONE_WINDOWS.stop)
+    for step in range(len(error)):
+        path.clock(15, k_word)
+        tap = requantizer.tap
+        error[step] = requantizer.residue / M20 + true_levels[tap] - TONE_TABLE[tap]
+    levels = [sixth_dbc(error[i * window:(i + 1) * window] / 1024) for i in TONE_WINDOWS]
+    print("f_ref/6 by window (dBc):", " ".join(f"{level:.1f}" for level in levels))
+    assert max(levels) < TONE_LIMIT_DBC
 
 
 @pytest.mark.parametrize("call", [

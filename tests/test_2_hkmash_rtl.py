@@ -233,14 +233,26 @@ def mirror(lines, preset=(0,) * 8):
     return np.array(rows, dtype=np.int64)
 
 
+def dithers(steps):
+    """Bits 0, 5, 10, 15 and 20 of the LFSR x^23 + x^18 + 1 from its seed,
+    one value a step."""
+    state, values = 0x2D5A3F, []
+    for _ in range(steps):
+        values.append(sum(((state >> tap) & 1) << i for i, tap in enumerate((0, 5, 10, 15, 20))))
+        state = ((state << 1) | (((state >> 22) ^ (state >> 17)) & 1)) & ((1 << 23) - 1)
+    return np.array(values, dtype=np.int64)
+
+
 def plain_positions(k_word, steps, levels=(0,) * 8):
     """The quantizer written from its definition: T from an unpipelined fine
-    modulator, u = T - 2 q1 + q2, P the candidate whose level P + tau(P) is
-    nearest u (the lower on a tie), q = level - u, in 1/128 eighth. levels
-    are indexed by the tap of D = D_CENTRE + P."""
+    modulator plus the second difference of the dither, u = T - 2 q1 + q2,
+    P the candidate whose level P + tau(P) is nearest u (the lower on a
+    tie), q = level - u, in 1/128 eighth. levels are indexed by the tap of
+    D = D_CENTRE + P."""
     coarse, fine = mash.fine_split(k_word, M)
     w = mash.output(N_BITS, A_TERM, fine, steps) if fine else np.zeros(steps, dtype=np.int64)
-    phase = 8 * np.cumsum(coarse + w)
+    dither = np.concatenate(([0, 0], dithers(steps)))
+    phase = 8 * np.cumsum(coarse + w) + dither[2:] - 2 * dither[1:-1] + dither[:-2]
     positions = np.zeros(steps, dtype=np.int64)
     q1 = q2 = 0
     for k in range(steps):
