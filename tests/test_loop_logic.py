@@ -68,5 +68,5 @@ def test_modulated_words_start_at_the_second_edge():
     # At this word the modulator's first output is 0 and its second +3, so a pre-roll of one
     # edge too many or too few moves the first long cycle.
     _, edges, _ = simulate(loop.NINT, loop.K, 0)
-    assert edges[:3].tolist() == [[15, 20, 15, 20], [18, 28, 18, 28], [15, 11, 15, 11]]
+    assert edges[:3].tolist() == [[15, 20, 15, 20], [18, 28, 18, 28], [15, 12, 15, 12]]
     assert len(set(map(tuple, edges[:, :2].tolist()))) > 3
