@@ -184,7 +184,7 @@ Results
 -------
 
 Every row below comes from CI's sign-off run of this tree (``make test`` on a clean clone, commit
-a24aa1b), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+231aa3e), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low). Circuit rows are schematic figures with estimated wire loads; bandwidth, phase margin,
 the fractional spur and relock are model figures with the corner's measured block parameters.
 An empty cell is a corner that the row does not judge. Rows missed or not built stand in
@@ -243,9 +243,9 @@ signoff/pending with their reasons.
      - model bench, lowest over N (model)
    * - frac_spur
      - at most -35 dBc
-     - -42.6
-     - -39.8
-     - -41
+     - -43.08
+     - -43.14
+     - -41.25
      - model bench, cold starts of the whole logic (model)
    * - ref_spur
      - at most -35 dBc
@@ -255,9 +255,9 @@ signoff/pending with their reasons.
      - refspur bench
    * - lock_corners
      - at most 3 us
-     - 0.37
-     - 0.49
-     - 1
+     - 0.61
+     - 0.61
+     - 1.17
      - loop bench, settling run
    * - transistor_count
      - 0
@@ -279,9 +279,9 @@ signoff/pending with their reasons.
      - loop bench, ten cycles on transistors alone
    * - model_agreement
      - at most 20%
-     - 36.9
-     - 40.4
-     - 38.8
+     - 8.56
+     - 17.05
+     - 8.81
      - loop bench, model against the settling run and the ten cycles
    * - divider_moduli
      - 0
@@ -309,7 +309,7 @@ signoff/pending with their reasons.
      - logic bench, Icarus reset test (no corner)
    * - logic_bench
      - 0 failures
-     - 2
+     - 0
      - 
      - 
      - logic bench, cases around the model (no corner)
@@ -321,19 +321,19 @@ signoff/pending with their reasons.
      - logic bench (no corner)
    * - frac_spur_stretch
      - at most -45 dBc (stretch)
-     - -42.6
-     - -39.8
-     - -41
+     - -43.08
+     - -43.14
+     - -41.25
      - model bench (model)
    * - relock
      - at most 20 us (stretch)
-     - 14.4
+     - 16.96
      - 12
      - 11.6
      - model bench, N = 10.5 to 15.7 (model)
 
-Not built: jitter and the OpenROAD flow (logic slack and routing). The divider bench came after
-that sign-off run, so divider_moduli is taken from its own runs at each corner.
+Not built: jitter and the OpenROAD flow (logic slack and routing). The divider bench ran in that
+sign-off run at every corner.
 
 Settling and ten-cycle runs
 ---------------------------
@@ -366,7 +366,7 @@ power over the ten cycles.
 .. list-table::
    :header-rows: 1
 
-   * - Ten-cycle run, sign-off run of commit a24aa1b
+   * - Ten-cycle run, sign-off run of commit 231aa3e
      - tt
      - ss
      - ff
@@ -379,25 +379,25 @@ power over the ten cycles.
      - 1
      - 1
    * - starting offset (feedback late is positive)
-     - +1048 ps
-     - +1097 ps
-     - +1058 ps
+     - +891 ps
+     - +939 ps
+     - +902 ps
    * - mean offset of the ten cycles
-     - +288 ps
-     - +255 ps
-     - +330 ps
+     - +289 ps
+     - +256 ps
+     - +331 ps
    * - net charge on the filter over the ten cycles
-     - +40.0 fC
-     - +38.6 fC
-     - +52.0 fC
+     - +40.4 fC
+     - +39.0 fC
+     - +52.4 fC
    * - power
-     - 7.584 mW
+     - 7.585 mW
      - 6.581 mW
      - 9.173 mW
-   * - CPU of the ten cycles
-     - 1773 s
-     - 1314 s
-     - 2036 s
+   * - CPU of the transistor part
+     - 2333 s
+     - 1417 s
+     - 2784 s
 
 The runs use reltol = 3e-3. The loop bench ran ahead of the other benches (nice -10) in that run,
 which is why its CPU times are lower than those of earlier runs under load. A scratch run of the
@@ -408,9 +408,12 @@ rejected point and 34% of the transient iterations. It stays out of the bench un
 default tolerance stands beside it.
 
 The loop bench also runs the loop model from the same preset and offsets. It agrees with the
-settling run's phase error within 1.1, 2.3 and 1.0% (tt, ss, ff), but over the ten transistor
-cycles its V_ctrl change differs by 36.0, 40.4 and 35.5% and its phase error by 36.9, 32.7 and
-38.8% of the transistors' largest value, so model_agreement is missed (signoff/pending).
+settling run's phase error within 1.5, 2.0 and 1.0% (tt, ss, ff), and over the ten transistor
+cycles its V_ctrl change differs by 8.6, 17.1 and 8.8% and its phase error by 1.4, 4.1 and 2.9%
+of the transistors' largest value, so model_agreement is met. The model's ten cycles start at
+the cycle whose divider words pair the transistor run's first words, read from the model's own
+run. The V_ctrl step at mid-cycle runs 7 to 16% below the transistors' in the model, and its
+cause is not known yet.
 
 Loop model and budget
 ---------------------
@@ -446,31 +449,31 @@ run of this tree (model, with schematic block parameters).
      - 6 to 7
      - 6 to 10
    * - fractional spur, worst case (frac_spur)
-     - -42.6 dBc
-     - -39.8 dBc
-     - -41.0 dBc
+     - -43.1 dBc
+     - -43.1 dBc
+     - -41.3 dBc
    * - frozen table over K/M 0.01 to 0.99, worst spur with the table
-     - -42.9 dBc
-     - -44.7 dBc
-     - -42.0 dBc
+     - -43.3 dBc
+     - -44.0 dBc
+     - -42.7 dBc
    * - frozen table, worst rise over no table
-     - +3.24 dB
-     - +3.12 dB
-     - +2.99 dB
+     - +1.80 dB
+     - +2.39 dB
+     - +1.59 dB
    * - table learning, worst entry against its tap error
-     - 1.77 LSB
-     - 2.08 LSB
-     - 0.66 LSB
+     - 0.50 LSB
+     - 0.76 LSB
+     - 0.42 LSB
    * - table learning, time to within 1.5 LSB
-     - not reached
-     - not reached
-     - 393 us
-   * - cold start to lock, learning included
-     - 1341 us
-     - 1342 us
-     - 1341 us
+     - 122 us
+     - 158 us
+     - 150 us
+   * - cold start to lock, learning (532 us) included
+     - 562 to 566 us
+     - 562 to 569 us
+     - 563 to 566 us
    * - relock from N = 10.5 to 15.7
-     - 14.4 us
+     - 17.0 us
      - 12.0 us
      - 11.6 us
    * - largest nominal tap error
@@ -483,23 +486,21 @@ sine, whose largest adjacent spacing error is the 8 ps that the phase_spacing ro
 product case is a cold start of the whole logic (band search, trim and the table's foreground
 learning), and its 100 us windows are read from the lock flag on across 2 ms. The cases are
 K/M = 0.98, 0.02, 0.999, 0.001, 0.0001, 0.1, 1/6, 0.5 and 0.375 (K = 393 215), N = 12.5, 12.125,
-K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 0.98 at tt (-42.6 dBc) and N = 12.125 at
-ss (-39.8 dBc). Without the table the same sweep gives -32.8 dBc at K/M = 0.98 (tt), and the
+K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 1/6 at tt (-43.1 dBc), N = 12.125 at ss
+(-43.1 dBc) and N = 12.5 at ff (-41.3 dBc). Without the table the same sweep gives -32.8 dBc at K/M = 0.98 (tt), and the
 first-order requantizer with the table gives -28.7 to -29.4 dBc at K = 393 215. frac_spur is met
 at every corner; the stretch row (-45 dBc) is not.
 
 The frozen-table sweep holds the true tap errors in the table (``+table``, ``+freeze``) and runs
 each K/M from 0.01 to 0.99 for 0.2 ms after settling, with and without the table. With the table
-the spur stays at or below -42.0 dBc. Above K/M of about 0.7 both spurs sit near the -43 to
--46 dBc floor of the requantizer's residue, and there the table's run reads up to 3.24 dB higher,
-so the requirement that the table never raises the spur is missed (signoff/pending).
+the spur stays at or below -42.7 dBc. Where the tap tone lies in band (K/M 0.01 to 0.05 and 0.95
+to 0.99) the table lowers the spur by 10 to 14 dB. Elsewhere both spurs sit near the -43 to
+-47 dBc floor of the requantizer's residue, and there the table's run reads up to 1.6 to 2.4 dB
+higher, so the requirement that the table never raises the spur is missed (signoff/pending).
 
 The learning figure is read from the K = 1 case, the worst entry's distance from its mean-removed
 tap error when the foreground learning ends. The learning takes 26 624 reference cycles
-(532 us) at every corner. The learning and cold-start rows above come from the sign-off run made
-before the learning was cut from 65 536 cycles. The spur sweep on the recorded corner parameters
-(loop model) now gives 0.34, 0.73 and 0.66 LSB at tt, ss and ff, within 1.5 LSB after 139, 105
-and 204 us, and lock 562 to 611 us after the cold start.
+(532 us) at every corner.
 
 Kvco per band and corner
 ------------------------

@@ -19,7 +19,7 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 ## Results
 
-Every figure below comes from CI's sign-off run of commit a24aa1b (`make test` on a clean clone)
+Every figure below comes from CI's sign-off run of commit 231aa3e (`make test` on a clean clone)
 at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Circuit rows come from the
 schematics, with estimated wire loads and no layout; model rows come from the loop model with the
 corner's measured block parameters. The datasheet (doc/datasheet.rst) gives every row with its run.
@@ -33,21 +33,21 @@ corner's measured block parameters. The datasheet (doc/datasheet.rst) gives ever
 | Phase spacing, 16 mismatch samples | at most 8 ps (ss) | | 31.9 ps | | ring bench | missed |
 | Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.32 to 2.63 | 2.23 to 2.58 | 2.35 to 2.66 MHz | model bench (model) | met |
 | Phase margin after trim, over N | at least 55 deg | 62.5 | 60.1 | 64.2 deg | model bench (model) | met |
-| Fractional spur | at most -35 dBc | -42.6 | -39.8 | -41.0 dBc | model bench, cold starts of the whole logic (model) | met |
+| Fractional spur | at most -35 dBc | -43.1 | -43.1 | -41.3 dBc | model bench, cold starts of the whole logic (model) | met |
 | Reference spur | at most -35 dBc | -68.4 | -71.1 | -63.9 dBc | refspur bench | met |
-| Lock from preset, 2.5 ns phase error | at most 3 us | 0.37 | 0.49 | 1.01 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
+| Lock from preset, 2.5 ns phase error | at most 3 us | 0.61 | 0.61 | 1.17 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
 | Count over ten cycles on transistors alone | 0 | 0 | 0 | 0 | loop bench, ten-cycle run | met |
 | Sign of the correction over the ten cycles | 1 | 1 | 1 | 1 | same | met |
 | Power at 800 MHz | at most 44 mW (tt) | 7.58 mW | | | same | met |
-| Model against transistors | at most 20% | 36.9 | 40.4 | 38.8% | loop bench (model and schematic) | missed |
+| Model against transistors | at most 20% | 8.6 | 17.1 | 8.8% | loop bench (model and schematic) | met |
 | Pump up/down match | at most 5% | 2.09 | 2.11 | 2.37% | pump bench | met |
 | Bias start-up | at most 5 us | 0 | 0 | 0 us | bias bench | met |
 | Logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) | met |
-| Logic bench failures around the model | 0 | 2 of 23 cases | | | logic bench (model) | missed |
-| Divider moduli | 0 wrong periods | | | | divider program, about six hours of CPU a corner | open |
+| Logic bench failures around the model | 0 | 0 of 23 cases | | | logic bench (model) | met |
+| Divider moduli | 0 wrong periods | 0 | 0 | 0 | divider bench, 1 GHz | met |
 | Jitter, flow slack and routing | see the specification | | | | not built | open |
-| Fractional spur (stretch) | at most -45 dBc | -42.6 | -39.8 | -41.0 dBc | model bench (model) | missed |
-| Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 14.4 | 12.0 | 11.6 us | model bench (model) | met |
+| Fractional spur (stretch) | at most -45 dBc | -43.1 | -43.1 | -41.3 dBc | model bench (model) | missed |
+| Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 17.0 | 12.0 | 11.6 us | model bench (model) | met |
 
 Every row that is missed or open stands in signoff/pending with its reason.
 
