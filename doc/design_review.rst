@@ -343,7 +343,9 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        1.77, 2.08 and 0.66 LSB after 1.31 ms. The second (quarter pump and centred gate) gave
        0.39, 0.58 and 0.37 LSB after 1.31 ms, but ran a manual start at a quarter of TRIM, and
        cut to 532 us without the geared fine step it left up to 1.57 LSB over the cold starts
-       with the offset (design failures). K = 393 215 froze the table (design failures).
+       with the offset (design failures). K = 393 215 froze the table (design failures). The
+       sign-off run of 231aa3e's model bench gave 0.50, 0.76 and 0.42 LSB, within 1.5 LSB after
+       122, 158 and 150 us.
    * - W3
      - After lock only the watchdog dropped lock, so a ring 1 to 2% short slipped cycles with lock
        high.
@@ -477,4 +479,6 @@ the model gives 7 to 16% below the transistors' for the same pulse, while the ph
 within 3.5%. The loop bench gives 8.04% at tt (V_ctrl 8.04%, phase error 1.58%, settling run
 1.14%) and 15.77% at ss (15.77, 3.46 and 2.31%), on the same transistor waveforms as the sign-off
 run, with count 0 and sign 1. Its ten cycles took 1651 s of CPU at tt and 1115 s at ss. The
-V_ctrl step at ss leaves the least margin, and we have not yet looked for its cause.
+V_ctrl step at ss leaves the least margin, and we have not yet looked for its cause. The sign-off
+run of 231aa3e, with the requantizer's dither and the geared learning, gave 8.56, 17.05 and 8.81%
+at tt, ss and ff.
