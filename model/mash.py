@@ -381,7 +381,7 @@ class PhaseTable:
         step = self.coarse_step if coarse else self.fine_step << self.gear
         following = [entry - change * step for entry in self.entries]
         following[self.tap_sample] += 8 * change * step
-        fits = not any(self.blocked(tap, change) for tap in range(8))
+        fits = not any(self.blocked(i, change) for i in range(8))
         off_centre = residue - (self.centre << (self.m.bit_length() - self.centre_fraction))
         near = -4 * self.m < off_centre < 4 * self.m
         centre_step = self.centre_coarse if coarse else self.centre_fine
@@ -408,7 +408,6 @@ class FractionPath:
         self.main = PipelinedMash(n, a)
         self.fine_modulator = PipelinedMash(n, a)
         self.y_delay = [0] * MAIN_DELAY
-        self.y_delay_valid = [False] * MAIN_DELAY
         self.nint_delay = [0] * NINT_DELAY
         self.run_delay = [False] * NINT_DELAY
         self.coarse_delay = [0] * FINE_DELAY
@@ -434,11 +433,10 @@ class FractionPath:
         requantizer.clock(self.coarse_delay[-1], self.fine_delay[-1], self.fine_modulator.y,
                           self.fine_modulator.y_valid, self.y, self.table.levels())
         self.table.clock(*table_inputs)
-        y_made, y_made_valid = self.main.y, self.main.y_valid
+        y_made = self.main.y
         self.main.clock(self.word_held != 0, self.word_held)
         self.fine_modulator.clock(self.word_held != 0, self.fine_held)
         self.y_delay = [y_made] + self.y_delay[:-1]
-        self.y_delay_valid = [y_made_valid] + self.y_delay_valid[:-1]
         self.nint_delay = [nint] + self.nint_delay[:-1]
         self.run_delay = [run] + self.run_delay[:-1]
         self.coarse_delay = [self.coarse_held] + self.coarse_delay[:-1]
