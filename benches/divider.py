@@ -163,9 +163,13 @@ def ring_phases(period, phases):
 
 
 def phase_buffers(taps):
-    lines = ["", "* PHASE BUFFERS AND LANE LOADS"]
+    lines = ["", "* PHASE BUFFERS AND LANE LOADS",
+             "* The bias block is not in this bench, so its tail diode stands in, fed its nominal 10 uA.",
+             "ibuf vb_buf 0 10u",
+             "xmbuf vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "cbuf vdd vb_buf 0.8p"]
     for k in taps:
-        lines += [f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} clk{k} tap{k} phase_buf",
+        lines += [f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} vb_buf clk{k} tap{k} phase_buf",
                   f"cw_lane{k}a clk{k} 0 20f",
                   f"rlane{k} clk{k} lane{k} 20",
                   f"cw_lane{k}b lane{k} 0 20f",

@@ -2,7 +2,7 @@ pump and filter with the hold closed, forced down then up at half code
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f $ 300 um of met2 at 0.12 fF/um
 Cw_ib_lf ib_lf 0 24f $ 200 um
 Cw_ib_reg ib_reg 0 36f $ 300 um

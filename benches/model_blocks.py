@@ -145,7 +145,7 @@ echo "pump code {code} iup $&iup{code} idn $&idn{code}"
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f
 XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlf ib_lf ib_lf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -333,7 +333,7 @@ Vdd vdd 0 {{vdd}}
 {devices}
 
 * PUMP OUTPUT, IDLE AT CODE 8
-Xbias1 vdd 0 ib_cp ib_amp1 ib_lf1 ib_reg1 bias
+Xbias1 vdd 0 ib_cp ib_amp1 ib_lf1 ib_reg1 vb_buf1 bias
 XMa1 ib_amp1 ib_amp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl1 ib_lf1 ib_lf1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr1 ib_reg1 ib_reg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -348,7 +348,7 @@ Vpout pout 0 dc {V_MID} ac 1
 * REGULATOR WITH THE RING AS A LOAD
 * The ring draws its mean current at its mean V_reg through the resistor, and the capacitor switches
 * the charge it moves each cycle.
-Xbias2 vdd 0 ib_cp2 ib_amp2 ib_lf2 ib_reg bias
+Xbias2 vdd 0 ib_cp2 ib_amp2 ib_lf2 ib_reg vb_buf2 bias
 XMc2 ib_cp2 ib_cp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa2 ib_amp2 ib_amp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl2 ib_lf2 ib_lf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -86,7 +86,7 @@ def deck(header_path, netlist_path, vdd):
 vdd vdd 0 {{vdd}}
 
 * BIAS
-xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp 0 36f
 cw_ib_lf ib_lf 0 24f
 cw_ib_reg ib_reg 0 36f
@@ -118,7 +118,7 @@ xring vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 0 ring
     text += "".join(f"cw_p{k} p{k} 0 6f\n" for k in range(8))
     text += "\n* PHASE BUFFERS AND LANE LOADS\n"
     for k in range(8):
-        text += (f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} clk{k} tap{k} phase_buf\n"
+        text += (f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} vb_buf clk{k} tap{k} phase_buf\n"
                  f"cw_tap{k} tap{k} 0 18f\n"
                  f"rlane{k} clk{k} lane{k} 20\ncw_lane{k}a clk{k} 0 20f\ncw_lane{k}b lane{k} 0 20f\n"
                  f"xlane{k}a lane{k} 0 0 vdd vdd lane{k}a_out sky130_fd_sc_hd__inv_2\n"

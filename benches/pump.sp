@@ -4,7 +4,7 @@ pump currents across the control window, trim codes and force modes
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f $ 300 um of met2 at 0.12 fF/um
 * The other bias outputs keep their mirrors in saturation through a consumer-like diode.
 XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,7 +63,7 @@ Vout out 0 0.85
 * FORCE MODES WITH THE HOLD CLOSED
 * A second pump on its own bias drives the filter through a zero-volt ammeter. Its PFD inputs
 * rest at no pulse, which the force modes override.
-Xbiash vdd 0 ibh_cp ibh_amp ibh_lf ibh_reg bias
+Xbiash vdd 0 ibh_cp ibh_amp ibh_lf ibh_reg vbh_buf bias
 Cw_ibh_cp ibh_cp 0 36f $ 300 um of met2 at 0.12 fF/um
 Cw_ibh_lf ibh_lf 0 24f $ 200 um
 Cw_ibh_reg ibh_reg 0 36f $ 300 um

@@ -71,7 +71,7 @@ def spur_deck(header_path, netlist_path, point, code, skew, data):
 vdd vdd 0 {{vdd}}
 
 * BIAS
-xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias
+xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp 0 36f
 cw_ib_lf ib_lf 0 24f
 cw_ib_reg ib_reg 0 36f

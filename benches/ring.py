@@ -28,7 +28,7 @@ def main():
     stop = settle + (PERIODS + 1.5) / freq
     text = ringosc.deck(header, netlist, [(point["band"], point["vctrl"], 0.0)], stop,
                         1 / (STEPS_PER_PERIOD * freq), "spacing.dat",
-                        probes=[f"v(p{k})" for k in range(ringspacing.PHASES)])
+                        probes=[f"v({node}{k})" for node in ("p", "tap") for k in range(ringspacing.PHASES)])
     ringosc.run_ngspice(folder, "spacing", text)
     wave = waves.read_wrdata(str(folder / "spacing.dat"))
     time = waves.column(wave, "time")
@@ -43,6 +43,16 @@ def main():
     fall_delays, fall_period = ringspacing.phase_delays(falling, settle)
     fall_spacing = ringspacing.spacing_errors(fall_delays, fall_period)
 
+    # Taps, which the retimer takes
+    tap_edges = [waves.rising_edges(time, waves.column(wave, f"v(tap{k})"), level) for k in range(ringspacing.PHASES)]
+    tap_delays, tap_period = ringspacing.phase_delays(tap_edges, settle)
+    tap_spacing = ringspacing.spacing_errors(tap_delays, tap_period)
+
+    # Duty cycle of the lanes and power of the buffers over whole lane-0 periods
+    duty = [ringspacing.duty_cycle(up, down, settle) for up, down in zip(rising, falling)]
+    window = (time >= rising[0][rising[0] >= settle][0]) & (time <= rising[0][-1])
+    buffer_power = ringosc.supply_voltage(header) * ringosc.mean_over(time[window], waves.column(wave, "i(vbuf)")[window])
+
     # Ring nodes, each pair crossing its complement, to split the error between ring and buffers
     nodes = [waves.column(wave, f"v(p{k})") for k in range(ringspacing.PHASES)]
     crossings = [waves.rising_edges(time, nodes[k] - nodes[(k + 4) % 8], 0.0) for k in range(ringspacing.PHASES)]
@@ -56,9 +66,17 @@ def main():
     for k, error in enumerate(spacing):
         print(f"spacing_ps_{k} = {1e12 * error:.3f}")
     print(f"spacing_err_fall_ps = {1e12 * ringspacing.worst(fall_spacing):.3f}")
+    print(f"tap_spacing_err_ps = {1e12 * ringspacing.worst(tap_spacing):.3f}")
+    for k, error in enumerate(tap_spacing):
+        print(f"tap_spacing_ps_{k} = {1e12 * error:.3f}")
     print(f"ring_spacing_err_ps = {1e12 * ringspacing.worst(ring_spacing):.3f}")
     for k, error in enumerate(ringspacing.tap_errors(ring_delays, ring_period)):
         print(f"ring_tap_err_ps_{k} = {1e12 * error:.3f}")
+    for k, error in enumerate(ring_spacing):
+        print(f"ring_spacing_ps_{k} = {1e12 * error:.3f}")
+    print(f"duty_min_pct = {100 * min(duty):.2f}")
+    print(f"duty_max_pct = {100 * max(duty):.2f}")
+    print(f"buffer_power_mw = {1e3 * buffer_power:.4f}")
     print(f"freq_mhz = {1e-6 / period:.3f}")
     print(f"search_freq_mhz = {freq / 1e6:.3f}")
     print(f"band = {point['band']}")

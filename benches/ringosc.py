@@ -16,7 +16,7 @@ STEPS_PER_PERIOD = 50
 EDGE_S = 100e-12                 # band and control steps
 BANDS = 16
 LANE_LOAD = (20.0, 20e-15)       # 200 um of met2, split either side of the resistance
-TAP_WIRE = 5e-15
+TAP_WIRE = 18e-15                # 150 um to the retimer, as in the top cell
 RING_WIRE = 6e-15                # ring to restorer, as in the top cell
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -36,6 +36,16 @@ def mean_frequency(edges, start, periods=PERIODS):
     if span <= 0:
         raise OscError("edges do not advance")
     return (edges.size - 1) / span
+
+
+def mean_over(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2 or not time[-1] > time[0]:
+        raise OscError("need a time span and one value at each time")
+    if not np.all(np.isfinite(values)):
+        raise OscError("a value is not a number")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
 def period_edges(lane_edges, period):
@@ -126,6 +136,23 @@ def steps(levels, starts, edge=EDGE_S):
     return pwl(points)
 
 
+def tap_load(k):
+    """The divider's clock inverter (or its copy) and the retimer's own devices on tap k."""
+    tap, inverted = f"tap{k}", f"tapb{k}"
+    return [
+        f"xtc{k} {tap} 0 0 vdd vdd tapc{k} sky130_fd_sc_hd__clkinv_4",
+        f"xrip{k} {inverted} {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18",
+        f"xrin{k} {inverted} {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88",
+        f"xrdp{k} tapd{k} {inverted} vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98",
+        f"xrdn{k} tapd{k} {inverted} 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78",
+        f"xrgp{k} gateb{k} {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xrgn{k} gateb{k} {tap} 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xrep{k} enable{k} {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
+        f"xren{k} enable{k} {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        f"crt{k} {tap} 0 4f",
+    ]
+
+
 def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}",), probes=()):
     """segments: (band, vctrl, start) in time order; the band and V_ctrl switch at each start."""
     bands = [band for band, _, _ in segments]
@@ -136,14 +163,14 @@ def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}
         "Ring oscillator with regulator and phase buffers",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        missing_kit_cells(netlist, ["sky130_fd_sc_hd__inv_2"]),
+        missing_kit_cells(netlist, ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkinv_4"]),
         "* SUPPLY AND CONTROL",
         *supply,
         f"vctl ctl 0 {steps(vctrl, starts)}",
         f"r3 ctl vref {R3_OHM:g}",
         "",
         "* BIAS AND REGULATOR",
-        "xbias vdd 0 ib_cp ib_amp ib_lf ib_reg bias",
+        "xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias",
         "xmcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xmamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xmlf ib_lf ib_lf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -165,17 +192,18 @@ def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}
     lines += [f"cw_p{k} p{k} 0 {RING_WIRE:g}" for k in range(8)]
     lines.append("")
     lines.append("* PHASE BUFFERS AND LOADS")
+    lines.append("vbuf vdd vdd_buf 0")
     resistance, capacitance = LANE_LOAD
     for k in range(8):
         lines += [
-            f"xbuf{k} vdd 0 p{k} p{(k + 4) % 8} lane{k} tap{k} phase_buf",
+            f"xbuf{k} vdd_buf 0 p{k} p{(k + 4) % 8} vb_buf lane{k} tap{k} phase_buf",
             f"cl{k}a lane{k} 0 {capacitance:g}",
             f"rl{k} lane{k} far{k} {resistance:g}",
             f"cl{k}b far{k} 0 {capacitance:g}",
             f"xla{k} far{k} 0 0 vdd vdd lanea{k} sky130_fd_sc_hd__inv_2",
             f"xlb{k} far{k} 0 0 vdd vdd laneb{k} sky130_fd_sc_hd__inv_2",
-            f"xtl{k} tap{k} 0 0 vdd vdd tapl{k} sky130_fd_sc_hd__inv_2",
             f"ct{k} tap{k} 0 {TAP_WIRE:g}",
+            *tap_load(k),
         ]
     # Start every run from the same half-flipped state: stage 1 pulled the wrong way, the rest settled.
     start = " ".join(f"v(p{k})={0 if k < 4 else vreg_guess:.4f}" for k in range(8))
@@ -189,7 +217,7 @@ def deck(header, netlist, segments, tstop, tmax, data, supply=("vsup vdd 0 {vdd}
         "set wr_vecnames",
         "option numdgt=12",
         f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-        f"wrdata {data} " + " ".join([f"v(lane{k})" for k in range(8)] + ["v(vreg)", "i(vprobe)", *probes]),
+        f"wrdata {data} " + " ".join([f"v(lane{k})" for k in range(8)] + ["v(vreg)", "i(vprobe)", "i(vbuf)", *probes]),
         ".endc",
         ".end",
     ]

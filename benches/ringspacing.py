@@ -50,6 +50,26 @@ def tap_errors(delays, period):
     return errors - errors.mean()
 
 
+def duty_cycle(rising, falling, start):
+    """Share of the period for which a lane is high, from its edges after start."""
+    up = np.asarray(rising, dtype=float)
+    down = np.asarray(falling, dtype=float)
+    if up.ndim != 1 or down.ndim != 1 or not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise WaveError("an edge time is not a number")
+    up = up[up >= start]
+    if up.size < 3:
+        raise WaveError(f"only {max(up.size - 1, 0)} periods after {start:.4g} s")
+    if np.any(np.diff(up) <= 0):
+        raise WaveError("rising edges do not advance")
+    high = []
+    for begin, end in zip(up[:-1], up[1:]):
+        inside = down[(down > begin) & (down < end)]
+        if inside.size != 1:
+            raise WaveError(f"{inside.size} falling edges between rising edges at {begin:.4g} s")
+        high.append((inside[0] - begin) / (end - begin))
+    return float(np.mean(high))
+
+
 def worst(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):

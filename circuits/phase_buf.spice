@@ -1,15 +1,18 @@
-.subckt phase_buf vdd vss inp inn lane tap
+.subckt phase_buf vdd vss inp inn vb lane tap
 
 * RESTORER
-XMT s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at vss sets about 100 uA, so the cell needs no bias line
-XM1 d1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS pair because the ring's common mode is 0.3 to 0.75 V
-XM2 out inn s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load turns the steered current into a full swing
-XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM3
+XMT s vb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 30 times the bias block's diode, about 300 uA
+XM1 d1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS pair because the ring's common mode is 0.3 to 0.75 V
+XM2 out inn s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XM1
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM3
+* A larger pair or mirror loads out and d1 and spreads the rising edge more than its offset gains.
+* The mirror is small so that XM4 lets go quickly, which is why the lanes are high for about 65%
+* of the period at ss.
 
 * SHARED INVERTER
-XSN a out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives both buffers
-XSP a out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSN a out vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong, so the slow edge of out passes quickly
+XSP a out vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * LANE BUFFER
 XLN lane a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lane load of 40 fF behind 20 Ohm

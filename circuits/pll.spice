@@ -2,10 +2,11 @@
 + hold n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 fb_clk late
 
 * BIAS
-xbias vdd vss ib_cp ib_amp ib_lf ib_reg bias
+xbias vdd vss ib_cp ib_amp ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp vss 36f        $ 300 um of met2 at 0.12 fF/um
 cw_ib_lf ib_lf vss 24f        $ 200 um
 cw_ib_reg ib_reg vss 36f      $ 300 um
+cw_vb_buf vb_buf vss 24f      $ 200 um along the restorers
 * The spare output keeps its mirror in saturation through its own diode load.
 xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same PMOS as a consumer's input
 
@@ -39,14 +40,14 @@ cw_p7 p7 vss 6f
 
 * PHASE BUFFERS
 * Phases k and k+4 come from identical restorers with swapped inputs.
-xpb0 vdd vss p0 p4 clk0 tap0 phase_buf
-xpb1 vdd vss p1 p5 clk1 tap1 phase_buf
-xpb2 vdd vss p2 p6 clk2 tap2 phase_buf
-xpb3 vdd vss p3 p7 clk3 tap3 phase_buf
-xpb4 vdd vss p4 p0 clk4 tap4 phase_buf
-xpb5 vdd vss p5 p1 clk5 tap5 phase_buf
-xpb6 vdd vss p6 p2 clk6 tap6 phase_buf
-xpb7 vdd vss p7 p3 clk7 tap7 phase_buf
+xpb0 vdd vss p0 p4 vb_buf clk0 tap0 phase_buf
+xpb1 vdd vss p1 p5 vb_buf clk1 tap1 phase_buf
+xpb2 vdd vss p2 p6 vb_buf clk2 tap2 phase_buf
+xpb3 vdd vss p3 p7 vb_buf clk3 tap3 phase_buf
+xpb4 vdd vss p4 p0 vb_buf clk4 tap4 phase_buf
+xpb5 vdd vss p5 p1 vb_buf clk5 tap5 phase_buf
+xpb6 vdd vss p6 p2 vb_buf clk6 tap6 phase_buf
+xpb7 vdd vss p7 p3 vb_buf clk7 tap7 phase_buf
 cw_tap0 tap0 vss 18f          $ 150 um each to the retimer, matched lengths
 cw_tap1 tap1 vss 18f
 cw_tap2 tap2 vss 18f

@@ -59,7 +59,7 @@ def test_worst_output_in_either_order():
 def test_reads_wrdata_file(tmp_path):
     path = tmp_path / "ramp.txt"
     current = settling(TIME, RAMP_END, 0.5e-6)
-    write_waves(path, ["time"] + bias_post.OUTPUTS, [TIME] + [current] * 4)
+    write_waves(path, ["time"] + bias_post.OUTPUTS, [TIME] + [current] * len(bias_post.OUTPUTS))
     waves = read_wrdata(str(path))
     assert bias_post.start_time(waves, RAMP_END) == pytest.approx(math.log(50) * 0.5e-6, abs=5e-9)
 
@@ -113,7 +113,7 @@ def test_command_line(tmp_path):
     current = settling(TIME, RAMP_END, 1e-6)
     supply = np.clip(TIME / RAMP_END, 0, 1) * 1.8
     names = ["time"] + bias_post.OUTPUTS + ["v(vdd)"]
-    write_waves(tmp_path / "bias_ramp.txt", names, [TIME] + [current] * 4 + [supply])
+    write_waves(tmp_path / "bias_ramp.txt", names, [TIME] + [current] * len(bias_post.OUTPUTS) + [supply])
     script = os.path.join(os.path.dirname(__file__), "..", "benches", "bias_post.py")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
@@ -122,7 +122,7 @@ def test_command_line(tmp_path):
     assert float(printed["start_us"]) == pytest.approx(math.log(50), abs=0.01)
     assert float(printed["turn_on_v"]) == pytest.approx(1.8, abs=0.01)
 
-    write_waves(tmp_path / "bias_ramp.txt", names, [TIME] + [current * 0] * 4 + [supply])
+    write_waves(tmp_path / "bias_ramp.txt", names, [TIME] + [current * 0] * len(bias_post.OUTPUTS) + [supply])
     dead = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert dead.returncode != 0
     assert dead.stdout == ""

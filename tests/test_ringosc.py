@@ -123,3 +123,48 @@ def test_supply_voltage_from_header(tmp_path, monkeypatch):
     header.write_text(".temp 27\n")
     with pytest.raises(OscError):
         ringosc.supply_voltage(header)
+
+
+# AVERAGES
+
+def test_mean_over_a_known_square_wave():
+    time = np.arange(0, 10e-9, 1e-12)
+    current = np.where(np.mod(time, 1e-9) < 0.25e-9, 4e-3, 0.0)
+    assert ringosc.mean_over(time, current) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_mean_over_weights_by_time_not_by_sample():
+    time = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 4e-9])
+    current = np.array([1.0, 1.0, 3.0, 3.0, 3.0])
+    assert ringosc.mean_over(time, current) == pytest.approx((1e-9 + 0.1e-9 * 2 + 2.9e-9 * 3) / 4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([0.0], [1.0]),
+    ([0.0, 1e-9], [1.0]),
+    ([1e-9, 0.0], [1.0, 1.0]),
+    ([0.0, 1e-9], [1.0, float("nan")]),
+])
+def test_mean_over_refuses_bad_input(time, values):
+    with pytest.raises(OscError):
+        ringosc.mean_over(time, values)
+
+
+# DECK
+
+def test_deck_loads_every_tap_alike(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__clkinv_4 A VGND VNB VPB VPWR Y\n.ends\n")
+    text = ringosc.deck(header, netlist, [(0, 0.85, 0.0)], 10e-9, 1e-12, "out.dat")
+    lines = text.splitlines()
+    for k in range(8):
+        tap = [line for line in lines if f" tap{k} " in f" {line} "]
+        assert sum("clkinv_4" in line for line in tap) == 1
+        assert f"ct{k} tap{k} 0 1.8e-14" in lines
+        assert sum(line.startswith(("xri", "xrg", "xre")) for line in tap) == 6
+        assert f"xbuf{k} vdd_buf 0 p{k} p{(k + 4) % 8} vb_buf lane{k} tap{k} phase_buf" in lines
+    assert "vbuf vdd vdd_buf 0" in lines
+    assert "i(vbuf)" in text

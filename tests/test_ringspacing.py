@@ -120,3 +120,41 @@ def test_spacing_refuses_bad_delays(delays, period):
 def test_worst_refuses_nothing():
     with pytest.raises(WaveError):
         ringspacing.worst([])
+
+
+# DUTY CYCLE
+
+def test_duty_cycle_of_a_known_lane():
+    rising = 3e-9 + np.arange(12) * PERIOD
+    falling = rising + 0.3 * PERIOD
+    assert ringspacing.duty_cycle(rising, falling, 0.0) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_duty_cycle_is_not_its_complement():
+    rising = 3e-9 + np.arange(12) * PERIOD
+    falling = rising + 0.7 * PERIOD
+    assert ringspacing.duty_cycle(rising, falling, 0.0) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_duty_cycle_skips_periods_before_start():
+    rising = 3e-9 + np.arange(12) * PERIOD
+    falling = rising + np.where(rising < 5e-9, 0.1, 0.45) * PERIOD
+    assert ringspacing.duty_cycle(rising, falling, 5e-9) == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("falling_shift", [None, "missing", "double"])
+def test_duty_cycle_refuses_garbled_edges(falling_shift):
+    rising = 3e-9 + np.arange(12) * PERIOD
+    falling = rising + 0.5 * PERIOD
+    if falling_shift is None:
+        with pytest.raises(WaveError):
+            ringspacing.duty_cycle(rising[:2], falling[:2], 0.0)
+        with pytest.raises(WaveError):
+            ringspacing.duty_cycle(np.append(rising[:5], np.nan), falling, 0.0)
+        return
+    if falling_shift == "missing":
+        falling = np.delete(falling, 4)
+    else:
+        falling = np.sort(np.append(falling, falling[4] + 0.1 * PERIOD))
+    with pytest.raises(WaveError):
+        ringspacing.duty_cycle(rising, falling, 0.0)
