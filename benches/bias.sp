@@ -35,7 +35,8 @@ XT_buf m_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13
 .meas tran i_lf_ua avg par('i(Vm_lf)*1e6') from=38u to=40u
 .meas tran i_reg_ua avg par('i(Vm_reg)*1e6') from=38u to=40u
 .meas tran i_buf_ua avg par('i(Vm_buf)*1e6') from=38u to=40u
-.meas tran power_mw avg par('-i(Vramp)*v(vdd)*1e3') from=38u to=40u
+* The tail copy draws from the ramp too, so its current is taken out of the block's power.
+.meas tran power_mw avg par('(-i(Vramp) - i(Vm_buf))*v(vdd)*1e3') from=38u to=40u
 
 .control
 set num_threads=1

@@ -217,7 +217,7 @@ signoff/pending with their reasons.
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
-     - 31.9
+     - 5.55
      - 
      - ring bench, worst of 16 mismatch samples
    * - bandwidth
@@ -638,6 +638,12 @@ Block figures from their own benches, schematic:
      - 10.80 uA
      - 10.22 uA
      - bias bench
+   * - bias
+     - one phase buffer's tail from vb_buf, drain at 1.1 V
+     - 244 uA
+     - 273 uA
+     - 228 uA
+     - bias bench
    * - pfd
      - reset delay (budget 250 to 400 ps)
      - 353 ps
@@ -760,8 +766,123 @@ Block figures from their own benches, schematic:
      - divider program in parts, former retimer
 
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
-from a run on the former retimer. The lane duty cycle is 38.5
-to 47.4% at ss in the mismatch samples (ring bench).
+from a run on the former retimer. The model, loop, refspur and overspeed figures were measured
+with the former phase buffers and have not been run with the present ones.
+
+Phase buffers
+-------------
+
+Each phase buffer has a restorer, a low-threshold PMOS pair (8/0.5) on a ring node and its
+complement with a 2/0.5 NMOS mirror, followed by a shared inverter that drives the lane buffer and
+the tap buffer. The pair's tail (60/0.5) takes its gate from the bias block's vb_buf, a diode at
+a thirtieth of the tail fed by the bias core and decoupled to vdd, so the tail current follows
+the core rather than the supply. At the balance point at ss the mirror's pole is near 3 GHz
+(0.30 mS into about 16 fF), and each ring node carries two pair gates of about 25 fF.
+
+The ring bench's taps carry the load of the top cell: 18 fF of wire, a clkinv_4 and a copy of the
+retimer's tap devices. Worst adjacent spacing error at 800 MHz and ss, in ps, in each of the 16
+mismatch samples (ring bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Lanes
+     - Taps
+     - Ring nodes
+   * - 1
+     - 4.07
+     - 5.13
+     - 1.52
+   * - 2
+     - 3.25
+     - 3.24
+     - 1.89
+   * - 3
+     - 3.26
+     - 2.18
+     - 1.09
+   * - 4
+     - 5.23
+     - 4.86
+     - 1.66
+   * - 5
+     - 2.20
+     - 3.95
+     - 1.60
+   * - 6
+     - 4.02
+     - 4.64
+     - 2.10
+   * - 7
+     - 1.76
+     - 2.49
+     - 2.26
+   * - 8
+     - 2.98
+     - 5.80
+     - 0.94
+   * - 9
+     - 3.27
+     - 4.49
+     - 1.26
+   * - 10
+     - 2.32
+     - 4.63
+     - 0.88
+   * - 11
+     - 4.06
+     - 3.36
+     - 1.32
+   * - 12
+     - 3.43
+     - 3.38
+     - 1.05
+   * - 13
+     - 2.60
+     - 4.58
+     - 2.19
+   * - 14
+     - 5.55
+     - 4.43
+     - 1.64
+   * - 15
+     - 4.29
+     - 3.36
+     - 1.65
+   * - 16
+     - 3.44
+     - 6.89
+     - 1.43
+
+The lanes' duty cycle and the power of the eight buffers (their supply current, lane and tap
+loads included, times vdd) at 800 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty cycle of the lanes
+     - Power of the buffers
+     - Run
+   * - tt
+     - 58.0 to 59.0%
+     - 5.52 to 5.55 mW
+     - ring bench, 2 mismatch samples
+   * - ss
+     - 63.8 to 65.4%
+     - 4.63 to 4.71 mW
+     - ring bench, 16 mismatch samples
+   * - ff
+     - 54.0 to 55.0%
+     - 6.08 to 6.14 mW
+     - ring bench, 2 mismatch samples
+
+The lanes stay high for more than half the period because the restorer's output falls more
+slowly than it rises, and centring it cost matching (design failures). The divider counts on
+the falling edge of tap 0, which now comes later in the period than with the former buffers
+(38.5 to 47.4% at ss). The buffers take more than the 3.5 mW that the power plan gives them with
+their loads, because the tails run at about 250 uA to keep the rising edge fast.
 
 Simulation cost
 ---------------

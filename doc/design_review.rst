@@ -55,8 +55,9 @@ First round
      - Matched taps and dummies are in the top cell. The model's sweep takes the model bench's
        measured tap errors plus the spacing-limit sine and learns the table as the product does:
        -42.4 dBc at tt (model bench). The planted fault of phases 4 to 7 from an inverted copy is
-       built, but the table learns its 17 ps step (-40.8 dBc at tt with it), so it is not caught
-       (pending).
+       built. With the former buffers the table learnt its 17 ps step (-40.8 dBc at tt with it),
+       so frac_spur did not catch it; with the resized buffers the ring bench's phase_spacing
+       row fails it at ss (W6).
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
@@ -87,8 +88,9 @@ First round
        unlike the others.
      - blocks phase_spacing, divider_moduli
      - Eight identical restorers, tap buffers, dummies on unused taps.
-     - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples give up
-       to 31.9 ps of spacing error, set by the restorers (pending).
+     - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples gave up
+       to 31.9 ps of spacing error, set by the restorers; with the resized restorers (W6) they
+       give at most 5.55 ps.
    * - DR10
      - A two-register FRAC write passes through a rejected value and locks at the wrong frequency.
      - risks logic_bench
@@ -348,8 +350,18 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing
-     - Restorer resized and biased from the bias block, ring bench with the real tap load.
-     - Open: taken with the phase buffers.
+     - First attempt, the planned 16/0.5 pair and 4/0.5 mirror at 100 uA: 9.5 ps a path in a
+       scratch deck of 24 buffers on the ring's ss waveform, against 8.5 ps before (design
+       failures). Second attempt, built: an 8/0.5 low-threshold pair, a 2/0.5 mirror, a 60/0.5
+       tail at about 250 uA from a new bias output (vb_buf), and an 8/5 shared inverter, 1.2 to
+       1.5 ps a path in the same deck. The ring bench loads each tap with 18 fF, a clkinv_4 and
+       the retimer's tap devices, and prints the taps' and ring nodes' spacing beside the lanes'.
+     - Ring bench, 16 ss samples (signoff sim): 1.76 to 5.55 ps at the lanes, 2.18 to 6.89 ps at
+       the taps, 0.88 to 2.26 ps at the ring nodes, so phase_spacing is met. The lanes are high
+       for 63.8 to 65.4% of the period at ss. The inverted-copy fault on a patched copy fails the
+       row at ss (1242 and 1250 ps in two samples, phases 4 to 7 about 300 ps late). The model
+       bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt) and has not
+       been run on it since.
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows

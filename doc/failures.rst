@@ -76,11 +76,31 @@ Regulator, ring and phase buffers
   ripple on V_reg leaked into the result (a test read 25 dB of rejection where 40 dB was right).
   The trace is now averaged over one clock period before the fit, and the second and third
   harmonics are fitted with the line.
-- The eight buffered phases are spaced 13.4 to 31.9 ps off an eighth of a period in the 16 ss
-  mismatch samples (ring bench), against 8 ps, while the ring nodes alone hold 0.8 to 2.3 ps. The
-  restorer and lane-buffer path takes about 380 ps for a rising edge at ss and varies by about
-  7.5 ps (one sigma) from lane to lane, and the lane duty cycle is 38.5 to 47.4%. Not fixed yet:
-  the restorer must be resized for matching.
+- The eight buffered phases were spaced 13.4 to 31.9 ps off an eighth of a period in the 16 ss
+  mismatch samples (ring bench), against 8 ps, while the ring nodes alone held 0.8 to 2.3 ps. The
+  restorer and lane-buffer path took about 380 ps for a rising edge at ss, and the lane duty cycle
+  was 38.5 to 47.4%. A scratch deck with 24 buffers on one ideal drive, copied from the ring's
+  waveform at 800 MHz and ss (mismatch seed 1 unless named), gave 8.5 ps one sigma a path. The
+  restorer's output rose quickly to about 0.8 V and then followed the ring's common mode, so the
+  shared inverter tripped late on a slow edge and every offset of current or threshold became
+  delay. Its tail, a PMOS with the gate at ground, also set the current by supply and corner.
+- The first resize, a 16/0.5 low-threshold pair and a 4/0.5 mirror at 100 uA from the bias block,
+  made the same deck worse (9.5 ps a path and 604 ps of delay), because the larger devices load
+  out and d1. At 200 uA with a stronger shared inverter (3/2) the 16/0.5 pair gave 3.8 ps and an
+  8/0.5 pair 2.5 ps. At 300 uA a 2/0.5 mirror gave 1.7 ps. At 400 uA the restorer's output
+  spread by 0.8 ps and the shared inverter (3/3) raised that to 1.5 ps, since it still turned a
+  slow edge into a slow edge. An 8/5 shared inverter brought the path to 1.1 ps at 400 uA and
+  1.2 ps at 300 uA (1.5 ps with seed 2), with 198 ps of delay. A 16/0.5 pair, a 6/0.35 pair and a
+  4/0.5 pair were each worse than 8/0.5 at the same current.
+- Centring the duty cycle cost matching: a 2:1 mirror gave 53% and 1.7 ps, a 3/0.5 output mirror
+  58% and 1.4 ps, and a 5/8 shared inverter 61% and 1.3 ps, against 67% and 1.1 ps (all at
+  400 uA). The 1:1 mirror and the 8/5 inverter were kept, so the lanes are high for about 64% of
+  the period at ss.
+- The ring bench loaded each tap with 5 fF and an inv_2. It now carries the 18 fF wire, a
+  clkinv_4 and a copy of the retimer's tap devices, as the top cell does, and prints the taps'
+  spacing beside the lanes' and the ring nodes'. With the resized restorer and the tail from the
+  bias block the 16 ss samples give 1.76 to 5.55 ps at the lanes and 2.18 to 6.89 ps at the taps
+  (ring bench).
 
 Divider and retimer
 -------------------
