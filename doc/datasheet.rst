@@ -192,28 +192,29 @@ signoff/pending with their reasons.
      - Source
    * - range_low
      - at most 500 MHz
-     - 26.67
-     - 41.76
-     - 23.44
-     - osc bench, slowest band at V_ctrl = 0.5 V
+     - 21.72
+     - 35.28
+     - 18.30
+     - osc bench, slowest band at V_ctrl = 0.5 V (signoff sim, resized phase buffers)
    * - range_high
      - at least 800 MHz
-     - 1951
-     - 1486
-     - 2495
-     - osc bench, fastest band at V_ctrl = 1.2 V
+     - 1598
+     - 1210
+     - 2101
+     - osc bench, fastest band at V_ctrl = 1.2 V (same runs)
    * - band_overlap
      - at least 25%
-     - 95.6
-     - 96
      - 96.2
-     - osc bench
+     - 96.4
+     - 96.8
+     - osc bench (same runs)
    * - supply_ripple
      - at most 0.1%
      - 0.072
-     - 0.089
+     - 0.225
      - 0.052
-     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz
+     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz; ss from signoff sim with the
+       resized phase buffers (missed), tt and ff from CI's run with the former ones
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
@@ -713,7 +714,7 @@ Block figures from their own benches, schematic:
    * - reg
      - rejection at 5 MHz at the 800 MHz point (budget 36 dB)
      - 42.7 dB
-     - 40.0 dB
+     - 38.2 dB
      - 44.8 dB
      - ripple bench
    * - reg
@@ -924,20 +925,20 @@ tree, with the corners and benches run side by side on eight cores.
      - about 250 s
      - same
    * - osc
-     - 496 s
-     - 449 s
-     - 696 s
-     - CI's sign-off run
+     - 627 s
+     - 457 s
+     - 1523 s
+     - signoff sim, resized phase buffers
    * - ripple
      - 656 s
-     - 642 s
+     - 758 s
      - 960 s
-     - CI's sign-off run
+     - signoff sim at ss with the resized phase buffers, CI's sign-off run at tt and ff
    * - ring, a mismatch sample
-     - 
-     - 219 to 305 s
-     - 
-     - signoff sim, 16 samples
+     - 198 to 288 s (2 samples)
+     - 178 to 336 s (16 samples, 3800 s in all)
+     - 268 to 365 s (2 samples)
+     - signoff sim, resized phase buffers and real tap loads
    * - refspur (ring runs and spur runs)
      - 337 + 474 s
      - 364 + 478 s

@@ -69,7 +69,9 @@ First round
      - risks supply_ripple
      - 36 dB of rejection at 5 MHz at every corner, one Kvco per corner from the osc bench.
      - Ripple bench at every corner: 42.7, 40.0 and 44.8 dB at the lock point, 0.072 to
-       0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending).
+       0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending). With the
+       resized phase buffers ss gives 38.2 dB but 0.225%, set by the buffers' tail current (W6,
+       pending).
    * - DR7
      - The whole transistor loop needs 2 to 3 hours a corner.
      - risks lock rows, power
@@ -362,6 +364,8 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        row at ss (1242 and 1250 ps in two samples, phases 4 to 7 about 300 ps late). The model
        bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt) and has not
        been run on it since.
+       The ripple bench now misses at ss (0.225% against 0.1%), because the tail current still
+       follows vdd and the larger pair carries that into the ring (design failures, pending).
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows

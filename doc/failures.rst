@@ -101,6 +101,14 @@ Regulator, ring and phase buffers
   spacing beside the lanes' and the ring nodes'. With the resized restorer and the tail from the
   bias block the 16 ss samples give 1.76 to 5.55 ps at the lanes and 2.18 to 6.89 ps at the taps
   (ring bench).
+- With these buffers the ripple bench misses at ss: 0.225% against 0.1%, although V_reg moves
+  only 0.25 mV (38.2 dB of rejection, which predicts 0.046%). The ring itself moves by 0.223%.
+  With V_reg held by an ideal source at 1.0 V (scratch deck, ss, no mismatch) the ring falls from
+  634.43 to 633.42 MHz when vdd rises from 1.71 to 1.73 V, and the buffers' current rises 2.4%.
+  An ideal 250 uA tail turns this into +0.04%, while a tail at L = 1, the pair's well tied to its
+  source, or the inverters on a fixed supply leave it at -0.16%. The tail current therefore still
+  follows vdd through the bias core, and the large pair's gate charge carries that into the ring
+  nodes. Not fixed yet: the tail needs a current that does not move with vdd.
 
 Divider and retimer
 -------------------
