@@ -24,8 +24,8 @@ XL_reg ib_reg ib_reg m_reg m_reg sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 
 * ONE RESTORER TAIL
 * Its drain sits where the restorer's source node crosses.
-Vm_buf m_buf 0 1.1
-XT_buf m_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+Vm_buf m_buf 0 1.4
+XT_buf m_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 
 .option method=trap
 .tran 10n 40u 0 20n

@@ -26,7 +26,7 @@ XMO5 vb_buf nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.
 * PHASE BUFFER TAILS
 * The gate line is a voltage, because eight tails share it. It is decoupled to vdd, so the
 * tails keep their current when the supply moves.
-XMB1 vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a thirtieth of a tail
+XMB1 vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a fifteenth of a tail
 XMB2 vdd vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF of gate
 
 .ends bias

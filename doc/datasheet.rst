@@ -193,34 +193,35 @@ signoff/pending with their reasons.
    * - range_low
      - at most 500 MHz
      - 21.72
-     - 35.28
+     - 37.38
      - 18.30
-     - osc bench, slowest band at V_ctrl = 0.5 V (signoff sim, resized phase buffers)
+     - osc bench, slowest band at V_ctrl = 0.5 V (signoff sim, ss with the present restorer, tt
+       and ff with the 8/0.5 pair)
    * - range_high
      - at least 800 MHz
      - 1598
-     - 1210
+     - 1282
      - 2101
      - osc bench, fastest band at V_ctrl = 1.2 V (same runs)
    * - band_overlap
      - at least 25%
      - 96.2
-     - 96.4
+     - 96.3
      - 96.8
      - osc bench (same runs)
    * - supply_ripple
      - at most 0.1%
-     - 0.072
-     - 0.225
-     - 0.052
-     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz; ss from signoff sim with the
-       resized phase buffers (missed), tt and ff from CI's run with the former ones
+     - 0.040
+     - 0.078
+     - 0.024
+     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz (signoff sim, present restorer)
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
-     - 5.55
+     - 6.59
      - 
-     - ring bench, worst of 16 mismatch samples
+     - ring bench, worst of the first 4 mismatch samples (signoff sim, present restorer), the
+       16-sample run pending
    * - bandwidth
      - 1.8 to 3.2 MHz
      - 2.32
@@ -640,10 +641,10 @@ Block figures from their own benches, schematic:
      - 10.22 uA
      - bias bench
    * - bias
-     - one phase buffer's tail from vb_buf, drain at 1.1 V
-     - 244 uA
-     - 273 uA
-     - 228 uA
+     - one phase buffer's tail from vb_buf, drain at 1.4 V
+     - 146 uA
+     - 156 uA
+     - 144 uA
      - bias bench
    * - pfd
      - reset delay (budget 250 to 400 ps)
@@ -713,9 +714,9 @@ Block figures from their own benches, schematic:
      - model bench
    * - reg
      - rejection at 5 MHz at the 800 MHz point (budget 36 dB)
-     - 42.7 dB
-     - 38.2 dB
-     - 44.8 dB
+     - 42.8 dB
+     - 39.0 dB
+     - 45.0 dB
      - ripple bench
    * - reg
      - rejection at 5 MHz at V_ctrl = 1.2 V
@@ -773,16 +774,18 @@ with the former phase buffers and have not been run with the present ones.
 Phase buffers
 -------------
 
-Each phase buffer has a restorer, a low-threshold PMOS pair (8/0.5) on a ring node and its
+Each phase buffer has a restorer, a low-threshold PMOS pair (8/0.35) on a ring node and its
 complement with a 2/0.5 NMOS mirror, followed by a shared inverter that drives the lane buffer and
-the tap buffer. The pair's tail (60/0.5) takes its gate from the bias block's vb_buf, a diode at
-a thirtieth of the tail fed by the bias core and decoupled to vdd, so the tail current follows
-the core rather than the supply. At the balance point at ss the mirror's pole is near 3 GHz
-(0.30 mS into about 16 fF), and each ring node carries two pair gates of about 25 fF.
+the tap buffer. The pair's tail (240/0.5) takes its gate from the bias block's vb_buf, a 16/0.5
+diode at a fifteenth of the tail fed by the bias core and decoupled to vdd. At the balance point
+at ss (operating point of a scratch deck with V_reg held at 1.0 V) the tail carries 156 uA with
+0.32 V across it against 0.13 V of saturation voltage, so its current does not follow vdd. The
+pair needs 0.77 V of source-gate voltage there, and each ring node carries two pair gates of
+about 16 fF.
 
 The ring bench's taps carry the load of the top cell: 18 fF of wire, a clkinv_4 and a copy of the
-retimer's tap devices. Worst adjacent spacing error at 800 MHz and ss, in ps, in each of the 16
-mismatch samples (ring bench, schematic):
+retimer's tap devices. Worst adjacent spacing error at 800 MHz and ss, in ps, in the first four
+mismatch samples (ring bench, signoff sim with four samples, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -792,69 +795,24 @@ mismatch samples (ring bench, schematic):
      - Taps
      - Ring nodes
    * - 1
-     - 4.07
-     - 5.13
-     - 1.52
+     - 4.54
+     - 5.20
+     - 1.59
    * - 2
-     - 3.25
-     - 3.24
-     - 1.89
+     - 4.11
+     - 3.93
+     - 2.01
    * - 3
-     - 3.26
-     - 2.18
-     - 1.09
-   * - 4
-     - 5.23
-     - 4.86
-     - 1.66
-   * - 5
+     - 3.41
      - 2.20
-     - 3.95
-     - 1.60
-   * - 6
-     - 4.02
-     - 4.64
-     - 2.10
-   * - 7
-     - 1.76
-     - 2.49
-     - 2.26
-   * - 8
-     - 2.98
-     - 5.80
-     - 0.94
-   * - 9
-     - 3.27
-     - 4.49
-     - 1.26
-   * - 10
-     - 2.32
-     - 4.63
-     - 0.88
-   * - 11
-     - 4.06
-     - 3.36
-     - 1.32
-   * - 12
-     - 3.43
-     - 3.38
-     - 1.05
-   * - 13
-     - 2.60
-     - 4.58
-     - 2.19
-   * - 14
-     - 5.55
-     - 4.43
-     - 1.64
-   * - 15
-     - 4.29
-     - 3.36
-     - 1.65
-   * - 16
-     - 3.44
-     - 6.89
-     - 1.43
+     - 1.12
+   * - 4
+     - 6.59
+     - 5.47
+     - 1.67
+
+The other twelve samples have not been run on this restorer. The former one (8/0.5 pair, 60/0.5
+tail) gave 3.26 to 5.23 ps at the lanes in these four samples and 1.76 to 5.55 ps in all 16.
 
 The lanes' duty cycle and the power of the eight buffers (their supply current, lane and tap
 loads included, times vdd) at 800 MHz:
@@ -869,21 +827,21 @@ loads included, times vdd) at 800 MHz:
    * - tt
      - 58.0 to 59.0%
      - 5.52 to 5.55 mW
-     - ring bench, 2 mismatch samples
+     - ring bench, 2 mismatch samples, former restorer
    * - ss
-     - 63.8 to 65.4%
-     - 4.63 to 4.71 mW
-     - ring bench, 16 mismatch samples
+     - 63.5 to 64.9%
+     - 4.56 to 4.71 mW
+     - ring bench, first 4 mismatch samples
    * - ff
      - 54.0 to 55.0%
      - 6.08 to 6.14 mW
-     - ring bench, 2 mismatch samples
+     - ring bench, 2 mismatch samples, former restorer
 
 The lanes stay high for more than half the period because the restorer's output falls more
 slowly than it rises, and centring it cost matching (design failures). The divider counts on
 the falling edge of tap 0, which now comes later in the period than with the former buffers
 (38.5 to 47.4% at ss). The buffers take more than the 3.5 mW that the power plan gives them with
-their loads, because the tails run at about 250 uA to keep the rising edge fast.
+their loads.
 
 Simulation cost
 ---------------
@@ -926,19 +884,19 @@ tree, with the corners and benches run side by side on eight cores.
      - same
    * - osc
      - 627 s
-     - 457 s
+     - 480 s
      - 1523 s
-     - signoff sim, resized phase buffers
+     - signoff sim, ss with the present restorer, tt and ff with the 8/0.5 pair
    * - ripple
-     - 656 s
-     - 758 s
-     - 960 s
-     - signoff sim at ss with the resized phase buffers, CI's sign-off run at tt and ff
+     - 526 s
+     - 474 s
+     - 1324 s
+     - signoff sim, present restorer
    * - ring, a mismatch sample
      - 198 to 288 s (2 samples)
-     - 178 to 336 s (16 samples, 3800 s in all)
+     - 191 to 231 s (4 samples)
      - 268 to 365 s (2 samples)
-     - signoff sim, resized phase buffers and real tap loads
+     - signoff sim, real tap loads; ss with the present restorer, tt and ff with the former one
    * - refspur (ring runs and spur runs)
      - 337 + 474 s
      - 364 + 478 s

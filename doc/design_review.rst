@@ -70,8 +70,9 @@ First round
      - 36 dB of rejection at 5 MHz at every corner, one Kvco per corner from the osc bench.
      - Ripple bench at every corner: 42.7, 40.0 and 44.8 dB at the lock point, 0.072 to
        0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending). With the
-       resized phase buffers ss gives 38.2 dB but 0.225%, set by the buffers' tail current (W6,
-       pending).
+       resized phase buffers ss gave 38.2 dB but 0.225%, set by the buffers' tail in triode
+       (W6). With the third restorer: 0.040, 0.078 and 0.024% at tt, ss and ff (42.8, 39.0 and
+       45.0 dB).
    * - DR7
      - The whole transistor loop needs 2 to 3 hours a corner.
      - risks lock rows, power
@@ -91,8 +92,8 @@ First round
      - blocks phase_spacing, divider_moduli
      - Eight identical restorers, tap buffers, dummies on unused taps.
      - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples gave up
-       to 31.9 ps of spacing error, set by the restorers; with the resized restorers (W6) they
-       give at most 5.55 ps.
+       to 31.9 ps of spacing error, set by the restorers. The second restorer (W6) gave at most
+       5.55 ps over 16 samples, the third at most 6.59 ps over the first four.
    * - DR10
      - A two-register FRAC write passes through a rejected value and locks at the wrong frequency.
      - risks logic_bench
@@ -364,8 +365,14 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        row at ss (1242 and 1250 ps in two samples, phases 4 to 7 about 300 ps late). The model
        bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt) and has not
        been run on it since.
-       The ripple bench now misses at ss (0.225% against 0.1%), because the tail current still
-       follows vdd and the larger pair carries that into the ring (design failures, pending).
+       With that restorer the ripple bench missed at ss (0.225% against 0.1%). Third attempt,
+       built: an 8/0.35 pair and a 240/0.5 tail at 15 times a 16/0.5 diode in the bias block,
+       because at ss the former tail sat in triode where the phases cross and its current followed
+       vdd (design failures). Ripple bench at ss (signoff sim): 0.078%, met. Ring bench, first
+       four ss samples (signoff sim): 3.41 to 6.59 ps at the lanes, 2.20 to 5.47 ps at the taps,
+       lanes high for 63.5 to 64.9%. A 2:1 or 3:2 output mirror centres the duty cycle better but
+       spreads the path too much for the spacing row (design failures), so the 1:1 mirror stays.
+       The 16-sample run and the fault run have not been repeated on this restorer (pending).
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows

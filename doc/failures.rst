@@ -108,7 +108,29 @@ Regulator, ring and phase buffers
   An ideal 250 uA tail turns this into +0.04%, while a tail at L = 1, the pair's well tied to its
   source, or the inverters on a fixed supply leave it at -0.16%. The tail current therefore still
   follows vdd through the bias core, and the large pair's gate charge carries that into the ring
-  nodes. Not fixed yet: the tail needs a current that does not move with vdd.
+  nodes. The tail was first taken to need a current that does not move with vdd.
+- That reading was wrong. In the same deck an ideal tail raised from 250 to 251.6 uA, which is
+  the 0.64% that the bias core and a saturated tail give for 20 mV, moved the ring by only
+  -0.026%. The operating point where the phases cross showed the cause. At ss and 125 C the
+  8/0.5 pair needs 1.02 V of source-gate voltage at 126 uA (threshold 0.35 V), which leaves the
+  60/0.5 tail 0.15 V, so the tail sits in triode there and its current rises 3.4% for 20 mV. The
+  pair's source and its gate load on the ring nodes move with it. A cascode or a cleaner vb_buf
+  has no headroom to work with at that point.
+- Scratch runs on this (ideal V_reg at 1.0 V, ss, no mismatch, 1.71 and 1.73 V): a tail 4 and 16
+  times wider at the same current stayed in triode (-0.155% and -0.147%). A 24/0.5 pair slowed
+  the ring from 634 to 410 MHz and gave -0.235%, and half the tail current gave -0.080%. An
+  8/0.35 pair with a 240/0.5 tail at 15 times a 16/0.5 diode gave -0.0095%, with the ring at
+  689 MHz because the shorter pair loads it less. In the 24-buffer deck it gave 1.34 and 1.71 ps
+  a path (seeds 1 and 2), against 1.17 and 1.49 ps, with the lanes high for 63 to 65%. This is
+  the present restorer. The ripple bench at ss gives 0.078% (39.0 dB of rejection), and the ring
+  bench's first four ss samples stay within the spacing row (phase buffers in the datasheet).
+- The duty cycle was tried again on this restorer in the 24-buffer deck (seed 1). A 4/0.5 output
+  mirror, 2:1 against the 2/0.5 diode, centres the lanes at 49.4 to 50.5% but gives 2.52 ps a
+  path and 272 ps of delay, against 1.34 ps and 189 ps. A 3/0.5 output mirror gives 55 to 56% and
+  1.69 ps. Scaled by the same ratios, the ring bench's worst lane spacing in four ss samples
+  (6.59 ps) would become about 12.4 and 8.3 ps, over the 8 ps row. The 1:1 mirror is kept and
+  the lanes stay high for about 64% of the period at ss. The ring bench has not been run with
+  either mirror.
 
 Divider and retimer
 -------------------
