@@ -372,7 +372,10 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        four ss samples (signoff sim): 3.41 to 6.59 ps at the lanes, 2.20 to 5.47 ps at the taps,
        lanes high for 63.5 to 64.9%. A 2:1 or 3:2 output mirror centres the duty cycle better but
        spreads the path too much for the spacing row (design failures), so the 1:1 mirror stays.
-       The 16-sample run and the fault run have not been repeated on this restorer (pending).
+       Ring bench, all 16 ss samples (signoff sim, -j 6): 1.62 to 7.18 ps at the lanes, met with
+       0.8 ps to spare (worst sample 14). osc at tt (signoff sim): range 23.4 to 1722 MHz, overlap
+       96.1%, met. The fault run, osc at ff, and the loop, model, refspur and overspeed benches
+       have not been repeated on this restorer (pending).
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows
