@@ -55,8 +55,9 @@ First round
      - Matched taps and dummies are in the top cell. The model's sweep takes the model bench's
        measured tap errors plus the spacing-limit sine and learns the table as the product does:
        -42.4 dBc at tt (model bench). The planted fault of phases 4 to 7 from an inverted copy is
-       built, but the table learns its 17 ps step (-40.8 dBc at tt with it), so it is not caught
-       (pending).
+       built. With the former buffers the table learnt its 17 ps step (-40.8 dBc at tt with it),
+       so frac_spur did not catch it; with the resized buffers the ring bench's phase_spacing
+       row fails it at ss (W6).
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
@@ -68,7 +69,10 @@ First round
      - risks supply_ripple
      - 36 dB of rejection at 5 MHz at every corner, one Kvco per corner from the osc bench.
      - Ripple bench at every corner: 42.7, 40.0 and 44.8 dB at the lock point, 0.072 to
-       0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending).
+       0.089%; at V_ctrl = 1.2 V the rejection falls to 18.7 dB at ss (pending). With the
+       resized phase buffers ss gave 38.2 dB but 0.225%, set by the buffers' tail in triode
+       (W6). With the third restorer: 0.040, 0.078 and 0.024% at tt, ss and ff (42.8, 39.0 and
+       45.0 dB).
    * - DR7
      - The whole transistor loop needs 2 to 3 hours a corner.
      - risks lock rows, power
@@ -87,8 +91,9 @@ First round
        unlike the others.
      - blocks phase_spacing, divider_moduli
      - Eight identical restorers, tap buffers, dummies on unused taps.
-     - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples give up
-       to 31.9 ps of spacing error, set by the restorers (pending).
+     - Top cell, osc and ring benches hold the taps. The ring bench's 16 ss samples gave up
+       to 31.9 ps of spacing error, set by the restorers. The second restorer (W6) gave at most
+       5.55 ps over 16 samples, the third at most 6.59 ps over the first four.
    * - DR10
      - A two-register FRAC write passes through a rejected value and locks at the wrong frequency.
      - risks logic_bench
@@ -383,8 +388,29 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
    * - W6
      - The buffered phases were 13.4 to 31.9 ps off at ss, set by the restorer's mismatch.
      - blocks phase_spacing
-     - Restorer resized and biased from the bias block, ring bench with the real tap load.
-     - Open: taken with the phase buffers.
+     - First attempt, the planned 16/0.5 pair and 4/0.5 mirror at 100 uA: 9.5 ps a path in a
+       scratch deck of 24 buffers on the ring's ss waveform, against 8.5 ps before (design
+       failures). Second attempt, built: an 8/0.5 low-threshold pair, a 2/0.5 mirror, a 60/0.5
+       tail at about 250 uA from a new bias output (vb_buf), and an 8/5 shared inverter, 1.2 to
+       1.5 ps a path in the same deck. The ring bench loads each tap with 18 fF, a clkinv_4 and
+       the retimer's tap devices, and prints the taps' and ring nodes' spacing beside the lanes'.
+     - Ring bench, 16 ss samples (signoff sim): 1.76 to 5.55 ps at the lanes, 2.18 to 6.89 ps at
+       the taps, 0.88 to 2.26 ps at the ring nodes, so phase_spacing is met. The lanes are high
+       for 63.8 to 65.4% of the period at ss. The inverted-copy fault on a patched copy fails the
+       row at ss (1242 and 1250 ps in two samples, phases 4 to 7 about 300 ps late). The model
+       bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt) and has not
+       been run on it since.
+       With that restorer the ripple bench missed at ss (0.225% against 0.1%). Third attempt,
+       built: an 8/0.35 pair and a 240/0.5 tail at 15 times a 16/0.5 diode in the bias block,
+       because at ss the former tail sat in triode where the phases cross and its current followed
+       vdd (design failures). Ripple bench at ss (signoff sim): 0.078%, met. Ring bench, first
+       four ss samples (signoff sim): 3.41 to 6.59 ps at the lanes, 2.20 to 5.47 ps at the taps,
+       lanes high for 63.5 to 64.9%. A 2:1 or 3:2 output mirror centres the duty cycle better but
+       spreads the path too much for the spacing row (design failures), so the 1:1 mirror stays.
+       Ring bench, all 16 ss samples (signoff sim, -j 6): 1.62 to 7.18 ps at the lanes, met with
+       0.8 ps to spare (worst sample 14). osc at tt (signoff sim): range 23.4 to 1722 MHz, overlap
+       96.1%, met. The fault run, osc at ff, and the loop, model, refspur and overspeed benches
+       have not been repeated on this restorer (pending).
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows

@@ -76,11 +76,61 @@ Regulator, ring and phase buffers
   ripple on V_reg leaked into the result (a test read 25 dB of rejection where 40 dB was right).
   The trace is now averaged over one clock period before the fit, and the second and third
   harmonics are fitted with the line.
-- The eight buffered phases are spaced 13.4 to 31.9 ps off an eighth of a period in the 16 ss
-  mismatch samples (ring bench), against 8 ps, while the ring nodes alone hold 0.8 to 2.3 ps. The
-  restorer and lane-buffer path takes about 380 ps for a rising edge at ss and varies by about
-  7.5 ps (one sigma) from lane to lane, and the lane duty cycle is 38.5 to 47.4%. Not fixed yet:
-  the restorer must be resized for matching.
+- The eight buffered phases were spaced 13.4 to 31.9 ps off an eighth of a period in the 16 ss
+  mismatch samples (ring bench), against 8 ps, while the ring nodes alone held 0.8 to 2.3 ps. The
+  restorer and lane-buffer path took about 380 ps for a rising edge at ss, and the lane duty cycle
+  was 38.5 to 47.4%. A scratch deck with 24 buffers on one ideal drive, copied from the ring's
+  waveform at 800 MHz and ss (mismatch seed 1 unless named), gave 8.5 ps one sigma a path. The
+  restorer's output rose quickly to about 0.8 V and then followed the ring's common mode, so the
+  shared inverter tripped late on a slow edge and every offset of current or threshold became
+  delay. Its tail, a PMOS with the gate at ground, also set the current by supply and corner.
+- The first resize, a 16/0.5 low-threshold pair and a 4/0.5 mirror at 100 uA from the bias block,
+  made the same deck worse (9.5 ps a path and 604 ps of delay), because the larger devices load
+  out and d1. At 200 uA with a stronger shared inverter (3/2) the 16/0.5 pair gave 3.8 ps and an
+  8/0.5 pair 2.5 ps. At 300 uA a 2/0.5 mirror gave 1.7 ps. At 400 uA the restorer's output
+  spread by 0.8 ps and the shared inverter (3/3) raised that to 1.5 ps, since it still turned a
+  slow edge into a slow edge. An 8/5 shared inverter brought the path to 1.1 ps at 400 uA and
+  1.2 ps at 300 uA (1.5 ps with seed 2), with 198 ps of delay. A 16/0.5 pair, a 6/0.35 pair and a
+  4/0.5 pair were each worse than 8/0.5 at the same current.
+- Centring the duty cycle cost matching: a 2:1 mirror gave 53% and 1.7 ps, a 3/0.5 output mirror
+  58% and 1.4 ps, and a 5/8 shared inverter 61% and 1.3 ps, against 67% and 1.1 ps (all at
+  400 uA). The 1:1 mirror and the 8/5 inverter were kept, so the lanes are high for about 64% of
+  the period at ss.
+- The ring bench loaded each tap with 5 fF and an inv_2. It now carries the 18 fF wire, a
+  clkinv_4 and a copy of the retimer's tap devices, as the top cell does, and prints the taps'
+  spacing beside the lanes' and the ring nodes'. With the resized restorer and the tail from the
+  bias block the 16 ss samples give 1.76 to 5.55 ps at the lanes and 2.18 to 6.89 ps at the taps
+  (ring bench).
+- With these buffers the ripple bench misses at ss: 0.225% against 0.1%, although V_reg moves
+  only 0.25 mV (38.2 dB of rejection, which predicts 0.046%). The ring itself moves by 0.223%.
+  With V_reg held by an ideal source at 1.0 V (scratch deck, ss, no mismatch) the ring falls from
+  634.43 to 633.42 MHz when vdd rises from 1.71 to 1.73 V, and the buffers' current rises 2.4%.
+  An ideal 250 uA tail turns this into +0.04%, while a tail at L = 1, the pair's well tied to its
+  source, or the inverters on a fixed supply leave it at -0.16%. The tail current therefore still
+  follows vdd through the bias core, and the large pair's gate charge carries that into the ring
+  nodes. The tail was first taken to need a current that does not move with vdd.
+- That reading was wrong. In the same deck an ideal tail raised from 250 to 251.6 uA, which is
+  the 0.64% that the bias core and a saturated tail give for 20 mV, moved the ring by only
+  -0.026%. The operating point where the phases cross showed the cause. At ss and 125 C the
+  8/0.5 pair needs 1.02 V of source-gate voltage at 126 uA (threshold 0.35 V), which leaves the
+  60/0.5 tail 0.15 V, so the tail sits in triode there and its current rises 3.4% for 20 mV. The
+  pair's source and its gate load on the ring nodes move with it. A cascode or a cleaner vb_buf
+  has no headroom to work with at that point.
+- Scratch runs on this (ideal V_reg at 1.0 V, ss, no mismatch, 1.71 and 1.73 V): a tail 4 and 16
+  times wider at the same current stayed in triode (-0.155% and -0.147%). A 24/0.5 pair slowed
+  the ring from 634 to 410 MHz and gave -0.235%, and half the tail current gave -0.080%. An
+  8/0.35 pair with a 240/0.5 tail at 15 times a 16/0.5 diode gave -0.0095%, with the ring at
+  689 MHz because the shorter pair loads it less. In the 24-buffer deck it gave 1.34 and 1.71 ps
+  a path (seeds 1 and 2), against 1.17 and 1.49 ps, with the lanes high for 63 to 65%. This is
+  the present restorer. The ripple bench at ss gives 0.078% (39.0 dB of rejection), and the ring
+  bench's first four ss samples stay within the spacing row (phase buffers in the datasheet).
+- The duty cycle was tried again on this restorer in the 24-buffer deck (seed 1). A 4/0.5 output
+  mirror, 2:1 against the 2/0.5 diode, centres the lanes at 49.4 to 50.5% but gives 2.52 ps a
+  path and 272 ps of delay, against 1.34 ps and 189 ps. A 3/0.5 output mirror gives 55 to 56% and
+  1.69 ps. Scaled by the same ratios, the ring bench's worst lane spacing in four ss samples
+  (6.59 ps) would become about 12.4 and 8.3 ps, over the 8 ps row. The 1:1 mirror is kept and
+  the lanes stay high for about 64% of the period at ss. The ring bench has not been run with
+  either mirror.
 
 Divider and retimer
 -------------------
