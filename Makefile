@@ -6,7 +6,7 @@ LOGIC = rtl/sync_bit.sv rtl/reset_sync.sv rtl/edge_counter.sv rtl/word_crossing.
 	rtl/requantizer.sv rtl/requantizer_first.sv rtl/fraction_path.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
 LOGIC_TOPS = bayfrac_logic bayfrac_cosim requantizer_first
 
-.PHONY: all deps build test pytest signoff loop osc pump hold divider bias pfd whole logic plots tuning sta clean
+.PHONY: all deps build test pytest signoff loop osc pump hold divider retimer bias pfd whole logic plots tuning sta clean
 
 all: deps build loop
 
@@ -50,7 +50,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, one corner
-pump bias pfd whole hold logic:
+pump bias pfd whole hold logic retimer:
 	$(SIGNOFF_SIM) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
 osc: osc-$(CORNER)
@@ -59,7 +59,8 @@ osc-%:
 	$(SIGNOFF_SIM) osc --corner $* --out build/signoff/sim-osc-$* -j 1
 
 # The retimer's whole program at five frequencies, about six hours of CPU a corner. The sign-off
-# run has the bench divider in its place, the divider alone at 1 GHz.
+# run has two benches in its place: divider, the divider alone at 1 GHz, and retimer, the taps and
+# the DR11 words at the frequencies that bound each corner.
 divider:
 	$(SIGNOFF_SIM) divider_program --corner $(CORNER) --out build/signoff/sim-divider_program-$(CORNER) -j 1
 

@@ -33,6 +33,13 @@ ROW_FREQUENCY = 1e9
 SEQUENCE_CYCLES = 64
 WORD_DELAY_SPLIT = 0.8e-9       # between the short and the long word delay
 RETIMED = ("offsets1", "offsets2", "dr11", "modulator")
+OFFSETS = 40
+# The retimer bench runs where the program is bounded: slow gates at both ends of the range, fast
+# gates at the shortest period, and at tt the frequency whose period was the former 1.4 ns path.
+# Each point takes one of the program's five sets of D (every tap, every count), so the three
+# corners retime every D once, and DR11 runs at 1 GHz, where the late word takes the largest
+# share of the period.
+RETIMER_POINTS = {"tt": ((1000, 1), (714, 2)), "ss": ((1000, 0), (500, 4)), "ff": ((1000, 3),)}
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$")
 
 
@@ -167,10 +174,12 @@ def ring_phases(period, phases):
 
 def phase_buffers(taps):
     lines = ["", "* PHASE BUFFERS AND LANE LOADS",
-             "* The bias block is not in this bench, so its tail diode stands in, fed its nominal 10 uA.",
-             "ibuf vb_buf 0 10u",
-             "xmbuf vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "cbuf vdd vb_buf 0.8p"]
+             "* The bias block is not in this bench, so its tail diode (XMB1) stands in, fed its nominal 10 uA.",
+             "* A unity buffer drives the tails, because from uic the diode's 10 uA would take hundreds of",
+             "* nanoseconds to pull the tails' gates down from vdd.",
+             "ibuf vb_diode 0 10u",
+             "xmbuf vb_diode vb_diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+             "ebuf vb_buf 0 vb_diode 0 1"]
     for k in taps:
         lines += [f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} vb_buf clk{k} tap{k} phase_buf",
                   f"cw_lane{k}a clk{k} 0 20f",
@@ -207,7 +216,7 @@ def word_source(modulator, retimed):
     return lines, parameters
 
 
-def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
+def deck(paths, netlist, frequency, stop, retimed, modulator, settings, steps):
     period = 1 / frequency
     lines = [f"Divider{' and retimer' if retimed else ''} at {frequency / 1e6:g} MHz"]
     lines += [f'.include "{path}"' for path in paths]
@@ -233,7 +242,7 @@ def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
     step = period / steps
     # Start from zero rather than from an operating point, which leaves the flop and latch
     # loops balanced at mid-rail and stalls the first time step.
-    lines += ["", ".control", "set num_threads=1", f"option reltol={reltol:g}", "option numdgt=12",
+    lines += ["", ".control", "set num_threads=1", *settings, "option numdgt=12",
               f"save {' '.join(probes)}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
               "set wr_singlescale", "set wr_vecnames",
@@ -290,13 +299,13 @@ def compile_words(folder, parameters):
         raise BenchError(f"iverilog: {done.stderr.strip()[:300]}")
 
 
-def prepare(base, run, header, netlist, reltol):
+def prepare(base, run, header, netlist, settings):
     folder = base / run.name
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("run.dat", "run.log"):
         (folder / old).unlink(missing_ok=True)
     paths = [header, netlist, ROOT / "circuits/divider.spice"]
-    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol,
+    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, settings,
                             run.steps)
     title, rest = text.split("\n", 1)
     (folder / "run.sp").write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
@@ -328,7 +337,7 @@ def finish(folder, process):
     return seconds
 
 
-def simulate(base, runs, header, netlist, jobs, reltol):
+def simulate(base, runs, header, netlist, jobs, settings):
     """Run the decks, at most jobs at once, longest first; returns CPU seconds and failures."""
     queue = sorted(runs, key=lambda run: -run.periods * (4 if run.retimed else 1))
     active, seconds, failures = {}, {}, {}
@@ -336,7 +345,7 @@ def simulate(base, runs, header, netlist, jobs, reltol):
         while queue and len(active) < jobs:
             run = queue.pop(0)
             try:
-                folder = prepare(base, run, header, netlist, reltol)
+                folder = prepare(base, run, header, netlist, settings)
                 active[run.name] = (folder, launch(folder))
             except (BenchError, OSError) as error:
                 failures[run.name] = str(error)
@@ -383,6 +392,15 @@ def sequence_shortfalls(moduli, cycles):
     return []
 
 
+def dr11_shortfalls(result, mhz):
+    """Each step between D = 4 and 28 must meet both the short and the long word delay."""
+    delays = {(before, after, delay > WORD_DELAY_SPLIT) for before, after, delay in result["pairs"]
+              if {before, after} == {4, 28} and np.isfinite(delay)}
+    if len(delays) != 4:
+        return [f"{mhz} MHz: DR11 steps seen only as {sorted(delays)}"]
+    return []
+
+
 def coverage(runs, results):
     """What the judged cycles held, against what the bench must show; returns the shortfalls."""
     missing = [f"{run.name}: not judged" for run in runs if run.name not in results]
@@ -400,10 +418,7 @@ def coverage(runs, results):
                 missing.append(f"{mhz} MHz: taps {sorted(taps)} and counts {sorted(counts)} seen")
         dr11 = results.get(f"dr11_{mhz}")
         if dr11:
-            delays = {(before, after, delay > WORD_DELAY_SPLIT) for before, after, delay in dr11["pairs"]
-                      if {before, after} == {4, 28} and np.isfinite(delay)}
-            if len(delays) != 4:
-                missing.append(f"{mhz} MHz: DR11 steps seen only as {sorted(delays)}")
+            missing += dr11_shortfalls(dr11, mhz)
     seen = set(results["moduli_1000"]["moduli"]) if "moduli_1000" in results else set()
     if "moduli_1000" in results and not set(range(7, 32)) <= seen:
         missing.append(f"1000 MHz: moduli {sorted(set(range(7, 32)) - seen)} not counted")
@@ -415,8 +430,23 @@ def coverage(runs, results):
     names = [f"offsets{part}_{mhz}" for part in (1, 2) for mhz in FREQUENCIES_MHZ]
     for name in names:
         offsets |= set(results.get(name, {}).get("offsets", []))
-    if all(name in results for name in names) and offsets != set(range(40)):
-        missing.append(f"D {sorted(set(range(40)) - offsets)} not retimed")
+    if all(name in results for name in names) and offsets != set(range(OFFSETS)):
+        missing.append(f"D {sorted(set(range(OFFSETS)) - offsets)} not retimed")
+    return missing
+
+
+def retimer_coverage(runs, results):
+    """Every tap and count at each frequency, and the DR11 steps at 1 GHz."""
+    missing = [f"{run.name}: not judged" for run in runs if run.name not in results]
+    for mhz, names in frequency_groups(runs).items():
+        words = [offset for name in names if name.startswith("offsets") and name in results
+                 for offset in results[name]["pin_offsets"]]
+        if {offset % 8 for offset in words} != set(range(8)) or {offset // 8 for offset in words} != set(range(5)):
+            missing.append(f"{mhz} MHz: D {sorted(set(words))} misses a tap or a count")
+    if "dr11_1000" in results:
+        missing += dr11_shortfalls(results["dr11_1000"], 1000)
+    else:
+        missing.append("no DR11 run judged")
     return missing
 
 
@@ -429,7 +459,16 @@ def transition(result, index):
     return f", modulus {before}{result['cycles'][cycle][0]}"
 
 
-def report(runs, results, seconds, failures, full):
+def frequency_groups(runs):
+    """Names of the retimed runs at each frequency, in MHz."""
+    groups = {}
+    for run in runs:
+        if run.retimed:
+            groups.setdefault(round(run.frequency / 1e6), []).append(run.name)
+    return groups
+
+
+def report(runs, results, seconds, failures, full, retimer=False):
     for run in runs:
         if run.name in seconds:
             print(f"cpu_s_{run.name} = {seconds[run.name]:.1f}")
@@ -444,10 +483,14 @@ def report(runs, results, seconds, failures, full):
             print(f"{run.name}: {kind} wrong after divider edge {index} ({value:.4g}){transition(result, index)}",
                   file=sys.stderr)
 
-    for mhz in FREQUENCIES_MHZ:
-        names = [f"{kind}_{mhz}" for kind in RETIMED]
+    groups = frequency_groups(runs)
+    for mhz, names in groups.items():
         if any(name in failures for name in names) or not all(name in results for name in names):
             continue
+        for name, index, deviation in divider_check.latency_outliers({name: results[name] for name in names}):
+            if ("latency", index) not in [(kind, j) for kind, j, _ in results[name]["bad"]]:
+                results[name]["bad"].append(("latency", index, deviation))
+                print(f"{name}: latency wrong after divider edge {index} ({deviation:.4g})", file=sys.stderr)
         paths = np.concatenate([results[name]["paths"] for name in names])
         latencies = np.concatenate([results[name]["latencies"] for name in names])
         if not paths.size:
@@ -465,22 +508,23 @@ def report(runs, results, seconds, failures, full):
 
     if not full or failures:
         return
-    missing = coverage(runs, results)
+    missing = retimer_coverage(runs, results) if retimer else coverage(runs, results)
     if missing:
         failures["coverage"] = "; ".join(missing)
         return
     print(f"cpu_s = {sum(seconds.values()):.1f}")
-    if not any(run.retimed for run in runs):
-        print(f"bad_periods = {sum(len(result['bad']) for result in results.values())}")
+    faults = sum(len(result["bad"]) for result in results.values())
+    wrong = sum(len({index for _, index, _ in result["bad"]}) for result in results.values())
+    if not groups:
+        print(f"bad_periods = {faults}")
         return
     # The worst skew and latency are printed only where every frequency retimed some edge.
-    paths = [np.concatenate([results[f"{kind}_{mhz}"]["paths"] for kind in RETIMED]) for mhz in FREQUENCIES_MHZ]
-    latencies = [np.concatenate([results[f"{kind}_{mhz}"]["latencies"] for kind in RETIMED])
-                 for mhz in FREQUENCIES_MHZ]
+    paths = [np.concatenate([results[name]["paths"] for name in names]) for names in groups.values()]
+    latencies = [np.concatenate([results[name]["latencies"] for name in names]) for names in groups.values()]
     if all(len(values) for values in paths):
         print(f"skew_ps = {max(divider_check.spread(values) for values in paths) * 1e12:.3f}")
         print(f"latency_ns = {max(np.max(values) for values in latencies) * 1e9:.4f}")
-    print(f"bad_periods = {sum(len(result['bad']) for result in results.values())}")
+    print(f"wrong_edges = {wrong}" if retimer else f"bad_periods = {faults}")
 
 
 def program_runs(modulator_cycles, steps):
@@ -501,13 +545,24 @@ def row_runs(steps):
             Run("sequence_1000", ROW_FREQUENCY, False, modulator_cycles=SEQUENCE_CYCLES, steps=steps)]
 
 
+def retimer_runs(corner, steps):
+    """The retimer bench at one corner: a set of D at each of its frequencies, and the DR11 words."""
+    if corner not in RETIMER_POINTS:
+        raise BenchError(f"the retimer bench has no runs for corner {corner!r}")
+    runs = [Run(f"offsets_{mhz}", mhz * 1e6, True, offsets_program(index), steps=steps)
+            for mhz, index in RETIMER_POINTS[corner]]
+    return runs + [Run("dr11_1000", 1e9, True, dr11_program(), steps=steps)]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--row", action="store_true", help="the divider alone at 1 GHz, for divider_moduli")
+    parser.add_argument("--retimer", action="store_true", help="the taps and the DR11 words where the program is bounded")
     parser.add_argument("--modulator-cycles", type=int, default=5)
     parser.add_argument("--steps", type=int, help="time steps a period in place of the bench's own")
     parser.add_argument("--reltol", type=float, default=1e-3)
+    parser.add_argument("--xtrtol", type=float, help="trtol in place of the 1 that the word source's bridges set")
     parser.add_argument("--only", default="", help="comma-separated run names, while working")
     options = parser.parse_args()
     jobs = int(os.environ.get("DIVIDER_JOBS", options.jobs))
@@ -518,6 +573,8 @@ def main():
 
     if options.row:
         runs = row_runs(options.steps)
+    elif options.retimer:
+        runs = retimer_runs(os.environ.get("SIGNOFF_CORNER", ""), options.steps)
     else:
         runs = program_runs(options.modulator_cycles, options.steps)
     if options.only:
@@ -526,7 +583,8 @@ def main():
         if len(runs) != len(names):
             sys.exit(f"divider bench: unknown runs in {names}")
 
-    seconds, failures = simulate(base, runs, header, netlist, jobs, options.reltol)
+    settings = [f"option reltol={options.reltol:g}"] + ([f"set xtrtol={options.xtrtol:g}"] if options.xtrtol else [])
+    seconds, failures = simulate(base, runs, header, netlist, jobs, settings)
     results = {}
     for run in runs:
         if run.name in failures:
@@ -536,7 +594,7 @@ def main():
         except (waves.WaveError, OSError) as error:
             failures[run.name] = str(error)
 
-    report(runs, results, seconds, failures, full=not options.only)
+    report(runs, results, seconds, failures, not options.only, options.retimer)
     if failures:
         for name, reason in failures.items():
             print(f"{name}: {reason}", file=sys.stderr)

@@ -109,7 +109,7 @@ def check_run(wave, vdd, period, skip=2, retimed=True, start=0.0):
         else:
             retimed_edges[j] = float(inside[0])
 
-    paths, latencies, used = [], [], []
+    paths, latencies, used, judged = [], [], [], []
     for j, edge in sorted(retimed_edges.items()):
         offset = int(offsets[j])
         tap = taps[offset % 8]
@@ -119,13 +119,22 @@ def check_run(wave, vdd, period, skip=2, retimed=True, start=0.0):
         paths.append(edge - before[-1])
         latencies.append(edge - division[j] - offset * period / 8)
         used.append(offset)
+        judged.append(j)
         if j - 1 in retimed_edges:
             expected = (8 * moduli[j - 1] + offset - offsets[j - 1]) * period / 8
             error = edge - retimed_edges[j - 1] - expected
             if abs(error) > TOLERANCE:
                 bad.append(("spacing", j, float(error)))
 
-    result.update(paths=paths, latencies=latencies, offsets=used, pin_offsets=offsets[skip:-1].tolist(),
+    # An edge on the wrong tap or in the wrong period stands apart from the run's usual latency,
+    # even where no edge next to it was retimed to measure its spacing.
+    if latencies:
+        usual = float(np.median(latencies))
+        for j, latency in zip(judged, latencies):
+            if abs(latency - usual) > COUNT_TOLERANCE * period:
+                bad.append(("latency", j, latency - usual))
+
+    result.update(paths=paths, latencies=latencies, judged=judged, offsets=used, pin_offsets=offsets[skip:-1].tolist(),
                   pairs=[(int(offsets[j - 1]), int(offsets[j]), delays[j - 1])
                          for j in range(skip + 1, len(division) - 1)])
     return result
@@ -141,3 +150,21 @@ def spread(values):
     if not len(values):
         raise CheckError("nothing to take a spread of")
     return float(np.max(values) - np.min(values))
+
+
+def latency_outliers(results):
+    """Retimed edges of runs at one frequency that stand apart from the latency of them all.
+
+    This catches a run whose every edge is a period late, which its own median would hide.
+    Returns (run name, divider edge, deviation) for each.
+    """
+    latencies = np.concatenate([result["latencies"] for result in results.values()])
+    if not latencies.size:
+        return []
+    usual = float(np.median(latencies))
+    found = []
+    for name, result in results.items():
+        for j, latency in zip(result["judged"], result["latencies"]):
+            if abs(latency - usual) > COUNT_TOLERANCE * result["period"]:
+                found.append((name, j, latency - usual))
+    return found

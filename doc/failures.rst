@@ -187,6 +187,19 @@ Divider and retimer
 - ngspice's d_cosim adds 1 ns to every output unless given a delay, so the divider program's
   words came 1.47 and 2.47 ns after the edge instead of 0.3 and 1.3 ns. Its bridge now sets
   delay=1p.
+- The first retimer bench runs at ss saw tap 0 rise once at power-up and never again. The divider
+  bench's stand-in for the bias block's tail diode was still a 2/0.5 PMOS after the phase
+  buffers' tails became 240/0.5, and from uic its 10 uA had to pull the eight tails' gates and
+  the 0.8 pF stand-in decoupling down from vdd, which takes hundreds of nanoseconds, so the tails
+  stayed off for the whole run. The divider row's bench shares that code. The stand-in is now
+  the bias block's own 16/0.5 diode, and a unity buffer drives the tails from it, so vb_buf
+  settles within 3 ns at ss.
+- With that fixed, the retimer bench at ss and 1 GHz lost the edges of D = 0 and D = 36 and gave
+  two edges for D = 5, three wrong edges in eight words. With the third restorer tap 0 is high
+  for 67% of the period there, and the divider edge comes 814 ps after the tap-0 fall that ends
+  its count, which is 481 ps after the next tap-0 rise and 19 ps ahead of tap 4's rise. At
+  500 MHz and ss the divider edge lands within 1 ps of a tap-0 rise and all eight words are
+  right. The cause inside the retimer is not traced, and the retimer is not changed yet.
 - With the pump forced up at band 0 the divider programmed to 15 counts 14 in every cycle from
   1.68 to 3.1 GHz (overspeed bench), and tap 0 swings only to about 1.58 V. The cause is not
   traced (the TSPC first cell missing a period, or the tap buffer's short swing). Not fixed.

@@ -24,7 +24,7 @@ def pulses(time, starts, width):
 
 
 def make_wave(program, path_shift=None, cycle_error=None, fb_shift=None, delays=(0.3e-9, 0.3e-9, 1.3e-9, 1.3e-9),
-              taps=8, tap_duty=0.4):
+              taps=8, tap_duty=0.4, period=PERIOD, latency=LATENCY):
     """A run that does exactly what the program asks, with the faults given.
 
     program[j] is the word (modulus, D) on the pins at divider edge j. path_shift[k] adds to the
@@ -32,24 +32,24 @@ def make_wave(program, path_shift=None, cycle_error=None, fb_shift=None, delays=
     """
     path_shift = path_shift or {}
     cycle_error = cycle_error or {}
-    division = [20 * PERIOD + DIVIDER_DELAY]
+    division = [20 * period + DIVIDER_DELAY]
     grid = [division[0]]
     for j, (modulus, _) in enumerate(program[:-1]):
-        division.append(division[-1] + modulus * PERIOD + cycle_error.get(j, 0.0))
+        division.append(division[-1] + modulus * period + cycle_error.get(j, 0.0))
         # The retimer takes its edges from the taps, so only whole periods of error reach fb.
-        grid.append(grid[-1] + modulus * PERIOD + round(cycle_error.get(j, 0.0) / PERIOD) * PERIOD)
-    stop = division[-1] + 12 * PERIOD
+        grid.append(grid[-1] + modulus * period + round(cycle_error.get(j, 0.0) / period) * period)
+    stop = division[-1] + 12 * period
     time = np.arange(0, stop, STEP)
     wave = {"time": time}
     for k in range(taps):
-        starts = np.arange(k * PERIOD / 8, stop, PERIOD)
-        wave[f"v(tap{k})"] = pulses(time, starts, tap_duty * PERIOD)
-    wave["v(div)"] = pulses(time, division, PERIOD)
+        starts = np.arange(k * period / 8, stop, period)
+        wave[f"v(tap{k})"] = pulses(time, starts, tap_duty * period)
+    wave["v(div)"] = pulses(time, division, period)
     feedback = []
     for j, (_, offset) in enumerate(program):
-        moment = grid[j] + offset * PERIOD / 8 + LATENCY + path_shift.get(offset % 8, 0.0)
+        moment = grid[j] + offset * period / 8 + latency + path_shift.get(offset % 8, 0.0)
         feedback.append(moment + (fb_shift or {}).get(j, 0.0))
-    wave["v(fb)"] = pulses(time, feedback, PERIOD / 2)
+    wave["v(fb)"] = pulses(time, feedback, period / 2)
     for stem, width, field in (("n", 5, 0), ("d", 6, 1)):
         for bit in range(width):
             level = np.full_like(time, (program[0][field] >> bit) & 1)
@@ -140,7 +140,18 @@ def test_six_picoseconds_off_is_bad_and_four_is_not():
 
 def test_edge_on_the_wrong_tap_is_counted():
     wave = make_wave(program(), fb_shift={7: PERIOD / 8})
-    assert len(divider_check.check_run(wave, VDD, PERIOD)["bad"]) == 2
+    bad = divider_check.check_run(wave, VDD, PERIOD)["bad"]
+    assert sorted((kind, index) for kind, index, _ in bad) == [("latency", 7), ("spacing", 7), ("spacing", 8)]
+
+
+def test_late_edge_between_lost_edges_is_counted():
+    # Every other edge lost, as D = 28 was at ss, leaves no spacing to judge the ones between.
+    lost = {j: 1000 * PERIOD for j in (4, 6)}
+    wave = make_wave(program(), fb_shift={**lost, 5: PERIOD})
+    bad = divider_check.check_run(wave, VDD, PERIOD)["bad"]
+    assert ("latency", 5) in [(kind, index) for kind, index, _ in bad]
+    near = make_wave(program(), fb_shift={**lost, 5: 20e-12})
+    assert "latency" not in [kind for kind, _, _ in divider_check.check_run(near, VDD, PERIOD)["bad"]]
 
 
 def test_missing_retimed_edge_is_counted():
@@ -418,3 +429,104 @@ def test_row_without_a_run_fails(capsys):
     divider.report(runs, results, {}, failures, full=True)
     assert "sequence_1000: not judged" in failures["coverage"]
     assert "bad_periods" not in printed_figures(capsys)
+
+
+# THE RETIMER BENCH
+
+def retimer_results(corner, path_shift=None, fb_shift=None, latency=None, words=None):
+    """Runs of the retimer bench at a corner, with faults by run name and latencies by frequency."""
+    runs = divider.retimer_runs(corner, None)
+    results = {}
+    for run in runs:
+        program = (words or {}).get(run.name, run.program)
+        wave = make_wave(program + [program[-1]] * 2, path_shift=(path_shift or {}).get(run.name),
+                         fb_shift=(fb_shift or {}).get(run.name), period=1 / run.frequency,
+                         latency=(latency or {}).get(round(run.frequency / 1e6), LATENCY))
+        results[run.name] = divider_check.check_run(wave, VDD, 1 / run.frequency, divider.SKIP, True)
+    return runs, results
+
+
+def retimer_report(runs, results, seconds=None):
+    failures = {}
+    divider.report(runs, results, seconds or {}, failures, True, retimer=True)
+    return failures
+
+
+def test_retimer_bench_covers_every_d_over_its_corners_and_every_tap_at_each_point():
+    offsets = []
+    for corner in ("tt", "ss", "ff"):
+        runs = divider.retimer_runs(corner, None)
+        assert all(run.retimed and run.steps == 50 and not run.modulator for run in runs)
+        assert [(run.name, run.frequency) for run in runs if run.name.startswith("dr11")] == [("dr11_1000", 1e9)]
+        for run in runs:
+            if run.name.startswith("offsets"):
+                words = [d for _, d in run.program[divider.SKIP:]]
+                assert {d % 8 for d in words} == set(range(8))
+                assert {d // 8 for d in words} == set(range(5))
+                offsets += words
+    assert sorted(offsets) == list(range(40))
+    points = {corner: {run.frequency / 1e6 for run in divider.retimer_runs(corner, None)} for corner in ("ss", "ff")}
+    assert points == {"ss": {500, 1000}, "ff": {1000}}
+    with pytest.raises(divider.BenchError):
+        divider.retimer_runs("sf", None)
+
+
+def test_retimer_bench_prints_latency_at_each_frequency(capsys):
+    runs, results = retimer_results("ss", latency={1000: 1.3e-9, 500: 2.4e-9})
+    failures = retimer_report(runs, results, {run.name: 100.0 for run in runs})
+    printed = printed_figures(capsys)
+    assert failures == {}
+    assert float(printed["latency_ns_1000"]) == pytest.approx(1.3, abs=1e-3)
+    assert float(printed["latency_ns_500"]) == pytest.approx(2.4, abs=1e-3)
+    assert float(printed["latency_ns"]) == pytest.approx(2.4, abs=1e-3)
+    assert float(printed["skew_ps"]) < 0.5
+    assert printed["wrong_edges"] == "0"
+    assert float(printed["cpu_s"]) == pytest.approx(300.0)
+    assert "bad_periods" not in printed
+
+
+@pytest.mark.parametrize("worse, better", [(1000, 500), (500, 1000)])
+def test_retimer_skew_is_the_worst_frequency_in_both_orders(capsys, worse, better):
+    shifts = {f"offsets_{worse}": {1: 3e-12, 6: -1e-12}, f"offsets_{better}": {2: 1e-12}}
+    runs, results = retimer_results("ss", path_shift=shifts, latency={1000: 1.3e-9, 500: 2.4e-9})
+    assert retimer_report(runs, results) == {}
+    printed = printed_figures(capsys)
+    assert float(printed["skew_ps"]) == pytest.approx(4.0, abs=0.3)
+    assert float(printed[f"skew_ps_{worse}"]) == pytest.approx(4.0, abs=0.3)
+    assert float(printed[f"skew_ps_{better}"]) == pytest.approx(1.0, abs=0.3)
+
+
+@pytest.mark.parametrize("shift, count", [(PERIOD / 8, 2), (1000 * PERIOD, 1)])
+def test_retimer_counts_a_wrong_or_missing_edge(capsys, shift, count):
+    runs, results = retimer_results("ff", fb_shift={"offsets_1000": {6: shift}})
+    assert retimer_report(runs, results) == {}
+    assert printed_figures(capsys)["wrong_edges"] == str(count)
+
+
+def test_retimer_frequency_without_a_tap_fails(capsys):
+    words = [(modulus, offset - 1 if offset % 8 == 7 else offset) for modulus, offset in divider.offsets_program(4)]
+    runs, results = retimer_results("ss", words={"offsets_500": words})
+    failures = retimer_report(runs, results)
+    assert "500 MHz" in failures["coverage"] and "misses a tap or a count" in failures["coverage"]
+    assert "1000 MHz" not in failures["coverage"]
+    printed = printed_figures(capsys)
+    assert "wrong_edges" not in printed and "skew_ps" not in printed
+
+
+def test_retimer_bench_with_a_run_lost_fails(capsys):
+    runs, results = retimer_results("ff")
+    del results["dr11_1000"]
+    failures = retimer_report(runs, results)
+    assert "dr11_1000: not judged" in failures["coverage"]
+    assert "no DR11 run judged" in failures["coverage"]
+    assert "wrong_edges" not in printed_figures(capsys)
+
+
+def test_retimer_counts_a_run_whose_every_edge_is_a_period_late(capsys):
+    late = {j: PERIOD for j in range(1, 10)}
+    runs, results = retimer_results("ff", fb_shift={"dr11_1000": late})
+    assert retimer_report(runs, results) == {}
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert printed["wrong_edges"] == str(len(results["dr11_1000"]["cycles"]))
+    assert "dr11_1000: latency wrong after divider edge 3" in output.err

@@ -67,12 +67,13 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It takes about 80 minutes on 8 cores. |
 
 `.ci/run` calls `make test`. One bench at one corner runs with `make BENCH CORNER=tt`, where
-BENCH is one of loop, osc, pump, bias, pfd, hold and logic. `make tuning` runs osc at the three
+BENCH is one of loop, osc, pump, bias, pfd, hold, logic and retimer. `make tuning` runs osc at the three
 corners and redraws doc/tuning_curves.png. `make sta` synthesises the logic with yosys and reports
 its longest paths at the kit's slow Liberty with OpenSTA. Two targets run for hours and are not part of the
 sign-off run: divider (the divider and retimer program at five frequencies, bench divider_program)
 and whole (0.5 us of the whole loop on transistors). The divider row's own bench, divider, runs
-in every sign-off run.
+in every sign-off run, and so does the retimer bench, which takes the program's taps and DR11
+words at the frequencies that bound it at each corner.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification at
 every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
