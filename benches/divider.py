@@ -216,7 +216,7 @@ def word_source(modulator, retimed):
     return lines, parameters
 
 
-def deck(paths, netlist, frequency, stop, retimed, modulator, settings, steps):
+def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
     period = 1 / frequency
     lines = [f"Divider{' and retimer' if retimed else ''} at {frequency / 1e6:g} MHz"]
     lines += [f'.include "{path}"' for path in paths]
@@ -242,7 +242,7 @@ def deck(paths, netlist, frequency, stop, retimed, modulator, settings, steps):
     step = period / steps
     # Start from zero rather than from an operating point, which leaves the flop and latch
     # loops balanced at mid-rail and stalls the first time step.
-    lines += ["", ".control", "set num_threads=1", *settings, "option numdgt=12",
+    lines += ["", ".control", "set num_threads=1", f"option reltol={reltol:g}", "option numdgt=12",
               f"save {' '.join(probes)}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
               "set wr_singlescale", "set wr_vecnames",
@@ -299,13 +299,13 @@ def compile_words(folder, parameters):
         raise BenchError(f"iverilog: {done.stderr.strip()[:300]}")
 
 
-def prepare(base, run, header, netlist, settings):
+def prepare(base, run, header, netlist, reltol):
     folder = base / run.name
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("run.dat", "run.log"):
         (folder / old).unlink(missing_ok=True)
     paths = [header, netlist, ROOT / "circuits/divider.spice"]
-    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, settings,
+    text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol,
                             run.steps)
     title, rest = text.split("\n", 1)
     (folder / "run.sp").write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
@@ -337,7 +337,7 @@ def finish(folder, process):
     return seconds
 
 
-def simulate(base, runs, header, netlist, jobs, settings):
+def simulate(base, runs, header, netlist, jobs, reltol):
     """Run the decks, at most jobs at once, longest first; returns CPU seconds and failures."""
     queue = sorted(runs, key=lambda run: -run.periods * (4 if run.retimed else 1))
     active, seconds, failures = {}, {}, {}
@@ -345,7 +345,7 @@ def simulate(base, runs, header, netlist, jobs, settings):
         while queue and len(active) < jobs:
             run = queue.pop(0)
             try:
-                folder = prepare(base, run, header, netlist, settings)
+                folder = prepare(base, run, header, netlist, reltol)
                 active[run.name] = (folder, launch(folder))
             except (BenchError, OSError) as error:
                 failures[run.name] = str(error)
@@ -487,10 +487,9 @@ def report(runs, results, seconds, failures, full, retimer=False):
     for mhz, names in groups.items():
         if any(name in failures for name in names) or not all(name in results for name in names):
             continue
-        for name, index, deviation in divider_check.latency_outliers({name: results[name] for name in names}):
-            if ("latency", index) not in [(kind, j) for kind, j, _ in results[name]["bad"]]:
-                results[name]["bad"].append(("latency", index, deviation))
-                print(f"{name}: latency wrong after divider edge {index} ({deviation:.4g})", file=sys.stderr)
+        for name, index, deviation in divider_check.latency_outliers({each: results[each] for each in names}):
+            results[name]["bad"].append(("latency", index, deviation))
+            print(f"{name}: latency wrong after divider edge {index} ({deviation:.4g})", file=sys.stderr)
         paths = np.concatenate([results[name]["paths"] for name in names])
         latencies = np.concatenate([results[name]["latencies"] for name in names])
         if not paths.size:
@@ -562,7 +561,6 @@ def main():
     parser.add_argument("--modulator-cycles", type=int, default=5)
     parser.add_argument("--steps", type=int, help="time steps a period in place of the bench's own")
     parser.add_argument("--reltol", type=float, default=1e-3)
-    parser.add_argument("--xtrtol", type=float, help="trtol in place of the 1 that the word source's bridges set")
     parser.add_argument("--only", default="", help="comma-separated run names, while working")
     options = parser.parse_args()
     jobs = int(os.environ.get("DIVIDER_JOBS", options.jobs))
@@ -583,8 +581,7 @@ def main():
         if len(runs) != len(names):
             sys.exit(f"divider bench: unknown runs in {names}")
 
-    settings = [f"option reltol={options.reltol:g}"] + ([f"set xtrtol={options.xtrtol:g}"] if options.xtrtol else [])
-    seconds, failures = simulate(base, runs, header, netlist, jobs, settings)
+    seconds, failures = simulate(base, runs, header, netlist, jobs, options.reltol)
     results = {}
     for run in runs:
         if run.name in failures:

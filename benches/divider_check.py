@@ -126,14 +126,6 @@ def check_run(wave, vdd, period, skip=2, retimed=True, start=0.0):
             if abs(error) > TOLERANCE:
                 bad.append(("spacing", j, float(error)))
 
-    # An edge on the wrong tap or in the wrong period stands apart from the run's usual latency,
-    # even where no edge next to it was retimed to measure its spacing.
-    if latencies:
-        usual = float(np.median(latencies))
-        for j, latency in zip(judged, latencies):
-            if abs(latency - usual) > COUNT_TOLERANCE * period:
-                bad.append(("latency", j, latency - usual))
-
     result.update(paths=paths, latencies=latencies, judged=judged, offsets=used, pin_offsets=offsets[skip:-1].tolist(),
                   pairs=[(int(offsets[j - 1]), int(offsets[j]), delays[j - 1])
                          for j in range(skip + 1, len(division) - 1)])
@@ -153,10 +145,11 @@ def spread(values):
 
 
 def latency_outliers(results):
-    """Retimed edges of runs at one frequency that stand apart from the latency of them all.
+    """Retimed edges of the runs at one frequency more than a quarter of an eighth from their median latency.
 
-    This catches a run whose every edge is a period late, which its own median would hide.
-    Returns (run name, divider edge, deviation) for each.
+    This catches an edge on the wrong tap or in the wrong period where no edge next to it was
+    retimed to judge its spacing, even when every edge of one run is off. Returns (run name,
+    divider edge, deviation) for each.
     """
     latencies = np.concatenate([result["latencies"] for result in results.values()])
     if not latencies.size:

@@ -779,17 +779,23 @@ Block figures from their own benches, schematic:
      - 2.85 ns (former retimer)
      - model bench
    * - retimer
-     - latency besides D at 1 GHz and 714 MHz
-     - 1.39 ns, 2.00 ns
-     - 
-     - 1.43 ns (1 GHz)
-     - divider program in parts, former retimer
+     - latency besides D at 1 GHz (budget 1.5 ns)
+     - not run
+     - 1.875 ns (0.875 ns on the right edges)
+     - FF_LATENCY
+     - retimer bench, signoff sim
    * - retimer
-     - path skew over the taps (budget 2 ps)
-     - 2.93 ps (1 GHz), 2.03 ps (714 MHz, four taps)
-     - 
-     - 0.23 ps (1 GHz, taps 0 and 4)
-     - divider program in parts, former retimer
+     - path skew over the taps at 1 GHz (budget 2 ps)
+     - not run
+     - 3.92 ps
+     - FF_SKEW
+     - retimer bench, signoff sim
+   * - retimer
+     - wrong edges (budget 0)
+     - not run
+     - 8
+     - FF_WRONG
+     - retimer bench, signoff sim
 
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
 from a run on the former retimer. The model, loop, refspur and overspeed figures were measured
@@ -875,6 +881,64 @@ modulator's words at NINT = 10 and K = 1027602, which must be the fraction path'
 bad_periods counts the cycles whose length is more than 1/32 of a period away from the modulus on
 the pins at the edge that starts them.
 
+Retimer
+-------
+
+The retimer bench uses the divider bench's deck with all eight phase buffers and their lane
+loads, the retimer, the PFD's cells on fb and the same word source. At each point it retimes one
+of the divider program's five sets of D, eight words at modulus 7 that hold every tap and every
+count from 0 to 4 periods. The sets are spread over the corners, so that one sign-off run
+retimes every D from 0 to 39 once. A DR11 run at 1 GHz alternates D between 28 and 4 and the
+modulus between 7 and 14, and each step meets both word delays. We read three figures:
+
+- Path skew is the spread, over every retimed edge at one frequency, of the time from the chosen
+  tap's rising edge to the edge on fb.
+- Latency besides D is the edge on fb less the divider edge and D eighths of a period.
+- Wrong edges counts the judged cycles with a wrong divider count, no edge or two edges on fb,
+  an edge more than 5 ps from its place against the edge before it, or an edge more than a
+  quarter of an eighth from the median latency at its frequency. A misplaced edge between two
+  good ones counts twice.
+
+The budgets are 2 ps of skew, 1.5 ns of latency at 1 GHz and no wrong edge. Figures from signoff
+sim on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Set of D
+     - Path skew
+     - Latency besides D
+     - Wrong edges
+     - CPU
+   * - ss
+     - 1 GHz
+     - 0, 5, 9, 14, 18, 23, 27, 36 and DR11
+     - 3.92 ps
+     - 0.875 to 0.878 ns, 1.875 ns on the DR11 D = 4 edges
+     - 8
+     - 609 + 532 s
+   * - ss
+     - 500 MHz
+     - 1, 6, 10, 15, 19, 28, 32, 37
+     - 2.13 ps
+     - 2.354 to 2.357 ns
+     - 0
+     - 918 s
+FF_ROWS
+
+At ss and 1 GHz the retimer loses D = 0, D = 36 and every DR11 D = 28 edge, fires D = 5 twice
+and retimes the DR11 D = 4 edges a period late, with the divider edge 19 ps ahead of tap 4's
+rise (design failures). Tap 1's path is 3.3 ps longer than the others there. tt has not been run.
+
+The bench took 2059 s of CPU at ss, against the 20 minutes planned for it, on a machine that
+ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of the trtol of 1
+that the word source's bridges impose, the same words gave the same wrong edges at ss, but the
+skew at 500 MHz read 2.49 ps against 2.13 ps and every path moved by 2.2 to 2.8 ps, so the bench
+keeps the default. The divider alone, 600 and 800 MHz, the modulator's words and every D at each
+corner are left to divider_program (``make divider``).
+
 Simulation cost
 ---------------
 
@@ -944,6 +1008,11 @@ tree, with the corners and benches run side by side on eight cores.
      - 554 + 883 s
      - 798 + 1106 s
      - signoff sim, one run after the other at ss and ff
+   * - retimer (set of D at 1 GHz, at 500 MHz at ss, DR11 words)
+     - not run
+     - 609 + 918 + 532 s
+     - FF_COST
+     - signoff sim, two runs at a time at ss, one at ff
    * - overspeed (not in the sign-off run)
      - 461 s
      - 424 s
@@ -978,7 +1047,8 @@ Not run
   residue is not built.
 - The OpenROAD flow of the logic. ``make sta`` gives only a synthesized netlist's longest paths.
 - Layout: the ring is not drawn, so there is no area figure and no extracted run.
-- The divider program at every corner and frequency (run in parts only, on the former retimer).
+- The divider program at every corner and frequency (run in parts only, on the former retimer),
+  and the retimer bench at tt.
 - The planted fault of phases 4 to 7 from an inverted copy, which the offset table learns away,
   is left out of the sign-off run (signoff/pending).
 - The shortest bench of each block at the crossings of the ranges.

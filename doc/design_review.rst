@@ -166,7 +166,11 @@ Second round
      - Every tap-to-tap path settles within its capture window at 1.0 GHz; the divider bench
        also runs from 500 to 800 MHz.
      - The divider program runs every tap-to-tap path at 500, 600, 714, 800 MHz and 1 GHz,
-       but only 714 MHz and 1 GHz were run (tt, former retimer), so the case stays open.
+       about six hours a corner. The retimer bench, in every sign-off run, takes every tap and
+       count at the points that bound the range (1 GHz and 500 MHz at ss, 1 GHz at ff, 1 GHz and
+       714 MHz at tt) and the DR11 words at 1 GHz. At ss (signoff sim, schematic) 500 MHz is
+       right and 1 GHz has eight wrong edges, with the divider edge 19 ps ahead of tap 4's rise
+       (design failures), so the case stays open.
    * - S6
      - No minimum fb_clk period is set, so the flow's slack can pass at 20 ns while cycles of
        8.75 ns occur.
@@ -221,9 +225,11 @@ The landed netlists, benches, waveforms and figures of the first loop were read 
      - risks frac_spur, phase margin
      - Measure every tap and frequency, and give the skew and latency to the model; the offset
        calibration removes the rest.
-     - Skew and latency measured on the former retimer at 1 GHz and 714 MHz (tt) and at 500 MHz
-       by the model bench; the model takes the measured latency. The new retimer is not
-       measured with the real taps yet.
+     - The model bench measures the latency at 500 MHz on every run and the model takes it. The
+       retimer bench measures skew and latency with the real taps at every corner. At ss
+       (signoff sim, schematic) the skew is 3.92 ps at 1 GHz and 2.13 ps at 500 MHz against
+       2 ps, and the latency besides D is 0.875 ns at 1 GHz (1.875 ns on the DR11 edges retimed
+       a period late) and 2.36 ns at 500 MHz. Open.
 
 Review of the revised plan
 --------------------------
@@ -426,7 +432,9 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        ff (signoff sim, schematic), for 1528, 1436 and 1904 s of CPU. The step was checked once
        on the moduli run at tt: at 50 steps a period in place of 10 it read the same 27 moduli
        and no bad period, its cycle errors within 0.57 ps of the bench's own (largest 2.93 ps
-       against 3.31 ps), for 827 s of CPU against 601 s.
+       against 3.31 ps), for 827 s of CPU against 601 s. The retimer's taps and frequencies are
+       the bench retimer, also in every sign-off run, which runs each corner where it bounds the
+       program (see S5); the rest of the program stays with divider_program (``make divider``).
    * - W9
      - Relock after a rate change took 26 to 27 us.
      - misses relock (stretch)

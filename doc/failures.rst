@@ -182,8 +182,9 @@ Divider and retimer
   plain tap-4 inverter.
 - The divider program's DR11 words (D alternating 28 and 4, the word changing 0.55 and 1.55 ns
   after the edge) at ss and 1 GHz lost every D = 28 edge and fired D = 4 twice on the former
-  retimer, while the divider counted right. The 397-transistor retimer passes the same words in
-  a scratch run at ss with a late divider edge but has not been through the program yet.
+  retimer, while the divider counted right. The 397-transistor retimer passed the same words in
+  a scratch run at ss with a late divider edge, but fails them in the retimer bench with the
+  third restorer (below).
 - ngspice's d_cosim adds 1 ns to every output unless given a delay, so the divider program's
   words came 1.47 and 2.47 ns after the edge instead of 0.3 and 1.3 ns. Its bridge now sets
   delay=1p.
@@ -195,11 +196,15 @@ Divider and retimer
   the bias block's own 16/0.5 diode, and a unity buffer drives the tails from it, so vb_buf
   settles within 3 ns at ss.
 - With that fixed, the retimer bench at ss and 1 GHz lost the edges of D = 0 and D = 36 and gave
-  two edges for D = 5, three wrong edges in eight words. With the third restorer tap 0 is high
-  for 67% of the period there, and the divider edge comes 814 ps after the tap-0 fall that ends
-  its count, which is 481 ps after the next tap-0 rise and 19 ps ahead of tap 4's rise. At
-  500 MHz and ss the divider edge lands within 1 ps of a tap-0 rise and all eight words are
-  right. The cause inside the retimer is not traced, and the retimer is not changed yet.
+  two edges for D = 5, and in the DR11 words it lost every D = 28 edge and retimed every D = 4
+  edge a period late, eight wrong edges in all. With the third restorer tap 0 is high for 67%
+  of the period there, and the divider edge comes 814 ps after the tap-0 fall that ends its
+  count, which is 481 ps after the next tap-0 rise and 19 ps ahead of tap 4's rise. At 500 MHz
+  and ss the divider edge lands within 1 ps of a tap-0 rise and all eight words are right. The
+  cause inside the retimer is not traced, and the retimer is not changed yet.
+- The divider check judged a retimed edge only against the one before it, so a D = 4 edge a
+  period late between two lost D = 28 edges passed. Every retimed edge is now also held to
+  within a quarter of an eighth of the median latency of the runs at its frequency.
 - With the pump forced up at band 0 the divider programmed to 15 counts 14 in every cycle from
   1.68 to 3.1 GHz (overspeed bench), and tap 0 swings only to about 1.58 V. The cause is not
   traced (the TSPC first cell missing a period, or the tap buffer's short swing). Not fixed.

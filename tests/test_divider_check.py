@@ -140,18 +140,21 @@ def test_six_picoseconds_off_is_bad_and_four_is_not():
 
 def test_edge_on_the_wrong_tap_is_counted():
     wave = make_wave(program(), fb_shift={7: PERIOD / 8})
-    bad = divider_check.check_run(wave, VDD, PERIOD)["bad"]
-    assert sorted((kind, index) for kind, index, _ in bad) == [("latency", 7), ("spacing", 7), ("spacing", 8)]
+    result = divider_check.check_run(wave, VDD, PERIOD)
+    assert sorted((kind, index) for kind, index, _ in result["bad"]) == [("spacing", 7), ("spacing", 8)]
+    assert [(name, index) for name, index, _ in divider_check.latency_outliers({"run": result})] == [("run", 7)]
 
 
-def test_late_edge_between_lost_edges_is_counted():
+def test_late_edge_between_lost_edges_is_an_outlier():
     # Every other edge lost, as D = 28 was at ss, leaves no spacing to judge the ones between.
     lost = {j: 1000 * PERIOD for j in (4, 6)}
-    wave = make_wave(program(), fb_shift={**lost, 5: PERIOD})
-    bad = divider_check.check_run(wave, VDD, PERIOD)["bad"]
-    assert ("latency", 5) in [(kind, index) for kind, index, _ in bad]
-    near = make_wave(program(), fb_shift={**lost, 5: 20e-12})
-    assert "latency" not in [kind for kind, _, _ in divider_check.check_run(near, VDD, PERIOD)["bad"]]
+    late = divider_check.check_run(make_wave(program(), fb_shift={**lost, 5: PERIOD}), VDD, PERIOD)
+    assert "spacing" not in [kind for kind, _, _ in late["bad"]]
+    found = divider_check.latency_outliers({"late": late})
+    assert [(name, index) for name, index, _ in found] == [("late", 5)]
+    assert found[0][2] == pytest.approx(PERIOD, abs=1e-12)
+    near = divider_check.check_run(make_wave(program(), fb_shift={**lost, 5: 20e-12}), VDD, PERIOD)
+    assert divider_check.latency_outliers({"near": near}) == []
 
 
 def test_missing_retimed_edge_is_counted():
