@@ -782,19 +782,19 @@ Block figures from their own benches, schematic:
      - latency besides D at 1 GHz (budget 1.5 ns)
      - not run
      - 1.875 ns (0.875 ns on the right edges)
-     - FF_LATENCY
+     - 1.207 ns
      - retimer bench, signoff sim
    * - retimer
      - path skew over the taps at 1 GHz (budget 2 ps)
      - not run
      - 3.92 ps
-     - FF_SKEW
+     - 1.22 ps
      - retimer bench, signoff sim
    * - retimer
      - wrong edges (budget 0)
      - not run
      - 8
-     - FF_WRONG
+     - 0
      - retimer bench, signoff sim
 
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
@@ -926,14 +926,22 @@ sim on the schematic:
      - 2.354 to 2.357 ns
      - 0
      - 918 s
-FF_ROWS
+   * - ff
+     - 1 GHz
+     - 2, 7, 11, 20, 24, 29, 33, 38 and DR11
+     - 1.22 ps
+     - 1.205 to 1.207 ns
+     - 0
+     - 812 + 749 s
 
 At ss and 1 GHz the retimer loses D = 0, D = 36 and every DR11 D = 28 edge, fires D = 5 twice
 and retimes the DR11 D = 4 edges a period late, with the divider edge 19 ps ahead of tap 4's
-rise (design failures). Tap 1's path is 3.3 ps longer than the others there. tt has not been run.
+rise (design failures). Tap 1's path is 3.3 ps longer than the others there. At ff every edge is
+right and tap 0's path is the shortest, by 1.2 ps, but the divider edge comes only 7 ps after a
+tap-0 rise. tt has not been run.
 
-The bench took 2059 s of CPU at ss, against the 20 minutes planned for it, on a machine that
-ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of the trtol of 1
+The bench took 2059 s of CPU at ss and 1561 s at ff, against the 20 minutes planned for it, on
+a machine that ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of the trtol of 1
 that the word source's bridges impose, the same words gave the same wrong edges at ss, but the
 skew at 500 MHz read 2.49 ps against 2.13 ps and every path moved by 2.2 to 2.8 ps, so the bench
 keeps the default. The divider alone, 600 and 800 MHz, the modulator's words and every D at each
@@ -1011,7 +1019,7 @@ tree, with the corners and benches run side by side on eight cores.
    * - retimer (set of D at 1 GHz, at 500 MHz at ss, DR11 words)
      - not run
      - 609 + 918 + 532 s
-     - FF_COST
+     - 812 + 749 s
      - signoff sim, two runs at a time at ss, one at ff
    * - overspeed (not in the sign-off run)
      - 461 s

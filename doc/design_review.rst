@@ -168,9 +168,10 @@ Second round
      - The divider program runs every tap-to-tap path at 500, 600, 714, 800 MHz and 1 GHz,
        about six hours a corner. The retimer bench, in every sign-off run, takes every tap and
        count at the points that bound the range (1 GHz and 500 MHz at ss, 1 GHz at ff, 1 GHz and
-       714 MHz at tt) and the DR11 words at 1 GHz. At ss (signoff sim, schematic) 500 MHz is
-       right and 1 GHz has eight wrong edges, with the divider edge 19 ps ahead of tap 4's rise
-       (design failures), so the case stays open.
+       714 MHz at tt) and the DR11 words at 1 GHz. In signoff sim on the schematic, ss at
+       500 MHz and ff at 1 GHz are right, but ss at 1 GHz has eight wrong edges, with the
+       divider edge 19 ps ahead of tap 4's rise (design failures), so the case stays open. tt
+       has not been run.
    * - S6
      - No minimum fb_clk period is set, so the flow's slack can pass at 20 ns while cycles of
        8.75 ns occur.
@@ -229,7 +230,8 @@ The landed netlists, benches, waveforms and figures of the first loop were read 
        retimer bench measures skew and latency with the real taps at every corner. At ss
        (signoff sim, schematic) the skew is 3.92 ps at 1 GHz and 2.13 ps at 500 MHz against
        2 ps, and the latency besides D is 0.875 ns at 1 GHz (1.875 ns on the DR11 edges retimed
-       a period late) and 2.36 ns at 500 MHz. Open.
+       a period late) and 2.36 ns at 500 MHz. At ff and 1 GHz the skew is 1.22 ps and the
+       latency 1.207 ns, both met. Open at ss.
 
 Review of the revised plan
 --------------------------
