@@ -436,7 +436,9 @@ def hold_deck():
 # RING TAPS
 
 def tap_errors(time, taps, vdd, periods):
-    """Mean delay error of each tap against eight equal steps from tap 0, mean removed, over the last periods."""
+    """Mean delay error of each tap against eight equal steps from tap 0, mean removed, over the last periods.
+    Each edge is looked for within half a period of its own ideal instant, so a late tap 7 is not
+    taken for an early one."""
     edges = [crossings(time, tap, vdd / 2) for tap in taps]
     if len(edges) != 8:
         raise BlockError("need eight taps")
@@ -449,10 +451,11 @@ def tap_errors(time, taps, vdd, periods):
     for phase in range(8):
         offsets = []
         for start in starts:
-            later = edges[phase][(edges[phase] >= start - period / 16) & (edges[phase] < start + period - period / 16)]
+            ideal = start + phase * period / 8
+            later = edges[phase][(edges[phase] >= ideal - period / 2) & (edges[phase] < ideal + period / 2)]
             if later.size != 1:
                 raise BlockError(f"tap {phase}: {later.size} edges in the period from {start:.4g} s")
-            offsets.append(later[0] - start - phase * period / 8)
+            offsets.append(later[0] - ideal)
         errors[phase] = np.mean(offsets)
     return list(errors - errors.mean()), period
 

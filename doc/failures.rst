@@ -419,3 +419,10 @@ Model bench
   ring runs' function (ringosc.run_ngspice) then set. The ring runs and the loop model's runs now have no wall-clock
   limit; the deck's stop time and the cycle count bound them, and the bench's own time limit
   bounds the bench.
+- On the planted fault of phases 4 to 7 from inverted copies, with the resized phase buffers, the
+  model bench at tt measured tap 7 976 ps early, while taps 4 to 6 were 271 ps late. The tap
+  measurement looked for each edge in a window that started a sixteenth of a period before tap 0,
+  so a tap 7 late by more than a sixteenth of a period was taken from the period before. Each edge
+  is now looked for within half a period of its own ideal instant. The frozen-table sweep then
+  stopped, because its preset held entries beyond the table's range of 63 steps, which the model
+  cannot take. The preset now stops at that range, as the product's table does.

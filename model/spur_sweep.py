@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop, params as model_params, spur
+from model import loop, mash, params as model_params, spur
 
 M = loop.M
 K_CAL = 474270                          # calibration word of the fraction path, K/M 0.4523
@@ -245,12 +245,17 @@ def held_table(offsets, entries, resolution=2.0 ** -10):
         raise SweepError(f"the frozen table moved by {moved:.3f} of 1/1024 period")
 
 
+def frozen_entries(target, limit=mash.LEVEL_LIMIT):
+    """The table that the product can hold for a target: entries beyond its range stop at its limit."""
+    return np.clip(np.asarray(target, dtype=float), -limit, limit)
+
+
 def frozen_pair(params, corner, fraction, taps):
     f_ref = params["f_ref_hz"]
     settle = int(round(FROZEN_SETTLE_S * f_ref))
     cycles = settle + int(round(FROZEN_LENGTH_S * f_ref))
     point = loop.preset(params, FROZEN_NINT, k_of(fraction))
-    entries = table_target(taps, (FROZEN_NINT + point["k"] / M) * f_ref)
+    entries = frozen_entries(table_target(taps, (FROZEN_NINT + point["k"] / M) * f_ref))
     levels = {}
     for name, table in (("on", entries), ("off", None)):
         result = loop.run(params, point, cycles, corner=corner, table=table, freeze=True)

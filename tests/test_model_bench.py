@@ -142,6 +142,16 @@ def test_tap_errors_known_answer():
     assert np.allclose(found, errors - errors.mean(), atol=0.05e-12)
 
 
+def test_tap_errors_late_last_taps():
+    period = 1.25e-9
+    time = np.arange(0, 14e-9, 1e-12)
+    errors = np.array([0, 0, 0, 0, 1, 1, 1, 1]) * 0.2 * period
+    taps = [square(time, np.arange(0.3e-9, 13e-9, period) + k * period / 8 + errors[k], period / 2) for k in range(8)]
+    found, _ = model_blocks.tap_errors(time, taps, VDD, 6)
+    assert np.allclose(found, errors - errors.mean(), atol=0.05e-12)
+    assert found[7] == pytest.approx(0.1 * period, abs=0.05e-12)
+
+
 def test_tap_errors_swapped_taps_fail_or_show():
     period = 1.25e-9
     time = np.arange(0, 14e-9, 1e-12)

@@ -228,6 +228,13 @@ def test_held_table_takes_an_exact_or_rounded_preset():
     spur_sweep.held_table(np.tile(np.round(entries), (50, 1)), entries)
 
 
+def test_frozen_entries_stop_at_the_table_limit():
+    target = np.array([-80.0, -63.0, -10.4, 0.0, 10.4, 62.9, 63.0, 200.0])
+    held = spur_sweep.frozen_entries(target)
+    assert list(held) == [-63.0, -63.0, -10.4, 0.0, 10.4, 62.9, 63.0, 63.0]
+    assert list(spur_sweep.frozen_entries(target, limit=31))[:2] == [-31.0, -31.0]
+
+
 def test_held_table_refuses_another_table():
     with pytest.raises(spur_sweep.SweepError):
         spur_sweep.held_table(np.zeros((50, 8)), TARGET)
