@@ -979,6 +979,4 @@ Not run
 - The OpenROAD flow of the logic. ``make sta`` gives only a synthesized netlist's longest paths.
 - Layout: the ring is not drawn, so there is no area figure and no extracted run.
 - The divider program at every corner and frequency (run in parts only, on the former retimer).
-- The planted fault of phases 4 to 7 from an inverted copy, which the offset table learns away,
-  is left out of the sign-off run (signoff/pending).
 - The shortest bench of each block at the crossings of the ranges.

@@ -56,8 +56,10 @@ First round
        measured tap errors plus the spacing-limit sine and learns the table as the product does:
        -42.4 dBc at tt (model bench). The planted fault of phases 4 to 7 from an inverted copy is
        built. With the former buffers the table learnt its 17 ps step (-40.8 dBc at tt with it),
-       so frac_spur did not catch it; with the resized buffers the ring bench's phase_spacing
-       row fails it at ss (W6).
+       so frac_spur did not catch it. With the resized buffers, whose lanes are high for about
+       64% of the period, the model bench at tt measures taps 4 to 6 about 270 ps late, beyond
+       the table's 63 steps, and frac_spur fails at -12.4 dBc (signoff sim on the patched copy).
+       It is the sign-off run's fault phase_inverted_copy.
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
@@ -398,8 +400,8 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        the taps, 0.88 to 2.26 ps at the ring nodes, so phase_spacing is met. The lanes are high
        for 63.8 to 65.4% of the period at ss. The inverted-copy fault on a patched copy fails the
        row at ss (1242 and 1250 ps in two samples, phases 4 to 7 about 300 ps late). The model
-       bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt) and has not
-       been run on it since.
+       bench's frac_spur did not catch it with the former buffers (-40.8 dBc at tt); see DR4 for
+       the third restorer.
        With that restorer the ripple bench missed at ss (0.225% against 0.1%). Third attempt,
        built: an 8/0.35 pair and a 240/0.5 tail at 15 times a 16/0.5 diode in the bias block,
        because at ss the former tail sat in triode where the phases cross and its current followed
