@@ -1057,6 +1057,4 @@ Not run
 - Layout: the ring is not drawn, so there is no area figure and no extracted run.
 - The divider program at every corner and frequency (run in parts only, on the former retimer),
   and the retimer bench at tt.
-- The planted fault of phases 4 to 7 from an inverted copy, which the offset table learns away,
-  is left out of the sign-off run (signoff/pending).
 - The shortest bench of each block at the crossings of the ranges.
