@@ -938,13 +938,15 @@ At ss and 1 GHz the retimer loses D = 0, D = 36 and every DR11 D = 28 edge, fire
 and retimes the DR11 D = 4 edges a period late, with the divider edge 19 ps ahead of tap 4's
 rise (design failures). Tap 1's path is 3.3 ps longer than the others there. At ff every edge is
 right and tap 0's path is the shortest, by 1.2 ps, but the divider edge comes only 7 ps after a
-tap-0 rise. tt has not been run.
+tap-0 rise. The bench printed six wrong edges at ss, and its waveforms were judged again once
+the median-latency check was in (design failures). tt has not been run. It takes D = 4, 8, 13,
+17, 22, 26, 31 and 35 at 1 GHz and 3, 12, 16, 21, 25, 30, 34 and 39 at 714 MHz.
 
 The bench took 2059 s of CPU at ss and 1561 s at ff, against the 20 minutes planned for it, on
-a machine that ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of the trtol of 1
-that the word source's bridges impose, the same words gave the same wrong edges at ss, but the
-skew at 500 MHz read 2.49 ps against 2.13 ps and every path moved by 2.2 to 2.8 ps, so the bench
-keeps the default. The divider alone, 600 and 800 MHz, the modulator's words and every D at each
+a machine that ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of
+the trtol of 1 that the word source's bridges impose, the same words gave the same wrong edges at
+ss, but the skew at 500 MHz read 2.49 ps against 2.13 ps and every path moved by 2.2 to 2.8 ps,
+so the bench keeps the default. The divider alone, 600 and 800 MHz, the modulator's words and every D at each
 corner are left to divider_program (``make divider``).
 
 Simulation cost
