@@ -242,15 +242,17 @@ def run_ngspice(folder, name, text):
 
 # RUNS
 
-GUESS_VCTRL = (0.5, 0.85, 1.2)
-GUESS_BAND0_HZ = (88e6, 1090e6, 2020e6)
-GUESS_BAND_STEP = (0.077, 0.055, 0.049)
+GUESS_VCTRL = (0.5, 0.7, 0.85, 1.0, 1.2)
+GUESS_BAND0_HZ = (43e6, 480e6, 865e6, 1250e6, 1720e6)     # tt, phase buffers with the real tap load
+GUESS_BAND_STEP = (0.057, 0.052, 0.048, 0.044, 0.040)
+GUESS_PROCESS = {"ss": (1.6, 0.82, 0.78, 0.76, 0.75), "ff": (0.85, 1.33, 1.33, 1.33, 1.32)}
 
 
 def guess_frequency(band, vctrl):
-    """Rough tt frequency, only to size a run; every figure comes from the simulation."""
+    """Rough frequency at the run's process, only to size a run; every figure comes from the simulation."""
     log_f = np.interp(vctrl, GUESS_VCTRL, np.log(GUESS_BAND0_HZ))
-    return float(np.exp(log_f)) / (1 + np.interp(vctrl, GUESS_VCTRL, GUESS_BAND_STEP) * band)
+    scale = np.interp(vctrl, GUESS_VCTRL, GUESS_PROCESS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), (1.0,) * 5))
+    return float(scale * np.exp(log_f)) / (1 + np.interp(vctrl, GUESS_VCTRL, GUESS_BAND_STEP) * band)
 
 
 def simulate(folder, header, netlist, name, segments, stop, f_high):

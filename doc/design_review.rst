@@ -59,7 +59,9 @@ First round
        so frac_spur did not catch it. With the resized buffers, whose lanes are high for about
        64% of the period, the model bench at tt measures taps 4 to 6 about 270 ps late, beyond
        the table's 63 steps, and frac_spur fails at -12.4 dBc (signoff sim on the patched copy).
-       It is the sign-off run's fault phase_inverted_copy.
+       Every sign-off run plants it and judges phase_spacing (fault phase_inverted_copy); a
+       release run judges frac_spur too (phase_inverted_copy_spur), which costs about 75 minutes
+       of CPU.
    * - DR5
      - The phase margin table was typical only; at ss with trim error the margin falls to 54.4 deg.
      - blocks phase margin
