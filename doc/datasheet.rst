@@ -227,10 +227,9 @@ signoff/pending with their reasons.
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
-     - 6.59
+     - 7.18
      - 
-     - ring bench, worst of the first 4 mismatch samples (signoff sim, present restorer), the
-       16-sample run pending
+     - ring bench, worst of the 16 mismatch samples (signoff sim, present restorer)
    * - bandwidth
      - 1.8 to 3.2 MHz
      - 2.32
@@ -814,8 +813,8 @@ pair needs 0.77 V of source-gate voltage there, and each ring node carries two p
 about 16 fF.
 
 The ring bench's taps carry the load of the top cell: 18 fF of wire, a clkinv_4 and a copy of the
-retimer's tap devices. Worst adjacent spacing error at 800 MHz and ss, in ps, in the first four
-mismatch samples (ring bench, signoff sim with four samples, schematic):
+retimer's tap devices. Worst adjacent spacing error at 800 MHz and ss, in ps, in the 16 mismatch
+samples (ring bench, signoff sim, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -840,9 +839,58 @@ mismatch samples (ring bench, signoff sim with four samples, schematic):
      - 6.59
      - 5.47
      - 1.67
+   * - 5
+     - 1.62
+     - 3.05
+     - 1.72
+   * - 6
+     - 5.28
+     - 5.10
+     - 2.21
+   * - 7
+     - 2.24
+     - 2.68
+     - 2.37
+   * - 8
+     - 4.17
+     - 7.11
+     - 0.99
+   * - 9
+     - 3.71
+     - 4.47
+     - 1.25
+   * - 10
+     - 2.92
+     - 5.40
+     - 0.89
+   * - 11
+     - 5.40
+     - 3.72
+     - 1.40
+   * - 12
+     - 5.87
+     - 5.80
+     - 1.08
+   * - 13
+     - 1.83
+     - 4.93
+     - 2.19
+   * - 14
+     - 7.18
+     - 6.05
+     - 1.74
+   * - 15
+     - 4.88
+     - 4.07
+     - 1.76
+   * - 16
+     - 3.84
+     - 8.18
+     - 1.44
 
-The other twelve samples have not been run on this restorer. The former one (8/0.5 pair, 60/0.5
-tail) gave 3.26 to 5.23 ps at the lanes in these four samples and 1.76 to 5.55 ps in all 16.
+The lanes, which the phase_spacing row judges, hold 1.62 to 7.18 ps. The taps reach 8.18 ps in
+sample 16, which no row judges but which the offset table sees. The former restorer (8/0.5 pair,
+60/0.5 tail) gave 1.76 to 5.55 ps at the lanes.
 
 The lanes' duty cycle and the power of the eight buffers (their supply current, lane and tap
 loads included, times vdd) at 800 MHz:
@@ -859,9 +907,9 @@ loads included, times vdd) at 800 MHz:
      - 5.52 to 5.55 mW
      - ring bench, 2 mismatch samples, former restorer
    * - ss
-     - 63.5 to 64.9%
-     - 4.56 to 4.71 mW
-     - ring bench, first 4 mismatch samples
+     - 63.5 to 65.7%
+     - 4.56 to 4.83 mW
+     - ring bench, 16 mismatch samples
    * - ff
      - 54.0 to 55.0%
      - 6.08 to 6.14 mW

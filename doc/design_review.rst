@@ -421,8 +421,11 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        spreads the path too much for the spacing row (design failures), so the 1:1 mirror stays.
        Ring bench, all 16 ss samples (signoff sim, -j 6): 1.62 to 7.18 ps at the lanes, met with
        0.8 ps to spare (worst sample 14). osc at tt (signoff sim): range 23.4 to 1722 MHz, overlap
-       96.1%, met. The fault run, osc at ff, and the loop, model, refspur and overspeed benches
-       have not been repeated on this restorer (pending).
+       96.1%, met. On the third restorer (signoff sim, schematic): osc at ff 20.0 to 2242 MHz,
+       overlap 96.7%; refspur at tt -68.3 dBc; the model bench's frac_spur -42.6 dBc at tt and
+       -43.6 dBc at ss. The loop bench's ten transistor cycles now move faster than the model's
+       (model_agreement 24.7% at tt and 32.3% at ss, against 20%), and the retimer bench at ss
+       and 1 GHz, with tap 0 high for 67% of the period, gives eight wrong edges (S5).
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows
