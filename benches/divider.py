@@ -19,6 +19,10 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK"}
 
 RING_SWING = 0.95               # ring nodes run from 0 to about V_reg
+# The bias block is not in these benches, so its tail diode stands in, fed its nominal 10 uA.
+TAIL_DIODE = ["ibuf vb_buf 0 10u",
+              "xmbuf vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+              "cbuf vdd vb_buf 0.8p"]
 RING_RESISTANCE = 1e3           # output resistance of a ring stage
 RESET_RELEASE = 1.1e-9
 SKIP = 1                        # the cycle from power-up is not judged
@@ -166,11 +170,7 @@ def ring_phases(period, phases):
 
 
 def phase_buffers(taps):
-    lines = ["", "* PHASE BUFFERS AND LANE LOADS",
-             "* The bias block is not in this bench, so its tail diode stands in, fed its nominal 10 uA.",
-             "ibuf vb_buf 0 10u",
-             "xmbuf vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "cbuf vdd vb_buf 0.8p"]
+    lines = ["", "* PHASE BUFFERS AND LANE LOADS", *TAIL_DIODE]
     for k in taps:
         lines += [f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} vb_buf clk{k} tap{k} phase_buf",
                   f"cw_lane{k}a clk{k} 0 20f",
@@ -207,11 +207,30 @@ def word_source(modulator, retimed):
     return lines, parameters
 
 
-def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
+def tail_gate(folder, header):
+    """The supply and the tail gate line at their operating point, from an op run of the diode alone."""
+    text = "\n".join(["Phase buffer tail gate", f'.include "{header}"', "vsupply vdd 0 {vdd}", *TAIL_DIODE,
+                      ".control", "set num_threads=1", "op", "print v(vdd) v(vb_buf)", ".endc", ".end", ""])
+    (folder / "tail.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "tail.sp"], cwd=folder, capture_output=True, text=True)
+    levels = {}
+    for node in ("vdd", "vb_buf"):
+        found = re.search(rf"^v\({node}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout, re.M)
+        if done.returncode != 0 or not found:
+            raise BenchError(f"tail gate op run: exit {done.returncode}, no v({node}) printed")
+        levels[node] = float(found.group(1))
+    return levels
+
+
+def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps, tail):
     period = 1 / frequency
     lines = [f"Divider{' and retimer' if retimed else ''} at {frequency / 1e6:g} MHz"]
     lines += [f'.include "{path}"' for path in paths]
     lines += ["vsupply vdd 0 {vdd}", ""]
+    # The run starts from zero, where 10 uA would take about 80 ns to bring the decoupled gate
+    # line down to its bias and the taps would stay still, so the line starts at its bias. The
+    # supply is set too, or the decoupling capacitor would lift the line above it at the start.
+    lines += [f".ic v(vdd)={tail['vdd']:.6g} v(vb_buf)={tail['vb_buf']:.6g}", ""]
     taps = range(8) if retimed else [0]
     lines += ring_phases(period, sorted({k for k in taps} | {(k + 4) % 8 for k in taps}))
     lines += phase_buffers(taps)
@@ -297,7 +316,7 @@ def prepare(base, run, header, netlist, reltol):
         (folder / old).unlink(missing_ok=True)
     paths = [header, netlist, ROOT / "circuits/divider.spice"]
     text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol,
-                            run.steps)
+                            run.steps, tail_gate(folder, header))
     title, rest = text.split("\n", 1)
     (folder / "run.sp").write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
     if run.program:

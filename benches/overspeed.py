@@ -8,12 +8,19 @@ from benches import loop, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULUS = 15                                # the loop's N_int
-CODE = 63                                   # strongest pull, so the highest ceiling
-SETTLE_S = 15e-9
-STOP_S = 60e-9
-STEP_S = 8e-12                              # 50 steps a period at 2.5 GHz
-RIGHT, MISCOUNT, NO_EDGE = 0, 1, 2
-TOLERANCE = 0.25                            # of a ring period
+CODE = 63                                   # strongest pull, as a stuck-up acquisition leaves it
+# The regulator's output sits about 0.2 V below its input here, and the ring stops below about
+# 0.7 V, so the sweep starts at 1.0 V, where the ring runs below 1.0 GHz at every corner.
+START_V = 1.0
+START_S = 12e-9
+RAMP_S = 28e-9
+STOP_S = 62e-9
+STEP_S = 8e-12
+FLOOR_HZ = 1.0e9
+REFERENCE_S = 20e-9
+# A count is read as the nearest whole number of ring periods. The divider's output delay is
+# fixed in time, so on the ramp a right count reads up to about 0.3 periods long at ff.
+TOLERANCE = 0.5
 
 
 class OverspeedError(RuntimeError):
@@ -22,52 +29,76 @@ class OverspeedError(RuntimeError):
 
 # ANALYSIS
 
-def ring_phase(ring_edges, times):
-    """Ring cycles elapsed at each time, counted from the first ring edge, by linear interpolation."""
-    ring_edges = np.asarray(ring_edges, dtype=float)
-    times = np.asarray(times, dtype=float)
-    if times.size and (times.min() < ring_edges[0] or times.max() > ring_edges[-1]):
-        raise OverspeedError("a divider edge lies outside the ring's edges")
-    return np.interp(times, ring_edges, np.arange(ring_edges.size, dtype=float))
+def checked_edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise OverspeedError(f"a {name} edge time is not a number")
+    if np.any(np.diff(edges) <= 0):
+        raise OverspeedError(f"{name} edge times do not increase")
+    return edges
 
 
-def divider_outcome(ring_edges, divider_edges, modulus, start, stop):
-    """What the divider does over [start, stop]: its edges, its wrong periods, the median count of
-    ring periods between its edges and the state.
+def floor_crossing(ring_edges, floor_hz):
+    """Start of the last ring period shorter than 1/floor_hz after one that is not.
 
-    A period is wrong when it is not modulus ring periods to within a quarter period. The
-    stretch before the first edge and after the last counts as one wrong period each where it
-    exceeds a modulus, so a divider that stops or starts late inside the window miscounts.
+    The ring must run slower than floor_hz somewhere, and faster from there to the end.
     """
-    if not modulus >= 2:
-        raise OverspeedError(f"modulus {modulus} below 2")
-    ring = np.asarray(ring_edges, dtype=float)
-    divider = np.asarray(divider_edges, dtype=float)
-    if not (np.all(np.isfinite(ring)) and np.all(np.isfinite(divider))):
-        raise OverspeedError("an edge time is not a number")
-    if np.any(np.diff(ring) <= 0) or np.any(np.diff(divider) <= 0):
-        raise OverspeedError("edge times do not increase")
+    ring = checked_edges(ring_edges, "ring")
+    if ring.size < 3:
+        raise OverspeedError("fewer than two ring periods")
+    slow = np.nonzero(np.diff(ring) >= 1 / floor_hz)[0]
+    if slow.size == 0:
+        raise OverspeedError(f"the ring starts above {floor_hz / 1e6:.0f} MHz")
+    if slow[-1] == ring.size - 2:
+        raise OverspeedError(f"the ring ends below {floor_hz / 1e6:.0f} MHz")
+    return float(ring[slow[-1] + 1])
+
+
+def sweep_outcome(ring_edges, divider_edges, modulus, start, stop, reference):
+    """The divider's record over [start, stop] of a ring sweep.
+
+    Each period between divider edges is counted in ring periods. count_right_hz is the highest
+    ring frequency over a right period before the first wrong one, and count_over_max the
+    largest count above the modulus. The stretches before the first edge and after the last
+    count as at least floor(length + tolerance) where that exceeds the modulus. edges_min is
+    the fewest divider edges in a reference cycle, over the whole cycles that end at stop.
+    """
+    if not modulus >= 1:
+        raise OverspeedError(f"modulus {modulus} below 1")
+    ring = checked_edges(ring_edges, "ring")
+    divider = checked_edges(divider_edges, "divider")
+    if not (start < stop and reference > 0):
+        raise OverspeedError("the window is empty")
     ring = ring[(ring >= start) & (ring <= stop)]
     if ring.size < 2 * modulus + 1:
         raise OverspeedError(f"only {max(ring.size - 1, 0)} ring periods in the window, need {2 * modulus}")
-    divider = divider[(divider >= ring[0]) & (divider <= ring[-1])]
+    cycles = int((stop - start) // reference)
+    if cycles < 1:
+        raise OverspeedError("the window holds no whole reference cycle")
 
-    span = float(ring.size - 1)
-    if divider.size == 0:
-        return {"div_edges": 0, "wrong_periods": 0, "longest_gap_periods": span, "div_count": 0, "state": NO_EDGE}
-    phase = ring_phase(ring, divider)
+    bounds = stop - reference * np.arange(cycles, -1, -1)
+    edges_min = int(np.min(np.diff(np.searchsorted(divider, bounds))))
+
+    divider = divider[(divider >= ring[0]) & (divider <= ring[-1])]
+    phase = np.interp(divider, ring, np.arange(ring.size, dtype=float))
     lengths = np.diff(phase)
-    wrong = int(np.count_nonzero(np.abs(lengths - modulus) > TOLERANCE))
-    head, tail = phase[0], span - phase[-1]
-    wrong += int(head > modulus + TOLERANCE) + int(tail > modulus + TOLERANCE)
-    gap = float(max([head, tail, *lengths]))
-    count = int(round(float(np.median(lengths)))) if lengths.size else 0
-    return {"div_edges": int(divider.size), "wrong_periods": wrong, "longest_gap_periods": gap,
-            "div_count": count, "state": RIGHT if wrong == 0 else MISCOUNT}
+    span = float(ring.size - 1)
+    gaps = [phase[0], span - phase[-1]] if divider.size else [span]
+    partial = [int(np.floor(gap + TOLERANCE)) - modulus for gap in gaps if gap >= modulus + TOLERANCE]
+    counts = [int(round(length)) - modulus for length in lengths]
+    count_over_max = max([0, *partial, *counts])
+
+    count_right_hz = 0.0
+    if divider.size and phase[0] <= modulus + TOLERANCE:
+        for k, length in enumerate(lengths):
+            if abs(length - modulus) >= TOLERANCE:
+                break
+            count_right_hz = max(count_right_hz, length / (divider[k + 1] - divider[k]))
+    return {"count_right_hz": count_right_hz, "edges_min": edges_min, "count_over_max": count_over_max}
 
 
 def ring_rate(ring_edges, start, stop):
-    edges = np.asarray(ring_edges, dtype=float)
+    edges = checked_edges(ring_edges, "ring")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
         raise OverspeedError("fewer than two ring periods in the window")
@@ -78,8 +109,7 @@ def ring_rate(ring_edges, start, stop):
 
 def deck(header_path, netlist_path, vdd):
     trim = loop.bits(CODE, 6)
-    program = loop.bits(MODULUS, 5)
-    text = f"""Ring and divider with the pump forced up at the fastest band
+    text = f"""Ring swept from below 1.0 GHz to its ceiling at the fastest band
 .include "{header_path}"
 .include "{netlist_path}"
 .include "{ROOT / 'circuits/divider.spice'}"
@@ -92,8 +122,8 @@ cw_ib_lf ib_lf 0 24f
 cw_ib_reg ib_reg 0 36f
 xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PUMP FORCED UP, HOLD OPEN
-* The PFD outputs rest at no pulse; force up steers the up legs to the output whatever they are.
+* PUMP FORCED UP INTO THE FILTER
+* They stay as the bias block's loads, and the filter's output is left on a node of its own.
 vlow low 0 0
 vhigh high 0 {{vdd}}
 rup low up 1k
@@ -105,10 +135,14 @@ rfdn low fdn 1k
 rhold low hold 1k
 """
     text += "".join(f"rt{k} {'high' if level else 'low'} t{k} 1k\n" for k, level in enumerate(trim))
-    text += """xcp vdd 0 ib_cp up upb dn dnb fup fdn t0 t1 t2 t3 t4 t5 vctrl cp
+    text += f"""xcp vdd 0 ib_cp up upb dn dnb fup fdn t0 t1 t2 t3 t4 t5 vctrl cp
 cw_vctrl vctrl 0 12f
-xlf vdd 0 ib_lf vctrl vc3 hold lf
-cw_vc3 vc3 0 12f
+xlf vdd 0 ib_lf vctrl vc3_filter hold lf
+
+* SWEEP
+* The forced pump takes V_ctrl to vdd (vctrl_v = 1.8 in the former bench), so the ramp ends
+* there and holds for the last reference cycle, which gives the ceiling.
+vsweep vc3 0 pwl(0 {START_V} {START_S:.4g} {START_V} {START_S + RAMP_S:.4g} {vdd} {STOP_S:.4g} {vdd})
 
 * REGULATOR AND RING, BAND 0
 xreg vdd 0 ib_reg vc3 vreg reg
@@ -125,15 +159,14 @@ xring vreg 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 0 ring
                  f"xlane{k}b lane{k} 0 0 vdd vdd lane{k}b_out sky130_fd_sc_hd__inv_2\n")
     text += "".join(f"xdummy{k} tap{k} 0 0 vdd vdd dummy{k} sky130_fd_sc_hd__clkinv_4\n" for k in range(1, 8))
     text += "\n* DIVIDER\n"
-    text += "".join(f"rn{k} {'high' if level else 'low'} n{k} 1k\n" for k, level in enumerate(program))
-    text += """xdiv vdd 0 tap0 n0 n1 n2 n3 n4 div divider
+    text += "".join(f"rn{k} {'high' if level else 'low'} n{k} 1k\n" for k, level in enumerate(loop.bits(MODULUS, 5)))
+    text += f"""xdiv vdd 0 tap0 n0 n1 n2 n3 n4 div divider
 cw_div div 0 7f
 xfbclk div 0 0 vdd vdd fb_clk sky130_fd_sc_hd__buf_2
 * The retimer's input on div is its capture flop's clock pin.
 xretload div high 0 0 vdd vdd retq sky130_fd_sc_hd__dfxtp_1
 cw_fb_clk fb_clk 0 10f
 
-* The filter starts from its operating point, which is the ceiling that the forced pump reaches.
 * The ring starts half flipped, so it leaves its metastable point at once.
 .ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=1.2 v(p5)=1.2 v(p6)=1.2 v(p7)=1.2
 .options method=trap
@@ -141,9 +174,8 @@ cw_fb_clk fb_clk 0 10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-"""
-    text += f"""tran {STEP_S:.3g} {STOP_S:.4g} 0 {STEP_S:.3g}
-wrdata overspeed.dat v(p0) v(p4) v(tap0) v(div) v(vctrl) v(vreg) v(xlf.c1)
+tran {STEP_S:.3g} {STOP_S:.4g} 0 {STEP_S:.3g}
+wrdata overspeed.dat v(p0) v(p4) v(tap0) v(div) v(vreg)
 .endc
 .end
 """
@@ -161,19 +193,22 @@ def main():
     wave = waves.read_wrdata(str(folder / "overspeed.dat"))
     time = waves.column(wave, "time")
     ring = waves.rising_edges(time, waves.column(wave, "v(p0)") - waves.column(wave, "v(p4)"), 0.0)
-    tap = waves.rising_edges(time, waves.column(wave, "v(tap0)"), vdd / 2)
-    divider = waves.rising_edges(time, waves.column(wave, "v(div)"), vdd / 2)
-    window = (time >= SETTLE_S)
+    # The operating point leaves the regulator high, and the ring slows before the ramp takes it up.
+    start = floor_crossing(ring[ring >= START_S], FLOOR_HZ)
 
-    outcome = divider_outcome(ring, divider, MODULUS, SETTLE_S, STOP_S)
-    waves.print_figure("fmax_mhz", ring_rate(ring, SETTLE_S, STOP_S) / 1e6)
-    waves.print_figure("ring_periods", np.count_nonzero((ring >= SETTLE_S) & (ring <= STOP_S)) - 1)
-    waves.print_figure("tap_edges", np.count_nonzero((tap >= SETTLE_S) & (tap <= STOP_S)))
-    waves.print_figure("vctrl_v", float(np.mean(waves.column(wave, "v(vctrl)")[window])))
-    waves.print_figure("vreg_v", float(np.mean(waves.column(wave, "v(vreg)")[window])))
-    waves.print_figure("modulus", MODULUS)
-    for name in ("div_edges", "wrong_periods", "longest_gap_periods", "div_count", "state"):
-        waves.print_figure(name, outcome[name])
+    divider = waves.rising_edges(time, waves.column(wave, "v(div)"), vdd / 2)
+    result = sweep_outcome(ring, divider, MODULUS, start, STOP_S, REFERENCE_S)
+    # The divider counts on the falling edge of tap 0, one in every ring period while the tap follows.
+    tap = waves.falling_edges(time, waves.column(wave, "v(tap0)"), vdd / 2)
+    taps = sweep_outcome(ring, tap, 1, start, STOP_S, REFERENCE_S)
+
+    waves.print_figure("count_right_mhz", result["count_right_hz"] / 1e6)
+    waves.print_figure("edges_min", result["edges_min"])
+    waves.print_figure("count_over_max", result["count_over_max"])
+    waves.print_figure("tap_right_mhz", taps["count_right_hz"] / 1e6)
+    waves.print_figure("start_ns", start * 1e9)
+    waves.print_figure("ceiling_mhz", ring_rate(ring, STOP_S - REFERENCE_S, STOP_S) / 1e6)
+    waves.print_figure("vreg_top_v", float(np.mean(waves.column(wave, "v(vreg)")[time >= STOP_S - REFERENCE_S])))
     waves.print_figure("cpu_s", seconds)
 
 

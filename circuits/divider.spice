@@ -20,10 +20,15 @@ xmod1 m2 en2 vss vss vdd vdd mi1 sky130_fd_sc_hd__or2b_1   ; mi1 = m2 or not en2
 xmod2 m3 en3 vss vss vdd vdd mi2 sky130_fd_sc_hd__or2b_1   ; mi2 = m3 or not en3
 xwide n4 n3 vss vss vdd vdd wide sky130_fd_sc_hd__or2_1   ; static between edges
 
+* M1 SPLIT
+* Cell 0 must see m1 within one period of the ring at its ceiling, so m1 carries only cell 0's
+* modulus input and cell 1's own gate, and the register clock and the output hang behind a buffer.
+xsplit m1 vss vss vdd vdd m1b sky130_fd_sc_hd__buf_2   ; smallest input of the kit buffers, drives both loads
+
 * PROGRAM REGISTER
 * Loaded at the rising edge of m1. Every cell reads its p bit and every gate enable
 * changes at least two input periods later, so the word taken here sets the next cycle.
-xrck m1 vss vss vdd vdd rck sky130_fd_sc_hd__clkbuf_2   ; six flop clocks
+xrck m1b vss vss vdd vdd rck sky130_fd_sc_hd__clkbuf_2   ; six flop clocks
 xr0 rck n0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1   ; minimum flops, two input periods to settle
 xr1 rck n1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
 xr2 rck n2 vss vss vdd vdd p2 sky130_fd_sc_hd__dfxtp_1
@@ -32,14 +37,15 @@ xr4 rck n4 vss vss vdd vdd en3 sky130_fd_sc_hd__dfxtp_1
 xr5 rck wide vss vss vdd vdd en2 sky130_fd_sc_hd__dfxtp_1
 
 * OUTPUT
-xout m1 vss vss vdd vdd out sky130_fd_sc_hd__buf_4   ; retimer, logic buffer and their wires
+xout m1b vss vss vdd vdd out sky130_fd_sc_hd__buf_4   ; retimer, logic buffer and their wires
 
 * WIRES
 cckb ckb vss 3f      ; 30 um at 0.1 fF/um
 ca0 a0 vss 3f        ; 30 um at 0.1 fF/um
 ca1 a1 vss 3f        ; 30 um at 0.1 fF/um
 ca2 a2 vss 3f        ; 30 um at 0.1 fF/um
-cm1 m1 vss 4f        ; 40 um at 0.1 fF/um
+cm1 m1 vss 1.5f      ; 15 um, cell 0 and the split buffer sit beside cell 1
+cm1b m1b vss 3f      ; 30 um at 0.1 fF/um
 cm2 m2 vss 3f        ; 30 um at 0.1 fF/um
 cm3 m3 vss 3f        ; 30 um at 0.1 fF/um
 cmi1 mi1 vss 3f      ; 30 um at 0.1 fF/um

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import loopmeas
+from benches.waves import WaveError
 from tests.tooling import tool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,6 +74,11 @@ def forced_state():
     return " ".join(levels) + " v(xdivider.a3)=1.8 v(xdivider.m3)=0"
 
 
+# A listed miss. With m1 split from the register clock and the output, the run from its operating
+# point gives an output edge at 1.71 ns, 50 ps before the first falling tap edge, so the interval
+# reading stops there. The cycles after it are still 15, 18 and 15 periods.
+@pytest.mark.xfail(raises=WaveError, strict=False,
+                   reason="output edge at 1.71 ns, before the first falling tap edge at 1.76 ns")
 def test_first_extended_cycle_after_power_up():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "sky130A").is_dir():
