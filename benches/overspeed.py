@@ -9,18 +9,19 @@ from benches import loop, waves
 ROOT = Path(__file__).resolve().parent.parent
 MODULUS = 15                                # the loop's N_int
 CODE = 63                                   # strongest pull, as a stuck-up acquisition leaves it
-# The regulator's output sits about 0.2 V below its input here, and the ring stops below about
-# 0.7 V, so the sweep starts at 1.0 V, where the ring runs below 1.0 GHz at every corner.
-START_V = 1.0
-START_S = 12e-9
-RAMP_S = 28e-9
+# The ring stops at this input and starts again on the ramp well below 1.0 GHz at every corner.
+# A higher start is not safe, because at 1.0 V the ring already runs above 1.0 GHz at tt.
+START_V = 0.80
+START_S = 8e-9
+RAMP_S = 32e-9
 STOP_S = 62e-9
 STEP_S = 8e-12
 FLOOR_HZ = 1.0e9
 REFERENCE_S = 20e-9
-# A count is read as the nearest whole number of ring periods. The divider's output delay is
-# fixed in time, so on the ramp a right count reads up to about 0.3 periods long at ff.
-TOLERANCE = 0.5
+# Counts are read at the divider's clock edge, about this long before each output edge (tap
+# buffer and divider), because on the ramp a fixed delay in time reads as a growing count.
+LATENCY_S = 0.7e-9
+TOLERANCE = 0.5                             # a count is the nearest whole number of ring periods
 
 
 class OverspeedError(RuntimeError):
@@ -140,8 +141,8 @@ cw_vctrl vctrl 0 12f
 xlf vdd 0 ib_lf vctrl vc3_filter hold lf
 
 * SWEEP
-* The forced pump takes V_ctrl to vdd (vctrl_v = 1.8 in the former bench), so the ramp ends
-* there and holds for the last reference cycle, which gives the ceiling.
+* The forced pump takes V_ctrl to vdd, so the ramp ends there and holds for the last reference
+* cycle, which gives the ceiling.
 vsweep vc3 0 pwl(0 {START_V} {START_S:.4g} {START_V} {START_S + RAMP_S:.4g} {vdd} {STOP_S:.4g} {vdd})
 
 * REGULATOR AND RING, BAND 0
@@ -193,11 +194,10 @@ def main():
     wave = waves.read_wrdata(str(folder / "overspeed.dat"))
     time = waves.column(wave, "time")
     ring = waves.rising_edges(time, waves.column(wave, "v(p0)") - waves.column(wave, "v(p4)"), 0.0)
-    # The operating point leaves the regulator high, and the ring slows before the ramp takes it up.
     start = floor_crossing(ring[ring >= START_S], FLOOR_HZ)
 
     divider = waves.rising_edges(time, waves.column(wave, "v(div)"), vdd / 2)
-    result = sweep_outcome(ring, divider, MODULUS, start, STOP_S, REFERENCE_S)
+    result = sweep_outcome(ring, divider - LATENCY_S, MODULUS, start, STOP_S, REFERENCE_S)
     # The divider counts on the falling edge of tap 0, one in every ring period while the tap follows.
     tap = waves.falling_edges(time, waves.column(wave, "v(tap0)"), vdd / 2)
     taps = sweep_outcome(ring, tap, 1, start, STOP_S, REFERENCE_S)

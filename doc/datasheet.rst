@@ -749,23 +749,23 @@ Block figures from their own benches, schematic:
      - not run
      - scratch AC and .noise run of the first loop
    * - ring
-     - highest frequency with the pump forced up at band 0
-     - 2321 MHz
-     - 1685 MHz
-     - 3108 MHz
-     - overspeed bench
+     - ceiling at band 0 with V_ctrl at vdd
+     - 2088 MHz
+     - 1473 MHz
+     - 2853 MHz
+     - overspeed bench, signoff sim
    * - divider
-     - count at that frequency, programmed 15
-     - 14
-     - 14
-     - 14
-     - overspeed bench; its budget is a right count or no edge
+     - highest ring frequency with the count right, programmed 15
+     - none
+     - 1431 MHz
+     - none
+     - overspeed bench, signoff sim
    * - divider
      - largest cycle error against its modulus at 1 GHz
      - 3.31 ps
-     - 3.79 ps
+     - 5.54 ps
      - 4.01 ps
-     - divider bench, signoff sim
+     - divider bench, signoff sim; ss with m1 split
    * - divider
      - latency at 500 MHz
      - 597 ps
@@ -792,8 +792,8 @@ Block figures from their own benches, schematic:
      - divider program in parts, former retimer
 
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
-from a run on the former retimer. The model, loop, refspur and overspeed figures were measured
-with the former phase buffers and have not been run with the present ones.
+from a run on the former retimer. The model, loop and refspur figures were measured with the
+former phase buffers and have not been run with the present ones.
 
 Phase buffers
 -------------
@@ -875,6 +875,65 @@ modulator's words at NINT = 10 and K = 1027602, which must be the fraction path'
 bad_periods counts the cycles whose length is more than 1/32 of a period away from the modulus on
 the pins at the edge that starts them.
 
+The first 2/3 cell takes its modulus input from m1, the m output of cell 1, which drives nothing
+else but cell 1's own gate. A buf_2 beside cell 1 drives the register clock and the output
+buffer, so the divider output comes about 65 ps later than from m1 directly (tt).
+
+Divider at the ring's ceiling
+-----------------------------
+
+A stuck-up acquisition takes V_ctrl to vdd. The loop is pulled back only if the divider still
+gives an edge in every reference cycle and never counts more than its modulus there, while a
+short count is caught by the lock watchdog. The overspeed bench checks this on the ring, the
+regulator, the eight phase buffers with their lane and tap loads, and the divider at 15 on tap 0,
+all on transistors at the fastest band and trim code 63. The regulator's input is held at 0.8 V,
+where the ring stops, then ramped to vdd from 8 to 40 ns and held there to 62 ns. The sweep is
+judged from the last ring period below 1.0 GHz. Counts are read in ring periods at the divider's
+clock edge, taken 0.7 ns before each output edge, and rounded. The ceiling is the ring's mean
+frequency over the last reference cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Goal
+   * - ceiling_mhz
+     - 2088
+     - 1473
+     - 2853
+     -
+   * - count_right_mhz
+     - 0
+     - 1431
+     - 0
+     -
+   * - edges_min
+     - 0
+     - 2
+     - 0
+     - at least 1
+   * - count_over_max
+     - 33
+     - 0
+     - 67
+     - 0
+   * - tap_right_mhz
+     - 2047
+     - 1486
+     - 2416
+     -
+
+The figures come from signoff sim of the overspeed bench on the schematic, one run a corner.
+At tt and ff the divider gives its last edge at 1.93 and 2.17 GHz and none after, so both goals
+are missed and only the watchdog brings the loop back. At ss it counts 14 at the ceiling, which
+is benign. Tap 0 falls once in every ring period up to the ceiling at every corner
+(tap_right_mhz is the fastest such period), so the stall is the divider's own. A count_right_mhz
+of 0 means the first count after the ring passed 1.0 GHz was already wrong. The ring restarts
+from a stop, so that count includes the divider's restart.
+
 Simulation cost
 ---------------
 
@@ -941,13 +1000,13 @@ tree, with the corners and benches run side by side on eight cores.
      - signoff sim, wall time
    * - divider (moduli run, modulator run)
      - 601 + 927 s
-     - 554 + 883 s
+     - 650 + 935 s
      - 798 + 1106 s
-     - signoff sim, one run after the other at ss and ff
-   * - overspeed (not in the sign-off run)
-     - 461 s
-     - 424 s
-     - 538 s
+     - signoff sim, one run after the other at ff, side by side at ss with m1 split
+   * - overspeed
+     - 277 s
+     - 334 s
+     - 353 s
      - signoff sim
    * - hold
      - about 25 s

@@ -155,10 +155,12 @@ Second round
      - blocks lock
      - A frequency watchdog, a lock-wait timeout that returns to band search, and recalibration
        with C1 held at V_mid.
-     - The overspeed bench forces the pump up at the fastest band: the ring reaches 2321,
-       1685 and 3108 MHz (tt, ss, ff) and the divider counts 14 for 15 there (open). The
-       watchdog, the timeout and the recalibration pass the logic testbench's stalled and
-       miscounting divider cases.
+     - The overspeed bench sweeps the ring at the fastest band from below 1.0 GHz to the
+       ceiling the forced pump reaches, 2088, 1473 and 2853 MHz (tt, ss, ff, signoff sim,
+       schematic). The divider at 15 stops above 1.93 GHz at tt and 2.17 GHz at ff, which is
+       the stalled case, and counts 14 at the ss ceiling (open, W7). The watchdog, the timeout
+       and the recalibration pass the logic testbench's stalled and miscounting divider cases.
+       No V_ctrl clamp is built.
    * - S5
      - The transistor retimer runs only at 1.0 GHz and 800 MHz, so a capture edge that moves
        between 500 and 800 MHz is never seen.
@@ -415,7 +417,15 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows
      - Unload cell 1's m1 output and sweep the overspeed bench to the ceiling.
-     - Open: taken with the divider. The logic bench's short-count case is caught by the watchdog.
+     - Built: m1 carries only cell 0's modulus input and cell 1's own gate, and a buf_2 drives
+       the register clock and the output, which comes 65 ps later at tt. The divider bench at
+       ss (signoff sim) gives bad_periods 0, largest cycle error 5.5 ps (moduli) and 4.5 ps
+       (modulator words). The overspeed bench now sweeps the ring from below 1.0 GHz to its
+       ceiling at every corner, with goals edges_min >= 1 and count_over_max = 0. Signoff sim
+       at tt, ss and ff: the divider stops above 1.93 GHz at tt and above 2.17 GHz at ff
+       (edges_min 0, count_over_max 33 and 67) and counts 14 at the ss ceiling of 1.47 GHz
+       (edges_min 2, count_over_max 0). Open: the stall at tt and ff is not fixed. The logic
+       bench's short-count case is caught by the watchdog.
    * - W8
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli

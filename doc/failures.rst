@@ -187,9 +187,36 @@ Divider and retimer
 - ngspice's d_cosim adds 1 ns to every output unless given a delay, so the divider program's
   words came 1.47 and 2.47 ns after the edge instead of 0.3 and 1.3 ns. Its bridge now sets
   delay=1p.
-- With the pump forced up at band 0 the divider programmed to 15 counts 14 in every cycle from
-  1.68 to 3.1 GHz (overspeed bench), and tap 0 swings only to about 1.58 V. The cause is not
-  traced (the TSPC first cell missing a period, or the tap buffer's short swing). Not fixed.
+- With the pump forced up at band 0 the divider programmed to 15 counted 14 in every cycle from
+  1.68 to 3.1 GHz (overspeed bench, former phase buffers). Cell 0 missed its extra cycle, and
+  its modulus input m1 also drove the register clock buffer, the output buffer and 4 fF of
+  wire. m1 now carries only cell 0's input and cell 1's own gate, and a buf_2 beside cell 1
+  drives the rest. The output edge comes 65 ps later at tt (divider power-up test at 800 MHz).
+  The sweep below still finds the divider short at ss and stalled at tt and ff, so this is not
+  fixed.
+- The overspeed sweep (ring from below 1.0 GHz to its ceiling, divider at 15, schematic) finds
+  the divider stalled at tt and ff. At tt its last edge comes at 1.93 GHz and at ff at 2.17 GHz,
+  and none follows while the ring runs at 2.0 to 2.25 GHz (tt) and 2.75 to 3.0 GHz (ff). At ss
+  it counts 15 up to 1.43 GHz and 14 at the 1.47 GHz ceiling. Tap 0 falls once in every ring
+  period up to the ceiling at every corner, so the divider itself stops. A stalled divider is
+  the case that hangs the loop without the watchdog. The failing cell is not traced (the TSPC
+  first cell or cell 1's flip-flops). Not fixed.
+- Two earlier sweeps with a second divider at 7 on tap 4 gave the same picture: at ss it counts
+  7 up to 1.47 GHz and 6 above, and at tt it stops at about 2 GHz.
+- The divider bench's stand-in for the bias block's tail diode was 2/0.5, against 16/0.5 in the
+  block. From the bench's zero start its 10 uA took about 80 ns to bring the decoupled gate line
+  down, so tap 0 stood still until 82 ns at ss, the first cycles were up to 75 ps off, and the
+  moduli run ended before its program did. The stand-in is now 16/0.5, and the gate line starts
+  at its operating point from an op run of the diode. The supply node is given an initial value
+  too, because with the line alone the decoupling capacitor lifted it to 2.53 V at the start.
+- With the split m1 the divider power-up test, which starts from an operating point, sees an
+  output edge at 1.71 ns, 50 ps before the first falling tap edge, and its reading stops there.
+  The cycles after it are 15, 18 and 15 as before. The operating point leaves the TSPC cell's
+  dynamic nodes to their leakage, so the first edge depends on the rest of the netlist. The test
+  is a listed miss.
+- The former overspeed bench started at the ceiling from an operating point with V_ctrl at
+  vdd. At tt tap 0 then stayed between 0.87 and 1.84 V and the divider gave no edge at all. On
+  the sweep tap 0 swings fully at the same ceiling. The cause is not traced.
 
 Logic
 -----
