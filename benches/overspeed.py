@@ -206,6 +206,7 @@ def main():
     waves.print_figure("edges_min", result["edges_min"])
     waves.print_figure("count_over_max", result["count_over_max"])
     waves.print_figure("tap_right_mhz", taps["count_right_hz"] / 1e6)
+    waves.print_figure("tap_over_max", taps["count_over_max"])
     waves.print_figure("start_ns", start * 1e9)
     waves.print_figure("ceiling_mhz", ring_rate(ring, STOP_S - REFERENCE_S, STOP_S) / 1e6)
     waves.print_figure("vreg_top_v", float(np.mean(waves.column(wave, "v(vreg)")[time >= STOP_S - REFERENCE_S])))

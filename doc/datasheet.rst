@@ -759,7 +759,7 @@ Block figures from their own benches, schematic:
      - none
      - 1431 MHz
      - none
-     - overspeed bench, signoff sim
+     - overspeed bench, signoff sim; tap 0 stops at tt and ff
    * - divider
      - largest cycle error against its modulus at 1 GHz
      - 3.31 ps
@@ -925,14 +925,25 @@ frequency over the last reference cycle.
      - 1486
      - 2416
      -
+   * - tap_over_max
+     - 35
+     - 0
+     - 73
+     -
 
 The figures come from signoff sim of the overspeed bench on the schematic, one run a corner.
-At tt and ff the divider gives its last edge at 1.93 and 2.17 GHz and none after, so both goals
-are missed and only the watchdog brings the loop back. At ss it counts 14 at the ceiling, which
-is benign. Tap 0 falls once in every ring period up to the ceiling at every corner
-(tap_right_mhz is the fastest such period), so the stall is the divider's own. A count_right_mhz
-of 0 means the first count after the ring passed 1.0 GHz was already wrong. The ring restarts
-from a stop, so that count includes the divider's restart.
+tap_over_max was added after these runs and is read from their waveforms with the bench's own
+code. tap_right_mhz is the fastest ring period up to which tap 0 falls once a period, and
+tap_over_max the longest stretch without a falling tap edge, in ring periods beyond one.
+
+At tt and ff tap 0 stops falling at 2.06 and 2.48 GHz and stays high (0.93 to 1.84 V at tt),
+so the divider loses its clock and gives no edge from 39 ns (tt) and 32 ns (ff) to the end of
+the run. Both goals are missed there and only the watchdog brings the loop back. The stall
+comes from the phase buffer, whose restorer output falls more slowly than it rises, and not
+from the divider. At ss tap 0 follows up to the 1.47 GHz ceiling and the divider counts 14
+there, which is benign. A count_right_mhz of 0 means that the first count after the ring
+passed 1.0 GHz was already wrong. The ring restarts from a stop, so that count includes the
+divider's restart.
 
 Simulation cost
 ---------------

@@ -157,10 +157,10 @@ Second round
        with C1 held at V_mid.
      - The overspeed bench sweeps the ring at the fastest band from below 1.0 GHz to the
        ceiling the forced pump reaches, 2088, 1473 and 2853 MHz (tt, ss, ff, signoff sim,
-       schematic). The divider at 15 stops above 1.93 GHz at tt and 2.17 GHz at ff, which is
-       the stalled case, and counts 14 at the ss ceiling (open, W7). The watchdog, the timeout
-       and the recalibration pass the logic testbench's stalled and miscounting divider cases.
-       No V_ctrl clamp is built.
+       schematic). Tap 0 stops falling above 2.06 GHz at tt and 2.48 GHz at ff, so the divider
+       at 15 stalls there, and it counts 14 at the ss ceiling (open, W7). The watchdog, the
+       timeout and the recalibration pass the logic testbench's stalled and miscounting divider
+       cases. No V_ctrl clamp is built.
    * - S5
      - The transistor retimer runs only at 1.0 GHz and 800 MHz, so a capture edge that moves
        between 500 and 800 MHz is never seen.
@@ -422,10 +422,11 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        ss (signoff sim) gives bad_periods 0, largest cycle error 5.5 ps (moduli) and 4.5 ps
        (modulator words). The overspeed bench now sweeps the ring from below 1.0 GHz to its
        ceiling at every corner, with goals edges_min >= 1 and count_over_max = 0. Signoff sim
-       at tt, ss and ff: the divider stops above 1.93 GHz at tt and above 2.17 GHz at ff
-       (edges_min 0, count_over_max 33 and 67) and counts 14 at the ss ceiling of 1.47 GHz
-       (edges_min 2, count_over_max 0). Open: the stall at tt and ff is not fixed. The logic
-       bench's short-count case is caught by the watchdog.
+       at tt, ss and ff: tap 0 stops falling at 2.06 GHz (tt) and 2.48 GHz (ff), below the
+       ceilings of 2088 and 2853 MHz, and the divider then gives no edge (edges_min 0,
+       count_over_max 33 and 67). At ss the taps follow to the 1.47 GHz ceiling and the divider
+       counts 14 there (edges_min 2, count_over_max 0). Open: the stall comes from the phase
+       buffer and is not fixed. The logic bench's short-count case is caught by the watchdog.
    * - W8
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli

@@ -192,15 +192,15 @@ Divider and retimer
   its modulus input m1 also drove the register clock buffer, the output buffer and 4 fF of
   wire. m1 now carries only cell 0's input and cell 1's own gate, and a buf_2 beside cell 1
   drives the rest. The output edge comes 65 ps later at tt (divider power-up test at 800 MHz).
-  The sweep below still finds the divider short at ss and stalled at tt and ff, so this is not
-  fixed.
+  The sweep below still finds the divider short at the ss ceiling, so this is not fixed.
 - The overspeed sweep (ring from below 1.0 GHz to its ceiling, divider at 15, schematic) finds
-  the divider stalled at tt and ff. At tt its last edge comes at 1.93 GHz and at ff at 2.17 GHz,
-  and none follows while the ring runs at 2.0 to 2.25 GHz (tt) and 2.75 to 3.0 GHz (ff). At ss
-  it counts 15 up to 1.43 GHz and 14 at the 1.47 GHz ceiling. Tap 0 falls once in every ring
-  period up to the ceiling at every corner, so the divider itself stops. A stalled divider is
-  the case that hangs the loop without the watchdog. The failing cell is not traced (the TSPC
-  first cell or cell 1's flip-flops). Not fixed.
+  the divider without an edge for the rest of the run at tt and ff. Tap 0 stops falling at
+  2.06 GHz (tt) and 2.48 GHz (ff) and stays high, so the divider has no clock. The phase
+  buffer's restorer output falls more slowly than it rises, and above those frequencies it no
+  longer falls below the inverter's threshold. A stalled divider is the case that hangs the
+  loop without the watchdog. Not fixed. The phase buffer is outside the divider's work, and a
+  V_ctrl clamp below the buffers' limit is the other way. At ss the taps follow up to the 1.47 GHz
+  ceiling and the divider counts 15 up to 1.43 GHz and 14 at 1.48 GHz.
 - Two earlier sweeps with a second divider at 7 on tap 4 gave the same picture: at ss it counts
   7 up to 1.47 GHz and 6 above, and at tt it stops at about 2 GHz.
 - The divider bench's stand-in for the bias block's tail diode was 2/0.5, against 16/0.5 in the
@@ -215,8 +215,8 @@ Divider and retimer
   dynamic nodes to their leakage, so the first edge depends on the rest of the netlist. The test
   is a listed miss.
 - The former overspeed bench started at the ceiling from an operating point with V_ctrl at
-  vdd. At tt tap 0 then stayed between 0.87 and 1.84 V and the divider gave no edge at all. On
-  the sweep tap 0 swings fully at the same ceiling. The cause is not traced.
+  vdd. At tt tap 0 then stayed between 0.87 and 1.84 V and the divider gave no edge at all,
+  which is the same tap stall that the sweep finds above 2.06 GHz.
 
 Logic
 -----
