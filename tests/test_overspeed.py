@@ -142,6 +142,15 @@ def test_tap_that_follows_every_period():
     assert halved["count_over_max"] == 1
 
 
+def test_tap_that_stops():
+    # The last fall follows ring edge 99 (40.05 ns), and the window ends at edge 174 (70 ns).
+    ring = steady_ring()
+    result = sweep_outcome(ring, ring[3:100] + 50e-12, 1, START, STOP, REFERENCE)
+    assert result["count_right_hz"] == pytest.approx(2.5e9, rel=1e-6)
+    assert result["count_over_max"] == 74
+    assert result["edges_min"] == 0
+
+
 def test_floor_crossing():
     ring = swept_ring()
     crossing = floor_crossing(ring, 1e9)
