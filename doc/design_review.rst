@@ -425,8 +425,8 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        at tt, ss and ff: tap 0 stops falling at 2.06 GHz (tt) and 2.48 GHz (ff), below the
        ceilings of 2088 and 2853 MHz, and the divider then gives no edge (edges_min 0,
        count_over_max 33 and 67). At ss the taps follow to the 1.47 GHz ceiling and the divider
-       counts 14 there (edges_min 2, count_over_max 0). Open: the stall comes from the phase
-       buffer and is not fixed. The logic bench's short-count case is caught by the watchdog.
+       counts 14 there (edges_min 2, count_over_max 0), as the former divider does on the same
+       sweep. Open: the stall comes from the phase buffer and is not fixed. The logic bench's short-count case is caught by the watchdog.
    * - W8
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli

@@ -192,7 +192,10 @@ Divider and retimer
   its modulus input m1 also drove the register clock buffer, the output buffer and 4 fF of
   wire. m1 now carries only cell 0's input and cell 1's own gate, and a buf_2 beside cell 1
   drives the rest. The output edge comes 65 ps later at tt (divider power-up test at 800 MHz).
-  The sweep below still finds the divider short at the ss ceiling, so this is not fixed.
+  The sweep below still finds the divider short at the ss ceiling, so this is not fixed. The
+  former divider on the same sweep at ss (a copy of the tree with the former netlist) counts 15
+  up to 1.47 GHz and 14 at 1.47 to 1.49 GHz, as the split one does, so the split does not move
+  the limit by as much as the sweep resolves.
 - The overspeed sweep (ring from below 1.0 GHz to its ceiling, divider at 15, schematic) finds
   the divider without an edge for the rest of the run at tt and ff. Tap 0 stops falling at
   2.06 GHz (tt) and 2.48 GHz (ff) and stays high, so the divider has no clock. The phase
