@@ -748,23 +748,23 @@ Block figures from their own benches, schematic:
      - not run
      - scratch AC and .noise run of the first loop
    * - ring
-     - highest frequency with the pump forced up at band 0
-     - 2321 MHz
-     - 1685 MHz
-     - 3108 MHz
-     - overspeed bench
+     - ceiling at band 0 with V_ctrl at vdd
+     - 2088 MHz
+     - 1473 MHz
+     - 2853 MHz
+     - overspeed bench, signoff sim
    * - divider
-     - count at that frequency, programmed 15
-     - 14
-     - 14
-     - 14
-     - overspeed bench; its budget is a right count or no edge
+     - highest ring frequency with the count right, programmed 15
+     - none
+     - 1431 MHz
+     - none
+     - overspeed bench, signoff sim; tap 0 stops at tt and ff
    * - divider
      - largest cycle error against its modulus at 1 GHz
      - 3.31 ps
-     - 3.79 ps
+     - 5.54 ps
      - 4.01 ps
-     - divider bench, signoff sim
+     - divider bench, signoff sim; ss with the m1 split that was left out
    * - divider
      - latency at 500 MHz
      - 597 ps
@@ -797,8 +797,8 @@ Block figures from their own benches, schematic:
      - retimer bench, signoff sim
 
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
-from a run on the former retimer. The model, loop, refspur and overspeed figures were measured
-with the former phase buffers and have not been run with the present ones.
+from a run on the former retimer. The model, loop and refspur figures were measured with the
+former phase buffers and have not been run with the present ones.
 
 Phase buffers
 -------------
@@ -997,6 +997,75 @@ ss, but the skew at 500 MHz read 2.49 ps against 2.13 ps and every path moved by
 so the bench keeps the default. The divider alone, 600 and 800 MHz, the modulator's words and every D at each
 corner are left to divider_program (``make divider``).
 
+Divider at the ring's ceiling
+-----------------------------
+
+A stuck-up acquisition takes V_ctrl to vdd. The loop is pulled back only if the divider still
+gives an edge in every reference cycle and never counts more than its modulus there, while a
+short count is caught by the lock watchdog. The overspeed bench checks this on the ring, the
+regulator, the eight phase buffers with their lane and tap loads, and the divider at 15 on tap 0,
+all on transistors at the fastest band and trim code 63. The regulator's input is held at 0.8 V,
+where the ring stops, then ramped to vdd from 8 to 40 ns and held there to 62 ns. The sweep is
+judged from the last ring period below 1.0 GHz. Counts are read in ring periods at the divider's
+clock edge, taken 0.7 ns before each output edge, and rounded. The ceiling is the ring's mean
+frequency over the last reference cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Goal
+   * - ceiling_mhz
+     - 2088
+     - 1473
+     - 2853
+     -
+   * - count_right_mhz
+     - 0
+     - 1431
+     - 0
+     -
+   * - edges_min
+     - 0
+     - 2
+     - 0
+     - at least 1
+   * - count_over_max
+     - 33
+     - 0
+     - 67
+     - 0
+   * - tap_right_mhz
+     - 2047
+     - 1486
+     - 2416
+     -
+   * - tap_over_max
+     - 35
+     - 0
+     - 73
+     -
+
+The figures come from signoff sim of the overspeed bench on the schematic, one run a corner,
+with a divider whose m1 was split (left out, design failures); the present divider gave the same
+outcome at tt and ss on the same sweep.
+tap_over_max was added after these runs and is read from their waveforms with the bench's own
+code. tap_right_mhz is the fastest ring period up to which tap 0 falls once a period, and
+tap_over_max the longest stretch without a falling tap edge, in ring periods beyond one.
+
+At tt and ff tap 0 stops falling at 2.06 and 2.48 GHz and stays high (0.93 to 1.84 V at tt),
+so the divider loses its clock and gives no edge from 39 ns (tt) and 32 ns (ff) to the end of
+the run. Both goals are missed there and only the watchdog brings the loop back. The stall
+comes from the phase buffer, whose restorer output falls more slowly than it rises, and not
+from the divider. At ss tap 0 follows up to the 1.47 GHz ceiling and the divider counts 14
+there, which is benign. A count_right_mhz of 0 means that the first count after the ring
+passed 1.0 GHz was already wrong. The ring restarts from a stop, so that count includes the
+divider's restart.
+
+
 Simulation cost
 ---------------
 
@@ -1063,7 +1132,7 @@ tree, with the corners and benches run side by side on eight cores.
      - signoff sim, wall time
    * - divider (moduli run, modulator run)
      - 601 + 927 s
-     - 554 + 883 s
+     - 650 + 935 s
      - 798 + 1106 s
      - signoff sim, one run after the other at ss and ff
    * - retimer (set of D at 1 GHz, at 500 MHz at ss, DR11 words)
@@ -1071,10 +1140,10 @@ tree, with the corners and benches run side by side on eight cores.
      - 609 + 918 + 532 s
      - 812 + 749 s
      - signoff sim, two runs at a time at ss, one at ff
-   * - overspeed (not in the sign-off run)
-     - 461 s
-     - 424 s
-     - 538 s
+   * - overspeed
+     - 277 s
+     - 334 s
+     - 353 s
      - signoff sim
    * - hold
      - about 25 s

@@ -159,10 +159,12 @@ Second round
      - blocks lock
      - A frequency watchdog, a lock-wait timeout that returns to band search, and recalibration
        with C1 held at V_mid.
-     - The overspeed bench forces the pump up at the fastest band: the ring reaches 2321,
-       1685 and 3108 MHz (tt, ss, ff) and the divider counts 14 for 15 there (open). The
-       watchdog, the timeout and the recalibration pass the logic testbench's stalled and
-       miscounting divider cases.
+     - The overspeed bench sweeps the ring at the fastest band from below 1.0 GHz to the
+       ceiling the forced pump reaches, 2088, 1473 and 2853 MHz (tt, ss, ff, signoff sim,
+       schematic). Tap 0 stops falling above 2.06 GHz at tt and 2.48 GHz at ff, so the divider
+       at 15 stalls there, and it counts 14 at the ss ceiling (open, W7). The watchdog, the
+       timeout and the recalibration pass the logic testbench's stalled and miscounting divider
+       cases. No V_ctrl clamp is built.
    * - S5
      - The transistor retimer runs only at 1.0 GHz and 800 MHz, so a capture edge that moves
        between 500 and 800 MHz is never seen.
@@ -430,7 +432,16 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows
      - Unload cell 1's m1 output and sweep the overspeed bench to the ceiling.
-     - Open: taken with the divider. The logic bench's short-count case is caught by the watchdog.
+     - First attempt: m1 carrying only cell 0's modulus input and cell 1's own gate, with a
+       buf_2 for the register clock and the output. The overspeed bench now sweeps the ring
+       from below 1.0 GHz to its ceiling at every corner, with goals on the fewest edges in a
+       reference cycle (at least 1) and the largest count above the modulus (0). Signoff sim at
+       tt, ss and ff: tap 0 stops falling at 2.06 GHz (tt) and 2.48 GHz (ff), below the ceilings
+       of 2088 and 2853 MHz, and the divider then gives no edge (count above the modulus 33 and
+       67). At ss the taps follow to the 1.47 GHz ceiling and the divider counts 14 there, as
+       the former divider does on the same sweep, so the split moved nothing that the sweep
+       resolves. It made the output 65 ps later at tt, so it was left out. Open: the stall comes
+       from the phase buffer and is not fixed. The logic bench's short-count case is caught by the watchdog.
    * - W8
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli

@@ -188,26 +188,47 @@ Divider and retimer
 - ngspice's d_cosim adds 1 ns to every output unless given a delay, so the divider program's
   words came 1.47 and 2.47 ns after the edge instead of 0.3 and 1.3 ns. Its bridge now sets
   delay=1p.
-- The first retimer bench runs at ss saw tap 0 rise once at power-up and never again. The divider
-  bench's stand-in for the bias block's tail diode was still a 2/0.5 PMOS after the phase
-  buffers' tails became 240/0.5, and from uic its 10 uA had to pull the eight tails' gates and
-  the 0.8 pF stand-in decoupling down from vdd, which takes hundreds of nanoseconds, so the tails
-  stayed off for the whole run. The divider row's bench shares that code. The stand-in is now
-  the bias block's own 16/0.5 diode, and a unity buffer drives the tails from it, so vb_buf
-  settles within 3 ns at ss.
+- The first retimer bench runs at ss saw tap 0 rise once at power-up and never again, and the
+  divider bench's moduli run at ss ended before its program did. The benches' stand-in for the
+  bias block's tail diode was still a 2/0.5 PMOS after the phase buffers' tails became 240/0.5,
+  and from the benches' zero start its 10 uA took about 80 ns or more to bring the decoupled gate
+  line down, so tap 0 stood still. The stand-in is now 16/0.5, as in the block, and the gate line
+  starts at its operating point from an op run of the diode. The supply node is given an initial
+  value too, because with the line alone the decoupling capacitor lifted it to 2.53 V at the
+  start.
 - With that fixed, the retimer bench at ss and 1 GHz lost the edges of D = 0 and D = 36 and gave
   two edges for D = 5, and in the DR11 words it lost every D = 28 edge and retimed every D = 4
   edge a period late, eight wrong edges in all. With the third restorer tap 0 is high for 67%
   of the period there, and the divider edge comes 814 ps after the tap-0 fall that ends its
   count, which is 481 ps after the next tap-0 rise and 19 ps ahead of tap 4's rise. At 500 MHz
   and ss the divider edge lands within 1 ps of a tap-0 rise and all eight words are right. The
-  cause inside the retimer is not traced, and the retimer is not changed yet.
+  cause inside the retimer is not traced, and the retimer is not changed yet. These runs used a
+  unity buffer from the stand-in diode to the tails in place of the initial value.
 - The divider check judged a retimed edge only against the one before it, so a D = 4 edge a
   period late between two lost D = 28 edges passed. Every retimed edge is now also held to
   within a quarter of an eighth of the median latency of the runs at its frequency.
-- With the pump forced up at band 0 the divider programmed to 15 counts 14 in every cycle from
-  1.68 to 3.1 GHz (overspeed bench), and tap 0 swings only to about 1.58 V. The cause is not
-  traced (the TSPC first cell missing a period, or the tap buffer's short swing). Not fixed.
+- With the pump forced up at band 0 the divider programmed to 15 counted 14 in every cycle from
+  1.68 to 3.1 GHz (overspeed bench, former phase buffers). Cell 0 missed its extra cycle, and
+  its modulus input m1 also drove the register clock buffer, the output buffer and 4 fF of
+  wire. A divider whose m1 carries only cell 0's input and cell 1's own gate, with a buf_2
+  beside cell 1 for the rest, was tried. On the overspeed sweep at ss it counts 15 up to 1.47
+  GHz and 14 at 1.47 to 1.49 GHz, as the former divider does on the same sweep, so the split
+  does not move the limit by as much as the sweep resolves. It made the output edge 65 ps later
+  at tt (divider power-up test at 800 MHz) and gave that test an output edge 50 ps before the
+  first falling tap edge, so it was left out.
+- The overspeed sweep (ring from below 1.0 GHz to its ceiling, divider at 15, schematic) finds
+  the divider without an edge for the rest of the run at tt and ff. Tap 0 stops falling at
+  2.06 GHz (tt) and 2.48 GHz (ff) and stays high, so the divider has no clock. The phase
+  buffer's restorer output falls more slowly than it rises, and above those frequencies it no
+  longer falls below the inverter's threshold. A stalled divider is the case that hangs the
+  loop without the watchdog. Not fixed: the fix lies in the phase buffer, or in a V_ctrl clamp
+  below the buffers' limit. At ss the taps follow up to the 1.47 GHz
+  ceiling and the divider counts 15 up to 1.43 GHz and 14 at 1.48 GHz.
+- Two earlier sweeps with a second divider at 7 on tap 4 gave the same picture: at ss it counts
+  7 up to 1.47 GHz and 6 above, and at tt it stops at about 2 GHz.
+- The former overspeed bench started at the ceiling from an operating point with V_ctrl at
+  vdd. At tt tap 0 then stayed between 0.87 and 1.84 V and the divider gave no edge at all,
+  which is the same tap stall that the sweep finds above 2.06 GHz.
 
 Logic
 -----
