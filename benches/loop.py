@@ -497,7 +497,9 @@ MODEL_ERRORS = (BlockError, ringosc.OscError, model_bench.hold.HoldError, model_
 
 def characterise(folder, point):
     """The model's parameters from this bench's own block runs at the corner, one ngspice at a
-    time, beside the settling and transistor runs. Returns the parameters and their CPU seconds."""
+    time, beside the settling and transistor runs. Returns two parameter sets, with the ring's
+    curve as the short runs measure it (early) and as the settled ring runs (settled), the ratio
+    of the two, and their CPU seconds."""
     start = cpu_seconds()
     progress("model characterisation started")
     bench = model_bench.Bench()
@@ -515,16 +517,28 @@ def characterise(folder, point):
     taps = bench.taps({band: float(np.interp(V_MID, volts, frequencies))})
     ac = bench.filter_and_regulator(taps)
 
+    # SETTLED RING
+    # The curve's runs end before the buffer tails' gate line has settled, while the ten cycles
+    # run from about 90 to 290 ns after the transistor run's start, by when the ring has sped up
+    # by 0.3 to 0.4% at ss. One settled run at the preset scales the whole curve. At ss a run
+    # 50 mV above the preset sped up by 0.55% against 0.40% at the preset, so the scaled curve's
+    # slope reads about 2% low.
+    ratio = ringosc.settling(folder, bench.header, bench.netlist, band, point["vctrl"], point["freq_hz"])
+    progress(f"settled ring {100 * (ratio - 1):+.3f}% against the curve's runs")
+
     # The model reads only the band that its preset selects, so the other bands repeat that
     # curve to fill the table and are listed as not measured.
-    curves = [{"band": index, "vctrl_v": volts, "f_hz": frequencies} for index in range(ringosc.BANDS)]
-    params = model_bench.parameters(pump, pfd, held, ac, divider, curves, taps,
-                                    [f"ring.bands other than band {band}"])
-    model_params.check(params)
+    sets = {}
+    for name, scale in (("early", 1.0), ("settled", ratio)):
+        curves = [{"band": index, "vctrl_v": volts, "f_hz": [scale * value for value in frequencies]}
+                  for index in range(ringosc.BANDS)]
+        sets[name] = model_bench.parameters(pump, pfd, held, ac, divider, curves, taps,
+                                            [f"ring.bands other than band {band}"])
+        model_params.check(sets[name])
     model_loop.build("loop_model")
     seconds = cpu_seconds() - start
     progress(f"model characterisation finished, {seconds:.1f} s CPU")
-    return params, seconds
+    return sets, ratio, seconds
 
 
 def model_run(folder, name, params, point, trim, phase, cycles):
@@ -560,8 +574,10 @@ def compare_settling(folder, params, point, code, series):
 
 
 def compare_transistors(folder, params, point, code, series):
-    # The transistor run sets its reference to the ring's own rate over the mean modulus, so the
-    # model's reference follows the same rule on the model's ring at the preset.
+    # The transistor run sets its reference to the ring's own rate over the mean modulus, which it
+    # measures from 12 ns, before the ring has settled. The model's reference is therefore the
+    # rate of the operating point's run at the preset, read in a window as early, while the
+    # model's ring follows the settled curve.
     params = {**params, "f_ref_hz": float(point["freq_hz"]) / (NINT + K / M)}
     error, step = series["error_s"], series["vctrl_step_v"]
     cycles = error.size + ALIGN_CYCLES
@@ -637,15 +653,19 @@ def main():
         except BenchError as error:
             print(f"{name} run: {error}", file=sys.stderr)
             failed.append(name)
-    params = None
+    sets = None
     try:
-        params, seconds = characterise(folder, point)
+        sets, ratio, seconds = characterise(folder, point)
+        print(f"ring_settled_drift_pct = {100 * (ratio - 1):.4f}")
         print(f"cpu_model_characterisation_s = {seconds:.1f}")
     except MODEL_ERRORS as error:
         print(f"model characterisation: {error}", file=sys.stderr)
     sys.stdout.flush()
 
-    compare = {"settling": compare_settling, "transistor": compare_transistors}
+    # The settling run's behavioural ring follows the operating point's short runs, while the
+    # ten transistor cycles come after most of the ring's settling, so each run is compared with
+    # the model on its own curve.
+    compare = {"settling": (compare_settling, "early"), "transistor": (compare_transistors, "settled")}
     differences = {}
     for name, (finish, process, *more) in runs.items():
         try:
@@ -660,11 +680,12 @@ def main():
             print(f"{name} run: {error}", file=sys.stderr)
             failed.append(name)
             continue
-        if params is None:
+        if sets is None:
             continue
         try:
             start = cpu_seconds()
-            differences.update(compare[name](folder, params, point, code, series))
+            function, curve = compare[name]
+            differences.update(function(folder, sets[curve], point, code, series))
             print(f"cpu_model_{name}_s = {cpu_seconds() - start:.1f}")
         except MODEL_ERRORS as error:
             print(f"model against the {name} run, no figures: {error}", file=sys.stderr)

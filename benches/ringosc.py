@@ -12,6 +12,11 @@ V_MID = 0.85
 R3_OHM = 2e3                     # filter output resistance into vref
 PERIODS = 20                     # averaged after start-up
 SETTLE_S = 12e-9                 # regulator settling after the ring is released
+# The phase buffers' tail gate line (vb_buf) carries about 9 pF on the bias block's 10 uA diode.
+# After a start from the operating point it settles with a time constant near 45 ns, and the
+# ring speeds up with it (799.0 to 802.2 MHz at the ss preset). measure() reads the ring before
+# that, so the settled rate comes from a longer run.
+SETTLED_S = 300e-9
 STEPS_PER_PERIOD = 50
 EDGE_S = 100e-12                 # band and control steps
 BANDS = 16
@@ -36,6 +41,26 @@ def mean_frequency(edges, start, periods=PERIODS):
     if span <= 0:
         raise OscError("edges do not advance")
     return (edges.size - 1) / span
+
+
+def window_rate(edges, start, periods=PERIODS):
+    """Mean rate over the first periods after start."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise OscError("edge times must be one row of numbers")
+    edges = edges[edges >= start][:periods + 1]
+    if edges.size < periods + 1:
+        raise OscError(f"only {max(edges.size - 1, 0)} periods after {start:.3g} s, need {periods}")
+    if np.any(np.diff(edges) <= 0):
+        raise OscError("edges do not advance")
+    return periods / (edges[-1] - edges[0])
+
+
+def settled_ratio(edges, early, late, periods=PERIODS):
+    """The ring's rate from late over its rate from early."""
+    if not late > early:
+        raise OscError("the settled window must follow the early one")
+    return window_rate(edges, late, periods) / window_rate(edges, early, periods)
 
 
 def mean_over(time, values):
@@ -309,6 +334,17 @@ def measure(folder, header, netlist, band, vctrl, f_guess=None, periods=PERIODS,
             "edges_s": period_edges(result["lanes"], 1 / freq),
         }
     raise OscError(f"band {band} at {vctrl:.4f} V: no steady oscillation")
+
+
+def settling(folder, header, netlist, band, vctrl, f_guess, periods=PERIODS):
+    """The ring's settled rate over its rate in the window that measure() reads, from one run."""
+    early = max(SETTLE_S, 4 / f_guess)
+    stop = SETTLED_S + (periods + 2) / f_guess
+    name = f"settled_b{band}_v{int(round(vctrl * 1e4))}"
+    result = simulate(folder, header, netlist, name, [(band, vctrl, 0.0, early, stop)], stop, 1.15 * f_guess)[0]
+    if result.get("coarse", True):
+        raise OscError(f"band {band} at {vctrl:.4f} V: the settled run is too coarse or does not oscillate")
+    return settled_ratio(result["edges"], early, SETTLED_S, periods)
 
 
 def sweep(folder, header, netlist, vctrl, bands, periods=4, skip=1.5, guesses=None, headroom=1.15, retry=True,

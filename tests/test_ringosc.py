@@ -37,6 +37,49 @@ def test_frequency_refuses_edges_that_do_not_advance():
         ringosc.mean_frequency(np.zeros(30), 0.0)
 
 
+# SETTLED RATE
+
+def drifting_edges(early_hz, late_hz, switch, stop):
+    """Edges at early_hz up to switch and at late_hz after it."""
+    first = np.arange(0, switch, 1 / early_hz)
+    second = first[-1] + np.arange(1, int((stop - first[-1]) * late_hz)) / late_hz
+    return np.concatenate([first, second])
+
+
+def test_window_rate_reads_only_its_own_window():
+    edges = drifting_edges(799e6, 802.2e6, 100e-9, 400e-9)
+    assert ringosc.window_rate(edges, 12e-9) == pytest.approx(799e6, rel=1e-9)
+    assert ringosc.window_rate(edges, 300e-9) == pytest.approx(802.2e6, rel=1e-9)
+
+
+def test_settled_ratio_of_a_known_drift():
+    edges = drifting_edges(799e6, 802.2e6, 100e-9, 400e-9)
+    assert ringosc.settled_ratio(edges, 12e-9, 300e-9) == pytest.approx(802.2 / 799, rel=1e-9)
+
+
+def test_settled_ratio_keeps_the_sign_of_the_drift():
+    edges = drifting_edges(802.2e6, 799e6, 100e-9, 400e-9)
+    assert ringosc.settled_ratio(edges, 12e-9, 300e-9) == pytest.approx(799 / 802.2, rel=1e-9)
+
+
+def test_settled_ratio_refuses_swapped_windows():
+    edges = drifting_edges(799e6, 802.2e6, 100e-9, 400e-9)
+    with pytest.raises(OscError):
+        ringosc.settled_ratio(edges, 300e-9, 12e-9)
+
+
+def test_settled_ratio_needs_a_full_settled_window():
+    edges = drifting_edges(799e6, 802.2e6, 100e-9, 310e-9)
+    with pytest.raises(OscError):
+        ringosc.settled_ratio(edges, 12e-9, 300e-9)
+
+
+@pytest.mark.parametrize("edges", [np.array([]), np.full(30, np.nan), np.zeros(30), np.ones((2, 30))])
+def test_window_rate_refuses_missing_or_garbled_edges(edges):
+    with pytest.raises(OscError):
+        ringosc.window_rate(edges, 0.0)
+
+
 # PHASES
 
 def test_period_edges_in_lane_order():
