@@ -395,6 +395,25 @@ Loop bench
   model's own run, and the comparison fails unless the model's ten cycles pair the same words as
   the transistors'. On the sign-off run's own waveforms the figure falls to 8.0, 15.8 and 9.4%,
   and the loop bench gives 8.04% at tt and 15.77% at ss.
+- With the resized phase buffers the model disagreed with the ten transistor cycles by 32.3% at
+  ss (V_ctrl step 32.3%, phase 22.7%), against 17.05% with the former buffers. Over the first
+  three cycles the transistor ring gained 0.051 to 0.053 periods a cycle more than the model,
+  although the pump's charge per cycle, read from the filter's capacitors, was 3 to 10% below
+  the pump current times the phase error. The loop's response was not the cause. The ring ran
+  at 802.3 MHz just before the ten cycles, against 799.6 MHz for the reference times the mean
+  modulus. The buffers' tail gate line (vb_buf) carries about 9 pF on the bias block's 10 uA
+  diode and settles with a time constant near 45 ns after a start from the operating point, and
+  the ring speeds up with it. At the ss preset the operating point's 40 ns run read 799.0 MHz,
+  and a 240 ns run of the same deck reached 802.2 MHz at 230 ns, while vb_buf rose from 0.809 to
+  0.816 V. The transistor run
+  reads its reference rate at 12 to 30 ns and runs its ten cycles from 92 to 292 ns, whereas
+  the model's ring ran exactly at its reference.
+- The characterisation now adds one 330 ns ring run at the preset and scales the band curve by
+  the settled rate over the early one (+0.41% at ss). The model takes that curve for the ten
+  cycles and keeps its reference at the early rate, as the transistor run does. The settling
+  run's behavioural ring follows the early runs, so it is still compared on the early curve. On
+  the failing run's own waveforms the figure falls to 14.8% (phase 5.8%). A run 50 mV above the
+  preset sped up by 0.55%, so the scaled curve's slope reads about 2% low.
 
 A lighter retimer (391 transistors against 1164) was tried and not taken into the tree:
 
