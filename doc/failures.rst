@@ -405,9 +405,8 @@ Loop bench
   diode and settles with a time constant near 45 ns after a start from the operating point, and
   the ring speeds up with it. At the ss preset the operating point's 40 ns run read 799.0 MHz,
   and a 240 ns run of the same deck reached 802.2 MHz at 230 ns, while vb_buf rose from 0.809 to
-  0.816 V. The transistor run
-  reads its reference rate at 12 to 30 ns and runs its ten cycles from 92 to 292 ns, whereas
-  the model's ring ran exactly at its reference.
+  0.816 V. The transistor run reads its reference rate at 12 to 30 ns and runs its ten cycles
+  from 92 to 292 ns, whereas the model's ring ran exactly at its reference.
 - The characterisation now adds one 330 ns ring run at the preset and scales the band curve by
   the settled rate over the early one (+0.41% at ss). The model takes that curve for the ten
   cycles and keeps its reference at the early rate, as the transistor run does. The settling
