@@ -42,7 +42,7 @@ OFFSETS = 40
 # gates at the shortest period, and at tt the frequency whose period was the former 1.4 ns path.
 # Each point takes one of the program's five sets of D (every tap, every count), so the three
 # corners retime every D once, and DR11 runs at 1 GHz, where the late word takes the largest
-# share of the period.
+# share of the period. The sign-off run judges ss and ff only; tt runs by 'make retimer'.
 RETIMER_POINTS = {"tt": ((1000, 1), (714, 2)), "ss": ((1000, 0), (500, 4)), "ff": ((1000, 3),)}
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$")
 

@@ -987,8 +987,10 @@ and retimes the DR11 D = 4 edges a period late, with the divider edge 19 ps ahea
 rise (design failures). Tap 1's path is 3.3 ps longer than the others there. At ff every edge is
 right and tap 0's path is the shortest, by 1.2 ps, but the divider edge comes only 7 ps after a
 tap-0 rise. The bench printed six wrong edges at ss, and its waveforms were judged again once
-the median-latency check was in (design failures). tt has not been run. It takes D = 4, 8, 13,
-17, 22, 26, 31 and 35 at 1 GHz and 3, 12, 16, 21, 25, 30, 34 and 39 at 714 MHz.
+the median-latency check was in (design failures). The sign-off run judges the bench at ss and
+ff only, where the retimer's paths are bounded, so 24 of the 40 values of D are retimed there.
+At tt (``make retimer CORNER=tt``, not run yet) it takes D = 4, 8, 13, 17, 22, 26, 31 and 35 at
+1 GHz and 3, 12, 16, 21, 25, 30, 34 and 39 at 714 MHz.
 
 The bench took 2059 s of CPU at ss and 1561 s at ff, against the 20 minutes planned for it, on
 a machine that ran about twelve other simulations beside it. With ``set xtrtol=7`` in place of
