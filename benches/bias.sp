@@ -5,20 +5,20 @@ Vramp vsrc 0 pwl(0 0 20u {vdd})
 Rsrc vsrc vdd 10
 
 * DEVICE UNDER TEST
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 
 * ROUTES AND CONSUMER DIODES
 Cw_cp ib_cp 0 36f $ 300 um of met2 at 0.12 fF/um
-Cw_amp ib_amp 0 36f
+Cw_pfd ib_pfd 0 36f
 Cw_lf ib_lf 0 24f $ 200 um
 Cw_reg ib_reg 0 36f
 Cw_buf vb_buf 0 24f $ 200 um along the restorers
 Vm_cp vdd m_cp 0
-Vm_amp vdd m_amp 0
+Vm_pfd vdd m_pfd 0
 Vm_lf vdd m_lf 0
 Vm_reg vdd m_reg 0
 XL_cp ib_cp ib_cp m_cp m_cp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL_amp ib_amp ib_amp m_amp m_amp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL_pfd ib_pfd ib_pfd m_pfd m_pfd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL_lf ib_lf ib_lf m_lf m_lf sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL_reg ib_reg ib_reg m_reg m_reg sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -31,7 +31,7 @@ XT_buf m_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=16 ad=34.8 as
 .tran 10n 40u 0 20n
 
 .meas tran i_cp_ua avg par('i(Vm_cp)*1e6') from=38u to=40u
-.meas tran i_amp_ua avg par('i(Vm_amp)*1e6') from=38u to=40u
+.meas tran i_pfd_ua avg par('i(Vm_pfd)*1e6') from=38u to=40u
 .meas tran i_lf_ua avg par('i(Vm_lf)*1e6') from=38u to=40u
 .meas tran i_reg_ua avg par('i(Vm_reg)*1e6') from=38u to=40u
 .meas tran i_buf_ua avg par('i(Vm_buf)*1e6') from=38u to=40u
@@ -43,6 +43,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata bias_ramp.txt i(Vm_cp) i(Vm_amp) i(Vm_lf) i(Vm_reg) i(Vm_buf) v(vdd)
+wrdata bias_ramp.txt i(Vm_cp) i(Vm_pfd) i(Vm_lf) i(Vm_reg) i(Vm_buf) v(vdd)
 .endc
 .end

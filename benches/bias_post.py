@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import WaveError, column, main_guard, print_figure, read_wrdata, run_dir  # noqa: E402
 
-OUTPUTS = ["i(vm_cp)", "i(vm_amp)", "i(vm_lf)", "i(vm_reg)", "i(vm_buf)"]
+OUTPUTS = ["i(vm_cp)", "i(vm_pfd)", "i(vm_lf)", "i(vm_reg)", "i(vm_buf)"]
 
 
 def settle_time(time, current, ramp_end, tolerance=0.02, final_window=1e-6, least_current=1e-6):

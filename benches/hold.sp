@@ -2,11 +2,11 @@ pump and filter with the hold closed, forced down then up at half code
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f $ 300 um of met2 at 0.12 fF/um
+Cw_ib_pfd ib_pfd 0 36f $ 300 um
 Cw_ib_lf ib_lf 0 24f $ 200 um
 Cw_ib_reg ib_reg 0 36f $ 300 um
-XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spare output, consumer-like diode
 
 * PFD, CLEARED ONCE AND THEN IDLE
 Vref refsrc 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0)
@@ -17,7 +17,7 @@ Rfb fbsrc fbin 50
 Xfbbuf vdd 0 fbin fb refbuf
 Cw_ref ref 0 6f $ 50 um to the PFD
 Cw_fb fb 0 6f
-Xpfd vdd 0 ref fb up upb dn dnb late pfd
+Xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 Cw_up up 0 4f $ 30 um to the pump
 Cw_upb upb 0 4f
 Cw_dn dn 0 4f

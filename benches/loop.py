@@ -197,9 +197,9 @@ xrefbuf vdd 0 ref_clk refb refbuf
 cw_refb refb 0 6f
 
 * TRANSISTOR BLOCKS
-xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
-xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfd vdd 0 refb fb up upb dn dnb late pfd
+xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
+cw_ib_pfd ib_pfd 0 36f
+xpfd vdd 0 ib_pfd refb fb up upb dn dnb late pfd
 xcp vdd 0 ib_cp up upb dn dnb 0 0 t0 t1 t2 t3 t4 t5 vctrl cp
 xlf vdd 0 ib_lf vctrl vc3 0 lf
 xreg vdd 0 ib_reg vc3 vreg reg

@@ -145,9 +145,9 @@ echo "pump code {code} iup $&iup{code} idn $&idn{code}"
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f
-XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ib_pfd ib_pfd 0 36f
 XMlf ib_lf ib_lf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreg ib_reg ib_reg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -163,7 +163,7 @@ Rfb fbsrc fbin 50
 Xfbbuf vdd 0 fbin fb refbuf
 Cw_ref ref 0 6f
 Cw_fb fb 0 6f
-Xpfd vdd 0 ref fb up upb dn dnb late pfd
+Xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 Cw_up up 0 4f
 Cw_upb upb 0 4f
 Cw_dn dn 0 4f
@@ -217,8 +217,10 @@ def pfd_deck(step=SAMPLER_STEP_S, span=SAMPLER_SPAN, period=20e-9, start=5e-9, e
     cycles = 2 * span + 2
     stop = start + cycles * period
     return f"""
-* SUPPLY
+* SUPPLY AND BIAS
 Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
+Cw_ib_pfd ib_pfd 0 36f
 
 * REFERENCE AND FEEDBACK
 Vref refsrc 0 pulse(0 {{vdd}} {start:.6e} {edge:g} {edge:g} {period / 2 - edge:.6e} {period:.6e})
@@ -231,7 +233,7 @@ Xfbbuf vdd 0 fbin fb refbuf
 Cw_fb fb 0 6f
 
 * DEVICE UNDER TEST AND PUMP GATES
-Xpfd vdd 0 ref fb up upb dn dnb late pfd
+Xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 Cw_up up 0 4f
 Cw_upb upb 0 4f
 Cw_dn dn 0 4f
@@ -333,8 +335,8 @@ Vdd vdd 0 {{vdd}}
 {devices}
 
 * PUMP OUTPUT, IDLE AT CODE 8
-Xbias1 vdd 0 ib_cp ib_amp1 ib_lf1 ib_reg1 vb_buf1 bias
-XMa1 ib_amp1 ib_amp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias1 vdd 0 ib_cp ib_pfd1 ib_lf1 ib_reg1 vb_buf1 bias
+XMp1 ib_pfd1 ib_pfd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl1 ib_lf1 ib_lf1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr1 ib_reg1 ib_reg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vup up 0 0
@@ -348,9 +350,9 @@ Vpout pout 0 dc {V_MID} ac 1
 * REGULATOR WITH THE RING AS A LOAD
 * The ring draws its mean current at its mean V_reg through the resistor, and the capacitor switches
 * the charge it moves each cycle.
-Xbias2 vdd 0 ib_cp2 ib_amp2 ib_lf2 ib_reg vb_buf2 bias
+Xbias2 vdd 0 ib_cp2 ib_pfd2 ib_lf2 ib_reg vb_buf2 bias
 XMc2 ib_cp2 ib_cp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa2 ib_amp2 ib_amp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 ib_pfd2 ib_pfd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl2 ib_lf2 ib_lf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vvc3 vc3 0 dc {V_MID} ac 1
 Xreg vdd 0 ib_reg vc3 vreg reg

@@ -86,11 +86,11 @@ def deck(header_path, netlist_path, vdd):
 vdd vdd 0 {{vdd}}
 
 * BIAS
-xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp 0 36f
 cw_ib_lf ib_lf 0 24f
 cw_ib_reg ib_reg 0 36f
-xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpfd ib_pfd ib_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PUMP FORCED UP, HOLD OPEN
 * The PFD outputs rest at no pulse; force up steers the up legs to the output whatever they are.

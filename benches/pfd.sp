@@ -1,7 +1,9 @@
 pfd reset delay, linearity and early/late sampler
 
-* SUPPLY
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
+Cw_ib_pfd ib_pfd 0 36f $ 300 um of met2 at 0.12 fF/um
 
 * REFERENCE, 50 MHz
 Vref refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -20,7 +22,7 @@ Xfbbuf vdd 0 fbin fb refbuf
 Cw_fb fb 0 6f $ matched to the reference route
 
 * DEVICE UNDER TEST
-Xpfd vdd 0 ref fb up upb dn dnb late pfd
+Xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 
 * PUMP STEERING GATES AND ROUTES
 * Each output drives the A1 input of one a21o_2 in the pump, which passes it with A2 high and B1 low.

@@ -4,10 +4,10 @@ pump currents across the control window, trim codes and force modes
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+Xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 Cw_ib_cp ib_cp 0 36f $ 300 um of met2 at 0.12 fF/um
+Cw_ib_pfd ib_pfd 0 36f
 * The other bias outputs keep their mirrors in saturation through a consumer-like diode.
-XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlf ib_lf ib_lf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreg ib_reg ib_reg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -29,7 +29,7 @@ Cw_ref ref 0 6f $ 50 um to the PFD
 Cw_fb fb 0 6f
 
 * PFD
-Xpfd vdd 0 ref fb up upb dn dnb late pfd
+Xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 Cw_up up 0 4f $ 30 um to the pump
 Cw_upb upb 0 4f
 Cw_dn dn 0 4f
@@ -63,11 +63,11 @@ Vout out 0 0.85
 * FORCE MODES WITH THE HOLD CLOSED
 * A second pump on its own bias drives the filter through a zero-volt ammeter. Its PFD inputs
 * rest at no pulse, which the force modes override.
-Xbiash vdd 0 ibh_cp ibh_amp ibh_lf ibh_reg vbh_buf bias
+Xbiash vdd 0 ibh_cp ibh_pfd ibh_lf ibh_reg vbh_buf bias
 Cw_ibh_cp ibh_cp 0 36f $ 300 um of met2 at 0.12 fF/um
 Cw_ibh_lf ibh_lf 0 24f $ 200 um
 Cw_ibh_reg ibh_reg 0 36f $ 300 um
-XMhamp ibh_amp ibh_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhpfd ibh_pfd ibh_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vhlow hlow 0 0
 Vhhigh hhigh 0 {vdd}
 Rhup hlow hup_n 1k

@@ -71,11 +71,11 @@ def spur_deck(header_path, netlist_path, point, code, skew, data):
 vdd vdd 0 {{vdd}}
 
 * BIAS
-xbias vdd 0 ib_cp ib_amp ib_lf ib_reg vb_buf bias
+xbias vdd 0 ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp 0 36f
+cw_ib_pfd ib_pfd 0 36f
 cw_ib_lf ib_lf 0 24f
 cw_ib_reg ib_reg 0 36f
-xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE AND FEEDBACK
 * Both clocks come through copies of the reference buffer, the feedback skewed by the run's lag.
@@ -89,7 +89,7 @@ xfbbuf vdd 0 fbin fb refbuf
 cw_fb fb 0 18f
 
 * PFD AND PUMP
-xpfd vdd 0 ref fb up upb dn dnb late pfd
+xpfd vdd 0 ib_pfd ref fb up upb dn dnb late pfd
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_cp ib_amp ib_lf ib_reg vb_buf
+.subckt bias vdd vss ib_cp ib_pfd ib_lf ib_reg vb_buf
 
 * BETA MULTIPLIER CORE
 XMP1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for mirror accuracy
@@ -18,7 +18,7 @@ XMC1 vss nfilt vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 
 
 * OUTPUT SINKS
 XMO1 ib_cp nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1
-XMO2 ib_amp nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1
+XMO2 ib_pfd nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1
 XMO3 ib_lf nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1
 XMO4 ib_reg nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1
 XMO5 vb_buf nfilt vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 with XMN1

@@ -2,18 +2,17 @@
 + hold n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 fb_clk late
 
 * BIAS
-xbias vdd vss ib_cp ib_amp ib_lf ib_reg vb_buf bias
+xbias vdd vss ib_cp ib_pfd ib_lf ib_reg vb_buf bias
 cw_ib_cp ib_cp vss 36f        $ 300 um of met2 at 0.12 fF/um
+cw_ib_pfd ib_pfd vss 36f      $ 300 um
 cw_ib_lf ib_lf vss 24f        $ 200 um
 cw_ib_reg ib_reg vss 36f      $ 300 um
 cw_vb_buf vb_buf vss 24f      $ 200 um along the restorers
-* The spare output keeps its mirror in saturation through its own diode load.
-xmspare ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same PMOS as a consumer's input
 
 * REFERENCE AND PFD
 xrefbuf vdd vss ref_clk refb refbuf
 cw_refb refb vss 6f           $ 50 um
-xpfd vdd vss refb fb up upb dn dnb late pfd
+xpfd vdd vss ib_pfd refb fb up upb dn dnb late pfd
 cw_up up vss 4f               $ 30 um to the pump
 cw_upb upb vss 4f
 cw_dn dn vss 4f

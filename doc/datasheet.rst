@@ -666,16 +666,16 @@ Block figures from their own benches, schematic:
      - bias bench
    * - pfd
      - reset delay (budget 250 to 400 ps)
-     - 353 ps
-     - 493 ps
-     - 262 ps
-     - pfd bench; missed at ss
+     - 342.5 ps
+     - 342.8 ps
+     - 323.9 ps
+     - pfd bench (signoff sim)
    * - pfd
      - up/down overlap difference (budget 20 ps)
-     - 4.5 ps
-     - 4.7 ps
-     - 4.6 ps
-     - pfd bench
+     - 0.15 ps
+     - 1.79 ps
+     - 0.02 ps
+     - pfd bench (signoff sim)
    * - pfd
      - early/late sampler offset
      - +2 ps
@@ -794,6 +794,59 @@ Block figures from their own benches, schematic:
 The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
 from a run on the former retimer. The model, loop, refspur and overspeed figures were measured
 with the former phase buffers and have not been run with the present ones.
+
+PFD
+---
+
+Two kit flip-flops (dfrtp_1) on ref and fb share a delayed reset, and each drives a splitter
+that gives the pump its true and complementary inputs. When both flops are high, a nand2 closes
+a PMOS switch, and a mirror of the bias block's ib_pfd output (four units, 41 uA at tt) charges a
+ramp node. An inv_4 turns the ramp into the reset as it crosses mid-rail. The reset clears both
+flops and also ends up and dn at a nand2_2 ahead of each splitter, so the flops' own
+reset-to-output time (122 ps at ff to 229 ps at ss) is not part of the overlap. What is left
+follows the bias current and the gate oxide, and both hold within a few per cent over the corners.
+A 130 fF PMOS decouples the mirror gate, because the switch's drain swing would otherwise move it
+and shift the delay by about 15 ps with the route's capacitance.
+
+The former reset path, a nand2 and two buf_1 ahead of the flops' reset pins, gave 353, 493 and
+262 ps at tt, ss and ff. The pfd bench on the present PFD (signoff sim, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset delay (reset_ps, budget 250 to 400 ps)
+     - 342.5 ps
+     - 342.8 ps
+     - 323.9 ps
+   * - up and dn falls apart, worst offset (overlap_skew_ps)
+     - 0.15 ps
+     - 1.79 ps
+     - 0.02 ps
+   * - complementary edges apart, worst (compl_skew_ps)
+     - 1.23 ps
+     - 5.76 ps
+     - 4.78 ps
+   * - up minus dn width at -10 and +10 ps
+     - -9.85, 11.03 ps
+     - -9.93, 11.33 ps
+     - -9.97, 11.08 ps
+   * - gain at +-10 ps (gain_10)
+     - 1.044
+     - 1.063
+     - 1.053
+   * - CPU time of the bench
+     - 313 s
+     - 284 s
+     - 256 s
+
+The widths are monotonic in the offset at every corner, so there is no dead zone. The sampler is
+unchanged. Of the bench's offsets it first reads late at +10 ps at tt and ff and at +100 ps at
+ss, as before.
+A goal on pfd.reset_ps puts the bench in the sign-off run.
 
 Phase buffers
 -------------
@@ -959,6 +1012,11 @@ tree, with the corners and benches run side by side on eight cores.
      - 1.1 s
      - 0.6 s
      - CI's sign-off run, ngspice's analysis time
+   * - pfd
+     - 313 s
+     - 284 s
+     - 256 s
+     - signoff sim, two runs side by side
    * - logic
      - about 3 s
      - 

@@ -508,3 +508,13 @@ run, with count 0 and sign 1. Its ten cycles took 1651 s of CPU at tt and 1115 s
 V_ctrl step at ss leaves the least margin, and we have not yet looked for its cause. The sign-off
 run of 231aa3e, with the requantizer's dither and the geared learning, gave 8.56, 17.05 and 8.81%
 at tt, ss and ff.
+
+PFD reset delay
+---------------
+
+The PFD's reset delay must lie between 250 and 400 ps at every corner. With a nand2 and two
+buf_1 ahead of the flops' reset pins it was 353, 493 and 262 ps at tt, ss and ff, because every
+part of it was a gate delay. The delay is now a ramp charged from the bias block, and the reset
+ends up and dn at their own gates, so the flops' reset time drops out. The pfd bench gives
+342.5, 342.8 and 323.9 ps at tt, ss and ff (signoff sim, schematic), and a goal on pfd.reset_ps
+keeps it in the sign-off run.

@@ -26,6 +26,24 @@ PFD and reference buffer
   swapped keeps both inputs loaded alike.
 - Loading up with a PMOS gate and dn with an NMOS gate gave -5 ps at zero phase error. The PFD
   bench now loads both with the pump's own input gates (+0.9 ps).
+- The reset delay from a nand2 and two buf_1 ran from 262 ps at ff to 493 ps at ss against 250
+  to 400 ps. A ramp charged from the bias block in place of the buffers still gave 331 to 525 ps
+  (scratch deck), because the flops' own reset-to-output time (122 ps at ff, 229 ps at ss) stayed
+  in the overlap. The delayed reset now ends up and dn at a gate ahead of each splitter, which
+  leaves the gate delays in the overlap nearly balanced between its start and its end.
+- With nand2_1 as those gates, the later side's gate was still settling when the reset came at
+  ss (94 mV against 12 mV), so up and dn fell 8.3 ps apart at 100 ps of offset, against 4.7 ps
+  before. A nand2_2 brings it to 2.2 ps (scratch deck, ss).
+- The switch's drain swing reached the mirror gate through the source device's gate-drain
+  capacitance, so the delay moved by 15 ps with or without the 36 fF route to the bias block
+  (tt). A 130 fF PMOS on the gate holds it to 4 ps from 0 to 72 fF.
+- A 1 um switch left the source device 0.41 V at mid-rail at ss, near triode, and at eight units
+  (82 uA) the delay grew at ss where it should have held. A 2 um switch leaves 0.58 V at four
+  units.
+- Taking up from the pass-gate side of the splitter with the 1.2 um PMOS pass device put the
+  complementary edges 7.5 ps apart at tt and 10.8 ps at ss (pfd bench), against 3.7 and 7.1 ps
+  before, because that device now passes the edge that ends the pulse. A 0.75 um device brings
+  them to 1.2 and 5.8 ps.
 
 Charge pump and loop filter
 ---------------------------
