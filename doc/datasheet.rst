@@ -804,7 +804,7 @@ a PMOS switch, and a mirror of the bias block's ib_pfd output (four units, 41 uA
 ramp node. An inv_4 turns the ramp into the reset as it crosses mid-rail. The reset clears both
 flops and also ends up and dn at a nand2_2 ahead of each splitter, so the flops' own
 reset-to-output time (122 ps at ff to 229 ps at ss) is not part of the overlap. What is left
-follows the bias current and the gate oxide, and both hold within a few per cent over the corners.
+follows the bias current (10.2 to 10.8 uA over the corners) and the gate oxide.
 A 130 fF PMOS decouples the mirror gate, because the switch's drain swing would otherwise move it
 and shift the delay by about 15 ps with the route's capacitance.
 
@@ -847,6 +847,10 @@ The widths are monotonic in the offset at every corner, so there is no dead zone
 unchanged. Of the bench's offsets it first reads late at +10 ps at tt and ff and at +100 ps at
 ss, as before.
 A goal on pfd.reset_ps puts the bench in the sign-off run.
+
+The refspur bench at ss on this PFD and the present phase buffers gives -72.4 dBc (signoff sim,
+schematic, 647 s of CPU), with the feedback balanced 26.9 ps early. The last sign-off run, on the
+former PFD and phase buffers, gave -71.1 dBc there.
 
 Phase buffers
 -------------
