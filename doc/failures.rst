@@ -501,3 +501,9 @@ Model bench
   is now looked for within half a period of its own ideal instant. The frozen-table sweep then
   stopped, because its preset held entries beyond the table's range of 63 steps, which the model
   cannot take. The preset now stops at that range, as the product's table does.
+- CI's sign-off run of be3e1f7 ran twenty benches side by side on eight cores (load about 31).
+  The osc bench at tt, one process, reached only 460 s of CPU in its 60 minutes and timed out,
+  so range_low, range_high and band_overlap gave no value. Its time-out is now 40 minutes,
+  tripled by the run's patience. In the same run the divider bench's moduli run at tt and the
+  retimer bench's runs at ss ended before their program did, with the tail-bias stand-in started
+  from an op run of the diode; the unity-buffer stand-in had run both benches to their end.
