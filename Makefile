@@ -1,6 +1,11 @@
 CORNER ?= tt
 SIGNOFF_SIM = signoff sim signoff/bayfrac.toml
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/, because a system Python may be
+# externally managed. The benches that signoff starts call python3, which PATH finds there.
+SYSTEM_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LOGIC = rtl/sync_bit.sv rtl/reset_sync.sv rtl/edge_counter.sv rtl/word_crossing.sv rtl/registers.sv \
 	rtl/lock_detect.sv rtl/sequencer.sv rtl/phase_cal.sv rtl/hkmash_core.sv rtl/hkmash.sv \
 	rtl/requantizer.sv rtl/requantizer_first.sv rtl/fraction_path.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
@@ -10,8 +15,12 @@ LOGIC_TOPS = bayfrac_logic bayfrac_cosim requantizer_first
 
 all: deps build loop
 
-deps:
+deps: $(VENV)/ready
+
+$(VENV)/ready:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy control matplotlib pytest
+	touch $@
 
 # BUILD
 build: build/logic/bayfrac_cosim.vvp build/logic/bayfrac_logic.vvp

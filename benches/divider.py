@@ -19,10 +19,12 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK"}
 
 RING_SWING = 0.95               # ring nodes run from 0 to about V_reg
-# The bias block is not in these benches, so its tail diode stands in, fed its nominal 10 uA.
-TAIL_DIODE = ["ibuf vb_buf 0 10u",
-              "xmbuf vb_buf vb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
-              "cbuf vdd vb_buf 0.8p"]
+# The bias block is not in these benches, so its tail diode stands in, fed its nominal 10 uA. A
+# unity buffer drives the tails' gates, because from uic the diode's 10 uA would take hundreds of
+# nanoseconds to pull the gate line down from vdd, and the taps would stay still.
+TAIL_DIODE = ["ibuf vb_diode 0 10u",
+              "xmbuf vb_diode vb_diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+              "ebuf vb_buf 0 vb_diode 0 1"]
 RING_RESISTANCE = 1e3           # output resistance of a ring stage
 RESET_RELEASE = 1.1e-9
 SKIP = 1                        # the cycle from power-up is not judged
@@ -214,30 +216,11 @@ def word_source(modulator, retimed):
     return lines, parameters
 
 
-def tail_gate(folder, header):
-    """The supply and the tail gate line at their operating point, from an op run of the diode alone."""
-    text = "\n".join(["Phase buffer tail gate", f'.include "{header}"', "vsupply vdd 0 {vdd}", *TAIL_DIODE,
-                      ".control", "set num_threads=1", "op", "print v(vdd) v(vb_buf)", ".endc", ".end", ""])
-    (folder / "tail.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "tail.sp"], cwd=folder, capture_output=True, text=True)
-    levels = {}
-    for node in ("vdd", "vb_buf"):
-        found = re.search(rf"^v\({node}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout, re.M)
-        if done.returncode != 0 or not found:
-            raise BenchError(f"tail gate op run: exit {done.returncode}, no v({node}) printed")
-        levels[node] = float(found.group(1))
-    return levels
-
-
-def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps, tail):
+def deck(paths, netlist, frequency, stop, retimed, modulator, reltol, steps):
     period = 1 / frequency
     lines = [f"Divider{' and retimer' if retimed else ''} at {frequency / 1e6:g} MHz"]
     lines += [f'.include "{path}"' for path in paths]
     lines += ["vsupply vdd 0 {vdd}", ""]
-    # The run starts from zero, where 10 uA would take about 80 ns to bring the decoupled gate
-    # line down to its bias and the taps would stay still, so the line starts at its bias. The
-    # supply is set too, or the decoupling capacitor would lift the line above it at the start.
-    lines += [f".ic v(vdd)={tail['vdd']:.6g} v(vb_buf)={tail['vb_buf']:.6g}", ""]
     taps = range(8) if retimed else [0]
     lines += ring_phases(period, sorted({k for k in taps} | {(k + 4) % 8 for k in taps}))
     lines += phase_buffers(taps)
@@ -323,7 +306,7 @@ def prepare(base, run, header, netlist, reltol):
         (folder / old).unlink(missing_ok=True)
     paths = [header, netlist, ROOT / "circuits/divider.spice"]
     text, parameters = deck(paths, netlist, run.frequency, run.stop, run.retimed, run.modulator, reltol,
-                            run.steps, tail_gate(folder, header))
+                            run.steps)
     title, rest = text.split("\n", 1)
     (folder / "run.sp").write_text(f'{title}\n.include "{kit_cells(folder, text)}"\n{rest}')
     if run.program:
@@ -524,13 +507,19 @@ def report(runs, results, seconds, failures, full, retimer=False):
 
     if not full or failures:
         return
+    # A run lost is a bench failure. A shortfall in what the judged runs showed counts as a wrong
+    # period or edge, so the row still gets its figure and fails.
     missing = retimer_coverage(runs, results) if retimer else coverage(runs, results)
-    if missing:
+    lost = [shortfall for shortfall in missing if shortfall.endswith("not judged")]
+    if lost:
         failures["coverage"] = "; ".join(missing)
         return
+    for shortfall in missing:
+        print(f"coverage: {shortfall}", file=sys.stderr)
+    print(f"coverage_missing = {len(missing)}")
     print(f"cpu_s = {sum(seconds.values()):.1f}")
-    faults = sum(len(result["bad"]) for result in results.values())
-    wrong = sum(len({index for _, index, _ in result["bad"]}) for result in results.values())
+    faults = sum(len(result["bad"]) for result in results.values()) + len(missing)
+    wrong = sum(len({index for _, index, _ in result["bad"]}) for result in results.values()) + len(missing)
     if not groups:
         print(f"bad_periods = {faults}")
         return

@@ -314,13 +314,16 @@ def test_bench_prints_its_figures_when_every_run_is_covered(capsys):
     assert float(printed["cpu_s"]) == pytest.approx(60.0 * len(runs))
 
 
-def test_bench_without_both_word_delays_on_a_dr11_step_fails(capsys):
+def test_bench_without_both_word_delays_on_a_dr11_step_counts_a_bad_period(capsys):
     runs, results = bench_results(dr11=divider.WARMUP + [(7, 28), (14, 4), (7, 28)])
     failures = {}
     divider.report(runs, results, {}, failures, full=True)
-    assert "DR11" in failures["coverage"]
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert "bad_periods" not in printed and "skew_ps" not in printed
+    assert failures == {}
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    frequencies = len(divider.FREQUENCIES_MHZ)
+    assert printed["bad_periods"] == str(frequencies) and printed["coverage_missing"] == str(frequencies)
+    assert "coverage: 1000 MHz: DR11" in output.err and "coverage: 500 MHz: DR11" in output.err
 
 
 def test_only_the_shim_reversal_note_is_passed_over(tmp_path):
@@ -410,8 +413,10 @@ def test_sequence_that_is_not_the_fraction_path_fails(capsys):
     runs, results = row_results(sequence=words)
     failures = {}
     divider.report(runs, results, {}, failures, full=True)
-    assert "not the fraction path" in failures["coverage"]
-    assert "bad_periods" not in printed_figures(capsys)
+    assert failures == {}
+    output = capsys.readouterr()
+    assert "not the fraction path" in output.err
+    assert dict(line.split(" = ") for line in output.out.splitlines())["bad_periods"] == "1"
 
 
 def test_short_or_empty_sequence_fails():
@@ -509,11 +514,13 @@ def test_retimer_counts_a_wrong_or_missing_edge(capsys, shift, count):
 def test_retimer_frequency_without_a_tap_fails(capsys):
     words = [(modulus, offset - 1 if offset % 8 == 7 else offset) for modulus, offset in divider.offsets_program(4)]
     runs, results = retimer_results("ss", words={"offsets_500": words})
-    failures = retimer_report(runs, results)
-    assert "500 MHz" in failures["coverage"] and "misses a tap or a count" in failures["coverage"]
-    assert "1000 MHz" not in failures["coverage"]
-    printed = printed_figures(capsys)
-    assert "wrong_edges" not in printed and "skew_ps" not in printed
+    assert retimer_report(runs, results) == {}
+    output = capsys.readouterr()
+    assert "500 MHz" in output.err and "misses a tap or a count" in output.err
+    assert "coverage: 1000 MHz" not in output.err
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert printed["wrong_edges"] == "1" and printed["coverage_missing"] == "1"
+    assert "skew_ps" in printed
 
 
 def test_retimer_bench_with_a_run_lost_fails(capsys):
