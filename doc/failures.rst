@@ -506,4 +506,6 @@ Model bench
   so range_low, range_high and band_overlap gave no value. Its time-out is now 40 minutes,
   tripled by the run's patience. In the same run the divider bench's moduli run at tt and the
   retimer bench's runs at ss ended before their program did, with the tail-bias stand-in started
-  from an op run of the diode; the unity-buffer stand-in had run both benches to their end.
+  from an op run of the diode; the unity-buffer stand-in had run both benches to their end. The
+  stand-in is back on the unity buffer. The divider bench at tt then gave 0 bad periods in both
+  runs (signoff sim, schematic, 1892 s of CPU).

@@ -63,10 +63,13 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make all` | installs the Python packages, builds the logic and runs the loop bench at tt through signoff sim. It prints each simulation as it starts and ends, with its CPU time, then signoff's output, the rows that the bench leaves unmeasured, the loop's figures, the lock transient drawn at build/plots/lock_transient-tt.png and where the runs are. It exits 0 when the bench ran to its end, since signoff judges the rows. The ten cycles on transistors take about half an hour to an hour of CPU. |
+| `make all` | installs the Python packages into a virtual environment under build/venv (the system Python is left alone, as a Debian python3 requires), builds the logic and runs the loop bench at tt through signoff sim. It prints each simulation as it starts and ends, with its CPU time, then signoff's output, the rows that the bench leaves unmeasured, the loop's figures, the lock transient drawn at build/plots/lock_transient-tt.png and where the runs are. It exits 0 when the bench ran to its end, since signoff judges the rows. The ten cycles on transistors take about half an hour to an hour of CPU. |
 | `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It takes about 80 minutes on 8 cores. |
 
-`.ci/run` calls `make test`. One bench at one corner runs with `make BENCH CORNER=tt`, where
+`.ci/run` installs make, python3 and python3-venv with apt where they are missing, then calls
+`make test`. Every Python step of the Makefile runs in build/venv, and the Makefile puts
+build/venv/bin first on PATH for the benches that signoff starts, so `signoff sim` run by hand
+needs `export PATH=$PWD/build/venv/bin:$PATH` first. One bench at one corner runs with `make BENCH CORNER=tt`, where
 BENCH is one of loop, osc, pump, bias, pfd, hold, logic and retimer. `make tuning` runs osc at the three
 corners and redraws doc/tuning_curves.png. `make sta` synthesises the logic with yosys and reports
 its longest paths at the kit's slow Liberty with OpenSTA. Two targets run for hours and are not part of the
