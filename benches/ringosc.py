@@ -383,6 +383,41 @@ def sweep(folder, header, netlist, vctrl, bands, periods=4, skip=1.5, guesses=No
     return found
 
 
+def guess_vctrl(band, f_mid, target_hz):
+    """V_ctrl at which the guessed curve of a band, scaled to its measured rate at V_mid, meets the target."""
+    volts = np.linspace(GUESS_VCTRL[0], GUESS_VCTRL[-1], 701)
+    curve = np.log([guess_frequency(band, vctrl) for vctrl in volts])
+    curve += math.log(f_mid) - math.log(guess_frequency(band, V_MID))
+    if np.any(np.diff(curve) <= 0):
+        raise OscError("the guessed curve does not rise with V_ctrl")
+    return float(np.interp(math.log(target_hz), curve, volts))
+
+
+def first_slow_band(rate_at_mid, target_hz):
+    """Lowest band code whose rate at V_mid is at or below the target, BANDS if none is.
+
+    The guessed rates, scaled to the last band measured, pick each band to run, so a good guess
+    needs one or two runs. After four guided runs the rest is a bisection.
+    """
+    guessed = np.array([guess_frequency(band, V_MID) for band in range(BANDS)])
+    fast, slow, scale, tries = -1, BANDS, 1.0, 0
+    while slow - fast > 1:
+        if tries < 4:
+            below = np.nonzero(scale * guessed <= target_hz)[0]
+            band = int(below[0]) if below.size else BANDS - 1
+            band = min(max(band, fast + 1), slow - 1)
+        else:
+            band = (fast + slow) // 2
+        rate = rate_at_mid(band, scale * guessed[band])
+        scale = rate / guessed[band]
+        tries += 1
+        if rate > target_hz:
+            fast = band
+        else:
+            slow = band
+    return slow
+
+
 def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=True, periods=PERIODS):
     runs = {}
 
@@ -392,39 +427,57 @@ def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=
             runs[key] = measure(folder, header, netlist, band, vctrl, f_guess, periods)
         return runs[key]
 
-    # Band search at V_mid
-    low, high = 0, BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if run(middle, V_MID)["freq_hz"] > target_hz:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        run(band, V_MID)
+    def rate(band):
+        return run(band, V_MID)["freq_hz"]
 
-    # V_ctrl for the target in both neighbours, by the secant method
-    solved = {}
-    for band in (low, high):
+    # Band search at V_mid
+    crossing = first_slow_band(lambda band, guess: run(band, V_MID, guess)["freq_hz"], target_hz)
+
+    # A band at or below the target at V_mid needs V_ctrl above V_mid, and every slower band needs
+    # more, so only the crossing band and the one before it can be nearest V_mid.
+    if crossing == 0:
+        candidates = [0]
+    elif crossing == BANDS:
+        candidates = [BANDS - 1]
+    else:
+        candidates = [crossing - 1, crossing]
+    candidates.sort(key=lambda band: abs(guess_vctrl(band, rate(band), target_hz) - V_MID))
+
+    # V_ctrl for the target by the secant method, from the guessed V_ctrl
+    def solve(band):
         a = run(band, V_MID)
-        b = run(band, V_MID + 0.03 if a["freq_hz"] < target_hz else V_MID - 0.03, target_hz)
+        rising = a["freq_hz"] < target_hz
+        first = guess_vctrl(band, a["freq_hz"], target_hz)
+        first = max(first, V_MID + tol_v) if rising else min(first, V_MID - tol_v)
+        b = run(band, min(max(first, 0.4), 1.3), target_hz)
         for _ in range(8):
             slope = (b["freq_hz"] - a["freq_hz"]) / (b["vctrl"] - a["vctrl"])
             if slope <= 0:
                 raise OscError(f"band {band}: frequency does not rise with V_ctrl")
             vctrl = b["vctrl"] + (target_hz - b["freq_hz"]) / slope
             if not 0.4 <= vctrl <= 1.3:
-                break
+                return None
             if abs(vctrl - b["vctrl"]) < tol_v / 2:
-                solved[band] = b
-                break
+                return b, slope
             a, b = b, run(band, vctrl, target_hz)
-        else:
-            raise OscError(f"band {band}: V_ctrl search did not converge")
+        raise OscError(f"band {band}: V_ctrl search did not converge")
+
+    # The other band is run only where its V_ctrl, estimated from its rate at V_mid and the
+    # solved band's slope, is not clearly farther from V_mid.
+    solved = {}
+    for band in candidates:
+        if solved:
+            point, slope = next(iter(solved.values()))
+            estimate = abs(math.log(target_hz / rate(band))) * target_hz / slope
+            if estimate > abs(point["vctrl"] - V_MID) + tol_v + 0.2 * estimate:
+                break
+        found = solve(band)
+        if found:
+            solved[band] = found
     if not solved:
         raise OscError(f"no band reaches {target_hz / 1e6:.1f} MHz inside the search")
-    band = nearest_band({band: point["vctrl"] for band, point in solved.items()})
-    point = solved[band]
+    band = nearest_band({band: point["vctrl"] for band, (point, _) in solved.items()})
+    point = solved[band][0]
     if not gains:
         return {**point, "runs": len(runs)}
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -155,6 +157,80 @@ def test_nearest_band_skips_unsolved_and_fails_on_none():
     with pytest.raises(OscError):
         ringosc.nearest_band({5: None, 6: float("nan")})
 
+
+
+# OPERATING-POINT SEARCH
+
+def model_ring(monkeypatch, scale):
+    """A ring whose rate rises with V_ctrl and falls by 5% a band, and a count of its runs."""
+    runs = []
+
+    def rate(band, vctrl):
+        offset = vctrl - ringosc.V_MID
+        rise = 0.9 * math.tanh(3.5 * offset) if offset > 0 else 3.15 * offset * (1 - 2 * offset)
+        return scale * 865e6 * math.exp(rise) / (1 + 0.05 * band)
+
+    def measure(folder, header, netlist, band, vctrl, f_guess=None, periods=ringosc.PERIODS):
+        runs.append((band, vctrl))
+        return {"band": band, "vctrl": vctrl, "freq_hz": rate(band, vctrl), "vreg": 1.2 * vctrl,
+                "ireg_a": 1e-3 * vctrl, "edges_s": []}
+
+    monkeypatch.setattr(ringosc, "measure", measure)
+    return rate, runs
+
+
+def nearest_root(rate, target):
+    """Band whose V_ctrl for the target lies nearest V_mid, by bisection on every band."""
+    roots = {}
+    for band in range(ringosc.BANDS):
+        low, high = 0.4, 1.3
+        if not rate(band, low) <= target <= rate(band, high):
+            continue
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if rate(band, middle) < target else (low, middle)
+        roots[band] = low
+    distances = sorted(abs(vctrl - ringosc.V_MID) for vctrl in roots.values())
+    band = ringosc.nearest_band(roots)
+    return band, roots[band], distances[1] - distances[0]
+
+
+@pytest.mark.parametrize("process, scale", [("tt", 1.0), ("ss", 0.74), ("ff", 1.4), ("tt", 0.9)])
+def test_search_finds_the_nearest_band_and_its_vctrl(monkeypatch, process, scale):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    rate, runs = model_ring(monkeypatch, scale)
+    for target in np.geomspace(500e6, 1200e6, 23):
+        band, vctrl, gap = nearest_root(rate, target)
+        runs.clear()
+        point = ringosc.find_operating_point("", "", "", target, gains=False)
+        if gap > 0.001:
+            assert point["band"] == band
+            assert point["vctrl"] == pytest.approx(vctrl, abs=0.001)
+        assert point["runs"] == len(runs) <= 8
+
+
+def test_search_at_the_slow_corner_runs_one_band(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    rate, runs = model_ring(monkeypatch, 0.74)
+    point = ringosc.find_operating_point("", "", "", 800e6, gains=False)
+    assert point["band"] == 0
+    assert point["vctrl"] == pytest.approx(nearest_root(rate, 800e6)[1], abs=0.001)
+    assert {band for band, _ in runs} == {0}
+    assert len(runs) <= 4
+
+
+def test_search_gains_of_a_known_ring(monkeypatch):
+    rate, runs = model_ring(monkeypatch, 1.0)
+    point = ringosc.find_operating_point("", "", "", 800e6)
+    slope = (rate(point["band"], point["vctrl"] + 0.01) - rate(point["band"], point["vctrl"] - 0.01)) / 0.02
+    assert point["kvco_hz_per_v"] == pytest.approx(slope, rel=1e-9)
+    assert point["kreg_hz_per_v"] == pytest.approx(slope / 1.2, rel=1e-9)
+
+
+def test_search_fails_beyond_the_fastest_band(monkeypatch):
+    rate, runs = model_ring(monkeypatch, 1.0)
+    with pytest.raises(OscError):
+        ringosc.find_operating_point("", "", "", 1.1 * rate(0, 1.3), gains=False)
 
 # FILES
 
