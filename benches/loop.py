@@ -495,6 +495,17 @@ MODEL_ERRORS = (BlockError, ringosc.OscError, model_bench.hold.HoldError, model_
                 model_loop.ModelError, model_params.ParamsError, OSError, KeyError, ValueError, IndexError)
 
 
+def band_curve(point, rate):
+    """The band's rate at the preset and at each of BAND_STEPS from it. The operating point's gain
+    runs were made at two of the steps, so their rates are reused and rate(vctrl, guess) runs the rest."""
+    made = {round(vctrl, 6): freq for vctrl, freq in point.get("gain_runs_hz", {}).items()}
+    curve = {point["vctrl"]: point["freq_hz"]}
+    for step in BAND_STEPS:
+        vctrl = point["vctrl"] + step
+        curve[vctrl] = made.get(round(vctrl, 6)) or rate(vctrl, point["freq_hz"] + step * point["kvco_hz_per_v"])
+    return curve
+
+
 def characterise(folder, point):
     """The model's parameters from this bench's own block runs at the corner, one ngspice at a
     time, beside the settling and transistor runs. Returns two parameter sets, with the ring's
@@ -507,11 +518,8 @@ def characterise(folder, point):
 
     # BAND IN USE
     band = point["band"]
-    curve = {point["vctrl"]: point["freq_hz"]}
-    for step in BAND_STEPS:
-        vctrl = point["vctrl"] + step
-        guess = point["freq_hz"] + step * point["kvco_hz_per_v"]
-        curve[vctrl] = ringosc.measure(folder, bench.header, bench.netlist, band, vctrl, guess)["freq_hz"]
+    curve = band_curve(point, lambda vctrl, guess: ringosc.measure(folder, bench.header, bench.netlist, band,
+                                                                   vctrl, guess)["freq_hz"])
     volts = sorted(curve)
     frequencies = [curve[vctrl] for vctrl in volts]
     taps = bench.taps({band: float(np.interp(V_MID, volts, frequencies))})

@@ -500,5 +500,6 @@ def find_operating_point(folder, header, netlist, target_hz, tol_v=0.002, gains=
         "kreg_hz_per_v": (above["freq_hz"] - below["freq_hz"]) / dvreg,
         "direg_dvreg": (above["ireg_a"] - below["ireg_a"]) / dvreg,
         "vreg_per_vctrl": dvreg / dvctrl,
+        "gain_runs_hz": {below["vctrl"]: below["freq_hz"], above["vctrl"]: above["freq_hz"]},
         "runs": len(runs),
     }

@@ -86,3 +86,27 @@ def test_settling_pairs_the_edge_before_the_fill(setting, tmp_path):
     series["complete"] = False
     with pytest.raises(MeasureError):
         bench.compare_settling(tmp_path, params, point, TRIM, series)
+
+
+# BAND CURVE
+
+def test_band_curve_reuses_the_gain_runs():
+    point = {"vctrl": 0.9137, "freq_hz": 799e6, "kvco_hz_per_v": 600e6}
+    point["gain_runs_hz"] = {point["vctrl"] - 0.01: 793e6, point["vctrl"] + 0.01: 805e6}
+    calls = []
+
+    def rate(vctrl, guess):
+        calls.append((vctrl, guess))
+        return 1e9 * vctrl
+
+    curve = bench.band_curve(point, rate)
+    assert [vctrl for vctrl, _ in calls] == pytest.approx([0.8637, 0.9637])
+    assert [guess for _, guess in calls] == pytest.approx([769e6, 829e6])
+    assert [curve[vctrl] for vctrl in sorted(curve)] == pytest.approx([863.7e6, 793e6, 799e6, 805e6, 963.7e6])
+
+
+def test_band_curve_runs_every_step_without_gain_runs():
+    point = {"vctrl": 0.85, "freq_hz": 799e6, "kvco_hz_per_v": 600e6}
+    curve = bench.band_curve(point, lambda vctrl, guess: guess)
+    assert sorted(curve) == pytest.approx([0.8, 0.84, 0.85, 0.86, 0.9])
+    assert curve[sorted(curve)[1]] == pytest.approx(793e6)
