@@ -162,7 +162,8 @@ Second round
      - The overspeed bench sweeps the ring at the fastest band from below 1.0 GHz to the
        ceiling the forced pump reaches, 2088, 1473 and 2853 MHz (tt, ss, ff, signoff sim,
        schematic). Tap 0 stops falling above 2.06 GHz at tt and 2.48 GHz at ff, so the divider
-       at 15 stalls there, and it counts 14 at the ss ceiling (open, W7). The watchdog, the
+       at 15 stalls there, and it counts 14 at the ss ceiling (open, W7). A symmetric phase
+       buffer kept tap 0 switching to the ceiling at every corner but was not taken (W6). The watchdog, the
        timeout and the recalibration pass the logic testbench's stalled and miscounting divider
        cases. No V_ctrl clamp is built.
    * - S5
@@ -428,6 +429,23 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        -43.6 dBc at ss. The loop bench's ten transistor cycles now move faster than the model's
        (model_agreement 24.7% at tt and 32.3% at ss, against 20%), and the retimer bench at ss
        and 1 GHz, with tap 0 high for 67% of the period, gives eight wrong edges (S5).
+       Fourth attempt, built and not taken: two restorers with swapped inputs per buffer, each into a 2/3
+       inverter, with 1/2 cross-coupled inverters between them, so both lane edges start at a
+       rising restorer output (design failures). With each tail at 75 uA the first three ss
+       samples of the ring bench gave 8.1 to 12.3 ps at the lanes. With both tails at 150 uA
+       and 2/0.5 mirrors, ring bench, 16 ss samples (signoff sim, schematic, 4029 s of CPU):
+       2.94 to 8.71 ps at the lanes, 3.72 to 12.31 ps at the taps and 0.83 to 2.42 ps at the
+       ring nodes, so phase_spacing is missed (4 samples above 8 ps). The lanes are high for
+       50.7 to 52.6% of the period there, and for 50.1% (tt), 51.6% (ss) and 49.3% (ff)
+       without mismatch (goals duty_least and duty_most, 47 to 53%, met). The buffers take
+       7.69, 6.92 and 8.17 mW at tt, ss and ff. The ripple bench at ss (signoff sim,
+       schematic, 534 s of CPU) gives 0.109% against 0.1%, so supply_ripple is missed there
+       (0.078% before), with the ring itself moving 0.108%, and 0.075% at tt (0.040% before, 621 s
+       of CPU). osc (signoff sim, schematic) gives
+       23.2 to 1667 MHz with 96.1% overlap at tt, 37.3 to 1271 MHz with 96.4% at ss and 19.9
+       to 2163 MHz with 96.7% at ff, met (576, 472 and 1197 s of CPU). The retimer bench and the model bench were not run on this buffer. It was not taken,
+       because it misses phase_spacing and supply_ripple, which the single restorer meets,
+       and doubles the buffers' power.
    * - W7
      - At the ring's ceiling the divider counted 14 for 15.
      - risks lock rows
@@ -442,6 +460,10 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        the former divider does on the same sweep, so the split moved nothing that the sweep
        resolves. It made the output 65 ps later at tt, so it was left out. Open: the stall comes
        from the phase buffer and is not fixed. The logic bench's short-count case is caught by the watchdog.
+       With the symmetric phase buffer (W6, fourth attempt, not taken) the overspeed sweep (signoff sim,
+       schematic) met both goals at every corner: at least 3, 2 and 4 edges a reference
+       cycle at tt, ss and ff up to ceilings of 2027, 1446 and 2790 MHz, and no count above
+       15. The divider counted 14 above 1938, 1388 and 2376 MHz, which the watchdog flags.
    * - W8
      - divider_moduli is never run, because its bench runs the whole retimer program.
      - blocks divider_moduli

@@ -247,6 +247,37 @@ Divider and retimer
 - The former overspeed bench started at the ceiling from an operating point with V_ctrl at
   vdd. At tt tap 0 then stayed between 0.87 and 1.84 V and the divider gave no edge at all,
   which is the same tap stall that the sweep finds above 2.06 GHz.
+- The restorer was made symmetric: two pair-and-mirror restorers with swapped inputs, each
+  driving an inverter, with a weak cross-coupled inverter pair between the two inverter outputs.
+  Each lane edge then starts at a rising restorer output. The first cut kept the buffer's static
+  current by halving each tail (120/0.5, 75 uA) and halving the pair (4/0.35), with a 1.5/0.5
+  mirror, 2/3 inverters and a 1/2 latch. It centred the lanes (49.5 to 51.1% at ss in the first
+  three samples of the ring bench, signoff sim, schematic) and kept tap 0 switching at band 0
+  and V_ctrl = 1.3 V at tt and ff in a scratch deck of the ring bench (no mismatch), but the
+  lanes were spaced 8.1, 12.3 and 9.3 ps off in those samples, against 8 ps. The run was
+  stopped there.
+- Scratch decks of the ring bench at sample 2's mismatch seed, band and V_ctrl (ss) traced the
+  spread to the restorers' current. The former buffer gave 3.3 ps there and the first cut
+  11.5 ps. Doubling both tails gave 8.5 ps, and adding 2/0.5 mirrors 7.8 ps with the lanes at
+  50.5 to 51.5%. Larger pairs (8/0.35 or 6/0.35) at either current were worse (9.4 to 15.1 ps)
+  and slowed the ring by 10%. Stronger inverters (4/6) gave 6.8 ps but put the lanes back at
+  55 to 56%, and a 2/3 inverter on the former single restorer gave 5.7 ps at 56%. Every step
+  that brings the lanes towards 50% lengthens the slow edge that an offset turns into delay.
+- The last cut had both restorers at the former 150 uA tail with 2/0.5 mirrors. The 16 ss
+  samples of the ring bench (signoff sim, schematic) give 2.94 to 8.71 ps at the lanes, so
+  phase_spacing is still missed in four samples, with the lanes at 50.7 to 52.6%. The eight
+  buffers take 7.69 mW at tt against 4.90 mW before. Not fixed: the spacing needs the slow
+  restorer edge made faster for less than another doubling of the current.
+- On that cut the ripple bench at ss (signoff sim, schematic) gives 0.109% against 0.1%,
+  where the former buffer gave 0.078%, while V_reg moves only 0.22 mV (39.1 dB of rejection).
+  The 4/0.35 pair needs more source-gate voltage than the 8/0.35 pair at the same current, which
+  leaves each tail less headroom where the phases cross, so the tail current and the pairs' gate
+  load follow vdd again (the mechanism above). Not fixed.
+- Because the last cut missed phase_spacing and supply_ripple at ss, which the single restorer
+  meets, and doubled the buffers' power, the symmetric restorer was not taken. The single
+  restorer stays, with its lanes high for about 64% of the period at ss and its tap 0
+  stalling near the ring's ceiling at tt and ff (goals duty_most, overspeed_edges and
+  overspeed_count_over, listed).
 
 Logic
 -----
