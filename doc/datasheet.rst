@@ -960,20 +960,25 @@ loads included, times vdd) at 800 MHz:
      - Power of the buffers
      - Run
    * - tt
-     - 58.0 to 59.0%
-     - 5.52 to 5.55 mW
-     - ring bench, 2 mismatch samples, former restorer
+     - 58.07 to 58.12%
+     - 4.92 mW
+     - ring bench, no mismatch
    * - ss
      - 63.5 to 65.7%
      - 4.56 to 4.83 mW
      - ring bench, 16 mismatch samples
    * - ff
-     - 54.0 to 55.0%
-     - 6.08 to 6.14 mW
-     - ring bench, 2 mismatch samples, former restorer
+     - 54.59 to 54.60%
+     - 5.34 mW
+     - ring bench, no mismatch
 
-The lanes stay high for more than half the period because the restorer's output falls more
-slowly than it rises, and centring it cost matching (design failures). The divider counts on
+The tt and ff figures are signoff sim runs of the ring bench on the schematic, made while
+designing; the ss figures come from the 16 samples of CI's run of be3e1f7. The duty-cycle goals
+(duty_least and duty_most, 47 to 53%) are judged on the ring bench at every corner, and duty_most
+is missed at all three. The lanes stay high for more than half the period because the
+restorer's output falls more slowly than it rises. Two restorers with swapped inputs into a
+latched inverter pair centred the lanes, but cost matching, supply rejection and twice the power,
+and were not taken (design failures). The divider counts on
 the falling edge of tap 0, which now comes later in the period than with the former buffers
 (38.5 to 47.4% at ss). The buffers take more than the 3.5 mW that the power plan gives them with
 their loads.
@@ -984,7 +989,10 @@ then kit buffers), 0.3 or 1.3 ns after the edge. One run steps through every mod
 and every change in the number of active 2/3 cells, and the other takes 64 cycles of the
 modulator's words at NINT = 10 and K = 1027602, which must be the fraction path's own sequence.
 bad_periods counts the cycles whose length is more than 1/32 of a period away from the modulus on
-the pins at the edge that starts them.
+the pins at the edge that starts them. A shortfall in what the runs show (a modulus or range change not
+counted, a sequence that is not the fraction path's) adds one to bad_periods, and a run that
+ends early fails the bench. The bias block is not in the deck, so its tail diode stands in,
+fed its nominal 10 uA, and drives the tails' gate line through a unity buffer.
 
 Retimer
 -------
