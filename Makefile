@@ -38,13 +38,13 @@ build/logic/bayfrac_logic.vvp: $(LOGIC)
 	iverilog -g2012 -Wall -o $@ -s bayfrac_logic $(LOGIC)
 
 # TESTS
-# The tests run beside the sign-off run, whose ten-cycle loop runs set its length, at a low
-# priority so that they take only the cores that the benches leave idle.
+# The tests run beside the sign-off run at the benches' priority. At a low priority they got no
+# core while twenty benches ran, and ran for ten minutes after them.
 test: deps build
 	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
-	nice -n 10 $(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q
 
 # signoff starts the benches in the order of the locked rows, which puts the loop bench, the
 # longest, behind 28 shorter runs. Twenty runs side by side start it within minutes, and it
