@@ -510,8 +510,7 @@ def report(runs, results, seconds, failures, full, retimer=False):
     # A run lost is a bench failure. A shortfall in what the judged runs showed counts as a wrong
     # period or edge, so the row still gets its figure and fails.
     missing = retimer_coverage(runs, results) if retimer else coverage(runs, results)
-    lost = [shortfall for shortfall in missing if shortfall.endswith("not judged")]
-    if lost:
+    if any(run.name not in results for run in runs):
         failures["coverage"] = "; ".join(missing)
         return
     for shortfall in missing:
