@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import ringosc
+
 ROOT = Path(__file__).resolve().parent.parent
 V_MID = 0.85
 PUMP_CODES = (8, 32)
@@ -467,6 +469,7 @@ def tap_errors(time, taps, vdd, periods):
 def divider_deck(frequency=DIVIDER_TAP_HZ, modulus=DIVIDER_MODULUS, word=DIVIDER_WORD, cycles=DIVIDER_CYCLES):
     period = 1 / frequency
     stop = (2 + cycles * modulus) * period
+    step = ringosc.largest_step(frequency)
     taps = []
     for phase in range(8):
         taps.append(f"vph{phase} ph{phase} 0 pulse(0 {{vdd}} {2 * period + phase * period / 8:.5e} 50p 50p "
@@ -495,7 +498,9 @@ def divider_deck(frequency=DIVIDER_TAP_HZ, modulus=DIVIDER_MODULUS, word=DIVIDER
         "",
         ".save v(ck) v(out) v(fb) v(t0)",
         "* Start from zero, because the operating point leaves the flop loops balanced at mid-rail.",
-        f".tran {period / 50:.4e} {stop:.5e} 0 {period / 50:.4e} uic",
+        # At ff a fiftieth of a 500 MHz period (40 ps) took 33 839 iterations and 207 s, with 664
+        # steps rejected; 20 ps took 20 563 iterations and 109 s, with 5 (see ringosc.largest_step).
+        f".tran {step:.4e} {stop:.5e} 0 {step:.4e} uic",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

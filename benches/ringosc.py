@@ -18,6 +18,17 @@ SETTLE_S = 12e-9                 # regulator settling after the ring is released
 # that, so the settled rate comes from a longer run.
 SETTLED_S = 300e-9
 STEPS_PER_PERIOD = 50
+# At ff the phase buffers' output edges take about 10 ps. A largest step near 20 ps or more lets
+# the solver try to cross them in one step, where Newton needs about 13 iterations a step and a
+# sixth of the steps are rejected: the 800 MHz deck at band 10 took 42 261 iterations (73 s) at a
+# 22.4 ps step, 13 968 (18 s) at 18 ps and 14 867 (20 s, no step rejected) at 15 ps. Slow runs
+# gain too: the 0.5 V sweep ran 21% faster at half its step, the 0.5 V band-7 run 28%. Runs whose
+# step is already short lose: the 0.85 V sweep, at 14.9 ps, took 1.6 times as long at half. So at
+# ff the step is a hundredth of the period, but no shorter than FF_STEP_S, and never longer than a
+# fiftieth. At tt and ss the 800 MHz deck converges in about 5 iterations a step at 21 ps, and a
+# shorter step only adds steps (1.7 times the time at half).
+FF_STEPS_PER_PERIOD = 100
+FF_STEP_S = 15e-12
 EDGE_S = 100e-12                 # band and control steps
 BANDS = 16
 LANE_LOAD = (20.0, 20e-15)       # 200 um of met2, split either side of the resistance
@@ -280,9 +291,17 @@ def guess_frequency(band, vctrl):
     return float(scale * np.exp(log_f)) / (1 + np.interp(vctrl, GUESS_VCTRL, GUESS_BAND_STEP) * band)
 
 
+def largest_step(f_high, steps=STEPS_PER_PERIOD):
+    """The largest time step of a run whose fastest signal runs at f_high."""
+    step = 1 / (steps * f_high)
+    if os.environ.get("SIGNOFF_PROCESS") == "ff":
+        step = min(step, max(1 / (FF_STEPS_PER_PERIOD * f_high), FF_STEP_S))
+    return step
+
+
 def simulate(folder, header, netlist, name, segments, stop, f_high):
     """Run one transient; segments are (band, vctrl, start, measure_from, end)."""
-    tmax = 1 / (STEPS_PER_PERIOD * f_high)
+    tmax = largest_step(f_high)
     text = deck(header, netlist, [(band, vctrl, start) for band, vctrl, start, _, _ in segments], stop, tmax,
                 f"{name}.dat")
     run_ngspice(folder, name, text)

@@ -28,7 +28,7 @@ def supply_lines():
 
 def ripple_run(folder, header, netlist, name, band, vctrl, f_expected, headroom):
     stop = SETTLE_S + FIT_PERIODS / RIPPLE_HZ + 5e-9
-    tmax = 1 / (STEPS_PER_PERIOD * headroom * f_expected)
+    tmax = ringosc.largest_step(headroom * f_expected, STEPS_PER_PERIOD)
     text = ringosc.deck(header, netlist, [(band, vctrl, 0.0)], stop, tmax, f"{name}.dat",
                         supply=supply_lines(), probes=["v(vdd)", "v(p0)"])
     ringosc.run_ngspice(folder, name, text)

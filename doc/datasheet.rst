@@ -1233,6 +1233,23 @@ tree, with the corners and benches run side by side on eight cores.
      - 
      - signoff sim, no corner
 
+Two changes after those runs cut the cost without changing a deck's circuit:
+
+- At ff the runs of the ring with its phase buffers take a largest step of a hundredth of a
+  period, kept at or above 15 ps and never above a fiftieth (``ringosc.largest_step``), and the
+  model bench's divider run at 500 MHz takes 20 ps. At a fiftieth of 800 MHz (22 ps) the solver
+  tried to cross the buffers' 10 ps output edges in one step, took about 13 Newton iterations a
+  step and rejected a sixth of its steps: one 800 MHz run took 73 s against 20 s at 15 ps
+  (ngspice's rusage, one run alone). In signoff sim at ff beside up to seven other simulations,
+  the osc bench took 815 s (1499 s in CI's run of b8f7ab0), ripple 533 s (1548 s), the ring
+  part of refspur 173 s (642 s) and the model bench 1184 s (2393 s), with range, overlap,
+  bandwidth, phase margin, ref_spur and relock within a few tenths of a percent of CI's figures
+  and supply_ripple at 0.0282% against 0.024%. At tt and ss the same 800 MHz run converges in
+  about five iterations a step at 21 ps, and half the step made it 1.7 times slower, so they keep
+  a fiftieth.
+- The divider row runs at reltol 3e-3 (its reasons are in signoff/bayfrac.toml): 1061 s of CPU
+  at tt against 2166 s, with no bad period in either.
+
 These runs shared the machine with up to fifteen other simulations, so the times are high. The
 divider program (``make divider``) costs about 16 s of CPU a tap period with the divider and
 retimer at tt, about six hours a corner for the whole program, and ran in parts only. ``make

@@ -287,3 +287,18 @@ def test_deck_loads_every_tap_alike(tmp_path):
         assert f"xbuf{k} vdd_buf 0 p{k} p{(k + 4) % 8} vb_buf lane{k} tap{k} phase_buf" in lines
     assert "vbuf vdd vdd_buf 0" in lines
     assert "i(vbuf)" in text
+
+
+def test_largest_step_is_a_fiftieth_of_a_period_and_at_ff_a_hundredth_kept_above_15_ps(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert ringosc.largest_step(800e6) == pytest.approx(25e-12)
+    assert ringosc.largest_step(40e6) == pytest.approx(500e-12)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert ringosc.largest_step(800e6) == pytest.approx(25e-12)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert ringosc.largest_step(800e6) == pytest.approx(15e-12)
+    assert ringosc.largest_step(500e6) == pytest.approx(20e-12)
+    assert ringosc.largest_step(40e6) == pytest.approx(250e-12)
+    assert ringosc.largest_step(1.5e9) == pytest.approx(1 / 75e9)
+    assert ringosc.largest_step(2e9) == pytest.approx(10e-12)
+    assert ringosc.largest_step(800e6, steps=200) == pytest.approx(6.25e-12)
