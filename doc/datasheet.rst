@@ -1242,9 +1242,11 @@ Two changes after those runs cut the cost without changing a deck's circuit:
   step and rejected a sixth of its steps: one 800 MHz run took 73 s against 20 s at 15 ps
   (ngspice's rusage, one run alone). In signoff sim at ff beside up to seven other simulations,
   the osc bench took 815 s (1499 s in CI's run of b8f7ab0), ripple 533 s (1548 s), the ring
-  part of refspur 173 s (642 s) and the model bench 1184 s (2393 s), with range, overlap,
-  bandwidth, phase margin, ref_spur and relock within a few tenths of a percent of CI's figures
-  and supply_ripple at 0.0282% against 0.024%. At tt and ss the same 800 MHz run converges in
+  part of refspur 173 s (642 s) and the model bench 1184 s (2393 s). Their figures against CI's:
+  range_high 2242.2 against 2242.4 MHz, overlap 96.66% both, bandwidth 2.243 against 2.244 MHz,
+  phase margin 64.81 against 64.80 deg, ref_spur -65.84 against -65.80 dBc, supply_ripple
+  0.0282% against 0.024%, relock 13.58 against 13.2 us, and frac_spur -41.89 against -42.7 dBc
+  (the spur sweep reads other windows as the learning differs). At tt and ss the same 800 MHz run converges in
   about five iterations a step at 21 ps, and half the step made it 1.7 times slower, so they keep
   a fiftieth.
 - The divider row runs at reltol 3e-3 (its reasons are in signoff/bayfrac.toml): 1061 s of CPU
