@@ -1246,7 +1246,7 @@ Two changes after those runs cut the cost without changing a deck's circuit:
   range_high 2242.2 against 2242.4 MHz, overlap 96.66% both, bandwidth 2.243 against 2.244 MHz,
   phase margin 64.81 against 64.80 deg, ref_spur -65.84 against -65.80 dBc, supply_ripple
   0.0282% against 0.024%, relock 13.58 against 13.2 us, and frac_spur -41.89 against -42.7 dBc
-  (the spur sweep reads other windows as the learning differs). At tt and ss the same 800 MHz run converges in
+  (the cause of that difference was not looked into). At tt and ss the same 800 MHz run converges in
   about five iterations a step at 21 ps, and half the step made it 1.7 times slower, so they keep
   a fiftieth.
 - The divider row runs at reltol 3e-3 (its reasons are in signoff/bayfrac.toml): 1061 s of CPU
