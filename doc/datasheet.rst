@@ -1136,8 +1136,10 @@ divider's restart.
 Simulation cost
 ---------------
 
-CPU time on one core (ngspice 45, single thread), from the logs of CI's sign-off run on this
-tree, with the corners and benches run side by side on eight cores.
+CPU time on one core (ngspice 45, single thread), from each bench's own figures in CI's sign-off
+run of f0a225a (88 minutes on 8 cores, twenty runs side by side, with the tests beside them). The
+pump, pfd, hold, bias and logic benches print no CPU figure of their own; earlier runs put them at
+about 900 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -1146,94 +1148,64 @@ tree, with the corners and benches run side by side on eight cores.
      - tt
      - ss
      - ff
-     - Run
    * - loop: operating point
-     - 325 s
-     - 369 s
-     - 597 s
-     - CI's sign-off run
+     - 105.9 s
+     - 92.8 s
+     - 190.4 s
+   * - loop: model characterisation
+     - 560.1 s
+     - 532.6 s
+     - 699.6 s
    * - loop: settling run, 4.2 us
-     - 872 s
-     - 821 s
-     - 896 s
-     - CI's sign-off run
+     - 544.9 s
+     - 487.5 s
+     - 575.0 s
    * - loop: ten cycles on transistors
-     - 2995 s
-     - 1912 s
-     - over 1996 s (still running)
-     - CI's sign-off run
-   * - model (characterisation, three runs at a time)
-     - 1304 s
-     - 1371 s
-     - 2147 s
-     - CI's sign-off run (tt, ss); signoff sim on the former retimer (ff)
-   * - model: spur sweep
-     - 180 s
-     - 187 s
-     - about 250 s
-     - same
-   * - osc
-     - 627 s
-     - 480 s
-     - 1523 s
-     - signoff sim, ss with the present restorer, tt and ff with the 8/0.5 pair
-   * - ripple
-     - 526 s
-     - 474 s
-     - 1324 s
-     - signoff sim, present restorer
-   * - ring, a mismatch sample
-     - 198 to 288 s (2 samples)
-     - 191 to 231 s (4 samples)
-     - 268 to 365 s (2 samples)
-     - signoff sim, real tap loads; ss with the present restorer, tt and ff with the former one
-   * - refspur (ring runs and spur runs)
-     - 337 + 474 s
-     - 364 + 478 s
-     - 567 + 488 s
-     - CI's sign-off run
-   * - pump
-     - 367 s
-     - 357 s
-     - 385 s
-     - signoff sim, wall time
-   * - divider (moduli run, modulator run)
-     - 601 + 927 s
-     - 650 + 935 s
-     - 798 + 1106 s
-     - signoff sim, one run after the other at ss and ff
-   * - retimer (set of D at 1 GHz, at 500 MHz at ss, DR11 words)
+     - 2255.2 s
+     - 1849.7 s
+     - 2927.3 s
+   * - model (characterisation, then the model; up to three processes)
+     - 1149.4 s
+     - 1088.8 s
+     - 1960.9 s
+   * - divider (moduli run and modulator run, side by side)
+     - 1399.8 s
+     - 1136.3 s
+     - 1657.6 s
+   * - retimer
      - not run
-     - 609 + 918 + 532 s
-     - 812 + 749 s
-     - signoff sim, two runs at a time at ss, one at ff
+     - 1787.6 s
+     - 1530.9 s
+   * - osc
+     - 570.8 s
+     - 549.9 s
+     - 1235.8 s
+   * - ripple
+     - 614.1 s
+     - 509.2 s
+     - 917.2 s
+   * - ring, nominal
+     - 120.4 s
+     - 112.4 s
+     - 189.5 s
+   * - ring, 16 mismatch samples
+     - 
+     - 106.7 to 122.9 s a sample, 1886.2 s in all
+     - 
+   * - refspur (ring runs + spur runs)
+     - 149.0 + 400.0 s
+     - 138.3 + 396.8 s
+     - 274.9 + 401.6 s
    * - overspeed
-     - 277 s
-     - 334 s
-     - 353 s
-     - signoff sim
-   * - hold
-     - about 25 s
-     - 
-     - 
-     - make hold
-   * - bias
-     - 1.5 s
-     - 1.1 s
-     - 0.6 s
-     - CI's sign-off run, ngspice's analysis time
-   * - pfd
-     - 313 s
-     - 284 s
-     - 256 s
-     - signoff sim, two runs side by side
-   * - logic
-     - about 3 s
-     - 
-     - 
-     - signoff sim, no corner
+     - 354.4 s
+     - 339.2 s
+     - 369.0 s
 
-Two changes after those runs cut the cost without changing a deck's circuit:
+These benches took 32 060 s of CPU in all, against 39 300 s in CI's run of b8f7ab0. The faults
+(the ring's 16 samples on the patched copy, the logic bench and the pump bench) took 368 s of wall
+time after the rows.
+
+Two changes since CI's run of b8f7ab0 cut the cost without changing a deck's circuit:
 
 - At ff the runs of the ring with its phase buffers take a largest step of a hundredth of a
   period, kept at or above 15 ps and never above a fiftieth (``ringosc.largest_step``), and the
@@ -1241,7 +1213,8 @@ Two changes after those runs cut the cost without changing a deck's circuit:
   tried to cross the buffers' 10 ps output edges in one step, took about 13 Newton iterations a
   step and rejected a sixth of its steps: one 800 MHz run took 73 s against 20 s at 15 ps
   (ngspice's rusage, one run alone). In signoff sim at ff beside up to seven other simulations,
-  the osc bench took 815 s (1499 s in CI's run of b8f7ab0), ripple 533 s (1548 s), the ring
+  with a first form of the rule (15 ps for runs of 500 MHz and up, slower runs unchanged), the
+  osc bench took 815 s (1499 s in CI's run of b8f7ab0), ripple 533 s (1548 s), the ring
   part of refspur 173 s (642 s) and the model bench 1184 s (2393 s). Their figures against CI's:
   range_high 2242.2 against 2242.4 MHz, overlap 96.66% both, bandwidth 2.243 against 2.244 MHz,
   phase margin 64.81 against 64.80 deg, ref_spur -65.84 against -65.80 dBc, supply_ripple
@@ -1250,10 +1223,9 @@ Two changes after those runs cut the cost without changing a deck's circuit:
   about five iterations a step at 21 ps, and half the step made it 1.7 times slower, so they keep
   a fiftieth.
 - The divider row runs at reltol 3e-3 (its reasons are in signoff/bayfrac.toml): 1061 s of CPU
-  at tt against 2166 s, with no bad period in either.
+  at tt against 2166 s, with no bad period in either; 1400 s in CI's run of f0a225a.
 
-These runs shared the machine with up to fifteen other simulations, so the times are high. The
-divider program (``make divider``) costs about 16 s of CPU a tap period with the divider and
+The divider program (``make divider``) costs about 16 s of CPU a tap period with the divider and
 retimer at tt, about six hours a corner for the whole program, and ran in parts only. ``make
 whole`` (0.5 us of the whole loop on transistors at tt, on the first retimer) took 5042 s of CPU
 after its operating point, about 10 100 s a microsecond.

@@ -19,7 +19,7 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 ## Results
 
-Every figure below comes from CI's sign-off run of commit b8f7ab0 (`make test` on a clean clone)
+Every figure below comes from CI's sign-off run of commit f0a225a (`make test` on a clean clone)
 at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Circuit rows come from the
 schematics, with estimated wire loads and no layout; model rows come from the loop model with the
 corner's measured block parameters. The datasheet (doc/datasheet.rst) gives every row with its run.
@@ -29,25 +29,25 @@ corner's measured block parameters. The datasheet (doc/datasheet.rst) gives ever
 | Range, low end | at most 500 MHz | 23.4 | 37.4 | 19.9 MHz | osc bench | met |
 | Range, high end | at least 800 MHz | 1722 | 1282 | 2242 MHz | osc bench | met |
 | Band overlap | at least 25% | 96.1 | 96.3 | 96.7% | osc bench | met |
-| Supply ripple, 20 mV at 5 MHz | at most 0.1% | 0.041 | 0.079 | 0.024% | ripple bench | met |
+| Supply ripple, 20 mV at 5 MHz | at most 0.1% | 0.041 | 0.079 | 0.028% | ripple bench | met |
 | Phase spacing, 16 mismatch samples | at most 8 ps (ss) | | 1.61 to 7.16 ps | | ring bench | met |
 | Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.33 | 2.25 | 2.24 MHz | model bench (model) | met |
 | Phase margin after trim, over N | at least 55 deg | 63.9 | 59.8 | 64.8 deg | model bench (model) | met |
-| Fractional spur | at most -35 dBc | -43.1 | -43.1 | -42.7 dBc | model bench, cold starts of the whole logic (model) | met |
+| Fractional spur | at most -35 dBc | -43.1 | -43.1 | -41.9 dBc | model bench, cold starts of the whole logic (model) | met |
 | Reference spur | at most -35 dBc | -68.5 | -72.4 | -65.8 dBc | refspur bench | met |
 | Lock from preset, 2.5 ns phase error | at most 3 us | 2.09 | 0.35 | 1.27 us | loop bench, settling run (behavioural oscillator, divider and retimer) | met |
 | Count over ten cycles on transistors alone | 0 | 0 | 0 | 0 | loop bench, ten-cycle run | met |
 | Sign of the correction over the ten cycles | 1 | 1 | 1 | 1 | same | met |
 | Power at 800 MHz | at most 44 mW (tt) | 9.06 mW | | | same | met |
-| Model against transistors | at most 20% | 11.6 | 16.4 | 7.3% | loop bench (model and schematic) | met |
+| Model against transistors | at most 20% | 11.6 | 16.4 | 7.2% | loop bench (model and schematic) | met |
 | Pump up/down match | at most 5% | 2.09 | 2.11 | 2.37% | pump bench | met |
 | Bias start-up | at most 5 us | 0 | 0 | 0 us | bias bench | met |
 | Logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) | met |
 | Logic bench failures around the model | 0 | 0 of 23 cases | | | logic bench (model) | met |
 | Divider moduli | 0 wrong periods | 0 | 0 | 0 | divider bench, 1 GHz | met |
 | Jitter, flow slack and routing | see the specification | | | | not built | open |
-| Fractional spur (stretch) | at most -45 dBc | -43.1 | -43.1 | -42.7 dBc | model bench (model) | missed |
-| Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 15.6 | 15.0 | 13.2 us | model bench (model) | met |
+| Fractional spur (stretch) | at most -45 dBc | -43.1 | -43.1 | -41.9 dBc | model bench (model) | missed |
+| Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 15.6 | 15.0 | 13.6 us | model bench (model) | met |
 
 The block budgets are goals in the same run. Met: hold path (at most 25.4 Ohm), PFD reset delay
 (323.9 to 342.8 ps) and the lanes' shortest high time. Missed and listed: the regulator's
@@ -70,7 +70,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make all` | installs the Python packages into a virtual environment under build/venv (the system Python is left alone, as a Debian python3 requires), builds the logic and runs the loop bench at tt through signoff sim. It prints each simulation as it starts and ends, with its CPU time, then signoff's output, the rows that the bench leaves unmeasured, the loop's figures, the lock transient drawn at build/plots/lock_transient-tt.png and where the runs are. It exits 0 when the bench ran to its end, since signoff judges the rows. The ten cycles on transistors take about half an hour to an hour of CPU. |
-| `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It took 110 minutes on 8 cores for b8f7ab0. |
+| `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It took 88 minutes on 8 cores for f0a225a (110 for b8f7ab0, before the shorter step at ff and the divider row's looser tolerance). |
 
 `.ci/run` installs make, python3 and python3-venv with apt where they are missing, then calls
 `make test`. Every Python step of the Makefile runs in build/venv, and the Makefile puts
