@@ -183,8 +183,7 @@ a lock-wait timeout, and the fourth sets cal_fail.
 Results
 -------
 
-Every row below comes from CI's sign-off run of this tree (``make test`` on a clean clone, commit
-231aa3e), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+Every row below comes from CI's sign-off run of commit f0a225a (``make test`` on a clean clone), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low). Circuit rows are schematic figures with estimated wire loads; bandwidth, phase margin,
 the fractional spur and relock are model figures with the corner's measured block parameters.
 An empty cell is a corner that the row does not judge. Rows missed or not built stand in
@@ -201,64 +200,69 @@ signoff/pending with their reasons.
      - Source
    * - range_low
      - at most 500 MHz
-     - 21.72
-     - 37.38
-     - 18.30
-     - osc bench, slowest band at V_ctrl = 0.5 V (signoff sim, ss with the present restorer, tt
-       and ff with the 8/0.5 pair)
+     - 23.36
+     - 37.36
+     - 19.96
+     - osc bench, slowest band at V_ctrl = 0.5 V
    * - range_high
      - at least 800 MHz
-     - 1598
+     - 1722
      - 1282
-     - 2101
-     - osc bench, fastest band at V_ctrl = 1.2 V (same runs)
+     - 2242
+     - osc bench, fastest band at V_ctrl = 1.2 V
    * - band_overlap
      - at least 25%
-     - 96.2
+     - 96.1
      - 96.3
-     - 96.8
-     - osc bench (same runs)
+     - 96.7
+     - osc bench
    * - supply_ripple
      - at most 0.1%
-     - 0.040
-     - 0.078
-     - 0.024
-     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz (signoff sim, present restorer)
+     - 0.041
+     - 0.079
+     - 0.028
+     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
-     - 7.18
+     - 1.61 to 7.16
      - 
-     - ring bench, worst of the 16 mismatch samples (signoff sim, present restorer)
+     - ring bench, worst error of each of the 16 mismatch samples, least to greatest
    * - bandwidth
      - 1.8 to 3.2 MHz
-     - 2.32
-     - 2.23
-     - 2.66
+     - 2.33
+     - 2.25
+     - 2.24
      - model bench, after trim, least margin over N (model)
    * - phase_margin
      - at least 55 deg
-     - 62.5
-     - 60.1
-     - 64.2
+     - 63.9
+     - 59.8
+     - 64.8
      - model bench, lowest over N (model)
    * - frac_spur
      - at most -35 dBc
-     - -43.08
-     - -43.14
-     - -41.25
+     - -43.11
+     - -43.10
+     - -41.89
      - model bench, cold starts of the whole logic (model)
    * - ref_spur
      - at most -35 dBc
-     - -68.4
-     - -71.1
-     - -63.9
+     - -68.5
+     - -72.4
+     - -65.8
      - refspur bench
+   * - lock_typical
+     - at most 3 us (tt)
+     - 2.09
+     - 
+     - 
+     - loop bench, settling run
    * - lock_corners
      - at most 3 us
-     - 0.61
-     - 0.61
-     - 1.17
+     - 2.09
+     - 0.35
+     - 1.27
      - loop bench, settling run
    * - transistor_count
      - 0
@@ -274,22 +278,22 @@ signoff/pending with their reasons.
      - loop bench, ten cycles on transistors alone
    * - power
      - at most 44 mW (tt)
-     - 7.58
+     - 9.06
      - 
      - 
      - loop bench, ten cycles on transistors alone
    * - model_agreement
      - at most 20%
-     - 8.56
-     - 17.05
-     - 8.81
+     - 11.61
+     - 16.41
+     - 7.19
      - loop bench, model against the settling run and the ten cycles
    * - divider_moduli
      - 0
      - 0
      - 0
      - 0
-     - divider bench, signoff sim (schematic)
+     - divider bench
    * - pump_match
      - at most 5%
      - 2.09
@@ -322,19 +326,18 @@ signoff/pending with their reasons.
      - logic bench (no corner)
    * - frac_spur_stretch
      - at most -45 dBc (stretch)
-     - -43.08
-     - -43.14
-     - -41.25
+     - -43.11
+     - -43.10
+     - -41.89
      - model bench (model)
    * - relock
      - at most 20 us (stretch)
-     - 16.96
-     - 12
-     - 11.6
+     - 15.56
+     - 15.04
+     - 13.58
      - model bench, N = 10.5 to 15.7 (model)
 
-Not built: jitter and the OpenROAD flow (logic slack and routing). The divider bench ran in that
-sign-off run at every corner.
+Not built: jitter and the OpenROAD flow (logic slack and routing).
 
 Settling and ten-cycle runs
 ---------------------------
