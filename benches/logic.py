@@ -47,6 +47,7 @@ FRAC_FIRST = (FRAC_HIGH, FRAC_LOW, NINT)
 
 # FROM THE RTL AND THE MODEL
 K_CAL = declared(ROOT / "rtl/fraction_path.sv", "K_CAL")
+BAND_CYCLES = declared(ROOT / "rtl/sequencer.sv", "BAND_CYCLES")
 LEARN = (declared(ROOT / "rtl/sequencer.sv", "LEARN_COARSE_CYCLES")
          + declared(ROOT / "rtl/sequencer.sv", "LEARN_FINE_CYCLES"))
 V_CTRL_MAX = declared(ROOT / "model/ring.svh", "v_ctrl_max")
@@ -69,6 +70,7 @@ TOP_WORD = (15, 1027602)               # 799.0 MHz, the loop bench's point
 WORD = (15, int(round(0.7 * M)))       # every other case unless it needs its own
 WORD_15_9 = (15, int(round(0.9 * M)))
 WORD_16 = (16, 0)
+WORD_10 = (10, 0)
 WORD_10_5 = (10, int(round(0.5 * M)))
 WORD_10_99 = (10, int(round(0.99 * M)))
 WORD_11_01 = (11, int(round(0.01 * M)))
@@ -313,6 +315,36 @@ def case_cold_start(bench, corner):
     released = release(run, start)
     if released is not None:
         outcome.figures.update(band=int(run.band[released]), trim=chosen_code(run, released))
+    return outcome
+
+
+def nearest_band(params, target_hz):
+    """The band whose frequency at V_mid lies nearest the target, and that frequency of every band."""
+    v_mid = params["filter"]["v_mid_v"]
+    bands = range(len(params["ring"]["bands"]))
+    frequency = np.array([np.interp(v_mid, *loop.band_curve(params, band)) for band in bands])
+    return int(np.argmin(np.abs(frequency - target_hz))), frequency
+
+
+def case_band_choice(bench, corner, word):
+    """A cold start must keep the band nearest the target at V_mid, within the count's resolution
+    of one feedback edge in BAND_CYCLES reference cycles."""
+    outcome = Outcome(f"band search at N = {word[0] + word[1] / M:.1f} at {corner}")
+    params = bench.params(corner)
+    writes = cold_start(START, word)
+    run = bench.simulate(f"band_{corner}_{word[0]}_{word[1]}", params, writes, word, CALIBRATION_CYCLES)
+    released = release(run, writes[-1][0])
+    if not outcome.expect(released is not None, "the calibration never released the loop"):
+        return outcome
+    target = (word[0] + word[1] / M) * params["f_ref_hz"]
+    nearest, frequency = nearest_band(params, target)
+    chosen = int(run.band[released])
+    resolution = word[0] * params["f_ref_hz"] / BAND_CYCLES
+    outcome.figures.update(band=chosen, nearest=nearest, f_band_mhz=f"{frequency[chosen] / 1e6:.1f}",
+                           f_nearest_mhz=f"{frequency[nearest] / 1e6:.1f}")
+    outcome.expect(abs(frequency[chosen] - target) <= abs(frequency[nearest] - target) + resolution,
+                   f"band {chosen} at {frequency[chosen] / 1e6:.1f} MHz kept, where band {nearest} at "
+                   f"{frequency[nearest] / 1e6:.1f} MHz lies nearest {target / 1e6:.1f} MHz")
     return outcome
 
 
@@ -636,6 +668,8 @@ def cases(bench):
         lambda: case_cold_start(bench, "tt"),
         lambda: case_cold_start(bench, "ss"),
         lambda: case_cold_start(bench, "ff"),
+        *[lambda corner=corner, word=word: case_band_choice(bench, corner, word)
+          for corner in ("tt", "ss", "ff") for word in (WORD_16, WORD_10)],
         lambda: case_unreachable(bench),
         lambda: case_integer_commit(bench, NINT_FIRST, "NINT"),
         lambda: case_integer_commit(bench, FRAC_FIRST, "FRAC high"),

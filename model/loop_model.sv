@@ -142,10 +142,11 @@ module loop_model #(
   bit  write_waiting;
   int  n_captured;
 
+  // The top cell has no pump enable: the PFD drives the pump whenever the
+  // code is not zero, in the hold too.
   function automatic void drive_pump();
     plant.ring.band = int'(band_word);
-    plant.drive(pump.current(int'(trim_word), pfd.up && pump_enable, pfd.down && pump_enable, force_up,
-                             force_down), hold);
+    plant.drive(pump.current(int'(trim_word), pfd.up, pfd.down, force_up, force_down), hold);
   endfunction
 
   // Register writes, one a reference cycle: "cycle address data" lines.
