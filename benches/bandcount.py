@@ -113,9 +113,9 @@ def pull_pct(f_count, f_band):
 def count_deck(header, netlist, controls, fit, vmid, f_offset, data):
     """PFD, pump, filter and regulator on transistors from the start of the first probe's settling,
     the C1 node at V_mid. The logic's outputs come through kit buffers at the levels that it holds
-    over the count. The ring is its fitted curve on V_reg, with its mean current and switched
-    capacitance, and the divider counts its phase at modulus NINT."""
-    frequency, current, capacitance = fit
+    over the count. The ring is its fitted curve on V_reg, loaded by its resistance and switched
+    capacitance at V_mid, and the divider counts its phase at modulus NINT."""
+    frequency, resistance, capacitance = fit
     levels = {f"t{k}": (controls["trim"] >> k) & 1 for k in range(6)}
     levels.update(fup=controls["force_up"], fdn=controls["force_down"], hold=controls["hold"])
     stop = REF_START + (controls["settle"] + controls["count"] + 1) * PERIOD + 2e-9
@@ -165,7 +165,7 @@ cw_vreg vreg 0 30f
 * Phase in periods is v(phase) + {f_offset:.6g} time. The ring's curve is that of the logic's band.
 cphase phase 0 1n
 bphase 0 phase i=1n*({expression("vreg", frequency)}-{f_offset:.9e})
-bring vreg 0 i={expression("vreg", current)}
+rring vreg 0 {resistance:.6g}
 cring vreg 0 {capacitance:.6g}
 bdivider fbraw 0 v={{vdd}}/2*(1+tanh(40*sin(2*pi*(v(phase)+{f_offset:.9e}*time+{phi0:.9e})/{WORD[0]})))
 xfbbuf fbraw 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
@@ -190,14 +190,15 @@ wrdata {data} v(refb) v(fb) v(phase) v(vctrl) v(xlf.c1) v(vreg)
 # RUN
 
 def ring_fit(folder, header, netlist, band, vmid):
-    """The ring's frequency and supply current against V_reg through three runs of the ring at the
-    band, and its switched capacitance at V_mid."""
+    """The ring's frequency against V_reg through three runs of the ring at the band, and its
+    resistance and switched capacitance at V_mid. A load fitted through the three currents had a
+    falling branch below them, which ran V_reg away at the start of the ff run."""
     volts = [max(WINDOW[0], vmid - SWING_V), vmid, min(WINDOW[1], vmid + SWING_V)]
     points = [ringosc.measure(folder, header, netlist, band, vctrl) for vctrl in volts]
     vreg = [point["vreg"] for point in points]
     middle = points[1]
     fit = (quadratic(vreg, [point["freq_hz"] for point in points]),
-           quadratic(vreg, [point["ireg_a"] for point in points]),
+           middle["vreg"] / middle["ireg_a"],
            middle["ireg_a"] / (middle["vreg"] * middle["freq_hz"]))
     return fit, points
 

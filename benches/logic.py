@@ -41,7 +41,7 @@ BAND, TRIM = 4, 5
 ENABLE, CALIBRATE, AUTO_RECAL, COMMIT = loop.ENABLE, loop.CALIBRATE, loop.AUTO_RECAL, loop.COMMIT
 MANUAL = 8
 STATUS_BITS = ("locked", "cal_done", "cal_fail", "config_error", "lost_lock")
-CONTROL_BITS = ("hold", "force_up", "force_down", "pump_enable", "analog_enable")
+CONTROL_BITS = ("hold", "force_up", "force_down")
 NINT_FIRST = (NINT, FRAC_LOW, FRAC_HIGH)
 FRAC_FIRST = (FRAC_HIGH, FRAC_LOW, NINT)
 
@@ -207,7 +207,7 @@ def release(run, start):
     with the node released and the pump on, where the band and the code are chosen. None if the
     loop never got there."""
     held_from = first_set(run.flags["hold"], start)
-    return None if held_from is None else first_set(run.flags["pump_enable"] & ~run.flags["hold"], held_from)
+    return None if held_from is None else first_set(run.flags["pump_on"] & ~run.flags["hold"], held_from)
 
 
 def us(cycles, params):
@@ -270,6 +270,7 @@ class Bench:
         self.cpu += result.cpu
         result.flags = bits(result.status, STATUS_BITS)
         result.flags.update(bits(result.controls, CONTROL_BITS))
+        result.flags["pump_on"] = np.asarray(result.trim) != 0          # the pump is off at code 0 alone
         return result
 
     def cold_run(self, corner, word):
@@ -557,7 +558,9 @@ def case_railed_commit(bench):
 
 
 def case_commit_running(bench, control, word):
-    """A word committed while running by the documented write; the loop must stay enabled."""
+    """A word committed while running by the documented write. A commit alone must leave the C1
+    node released, a commit with a calibration must hold it for the band search, and the loop must
+    relock and hold lock to the end."""
     outcome = Outcome(f"commit by CTRL = 0x{control:02x} while running")
     params = bench.params("tt")
     writes = cold_start(START, WORD)
@@ -566,7 +569,10 @@ def case_commit_running(bench, control, word):
     if not outcome.expect(held(run.lock, EVENT - 100, EVENT), "not locked before the commit"):
         return outcome
     commit = change[-1][0]
-    outcome.expect(held(run.flags["analog_enable"], commit), "the loop was disabled by the commit")
+    if control & CALIBRATE:
+        outcome.expect(np.any(run.flags["hold"][commit:]), "no calibration after the commit")
+    else:
+        outcome.expect(not np.any(run.flags["hold"][commit:]), "the C1 node was held after a commit alone")
     expect_lock(outcome, run, commit, word, params, by=RELOCK_BY, name="relock")
     return outcome
 
@@ -593,7 +599,7 @@ def case_loss(bench, auto_recal):
     else:
         outcome.expect(held(run.flags["lost_lock"], lost), "lost_lock not sticky")
         outcome.expect(recalibrated is None, "recalibrated without auto_recal")
-        outcome.expect(held(run.flags["pump_enable"], lost), "the loop opened after the loss")
+        outcome.expect(held(run.flags["pump_on"], lost), "the loop opened after the loss")
     return outcome
 
 
@@ -620,7 +626,8 @@ def case_reset_in_calibration(bench):
                    "the first calibration was not under way at the reset")
     span = slice(reset + 4, again[-1][0])
     outcome.expect(np.all(run.status[span] == 0), "STATUS not cleared by the reset")
-    outcome.expect(np.all(run.controls[span] == 1), "analog controls other than the C1 hold after the reset")
+    outcome.expect(np.all(run.controls[span] == 1) and np.all(run.trim[span] == 0),
+                   "analog controls other than the C1 hold, or the pump on, after the reset")
     expect_lock(outcome, run, again[-1][0], WORD, params)
     return outcome
 

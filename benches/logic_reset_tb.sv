@@ -3,7 +3,7 @@
 
 module logic_reset_tb;
 
-  localparam int OUTPUTS = 13;
+  localparam int OUTPUTS = 11;
   localparam int M = 1048573;
 
   logic ref_clk = 1'b0;
@@ -15,7 +15,7 @@ module logic_reset_tb;
   logic lock;
   logic [3:0] band;
   logic [5:0] trim;
-  logic hold, force_up, force_down, pump_enable, analog_enable;
+  logic hold, force_up, force_down;
   logic fb_clk = 1'b0;
   logic late = 1'b0;
   logic [4:0] n;
@@ -31,7 +31,6 @@ module logic_reset_tb;
 
   function automatic real ring_mhz();
     real forced;
-    if (analog_enable !== 1'b1) return 0.0;
     if (hold !== 1'b0) begin
       forced = force_up === 1'b1 ? real'(trim) : force_down === 1'b1 ? -real'(trim) : 0.0;
       return 820.0 - 22.0 * band + 9.0 * forced;
@@ -59,9 +58,8 @@ module logic_reset_tb;
   // moment reset is asserted.
   logic [OUTPUTS-1:0] seen = '0;
   bit watching = 1'b0;
-  string names [OUTPUTS] = '{"reg_rdata", "lock", "band", "trim", "hold", "force_up", "force_down",
-                             "pump_enable", "analog_enable", "n", "d", "reg_rdata_all_addresses",
-                             "lock_during_search"};
+  string names [OUTPUTS] = '{"reg_rdata", "lock", "band", "trim", "hold", "force_up", "force_down", "n", "d",
+                             "reg_rdata_all_addresses", "lock_during_search"};
   logic [OUTPUTS-1:0] unknown;
 
   always_comb begin
@@ -73,10 +71,8 @@ module logic_reset_tb;
     unknown[4] = $isunknown(hold);
     unknown[5] = $isunknown(force_up);
     unknown[6] = $isunknown(force_down);
-    unknown[7] = $isunknown(pump_enable);
-    unknown[8] = $isunknown(analog_enable);
-    unknown[9] = $isunknown(n);
-    unknown[10] = $isunknown(d);
+    unknown[7] = $isunknown(n);
+    unknown[8] = $isunknown(d);
   end
 
   always #0.25 if (watching) seen = seen | unknown;
@@ -96,7 +92,7 @@ module logic_reset_tb;
     for (int address = 0; address < 8; address++) begin
       @(negedge ref_clk);
       reg_addr = 3'(address);
-      #1 if ($isunknown(reg_rdata)) seen[11] = 1'b1;
+      #1 if ($isunknown(reg_rdata)) seen[9] = 1'b1;
     end
   endtask
 
@@ -105,7 +101,7 @@ module logic_reset_tb;
   always @(posedge ref_clk) if (watching) begin
     if (dut.control.state == dut.control.BAND_COUNT) begin
       searched = 1'b1;
-      if (lock !== 1'b0) seen[12] = 1'b1;
+      if (lock !== 1'b0) seen[10] = 1'b1;
     end
     if (lock === 1'b1) locked_once = 1'b1;
   end

@@ -94,11 +94,11 @@ lock detector, and on fb_clk for the modulator, requantizer and offset table.
    * - band, trim
      - out
      - 4, 6
-     - bank code and pump code (the half code while forced)
-   * - hold, force_up, force_down, pump_enable, analog_enable
+     - bank code and pump code (the half code while forced, 0 while the pump is off)
+   * - hold, force_up, force_down
      - out
      - 1 each
-     - C1 node held at V_mid, pump force modes, pump on, regulator and ring on
+     - C1 node held at V_mid, pump force modes
    * - fb_clk
      - in
      - 1
@@ -132,7 +132,8 @@ lock detector, and on fb_clk for the modulator, requantizer and offset table.
      - write: manual band (reset 8); read: band in use
    * - 5
      - TRIM
-     - write: manual code (reset 24; 0 is refused and sets config_error); read: code in use
+     - write: manual code (reset 24; 0 is refused and sets config_error); read: code chosen or
+       forced, also while the pump is off
    * - 6
      - STATUS
      - [0] locked, [1] cal_done, [2] cal_fail, [3] config_error, [4] lost_lock (sticky), [5] word
@@ -152,6 +153,13 @@ A commit checks NINT and FRAC as a whole. NINT outside 10 to 16, NINT = 16 with 
 K >= M sets config_error and changes nothing, and a refused commit starts no calibration. The
 accepted word crosses to fb_clk by a handshake and reaches the divider six fb_clk edges later,
 through the pipelined modulators.
+
+The top cell has no enable for the pump, the regulator or the ring, so the regulator and the ring
+run whenever the supply is up, and the pump is off at code 0 alone. The logic therefore drives
+trim to 0 except in the trim's forced counts, the table's learning and from the lock wait on. A
+pump left on while the C1 node is held still
+moves V_ctrl through R1, and the held loop then pulls the ring onto the target, so that every band
+count reads the target instead of its band (goal band_count_pull, bandcount bench).
 
 The first calibration after reset searches the band, trims the pump from code 24 in two
 iterations, and then learns the offset table in the foreground with the C1 node released: 6 144
@@ -708,6 +716,13 @@ Block figures from their own benches, schematic:
      - 0.32%
      - 0.30%
      - pump bench, worst code
+   * - cp, lf
+     - first band count at N = 16 on band 8, hold closed, against band 8 at V_mid (goal
+       band_count_pull, at most 1%)
+     - 627.9 / 628.0 MHz, 0.019%
+     - 424.9 / 424.8 MHz, 0.022%
+     - 970.7 / 970.4 MHz, 0.023%
+     - bandcount bench, signoff sim; trim 0 from the logic
    * - lf
      - hold path (limit 80 Ohm at ss)
      - 19.9 Ohm

@@ -484,6 +484,12 @@ and frozen. W6 to W8 concern the phase buffers and the divider and are taken wit
        the ratio of the words, walks from there, and trims once from the code in use.
      - Model bench at tt: relock 16.56 us from N = 10.5 to 15.7 (stretch limit 20 us). Logic bench:
        16.24 us.
+   * - W10
+     - Without a pump enable in the top cell, the held band count at code 24 read 799.9 MHz on band
+       8 (628.0 MHz own, tt).
+     - wrong band
+     - trim is 0 while the pump must be off.
+     - Goal band_count_pull; six band searches in the logic bench.
 
 The spur sweep at tt then read -35.6 dBc at K/M = 1/6 from a cold start, in two of 24 windows
 and against about -45 dBc in the others. We traced it to the fraction path alone. At that word

@@ -407,6 +407,15 @@ Logic
   over both commits falls from 3.8 to 1.0 ns (logic bench, tt).
 - The benches of one sign-off run built the Verilator loop model into one folder side by side. The
   build now holds a lock on its folder, and ``make build`` builds both models first.
+- The top cell has no pump enable, yet the sequencer left the code at 24 through the band search,
+  and the loop model gated the PFD with the logic's pump_enable, which reached nothing on chip.
+  With the C1 node held the pump still moved V_ctrl through R1, so the held loop pulled the ring
+  onto the target. Band 8 read 799.9, 799.7 and 800.0 MHz at tt, ss and ff against its own 628.0,
+  424.8 and 970.4 MHz at V_mid (bandcount bench, signoff sim), and with the model gated as the
+  chip is every cold start kept band 8. The logic now drives trim to 0 while the pump must be
+  off, pump_enable and analog_enable are gone, and the model gates the pump by its code alone.
+  Band 8 then reads within 0.023% of its own frequency, and the cold starts at N = 10 and 16 keep
+  the nearest band at tt, ss and ff (logic bench, model).
 
 Loop bench
 ----------

@@ -19,6 +19,6 @@ set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
 # Every output drives 18 fF, about four inverter inputs.
-set_output_delay 0 -clock ref_clk [get_ports {reg_rdata[*] lock band[*] trim[*] hold force_up force_down pump_enable analog_enable}]
+set_output_delay 0 -clock ref_clk [get_ports {reg_rdata[*] lock band[*] trim[*] hold force_up force_down}]
 set_output_delay 0 -clock fb_clk [get_ports {n[*] d[*]}]
 set_load 0.018 [all_outputs]

@@ -23,7 +23,7 @@ module loop_model #(
   logic [5:0]  d;
   logic [3:0]  band_word;
   logic [5:0]  trim_word;
-  logic        hold, force_up, force_down, pump_enable, analog_enable, lock;
+  logic        hold, force_up, force_down, lock;
   logic [2:0]  reg_addr = STATUS;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
@@ -45,8 +45,7 @@ module loop_model #(
     bayfrac_logic #(.N(20), .A(3)) logic_top (
       .ref_clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
       .reg_rdata(reg_rdata), .lock(lock), .band(band_word), .trim(trim_word), .hold(hold),
-      .force_up(force_up), .force_down(force_down), .pump_enable(pump_enable),
-      .analog_enable(analog_enable), .fb_clk(fb_clk), .late(late), .n(n), .d(d)
+      .force_up(force_up), .force_down(force_down), .fb_clk(fb_clk), .late(late), .n(n), .d(d)
     );
 
     always_comb
@@ -83,7 +82,6 @@ module loop_model #(
     assign hold = 1'b0;
     assign force_up = 1'b0;
     assign force_down = 1'b0;
-    assign pump_enable = 1'b1;
     assign lock = 1'b0;
     assign reg_rdata = '0;
 
@@ -351,7 +349,7 @@ module loop_model #(
                   plant.v_ctrl(), plant.s.x[V1], t_retimed_last - t_reference_last, late, d_in_use,
                   n_captured);
           $fwrite(fd, " %0d %0d %0d %0d %0d", lock, band_word, trim_word, reg_rdata,
-                  {analog_enable, pump_enable, force_down, force_up, hold});
+                  {force_down, force_up, hold});
           for (int i = 0; i < 8; i++) $fwrite(fd, " %.6f", table_entry[i]);
           $fwrite(fd, "\n");
           sample_count++;

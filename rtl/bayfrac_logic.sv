@@ -21,8 +21,6 @@ module bayfrac_logic #(
   output logic        hold,
   output logic        force_up,
   output logic        force_down,
-  output logic        pump_enable,
-  output logic        analog_enable,
 
   // FEEDBACK DOMAIN
   input  logic        fb_clk,
@@ -36,7 +34,7 @@ module bayfrac_logic #(
   logic ref_rst_n, fb_rst_n;
   logic enable, calibrate, auto_recal, manual;
   logic [3:0] band_manual;
-  logic [5:0] trim_manual;
+  logic [5:0] trim_manual, trim_code;
   logic [5:0] lock_window;
   logic [9:0] lock_count;
   logic accept, word_pending;
@@ -66,7 +64,7 @@ module bayfrac_logic #(
     .lost(lost),
     .word_pending(word_pending),
     .band_used(band),
-    .trim_used(trim),
+    .trim_used(trim_code),
     .enable(enable),
     .calibrate(calibrate),
     .auto_recal(auto_recal),
@@ -133,11 +131,10 @@ module bayfrac_logic #(
     .lost(lost),
     .band(band),
     .trim(trim),
+    .trim_code(trim_code),
     .hold(hold),
     .force_up(force_up),
     .force_down(force_down),
-    .pump_enable(pump_enable),
-    .analog_enable(analog_enable),
     .run(run),
     .calibration(calibration),
     .learn(learn),

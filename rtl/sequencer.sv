@@ -37,12 +37,11 @@ module sequencer #(
   input  logic                   lost,
 
   output logic [3:0]             band,
-  output logic [5:0]             trim,
+  output logic [5:0]             trim,                // to the pump, zero while it is off
+  output logic [5:0]             trim_code,           // code chosen or forced, read as TRIM
   output logic                   hold,
   output logic                   force_up,
   output logic                   force_down,
-  output logic                   pump_enable,
-  output logic                   analog_enable,
   output logic                   run,                 // modulator, retimer and offset table
   output logic                   calibration,         // calibration word in place of the user's
   output logic                   learn,               // offset table updates
@@ -98,6 +97,7 @@ module sequencer #(
   logic signed [BW-1:0]   band_error;
 
   logic [5:0]             code;
+  logic                   pump_enable;
   logic                   upward, second, failing, overflow;
   logic signed [COUNT_WIDTH:0] measured;              // up count less down count
   logic [WW-1:0]          target_product, measured_product;
@@ -189,12 +189,11 @@ module sequencer #(
   // OUTPUTS
   always_comb begin
     band = manual ? band_manual : band_chosen;
-    trim = manual ? trim_manual : code;
+    trim_code = manual ? trim_manual : code;
     hold = 1'b1;
     force_up = 1'b0;
     force_down = 1'b0;
     pump_enable = 1'b0;
-    analog_enable = state != OFF && state != BIAS;
     run = 1'b0;
     calibration = 1'b0;
     learn = 1'b0;
@@ -202,13 +201,13 @@ module sequencer #(
     case (state)
       BAND_SETTLE, BAND_COUNT, BAND_PRODUCT, BAND_ERROR, BAND_DECIDE: band = probe;
       TRIM_SETTLE, TRIM_COUNT: begin
-        trim = half;
+        trim_code = half;
         force_up = upward;
         force_down = !upward;
         pump_enable = 1'b1;
       end
       LEARN_COARSE, LEARN_FINE: begin
-        if (!manual) trim = learn_trim;
+        if (!manual) trim_code = learn_trim;
         hold = 1'b0;
         pump_enable = 1'b1;
         run = 1'b1;
@@ -224,6 +223,12 @@ module sequencer #(
       end
       default: ;
     endcase
+
+    // The top cell has no pump enable, and its pump is off only at code 0.
+    // A pump left on while the C1 node is held still drives V_ctrl through
+    // R1 and pulls the ring onto the target, so every band count would read
+    // the target instead of its band.
+    trim = pump_enable ? trim_code : '0;
   end
 
   // The detector is armed at the user's word only, so that a lock at the

@@ -3,6 +3,7 @@ import pytest
 
 from benches import bandcount
 from benches.bandcount import CountError, count_frequency, parse_controls, pull_pct, quadratic
+from tests.tooling import tool
 
 LOG = """controls band 8 trim 24 hold 1 force_up 0 force_down 0
 cycles settle 32 count 64
@@ -99,3 +100,12 @@ def test_pull_sign_and_size():
 def test_bad_pull_fails(count, band):
     with pytest.raises(CountError):
         pull_pct(count, band)
+
+
+# THE SHIPPED LOGIC
+
+def test_logic_holds_the_pump_off_in_the_band_count(tmp_path):
+    tool("iverilog")
+    controls = bandcount.logic_controls(tmp_path, bandcount.WORD)
+    assert (controls["band"], controls["hold"], controls["trim"]) == (8, 1, 0)
+    assert (controls["force_up"], controls["force_down"]) == (0, 0)

@@ -231,10 +231,10 @@ def test_garbled_reset_log_fails(text):
 def test_release_after_the_hold():
     hold = np.array([0, 0, 1, 1, 0, 0, 1, 0])
     pump = np.array([1, 1, 0, 1, 1, 1, 0, 1])
-    run = SimpleNamespace(flags={"hold": hold == 1, "pump_enable": pump == 1})
+    run = SimpleNamespace(flags={"hold": hold == 1, "pump_on": pump == 1})
     assert logic.release(run, 0) == 4
     assert logic.release(run, 5) == 7
-    assert logic.release(SimpleNamespace(flags={"hold": np.zeros(3, bool), "pump_enable": np.ones(3, bool)}), 0) is None
+    assert logic.release(SimpleNamespace(flags={"hold": np.zeros(3, bool), "pump_on": np.ones(3, bool)}), 0) is None
 
 
 def test_chosen_code_after_the_learning():

@@ -20,7 +20,7 @@ module logic_tb;
   logic lock;
   logic [3:0] band;
   logic [5:0] trim;
-  logic hold, force_up, force_down, pump_enable, analog_enable;
+  logic hold, force_up, force_down;
   logic fb_clk = 1'b0;
   logic late = 1'b0;
   logic [4:0] n;
@@ -44,17 +44,23 @@ module logic_tb;
 
   // RING AND PUMP
   // Held, the ring sits at its band's frequency moved by the forced pump
-  // current through R1. Released, the stand-in loop is at once in lock at
-  // the running word, unless a slip is set.
+  // current through R1. A pump that runs from the PFD while held pulls the
+  // ring onto n f_ref, as far as the code's current through R1 reaches.
+  // Released, the stand-in loop is at once in lock at the running word,
+  // unless a slip is set.
   function automatic real band_mhz(input logic [3:0] code);
     return 820.0 - 22.0 * code;
   endfunction
 
   function automatic real ring_mhz();
-    real forced;
-    if (!analog_enable) return 0.0;
+    real forced, reach, pull;
     if (hold) begin
-      forced = !pump_enable ? 0.0 : force_up ? real'(trim) * UNIT_V : force_down ? -real'(trim) * UNIT_V : 0.0;
+      forced = force_up ? real'(trim) * UNIT_V : force_down ? -real'(trim) * UNIT_V : 0.0;
+      if (!force_up && !force_down && trim != 0) begin
+        reach = kvco_mhz_per_v * real'(trim) * UNIT_V;
+        pull = F_REF_MHZ * n - band_mhz(band);
+        forced = (pull > reach ? reach : pull < -reach ? -reach : pull) / kvco_mhz_per_v;
+      end
       return band_mhz(band) + kvco_mhz_per_v * forced;
     end
     return F_REF_MHZ * (dut.fb_nint + real'(dut.fb_calibration ? K_CAL : dut.fb_k_word) / M) * (1.0 + slip);
@@ -244,7 +250,7 @@ module logic_tb;
       learn_codes++;
       if (int'(trim) != (dut.control.code < 4 ? 1 : int'(dut.control.code) / 4)) learn_code_misses++;
     end
-    if (dut.manual && dut.pump_enable && trim != dut.trim_manual) manual_code_misses++;
+    if (dut.manual && dut.control.pump_enable && trim != dut.trim_manual) manual_code_misses++;
   end
 
   int now = 0;
@@ -313,7 +319,7 @@ module logic_tb;
         write(CTRL, 16'b00111);                  // enable, calibrate, auto_recal
         wait_state(dut.control.LOCKED, 5000 + learning, reached);
         check(reached, "calibration reaches lock");
-        check(lock && !hold && pump_enable && dut.run, "lock, hold released, loop running");
+        check(lock && !hold && trim != 0 && dut.run, "lock, hold released, loop running");
         read(STATUS, value);
         check(value[0] && value[1] && !value[2] && !value[4], "status locked, cal_done");
         // Target 799.0 MHz lies between bands 0 (820) and 1 (798): band 1 is nearest.
@@ -329,11 +335,13 @@ module logic_tb;
         check(lock && !dut.register_file.lost_lock, "lock holds");
         check(foreign_words == 0, "feedback side saw only accepted words");
     end else if (name == "commit") begin
-        // With the ring off there is no fb_clk, so the word waits.
+        // With the divider stalled there is no fb_clk, so the word waits.
+        stall = 1'b1;
         commit_word(15, 'h0FFFF);
         cycles(20);
         read(STATUS, value);
         check(value[5] && dut.fb_nint == 12 && dut.fb_k_word == 0, "word pending without fb_clk");
+        stall = 1'b0;
         write(CTRL, 16'b00001);
         cycles(300);
         check(dut.fb_nint == 15 && dut.fb_k_word == 'h0FFFF, "word applied once fb_clk runs");
@@ -425,7 +433,7 @@ module logic_tb;
         read(STATUS, value);
         check(value[2] && !value[1] && !value[0], "cal_fail set");
         cycles(100);
-        check(hold && !pump_enable && !force_up && !force_down && !dut.run && !lock,
+        check(hold && trim == 0 && !force_up && !force_down && !dut.run && !lock,
               "quiet hold after the third return");
     end else if (name == "trim_fail") begin
         kvco_mhz_per_v = 40.0;
@@ -437,7 +445,7 @@ module logic_tb;
               {"second measurement at half of code 63:", forces()});
         read(STATUS, value);
         check(value[2], "cal_fail set");
-        check(hold && !pump_enable && !dut.run, "quiet hold");
+        check(hold && trim == 0 && !dut.run, "quiet hold");
     end else if (name == "stall") begin
         commit_word(15, 1027602);
         write(CTRL, 16'b00111);
@@ -481,7 +489,7 @@ module logic_tb;
         check(band == 4'd2, $sformatf("the stalled band 1 is not kept: band %0d", band));
         wait_state(dut.control.FAIL, 5000, reached);
         read(STATUS, value);
-        check(reached && value[2] && hold && !pump_enable, "trim into a stall: cal_fail, quiet hold");
+        check(reached && value[2] && hold && trim == 0, "trim into a stall: cal_fail, quiet hold");
     end else if (name == "manual") begin
         write(BAND, 16'd5);
         write(TRIM, 16'd33);

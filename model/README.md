@@ -41,7 +41,7 @@ model.loop.run passes them as keyword options of the same names.
 | +reset_cycle=C | rst_n low from reference edge C to the middle of that cycle |
 
 Every cycle the model also writes reg_rdata with the address left at STATUS between writes, and
-the analog controls as one word (hold, force up, force down, pump enable and analog enable from bit 0).
+the analog controls as one word (hold, force up and force down from bit 0).
 
 ## Parameters
 
