@@ -229,7 +229,8 @@ signoff/pending with their reasons.
      - 0.041
      - 0.079
      - 0.028
-     - ripple bench, 20 mV at 5 MHz on vdd, lane 0 at 800 MHz
+     - ripple bench, 20 mV amplitude at 5 MHz on vdd, lane 0 at 800 MHz, regulator input driven
+       through 2 kOhm from a fixed source, not through the filter
    * - phase_spacing
      - at most 8 ps (ss, 16 samples)
      - 
@@ -241,7 +242,7 @@ signoff/pending with their reasons.
      - 2.33
      - 2.25
      - 2.24
-     - model bench, after trim, least margin over N (model)
+     - model bench, open-loop unity-gain frequency after trim, least margin over N (model)
    * - phase_margin
      - at least 55 deg
      - 63.9
@@ -514,139 +515,195 @@ The learning figure is read from the K = 1 case, the worst entry's distance from
 tap error when the foreground learning ends. The learning takes 26 624 reference cycles
 (532 us) at every corner.
 
-Kvco per band and corner
-------------------------
+Ring frequency per band and corner
+----------------------------------
 
-Slope of the ring's frequency against V_ctrl between 0.7 and 1.0 V (MHz/V), and the frequency at
-V_mid = 0.85 V (MHz), from the model bench's ring table (schematic). A higher band code is slower.
+Frequency of every band at the bottom, middle and top of the control window (MHz), from the osc
+bench's runs of this tree's circuits at each corner (``make tuning``, signoff sim, schematic ring,
+regulator and phase buffers with their real loads). A higher band code is slower.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - Kvco tt
-     - Kvco ss
-     - Kvco ff
-     - f tt
-     - f ss
-     - f ff
+     - tt 0.5 V
+     - tt 0.85 V
+     - tt 1.2 V
+     - ss 0.5 V
+     - ss 0.85 V
+     - ss 1.2 V
+     - ff 0.5 V
+     - ff 0.85 V
+     - ff 1.2 V
    * - 0
-     - 2872
-     - 2136
-     - 3683
-     - 1028
-     - 820
-     - 1317
-   * - 1
-     - 2757
-     - 2042
-     - 3562
-     - 974
-     - 773
-     - 1260
-   * - 2
-     - 2661
-     - 1973
-     - 3448
-     - 927
-     - 730
-     - 1205
-   * - 3
-     - 2561
-     - 1905
-     - 3333
-     - 881
-     - 693
-     - 1155
-   * - 4
-     - 2477
-     - 1842
-     - 3231
-     - 843
-     - 659
-     - 1111
-   * - 5
-     - 2377
-     - 1766
-     - 3117
-     - 803
-     - 626
-     - 1066
-   * - 6
-     - 2298
-     - 1697
-     - 3023
-     - 770
-     - 597
-     - 1027
-   * - 7
-     - 2213
-     - 1633
-     - 2930
-     - 737
-     - 570
-     - 990
-   * - 8
-     - 2156
-     - 1580
-     - 2852
-     - 712
-     - 547
-     - 956
-   * - 9
-     - 2062
-     - 1513
-     - 2759
-     - 681
-     - 523
-     - 923
-   * - 10
-     - 1997
-     - 1454
-     - 2682
-     - 656
-     - 502
-     - 893
-   * - 11
-     - 1930
-     - 1402
-     - 2606
-     - 633
-     - 483
+     - 43.3
      - 865
-   * - 12
-     - 1878
-     - 1359
-     - 2537
-     - 612
-     - 465
-     - 839
-   * - 13
-     - 1812
-     - 1309
-     - 2467
+     - 1722
+     - 73.4
+     - 683
+     - 1282
+     - 34.3
+     - 1135
+     - 2242
+   * - 1
+     - 40.8
+     - 827
+     - 1657
+     - 69.0
+     - 650
+     - 1241
+     - 32.7
+     - 1092
+     - 2169
+   * - 2
+     - 39.1
+     - 792
+     - 1600
+     - 65.1
+     - 620
+     - 1200
+     - 31.3
+     - 1051
+     - 2103
+   * - 3
+     - 36.9
+     - 757
+     - 1544
+     - 61.5
      - 591
-     - 448
-     - 814
-   * - 14
-     - 1760
-     - 1265
-     - 2404
-     - 572
-     - 432
-     - 790
-   * - 15
-     - 1707
-     - 1223
-     - 2344
-     - 554
+     - 1159
+     - 30.0
+     - 1011
+     - 2038
+   * - 4
+     - 35.3
+     - 729
+     - 1494
+     - 58.4
+     - 568
+     - 1119
+     - 28.8
+     - 977
+     - 1978
+   * - 5
+     - 33.7
+     - 698
+     - 1442
+     - 55.5
+     - 542
+     - 1081
+     - 27.7
+     - 940
+     - 1918
+   * - 6
+     - 32.2
+     - 672
+     - 1394
+     - 53.0
+     - 520
+     - 1043
+     - 26.6
+     - 909
+     - 1862
+   * - 7
+     - 31.0
+     - 647
+     - 1348
+     - 50.6
+     - 499
+     - 1007
+     - 25.7
+     - 879
+     - 1808
+   * - 8
+     - 29.7
+     - 627
+     - 1309
+     - 48.7
+     - 483
+     - 975
+     - 24.8
+     - 856
+     - 1762
+   * - 9
+     - 28.6
+     - 603
+     - 1264
+     - 46.5
+     - 463
+     - 941
+     - 24.0
+     - 825
+     - 1709
+   * - 10
+     - 27.6
+     - 583
+     - 1225
+     - 44.6
+     - 447
+     - 910
+     - 23.2
+     - 801
+     - 1663
+   * - 11
+     - 26.6
+     - 565
+     - 1188
+     - 43.0
+     - 431
+     - 880
+     - 22.5
+     - 777
+     - 1618
+   * - 12
+     - 25.7
+     - 548
+     - 1154
+     - 41.4
      - 418
-     - 768
+     - 853
+     - 21.8
+     - 756
+     - 1578
+   * - 13
+     - 24.9
+     - 531
+     - 1120
+     - 40.0
+     - 403
+     - 826
+     - 21.1
+     - 735
+     - 1536
+   * - 14
+     - 24.1
+     - 515
+     - 1089
+     - 38.6
+     - 391
+     - 801
+     - 20.5
+     - 715
+     - 1498
+   * - 15
+     - 23.4
+     - 501
+     - 1059
+     - 37.4
+     - 379
+     - 777
+     - 20.0
+     - 697
+     - 1461
 
-The bands overlap by about 96%, because V_ctrl rather than the bank sets the range: Kvco is 1.2
-to 3.7 GHz/V against the planned 0.5 to 1.0 GHz/V, so the trim code sits at 6 to 9. The tuning
-curves of every band at the three corners are in doc/tuning_curves.png (osc bench, drawn by
-doc/plots.py).
+The bands overlap by about 96%, because V_ctrl rather than the bank sets the range. At the band
+nearest 800 MHz the slope at 0.85 V, from runs 10 mV either side, is 2379 MHz/V at tt (band 2),
+1824 MHz/V at ss (band 0) and 2522 MHz/V at ff (band 10), against the planned 0.5 to 1.0 GHz/V
+(the same osc runs), so the trim code sits at 6 to 10 (model bench). The hold's V_mid follows the
+supply (9/19 of vdd, 0.810 V at ss). At ss band 0 runs 682.9 MHz even at 0.85 V, so no band
+reaches 800 MHz at V_mid there, and the band search keeps band 0, which locks above V_mid. The
+tuning curves of every band at the three corners are in doc/tuning_curves.png (the same runs,
+drawn by doc/plots.py).
 
 Blocks
 ------

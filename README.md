@@ -4,7 +4,7 @@ Bayfrac is a fractional-N charge-pump PLL for SKY130 at 1.8 V. From a 50 MHz ref
 eight phases, 45 degrees apart, of a 500 to 800 MHz clock for the lanes of a serial receiver. The
 loop divides by N = 10.0 to 16.0, with the fraction from a third-order HK-MASH whose accumulators
 have the prime modulus 2^20 - 3. A retimer on the ring's own eight phases moves each divider edge
-by the modulator's accumulated error, so the PFD sees only a residue below an eighth of a period.
+by the modulator's accumulated error, so the PFD sees only a residue of a few eighths of a period.
 
 ```
 ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> regulator -> ring (4 stages, 4-bit bank)
@@ -29,9 +29,9 @@ corner's measured block parameters. The datasheet (doc/datasheet.rst) gives ever
 | Range, low end | at most 500 MHz | 23.4 | 37.4 | 19.9 MHz | osc bench | met |
 | Range, high end | at least 800 MHz | 1722 | 1282 | 2242 MHz | osc bench | met |
 | Band overlap | at least 25% | 96.1 | 96.3 | 96.7% | osc bench | met |
-| Supply ripple, 20 mV at 5 MHz | at most 0.1% | 0.041 | 0.079 | 0.028% | ripple bench | met |
+| Supply ripple, 20 mV amplitude at 5 MHz, regulator input driven through 2 kOhm from a fixed source, not through the filter | at most 0.1% | 0.041 | 0.079 | 0.028% | ripple bench | met |
 | Phase spacing, 16 mismatch samples | at most 8 ps (ss) | | 1.61 to 7.16 ps | | ring bench | met |
-| Bandwidth after trim, over N | 1.8 to 3.2 MHz | 2.33 | 2.25 | 2.24 MHz | model bench (model) | met |
+| Bandwidth (open-loop unity-gain frequency) after trim, over N | 1.8 to 3.2 MHz | 2.33 | 2.25 | 2.24 MHz | model bench (model) | met |
 | Phase margin after trim, over N | at least 55 deg | 63.9 | 59.8 | 64.8 deg | model bench (model) | met |
 | Fractional spur | at most -35 dBc | -43.1 | -43.1 | -41.9 dBc | model bench, cold starts of the whole logic (model) | met |
 | Reference spur | at most -35 dBc | -68.5 | -72.4 | -65.8 dBc | refspur bench | met |
