@@ -146,7 +146,8 @@ class Run:
     """Per reference cycle, from the middle of the cycle: time, ring phase in periods, V_ctrl, the C1
     node, the last retimed edge less the last reference edge, the early/late sample, the words
     that the divider and the retimer captured last, lock, band, trim, the STATUS register, the
-    analog controls (bits from 0: hold, force up, force down) and the offset table. words holds (n, D) of every divider edge."""
+    analog controls (bits from 0: hold, force up, force down) and the offset table. words holds
+    (n, D) of every divider edge."""
 
     def __init__(self, table, words, f_ref, total, cpu):
         for index, name in enumerate(COLUMNS):
