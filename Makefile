@@ -11,7 +11,7 @@ LOGIC = rtl/sync_bit.sv rtl/reset_sync.sv rtl/edge_counter.sv rtl/word_crossing.
 	rtl/requantizer.sv rtl/requantizer_first.sv rtl/fraction_path.sv rtl/bayfrac_cosim.sv rtl/bayfrac_logic.sv
 LOGIC_TOPS = bayfrac_logic bayfrac_cosim requantizer_first
 
-.PHONY: all deps build test pytest signoff loop osc pump hold divider retimer bias pfd whole logic plots tuning sta clean
+.PHONY: all deps build test pytest signoff loop osc pump hold divider retimer bias pfd whole logic bandcount plots tuning sta clean
 
 all: deps build loop
 
@@ -59,7 +59,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, one corner
-pump bias pfd whole hold logic retimer:
+pump bias pfd whole hold logic retimer bandcount:
 	$(SIGNOFF_SIM) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER) -j 1
 
 osc: osc-$(CORNER)

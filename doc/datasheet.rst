@@ -191,7 +191,7 @@ a lock-wait timeout, and the fourth sets cal_fail.
 Results
 -------
 
-Every row below comes from CI's sign-off run of commit f0a225a (``make test`` on a clean clone), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+Every row below comes from CI's sign-off run of commit 6844fbb (``make test`` on a clean clone), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low). Circuit rows are schematic figures with estimated wire loads; bandwidth, phase margin,
 the fractional spur and relock are model figures with the corner's measured block parameters.
 An empty cell is a corner that the row does not judge. Rows missed or not built stand in
@@ -329,7 +329,7 @@ signoff/pending with their reasons.
      - logic bench, cases around the model (no corner)
    * - logic_cases
      - at least 8
-     - 23
+     - 29
      - 
      - 
      - logic bench (no corner)
@@ -440,7 +440,7 @@ open-loop gain (a python-control transfer function, the PFD's half-period sampli
 measured latency applied to its frequency response). The loop model then runs, on the same
 parameters, the fraction sweep from cold starts of the whole logic, the frozen-table sweep, the
 table's learning and the relock. Every figure below comes from the model bench in CI's sign-off
-run of this tree (model, with schematic block parameters).
+run of commit 6844fbb (model, with schematic block parameters).
 
 .. list-table::
    :header-rows: 1
@@ -450,65 +450,66 @@ run of this tree (model, with schematic block parameters).
      - ss
      - ff
    * - bandwidth after trim, lowest to highest over N
-     - 2.32 to 2.63 MHz
-     - 2.23 to 2.58 MHz
-     - 2.35 to 2.66 MHz
+     - 2.33 to 2.46 MHz
+     - 2.25 to 2.61 MHz
+     - 2.24 to 2.58 MHz
    * - phase margin, lowest over N
-     - 62.5 deg
-     - 60.1 deg
-     - 64.2 deg
+     - 63.9 deg
+     - 59.8 deg
+     - 64.8 deg
    * - trim code over N
-     - 7 to 9
-     - 6 to 7
-     - 6 to 10
+     - 8
+     - 6 to 9
+     - 7 to 10
    * - fractional spur, worst case (frac_spur)
      - -43.1 dBc
      - -43.1 dBc
-     - -41.3 dBc
+     - -41.9 dBc
    * - frozen table over K/M 0.01 to 0.99, worst spur with the table
-     - -43.3 dBc
-     - -44.0 dBc
-     - -42.7 dBc
+     - -43.2 dBc
+     - -43.4 dBc
+     - -42.9 dBc
    * - frozen table, worst rise over no table
      - +1.80 dB
-     - +2.39 dB
+     - +2.15 dB
      - +1.59 dB
    * - table learning, worst entry against its tap error
-     - 0.50 LSB
-     - 0.76 LSB
-     - 0.42 LSB
+     - 0.66 LSB
+     - 0.65 LSB
+     - 0.55 LSB
    * - table learning, time to within 1.5 LSB
-     - 122 us
-     - 158 us
-     - 150 us
+     - 177 us
+     - 176 us
+     - 162 us
    * - cold start to lock, learning (532 us) included
      - 562 to 566 us
-     - 562 to 569 us
-     - 563 to 566 us
+     - 564 to 566 us
+     - 562 to 565 us
    * - relock from N = 10.5 to 15.7
-     - 17.0 us
-     - 12.0 us
-     - 11.6 us
+     - 15.6 us
+     - 15.0 us
+     - 13.6 us
    * - largest nominal tap error
-     - 0.15 ps
-     - 0.24 ps
-     - 0.01 ps
+     - 0.23 ps
+     - 0.36 ps
+     - 0.04 ps
 
 The fraction sweep takes as tap errors the nominal ones that the bench measures plus a 10.45 ps
 sine, whose largest adjacent spacing error is the 8 ps that the phase_spacing row allows. Each
 product case is a cold start of the whole logic (band search, trim and the table's foreground
 learning), and its 100 us windows are read from the lock flag on across 2 ms. The cases are
 K/M = 0.98, 0.02, 0.999, 0.001, 0.0001, 0.1, 1/6, 0.5 and 0.375 (K = 393 215), N = 12.5, 12.125,
-K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 1/6 at tt (-43.1 dBc), N = 12.125 at ss
-(-43.1 dBc) and N = 12.5 at ff (-41.3 dBc). Without the table the same sweep gives -32.8 dBc at K/M = 0.98 (tt), and the
-first-order requantizer with the table gives -28.7 to -29.4 dBc at K = 393 215. frac_spur is met
+K = 1 and N = 16.0 entered from 15.9. The worst are K/M = 0.02 at tt (-43.1 dBc), N = 12.125 at
+ss (-43.1 dBc) and K/M = 0.02 at ff (-41.9 dBc). Without the table the same sweep gives -32.9 dBc
+at K/M = 0.98 at every corner, and the first-order requantizer with the table gives -28.4 to
+-29.3 dBc at K = 393 215. frac_spur is met
 at every corner; the stretch row (-45 dBc) is not.
 
 The frozen-table sweep holds the true tap errors in the table (``+table``, ``+freeze``) and runs
 each K/M from 0.01 to 0.99 for 0.2 ms after settling, with and without the table. With the table
-the spur stays at or below -42.7 dBc. Where the tap tone lies in band (K/M 0.01 to 0.05 and 0.95
-to 0.99) the table lowers the spur by 10 to 14 dB. Elsewhere both spurs sit near the -43 to
--47 dBc floor of the requantizer's residue, and there the table's run reads up to 1.6 to 2.4 dB
+the spur stays at or below -42.9 dBc. Where the tap tone lies in band (K/M 0.01 to 0.05 and 0.95
+to 0.99) the table lowers the spur by 8.6 to 14.1 dB. Elsewhere both spurs sit near the -43 to
+-47 dBc floor of the requantizer's residue, and there the table's run reads up to 1.6 to 2.2 dB
 higher, so the requirement that the table never raises the spur is missed (signoff/pending).
 
 The learning figure is read from the K = 1 case, the worst entry's distance from its mean-removed
@@ -779,7 +780,7 @@ Block figures from their own benches, schematic:
      - 627.9 / 628.0 MHz, 0.019%
      - 424.9 / 424.8 MHz, 0.022%
      - 970.7 / 970.4 MHz, 0.023%
-     - bandcount bench, signoff sim; trim 0 from the logic
+     - bandcount bench in CI's sign-off run of 6844fbb; trim 0 from the logic
    * - lf
      - hold path (limit 80 Ohm at ss)
      - 19.9 Ohm
@@ -801,7 +802,7 @@ Block figures from their own benches, schematic:
    * - reg
      - gain V_reg/V_ctrl and pole, loaded by the ring
      - 1.167, 140 MHz
-     - 1.169, 109 MHz
+     - 1.169, 106 MHz
      - 1.166, 173 MHz
      - model bench
    * - reg
@@ -844,13 +845,13 @@ Block figures from their own benches, schematic:
      - latency at 500 MHz
      - 597 ps
      - 782 ps
-     - 469 ps
+     - 452 ps
      - model bench
    * - retimer
      - latency besides D at 500 MHz (budget 1.5 ns at 1 GHz)
      - 2.63 ns
      - 2.52 ns
-     - 2.85 ns (former retimer)
+     - 2.73 ns
      - model bench
    * - retimer
      - latency besides D at 1 GHz (budget 1.5 ns)
@@ -871,9 +872,7 @@ Block figures from their own benches, schematic:
      - 0
      - retimer bench, signoff sim
 
-The model bench's figures at tt and ss come from CI's sign-off run on this tree, those at ff
-from a run on the former retimer. The model, loop and refspur figures were measured with the
-former phase buffers and have not been run with the present ones.
+The model bench's figures come from CI's sign-off run of commit 6844fbb.
 
 PFD
 ---
@@ -1212,7 +1211,7 @@ Simulation cost
 ---------------
 
 CPU time on one core (ngspice 45, single thread), from each bench's own figures in CI's sign-off
-run of f0a225a (88 minutes on 8 cores, twenty runs side by side, with the tests beside them). The
+run of 6844fbb (58 minutes on 8 cores, twenty runs side by side, with the tests beside them). The
 pump, pfd, hold, bias and logic benches print no CPU figure of their own; earlier runs put them at
 about 900 s in all.
 
@@ -1224,61 +1223,66 @@ about 900 s in all.
      - ss
      - ff
    * - loop: operating point
-     - 105.9 s
-     - 92.8 s
-     - 190.4 s
+     - 52.8 s
+     - 65.2 s
+     - 130.9 s
    * - loop: model characterisation
-     - 560.1 s
-     - 532.6 s
-     - 699.6 s
+     - 283.1 s
+     - 275.1 s
+     - 433.5 s
    * - loop: settling run, 4.2 us
-     - 544.9 s
-     - 487.5 s
-     - 575.0 s
+     - 290.1 s
+     - 254.1 s
+     - 370.4 s
    * - loop: ten cycles on transistors
-     - 2255.2 s
-     - 1849.7 s
-     - 2927.3 s
+     - 1438.4 s
+     - 1240.5 s
+     - 1823.3 s
    * - model (characterisation, then the model; up to three processes)
-     - 1149.4 s
-     - 1088.8 s
-     - 1960.9 s
+     - 736.7 s
+     - 705.0 s
+     - 1192.4 s
    * - divider (moduli run and modulator run, side by side)
-     - 1399.8 s
-     - 1136.3 s
-     - 1657.6 s
+     - 875.5 s
+     - 712.8 s
+     - 1038.3 s
    * - retimer
      - not run
-     - 1787.6 s
-     - 1530.9 s
+     - 1233.1 s
+     - 989.0 s
    * - osc
-     - 570.8 s
-     - 549.9 s
-     - 1235.8 s
+     - 345.0 s
+     - 331.5 s
+     - 830.8 s
    * - ripple
-     - 614.1 s
-     - 509.2 s
-     - 917.2 s
+     - 367.0 s
+     - 326.2 s
+     - 567.0 s
    * - ring, nominal
-     - 120.4 s
-     - 112.4 s
-     - 189.5 s
+     - 72.0 s
+     - 70.1 s
+     - 124.2 s
    * - ring, 16 mismatch samples
      - 
-     - 106.7 to 122.9 s a sample, 1886.2 s in all
+     - 61.2 to 70.2 s a sample, 1068.4 s in all
      - 
    * - refspur (ring runs + spur runs)
-     - 149.0 + 400.0 s
-     - 138.3 + 396.8 s
-     - 274.9 + 401.6 s
+     - 93.7 + 238.1 s
+     - 89.2 + 237.7 s
+     - 189.0 + 233.0 s
    * - overspeed
-     - 354.4 s
-     - 339.2 s
-     - 369.0 s
+     - 191.5 s
+     - 183.3 s
+     - 203.4 s
+   * - bandcount (ring runs + count run)
+     - 96.0 + 120.5 s
+     - 101.8 + 107.0 s
+     - 256.9 + 214.0 s
 
-These benches took 32 060 s of CPU in all, against 39 300 s in CI's run of b8f7ab0. The faults
-(the ring's 16 samples on the patched copy, the logic bench and the pump bench) took 368 s of wall
-time after the rows.
+These benches took 20 797 s of CPU in all, against 32 060 s for the same benches without
+bandcount in CI's run of f0a225a. The decks of those benches did not change between the two
+runs, and the cause of the difference was not looked into. The faults (the ring's 16 samples on
+the patched copy, the logic bench and the pump bench) took 333 s of wall time after the rows.
 
 Two changes since CI's run of b8f7ab0 cut the cost without changing a deck's circuit:
 

@@ -19,7 +19,7 @@ ref_clk -> refbuf -> PFD -> pump (6-bit trim) -> filter (R1 C1 C2, R3 C3) -> reg
 
 ## Results
 
-Every figure below comes from CI's sign-off run of commit f0a225a (`make test` on a clean clone)
+Every figure below comes from CI's sign-off run of commit 6844fbb (`make test` on a clean clone)
 at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Circuit rows come from the
 schematics, with estimated wire loads and no layout; model rows come from the loop model with the
 corner's measured block parameters. The datasheet (doc/datasheet.rst) gives every row with its run.
@@ -43,14 +43,15 @@ corner's measured block parameters. The datasheet (doc/datasheet.rst) gives ever
 | Pump up/down match | at most 5% | 2.09 | 2.11 | 2.37% | pump bench | met |
 | Bias start-up | at most 5 us | 0 | 0 | 0 us | bias bench | met |
 | Logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) | met |
-| Logic bench failures around the model | 0 | 0 of 23 cases | | | logic bench (model) | met |
+| Logic bench failures around the model | 0 | 0 of 29 cases | | | logic bench (model) | met |
 | Divider moduli | 0 wrong periods | 0 | 0 | 0 | divider bench, 1 GHz | met |
 | Jitter, flow slack and routing | see the specification | | | | not built | open |
 | Fractional spur (stretch) | at most -45 dBc | -43.1 | -43.1 | -41.9 dBc | model bench (model) | missed |
 | Relock from N = 10.5 to 15.7 (stretch) | at most 20 us | 15.6 | 15.0 | 13.6 us | model bench (model) | met |
 
 The block budgets are goals in the same run. Met: hold path (at most 25.4 Ohm), PFD reset delay
-(323.9 to 342.8 ps) and the lanes' shortest high time. Missed and listed: the regulator's
+(323.9 to 342.8 ps), the lanes' shortest high time and the first band count, which reads within
+0.023% of its band's own frequency at V_mid with the C1 node held (bandcount bench). Missed and listed: the regulator's
 rejection at the top of the window (18.7 dB at ss), the retimer at ss and 1 GHz (3.92 ps of skew,
 8 wrong edges), the overspeed sweep at tt and ff (tap 0 stalls below the ring's ceiling) and the
 lanes' longest high time (58.1, 64.6 and 54.6% against 53%).
@@ -70,13 +71,13 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make all` | installs the Python packages into a virtual environment under build/venv (the system Python is left alone, as a Debian python3 requires), builds the logic and runs the loop bench at tt through signoff sim. It prints each simulation as it starts and ends, with its CPU time, then signoff's output, the rows that the bench leaves unmeasured, the loop's figures, the lock transient drawn at build/plots/lock_transient-tt.png and where the runs are. It exits 0 when the bench ran to its end, since signoff judges the rows. The ten cycles on transistors take about half an hour to an hour of CPU. |
-| `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It took 88 minutes on 8 cores for f0a225a (110 for b8f7ab0, before the shorter step at ff and the divider row's looser tolerance). |
+| `make test` | installs and builds the same (the logic and both loop models), runs the tests (pytest) and `signoff run` on every configuration in signoff/, twenty runs side by side, and prints signoff/pending. It took 58 minutes on 8 cores for 6844fbb, and 88 for f0a225a (110 for b8f7ab0, before the shorter step at ff and the divider row's looser tolerance). |
 
 `.ci/run` installs make, python3 and python3-venv with apt where they are missing, then calls
 `make test`. Every Python step of the Makefile runs in build/venv, and the Makefile puts
 build/venv/bin first on PATH for the benches that signoff starts, so `signoff sim` run by hand
 needs `export PATH=$PWD/build/venv/bin:$PATH` first. One bench at one corner runs with `make BENCH CORNER=tt`, where
-BENCH is one of loop, osc, pump, bias, pfd, hold, logic and retimer. `make tuning` runs osc at the three
+BENCH is one of loop, osc, pump, bias, pfd, hold, logic, retimer and bandcount. `make tuning` runs osc at the three
 corners and redraws doc/tuning_curves.png. `make sta` synthesises the logic with yosys and reports
 its longest paths at the kit's slow Liberty with OpenSTA. Two targets run for hours and are not part of the
 sign-off run: divider (the divider and retimer program at five frequencies, bench divider_program)
