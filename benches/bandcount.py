@@ -233,7 +233,7 @@ def main():
     waves.print_figure("pull_signed_pct", pull)
     waves.print_figure("f_count_mhz", f_count / 1e6)
     waves.print_figure("f_band_mhz", f_band / 1e6)
-    waves.print_figure("target_mhz", (WORD[0] + WORD[1] / (2**20 - 3)) * F_REF / 1e6)
+    waves.print_figure("target_mhz", (WORD[0] + WORD[1] / loop.M) * F_REF / 1e6)
     waves.print_figure("vmid_v", vmid)
     waves.print_figure("vctrl_count_v", vctrl)
     waves.print_figure("vc1_count_v", vc1)
